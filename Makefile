@@ -1,0 +1,44 @@
+# kaypixelsizer build and test
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+SIZES := design/pixel_amp.sizes
+
+.PHONY: all netlist layout signoff unit test clean pending
+
+all: signoff
+
+netlist: build/pixel_amp.spice
+
+build/pixel_amp.spice: xschem/pixel_amp.sch xschem/xschemrc $(SIZES) sizer/sizes.tcl
+	mkdir -p build $(HOME)/.xschem
+	XSCHEM_CMD_PLACEHOLDER
+
+layout: build/gds/pixel_amp.gds
+
+build/gds/pixel_amp.gds: layout/pixel_amp.tcl $(SIZES) sizer/sizes.tcl
+	mkdir -p build/gds build/mag
+	MAGIC_CMD_PLACEHOLDER
+
+signoff: build/pixel_amp.spice build/gds/pixel_amp.gds
+	signoff run signoff/pixel_amp.toml
+
+unit:
+	tclsh tests/all.tcl
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# every step runs, the pending list is printed last, and any failure fails the target
+test: clean
+	status=0; \
+	$(MAKE) unit || status=1; \
+	$(MAKE) signoff || status=1; \
+	$(MAKE) pending; \
+	exit $$status
+
+clean:
+	rm -rf build

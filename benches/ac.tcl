@@ -1,0 +1,97 @@
+source [file join [file dirname [info script]] frame.tcl]
+
+namespace eval ac {
+    # held nodes; ngspice adds gmin of 1 pS at every node, so a 1 TOhm hold would be
+    # outweighed by it, and a large inductor holds the DC level exactly instead
+    variable held {in vb1 vb2 in2}
+    variable hold_henry 1e9
+    variable compared {in vb1 vb2 in2 out1 out2}
+}
+
+proc ac::run {} {
+    variable held
+    variable hold_henry
+    variable compared
+    frame::check_gap
+    set folder [frame::env SIGNOFF_DIR]
+    set cell [frame::read_cell [frame::env SIGNOFF_NETLIST] pixel_amp]
+    set end [dict get [frame::edges] end]
+
+    set deck [file join $folder ac.spice]
+    set table [file join $folder ac.txt]
+    set lines [frame::deck_head "* pixel_amp ac bench" $cell]
+
+    # holds, open during the transient
+    foreach node $held {
+        set stimulus [expr {$node eq "in" ? " ac 1" : ""}]
+        lappend lines "RHOLD_$node $node hold_l_$node 1e30"
+        lappend lines "LHOLD_$node hold_l_$node hold_v_$node $hold_henry"
+        lappend lines "VHOLD_$node hold_v_$node 0 0$stimulus"
+    }
+
+    lappend lines ".control"
+    lappend lines "tran 20n $end"
+    lappend lines "let last = length(time) - 1"
+    foreach node $compared {
+        lappend lines "let frame_$node = v($node)\[last\]"
+        lappend lines "echo \"frame $node \$&frame_$node\""
+    }
+    foreach node $held {
+        lappend lines "alter vhold_$node dc = frame_$node"
+        lappend lines "alter rhold_$node resistance = 1"
+    }
+    lappend lines "op"
+    foreach node $compared {
+        lappend lines "let op_$node = v($node)"
+        lappend lines "echo \"op $node \$&op_$node\""
+    }
+    lappend lines "ac dec 20 1 1e9"
+    lappend lines "let gain = mag(v(out2) / v(in))"
+    lappend lines "let gain1 = mag(v(out1) / v(in))"
+    lappend lines "let gain2 = mag(v(out2) / v(in2))"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "option numdgt=9"
+    lappend lines "wrdata $table gain gain1 gain2"
+    lappend lines ".endc"
+    lappend lines ".end"
+    frame::write $deck $lines
+    set log [frame::ngspice $deck]
+
+    # operating point against the transient
+    set agreement {}
+    foreach node $compared {
+        if {![regexp -line "^frame $node (\\S+)\\s*$" $log -> at_frame]
+            || ![regexp -line "^op $node (\\S+)\\s*$" $log -> at_op]} {
+            error "ac: the log has no frame and op levels of $node"
+        }
+        set difference [expr {abs($at_op - $at_frame)}]
+        if {$agreement eq "" || $difference > $agreement} {
+            set agreement $difference
+        }
+    }
+
+    # the gain counts only at the transient's bias
+    if {$agreement >= 10e-3} {
+        error "ac: .op lies [format %.1f [expr {$agreement * 1e3}]] mV from the frame end, 10 mV at most, so no gain is given"
+    }
+
+    set data [measure::read_table $table]
+    set frequencies [measure::column $data frequency]
+    set gain [measure::column $data gain]
+    lassign [measure::peak $frequencies $gain] peak_frequency peak
+    set index [lsearch -exact $frequencies $peak_frequency]
+    set corner [measure::upper_corner $frequencies $gain $peak_frequency]
+
+    frame::figure gain_db [expr {20 * log10($peak)}]
+    frame::figure stage1_gain_db [expr {20 * log10([lindex [measure::column $data gain1] $index])}]
+    frame::figure stage2_gain_db [expr {20 * log10([lindex [measure::column $data gain2] $index])}]
+    frame::figure peak_khz [expr {$peak_frequency / 1e3}]
+    frame::figure f3db_khz [expr {$corner / 1e3}]
+    frame::figure op_agreement_mv [expr {$agreement * 1e3}]
+}
+
+if {[catch {ac::run} message]} {
+    puts stderr "ac: $message"
+    exit 1
+}

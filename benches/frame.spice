@@ -1,0 +1,25 @@
+* pixel_amp bench frame: bias lines, supplies and loads shared by the benches
+* the replicas take the sizes of MIN1 and MIN2 from the sizes file
+* the reference currents are the only ideal elements, and they stay in the bench
+
+.param i_stage1=6u i_stage2=4u
+
+.subckt pixel_bias VDD VSS VRST VRST2 VCASP VCASN
+XREP1 VRST VRST VDD VDD sg13_lv_pmos w={w_min1} l={l_min1} ng=1 m=1
+IREF1 VRST VSS {i_stage1}
+XCASP VCASP VCASP VDD VDD sg13_lv_pmos w=0.4u l=0.5u ng=1 m=1
+IREF2 VCASP VSS {i_stage1}
+XREP2 VRST2 VRST2 VSS VSS sg13_lv_nmos w={w_min2} l={l_min2} ng=1 m=1
+IREF3 VDD VRST2 {i_stage2}
+XCASN VCASN VCASN VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+IREF4 VDD VCASN {i_stage2}
+.ends
+
+* the cell has its own supply source, so its current is read alone
+VCELL vdd_cell 0 {vdd}
+VBIAS vdd_bias 0 {vdd}
+XBIAS vdd_bias 0 vrst vrst2 vcasp vcasn pixel_bias
+
+* detector node and column line
+CIN in 0 36f
+CCOL out2 0 2p

@@ -1,0 +1,240 @@
+namespace eval frame {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # clock sequence, in seconds
+    variable timing [dict create \
+        reset 1e-6 \
+        c1 1.5e-6 \
+        pulse 0.5e-6 \
+        gap 4e-6 \
+        frame 100e-6 \
+        edge 10e-9]
+
+    # the longest gap from PHI_C1_N release to PHI_C2 that any bench may use
+    variable max_gap 4e-6
+
+    # amplifier transistors held to the saturation row: type, drain, gate, source
+    variable amplifiers {
+        MIN1  pmos N1   IN    VDD
+        MCAS1 pmos OUT1 VCASP N1
+        MLD1  nmos OUT1 VB1   VSS
+        MIN2  nmos N2   IN2   VSS
+        MCAS2 nmos OUT2 VCASN N2
+        MLD2  pmos OUT2 VB2   VDD
+    }
+
+    # bench nets for the cell's ports
+    variable port_nets [dict create \
+        IN in OUT1 out1 OUT2 out2 PHI_RST_N phi_rst_n PHI_C1_N phi_c1_n \
+        PHI_C2 phi_c2 VRST vrst VRST2 vrst2 VCASP vcasp VCASN vcasn \
+        VB1 vb1 VB2 vb2 IN2 in2 VDD vdd_cell VSS 0]
+}
+
+source [file join $frame::root sizer sizes.tcl]
+source [file join $frame::root sizer measure.tcl]
+
+proc frame::time {name} {
+    variable timing
+    return [dict get $timing $name]
+}
+
+# edges derived from the sequence
+proc frame::edges {} {
+    set c1_release [expr {[frame::time c1] + [frame::time pulse]}]
+    set c2 [expr {$c1_release + [frame::time gap]}]
+    set c2_fall [expr {$c2 + [frame::time pulse]}]
+    set end [expr {$c2_fall + [frame::time frame]}]
+    return [dict create c1_release $c1_release c2 $c2 c2_fall $c2_fall end $end]
+}
+
+proc frame::check_gap {} {
+    variable max_gap
+    if {[frame::time gap] > $max_gap * 1.000001} {
+        error "frame: the gap of [frame::time gap] s exceeds the longest allowed, $max_gap s"
+    }
+}
+
+proc frame::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "frame: $name is not set; run this bench from signoff"
+    }
+    return $::env($name)
+}
+
+# the netlist as logical lines, with continuations joined
+proc frame::logical_lines {path} {
+    if {![file readable $path]} {
+        error "frame: cannot read netlist $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# ports and kit transistors of one subcircuit in a flat netlist
+proc frame::read_cell {path cell} {
+    set ports {}
+    set devices {}
+    set inside 0
+    set found 0
+    set number 0
+    foreach line [frame::logical_lines $path] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string match {\**} [lindex $words 0]]} {
+            continue
+        }
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            set inside 1
+            set found 1
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] < 0} {
+                    lappend ports [string toupper $word]
+                }
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {[string index $first 0] ne "x"} {
+            continue
+        }
+        set model [lsearch -inline -regexp $words {^sg13_lv_(nmos|pmos)$}]
+        if {$model eq ""} {
+            continue
+        }
+        set position [lsearch -exact $words $model]
+        if {$position != 5} {
+            error "frame: $path:$number: a transistor line needs four nets before its model: $line"
+        }
+        lappend devices [dict create name $first model $model \
+            nets [lmap net [lrange $words 1 4] {frame::base_net $net}]]
+    }
+    if {!$found} {
+        error "frame: $path has no subcircuit $cell"
+    }
+    if {$inside} {
+        error "frame: $path: subcircuit $cell has no .ends"
+    }
+    return [dict create ports $ports devices $devices]
+}
+
+# extraction splits a net into pieces named NET__N
+proc frame::base_net {net} {
+    regsub {__\d+$} [string toupper $net] {} net
+    return $net
+}
+
+# each amplifier transistor's instances, found by drain, gate and source
+proc frame::find_amplifiers {cell} {
+    variable amplifiers
+    set found [dict create]
+    foreach {device type drain gate source} $amplifiers {
+        set matches {}
+        foreach instance [dict get $cell devices] {
+            lassign [dict get $instance nets] d g s
+            if {[dict get $instance model] ne "sg13_lv_$type" || $g ne $gate} {
+                continue
+            }
+            if {[lsort [list $d $s]] eq [lsort [list $drain $source]]} {
+                lappend matches [dict get $instance name]
+            }
+        }
+        if {![llength $matches]} {
+            error "frame: no $type transistor with drain $drain, gate $gate and source $source for $device"
+        }
+        dict set found $device $matches
+    }
+    return $found
+}
+
+# the vector of one PSP instance inside the bench's xdut
+proc frame::psp_vector {instance type quantity} {
+    return "@n.xdut.$instance.nsg13_lv_$type\[$quantity\]"
+}
+
+proc frame::amplifier_type {device} {
+    variable amplifiers
+    set position [lsearch -exact $amplifiers $device]
+    return [lindex $amplifiers [expr {$position + 1}]]
+}
+
+# title, models, cell, bias frame, clocks and the device under test
+proc frame::deck_head {title cell} {
+    variable port_nets
+    sizes::load [file join $frame::root design pixel_amp.sizes]
+    set edges [frame::edges]
+    set reset [frame::time reset]
+    set c1 [frame::time c1]
+    set pulse [frame::time pulse]
+    set edge [frame::time edge]
+    set c2 [dict get $edges c2]
+
+    lappend lines $title
+    lappend lines ".include \"[frame::env SIGNOFF_HEADER]\""
+    lappend lines ".include \"[frame::env SIGNOFF_NETLIST]\""
+    lappend lines ".param w_min1=[sizes::um MIN1 w] l_min1=[sizes::um MIN1 l]"
+    lappend lines ".param w_min2=[sizes::um MIN2 w] l_min2=[sizes::um MIN2 l]"
+    lappend lines ".include \"[file join $frame::root benches frame.spice]\""
+    lappend lines ""
+    lappend lines "VPHIRST phi_rst_n 0 pwl(0 0 $reset 0 [expr {$reset + $edge}] {vdd})"
+    lappend lines "VPHIC1 phi_c1_n 0 pwl(0 {vdd} $c1 {vdd} [expr {$c1 + $edge}] 0\
+        [expr {$c1 + $pulse}] 0 [expr {$c1 + $pulse + $edge}] {vdd})"
+    lappend lines "VPHIC2 phi_c2 0 pwl(0 0 $c2 0 [expr {$c2 + $edge}] {vdd}\
+        [expr {$c2 + $pulse}] {vdd} [expr {$c2 + $pulse + $edge}] 0)"
+    lappend lines ""
+
+    set nets {}
+    foreach port [dict get $cell ports] {
+        if {![dict exists $port_nets $port]} {
+            error "frame: the bench has no net for port $port"
+        }
+        lappend nets [dict get $port_nets $port]
+    }
+    lappend lines "XDUT $nets pixel_amp"
+    return $lines
+}
+
+proc frame::write {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# ngspice in batch; any error line voids the run
+proc frame::ngspice {deck} {
+    set folder [file dirname $deck]
+    set log [file rootname $deck].out
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        error "frame: ngspice failed on $deck; see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted} $line]} {
+            error "frame: ngspice reported: [string trim $line] (see $log)"
+        }
+    }
+    return $text
+}
+
+proc frame::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,94 @@
+source [file join [file dirname [info script]] frame.tcl]
+
+namespace eval selfbias {}
+
+proc selfbias::run {} {
+    frame::check_gap
+    set folder [frame::env SIGNOFF_DIR]
+    set cell [frame::read_cell [frame::env SIGNOFF_NETLIST] pixel_amp]
+    set amplifiers [frame::find_amplifiers $cell]
+    set edges [frame::edges]
+    set end [dict get $edges end]
+
+    # saved vectors
+    set vectors {v(out1) v(out2) i(vcell)}
+    dict for {device instances} $amplifiers {
+        set type [frame::amplifier_type $device]
+        foreach instance $instances {
+            lappend vectors [frame::psp_vector $instance $type vds] [frame::psp_vector $instance $type vdss]
+        }
+    }
+
+    set deck [file join $folder selfbias.spice]
+    set table [file join $folder selfbias.txt]
+    set lines [frame::deck_head "* pixel_amp selfbias bench" $cell]
+    lappend lines ".save [join $vectors]"
+    lappend lines ".tran 20n $end"
+    lappend lines ".control"
+    lappend lines "run"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "option numdgt=9"
+    lappend lines "wrdata $table [join $vectors]"
+    lappend lines ".endc"
+    lappend lines ".end"
+    frame::write $deck $lines
+    frame::ngspice $deck
+
+    set data [measure::read_table $table]
+    set times [measure::column $data time]
+    set out1 [measure::column $data v(out1)]
+    set out2 [measure::column $data v(out2)]
+    set c2_fall [dict get $edges c2_fall]
+
+    # final levels and settling
+    set final_out1 [measure::value_at $times $out1 $end]
+    set final_out2 [measure::value_at $times $out2 $end]
+    set settle [measure::settle_time $times $out2 $c2_fall $final_out2 5e-3]
+    set from_c1 [expr {$settle + $c2_fall - [dict get $edges c1_release]}]
+
+    # OUT1 movement after the last bias clock
+    set start_out1 [measure::value_at $times $out1 $c2_fall]
+    set highest [measure::greatest_over $times $out1 $c2_fall $end]
+    set lowest [measure::least_over $times $out1 $c2_fall $end]
+    set drift [expr {max($highest - $start_out1, $start_out1 - $lowest)}]
+
+    # supply current over the last 10 us of the frame
+    set current [measure::column $data i(vcell)]
+    set idd [expr {-[measure::mean_over $times $current [expr {$end - 10e-6}] $end]}]
+
+    # least VDS - VDSAT over the frame, from 2 us after the last clock
+    set margins [dict create]
+    dict for {device instances} $amplifiers {
+        set type [frame::amplifier_type $device]
+        set least {}
+        foreach instance $instances {
+            set vds [measure::column $data [frame::psp_vector $instance $type vds]]
+            set vdss [measure::column $data [frame::psp_vector $instance $type vdss]]
+            set margin [lmap a $vds b $vdss {expr {$a - $b}}]
+            set value [measure::least_over $times $margin [expr {$c2_fall + 2e-6}] $end]
+            if {$least eq "" || $value < $least} {
+                set least $value
+            }
+        }
+        dict set margins $device $least
+    }
+    lassign [measure::worst_device $margins] worst margin
+
+    frame::figure sat_margin_v $margin
+    dict for {device value} $margins {
+        frame::figure sat_[string tolower $device]_v $value
+    }
+    frame::figure settle_us [expr {$settle * 1e6}]
+    frame::figure settle_from_c1_us [expr {$from_c1 * 1e6}]
+    frame::figure idd_ua [expr {$idd * 1e6}]
+    frame::figure out1_drift_mv [expr {$drift * 1e3}]
+    frame::figure final_out1_v $final_out1
+    frame::figure final_out2_v $final_out2
+    puts "worst device: $worst"
+}
+
+if {[catch {selfbias::run} message]} {
+    puts stderr "selfbias: $message"
+    exit 1
+}

@@ -1,0 +1,53 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizer sizes.tcl]
+
+proc case {name} {
+    return [file join $::root tests cases $name]
+}
+
+test load-count {} -body {
+    sizes::load [case sizes_ok.sizes]
+} -result 1
+
+test get-value {} -body {
+    sizes::load [case sizes_ok.sizes]
+    list [sizes::get MIN1 w] [sizes::um MIN1 l]
+} -result {3.0 0.5u}
+
+test get-unknown-device {} -body {
+    sizes::load [case sizes_ok.sizes]
+    sizes::get MNOPE w
+} -returnCodes error -result {sizes: no w for MNOPE}
+
+test load-missing-file {} -body {
+    sizes::load [case no_such.sizes]
+} -returnCodes error -match glob -result {sizes: cannot read *}
+
+test load-no-m-column {} -body {
+    sizes::load [case sizes_no_m.sizes]
+} -returnCodes error -match glob -result {*:1: header has no column m}
+
+test load-short-row {} -body {
+    sizes::load [case sizes_short_row.sizes]
+} -returnCodes error -match glob -result {*:2: expected 4 fields, found 3}
+
+test load-garbled {} -body {
+    sizes::load [case sizes_garbled.sizes]
+} -returnCodes error -match glob -result {*:2: MIN1 l is not a positive number: half}
+
+test load-fraction-m {} -body {
+    sizes::load [case sizes_fraction_m.sizes]
+} -returnCodes error -match glob -result {*MIN1 m is not a whole number: 1.5}
+
+test load-empty {} -body {
+    sizes::load [case sizes_empty.sizes]
+} -returnCodes error -match glob -result {*holds no devices}
+
+test load-project-sizes {} -body {
+    sizes::load [file join $root design pixel_amp.sizes]
+} -result 15
+
+cleanupTests

@@ -1,0 +1,15 @@
+# the kit's xschemrc picks its files by PDK, which another kit's setup may have left set
+set env(PDK) ihp-sg13g2
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+# project cells and device sizes
+set project_xschem [file dirname [file normalize [info script]]]
+set project_root [file dirname $project_xschem]
+append XSCHEM_LIBRARY_PATH :$project_xschem
+source [file join $project_root sizer sizes.tcl]
+
+# a netlist drawn without sizes would carry no w or l, so stop here instead
+if {[catch {sizes::load [file join $project_root design pixel_amp.sizes]} message]} {
+    puts stderr $message
+    exit 1
+}
