@@ -1,10 +1,11 @@
 # kaypixelsizer build and test
 
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES := design/pixel_amp.sizes
+PORTS := IN OUT1 OUT2 PHI_RST_N PHI_C1_N PHI_C2 VRST VRST2 VCASP VCASN VB1 VB2 IN2 VDD VSS
 
 .PHONY: all netlist layout signoff unit test clean pending
 
@@ -14,7 +15,11 @@ netlist: build/pixel_amp.spice
 
 build/pixel_amp.spice: xschem/pixel_amp.sch xschem/xschemrc $(SIZES) sizer/sizes.tcl
 	mkdir -p build $(HOME)/.xschem
-	XSCHEM_CMD_PLACEHOLDER
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build -N pixel_amp.spice.tmp xschem/pixel_amp.sch
+	! grep -q '?' build/pixel_amp.spice.tmp
+	grep -qx '.subckt pixel_amp $(PORTS)' build/pixel_amp.spice.tmp
+	mv build/pixel_amp.spice.tmp build/pixel_amp.spice
 
 layout: build/gds/pixel_amp.gds
 

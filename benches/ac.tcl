@@ -1,17 +1,20 @@
 source [file join [file dirname [info script]] frame.tcl]
 
 namespace eval ac {
-    # held nodes; ngspice adds gmin of 1 pS at every node, so a 1 TOhm hold would be
-    # outweighed by it, and a large inductor holds the DC level exactly instead
+    # a hold of 1 TOhm would move these nodes by volts under picoampere leakage, so each is
+    # held through a resistor switched from 1e30 to 1 Ohm after the transient; IN, VB1 and VB2
+    # are then fixed, and IN2 keeps a 1e13 H inductor so it is free above a fraction of a hertz
     variable held {in vb1 vb2 in2}
-    variable hold_henry 1e9
-    variable compared {in vb1 vb2 in2 out1 out2}
+    variable henry [dict create in 0 vb1 0 vb2 0 in2 1e13]
+    variable compared {out1 out2}
+    variable read_at 3e3
 }
 
 proc ac::run {} {
     variable held
-    variable hold_henry
+    variable henry
     variable compared
+    variable read_at
     frame::check_gap
     set folder [frame::env SIGNOFF_DIR]
     set cell [frame::read_cell [frame::env SIGNOFF_NETLIST] pixel_amp]
@@ -24,15 +27,19 @@ proc ac::run {} {
     # holds, open during the transient
     foreach node $held {
         set stimulus [expr {$node eq "in" ? " ac 1" : ""}]
-        lappend lines "RHOLD_$node $node hold_l_$node 1e30"
-        lappend lines "LHOLD_$node hold_l_$node hold_v_$node $hold_henry"
+        if {[dict get $henry $node] > 0} {
+            lappend lines "RHOLD_$node $node hold_l_$node 1e30"
+            lappend lines "LHOLD_$node hold_l_$node hold_v_$node [dict get $henry $node]"
+        } else {
+            lappend lines "RHOLD_$node $node hold_v_$node 1e30"
+        }
         lappend lines "VHOLD_$node hold_v_$node 0 0$stimulus"
     }
 
     lappend lines ".control"
     lappend lines "tran 20n $end"
     lappend lines "let last = length(time) - 1"
-    foreach node $compared {
+    foreach node [concat $held $compared] {
         lappend lines "let frame_$node = v($node)\[last\]"
         lappend lines "echo \"frame $node \$&frame_$node\""
     }
@@ -45,7 +52,7 @@ proc ac::run {} {
         lappend lines "let op_$node = v($node)"
         lappend lines "echo \"op $node \$&op_$node\""
     }
-    lappend lines "ac dec 20 1 1e9"
+    lappend lines "ac dec 20 1 1e8"
     lappend lines "let gain = mag(v(out2) / v(in))"
     lappend lines "let gain1 = mag(v(out1) / v(in))"
     lappend lines "let gain2 = mag(v(out2) / v(in2))"
@@ -79,19 +86,21 @@ proc ac::run {} {
     set data [measure::read_table $table]
     set frequencies [measure::column $data frequency]
     set gain [measure::column $data gain]
-    lassign [measure::peak $frequencies $gain] peak_frequency peak
-    set index [lsearch -exact $frequencies $peak_frequency]
-    set corner [measure::upper_corner $frequencies $gain $peak_frequency]
+    set upper [measure::corner $frequencies $gain $read_at up]
+    set lower [measure::corner $frequencies $gain $read_at down]
+    set db [lmap name {gain gain1 gain2} {
+        expr {20 * log10([measure::value_at $frequencies [measure::column $data $name] $read_at])}
+    }]
 
-    frame::figure gain_db [expr {20 * log10($peak)}]
-    frame::figure stage1_gain_db [expr {20 * log10([lindex [measure::column $data gain1] $index])}]
-    frame::figure stage2_gain_db [expr {20 * log10([lindex [measure::column $data gain2] $index])}]
-    frame::figure peak_khz [expr {$peak_frequency / 1e3}]
-    frame::figure f3db_khz [expr {$corner / 1e3}]
+    frame::figure gain_db [lindex $db 0]
+    frame::figure stage1_gain_db [lindex $db 1]
+    frame::figure stage2_gain_db [lindex $db 2]
+    frame::figure f3db_khz [expr {$upper / 1e3}]
+    frame::figure f_low_hz $lower
     frame::figure op_agreement_mv [expr {$agreement * 1e3}]
 }
 
 if {[catch {ac::run} message]} {
-    puts stderr "ac: $message"
+    puts stderr $message
     exit 1
 }

@@ -89,6 +89,6 @@ proc selfbias::run {} {
 }
 
 if {[catch {selfbias::run} message]} {
-    puts stderr "selfbias: $message"
+    puts stderr $message
     exit 1
 }

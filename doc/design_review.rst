@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second reading of the plan, and findings 18 and 19 from the first schematic runs of this project. Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
+The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18 and 19 from the first schematic runs of this project, and findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes). That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -98,12 +98,37 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
      - One gap of 4 us is used by every bench and corner. The bench fails when a longer gap is set, and prints the settling time from the PHI_C1_N release as settle_from_c1_us.
      - selfbias bench; unit test of the gap check
    * - 18
-     - ngspice adds 1 pS from every node to ground, so a 1 TOhm hold is outweighed by it. In the first tt run, .op through 1 TOhm put VB2 at 0.662 V against 0.435 V at the frame end.
+     - A hold of 1 TOhm moves a node by 1 V for every picoampere that leaks into it, and the VB and IN nodes leak picoamperes, so .op through 1 TOhm finds levels far from the frame end.
      - major
-     - The ac bench holds each node through a 1e9 H inductor, a short for .op and an open above a few hundred hertz, switched in by a series resistor after the transient.
+     - The holds are resistors switched from 1e30 Ohm to 1 Ohm after the transient. See finding 23 for the form used in .ac.
      - ac bench, op_agreement_mv
    * - 19
      - The device table of the plan gives MRST's body as VDD, while the text ties its n-well to VRST.
      - minor
      - MRST's body is VRST in the schematic and in the layout.
      - lvs
+   * - 20
+     - With the hand sizes and the plan's VCASP replica, MIN1 keeps only 14 mV to 20 mV of VDS - VDSAT at the three corners, and MCAS1 0.3 mV at ss 125 °C, where OUT1 self-biases at 0.62 V and leaves 0.46 V for a stack that needs 0.54 V.
+     - critical
+     - MLD1 was widened to 1.2/3 um, which lowers VB1 and so OUT1, and the VCASP replica was narrowed to 0.3/0.5 um. MIN1 still keeps only about 50 mV to 75 mV on the schematic, so the sizer must size MIN1 and MCAS1 for their gm/ID targets.
+     - selfbias bench, sat_min1_v and sat_mcas1_v
+   * - 21
+     - With a fixed 4 us gap, OUT1 still rises 22 mV after PHI_C2 at tt. With a stage 2 gain near 200, OUT2 falls from 1.10 V to 0.18 V and MCAS2 leaves saturation. A 34 us gap holds OUT1 to 1 mV but makes the cell usable only 40 us after the first clock.
+     - critical
+     - The gap stays at 4 us. Stage 2 was cut to about 20 dB (MIN2 0.3/1 um, MLD2 0.3/0.13 um), so 26 mV to 38 mV of OUT1 drift leaves OUT2 in saturation at tt and ff -40 °C. ss 125 °C still fails, and the settling row stays open until a stage 1 remedy bounds the drift.
+     - selfbias bench, out1_drift_mv, sat_margin_v and settle_us
+   * - 22
+     - No lv input device meets a 3 fA IN budget. MIN1's gate alone leaks 1.3 pA to 10 pA over the corners, and its shot noise over 100 us is about 42 e rms, so the 3 e noise row is out of reach with this input.
+     - major
+     - The IN leakage is to be budgeted by its effect, the OUT2 drift over the frame and the shot noise in the noise row, with the gate current carried as a known term. Not built.
+     - not yet
+   * - 23
+     - A 1e9 H hold is an open circuit where the gain is read, so VB1 and VB2 are not frozen and the reading is 0.8 dB to 2.1 dB under the frozen-bias gain. Its LC resonances (IN2 near 20 Hz) lie inside a peak search from 1 Hz.
+     - major
+     - For .op and .ac, IN, VB1 and VB2 are held through 1 Ohm and IN2 through 1e13 H, which resonates below 1 Hz. gain_db is read at 3 kHz, inside the flat band, and the bench prints the lower and upper 3 dB frequencies.
+     - ac bench, gain_db, f_low_hz and f3db_khz
+   * - 24
+     - op_agreement_mv compared the held nodes with themselves, so it only ever tested OUT1 and OUT2.
+     - minor
+     - op_agreement_mv is taken over OUT1 and OUT2 alone.
+     - ac bench

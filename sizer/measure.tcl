@@ -224,32 +224,31 @@ proc measure::worst_device {margins} {
     return $worst
 }
 
-# largest value of a sweep and where it lies; ties go to the lowest frequency
-proc measure::peak {frequencies values} {
+# nearest frequency above (up) or below (down) the reference where the magnitude falls
+# to 1/sqrt(2) of its value there, interpolated in log frequency
+proc measure::corner {frequencies values from direction} {
     Check $frequencies $values
-    set best {}
-    foreach frequency $frequencies value $values {
-        if {[llength $best] == 0 || $value > [lindex $best 1]} {
-            set best [list $frequency $value]
+    Inside $frequencies $from "reference frequency"
+    set level [expr {[value_at $frequencies $values $from] / sqrt(2.0)}]
+    set index [Index $frequencies $from]
+    switch -- $direction {
+        up {set step 1}
+        down {
+            set step -1
+            if {[lindex $frequencies $index] < $from} {
+                incr index
+            }
         }
+        default {error "measure: corner direction must be up or down, not $direction"}
     }
-    return $best
-}
-
-# first frequency above the peak where the magnitude falls to 1/sqrt(2) of it, interpolated in log frequency
-proc measure::upper_corner {frequencies values from} {
-    Check $frequencies $values
-    Inside $frequencies $from "peak frequency"
-    set start [Index $frequencies $from]
-    set level [expr {[lindex $values $start] / sqrt(2.0)}]
-    for {set index $start} {$index < [llength $values] - 1} {incr index} {
+    for {} {$index + $step >= 0 && $index + $step < [llength $values]} {incr index $step} {
         set v0 [lindex $values $index]
-        set v1 [lindex $values $index+1]
+        set v1 [lindex $values $index+$step]
         if {$v0 >= $level && $v1 < $level} {
             set f0 [expr {log10([lindex $frequencies $index])}]
-            set f1 [expr {log10([lindex $frequencies $index+1])}]
+            set f1 [expr {log10([lindex $frequencies $index+$step])}]
             return [expr {10 ** ($f0 + ($f1 - $f0) * ($v0 - $level) / ($v0 - $v1))}]
         }
     }
-    error "measure: the magnitude never falls 3 dB below its value at $from"
+    error "measure: the magnitude never falls 3 dB [expr {$step > 0 ? "above" : "below"}] $from"
 }

@@ -247,33 +247,40 @@ test greatest-last-higher {} -body {
     measure::greatest_over {0 1 2} {1 2 3} 0 2
 } -match near -result 3.0
 
-# peak and upper_corner
-test peak-first-higher {} -body {
-    measure::peak {1 10 100} {5 4 1}
-} -result {1 5}
-
-test peak-later-higher {} -body {
-    measure::peak {1 10 100} {4 5 1}
-} -result {10 5}
-
-test peak-empty {} -body {
-    measure::peak {} {}
-} -returnCodes error -match glob -result {*no data points*}
-
+# corner
 # a one-pole roll-off from 100 at 1 kHz, read from a coarse decade grid
 test corner-one-pole {} -body {
     set frequencies {10 100 1000 10000}
     set values [lmap f $frequencies {expr {100 / sqrt(1 + ($f / 1000.0) ** 2)}}]
-    expr {abs([measure::upper_corner $frequencies $values 10] / 1000.0 - 1) < 1e-3}
+    expr {abs([measure::corner $frequencies $values 10 up] / 1000.0 - 1) < 1e-3}
+} -result 1
+
+# a one-zero high-pass at 100 Hz, read down from 10 kHz
+test corner-high-pass {} -body {
+    set frequencies {1 10 100 1000 10000}
+    set values [lmap f $frequencies {expr {($f / 100.0) / sqrt(1 + ($f / 100.0) ** 2)}}]
+    expr {abs([measure::corner $frequencies $values 10000 down] / 100.0 - 1) < 1e-3}
 } -result 1
 
 test corner-just-above-level {} -body {
-    measure::upper_corner {1 10} {1.0 0.7072} 1
-} -returnCodes error -match glob -result {*never falls 3 dB*}
+    measure::corner {1 10} {1.0 0.7072} 1 up
+} -returnCodes error -match glob -result {*never falls 3 dB above 1}
 
 test corner-just-below-level {} -body {
-    expr {[measure::upper_corner {1 10} {1.0 0.7070} 1] > 9.9}
+    expr {[measure::corner {1 10} {1.0 0.7070} 1 up] > 9.9}
 } -result 1
+
+test corner-down-just-above-level {} -body {
+    measure::corner {1 10} {0.7072 1.0} 10 down
+} -returnCodes error -match glob -result {*never falls 3 dB below 10}
+
+test corner-down-just-below-level {} -body {
+    expr {[measure::corner {1 10} {0.7070 1.0} 10 down] < 1.1}
+} -result 1
+
+test corner-bad-direction {} -body {
+    measure::corner {1 10} {1.0 0.5} 1 sideways
+} -returnCodes error -match glob -result {*up or down*}
 
 # worst_device
 test worst-first-lower {} -body {

@@ -35,55 +35,55 @@ N 320 50 320 80 {}
 N 280 50 320 50 {}
 N 280 50 280 110 {}
 N 420 -50 500 -50 {}
-N 500 -50 760 -50 {}
-N 820 -50 900 -50 {}
-N 900 -50 900 20 {}
-N 900 20 980 20 {}
-N 1020 -250 1020 -270 {}
-N 1020 -220 1080 -220 {}
-N 1020 -190 1020 -150 {}
-N 1020 -150 1020 -110 {}
-N 1020 -150 1200 -150 {}
-N 980 -80 960 -80 {}
-N 1020 -80 1080 -80 {}
-N 1020 -50 1020 -30 {}
-N 1020 -30 1020 -10 {}
-N 1020 50 1020 70 {}
-N 1020 20 1080 20 {}
-N 860 110 840 110 {}
-N 900 140 900 160 {}
-N 900 110 960 110 {}
-N 900 20 900 80 {}
-N 800 -310 800 -330 {}
-N 800 -250 800 -220 {}
-N 800 -220 860 -220 {}
+N 500 -50 820 -50 {}
+N 880 -50 960 -50 {}
+N 960 -50 960 20 {}
+N 960 20 1040 20 {}
+N 1080 -250 1080 -270 {}
+N 1080 -220 1140 -220 {}
+N 1080 -190 1080 -150 {}
+N 1080 -150 1080 -110 {}
+N 1080 -150 1260 -150 {}
+N 1040 -80 1020 -80 {}
+N 1080 -80 1140 -80 {}
+N 1080 -50 1080 -30 {}
+N 1080 -30 1080 -10 {}
+N 1080 50 1080 70 {}
+N 1080 20 1140 20 {}
+N 920 110 900 110 {}
+N 960 140 960 160 {}
+N 960 110 1020 110 {}
+N 960 20 960 80 {}
+N 860 -310 860 -330 {}
+N 860 -250 860 -220 {}
 N 860 -220 920 -220 {}
 N 920 -220 980 -220 {}
-N 820 -160 800 -160 {}
-N 860 -130 860 -110 {}
-N 860 -160 920 -160 {}
-N 860 -190 860 -220 {}
-N 920 -320 920 -340 {}
-N 920 -290 980 -290 {}
-N 920 -260 920 -240 {}
-N 920 -240 920 -220 {}
-N 880 -240 920 -240 {}
-N 880 -240 880 -290 {}
-C {iopin.sym} -280 -300 0 0 {name=p1 lab=IN}
-C {opin.sym} -280 -270 0 0 {name=p2 lab=OUT1}
-C {opin.sym} -280 -240 0 0 {name=p3 lab=OUT2}
-C {ipin.sym} -320 -210 0 0 {name=p4 lab=PHI_RST_N}
-C {ipin.sym} -320 -180 0 0 {name=p5 lab=PHI_C1_N}
-C {ipin.sym} -320 -150 0 0 {name=p6 lab=PHI_C2}
-C {ipin.sym} -320 -120 0 0 {name=p7 lab=VRST}
-C {ipin.sym} -320 -90 0 0 {name=p8 lab=VRST2}
-C {ipin.sym} -320 -60 0 0 {name=p9 lab=VCASP}
-C {ipin.sym} -320 -30 0 0 {name=p10 lab=VCASN}
-C {iopin.sym} -280 0 0 0 {name=p11 lab=VB1}
-C {iopin.sym} -280 30 0 0 {name=p12 lab=VB2}
-C {iopin.sym} -280 60 0 0 {name=p13 lab=IN2}
-C {iopin.sym} -280 90 0 0 {name=p14 lab=VDD}
-C {iopin.sym} -280 120 0 0 {name=p15 lab=VSS}
+N 980 -220 1040 -220 {}
+N 880 -160 860 -160 {}
+N 920 -130 920 -110 {}
+N 920 -160 980 -160 {}
+N 920 -190 920 -220 {}
+N 980 -350 980 -370 {}
+N 980 -320 1040 -320 {}
+N 980 -290 980 -240 {}
+N 980 -240 980 -220 {}
+N 940 -240 980 -240 {}
+N 940 -240 940 -320 {}
+C {iopin.sym} -480 -300 0 0 {name=p1 lab=IN}
+C {opin.sym} -480 -270 0 0 {name=p2 lab=OUT1}
+C {opin.sym} -480 -240 0 0 {name=p3 lab=OUT2}
+C {ipin.sym} -520 -210 0 0 {name=p4 lab=PHI_RST_N}
+C {ipin.sym} -520 -180 0 0 {name=p5 lab=PHI_C1_N}
+C {ipin.sym} -520 -150 0 0 {name=p6 lab=PHI_C2}
+C {ipin.sym} -520 -120 0 0 {name=p7 lab=VRST}
+C {ipin.sym} -520 -90 0 0 {name=p8 lab=VRST2}
+C {ipin.sym} -520 -60 0 0 {name=p9 lab=VCASP}
+C {ipin.sym} -520 -30 0 0 {name=p10 lab=VCASN}
+C {iopin.sym} -480 0 0 0 {name=p11 lab=VB1}
+C {iopin.sym} -480 30 0 0 {name=p12 lab=VB2}
+C {iopin.sym} -480 60 0 0 {name=p13 lab=IN2}
+C {iopin.sym} -480 90 0 0 {name=p14 lab=VDD}
+C {iopin.sym} -480 120 0 0 {name=p15 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -280 0 0 {name=MRST w="tcleval([sizes::um MRST w])" l="tcleval([sizes::um MRST l])" ng=1 m="tcleval([sizes::get MRST m])" model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l1 sig_type=std_logic lab=VRST}
 C {lab_pin.sym} 160 -280 0 0 {name=l2 sig_type=std_logic lab=PHI_RST_N}
@@ -110,30 +110,30 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 110 0 0 {name=MDIO1 w="tcleval([sizes::um MDI
 C {lab_pin.sym} 320 160 0 0 {name=l17 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 380 110 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 -50 0 1 {name=l19 sig_type=std_logic lab=OUT1}
-C {sg13g2_pr/cap_cmim.sym} 790 -50 3 0 {name=CC model=cap_cmim w="tcleval([sizes::um CC w])" l="tcleval([sizes::um CC l])" m="tcleval([sizes::get CC m])" spiceprefix=X}
-C {lab_pin.sym} 900 -50 0 1 {name=l20 sig_type=std_logic lab=IN2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -220 0 0 {name=MLD2 w="tcleval([sizes::um MLD2 w])" l="tcleval([sizes::um MLD2 l])" ng=1 m="tcleval([sizes::get MLD2 m])" model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -270 0 0 {name=l21 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1080 -220 0 1 {name=l22 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1200 -150 0 1 {name=l23 sig_type=std_logic lab=OUT2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -80 0 0 {name=MCAS2 w="tcleval([sizes::um MCAS2 w])" l="tcleval([sizes::um MCAS2 l])" ng=1 m="tcleval([sizes::get MCAS2 m])" model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 -80 0 0 {name=l24 sig_type=std_logic lab=VCASN}
-C {lab_pin.sym} 1080 -80 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 -30 0 1 {name=l26 sig_type=std_logic lab=N2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 20 0 0 {name=MIN2 w="tcleval([sizes::um MIN2 w])" l="tcleval([sizes::um MIN2 l])" ng=1 m="tcleval([sizes::get MIN2 m])" model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1080 20 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 110 0 0 {name=MCLP2 w="tcleval([sizes::um MCLP2 w])" l="tcleval([sizes::um MCLP2 l])" ng=1 m="tcleval([sizes::get MCLP2 m])" model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 110 0 0 {name=l29 sig_type=std_logic lab=PHI_C2}
-C {lab_pin.sym} 900 160 0 0 {name=l30 sig_type=std_logic lab=VRST2}
-C {lab_pin.sym} 960 110 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 -280 0 0 {name=CSTR2 model=cap_cmim w="tcleval([sizes::um CSTR2 w])" l="tcleval([sizes::um CSTR2 l])" m="tcleval([sizes::get CSTR2 m])" spiceprefix=X}
-C {lab_pin.sym} 800 -330 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 800 -220 0 0 {name=l33 sig_type=std_logic lab=VB2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -160 0 0 {name=MSW2 w="tcleval([sizes::um MSW2 w])" l="tcleval([sizes::um MSW2 l])" ng=1 m="tcleval([sizes::get MSW2 m])" model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 -160 0 0 {name=l34 sig_type=std_logic lab=PHI_C2}
-C {lab_pin.sym} 860 -110 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 -160 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -290 0 0 {name=MDIO2 w="tcleval([sizes::um MDIO2 w])" l="tcleval([sizes::um MDIO2 l])" ng=1 m="tcleval([sizes::get MDIO2 m])" model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -340 0 0 {name=l37 sig_type=std_logic lab=OUT2}
-C {lab_pin.sym} 980 -290 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 850 -50 3 0 {name=CC model=cap_cmim w="tcleval([sizes::um CC w])" l="tcleval([sizes::um CC l])" m="tcleval([sizes::get CC m])" spiceprefix=X}
+C {lab_pin.sym} 960 -50 0 1 {name=l20 sig_type=std_logic lab=IN2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -220 0 0 {name=MLD2 w="tcleval([sizes::um MLD2 w])" l="tcleval([sizes::um MLD2 l])" ng=1 m="tcleval([sizes::get MLD2 m])" model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -270 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1140 -220 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1260 -150 0 1 {name=l23 sig_type=std_logic lab=OUT2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -80 0 0 {name=MCAS2 w="tcleval([sizes::um MCAS2 w])" l="tcleval([sizes::um MCAS2 l])" ng=1 m="tcleval([sizes::get MCAS2 m])" model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -80 0 0 {name=l24 sig_type=std_logic lab=VCASN}
+C {lab_pin.sym} 1140 -80 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1080 -30 0 1 {name=l26 sig_type=std_logic lab=N2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 20 0 0 {name=MIN2 w="tcleval([sizes::um MIN2 w])" l="tcleval([sizes::um MIN2 l])" ng=1 m="tcleval([sizes::get MIN2 m])" model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 70 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1140 20 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 110 0 0 {name=MCLP2 w="tcleval([sizes::um MCLP2 w])" l="tcleval([sizes::um MCLP2 l])" ng=1 m="tcleval([sizes::get MCLP2 m])" model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 110 0 0 {name=l29 sig_type=std_logic lab=PHI_C2}
+C {lab_pin.sym} 960 160 0 0 {name=l30 sig_type=std_logic lab=VRST2}
+C {lab_pin.sym} 1020 110 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 860 -280 0 0 {name=CSTR2 model=cap_cmim w="tcleval([sizes::um CSTR2 w])" l="tcleval([sizes::um CSTR2 l])" m="tcleval([sizes::get CSTR2 m])" spiceprefix=X}
+C {lab_pin.sym} 860 -330 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 -220 0 0 {name=l33 sig_type=std_logic lab=VB2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -160 0 0 {name=MSW2 w="tcleval([sizes::um MSW2 w])" l="tcleval([sizes::um MSW2 l])" ng=1 m="tcleval([sizes::get MSW2 m])" model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 -160 0 0 {name=l34 sig_type=std_logic lab=PHI_C2}
+C {lab_pin.sym} 920 -110 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 -160 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -320 0 0 {name=MDIO2 w="tcleval([sizes::um MDIO2 w])" l="tcleval([sizes::um MDIO2 l])" ng=1 m="tcleval([sizes::get MDIO2 m])" model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -370 0 0 {name=l37 sig_type=std_logic lab=OUT2}
+C {lab_pin.sym} 1040 -320 0 1 {name=l38 sig_type=std_logic lab=VDD}

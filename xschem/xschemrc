@@ -8,7 +8,7 @@ set project_root [file dirname $project_xschem]
 append XSCHEM_LIBRARY_PATH :$project_xschem
 source [file join $project_root sizer sizes.tcl]
 
-# a netlist drawn without sizes would carry no w or l, so stop here instead
+# xschem carries on after an error in this file and writes w=? into the netlist, so exit here
 if {[catch {sizes::load [file join $project_root design pixel_amp.sizes]} message]} {
     puts stderr $message
     exit 1

@@ -1,0 +1,42 @@
+# kaypixelsizer
+
+kaypixelsizer is a gm/ID sizing tool in plain Tcl, proved on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V) by a two-stage self-biased pixel amplifier, `pixel_amp`, and an 8:1 transmission-gate column multiplexer, `column_mux`. Today the repository holds `pixel_amp` with hand sizes, its schematic, Magic layout, benches and sign-off configuration. The sizing tool and `column_mux` are not built yet, and signoff/pending lists what is missing.
+
+## Set-up on a fresh machine
+
+```
+make        # netlist, layout and a whole signoff run of pixel_amp
+make test   # everything CI runs: clean build, unit tests, signoff, then the pending list
+```
+
+CI runs `.ci/run`, which installs the Debian packages the build uses and calls `make test`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC and LVS with the kit's decks, Magic extraction, and the benches at every locked corner on the extracted netlist |
+| tclsh 8.6 with tcllib | the benches' deck writers, the measurement code and the unit tests |
+| ngspice with the kit's OSDI PSP models | every simulation |
+| xschem | schematic netlists, with the kit's xschemrc |
+| Magic | layout, with the kit's device generators |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+
+The kit is found under `PDK_ROOT` (default /opt/pdk) as ihp-sg13g2.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| design/ | the sizes file, the only place device sizes live |
+| xschem/ | schematic, symbol and xschemrc |
+| layout/ | the Magic script that draws the cell |
+| benches/ | the bench deck writers and their shared bias frame |
+| sizer/ | Tcl code shared by the benches and, later, the sizing tool |
+| signoff/ | signoff configuration, the locked limits and the pending list |
+| doc/ | design notes and the design review table |
+| runs/ | short reports of timed and study runs |
+| tests/ | tcltest files, their cases, fixtures and fault patches |
+
+The locked limits in signoff/*.limits.toml are copies of the client's lock and are never edited.
