@@ -25,7 +25,7 @@ layout: build/gds/pixel_amp.gds
 
 build/gds/pixel_amp.gds: layout/pixel_amp.tcl $(SIZES) sizer/sizes.tcl
 	mkdir -p build/gds build/mag
-	MAGIC_CMD_PLACEHOLDER
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel_amp.tcl </dev/null
 
 signoff: build/pixel_amp.spice build/gds/pixel_amp.gds
 	signoff run signoff/pixel_amp.toml

@@ -134,9 +134,9 @@ proc frame::read_cell {path cell} {
     return [dict create ports $ports devices $devices]
 }
 
-# extraction splits a net into pieces named NET__N
+# extraction with resistance splits a net into pieces named NET__PIECE
 proc frame::base_net {net} {
-    regsub {__\d+$} [string toupper $net] {} net
+    regsub {__.*$} [string toupper $net] {} net
     return $net
 }
 

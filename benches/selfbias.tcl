@@ -11,7 +11,7 @@ proc selfbias::run {} {
     set end [dict get $edges end]
 
     # saved vectors
-    set vectors {v(out1) v(out2) i(vcell)}
+    set vectors {v(in) v(out1) v(out2) i(vcell)}
     dict for {device instances} $amplifiers {
         set type [frame::amplifier_type $device]
         foreach instance $instances {
@@ -53,6 +53,10 @@ proc selfbias::run {} {
     set lowest [measure::least_over $times $out1 $c2_fall $end]
     set drift [expr {max($highest - $start_out1, $start_out1 - $lowest)}]
 
+    # IN floats after reset, so its movement over the frame is its net leakage
+    set input [measure::column $data v(in)]
+    set in_drift [expr {[measure::value_at $times $input $end] - [measure::value_at $times $input $c2_fall]}]
+
     # supply current over the last 10 us of the frame
     set current [measure::column $data i(vcell)]
     set idd [expr {-[measure::mean_over $times $current [expr {$end - 10e-6}] $end]}]
@@ -83,6 +87,7 @@ proc selfbias::run {} {
     frame::figure settle_from_c1_us [expr {$from_c1 * 1e6}]
     frame::figure idd_ua [expr {$idd * 1e6}]
     frame::figure out1_drift_mv [expr {$drift * 1e3}]
+    frame::figure in_drift_mv [expr {$in_drift * 1e3}]
     frame::figure final_out1_v $final_out1
     frame::figure final_out2_v $final_out2
     puts "worst device: $worst"

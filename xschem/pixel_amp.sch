@@ -110,7 +110,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 110 0 0 {name=MDIO1 w="tcleval([sizes::um MDI
 C {lab_pin.sym} 320 160 0 0 {name=l17 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 380 110 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 -50 0 1 {name=l19 sig_type=std_logic lab=OUT1}
-C {sg13g2_pr/cap_cmim.sym} 850 -50 3 0 {name=CC model=cap_cmim w="tcleval([sizes::um CC w])" l="tcleval([sizes::um CC l])" m="tcleval([sizes::get CC m])" spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 850 -50 1 0 {name=CC model=cap_cmim w="tcleval([sizes::um CC w])" l="tcleval([sizes::um CC l])" m="tcleval([sizes::get CC m])" spiceprefix=X}
 C {lab_pin.sym} 960 -50 0 1 {name=l20 sig_type=std_logic lab=IN2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -220 0 0 {name=MLD2 w="tcleval([sizes::um MLD2 w])" l="tcleval([sizes::um MLD2 l])" ng=1 m="tcleval([sizes::get MLD2 m])" model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -270 0 0 {name=l21 sig_type=std_logic lab=VDD}
@@ -127,7 +127,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 940 110 0 0 {name=MCLP2 w="tcleval([sizes::um MCL
 C {lab_pin.sym} 900 110 0 0 {name=l29 sig_type=std_logic lab=PHI_C2}
 C {lab_pin.sym} 960 160 0 0 {name=l30 sig_type=std_logic lab=VRST2}
 C {lab_pin.sym} 1020 110 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 860 -280 0 0 {name=CSTR2 model=cap_cmim w="tcleval([sizes::um CSTR2 w])" l="tcleval([sizes::um CSTR2 l])" m="tcleval([sizes::get CSTR2 m])" spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 860 -280 2 0 {name=CSTR2 model=cap_cmim w="tcleval([sizes::um CSTR2 w])" l="tcleval([sizes::um CSTR2 l])" m="tcleval([sizes::get CSTR2 m])" spiceprefix=X}
 C {lab_pin.sym} 860 -330 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 -220 0 0 {name=l33 sig_type=std_logic lab=VB2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -160 0 0 {name=MSW2 w="tcleval([sizes::um MSW2 w])" l="tcleval([sizes::um MSW2 l])" ng=1 m="tcleval([sizes::get MSW2 m])" model=sg13_lv_nmos spiceprefix=X}

@@ -1,8 +1,8 @@
-* flat netlist in the form of an extraction: renumbered devices, split nets, drain and source swapped on x4
+* flat netlist in the form of an extraction: renumbered devices, split nets in the form NET__PIECE, drain and source swapped on x4
 .subckt pixel_amp IN OUT1 OUT2 PHI_RST_N PHI_C1_N PHI_C2 VRST VRST2 VCASP VCASN VB1 VB2 IN2 VDD VSS
 X0 IN PHI_RST_N VRST VRST sg13_lv_pmos w=0.15u l=0.5u
-X1 N1 IN VDD VDD sg13_lv_pmos w=3u l=0.5u
-X2 OUT1__2 VCASP N1 VDD sg13_lv_pmos w=2u l=0.5u
+X1 n1 IN__label5xt1 VDD__label0xt8 VDD sg13_lv_pmos w=3u l=0.5u
+X2 OUT1__label11xt3 VCASP n1__a_1260_612t0 VDD sg13_lv_pmos w=2u l=0.5u
 X3 OUT1 VB1 VSS VSS sg13_lv_nmos w=0.6u l=2u
 X4 OUT1 VB1 VB1 VSS sg13_lv_nmos w=0.15u l=1u
 X5 N2 IN2 VSS VSS sg13_lv_nmos w=1u l=0.5u
