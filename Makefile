@@ -5,9 +5,10 @@ export PDK := ihp-sg13g2
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES := design/pixel_amp.sizes
+SAMPLES ?= 300
 PORTS := IN OUT1 OUT2 PHI_RST_N PHI_C1_N PHI_C2 VRST VRST2 VCASP VCASN VB1 VB2 IN2 VDD VSS
 
-.PHONY: all netlist layout signoff unit test clean pending
+.PHONY: all netlist layout signoff mc unit test clean pending
 
 all: signoff
 
@@ -29,6 +30,10 @@ build/gds/pixel_amp.gds: layout/pixel_amp.tcl $(SIZES) sizer/sizes.tcl
 
 signoff: build/pixel_amp.spice build/gds/pixel_amp.gds
 	signoff run signoff/pixel_amp.toml
+
+# more mismatch samples of the saturation row than CI runs, on the extracted netlist
+mc: build/pixel_amp.spice build/gds/pixel_amp.gds
+	signoff sim signoff/pixel_amp.toml selfbias --samples $(SAMPLES)
 
 unit:
 	tclsh tests/all.tcl

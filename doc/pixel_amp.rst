@@ -80,7 +80,7 @@ The benches build the bias lines with kit transistors and ideal reference curren
 Hand sizes
 ----------
 
-The sizes below are a first hand design. The sizing tool is to replace them. Transistor figures are from runs/pixel_amp_devices.spice, which biases each amplifier transistor alone at its current (tt, 27 °C, 1.2 V).
+The sizes in design/pixel_amp.sizes are a first hand design, which the sizing tool is to replace. Transistor figures are from runs/pixel_amp_devices.spice, which biases each amplifier transistor alone at its current (tt, 27 °C, 1.2 V).
 
 .. list-table::
    :header-rows: 1
@@ -102,49 +102,154 @@ The sizes below are a first hand design. The sizing tool is to replace them. Tra
      - 0.172
      - 2.6
    * - MLD1
-     - 0.6/2
+     - 1.2/3
      - 5.9 uA
-     - 0.580
-     - 33.4
-     - 1.04 at VDS 0.5 V
-     - 0.299
-     - 6.6
+     - 0.521
+     - 38.4
+     - 1.20 at VDS 0.4 V
+     - 0.265
+     - 9.7
    * - MIN2
-     - 1/0.5
-     - 3.8 uA
-     - 0.386
-     - 52.8
-     - 2.70 at VDS 0.3 V
-     - 0.150
-     - 0.38
+     - 0.3/1
+     - 3.7 uA
+     - 0.537
+     - 24.8
+     - 1.50 at VDS 0.3 V
+     - 0.261
+     - 1.8
    * - MLD2
-     - 0.5/1
+     - 0.3/0.13
      - 4.0 uA
-     - 0.756
-     - 18.8
-     - 0.25 at VDS 0.6 V
-     - 0.337
-     - 2.8
+     - 0.622
+     - 36.4
+     - 1.88 at VDS 0.6 V
+     - 0.219
+     - 0.19
 
-MIN1 keeps the 3/0.5 um of the plan. At 6 uA it runs at gm/ID of 11 S/A, below the planned 18 to 22 S/A, because weak inversion at this current needs a gate of about 20 um by 0.5 um, with seven times the gate leakage into IN. MLD1 keeps 0.6/2 um, which puts its vdsat at 0.30 V and its gm/ID at 5.6 S/A. Its gate leaks 6.6 pA out of VB1 at this bias, three times the plan's figure, and that current discharges CSTR1 at about 19 mV per millisecond.
+MIN1 keeps the 3/0.5 um of the plan. At 6 uA it runs at gm/ID of 11 S/A, below the planned 18 to 22 S/A, because weak inversion at this current needs a gate of about 20 um by 0.5 um, with seven times the gate leakage into IN. MLD1 was widened from the plan's 0.6/2 um to 1.2/3 um. The wider gate lowers VB1 and with it the level at which OUT1 self-biases, which leaves room for MIN1 and MCAS1 at 1.08 V (design review 20), and the longer gate raises the stage 1 gain. Its cost is 9.7 pA of gate current out of VB1, which discharges CSTR1 at about 28 mV per millisecond.
 
-With the cascode, the stage 1 output conductance is set by MLD1, so the stage 1 gain is about gm(MIN1)/gds(MLD1) = 64.5/1.04, or 62 (36 dB), below the 40 dB target. The DC gain of stage 2 is about gm(MIN2)/gds(MLD2) = 211, but the 2 pF column line puts its output pole near 0.25 uS / (2π · 2 pF), or 20 kHz, so a step is read on the integrating part of the response. One microsecond after a step on IN2, OUT2 has moved gm(MIN2) · 1 us / 2 pF, or 26 times that step.
+With the cascode, the stage 1 output conductance is set by MLD1, so the stage 1 gain is about gm(MIN1)/gds(MLD1) = 64.5/1.20, or 54 (35 dB), below the 40 dB target. Stage 2 was cut to about 20 dB on purpose. Its gain is about gm(MIN2)/gds(MLD2) = 24.8/1.88, or 13 (22 dB). OUT1 still rises by tens of millivolts after PHI_C2, and a stage 2 gain near 200 turned that into a fall of OUT2 to the triode region of MCAS2 (design review 21). The 2 pF column line puts the stage 2 pole near 1.9 uS / (2π · 2 pF), or 150 kHz.
 
-The switches are small: MRST 0.15/0.5 um PMOS in its own n-well tied to VRST, MSW1 0.15/1 um PMOS, MSW2 0.15/1 um NMOS and MCLP2 0.15/0.5 um NMOS. MDIO1 is 0.15/1 um. MDIO2 is 0.15/10 um so that VB2 cannot charge past the balance before OUT2 has slewed into its load (review finding 12). MCAS1 is 2/0.5 um and MCAS2 1/0.5 um.
+The switches are small: MRST 0.15/0.5 um PMOS in its own n-well tied to VRST, MSW1 0.15/1 um PMOS, MSW2 0.15/1 um NMOS and MCLP2 0.15/0.5 um NMOS. MDIO1 is 0.15/1 um. MDIO2 is 0.15/5 um. In the schematic runs of runs/pixel_amp_sizing.md a 0.15/2 um MDIO2 let VB2 charge past the balance and dropped OUT2 to 0.50 V, as in design review 12, while 0.15/10 um left OUT2 near VDD and MLD2 out of saturation for several microseconds after PHI_C2 at ss 125 °C. MCAS1 is 2/0.5 um and MCAS2 1/0.5 um.
 
-Each CSTR is 11 um by 21.05 um of cap_cmim, 347 fF of area term and 2.6 fF of edge term, 350 fF in all. CC is 6 um by 6 um, 56 fF. A tt .ac run of CC into MIN2's gate and MCLP2's drain gives 0.946 of OUT1 at IN2 before layout.
+Each CSTR is 11 um by 21.05 um of cap_cmim, 347 fF of area term and 2.6 fF of edge term, 350 fF in all. CC is 6 um by 6 um, 56 fF, with its top plate on IN2 so that the large bottom plate stays off IN2. CSTR1 has its top plate on VB1 and CSTR2 on VB2.
 
 Charge gain by eq. 3
 --------------------
 
-With C_in plus the MIN1 gate at 46 fF, C_p at 0.15 fF and a stage 1 gain of 62, eq. 3 of "Design and operation of self-biased high-gain amplifier arrays for photon-counting sensors" gives C_eq = 0.15 + 46.15/62 = 0.89 fF, or 0.18 mV/e at OUT1. Times 0.946 at IN2 and 26 at OUT2 after 1 us, that is 4.4 mV/e, so 100 electrons would move OUT2 by about 440 mV, past the planned 350 mV swing. The charge bench is not built, so this is not yet a measured figure.
+With C_in plus the MIN1 gate at 46 fF, C_p at 0.15 fF and a stage 1 gain of 54, eq. 3 of "Design and operation of self-biased high-gain amplifier arrays for photon-counting sensors" gives C_eq = 0.15 + 46.15/54 = 1.00 fF, or 0.160 mV/e at OUT1. The stage 2 pole lies near 1 us, so one microsecond after injection OUT2 has reached most of 13 times the step at IN2. CC's 56 fF against about 6.4 fF at IN2 (2.4 fF of MIN2 gate, about 0.3 fF of MCLP2 drain and 3.7 fF of extracted wiring) passes 0.90 of OUT1 to IN2, so the charge gain is about 0.160 × 0.90 × 13, or 1.9 mV/e, and 100 electrons move OUT2 by about 190 mV, inside the planned 350 mV swing. The charge bench is not built, so this is not yet a measured figure.
 
 Leakage into IN
 ---------------
 
 The plan's 0.6 pA budget for leakage into IN is wrong by about 200 (review finding 15). 0.6 pA over 100 us is 375 electrons. Holding OUT2 to 5 mV over the frame at about 3 mV/e allows 1.7 electrons, or about 3 fA of net current into IN. MIN1's gate alone leaks 2.6 pA at the bias of the table above, so the budget is out of reach without cancellation, and the selfbias study is to record an attempt that cancels the MIN1 gate current.
 
+Benches
+-------
+
+The benches are Tcl deck writers in benches/, run by signoff as command benches on the extracted netlist at every locked corner. Each finds the cell's ports in the netlist it is given, adds the bias lines, clocks, C_in and the 2 pF column line of benches/frame.spice and benches/frame.tcl, runs ngspice with one thread, and prints its figures as name = value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Definition
+   * - selfbias
+     - sat_margin_v
+     - least VDS - VDSAT of MIN1, MCAS1, MLD1, MIN2, MCAS2 and MLD2 from 2 us after PHI_C2 falls to the frame end, read from each PSP instance, which is found by its drain, gate and source nets
+   * - selfbias
+     - settle_us
+     - last time after PHI_C2 falls at which OUT2 lies more than 5 mV from its frame-end level, interpolated between samples
+   * - selfbias
+     - settle_from_c1_us
+     - the same time counted from the PHI_C1_N release
+   * - selfbias
+     - idd_ua
+     - mean cell supply current over the last 10 us of the frame
+   * - selfbias
+     - out1_drift_mv
+     - largest movement of OUT1 from its level at the PHI_C2 falling edge
+   * - selfbias
+     - in_drift_mv
+     - movement of the floating IN node from the PHI_C2 falling edge to the frame end
+   * - ac
+     - gain_db
+     - \|OUT2/IN\| at 3 kHz with IN, VB1 and VB2 held at their frame-end levels and IN2 held through 1e13 H
+   * - ac
+     - stage1_gain_db, stage2_gain_db
+     - \|OUT1/IN\| and \|OUT2/IN2\| at 3 kHz
+   * - ac
+     - f_low_hz, f3db_khz
+     - 3 dB points below and above 3 kHz
+   * - ac
+     - op_agreement_mv
+     - largest difference of OUT1 and OUT2 between .op and the frame end; at 10 mV or more the bench gives no gain
+
+The holds of the ac bench are resistors that are 1e30 Ohm during the transient and 1 Ohm for .op and .ac. A 1 TOhm hold would move a node by a volt for each picoampere that leaks into it. IN2 keeps a 1e13 H inductor in series, so that it is held for .op and free above a fraction of a hertz.
+
+The charge, noise, supply and spread benches and the frozen kT/C draw are not built. When they are, they follow these rules from the design review.
+
+- The charge bench injects 50 and 100 electrons on IN 20 us after PHI_C2 falls, in two cells of one deck beside a third without injection, and reads each step 1 us after the injection and again at the frame end. gain_mv_per_e is the smallest of those incremental gains, so that a step that decays within the frame or clips at the OUT2 swing cannot pass (design review 13 and 14).
+- The kT/C draw for VB1 is applied just before PHI_C2 rises, after the stage 1 discharge, and the draw for VB2 at the end of its 2 us settling window, so that the discharge does not erase it (design review 16).
+
+Extracted results
+-----------------
+
+The figures below are from the signoff run recorded in runs/ci-time.md, on the Magic extraction with resistance and capacitance, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.2 V, 27 °C
+     - ss, 1.08 V, 125 °C
+     - ff, 1.32 V, -40 °C
+     - Row
+   * - sat_margin_v
+     - 0.062 (MIN1)
+     - -0.052 (MCAS2)
+     - 0.049 (MIN1)
+     - at least 0.05
+   * - settle_us
+     - 97.2
+     - 36.1
+     - 97.3
+     - at most 2
+   * - idd_ua at 1.32 V
+     - 8.07
+     - 8.67
+     - 7.02
+     - at most 20
+   * - gain_db
+     - 55.2
+     - 52.4
+     - 56.2
+     - at least 50
+   * - stage1_gain_db / stage2_gain_db
+     - 35.1 / 20.9
+     - 35.2 / 18.1
+     - 34.5 / 22.7
+     -
+   * - out1_drift_mv
+     - 59.6
+     - 30.0
+     - 99.7
+     -
+   * - in_drift_mv
+     - 4.5
+     - 1.9
+     - 7.7
+     -
+   * - final_out1_v / final_out2_v
+     - 0.464 / 0.844
+     - 0.555 / 0.720
+     - 0.396 / 1.018
+     -
+
+Over 40 mismatch samples at each corner the least saturation margin is -0.104 V (ss_hot, sample 5), and 65 of the 120 samples are under 50 mV. The gain and supply rows are met at every corner. The cell is 25.0 um by 30.05 um, 0.05 um over the 30 um stretch row in height.
+
 Selfbias study
 --------------
 
-The study of the settling row is not run yet. The first schematic runs show the hazard of review finding 1: after PHI_C2, OUT1 keeps rising as MDIO1 discharges VB1, IN2 follows, and OUT2 falls into the triode region of MCAS2 and MIN2. The figures of each corner are in the signoff run named in runs/ci-time.md, and the settling, saturation and gain rows stay on signoff/pending with those figures. No remedy has been tried yet, so none of the three attempts that an out-of-reach row needs is recorded.
+The study of the settling row is not run yet. The extracted runs show the hazard of design review 1: after PHI_C2, OUT1 keeps rising as MDIO1 discharges VB1, by 30 mV to 100 mV over the frame, IN2 follows, and OUT2 moves with it, so settle_us is 36 us to 97 us against a 2 us row. At ss 125 °C the same drift takes MCAS2 out of saturation. IN floats after reset and moves 1.9 mV to 7.7 mV over the frame, which is 540 to 2200 electrons on 46 fF. The settling and saturation rows stay on signoff/pending with these figures. No remedy has been tried yet, so none of the three attempts that an out-of-reach row needs is recorded.
