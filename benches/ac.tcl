@@ -8,6 +8,11 @@ namespace eval ac {
     variable henry [dict create in 0 vb1 0 vb2 0 in2 1e13]
     variable compared {out1 out2}
     variable read_at 3e3
+
+    # a small step on IN, read in the time domain as a second measure of the gain
+    variable step 1e-5
+    variable step_at 10e-6
+    variable step_read 50e-6
 }
 
 proc ac::run {} {
@@ -15,6 +20,9 @@ proc ac::run {} {
     variable henry
     variable compared
     variable read_at
+    variable step
+    variable step_at
+    variable step_read
     frame::check_gap
     set folder [frame::env SIGNOFF_DIR]
     set cell [frame::read_cell [frame::env SIGNOFF_NETLIST] pixel_amp]
@@ -26,7 +34,7 @@ proc ac::run {} {
 
     # holds, open during the transient
     foreach node $held {
-        set stimulus [expr {$node eq "in" ? " ac 1" : ""}]
+        set stimulus [expr {$node eq "in" ? " ac 1 pulse(0 0 0 1n 1n 1 2)" : ""}]
         if {[dict get $henry $node] > 0} {
             lappend lines "RHOLD_$node $node hold_l_$node 1e30"
             lappend lines "LHOLD_$node hold_l_$node hold_v_$node [dict get $henry $node]"
@@ -42,6 +50,11 @@ proc ac::run {} {
     foreach node [concat $held $compared] {
         lappend lines "let frame_$node = v($node)\[last\]"
         lappend lines "echo \"frame $node \$&frame_$node\""
+    }
+    # clocks stay at their frame-end levels for every later analysis
+    foreach {source node} {vphirst phi_rst_n vphic1 phi_c1_n vphic2 phi_c2} {
+        lappend lines "let clock_$node = v($node)\[last\]"
+        lappend lines "alter @$source\[pwl\] \[ 0 \$&clock_$node 1 \$&clock_$node \]"
     }
     foreach node $held {
         lappend lines "alter vhold_$node dc = frame_$node"
@@ -60,6 +73,21 @@ proc ac::run {} {
     lappend lines "set wr_vecnames"
     lappend lines "option numdgt=9"
     lappend lines "wrdata $table gain gain1 gain2"
+    lappend lines "setplot tran1"
+    lappend lines "let step_low = frame_in"
+    lappend lines "let step_high = frame_in + $step"
+    lappend lines "option reltol=1e-6 vntol=1e-9"
+
+    # the same run without the step takes out any residual movement of OUT2
+    foreach {run level} {rest step_low moved step_high} {
+        lappend lines "setplot tran1"
+        lappend lines "alter @vhold_in\[pulse\] \[ \$&step_low \$&$level $step_at 10n 10n 1 2 \]"
+        lappend lines "tran 20n [expr {$step_at + $step_read}]"
+        lappend lines "meas tran ${run}_before find v(out2) at=$step_at"
+        lappend lines "meas tran ${run}_after find v(out2) at=[expr {$step_at + $step_read}]"
+        lappend lines "let ${run}_change = ${run}_after - ${run}_before"
+        lappend lines "echo \"$run change \$&${run}_change\""
+    }
     lappend lines ".endc"
     lappend lines ".end"
     frame::write $deck $lines
@@ -92,7 +120,23 @@ proc ac::run {} {
         expr {20 * log10([measure::value_at $frequencies [measure::column $data $name] $read_at])}
     }]
 
+    # the step must agree with the .ac reading in size and sense
+    foreach run {rest moved} {
+        if {![regexp -line "^$run change (\\S+)\\s*$" $log -> change($run)]} {
+            error "ac: the log has no $run change of OUT2"
+        }
+    }
+    set step_gain [expr {($change(moved) - $change(rest)) / $step}]
+    if {$step_gain <= 0} {
+        error "ac: OUT2 moved against IN on a small step (gain $step_gain)"
+    }
+    set step_db [expr {20 * log10($step_gain)}]
+    if {abs($step_db - [lindex $db 0]) > 1.0} {
+        error "ac: the step gain of [format %.2f $step_db] dB and the .ac gain of [format %.2f [lindex $db 0]] dB differ by more than 1 dB"
+    }
+
     frame::figure gain_db [lindex $db 0]
+    frame::figure step_gain_db $step_db
     frame::figure stage1_gain_db [lindex $db 1]
     frame::figure stage2_gain_db [lindex $db 2]
     frame::figure f3db_khz [expr {$upper / 1e3}]

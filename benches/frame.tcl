@@ -227,12 +227,21 @@ proc frame::ngspice {deck} {
     if {$status} {
         error "frame: ngspice failed on $deck; see $log"
     }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted} $line]} {
-            error "frame: ngspice reported: [string trim $line] (see $log)"
-        }
+    set first [frame::log_error $text]
+    if {$first ne ""} {
+        error "frame: ngspice reported: $first (see $log)"
     }
     return $text
+}
+
+# the first line of an ngspice log that voids the run, or nothing
+proc frame::log_error {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|timestep too small|simulation\(s\) aborted|failed!} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
 }
 
 proc frame::figure {name value} {

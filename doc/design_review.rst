@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18 and 19 from the first schematic runs of this project, and findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes). That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
+The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18, 19 and 25 from the project's own runs, and findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes). That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,8 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
      - minor
      - op_agreement_mv is taken over OUT1 and OUT2 alone.
      - ac bench
+   * - 25
+     - After the transient, .op, .ac and a second transient took the clock sources at their levels at time 0, with PHI_RST_N low. The second transient ran the whole clock sequence again, and a step read from it came out 1.2 dB under the .ac gain at tt.
+     - major
+     - The ac bench sets each clock source to its frame-end level after the transient. It also reads the gain from a 10 uV step in the time domain, less a twin run without the step, and fails when that lies more than 1 dB from gain_db. At the three corners of the extracted run the two agree within 0.13 dB.
+     - ac bench, step_gain_db

@@ -177,6 +177,9 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
      - gain_db
      - \|OUT2/IN\| at 3 kHz with IN, VB1 and VB2 held at their frame-end levels and IN2 held through 1e13 H
    * - ac
+     - step_gain_db
+     - OUT2 change 50 us after a 10 uV step on IN, less the change of the same run without the step, at the same frozen bias; the bench fails when it lies more than 1 dB from gain_db or has the wrong sense
+   * - ac
      - stage1_gain_db, stage2_gain_db
      - \|OUT1/IN\| and \|OUT2/IN2\| at 3 kHz
    * - ac
@@ -186,7 +189,7 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
      - op_agreement_mv
      - largest difference of OUT1 and OUT2 between .op and the frame end; at 10 mV or more the bench gives no gain
 
-The holds of the ac bench are resistors that are 1e30 Ohm during the transient and 1 Ohm for .op and .ac. A 1 TOhm hold would move a node by a volt for each picoampere that leaks into it. IN2 keeps a 1e13 H inductor in series, so that it is held for .op and free above a fraction of a hertz.
+The holds of the ac bench are resistors that are 1e30 Ohm during the transient and 1 Ohm for .op, .ac and the step runs, and the clocks are held at their frame-end levels for those analyses. A 1 TOhm hold would move a node by a volt for each picoampere that leaks into it. IN2 keeps a 1e13 H inductor in series, so that it is held for .op and free above a fraction of a hertz.
 
 The charge, noise, supply and spread benches and the frozen kT/C draw are not built. When they are, they follow these rules from the design review.
 

@@ -1,0 +1,40 @@
+# CI time
+
+All times were taken on 22 Dec 2026 on this project's development machine (8 cores), from fresh clones of main with an empty HOME.
+
+## One extracted selfbias run
+
+The tt run folder of `signoff sim signoff/pixel_amp.toml selfbias --corner tt --samples 0` gave the extracted netlist (Magic extraction with resistance and capacitance, 276 parasitic elements) and the header. The bench was then run alone with the same environment:
+
+```
+PDK=ihp-sg13g2 SPICE_USERINIT_DIR=<run>/spice SIGNOFF_DIR=<copy> SIGNOFF_HEADER=<copy>/header.spice \
+SIGNOFF_NETLIST=<copy>/cells.spice /usr/bin/time -f "wall %e s" tclsh benches/selfbias.tcl
+```
+
+It took 1.93 s of wall time, ngspice and the Tcl reading of the table together. The ac bench took 1.44 s the same way before the step check was added, and about 3.4 s with it.
+
+## Whole CI run
+
+```
+git clone /work/main /tmp/kp/ci2 && cd /tmp/kp/ci2
+time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
+```
+
+| cores | wall time | of which `make test` |
+|---|---|---|
+| 2 (taskset -c 0,1) | 6 min 34 s | 392 s |
+| 8 | 2 min 25 s | 143 s |
+
+The 2-core run is the one that counts against the 60 minute limit. It ran the unit tests, the netlist and layout, and the whole `signoff run signoff/pixel_amp.toml`: DRC, LVS, extraction, 126 selfbias runs (40 samples and the nominal run at each of the three corners, and the three 1.32 V runs of the supply row), 3 ac runs, and the faults load_min_length, diode_drain_open and diode_drain_open_lvs, of which the faults check took 260 s. The timed runs were made before the step check was added to the ac bench, which adds about 2 s to each ac run.
+
+## The plan's CI table, restated
+
+The plan budgets 35 minutes for the pixel_amp signoff run. At about 2 s per extracted selfbias run, the 250 transients of the full plan (with the diode_drain_open rerun) take about 4 minutes of one core, so the measured table is:
+
+| step | time on 2 cores |
+|---|---|
+| netlist and layout | under 5 s |
+| unit tests | under 5 s |
+| signoff run, pixel_amp, as built today | 6 min 20 s |
+| all 18 tables, the sizer and the prediction check | not built |
+| signoff run, column_mux | not built |
