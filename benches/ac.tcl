@@ -2,22 +2,26 @@ source [file join [file dirname [info script]] frame.tcl]
 
 namespace eval ac {
     # a hold of 1 TOhm would move these nodes by volts under picoampere leakage, so each is
-    # held through a resistor switched from 1e30 to 1 Ohm after the transient; IN, VB1 and VB2
-    # are then fixed, and IN2 keeps a 1e13 H inductor so it is free above a fraction of a hertz
+    # held through a resistor switched down from 1e30 Ohm after the transient. IN, VB1 and VB2
+    # are then fixed, and IN2 keeps a 1e13 H inductor so it is free above a fraction of a hertz.
+    # IN2's resistor is 1 MOhm, because through 1 Ohm the few picoamperes of its DC current are
+    # lost in ngspice's voltage tolerance and a later transient starts with IN2 out of balance
     variable held {in vb1 vb2 in2}
     variable henry [dict create in 0 vb1 0 vb2 0 in2 1e13]
+    variable ohm [dict create in 1 vb1 1 vb2 1 in2 1e6]
     variable compared {out1 out2}
     variable read_at 3e3
 
     # a small step on IN, read in the time domain as a second measure of the gain
     variable step 1e-5
-    variable step_at 10e-6
+    variable step_at 60e-6
     variable step_read 50e-6
 }
 
 proc ac::run {} {
     variable held
     variable henry
+    variable ohm
     variable compared
     variable read_at
     variable step
@@ -58,7 +62,7 @@ proc ac::run {} {
     }
     foreach node $held {
         lappend lines "alter vhold_$node dc = frame_$node"
-        lappend lines "alter rhold_$node resistance = 1"
+        lappend lines "alter rhold_$node resistance = [dict get $ohm $node]"
     }
     lappend lines "op"
     foreach node $compared {
@@ -76,18 +80,19 @@ proc ac::run {} {
     lappend lines "setplot tran1"
     lappend lines "let step_low = frame_in"
     lappend lines "let step_high = frame_in + $step"
-    lappend lines "option reltol=1e-6 vntol=1e-9"
+    lappend lines "option reltol=1e-5 vntol=1e-8"
 
-    # the same run without the step takes out any residual movement of OUT2
-    foreach {run level} {rest step_low moved step_high} {
-        lappend lines "setplot tran1"
-        lappend lines "alter @vhold_in\[pulse\] \[ \$&step_low \$&$level $step_at 10n 10n 1 2 \]"
-        lappend lines "tran 20n [expr {$step_at + $step_read}]"
-        lappend lines "meas tran ${run}_before find v(out2) at=$step_at"
-        lappend lines "meas tran ${run}_after find v(out2) at=[expr {$step_at + $step_read}]"
-        lappend lines "let ${run}_change = ${run}_after - ${run}_before"
-        lappend lines "echo \"$run change \$&${run}_change\""
-    }
+    # OUT2 may still ramp on picoamperes at IN2, so the change over the same span before
+    # the step is taken off the change after it
+    lappend lines "setplot tran1"
+    lappend lines "alter @vhold_in\[pulse\] \[ \$&step_low \$&step_high $step_at 10n 10n 1 2 \]"
+    lappend lines "tran 20n [expr {$step_at + $step_read}]"
+    lappend lines "meas tran out2_start find v(out2) at=[expr {$step_at - $step_read}]"
+    lappend lines "meas tran out2_before find v(out2) at=$step_at"
+    lappend lines "meas tran out2_after find v(out2) at=[expr {$step_at + $step_read}]"
+    lappend lines "let drift = out2_before - out2_start"
+    lappend lines "let change = out2_after - out2_before"
+    lappend lines "echo \"step drift \$&drift change \$&change\""
     lappend lines ".endc"
     lappend lines ".end"
     frame::write $deck $lines
@@ -121,12 +126,10 @@ proc ac::run {} {
     }]
 
     # the step must agree with the .ac reading in size and sense
-    foreach run {rest moved} {
-        if {![regexp -line "^$run change (\\S+)\\s*$" $log -> change($run)]} {
-            error "ac: the log has no $run change of OUT2"
-        }
+    if {![regexp -line {^step drift (\S+) change (\S+)\s*$} $log -> drift change]} {
+        error "ac: the log has no step response of OUT2"
     }
-    set step_gain [expr {($change(moved) - $change(rest)) / $step}]
+    set step_gain [expr {($change - $drift) / $step}]
     if {$step_gain <= 0} {
         error "ac: OUT2 moved against IN on a small step (gain $step_gain)"
     }
@@ -137,6 +140,7 @@ proc ac::run {} {
 
     frame::figure gain_db [lindex $db 0]
     frame::figure step_gain_db $step_db
+    frame::figure step_drift_mv [expr {$drift * 1e3}]
     frame::figure stage1_gain_db [lindex $db 1]
     frame::figure stage2_gain_db [lindex $db 2]
     frame::figure f3db_khz [expr {$upper / 1e3}]

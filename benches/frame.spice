@@ -7,11 +7,11 @@
 .subckt pixel_bias VDD VSS VRST VRST2 VCASP VCASN
 XREP1 VRST VRST VDD VDD sg13_lv_pmos w={w_min1} l={l_min1} ng=1 m=1
 IREF1 VRST VSS {i_stage1}
-XCASP VCASP VCASP VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+XCASP VCASP VCASP VDD VDD sg13_lv_pmos w=0.4u l=0.5u ng=1 m=1
 IREF2 VCASP VSS {i_stage1}
 XREP2 VRST2 VRST2 VSS VSS sg13_lv_nmos w={w_min2} l={l_min2} ng=1 m=1
 IREF3 VDD VRST2 {i_stage2}
-XCASN VCASN VCASN VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1
+XCASN VCASN VCASN VSS VSS sg13_lv_nmos w=0.25u l=2u ng=1 m=1
 IREF4 VDD VCASN {i_stage2}
 .ends
 

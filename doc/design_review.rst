@@ -50,7 +50,7 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
    * - 8
      - A prediction check that writes its own misses to the pending list passes the swapped_columns fault.
      - major
-     - The pending list is kept by hand and the check never writes it. Not built.
+     - The prediction check is to read signoff/pending and never write it. Not built.
      - not yet
    * - 9
      - IN to OUT2 coupling is in phase with IN at a gain near 1000 and closes a latching loop at about 0.05 fF.
