@@ -110,12 +110,12 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
    * - 20
      - With the hand sizes and the plan's VCASP replica, MIN1 keeps only 14 mV to 20 mV of VDS - VDSAT at the three corners, and MCAS1 0.3 mV at ss 125 °C, where OUT1 self-biases at 0.62 V and leaves 0.46 V for a stack that needs 0.54 V.
      - critical
-     - MLD1 was widened to 1.2/3 um, which lowers VB1 and so OUT1, and the VCASP replica was narrowed to 0.3/0.5 um. MIN1 still keeps only about 50 mV to 75 mV on the schematic, so the sizer must size MIN1 and MCAS1 for their gm/ID targets.
+     - MLD1 was widened to 1.2/3 um, which lowers VB1 and so OUT1, and MCAS1 to 6/0.5 um for a lower vdsat, with the VCASP diode resized to match (runs/pixel_amp_sizing.md). On the extracted cell the nominal margins of MIN1 and MCAS1 are now 26 mV to 86 mV, and MCAS1 is still the worst device in 22 of the 40 ss 125 °C samples, so the sizer must size MIN1 and MCAS1 for their gm/ID targets.
      - selfbias bench, sat_min1_v and sat_mcas1_v
    * - 21
      - With a fixed 4 us gap, OUT1 still rises 22 mV after PHI_C2 at tt. With a stage 2 gain near 200, OUT2 falls from 1.10 V to 0.18 V and MCAS2 leaves saturation. A 34 us gap holds OUT1 to 1 mV but makes the cell usable only 40 us after the first clock.
      - critical
-     - The gap stays at 4 us. Stage 2 was cut to about 20 dB (MIN2 0.3/1 um, MLD2 0.3/0.13 um), so 26 mV to 38 mV of OUT1 drift leaves OUT2 in saturation at tt and ff -40 °C. ss 125 °C still fails, and the settling row stays open until a stage 1 remedy bounds the drift.
+     - The gap stays at 4 us. Stage 2 was cut to about 20 dB (MIN2 0.3/1 um, MLD2 0.3/0.13 um) and its cascode widened to 2/0.5 um, so 30 mV to 100 mV of OUT1 drift leaves OUT2 in saturation at tt and ff -40 °C. At ss 125 °C MCAS2 still leaves saturation in 15 of 40 samples, and the settling row stays open until a stage 1 remedy bounds the drift.
      - selfbias bench, out1_drift_mv, sat_margin_v and settle_us
    * - 22
      - No lv input device meets a 3 fA IN budget. MIN1's gate alone leaks 1.3 pA to 10 pA over the corners, and its shot noise over 100 us is about 42 e rms, so the 3 e noise row is out of reach with this input.

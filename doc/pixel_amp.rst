@@ -75,7 +75,7 @@ The gap is fixed for every corner and bench. A longer gap would let settle_us re
 Bias lines
 ----------
 
-The benches build the bias lines with kit transistors and ideal reference currents, which stay in the bench. VRST is the gate of a diode-connected replica of MIN1 carrying the stage 1 current (6 uA) from VDD, so that MIN1 carries that current after reset whatever the supply. VRST2 is a replica of MIN2 carrying 4 uA to VSS. VCASP comes from a 0.4/0.5 um PMOS diode at 6 uA and VCASN from a 0.15/1 um NMOS diode at 4 uA.
+The benches build the bias lines with kit transistors and ideal reference currents, which stay in the bench. VRST is the gate of a diode-connected replica of MIN1 carrying the stage 1 current (6 uA) from VDD, so that MIN1 carries that current after reset whatever the supply. VRST2 is a replica of MIN2 carrying 4 uA to VSS. VCASP comes from a 0.4/0.5 um PMOS diode at 6 uA and VCASN from a 0.25/2 um NMOS diode at 4 uA. These two diodes were sized in the runs of runs/pixel_amp_sizing.md to share the headroom between each input device and its cascode over the three corners.
 
 Hand sizes
 ----------
@@ -130,7 +130,7 @@ MIN1 keeps the 3/0.5 um of the plan. At 6 uA it runs at gm/ID of 11 S/A, below t
 
 With the cascode, the stage 1 output conductance is set by MLD1, so the stage 1 gain is about gm(MIN1)/gds(MLD1) = 64.5/1.20, or 54 (35 dB), below the 40 dB target. Stage 2 was cut to about 20 dB on purpose. Its gain is about gm(MIN2)/gds(MLD2) = 24.8/1.88, or 13 (22 dB). OUT1 still rises by tens of millivolts after PHI_C2, and a stage 2 gain near 200 turned that into a fall of OUT2 to the triode region of MCAS2 (design review 21). The 2 pF column line puts the stage 2 pole near 1.9 uS / (2π · 2 pF), or 150 kHz.
 
-The switches are small: MRST 0.15/0.5 um PMOS in its own n-well tied to VRST, MSW1 0.15/1 um PMOS, MSW2 0.15/1 um NMOS and MCLP2 0.15/0.5 um NMOS. MDIO1 is 0.15/1 um. MDIO2 is 0.15/5 um. In the schematic runs of runs/pixel_amp_sizing.md a 0.15/2 um MDIO2 let VB2 charge past the balance and dropped OUT2 to 0.50 V, as in design review 12, while 0.15/10 um left OUT2 near VDD and MLD2 out of saturation for several microseconds after PHI_C2 at ss 125 °C. MCAS1 is 2/0.5 um and MCAS2 1/0.5 um.
+The switches are small: MRST 0.15/0.5 um PMOS in its own n-well tied to VRST, MSW1 0.15/1 um PMOS, MSW2 0.15/1 um NMOS and MCLP2 0.15/0.5 um NMOS. MDIO1 is 0.15/1 um. MDIO2 is 0.15/4 um. In the schematic runs of runs/pixel_amp_sizing.md a 0.15/2 um MDIO2 let VB2 charge past the balance and dropped OUT2 to 0.50 V, as in design review 12, while 0.15/10 um left OUT2 near VDD and MLD2 out of saturation for several microseconds after PHI_C2 at ss 125 °C. The cascodes are wide for a low vdsat, MCAS1 6/0.5 um and MCAS2 2/0.5 um, because at ss 125 °C and 1.08 V each stack has only about 0.5 V above its self-biased output.
 
 Each CSTR is 11 um by 21.05 um of cap_cmim, 347 fF of area term and 2.6 fF of edge term, 350 fF in all. CC is 6 um by 6 um, 56 fF, with its top plate on IN2 so that the large bottom plate stays off IN2. CSTR1 has its top plate on VB1 and CSTR2 on VB2.
 

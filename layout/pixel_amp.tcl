@@ -266,6 +266,13 @@ proc draw {} {
     place MCAS1 [expr {$cas1Left + $column1 - [pinx MCAS1 S]}] $cas1Bottom
     lassign [bounds MCAS1] cas1Left cas1Bottom cas1Right cas1Top
 
+    # a wide cascode reaches back over the reset switch, whose well is on VRST
+    lassign [bounds MRST] - - resetRight resetTop
+    if {$cas1Left < $resetRight + $wellGap && $cas1Bottom < $resetTop + $wellGap} {
+        place MCAS1 $cas1Left [expr {$resetTop + $wellGap}]
+        lassign [bounds MCAS1] cas1Left cas1Bottom cas1Right cas1Top
+    }
+
     # stage 1 load and diode, split about the OUT1 riser
     set loadRow [expr {$cas1Top + $gap}]
     lassign [bounds MLD1] left bottom right top

@@ -1,6 +1,6 @@
 # pixel_amp hand sizing runs
 
-These runs chose the hand sizes of design/pixel_amp.sizes. Each line is one `signoff sim signoff/pixel_amp.toml selfbias --schematic --corner C --samples 0` at tt, ss_hot and ff_cold, on the xschem netlist with the sizes file edited as shown. The runs were made on 22 Dec 2026 with the 4 us gap and the bench of this commit, before layout. Each step keeps the change of the step above it.
+These runs chose the hand sizes of design/pixel_amp.sizes. In the schematic steps each line is one `signoff sim signoff/pixel_amp.toml selfbias --schematic --corner C --samples 0` at tt, ss_hot and ff_cold, on the xschem netlist with the sizes file edited as shown. The runs were made on 22 Dec 2026 with the 4 us gap and the bench of this commit, before layout. Each step keeps the change of the step above it.
 
 | step | change | sat_margin_v tt / ss_hot / ff_cold (V) | final_out2_v tt / ss_hot / ff_cold (V) |
 |---|---|---|---|
@@ -13,5 +13,20 @@ These runs chose the hand sizes of design/pixel_amp.sizes. Each line is one `sig
 | 5b | step 4a with MLD1 1.2/3, kept | 0.061 / -0.086 / 0.036 | 0.794 / 0.700 / 0.942 |
 
 In step 1 the worst device is MCAS2 at every corner: OUT2 falls into its triode region after PHI_C2 as OUT1 rises. Step 2 cuts the stage 2 gain to about 20 dB, after which OUT2 stays above 0.7 V. In step 4b VB2 charges past its balance before OUT2 can slew into 2 pF, and OUT2 ends at 0.50 V at tt. At ss_hot the worst device of steps 4 and 5 is MCAS2, with OUT2 near 0.70 V at 1.08 V.
+
+## Extracted steps
+
+After layout the runs moved to the extracted netlist: the same command without `--schematic`, after `make netlist layout`, so each line is a new Magic extraction with resistance and capacitance. The runs start from step 5b. Columns give the least margin with its device.
+
+| step | change | sat_margin_v tt / ss_hot / ff_cold (V) | gain_db tt / ss_hot / ff_cold |
+|---|---|---|---|
+| 6 | step 5b as laid out | 0.062 MIN1 / -0.052 MCAS2 / 0.049 MIN1 | 55.2 / 52.4 / 56.2 |
+| 7 | MCAS1 6/0.5 | 0.079 MLD2 / -0.049 MCAS2 / 0.109 MIN1 | 55.5 / 52.7 / 56.6 |
+| 8 | VCASP diode 0.4/0.5, VCASN diode 0.2/2 | 0.077 MLD2 / 0.015 MLD2 / 0.072 MIN1 | 55.3 / 53.1 / 56.4 |
+| 9 | MDIO2 0.15/4, MCAS2 2/0.5 | 0.086 MIN1 / -0.024 MCAS2 / 0.072 MIN1 | 55.8 / 53.4 / 57.1 |
+| 10 | VCASN diode 0.25/2, kept | 0.075 MIN2 / 0.026 MCAS1 / 0.072 MIN1 | 55.8 / 53.3 / 57.1 |
+| 11 | step 10 with MLD1 2.4/3 instead | 0.056 MIN2 / 0.029 MCAS2 / 0.074 MIN2 | 53.5 / 50.2 / 54.8 |
+
+A VCASN diode of 0.3/2 um at step 9 moved about 0.14 V of margin from MIN2 to MCAS2 and left MIN2 with 0.045 V at tt. The whole spec check, `signoff run signoff/pixel_amp.toml --only spec`, with 40 mismatch samples at each corner, gave a least margin of -0.104 V with 65 of 120 samples under 50 mV at step 6, -0.041 V with 42 under at step 10, and -0.171 V with 54 under at step 11. At step 10, 41 of the 42 failing samples are at ss_hot, where MCAS1 (22) and MCAS2 (15) run out of headroom at 1.08 V.
 
 The single-transistor figures of doc/pixel_amp.rst come from runs/pixel_amp_devices.spice, run as `ngspice -b runs/pixel_amp_devices.spice` with the kit's .spiceinit and PDK=ihp-sg13g2.
