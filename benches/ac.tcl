@@ -148,7 +148,10 @@ proc ac::run {} {
     frame::figure op_agreement_mv [expr {$agreement * 1e3}]
 }
 
-if {[catch {ac::run} message]} {
-    puts stderr $message
-    exit 1
+# run only when started as a command, so the tests can load the procedures
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {ac::run} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

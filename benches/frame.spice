@@ -1,4 +1,4 @@
-* pixel_amp bench frame: bias lines, supplies and loads shared by the benches
+* pixel_amp bench frame: bias lines and supplies shared by the benches
 * the replicas take the sizes of MIN1 and MIN2 from the sizes file
 * the reference currents are the only ideal elements, and they stay in the bench
 
@@ -19,7 +19,3 @@ IREF4 VDD VCASN {i_stage2}
 VCELL vdd_cell 0 {vdd}
 VBIAS vdd_bias 0 {vdd}
 XBIAS vdd_bias 0 vrst vrst2 vcasp vcasn pixel_bias
-
-* detector node and column line
-CIN in 0 36f
-CCOL out2 0 2p

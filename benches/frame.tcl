@@ -23,6 +23,9 @@ namespace eval frame {
         MLD2  pmos OUT2 VB2   VDD
     }
 
+    # ports that each cell of a bench has to itself
+    variable own_ports {IN OUT1 OUT2 VB1 VB2 IN2}
+
     # bench nets for the cell's ports
     variable port_nets [dict create \
         IN in OUT1 out1 OUT2 out2 PHI_RST_N phi_rst_n PHI_C1_N phi_c1_n \
@@ -174,9 +177,11 @@ proc frame::amplifier_type {device} {
     return [lindex $amplifiers [expr {$position + 1}]]
 }
 
-# title, models, cell, bias frame, clocks and the device under test
-proc frame::deck_head {title cell} {
+# title, models, cell, bias frame, clocks and one cell for each suffix, each with its
+# own detector capacitance and column line
+proc frame::deck_head {title cell {suffixes {""}}} {
     variable port_nets
+    variable own_ports
     sizes::load [file join $frame::root design pixel_amp.sizes]
     set edges [frame::edges]
     set reset [frame::time reset]
@@ -199,14 +204,19 @@ proc frame::deck_head {title cell} {
         [expr {$c2 + $pulse}] {vdd} [expr {$c2 + $pulse + $edge}] 0)"
     lappend lines ""
 
-    set nets {}
-    foreach port [dict get $cell ports] {
-        if {![dict exists $port_nets $port]} {
-            error "frame: the bench has no net for port $port"
+    foreach suffix $suffixes {
+        set nets {}
+        foreach port [dict get $cell ports] {
+            if {![dict exists $port_nets $port]} {
+                error "frame: the bench has no net for port $port"
+            }
+            set net [dict get $port_nets $port]
+            lappend nets [expr {$port in $own_ports ? "$net$suffix" : $net}]
         }
-        lappend nets [dict get $port_nets $port]
+        lappend lines "XDUT$suffix $nets pixel_amp"
+        lappend lines "CIN$suffix in$suffix 0 36f"
+        lappend lines "CCOL$suffix out2$suffix 0 2p"
     }
-    lappend lines "XDUT $nets pixel_amp"
     return $lines
 }
 

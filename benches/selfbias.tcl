@@ -93,7 +93,10 @@ proc selfbias::run {} {
     puts "worst device: $worst"
 }
 
-if {[catch {selfbias::run} message]} {
-    puts stderr $message
-    exit 1
+# run only when started as a command, so the tests can load the procedures
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {selfbias::run} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

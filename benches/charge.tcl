@@ -1,0 +1,189 @@
+source [file join [file dirname [info script]] frame.tcl]
+
+namespace eval charge {
+    variable electron 1.602176634e-19
+
+    # injected charges, each on its own cell beside one cell without injection
+    variable counts {50 100}
+    variable inject_after 20e-6
+    variable inject_width 10e-9
+    variable read_after 1e-6
+
+    # net pairs whose coupling capacitance is printed, in aF
+    variable couplings {c_in_out2_af {IN OUT2} c_in_out1_af {IN OUT1} c_in_n2_af {IN N2}}
+}
+
+# sum of the capacitors between two nets of one subcircuit, in farads
+proc charge::coupling {path cell first second} {
+    set total 0.0
+    set inside 0
+    set number 0
+    foreach line [frame::logical_lines $path] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            set inside [string equal -nocase [lindex $words 1] $cell]
+            continue
+        }
+        if {$head eq ".ends" || !$inside || [string index $head 0] ne "c"} {
+            continue
+        }
+        if {[llength $words] < 4} {
+            error "charge: $path:$number: a capacitor needs two nets and a value: $line"
+        }
+        set nets [lsort [lmap net [lrange $words 1 2] {frame::base_net $net}]]
+        if {$nets ne [lsort [list $first $second]]} {
+            continue
+        }
+        set value [charge::farads [lindex $words 3]]
+        if {$value eq ""} {
+            error "charge: $path:$number: cannot read the value [lindex $words 3]"
+        }
+        set total [expr {$total + $value}]
+    }
+    return $total
+}
+
+# a SPICE value with an optional scale suffix, or nothing if it is not one
+proc charge::farads {word} {
+    set scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $word -> number suffix]} {
+        return ""
+    }
+    set suffix [string tolower $suffix]
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    if {[string match meg* $suffix]} {
+        return [expr {$number * 1e6}]
+    }
+    set letter [string index $suffix 0]
+    if {![dict exists $scales $letter]} {
+        return ""
+    }
+    return [expr {$number * [dict get $scales $letter]}]
+}
+
+# the smallest gain of the list, with the reading that gave it
+proc charge::smallest {gains} {
+    if {![dict size $gains]} {
+        error "charge: no gains to compare"
+    }
+    set least {}
+    foreach name [lsort [dict keys $gains]] {
+        set value [dict get $gains $name]
+        if {![llength $least] || $value < [lindex $least 1]} {
+            set least [list $name $value]
+        }
+    }
+    return $least
+}
+
+# time from the reading at which a decaying difference first falls to 1/e of it
+proc charge::decay_time {times values from} {
+    set start [measure::value_at $times $values $from]
+    set level [expr {abs($start) / exp(1.0)}]
+    foreach t $times value $values {
+        if {$t > $from && abs($value) <= $level} {
+            return [expr {$t - $from}]
+        }
+    }
+    return [expr {[lindex $times end] - $from}]
+}
+
+proc charge::run {} {
+    variable electron
+    variable counts
+    variable inject_after
+    variable inject_width
+    variable read_after
+    variable couplings
+    frame::check_gap
+    set folder [frame::env SIGNOFF_DIR]
+    set netlist [frame::env SIGNOFF_NETLIST]
+    set cell [frame::read_cell $netlist pixel_amp]
+    set edges [frame::edges]
+    set end [dict get $edges end]
+    set inject [expr {[dict get $edges c2_fall] + $inject_after}]
+    set read [expr {$inject + $inject_width + $read_after}]
+
+    set suffixes [list ""]
+    foreach count $counts {
+        lappend suffixes _$count
+    }
+    set deck [file join $folder charge.spice]
+    set table [file join $folder charge.txt]
+    set lines [frame::deck_head "* pixel_amp charge bench" $cell $suffixes]
+
+    # electrons leave IN as a short current pulse
+    foreach count $counts {
+        set current [expr {$count * $electron / $inject_width}]
+        lappend lines "IINJ_$count in_$count 0 pulse(0 $current $inject 1n 1n [expr {$inject_width - 1e-9}] 1)"
+    }
+
+    set vectors {}
+    foreach suffix $suffixes {
+        lappend vectors v(out1$suffix) v(out2$suffix)
+    }
+    lappend lines ".save [join $vectors]"
+    lappend lines ".tran 20n $end"
+    lappend lines ".control"
+    lappend lines "run"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "option numdgt=9"
+    lappend lines "wrdata $table [join $vectors]"
+    lappend lines ".endc"
+    lappend lines ".end"
+    frame::write $deck $lines
+    frame::ngspice $deck
+
+    set data [measure::read_table $table]
+    set times [measure::column $data time]
+    set reference [measure::column $data v(out2)]
+
+    # OUT2 falls for electrons, so a gain in the right sense is positive
+    set gains [dict create]
+    set previous 0
+    set previous_end 0
+    foreach count $counts {
+        set out2 [measure::column $data v(out2_$count)]
+        set difference [lmap a $out2 b $reference {expr {$a - $b}}]
+        set change [measure::value_at $times $difference $read]
+        set change_end [measure::value_at $times $difference $end]
+        set step [expr {$count - $previous}]
+        dict set gains ${count}e_1us [expr {-($change - $previous) / $step * 1e3}]
+        dict set gains ${count}e_end [expr {-($change_end - $previous_end) / $step * 1e3}]
+        set previous $change
+        set previous_end $change_end
+        set largest $difference
+    }
+    lassign [charge::smallest $gains] reading gain
+
+    set count [lindex $counts end]
+    set out1 [lmap a [measure::column $data v(out1_$count)] b [measure::column $data v(out1)] {expr {$a - $b}}]
+    set out1_change [measure::value_at $times $out1 $read]
+
+    frame::figure gain_mv_per_e $gain
+    dict for {name value} $gains {
+        frame::figure gain_${name}_mv_per_e $value
+    }
+    frame::figure out1_uv_per_e [expr {$out1_change / $count * 1e6}]
+    frame::figure hold_us [expr {[charge::decay_time $times $largest $read] * 1e6}]
+    dict for {figure pair} $couplings {
+        frame::figure $figure [expr {[charge::coupling $netlist pixel_amp {*}$pair] * 1e18}]
+    }
+    puts "smallest gain: $reading"
+}
+
+# run only when started as a command, so the tests can load the procedures
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {charge::run} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
