@@ -55,8 +55,8 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
    * - 9
      - IN to OUT2 coupling is in phase with IN at a gain near 1000 and closes a latching loop at about 0.05 fF.
      - major
-     - OUT2 leaves the cell on the side away from IN, and the charge bench is to print the extracted couplings. The charge bench is not built.
-     - not yet
+     - OUT2 leaves the cell on the side away from IN, and the charge bench prints the extracted IN to OUT2, OUT1 and N2 couplings, which are 0 aF at all three corners. The output_near_input fault is not built.
+     - charge bench, c_in_out2_af, c_in_out1_af and c_in_n2_af
    * - 10
      - The CI time counted only half of the selfbias transients.
      - major
@@ -75,18 +75,18 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
    * - 13
      - With a leakage balance fast enough to settle in 2 us, a 100 e step is gone long before the frame ends, yet a read 1 us after injection still passes the charge row.
      - major
-     - The charge bench must read 1 us after injection and again at the frame end and report the smaller gain. Not built.
-     - not yet
+     - The charge bench reads each step 1 us after injection and at the frame end and reports the smallest gain. On the extracted cell a held step is gone within 9 us to 26 us, so the charge row fails at every corner and stays listed.
+     - charge bench, gain_mv_per_e and hold_us
    * - 14
      - With every in-phase coupling at its budget, the IN load shrinks to about 15 fF, 100 e clip OUT2, and a clipped step still reads above 1 mV/e.
      - major
-     - The sizer must budget the sum of the in-phase terms, N2 included, at the highest-gain corner, and the charge bench must inject 50 e and 100 e and report the smaller incremental gain. Not built.
-     - not yet
+     - The charge bench injects 50 e and 100 e and takes the second 50 e on their own. At tt the second 50 e give 0.55 mV/e against 1.05 mV/e for the first. The sizer's budget of the in-phase terms is not built.
+     - charge bench; not yet for the sizer
    * - 15
      - The 0.6 pA budget for leakage into IN lets 375 electrons in over 100 us. Holding OUT2 to 5 mV allows about 3 fA.
      - critical
-     - The budget is corrected to 3 fA net into IN. The study with IN floating and an attempt that cancels the MIN1 gate current are recorded in doc/pixel_amp.rst as they are run.
-     - not yet
+     - The budget is corrected to 3 fA net into IN. IN floats after reset in every bench, and the selfbias bench prints its movement, 1.9 mV to 7.7 mV over the frame on the extracted cell, or 540 to 2200 electrons. An attempt that cancels the MIN1 gate current is not run.
+     - selfbias bench, in_drift_mv; not yet for the cancellation
    * - 16
      - A kT/C draw applied at the falling edge of a bias clock is erased by the diode discharge that follows, so the benches run without frozen noise.
      - major

@@ -137,7 +137,7 @@ Each CSTR is 11 um by 21.05 um of cap_cmim, 347 fF of area term and 2.6 fF of ed
 Charge gain by eq. 3
 --------------------
 
-With C_in plus the MIN1 gate at 46 fF, C_p at 0.15 fF and a stage 1 gain of 54, eq. 3 of "Design and operation of self-biased high-gain amplifier arrays for photon-counting sensors" gives C_eq = 0.15 + 46.15/54 = 1.00 fF, or 0.160 mV/e at OUT1. The stage 2 pole lies near 1 us, so one microsecond after injection OUT2 has reached most of 13 times the step at IN2. CC's 56 fF against about 6.4 fF at IN2 (2.4 fF of MIN2 gate, about 0.3 fF of MCLP2 drain and 3.7 fF of extracted wiring) passes 0.90 of OUT1 to IN2, so the charge gain is about 0.160 × 0.90 × 13, or 1.9 mV/e, and 100 electrons move OUT2 by about 190 mV, inside the planned 350 mV swing. The charge bench is not built, so this is not yet a measured figure.
+With C_in plus the MIN1 gate at 46 fF, C_p at 0.15 fF and a stage 1 gain of 54, eq. 3 of "Design and operation of self-biased high-gain amplifier arrays for photon-counting sensors" gives C_eq = 0.15 + 46.15/54 = 1.00 fF, or 0.160 mV/e at OUT1. The stage 2 pole lies near 1 us, so one microsecond after injection OUT2 has reached most of 13 times the step at IN2. CC's 56 fF against about 6.4 fF at IN2 (2.4 fF of MIN2 gate, about 0.3 fF of MCLP2 drain and 3.7 fF of extracted wiring) passes 0.90 of OUT1 to IN2, so the charge gain is about 0.160 × 0.90 × 13, or 1.9 mV/e, and 100 electrons move OUT2 by about 190 mV, inside the planned 350 mV swing. The charge bench measures this estimate's parts in the extracted results below.
 
 Leakage into IN
 ---------------
@@ -182,6 +182,18 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
    * - ac
      - stage1_gain_db, stage2_gain_db
      - \|OUT1/IN\| and \|OUT2/IN2\| at 3 kHz
+   * - charge
+     - gain_mv_per_e
+     - the smallest of four readings: OUT2 per electron for the first 50 electrons and for the next 50, each read 1 us after the injection and at the frame end, against a twin cell without injection; a step in the wrong sense reads negative
+   * - charge
+     - out1_uv_per_e
+     - OUT1 per electron for 100 electrons, 1 us after the injection
+   * - charge
+     - hold_us
+     - time from the 1 us reading until the 100 electron difference at OUT2 falls to 1/e of its value there, or the rest of the frame if it never does
+   * - charge
+     - c_in_out2_af, c_in_out1_af, c_in_n2_af
+     - sum of the extracted capacitors between the two nets, over every piece of each net
    * - ac
      - f_low_hz, f3db_khz
      - 3 dB points below and above 3 kHz
@@ -191,15 +203,16 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
 
 The holds of the ac bench are resistors that are 1e30 Ohm during the transient and 1 Ohm for .op, .ac and the step runs, and the clocks are held at their frame-end levels for those analyses. A 1 TOhm hold would move a node by a volt for each picoampere that leaks into it. IN2 keeps a 1e13 H inductor in series, so that it is held for .op and free above a fraction of a hertz.
 
-The charge, noise, supply and spread benches and the frozen kT/C draw are not built. When they are, they follow these rules from the design review.
+The charge bench places three cells in one deck, one with 50 electrons, one with 100 and one without, all with the same bias lines and clocks, so that drift and leakage cancel in the differences. The electrons leave IN as a 10 ns current pulse 20 us after PHI_C2 falls. Reading each step again at the frame end and taking the second 50 electrons on their own follows design review 13 and 14, so that a step that decays within the frame, or one that clips at the OUT2 swing, cannot pass.
 
-- The charge bench injects 50 and 100 electrons on IN 20 us after PHI_C2 falls, in two cells of one deck beside a third without injection, and reads each step 1 us after the injection and again at the frame end. gain_mv_per_e is the smallest of those incremental gains, so that a step that decays within the frame or clips at the OUT2 swing cannot pass (design review 13 and 14).
-- The kT/C draw for VB1 is applied just before PHI_C2 rises, after the stage 1 discharge, and the draw for VB2 at the end of its 2 us settling window, so that the discharge does not erase it (design review 16).
+The coupling sum was compared once with the capacitor list of the extracted tt netlist. IN to VDD has three capacitors there, 121.6 aF, 121.6 aF and 243.2 aF, or 486.4 aF, and the bench's sum gives 486.42 aF. IN to OUT2, OUT1 and N2 have no capacitor in that netlist.
+
+The noise, supply and spread benches and the frozen kT/C draw are not built. When the kT/C draw is built, the draw for VB1 is to be applied just before PHI_C2 rises, after the stage 1 discharge, and the draw for VB2 at the end of its 2 us settling window, so that the discharge does not erase it (design review 16).
 
 Extracted results
 -----------------
 
-The figures below are from the signoff run recorded in runs/ci-time.md, on the Magic extraction with resistance and capacitance, without mismatch.
+The figures below are from the signoff run recorded in runs/ci-time.md, on the Magic extraction with resistance and capacitance, without mismatch. The supply current is from the 1.32 V runs, the rest at each corner's own supply.
 
 .. list-table::
    :header-rows: 1
@@ -210,34 +223,64 @@ The figures below are from the signoff run recorded in runs/ci-time.md, on the M
      - ff, 1.32 V, -40 °C
      - Row
    * - sat_margin_v
-     - 0.062 (MIN1)
-     - -0.052 (MCAS2)
-     - 0.049 (MIN1)
+     - 0.075 (MIN2)
+     - 0.026 (MCAS1)
+     - 0.072 (MIN1)
      - at least 0.05
-   * - settle_us
-     - 97.2
-     - 36.1
-     - 97.3
-     - at most 2
+   * - gain_db
+     - 55.7
+     - 53.3
+     - 57.0
+     - at least 50
    * - idd_ua at 1.32 V
-     - 8.07
-     - 8.67
+     - 8.05
+     - 8.60
      - 7.02
      - at most 20
-   * - gain_db
-     - 55.2
-     - 52.4
-     - 56.2
-     - at least 50
+   * - settle_us
+     - 97.8
+     - 35.3
+     - 97.9
+     - at most 2
+   * - gain_mv_per_e
+     - 0.019
+     - 0.0009
+     - 0.022
+     - at least 1
+   * - step_gain_db
+     - 56.6
+     - 53.2
+     - 57.3
+     -
    * - stage1_gain_db / stage2_gain_db
-     - 35.1 / 20.9
-     - 35.2 / 18.1
-     - 34.5 / 22.7
+     - 35.4 / 21.2
+     - 35.9 / 18.2
+     - 34.7 / 23.3
+     -
+   * - charge gain 1 us after 50 e / the next 50 e (mV/e)
+     - 1.05 / 0.55
+     - 0.87 / 0.45
+     - 0.91 / 0.48
+     -
+   * - charge gain at the frame end, first 50 e (mV/e)
+     - 0.037
+     - 0.0018
+     - 0.043
+     -
+   * - out1_uv_per_e
+     - 159
+     - 163
+     - 140
+     -
+   * - hold_us
+     - 26.2
+     - 9.4
+     - 20.3
      -
    * - out1_drift_mv
-     - 59.6
-     - 30.0
-     - 99.7
+     - 61.4
+     - 34.5
+     - 103.1
      -
    * - in_drift_mv
      - 4.5
@@ -245,14 +288,18 @@ The figures below are from the signoff run recorded in runs/ci-time.md, on the M
      - 7.7
      -
    * - final_out1_v / final_out2_v
-     - 0.464 / 0.844
-     - 0.555 / 0.720
-     - 0.396 / 1.018
+     - 0.465 / 0.825
+     - 0.557 / 0.718
+     - 0.398 / 0.985
      -
 
-Over 40 mismatch samples at each corner the least saturation margin is -0.104 V (ss_hot, sample 5), and 65 of the 120 samples are under 50 mV. The gain and supply rows are met at every corner. The cell is 25.0 um by 30.05 um, 0.05 um over the 30 um stretch row in height.
+Over 40 mismatch samples at each corner the least saturation margin is -0.058 V (ss_hot, sample 40), and 41 of the 120 samples are under 50 mV, all but two of them at ss_hot. The gain and supply rows are met at every corner. The cell is 25.0 um by 30.05 um, 0.05 um over the 30 um stretch row in height.
+
+A held step does not last. One microsecond after injection the first 50 electrons give 0.87 mV/e to 1.05 mV/e, the next 50 give about half as much because OUT2 is leaving its linear range, and by the frame end all but a few percent of the step is gone. The stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back as the cell without injection drifts up behind it. The charge row therefore fails by a factor of 50 or more, as design review 13 predicted for a held step.
+
+With the stage 1 gain of the ac bench (35.4 dB, or 59 at tt) and no extracted IN to OUT1 capacitance, eq. 3 gives C_eq = 47 fF / 59 = 0.80 fF, or 200 uV/e at OUT1, where 47 fF is C_in, 10.0 fF of MIN1 gate and 1.1 fF of extracted wiring at IN. The bench reads 159 uV/e 1 us after injection, about 20 % less.
 
 Selfbias study
 --------------
 
-The study of the settling row is not run yet. The extracted runs show the hazard of design review 1: after PHI_C2, OUT1 keeps rising as MDIO1 discharges VB1, by 30 mV to 100 mV over the frame, IN2 follows, and OUT2 moves with it, so settle_us is 36 us to 97 us against a 2 us row. At ss 125 °C the same drift takes MCAS2 out of saturation. IN floats after reset and moves 1.9 mV to 7.7 mV over the frame, which is 540 to 2200 electrons on 46 fF. The settling and saturation rows stay on signoff/pending with these figures. No remedy has been tried yet, so none of the three attempts that an out-of-reach row needs is recorded.
+The study of the settling row is not run yet. The extracted runs show the hazard of design review 1: after PHI_C2, OUT1 keeps rising as MDIO1 discharges VB1, by 35 mV to 103 mV over the frame, IN2 follows, and OUT2 moves with it, so settle_us is 35 us to 98 us against a 2 us row. At ss 125 °C the same drift takes MCAS2 and MCAS1 out of saturation in some samples. IN floats after reset and moves 1.9 mV to 7.7 mV over the frame, which is 540 to 2200 electrons on 46 fF. The same discharge removes a held step within 9 us to 26 us, so the settling and charge rows pull in opposite directions: a remedy that ends the drift sooner also removes a step sooner. The settling, saturation and charge rows stay on signoff/pending with these figures. No remedy has been tried yet, so none of the three attempts that an out-of-reach row needs is recorded.
