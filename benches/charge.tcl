@@ -160,7 +160,7 @@ proc charge::run {} {
         dict set gains ${count}e_end [expr {-($change_end - $previous_end) / $step * 1e3}]
         set previous $change
         set previous_end $change_end
-        set largest $difference
+        set last_difference $difference
     }
     lassign [charge::smallest $gains] reading gain
 
@@ -173,7 +173,7 @@ proc charge::run {} {
         frame::figure gain_${name}_mv_per_e $value
     }
     frame::figure out1_uv_per_e [expr {$out1_change / $count * 1e6}]
-    frame::figure hold_us [expr {[charge::decay_time $times $largest $read] * 1e6}]
+    frame::figure hold_us [expr {[charge::decay_time $times $last_difference $read] * 1e6}]
     dict for {figure pair} $couplings {
         frame::figure $figure [expr {[charge::coupling $netlist pixel_amp {*}$pair] * 1e18}]
     }

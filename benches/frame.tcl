@@ -228,7 +228,6 @@ proc frame::write {path lines} {
 
 # ngspice in batch; any error line voids the run
 proc frame::ngspice {deck} {
-    set folder [file dirname $deck]
     set log [file rootname $deck].out
     set status [catch {exec ngspice -b $deck >& $log} message]
     set channel [open $log r]

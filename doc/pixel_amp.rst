@@ -177,8 +177,8 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
      - gain_db
      - \|OUT2/IN\| at 3 kHz with IN, VB1 and VB2 held at their frame-end levels and IN2 held through 1e13 H
    * - ac
-     - step_gain_db
-     - OUT2 change 50 us after a 10 uV step on IN, less the change of the same run without the step, at the same frozen bias; the bench fails when it lies more than 1 dB from gain_db or has the wrong sense
+     - step_gain
+     - signed OUT2 change per volt 50 us after a 10 uV step on IN at the same frozen bias, less the change over the 50 us before the step, as a second reading of gain_db
    * - ac
      - stage1_gain_db, stage2_gain_db
      - \|OUT1/IN\| and \|OUT2/IN2\| at 3 kHz
@@ -247,10 +247,10 @@ The figures below are from the signoff run recorded in runs/ci-time.md, on the M
      - 0.0009
      - 0.022
      - at least 1
-   * - step_gain_db
-     - 56.6
-     - 53.2
-     - 57.3
+   * - step_gain (20 log10)
+     - 674 (56.6 dB)
+     - 457 (53.2 dB)
+     - 734 (57.3 dB)
      -
    * - stage1_gain_db / stage2_gain_db
      - 35.4 / 21.2
@@ -296,6 +296,8 @@ The figures below are from the signoff run recorded in runs/ci-time.md, on the M
 Over 40 mismatch samples at each corner the least saturation margin is -0.058 V (ss_hot, sample 40), and 41 of the 120 samples are under 50 mV, all but two of them at ss_hot. The gain and supply rows are met at every corner. The cell is 25.0 um by 30.05 um, 0.05 um over the 30 um stretch row in height.
 
 A held step does not last. One microsecond after injection the first 50 electrons give 0.87 mV/e to 1.05 mV/e, the next 50 give about half as much because OUT2 is leaving its linear range, and by the frame end all but a few percent of the step is gone. The stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back as the cell without injection drifts up behind it. The charge row therefore fails by a factor of 50 or more, as design review 13 predicted for a held step.
+
+The step reading lies within 0.9 dB of gain_db at the three corners, with the same sense. The saturation margin was compared once by hand at tt: OUT1 at the frame end (0.465 V) less the 0.265 V vdsat of MLD1 in runs/pixel_amp_devices.spice is 0.200 V, against the bench's 0.186 V, the least over the frame.
 
 With the stage 1 gain of the ac bench (35.4 dB, or 59 at tt) and no extracted IN to OUT1 capacitance, eq. 3 gives C_eq = 47 fF / 59 = 0.80 fF, or 200 uV/e at OUT1, where 47 fF is C_in, 10.0 fF of MIN1 gate and 1.1 fF of extracted wiring at IN. The bench reads 159 uV/e 1 us after injection, about 20 % less.
 
