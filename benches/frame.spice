@@ -15,7 +15,9 @@ XCASN VCASN VCASN VSS VSS sg13_lv_nmos w=0.25u l=2u ng=1 m=1
 IREF4 VDD VCASN {i_stage2}
 .ends
 
-* the cell has its own supply source, so its current is read alone
-VCELL vdd_cell 0 {vdd}
-VBIAS vdd_bias 0 {vdd}
+* the cell has its own supply source, so its current is read alone; VSTEP lies under
+* both supplies and the high level of the active-low clocks, for the supply bench
+VSTEP vdd_step 0 pwl(0 0 1 0)
+VCELL vdd_cell vdd_step {vdd}
+VBIAS vdd_bias vdd_step {vdd}
 XBIAS vdd_bias 0 vrst vrst2 vcasp vcasn pixel_bias

@@ -197,8 +197,8 @@ proc frame::deck_head {title cell {suffixes {""}}} {
     lappend lines ".param w_min2=[sizes::um MIN2 w] l_min2=[sizes::um MIN2 l]"
     lappend lines ".include \"[file join $frame::root benches frame.spice]\""
     lappend lines ""
-    lappend lines "VPHIRST phi_rst_n 0 pwl(0 0 $reset 0 [expr {$reset + $edge}] {vdd})"
-    lappend lines "VPHIC1 phi_c1_n 0 pwl(0 {vdd} $c1 {vdd} [expr {$c1 + $edge}] 0\
+    lappend lines "VPHIRST phi_rst_n vdd_step pwl(0 0 $reset 0 [expr {$reset + $edge}] {vdd})"
+    lappend lines "VPHIC1 phi_c1_n vdd_step pwl(0 {vdd} $c1 {vdd} [expr {$c1 + $edge}] 0\
         [expr {$c1 + $pulse}] 0 [expr {$c1 + $pulse + $edge}] {vdd})"
     lappend lines "VPHIC2 phi_c2 0 pwl(0 0 $c2 0 [expr {$c2 + $edge}] {vdd}\
         [expr {$c2 + $pulse}] {vdd} [expr {$c2 + $pulse + $edge}] 0)"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18, 19 and 25 from the project's own runs, and findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes). That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
+The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18, 19, 25 and 26 from the project's own runs, and findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes). That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,8 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
      - major
      - The ac bench sets each clock source to its frame-end level after the transient. It also reads the gain from a 10 uV step in the time domain, less the drift of OUT2 over the same span before the step, and prints it as step_gain. IN2 is held through 1 MOhm, not 1 Ohm, so that its DC current is resolved. On the extracted cell it lies within 0.9 dB of gain_db at the three corners.
      - ac bench, step_gain
+   * - 26
+     - A 50 mV rise of VDD during the frame moves OUT2 by 0.56 V to 0.75 V at the three corners. C_in holds IN to ground while MIN1's source follows VDD, so supply noise enters as input signal at the full stage 1 gain.
+     - major
+     - None in the cell, as the plan has no supply row. The figure is printed by the supply bench, and the array's supply must stay quiet to well under a millivolt during a frame.
+     - supply bench, out2_step_mv

@@ -194,6 +194,12 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
    * - charge
      - c_in_out2_af, c_in_out1_af, c_in_n2_af
      - sum of the extracted capacitors between the two nets, over every piece of each net
+   * - supply
+     - out2_step_mv, out1_step_mv
+     - change of OUT2 and OUT1 5 us after VDD rises by 50 mV, 20 us after PHI_C2 falls, less their change over the 5 us before; the supplies of the cell and the bias lines and the high level of the active-low clocks all rise
+   * - supply
+     - out2_peak_mv
+     - largest change of OUT2 within those 5 us, with the same correction
    * - ac
      - f_low_hz, f3db_khz
      - 3 dB points below and above 3 kHz
@@ -207,7 +213,7 @@ The charge bench places three cells in one deck, one with 50 electrons, one with
 
 The coupling sum was compared once with the capacitor list of the extracted tt netlist. IN to VDD has three capacitors there, 121.6 aF, 121.6 aF and 243.2 aF, or 486.4 aF, and the bench's sum gives 486.42 aF. IN to OUT2, OUT1 and N2 have no capacitor in that netlist.
 
-The noise, supply and spread benches and the frozen kT/C draw are not built. When the kT/C draw is built, the draw for VB1 is to be applied just before PHI_C2 rises, after the stage 1 discharge, and the draw for VB2 at the end of its 2 us settling window, so that the discharge does not erase it (design review 16).
+The noise and spread benches and the frozen kT/C draw are not built. When the kT/C draw is built, the draw for VB1 is to be applied just before PHI_C2 rises, after the stage 1 discharge, and the draw for VB2 at the end of its 2 us settling window, so that the discharge does not erase it (design review 16).
 
 Extracted results
 -----------------
@@ -277,6 +283,11 @@ The figures below are from the signoff run recorded in runs/ci-time.md, on the M
      - 9.4
      - 20.3
      -
+   * - out2_step_mv / out1_step_mv, 50 mV VDD step
+     - -574 / 649
+     - -560 / 422
+     - -754 / 841
+     -
    * - out1_drift_mv
      - 61.4
      - 34.5
@@ -296,6 +307,8 @@ The figures below are from the signoff run recorded in runs/ci-time.md, on the M
 Over 40 mismatch samples at each corner the least saturation margin is -0.058 V (ss_hot, sample 40), and 41 of the 120 samples are under 50 mV, all but two of them at ss_hot. The gain and supply rows are met at every corner. The cell is 25.0 um by 30.05 um, 0.05 um over the 30 um stretch row in height.
 
 A held step does not last. One microsecond after injection the first 50 electrons give 0.87 mV/e to 1.05 mV/e, the next 50 give about half as much because OUT2 is leaving its linear range, and by the frame end all but a few percent of the step is gone. The stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back as the cell without injection drifts up behind it. The charge row therefore fails by a factor of 50 or more, as design review 13 predicted for a held step.
+
+A 50 mV rise of VDD during the frame drives OUT2 down by 0.56 V to 0.75 V, into its limits. MIN1's source follows VDD while C_in holds IN to ground, so the step reaches stage 1 as a 50 mV input, and at a stage 1 gain near 60 it moves OUT1 up until OUT1 clips. The sense agrees with this reading, OUT1 up and OUT2 down. The supply of an array must therefore stay quiet to well under a millivolt during a frame.
 
 The step reading lies within 0.9 dB of gain_db at the three corners, with the same sense. The saturation margin was compared once by hand at tt: OUT1 at the frame end (0.465 V) less the 0.265 V vdsat of MLD1 in runs/pixel_amp_devices.spice is 0.200 V, against the bench's 0.186 V, the least over the frame.
 

@@ -1,0 +1,74 @@
+source [file join [file dirname [info script]] frame.tcl]
+
+namespace eval supply {
+    # a 50 mV rise of VDD 20 us after the last bias clock, read 5 us later
+    variable step 0.05
+    variable step_after 20e-6
+    variable read_after 5e-6
+}
+
+# OUT2 movement after the step, less its movement over the same span before it
+proc supply::response {times values at span} {
+    set before [measure::value_at $times $values $at]
+    set start [measure::value_at $times $values [expr {$at - $span}]]
+    set after [measure::value_at $times $values [expr {$at + $span}]]
+    set drift [expr {$before - $start}]
+    set peak 0.0
+    foreach t $times value $values {
+        if {$t <= $at || $t > $at + $span} {
+            continue
+        }
+        set change [expr {$value - $before - $drift * ($t - $at) / $span}]
+        if {abs($change) > abs($peak)} {
+            set peak $change
+        }
+    }
+    return [list [expr {$after - $before - $drift}] $peak $drift]
+}
+
+proc supply::run {} {
+    variable step
+    variable step_after
+    variable read_after
+    frame::check_gap
+    set folder [frame::env SIGNOFF_DIR]
+    set cell [frame::read_cell [frame::env SIGNOFF_NETLIST] pixel_amp]
+    set edges [frame::edges]
+    set end [dict get $edges end]
+    set at [expr {[dict get $edges c2_fall] + $step_after}]
+
+    set deck [file join $folder supply.spice]
+    set table [file join $folder supply.txt]
+    set lines [frame::deck_head "* pixel_amp supply bench" $cell]
+    lappend lines ".save v(out2) v(out1)"
+    lappend lines ".tran 20n $end"
+    lappend lines ".control"
+    lappend lines "alter @vstep\[pwl\] \[ 0 0 $at 0 [expr {$at + 10e-9}] $step 1 $step \]"
+    lappend lines "run"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "option numdgt=9"
+    lappend lines "wrdata $table v(out2) v(out1)"
+    lappend lines ".endc"
+    lappend lines ".end"
+    frame::write $deck $lines
+    frame::ngspice $deck
+
+    set data [measure::read_table $table]
+    set times [measure::column $data time]
+    lassign [supply::response $times [measure::column $data v(out2)] $at $read_after] change peak drift
+    lassign [supply::response $times [measure::column $data v(out1)] $at $read_after] change1
+
+    frame::figure out2_step_mv [expr {$change * 1e3}]
+    frame::figure out2_peak_mv [expr {$peak * 1e3}]
+    frame::figure out1_step_mv [expr {$change1 * 1e3}]
+    frame::figure out2_drift_mv [expr {$drift * 1e3}]
+}
+
+# run only when started as a command, so the tests can load the procedures
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {supply::run} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
