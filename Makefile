@@ -1,5 +1,3 @@
-# kaypixelsizer build and test
-
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 

@@ -1,6 +1,3 @@
-# run from the project root:
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pixel_amp.tcl </dev/null
-
 set root [pwd]
 set cell pixel_amp
 
