@@ -11,21 +11,22 @@ PDK=ihp-sg13g2 SPICE_USERINIT_DIR=<run>/spice SIGNOFF_DIR=<copy> SIGNOFF_HEADER=
 SIGNOFF_NETLIST=<copy>/cells.spice /usr/bin/time -f "wall %e s" tclsh benches/selfbias.tcl
 ```
 
-It took 1.93 s of wall time, ngspice and the Tcl reading of the table together. The ac bench took 1.44 s the same way before the step check was added, and about 3.4 s with it.
+It took 1.93 s of wall time, ngspice and the Tcl reading of the table together. The ac bench took 1.44 s the same way before the step reading was added, and about 3.4 s with it.
 
 ## Whole CI run
 
 ```
-git clone /work/main /tmp/kp/ci2 && cd /tmp/kp/ci2
+git clone /work/main /tmp/kp/ci3 && cd /tmp/kp/ci3
 time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
 ```
 
-| cores | wall time | of which `make test` |
-|---|---|---|
-| 2 (taskset -c 0,1) | 6 min 34 s | 392 s |
-| 8 | 2 min 25 s | 143 s |
+| run | cores | wall time | of which `make test` |
+|---|---|---|---|
+| ci3, commit "Supply-step bench; supplies and clock highs stepped together" | 2 (taskset -c 0,1) | 5 min 1 s | 298 s |
+| ci2, an earlier commit without the charge bench | 2 (taskset -c 0,1) | 6 min 34 s | 392 s |
+| ci, the same earlier commit | 8 | 2 min 25 s | 143 s |
 
-The 2-core run is the one that counts against the 60 minute limit. It ran the unit tests, the netlist and layout, and the whole `signoff run signoff/pixel_amp.toml`: DRC, LVS, extraction, 126 selfbias runs (40 samples and the nominal run at each of the three corners, and the three 1.32 V runs of the supply row), 3 ac runs, and the faults load_min_length, diode_drain_open and diode_drain_open_lvs, of which the faults check took 260 s. The timed runs were made before the step check was added to the ac bench, which adds about 2 s to each ac run.
+The 2-core runs are the ones that count against the 60 minute limit. Run ci3 ran 110 unit tests, the netlist and layout, and the whole `signoff run signoff/pixel_amp.toml`: DRC, LVS, extraction, 126 selfbias runs (40 samples and the nominal run at each of the three corners, and the three 1.32 V runs of the supply row), 3 ac runs, 3 charge runs, and the faults load_min_length, diode_drain_open and diode_drain_open_lvs. The supply bench was not run there, because no row used it yet; its stretch row was added in the next commit. The ci2 run was slower than ci3 although it did less, and other simulations ran on the machine during ci2, so load moves these figures by a minute or more.
 
 ## The plan's CI table, restated
 
@@ -35,6 +36,6 @@ The plan budgets 35 minutes for the pixel_amp signoff run. At about 2 s per extr
 |---|---|
 | netlist and layout | under 5 s |
 | unit tests | under 5 s |
-| signoff run, pixel_amp, as built today | 6 min 20 s |
+| signoff run, pixel_amp, as built today | about 5 min |
 | all 18 tables, the sizer and the prediction check | not built |
 | signoff run, column_mux | not built |
