@@ -304,7 +304,7 @@ The figures below are from the signoff run recorded in runs/ci-time.md, on the M
      - 0.398 / 0.985
      -
 
-Over 40 mismatch samples at each corner the least saturation margin is -0.058 V (ss_hot, sample 40), and 41 of the 120 samples are under 50 mV, all but two of them at ss_hot. The gain and supply rows are met at every corner. The cell is 25.0 um by 30.05 um, 0.05 um over the 30 um stretch row in height.
+Over 40 mismatch samples at each corner the least saturation margin is -0.058 V (ss_hot, sample 40), and 41 of the 120 samples are under 50 mV: every one of the 40 ss_hot samples, where MCAS1 (21) and MCAS2 (14) are most often the worst device, and one tt sample. The gain and supply rows are met at every corner. The cell is 25.0 um by 30.05 um, 0.05 um over the 30 um stretch row in height.
 
 A held step does not last. One microsecond after injection the first 50 electrons give 0.87 mV/e to 1.05 mV/e, the next 50 give about half as much because OUT2 is leaving its linear range, and by the frame end all but a few percent of the step is gone. The stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back as the cell without injection drifts up behind it. The charge row therefore fails by a factor of 50 or more, as design review 13 predicted for a held step.
 

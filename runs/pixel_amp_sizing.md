@@ -27,6 +27,6 @@ After layout the runs moved to the extracted netlist: the same command without `
 | 10 | VCASN diode 0.25/2, kept | 0.075 MIN2 / 0.026 MCAS1 / 0.072 MIN1 | 55.8 / 53.3 / 57.1 |
 | 11 | step 10 with MLD1 2.4/3 instead | 0.056 MIN2 / 0.029 MCAS2 / 0.074 MIN2 | 53.5 / 50.2 / 54.8 |
 
-A VCASN diode of 0.3/2 um at step 9 moved about 0.14 V of margin from MIN2 to MCAS2 and left MIN2 with 0.045 V at tt. The whole spec check, `signoff run signoff/pixel_amp.toml --only spec`, with 40 mismatch samples at each corner, gave a least margin of -0.104 V with 65 of 120 samples under 50 mV at step 6, -0.041 V with 42 under at step 10, and -0.171 V with 54 under at step 11. At step 10, 41 of the 42 failing samples are at ss_hot, where MCAS1 (22) and MCAS2 (15) run out of headroom at 1.08 V.
+A VCASN diode of 0.3/2 um at step 9 moved about 0.14 V of margin from MIN2 to MCAS2 and left MIN2 with 0.045 V at tt. The whole spec check, `signoff run signoff/pixel_amp.toml --only spec`, with 40 mismatch samples at each corner, gave a least margin of -0.104 V with 65 of 120 samples under 50 mV at step 6, -0.041 V with 42 under at step 10, and -0.171 V with 54 under at step 11. At step 10, 41 of the 42 failing samples are at ss_hot, where MCAS1 (22) and MCAS2 (15) run out of headroom at 1.08 V. Step 10 first failed DRC (NW.b1), because the wider MCAS1 reached back over MRST's well; after the layout script was changed to keep it clear, the same check gave -0.058 V with 41 samples under 50 mV, all 40 ss_hot samples and one at tt.
 
 The single-transistor figures of doc/pixel_amp.rst come from runs/pixel_amp_devices.spice, run as `ngspice -b runs/pixel_amp_devices.spice` with the kit's .spiceinit and PDK=ihp-sg13g2.
