@@ -68,6 +68,27 @@ proc charge::farads {word} {
     return [expr {$number * [dict get $scales $letter]}]
 }
 
+# OUT2 per electron, in mV/e, for each count's electrons beyond the count before it;
+# OUT2 falls for electrons, so a gain in the right sense is positive
+proc charge::gains {counts changes reading} {
+    if {[llength $counts] != [llength $changes] || ![llength $counts]} {
+        error "charge: [llength $counts] counts but [llength $changes] OUT2 changes"
+    }
+    set gains [dict create]
+    set previous_count 0
+    set previous_change 0.0
+    foreach count $counts change $changes {
+        if {$count <= $previous_count} {
+            error "charge: electron counts must rise, not $previous_count then $count"
+        }
+        dict set gains ${count}e_$reading \
+            [expr {-($change - $previous_change) / ($count - $previous_count) * 1e3}]
+        set previous_count $count
+        set previous_change $change
+    }
+    return $gains
+}
+
 # the smallest gain of the list, with the reading that gave it
 proc charge::smallest {gains} {
     if {![dict size $gains]} {
@@ -146,22 +167,15 @@ proc charge::run {} {
     set times [measure::column $data time]
     set reference [measure::column $data v(out2)]
 
-    # OUT2 falls for electrons, so a gain in the right sense is positive
-    set gains [dict create]
-    set previous 0
-    set previous_end 0
+    set changes {}
+    set changes_end {}
     foreach count $counts {
         set out2 [measure::column $data v(out2_$count)]
         set difference [lmap a $out2 b $reference {expr {$a - $b}}]
-        set change [measure::value_at $times $difference $read]
-        set change_end [measure::value_at $times $difference $end]
-        set step [expr {$count - $previous}]
-        dict set gains ${count}e_1us [expr {-($change - $previous) / $step * 1e3}]
-        dict set gains ${count}e_end [expr {-($change_end - $previous_end) / $step * 1e3}]
-        set previous $change
-        set previous_end $change_end
-        set last_difference $difference
+        lappend changes [measure::value_at $times $difference $read]
+        lappend changes_end [measure::value_at $times $difference $end]
     }
+    set gains [dict merge [charge::gains $counts $changes 1us] [charge::gains $counts $changes_end end]]
     lassign [charge::smallest $gains] reading gain
 
     set count [lindex $counts end]
@@ -173,7 +187,7 @@ proc charge::run {} {
         frame::figure gain_${name}_mv_per_e $value
     }
     frame::figure out1_uv_per_e [expr {$out1_change / $count * 1e6}]
-    frame::figure hold_us [expr {[charge::decay_time $times $last_difference $read] * 1e6}]
+    frame::figure hold_us [expr {[charge::decay_time $times $difference $read] * 1e6}]
     dict for {figure pair} $couplings {
         frame::figure $figure [expr {[charge::coupling $netlist pixel_amp {*}$pair] * 1e18}]
     }

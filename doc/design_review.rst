@@ -80,7 +80,7 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
    * - 14
      - With every in-phase coupling at its budget, the IN load shrinks to about 15 fF, 100 e clip OUT2, and a clipped step still reads above 1 mV/e.
      - major
-     - The charge bench injects 50 e and 100 e and takes the second 50 e on their own. At tt the second 50 e give 0.55 mV/e against 1.05 mV/e for the first. The sizer's budget of the in-phase terms is not built.
+     - The charge bench injects 50 e and 100 e and takes the second 50 e on their own. At tt the second 50 e give 1.10 mV/e against 1.05 mV/e for the first, so 100 e do not clip at the 1 us reading. The sizer's budget of the in-phase terms is not built.
      - charge bench; not yet for the sizer
    * - 15
      - The 0.6 pA budget for leakage into IN lets 375 electrons in over 100 us. Holding OUT2 to 5 mV allows about 3 fA.

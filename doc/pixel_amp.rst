@@ -249,9 +249,9 @@ The figures below are from the signoff run recorded in runs/ci-time.md, on the M
      - 97.9
      - at most 2
    * - gain_mv_per_e
-     - 0.019
-     - 0.0009
-     - 0.022
+     - 0.037
+     - 0.0018
+     - 0.043
      - at least 1
    * - step_gain (20 log10)
      - 674 (56.6 dB)
@@ -263,15 +263,15 @@ The figures below are from the signoff run recorded in runs/ci-time.md, on the M
      - 35.9 / 18.2
      - 34.7 / 23.3
      -
-   * - charge gain 1 us after 50 e / the next 50 e (mV/e)
-     - 1.05 / 0.55
-     - 0.87 / 0.45
-     - 0.91 / 0.48
+   * - charge gain 1 us after injection, first 50 e / next 50 e (mV/e)
+     - 1.05 / 1.10
+     - 0.87 / 0.90
+     - 0.91 / 0.97
      -
-   * - charge gain at the frame end, first 50 e (mV/e)
-     - 0.037
-     - 0.0018
-     - 0.043
+   * - charge gain at the frame end, first 50 e / next 50 e (mV/e)
+     - 0.037 / 0.039
+     - 0.0018 / 0.0018
+     - 0.043 / 0.043
      -
    * - out1_uv_per_e
      - 159
@@ -306,7 +306,7 @@ The figures below are from the signoff run recorded in runs/ci-time.md, on the M
 
 Over 40 mismatch samples at each corner the least saturation margin is -0.058 V (ss_hot, sample 40), and 41 of the 120 samples are under 50 mV: every one of the 40 ss_hot samples, where MCAS1 (21) and MCAS2 (14) are most often the worst device, and one tt sample. The gain and supply rows are met at every corner. The cell is 25.0 um by 30.05 um, 0.05 um over the 30 um stretch row in height.
 
-A held step does not last. One microsecond after injection the first 50 electrons give 0.87 mV/e to 1.05 mV/e, the next 50 give about half as much because OUT2 is leaving its linear range, and by the frame end all but a few percent of the step is gone. The stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back as the cell without injection drifts up behind it. The charge row therefore fails by a factor of 50 or more, as design review 13 predicted for a held step.
+A held step does not last. One microsecond after injection the first 50 electrons give 0.87 mV/e to 1.05 mV/e and the next 50 give slightly more, so 100 electrons do not clip at OUT2, but by the frame end all but a few percent of the step is gone. The stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back as the cell without injection drifts up behind it. The charge row therefore fails by a factor of 20 or more, as design review 13 predicted for a held step.
 
 A 50 mV rise of VDD during the frame drives OUT2 down by 0.56 V to 0.75 V, into its limits. MIN1's source follows VDD while C_in holds IN to ground, so the step reaches stage 1 as a 50 mV input, and at a stage 1 gain near 60 it moves OUT1 up until OUT1 clips. The sense agrees with this reading, OUT1 up and OUT2 down. The supply of an array must therefore stay quiet to well under a millivolt during a frame.
 

@@ -50,6 +50,35 @@ test farads-garbled {} -body {
     list [charge::farads x1] [charge::farads 1q]
 } -result {{} {}}
 
+# gains per electron, worked by hand: 50 mV for 50 e is 1 mV/e
+proc rounded {gains} {
+    dict map {name value} $gains {format %.6g $value}
+}
+
+test gains-linear {} -body {
+    rounded [charge::gains {50 100} {-0.05 -0.10} 1us]
+} -result {50e_1us 1 100e_1us 1}
+
+test gains-second-smaller {} -body {
+    rounded [charge::gains {50 100} {-0.05 -0.07} end]
+} -result {50e_end 1 100e_end 0.4}
+
+test gains-second-larger {} -body {
+    rounded [charge::gains {50 100} {-0.02 -0.07} end]
+} -result {50e_end 0.4 100e_end 1}
+
+test gains-wrong-sense {} -body {
+    rounded [charge::gains {50} {0.01} 1us]
+} -result {50e_1us -0.2}
+
+test gains-counts-not-rising {} -body {
+    charge::gains {100 50} {-0.1 -0.05} 1us
+} -returnCodes error -result {charge: electron counts must rise, not 100 then 50}
+
+test gains-missing-change {} -body {
+    charge::gains {50 100} {-0.05} 1us
+} -returnCodes error -result {charge: 2 counts but 1 OUT2 changes}
+
 # smallest gain
 test smallest-first {} -body {
     charge::smallest {a 0.5 b 1.0}
