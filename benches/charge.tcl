@@ -136,8 +136,6 @@ proc charge::run {} {
     foreach count $counts {
         lappend suffixes _$count
     }
-    set deck [file join $folder charge.spice]
-    set table [file join $folder charge.txt]
     set lines [frame::deck_head "* pixel_amp charge bench" $cell $suffixes]
 
     # electrons leave IN as a short current pulse
@@ -150,20 +148,7 @@ proc charge::run {} {
     foreach suffix $suffixes {
         lappend vectors v(out1$suffix) v(out2$suffix)
     }
-    lappend lines ".save [join $vectors]"
-    lappend lines ".tran 20n $end"
-    lappend lines ".control"
-    lappend lines "run"
-    lappend lines "set wr_singlescale"
-    lappend lines "set wr_vecnames"
-    lappend lines "option numdgt=9"
-    lappend lines "wrdata $table [join $vectors]"
-    lappend lines ".endc"
-    lappend lines ".end"
-    frame::write $deck $lines
-    frame::ngspice $deck
-
-    set data [measure::read_table $table]
+    set data [frame::transient [file join $folder charge.spice] $lines $vectors]
     set times [measure::column $data time]
     set reference [measure::column $data v(out2)]
 

@@ -220,6 +220,26 @@ proc frame::deck_head {title cell {suffixes {""}}} {
     return $lines
 }
 
+# one transient of the frame: the deck's lines, the saved vectors, any control lines to
+# run first, and the table of the vectors that ngspice wrote
+proc frame::transient {deck lines vectors {before {}}} {
+    set table [file rootname $deck].txt
+    lappend lines ".save [join $vectors]"
+    lappend lines ".tran 20n [dict get [frame::edges] end]"
+    lappend lines ".control"
+    lappend lines {*}$before
+    lappend lines "run"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "option numdgt=9"
+    lappend lines "wrdata $table [join $vectors]"
+    lappend lines ".endc"
+    lappend lines ".end"
+    frame::write $deck $lines
+    frame::ngspice $deck
+    return [measure::read_table $table]
+}
+
 proc frame::write {path lines} {
     set channel [open $path w]
     puts $channel [join $lines \n]

@@ -19,23 +19,8 @@ proc selfbias::run {} {
         }
     }
 
-    set deck [file join $folder selfbias.spice]
-    set table [file join $folder selfbias.txt]
     set lines [frame::deck_head "* pixel_amp selfbias bench" $cell]
-    lappend lines ".save [join $vectors]"
-    lappend lines ".tran 20n $end"
-    lappend lines ".control"
-    lappend lines "run"
-    lappend lines "set wr_singlescale"
-    lappend lines "set wr_vecnames"
-    lappend lines "option numdgt=9"
-    lappend lines "wrdata $table [join $vectors]"
-    lappend lines ".endc"
-    lappend lines ".end"
-    frame::write $deck $lines
-    frame::ngspice $deck
-
-    set data [measure::read_table $table]
+    set data [frame::transient [file join $folder selfbias.spice] $lines $vectors]
     set times [measure::column $data time]
     set out1 [measure::column $data v(out1)]
     set out2 [measure::column $data v(out2)]

@@ -34,27 +34,11 @@ proc supply::run {} {
     set folder [frame::env SIGNOFF_DIR]
     set cell [frame::read_cell [frame::env SIGNOFF_NETLIST] pixel_amp]
     set edges [frame::edges]
-    set end [dict get $edges end]
     set at [expr {[dict get $edges c2_fall] + $step_after}]
 
-    set deck [file join $folder supply.spice]
-    set table [file join $folder supply.txt]
     set lines [frame::deck_head "* pixel_amp supply bench" $cell]
-    lappend lines ".save v(out2) v(out1)"
-    lappend lines ".tran 20n $end"
-    lappend lines ".control"
-    lappend lines "alter @vstep\[pwl\] \[ 0 0 $at 0 [expr {$at + 10e-9}] $step 1 $step \]"
-    lappend lines "run"
-    lappend lines "set wr_singlescale"
-    lappend lines "set wr_vecnames"
-    lappend lines "option numdgt=9"
-    lappend lines "wrdata $table v(out2) v(out1)"
-    lappend lines ".endc"
-    lappend lines ".end"
-    frame::write $deck $lines
-    frame::ngspice $deck
-
-    set data [measure::read_table $table]
+    set step_line "alter @vstep\[pwl\] \[ 0 0 $at 0 [expr {$at + 10e-9}] $step 1 $step \]"
+    set data [frame::transient [file join $folder supply.spice] $lines {v(out2) v(out1)} [list $step_line]]
     set times [measure::column $data time]
     lassign [supply::response $times [measure::column $data v(out2)] $at $read_after] change peak drift
     lassign [supply::response $times [measure::column $data v(out1)] $at $read_after] change1

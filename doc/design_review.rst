@@ -135,7 +135,7 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
    * - 25
      - After the transient, .op, .ac and a second transient took the clock sources at their levels at time 0, with PHI_RST_N low. The second transient ran the whole clock sequence again, and a step read from it came out 1.2 dB under the .ac gain at tt. A step run taken after a run without the step also started from a different operating point, because IN2's few picoamperes through a 1 Ohm hold were lost in ngspice's voltage tolerance.
      - major
-     - The ac bench sets each clock source to its frame-end level after the transient. It also reads the gain from a 10 uV step in the time domain, less the drift of OUT2 over the same span before the step, and prints it as step_gain. IN2 is held through 1 MOhm, not 1 Ohm, so that its DC current is resolved. On the extracted cell it lies within 0.9 dB of gain_db at the three corners.
+     - The ac bench sets each clock source to its frame-end level after the transient. It also reads the gain from a 10 uV step in the time domain, less the drift of OUT2 over the same span before the step, and prints it as step_gain. IN2 is held through 1 MOhm, not 1 Ohm, so that its DC current is resolved. On the extracted cell it lies within 0.7 dB of gain_db at the three corners.
      - ac bench, step_gain
    * - 26
      - A 50 mV rise of VDD during the frame moves OUT2 by 0.56 V to 0.75 V at the three corners. C_in holds IN to ground while MIN1's source follows VDD, so supply noise enters as input signal at the full stage 1 gain.

@@ -254,9 +254,9 @@ The figures below are from the signoff run recorded in runs/ci-time.md, on the M
      - 0.043
      - at least 1
    * - step_gain (20 log10)
-     - 674 (56.6 dB)
-     - 457 (53.2 dB)
-     - 734 (57.3 dB)
+     - 661 (56.4 dB)
+     - 456 (53.2 dB)
+     - 704 (57.0 dB)
      -
    * - stage1_gain_db / stage2_gain_db
      - 35.4 / 21.2
@@ -310,7 +310,7 @@ A held step does not last. One microsecond after injection the first 50 electron
 
 A 50 mV rise of VDD during the frame drives OUT2 down by 0.56 V to 0.75 V, into its limits. MIN1's source follows VDD while C_in holds IN to ground, so the step reaches stage 1 as a 50 mV input, and at a stage 1 gain near 60 it moves OUT1 up until OUT1 clips. The sense agrees with this reading, OUT1 up and OUT2 down. The supply of an array must therefore stay quiet to well under a millivolt during a frame.
 
-The step reading lies within 0.9 dB of gain_db at the three corners, with the same sense. The saturation margin was compared once by hand at tt: OUT1 at the frame end (0.465 V) less the 0.265 V vdsat of MLD1 in runs/pixel_amp_devices.spice is 0.200 V, against the bench's 0.186 V, the least over the frame.
+The step reading lies within 0.7 dB of gain_db at the three corners, with the same sense. The saturation margin was compared once with a hand calculation at tt: OUT1 at the frame end (0.465 V) less the 0.265 V vdsat of MLD1 in runs/pixel_amp_devices.spice is 0.200 V, against the bench's 0.186 V, the least over the frame.
 
 With the stage 1 gain of the ac bench (35.4 dB, or 59 at tt) and no extracted IN to OUT1 capacitance, eq. 3 gives C_eq = 47 fF / 59 = 0.80 fF, or 200 uV/e at OUT1, where 47 fF is C_in, 10.0 fF of MIN1 gate and 1.1 fF of extracted wiring at IN. The bench reads 159 uV/e 1 us after injection, about 20 % less.
 

@@ -14,7 +14,7 @@ proc near {expected actual} {
 }
 customMatch near near
 
-# couplings, summed by hand in the case file's first line
+# couplings, against the sums in the case file's first line
 test coupling-pieces {} -body {
     expr {[charge::coupling [case amp_couplings.spice] pixel_amp IN OUT2] * 1e18}
 } -match near -result 20.0
@@ -50,7 +50,7 @@ test farads-garbled {} -body {
     list [charge::farads x1] [charge::farads 1q]
 } -result {{} {}}
 
-# gains per electron, worked by hand: 50 mV for 50 e is 1 mV/e
+# gains per electron: 50 mV for 50 e is 1 mV/e
 proc rounded {gains} {
     dict map {name value} $gains {format %.6g $value}
 }
