@@ -13,59 +13,16 @@ namespace eval charge {
     variable couplings {c_in_out2_af {IN OUT2} c_in_out1_af {IN OUT1} c_in_n2_af {IN N2}}
 }
 
-# sum of the capacitors between two nets of one subcircuit, in farads
-proc charge::coupling {path cell first second} {
+# sum of the capacitors between two nets of a cell read by frame::read_cell, in farads
+proc charge::coupling {cell first second} {
+    set pair [lsort [list $first $second]]
     set total 0.0
-    set inside 0
-    set number 0
-    foreach line [frame::logical_lines $path] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words]} {
-            continue
+    foreach capacitor [dict get $cell capacitors] {
+        if {[lsort [dict get $capacitor nets]] eq $pair} {
+            set total [expr {$total + [dict get $capacitor value]}]
         }
-        set head [string tolower [lindex $words 0]]
-        if {$head eq ".subckt"} {
-            set inside [string equal -nocase [lindex $words 1] $cell]
-            continue
-        }
-        if {$head eq ".ends" || !$inside || [string index $head 0] ne "c"} {
-            continue
-        }
-        if {[llength $words] < 4} {
-            error "charge: $path:$number: a capacitor needs two nets and a value: $line"
-        }
-        set nets [lsort [lmap net [lrange $words 1 2] {frame::base_net $net}]]
-        if {$nets ne [lsort [list $first $second]]} {
-            continue
-        }
-        set value [charge::farads [lindex $words 3]]
-        if {$value eq ""} {
-            error "charge: $path:$number: cannot read the value [lindex $words 3]"
-        }
-        set total [expr {$total + $value}]
     }
     return $total
-}
-
-# a SPICE value with an optional scale suffix, or nothing if it is not one
-proc charge::farads {word} {
-    set scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $word -> number suffix]} {
-        return ""
-    }
-    set suffix [string tolower $suffix]
-    if {$suffix eq ""} {
-        return [expr {double($number)}]
-    }
-    if {[string match meg* $suffix]} {
-        return [expr {$number * 1e6}]
-    }
-    set letter [string index $suffix 0]
-    if {![dict exists $scales $letter]} {
-        return ""
-    }
-    return [expr {$number * [dict get $scales $letter]}]
 }
 
 # OUT2 per electron, in mV/e, for each count's electrons beyond the count before it;
@@ -125,8 +82,7 @@ proc charge::run {} {
     variable couplings
     frame::check_gap
     set folder [frame::env SIGNOFF_DIR]
-    set netlist [frame::env SIGNOFF_NETLIST]
-    set cell [frame::read_cell $netlist pixel_amp]
+    set cell [frame::read_cell [frame::env SIGNOFF_NETLIST] pixel_amp]
     set edges [frame::edges]
     set end [dict get $edges end]
     set inject [expr {[dict get $edges c2_fall] + $inject_after}]
@@ -174,7 +130,7 @@ proc charge::run {} {
     frame::figure out1_uv_per_e [expr {$out1_change / $count * 1e6}]
     frame::figure hold_us [expr {[charge::decay_time $times $difference $read] * 1e6}]
     dict for {figure pair} $couplings {
-        frame::figure $figure [expr {[charge::coupling $netlist pixel_amp {*}$pair] * 1e18}]
+        frame::figure $figure [expr {[charge::coupling $cell {*}$pair] * 1e18}]
     }
     puts "smallest gain: $reading"
 }

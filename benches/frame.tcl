@@ -83,10 +83,11 @@ proc frame::logical_lines {path} {
     return $lines
 }
 
-# ports and kit transistors of one subcircuit in a flat netlist
+# ports, kit transistors and capacitors of one subcircuit in a flat netlist
 proc frame::read_cell {path cell} {
     set ports {}
     set devices {}
+    set capacitors {}
     set inside 0
     set found 0
     set number 0
@@ -114,6 +115,18 @@ proc frame::read_cell {path cell} {
             set inside 0
             continue
         }
+        if {[string index $first 0] eq "c"} {
+            if {[llength $words] < 4} {
+                error "frame: $path:$number: a capacitor needs two nets and a value: $line"
+            }
+            set value [frame::farads [lindex $words 3]]
+            if {$value eq ""} {
+                error "frame: $path:$number: cannot read the value [lindex $words 3]"
+            }
+            lappend capacitors [dict create \
+                nets [lmap net [lrange $words 1 2] {frame::base_net $net}] value $value]
+            continue
+        }
         if {[string index $first 0] ne "x"} {
             continue
         }
@@ -134,7 +147,27 @@ proc frame::read_cell {path cell} {
     if {$inside} {
         error "frame: $path: subcircuit $cell has no .ends"
     }
-    return [dict create ports $ports devices $devices]
+    return [dict create ports $ports devices $devices capacitors $capacitors]
+}
+
+# a SPICE value with an optional scale suffix, or nothing if it is not one
+proc frame::farads {word} {
+    set scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $word -> number suffix]} {
+        return ""
+    }
+    set suffix [string tolower $suffix]
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    if {[string match meg* $suffix]} {
+        return [expr {$number * 1e6}]
+    }
+    set letter [string index $suffix 0]
+    if {![dict exists $scales $letter]} {
+        return ""
+    }
+    return [expr {$number * [dict get $scales $letter]}]
 }
 
 # extraction with resistance splits a net into pieces named NET__PIECE

@@ -16,38 +16,38 @@ customMatch near near
 
 # couplings, against the sums in the case file's first line
 test coupling-pieces {} -body {
-    expr {[charge::coupling [case amp_couplings.spice] pixel_amp IN OUT2] * 1e18}
+    expr {[charge::coupling [frame::read_cell [case amp_couplings.spice] pixel_amp] IN OUT2] * 1e18}
 } -match near -result 20.0
 
 test coupling-order {} -body {
-    expr {[charge::coupling [case amp_couplings.spice] pixel_amp OUT2 IN] * 1e18}
+    expr {[charge::coupling [frame::read_cell [case amp_couplings.spice] pixel_amp] OUT2 IN] * 1e18}
 } -match near -result 20.0
 
 test coupling-other-pair {} -body {
-    expr {[charge::coupling [case amp_couplings.spice] pixel_amp IN OUT1] * 1e18}
+    expr {[charge::coupling [frame::read_cell [case amp_couplings.spice] pixel_amp] IN OUT1] * 1e18}
 } -match near -result 100.0
 
 test coupling-none {} -body {
-    charge::coupling [case amp_couplings.spice] pixel_amp IN N2
+    charge::coupling [frame::read_cell [case amp_couplings.spice] pixel_amp] IN N2
 } -result 0.0
 
 test coupling-garbled {} -body {
-    charge::coupling [case amp_bad_cap.spice] pixel_amp IN OUT2
+    frame::read_cell [case amp_bad_cap.spice] pixel_amp
 } -returnCodes error -match glob -result {*amp_bad_cap.spice:3: cannot read the value lots}
 
 test coupling-missing-file {} -body {
-    charge::coupling [case no_such.spice] pixel_amp IN OUT2
+    frame::read_cell [case no_such.spice] pixel_amp
 } -returnCodes error -match glob -result {frame: cannot read netlist *}
 
 # values
 test farads-suffixes {} -body {
     lmap word {2.5f 3a 1p 4e-15 2fF 1meg 7} expected {2.5e-15 3e-18 1e-12 4e-15 2e-15 1e6 7} {
-        expr {abs([charge::farads $word] / $expected - 1) < 1e-12}
+        expr {abs([frame::farads $word] / $expected - 1) < 1e-12}
     }
 } -result {1 1 1 1 1 1 1}
 
 test farads-garbled {} -body {
-    list [charge::farads x1] [charge::farads 1q]
+    list [frame::farads x1] [frame::farads 1q]
 } -result {{} {}}
 
 # gains per electron: 50 mV for 50 e is 1 mV/e
