@@ -5,10 +5,28 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SIZES := design/pixel_amp.sizes
 SAMPLES ?= 300
 PORTS := IN OUT1 OUT2 PHI_RST_N PHI_C1_N PHI_C2 VRST VRST2 VCASP VCASN VB1 VB2 IN2 VDD VSS
+JOBS ?= $(shell nproc)
 
-.PHONY: all netlist layout signoff mc unit test clean pending
+DEVICES := sg13_lv_nmos sg13_lv_pmos
+CORNERS := tt.-40 tt.27 tt.125 ss.-40 ss.27 ss.125 ff.-40 ff.27 ff.125
+TABLES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/tables/$(device).$(corner).tsv))
+SLICE := tests/cases/sg13_lv_nmos.tt.27.slice.tsv
 
-all: signoff
+.PHONY: all tables slice netlist layout signoff mc unit test clean pending
+
+all: tables signoff
+
+tables: $(TABLES)
+
+$(TABLES) &: bin/kaypixelsizer sizer/sweep.tcl sizer/spice.tcl
+	bin/kaypixelsizer sweep --jobs $(JOBS)
+
+# rewrites the committed slice that the tests compare with a fresh table, so run it
+# only when the table is meant to change
+slice: build/tables/sg13_lv_nmos.tt.27.tsv
+	{ echo '# slice of $<, written by make slice'; \
+	  awk -F'\t' '/^#/ || $$1 == "L" || (($$1 == 0.5 || $$1 == 0.75) && ($$3 == 0.05 || $$3 == 0.6) && \
+	    ($$4 == 0 || $$4 == 0.4) && int($$2 * 100 + 0.5) % 10 == 0)' $<; } > $(SLICE)
 
 netlist: build/pixel_amp.spice
 
@@ -33,7 +51,7 @@ signoff: build/pixel_amp.spice build/gds/pixel_amp.gds
 mc: build/pixel_amp.spice build/gds/pixel_amp.gds
 	signoff sim signoff/pixel_amp.toml selfbias --samples $(SAMPLES)
 
-unit:
+unit: tables
 	tclsh tests/all.tcl
 
 pending:

@@ -35,6 +35,7 @@ namespace eval frame {
 
 source [file join $frame::root sizer sizes.tcl]
 source [file join $frame::root sizer measure.tcl]
+source [file join $frame::root sizer spice.tcl]
 
 proc frame::time {name} {
     variable timing
@@ -282,28 +283,10 @@ proc frame::write {path lines} {
 # ngspice in batch; any error line voids the run
 proc frame::ngspice {deck} {
     set log [file rootname $deck].out
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {$status} {
+    if {[catch {exec ngspice -b $deck >& $log}]} {
         error "frame: ngspice failed on $deck; see $log"
     }
-    set first [frame::log_error $text]
-    if {$first ne ""} {
-        error "frame: ngspice reported: $first (see $log)"
-    }
-    return $text
-}
-
-# the first line of an ngspice log that voids the run, or nothing
-proc frame::log_error {text} {
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|timestep too small|simulation\(s\) aborted|failed!} $line]} {
-            return [string trim $line]
-        }
-    }
-    return ""
+    return [spice::check_log $log]
 }
 
 proc frame::figure {name value} {

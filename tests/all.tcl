@@ -53,15 +53,27 @@ proc run_file {path} {
         package require tcltest
         namespace eval ::unit {
             variable skipped {}
+            variable failed {}
+            variable passed {}
         }
         proc ::unit::enter {args} {
-            variable before $::tcltest::numTests(Skipped)
+            variable before [list $::tcltest::numTests(Skipped) $::tcltest::numTests(Failed)]
         }
         proc ::unit::leave {command args} {
             variable before
             variable skipped
-            if {$::tcltest::testLevel == 0 && $::tcltest::numTests(Skipped) > $before} {
+            variable failed
+            variable passed
+            if {$::tcltest::testLevel != 0} {
+                return
+            }
+            lassign $before skipped_before failed_before
+            if {$::tcltest::numTests(Skipped) > $skipped_before} {
                 lappend skipped [lindex $command 1]
+            } elseif {$::tcltest::numTests(Failed) > $failed_before} {
+                lappend failed [lindex $command 1]
+            } else {
+                lappend passed [lindex $command 1]
             }
         }
         trace add execution ::tcltest::test enter ::unit::enter
@@ -80,14 +92,18 @@ proc run_file {path} {
         catch {interp eval $child ::tcltest::cleanupTests}
     }
     set skipped_names [interp eval $child {set ::unit::skipped}]
+    set failed_names [interp eval $child {set ::unit::failed}]
+    set passed_names [interp eval $child {set ::unit::passed}]
     interp delete $child
     cd $here
 
+    # a listed test still runs: its failure is a listed miss, and its pass fails
+    # the run until the list is corrected
     dict with counts($file) {}
     set listed 0
     foreach name $skipped_names {
         if {[dict exists $misses $name]} {
-            puts "$file: listed miss: $name ([dict get $misses $name])"
+            puts "$file: listed miss, skipped: $name ([dict get $misses $name])"
             incr listed
         } else {
             puts "$file: skipped, not listed in misses.txt: $name"
@@ -95,8 +111,22 @@ proc run_file {path} {
     }
     set listed [expr {min($listed, $skipped)}]
     set failed [expr {$failed + $skipped - $listed + $errors}]
+    foreach name $failed_names {
+        if {[dict exists $misses $name]} {
+            puts "$file: listed miss: $name ([dict get $misses $name])"
+            incr listed
+            incr failed -1
+        }
+    }
+    foreach name $passed_names {
+        if {[dict exists $misses $name]} {
+            puts "$file: listed in misses.txt but passes now, take it off the list: $name"
+            incr failed
+            incr passed -1
+        }
+    }
     puts "$file: $passed passed, $failed failed, $listed listed misses"
-    return [list $passed $failed]
+    return [list $passed $failed $listed]
 }
 
 set paths [lsort [glob -nocomplain -directory $directory *.test]]
@@ -104,11 +134,14 @@ if {[llength $paths] == 0} {
     puts "no test files in $directory"
     incr failed
 }
+set listed 0
 foreach path $paths {
-    lassign [run_file $path] file_passed file_failed
+    lassign [run_file $path] file_passed file_failed file_listed
     incr passed $file_passed
     incr failed $file_failed
+    incr listed $file_listed
 }
 
+puts "unit: $listed listed misses"
 puts "unit: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -82,25 +82,4 @@ test env-missing {} -setup {
     frame::env SIGNOFF_NO_SUCH
 } -returnCodes error -match glob -result {*SIGNOFF_NO_SUCH is not set*}
 
-# ngspice logs
-test log-clean {} -body {
-    frame::log_error "Note: Starting dynamic gmin stepping\nWarning: vb1 is floating\nout2_before = 8.4e-01"
-} -result {}
-
-test log-error-line {} -body {
-    frame::log_error "Doing analysis\nError: RHS \"frame_in\" invalid\nmore"
-} -result {Error: RHS "frame_in" invalid}
-
-test log-timestep {} -body {
-    frame::log_error "doAnalyses: TRAN:  Timestep too small; time = 1e-05"
-} -result {doAnalyses: TRAN:  Timestep too small; time = 1e-05}
-
-test log-failed-measure {} -body {
-    frame::log_error "meas tran out2_after find v(out2) at=6e-05 failed!"
-} -result {meas tran out2_after find v(out2) at=6e-05 failed!}
-
-test log-errors-word-inside {} -body {
-    frame::log_error "reltol errors are within bounds"
-} -result {}
-
 cleanupTests

@@ -1,0 +1,56 @@
+# writes grid_*.tsv beside this script: a 32-point table whose figures follow
+# simple formulas, and damaged copies of it for the reader's tests
+#   tclsh tests/cases/grid_tables.tcl
+
+set folder [file dirname [file normalize [info script]]]
+
+proc row {length vgs vds vsb} {
+    set gm_id [expr {$vgs == 0 ? 40.0 : 30.0 - 50.0 * $vgs}]
+    if {$length > 0.2} {
+        set gm_id [expr {$gm_id + 2.0}]
+    }
+    return [list $length $vgs $vds $vsb \
+        [format %g $gm_id] \
+        [format %g [expr {100.0 * ($length / 0.13) * (1.0 + $vds)}]] \
+        [format %g [expr {1e-9 * pow(10.0, 10.0 * $vgs) * 0.13 / $length}]] \
+        [format %g [expr {1e-15 * (1.0 + $vgs)}]] \
+        [format %g [expr {0.05 + 0.5 * $vgs}]] \
+        [format %g [expr {0.3 + 0.1 * $vsb - 0.05 * $vds}]] \
+        [format %g [expr {1e-6 * $vds}]] \
+        [format %g [expr {-1e-17 + 1e-16 * $vgs}]]]
+}
+
+set head {
+# generator: tests/cases/grid_tables.tcl
+# device: sg13_lv_nmos
+# figures: gm/ID 30 - 50 VGS (40 at VGS 0), plus 2 at L 0.52; gm/gds 100 (L / 0.13) (1 + VDS);
+# figures: ID/W 1e-9 10^(10 VGS) 0.13 / L; vth 0.3 + 0.1 VSB - 0.05 VDS
+L	VGS	VDS	VSB	gm/ID	gm/gds	ID/W	Cgg/W	vdsat	vth	gds/W	ig/W}
+
+set rows {}
+foreach length {0.13 0.52} {
+    foreach vgs {0 0.1 0.2 0.3} {
+        foreach vds {0.1 0.5} {
+            foreach vsb {0 0.4} {
+                lappend rows [join [row $length $vgs $vds $vsb] \t]
+            }
+        }
+    }
+}
+
+proc write {name text} {
+    set channel [open [file join $::folder $name] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+set header_line [lindex [split [string trim $head] \n] end]
+write grid_table.tsv "[string trimleft $head]\n[join $rows \n]\n"
+write grid_empty.tsv ""
+write grid_no_vth.tsv [string map [list "\tvth\t" "\tvt\t"] "[string trimleft $head]\n[join $rows \n]\n"]
+write grid_short_row.tsv "[string trimleft $head]\n[join [lreplace $rows 5 5 [join [lrange [split [lindex $rows 5] \t] 0 end-1] \t]] \n]\n"
+write grid_garbled.tsv "[string trimleft $head]\n[join [lreplace $rows 7 7 [string map {0.3 0.3x} [lindex $rows 7]]] \n]\n"
+write grid_nan.tsv "[string trimleft $head]\n[join [lreplace $rows 9 9 [regsub {\t[^\t]+$} [lindex $rows 9] "\tnan"]] \n]\n"
+write grid_missing_point.tsv "[string trimleft $head]\n[join [lreplace $rows 12 12] \n]\n"
+write grid_repeated_point.tsv "[string trimleft $head]\n[join [lreplace $rows 12 12 [lindex $rows 11]] \n]\n"
+write grid_no_device.tsv "[string map {"# device: sg13_lv_nmos\n" ""} [string trimleft $head]]\n[join $rows \n]\n"

@@ -1,0 +1,159 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizer sweep.tcl]
+
+set folder [file join $root build unit sweep]
+file delete -force $folder
+file mkdir $folder
+
+proc case {name} {
+    return [file join $::root tests cases $name]
+}
+
+proc tt27 {{out tables}} {
+    return [sweep::run ihp-sg13g2 sg13_lv_nmos {{tt 27}} 1 [file join $::folder $out]]
+}
+
+# ngspice is taken from the test's PATH, and Tcl remembers where it found a command
+proc with_ngspice {fake script} {
+    set path $::env(PATH)
+    set ::env(PATH) [case $fake]:$path
+    array unset ::auto_execs
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::env(PATH) $path
+        array unset ::auto_execs
+    }
+}
+
+proc stale {out} {
+    set path [file join $::folder $out sg13_lv_nmos.tt.27.tsv]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# a table from an earlier sweep"
+    close $channel
+    return $path
+}
+
+# checks before anything runs
+test sweep-wrong-kit {} -body {
+    sweep::run nokit sg13_lv_nmos {{tt 27}} 1 [file join $folder tables]
+} -returnCodes error -match glob -result {sweep: kit nokit not found under * (PDK_ROOT)}
+
+test sweep-missing-section {} -body {
+    sweep::run ihp-sg13g2 sg13_lv_nmos {{xx 27}} 1 [file join $folder tables]
+} -returnCodes error -result {sweep: cornerMOSlv.lib of kit ihp-sg13g2 has no section mos_xx}
+
+test sweep-unknown-device {} -body {
+    sweep::run ihp-sg13g2 sg13_hv_nmos {{tt 27}} 1 [file join $folder tables]
+} -returnCodes error -result {sweep: no table for device sg13_hv_nmos; the tables cover sg13_lv_nmos and sg13_lv_pmos}
+
+test sweep-unwritable-folder {} -body {
+    sweep::run ihp-sg13g2 sg13_lv_nmos {{tt 27}} 1 [file join [case grid_table.tsv] tables]
+} -returnCodes error -match glob -result {sweep: cannot make the table folder *grid_table.tsv/tables: *}
+
+test sweep-no-jobs {} -body {
+    sweep::run ihp-sg13g2 sg13_lv_nmos {{tt 27}} 0 [file join $folder tables]
+} -returnCodes error -result {sweep: --jobs must be a whole number of at least 1, not 0}
+
+test sweep-corner-garbled {} -body {
+    sweep::parse_corner tt
+} -returnCodes error -result {sweep: corner tt is not PROCESS.TEMP, for example tt.27}
+
+test sweep-corner-cold {} -body {
+    sweep::parse_corner ff.-40
+} -result {ff -40}
+
+test sweep-no-ngspice {} -body {
+    with_ngspice no_such_folder {
+        set ::env(PATH) [case no_such_folder]
+        tt27
+    }
+} -returnCodes error -result {sweep: ngspice is not on PATH}
+
+# failures of the simulator leave no table under the final name
+test sweep-ngspice-error {} -setup {
+    set old [stale error]
+} -body {
+    with_ngspice fake_ngspice_error {
+        catch {tt27 error} message
+    }
+    list $message [file exists $old] [file exists $old.tmp]
+} -match glob -result {{sweep: sg13_lv_nmos.tt.27: ngspice reported: Error: unknown subckt: * (see *ngspice.log)} 0 0}
+
+test sweep-ngspice-crash {} -setup {
+    set old [stale crash]
+} -body {
+    with_ngspice fake_ngspice_crash {
+        catch {tt27 crash} message
+    }
+    list $message [file exists $old]
+} -match glob -result {{sweep: sg13_lv_nmos.tt.27: ngspice failed: * (see *ngspice.log)} 0}
+
+test sweep-short-data {} -setup {
+    set old [stale short]
+} -body {
+    with_ngspice fake_ngspice_short {
+        catch {tt27 short} message
+    }
+    list $message [file exists $old] [file exists $old.tmp]
+} -match glob -result {{sweep: sg13_lv_nmos.tt.27: *sweep.txt:1: expected 111 fields, found 3} 0 0}
+
+# deck
+test deck-nmos-signs {} -body {
+    set deck [sweep::deck ihp-sg13g2 sg13_lv_nmos tt 27]
+    list [regexp -line {^alter vb dc=-0.4$} $deck] [regexp -line {^alter vd dc=1.32$} $deck] \
+        [regexp -line {^dc vg 0 1.32 0.02$} $deck]
+} -result {1 1 1}
+
+test deck-pmos-signs {} -body {
+    set deck [sweep::deck ihp-sg13g2 sg13_lv_pmos ss -40]
+    list [regexp -line {^alter vb dc=0.4$} $deck] [regexp -line {^alter vd dc=-0.01$} $deck] \
+        [regexp -line {^dc vg 0 -1.32 -0.02$} $deck] [regexp -line {^\.temp -40$} $deck] \
+        [regexp -line {mos_ss$} $deck]
+} -result {1 1 1 1 1}
+
+test deck-devices {} -body {
+    set deck [sweep::deck ihp-sg13g2 sg13_lv_nmos tt 27]
+    list [llength [regexp -all -line -inline {^XM[0-9]+ d g 0 b sg13_lv_nmos w=5u l=\S+ ng=1 m=1$} $deck]] \
+        [regexp -line {^XM12 .* l=8u } $deck] [llength [regexp -all -line -inline {^dc } $deck]]
+} -result {12 1 36}
+
+test deck-grid {} -body {
+    list [llength [sweep::vgs_points]] [lindex [sweep::vgs_points] end]
+} -result {67 1.32}
+
+test kit-version {} -body {
+    sweep::kit_version ihp-sg13g2
+} -match glob -result {ihp-sg13g2 (change log *, PSP 103.6 revision 200310)}
+
+test header-columns {} -body {
+    lindex [split [string trim [sweep::header ihp-sg13g2 sg13_lv_pmos ff 125]] \n] end
+} -result "L\tVGS\tVDS\tVSB\tgm/ID\tgm/gds\tID/W\tCgg/W\tvdsat\tvth\tgds/W\tig/W"
+
+# sweep data
+test convert-missing-file {} -body {
+    sweep::convert [file join $folder no_such.txt]
+} -returnCodes error -match glob -result {*no_such.txt*}
+
+test convert-garbled {} -setup {
+    set path [file join $folder garbled.txt]
+    set channel [open $path w]
+    puts $channel " v-sweep[string repeat { x} 110]"
+    puts $channel " 0[string repeat { 1e-3} 109] nan"
+    close $channel
+} -body {
+    sweep::convert $path
+} -returnCodes error -match glob -result {sweep: *garbled.txt:2: not a number: nan}
+
+test convert-empty {} -setup {
+    set path [file join $folder empty.txt]
+    close [open $path w]
+} -body {
+    sweep::convert $path
+} -returnCodes error -match glob -result {sweep: *empty.txt holds 0 sweeps, expected 36}
+
+cleanupTests

@@ -1,0 +1,211 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizer table.tcl]
+
+proc case {name} {
+    return [file join $::root tests cases $name]
+}
+
+proc grid {} {
+    return [table::load [case grid_table.tsv] sg13_lv_nmos]
+}
+
+proc at {figure args} {
+    set point [dict create L 0.13 VGS 0.1 VDS 0.1 VSB 0]
+    foreach {key value} $args {
+        dict set point $key $value
+    }
+    return [table::lookup [grid] $figure $point]
+}
+
+proc near {value expected {tolerance 1e-9}} {
+    if {abs($value - $expected) <= $tolerance * max(abs($expected), 1e-30)} {
+        return ok
+    }
+    return "$value, expected $expected"
+}
+
+# reading
+test load-grid {} -body {
+    dict get [grid] grid
+} -result {L {0.13 0.52} VGS {0 0.1 0.2 0.3} VDS {0.1 0.5} VSB {0 0.4}}
+
+test load-comment-keys {} -body {
+    dict get [grid] meta generator
+} -result {tests/cases/grid_tables.tcl}
+
+test load-missing-file {} -body {
+    table::load [case no_such.tsv] sg13_lv_nmos
+} -returnCodes error -match glob -result {table: cannot read *no_such.tsv}
+
+test load-empty {} -body {
+    table::load [case grid_empty.tsv] sg13_lv_nmos
+} -returnCodes error -match glob -result {table: *grid_empty.tsv:1: the table is empty}
+
+test load-missing-column {} -body {
+    table::load [case grid_no_vth.tsv] sg13_lv_nmos
+} -returnCodes error -match glob -result {table: *grid_no_vth.tsv:5: the header has no column vth}
+
+test load-short-row {} -body {
+    table::load [case grid_short_row.tsv] sg13_lv_nmos
+} -returnCodes error -match glob -result {table: *grid_short_row.tsv:11: expected 12 fields, found 11}
+
+test load-garbled-field {} -body {
+    table::load [case grid_garbled.tsv] sg13_lv_nmos
+} -returnCodes error -match glob -result {table: *grid_garbled.tsv:13: not a number: 0.3x15}
+
+test load-nan-field {} -body {
+    table::load [case grid_nan.tsv] sg13_lv_nmos
+} -returnCodes error -match glob -result {table: *grid_nan.tsv:15: not a number: nan}
+
+test load-missing-point {} -body {
+    table::load [case grid_missing_point.tsv] sg13_lv_nmos
+} -returnCodes error -match glob -result {table: *: 31 rows for a grid of 32 points; missing L=0.13, VGS=0.3, VDS=0.1, VSB=0}
+
+test load-repeated-point {} -body {
+    table::load [case grid_repeated_point.tsv] sg13_lv_nmos
+} -returnCodes error -match glob -result {table: *grid_repeated_point.tsv:18: the grid point L=0.13, VGS=0.2, VDS=0.5, VSB=0.4 appears twice}
+
+test load-wrong-device {} -body {
+    table::load [case grid_table.tsv] sg13_lv_pmos
+} -returnCodes error -match glob -result {table: *grid_table.tsv:5: the table is for sg13_lv_nmos, not sg13_lv_pmos}
+
+test load-no-device-line {} -body {
+    table::load [case grid_no_device.tsv] sg13_lv_nmos
+} -returnCodes error -match glob -result {table: *grid_no_device.tsv:4: no device line before the header}
+
+# lookup on grid points and between them
+test lookup-grid-point {} -body {
+    at vth VDS 0.5 VSB 0.4
+} -result 0.315
+
+test lookup-falling-axis {} -body {
+    near [at vth VDS 0.2] 0.29
+} -result ok
+
+test lookup-rising-axis {} -body {
+    near [at vth VSB 0.3] 0.325
+} -result ok
+
+test lookup-both-axes {} -body {
+    near [at vth VDS 0.2 VSB 0.3] 0.32
+} -result ok
+
+test lookup-falling-figure {} -body {
+    near [at gm/ID VGS 0.15] 22.5
+} -result ok
+
+test lookup-rising-figure {} -body {
+    near [at Cgg/W VGS 0.175] 1.175e-15
+} -result ok
+
+test lookup-length-in-log {} -body {
+    near [at gm/gds L 0.26] 275
+} -result ok
+
+test lookup-length-rising-in-log {} -body {
+    near [at gm/gds L [expr {0.13 * pow(4.0, 0.25)}]] [expr {110 + 330 * 0.25}]
+} -result ok
+
+test lookup-current-in-log {} -body {
+    near [at ID/W VGS 0.05] [expr {1e-9 * sqrt(10.0)}]
+} -result ok
+
+test lookup-negative-figure {} -body {
+    near [at ig/W VGS 0.05] -5e-18
+} -result ok
+
+test lookup-integer-point {} -body {
+    table::lookup [table::load [case grid_table.tsv] sg13_lv_nmos] vth {L 0.13 VGS 0 VDS 0.5 VSB 0}
+} -result 0.275
+
+# edges
+test lookup-top-edge {} -body {
+    at gm/ID VGS 0.3
+} -result 15.0
+
+test lookup-past-top {} -body {
+    at gm/ID VGS 0.3001
+} -returnCodes error -result {lookup: VGS=0.3001 is outside the table, which covers 0 to 0.3}
+
+test lookup-past-bottom {} -body {
+    at gm/ID VGS -0.0001
+} -returnCodes error -result {lookup: VGS=-0.0001 is outside the table, which covers 0 to 0.3}
+
+test lookup-short-length {} -body {
+    at gm/ID L 0.1299
+} -returnCodes error -result {lookup: L=0.1299 is outside the table, which covers 0.13 to 0.52}
+
+test lookup-long-length {} -body {
+    at gm/ID L 0.5201
+} -returnCodes error -result {lookup: L=0.5201 is outside the table, which covers 0.13 to 0.52}
+
+test lookup-body-past-top {} -body {
+    at gm/ID VSB 0.41
+} -returnCodes error -result {lookup: VSB=0.41 is outside the table, which covers 0 to 0.4}
+
+test lookup-unknown-figure {} -body {
+    at gmid
+} -returnCodes error -match glob -result {lookup: unknown figure gmid; the tables hold gm/ID, *}
+
+test lookup-unknown-key {} -body {
+    table::lookup [grid] vth {L 0.13 VGS 0 VDS 0.5 VSB 0 W 1}
+} -returnCodes error -match glob -result {lookup: unknown key W; *}
+
+test lookup-missing-key {} -body {
+    table::lookup [grid] vth {L 0.13 VGS 0 VDS 0.5}
+} -returnCodes error -result {lookup: the point needs VSB}
+
+test lookup-garbled-value {} -body {
+    at vth VDS half
+} -returnCodes error -result {lookup: VDS=half is not a number}
+
+# inverse lookup
+proc vgs {wanted args} {
+    set point [dict create L 0.13 VDS 0.1 VSB 0 gm/ID $wanted]
+    foreach {key value} $args {
+        dict set point $key $value
+    }
+    return [table::vgs_for [grid] $point]
+}
+
+test vgs-between-points {} -body {
+    near [vgs 22.5] 0.15
+} -result ok
+
+test vgs-at-peak {} -body {
+    near [vgs 25] 0.1
+} -result ok
+
+test vgs-at-top {} -body {
+    near [vgs 15] 0.3
+} -result ok
+
+test vgs-length-between {} -body {
+    near [vgs 21 L 0.26] 0.2
+} -result ok
+
+test vgs-above-peak {} -body {
+    vgs 26
+} -returnCodes error -result {lookup: gm/ID=26 is not reached at L=0.13, VDS=0.1, VSB=0; from VGS=0.1 to 0.3 V gm/ID falls from 25 to 15 S/A}
+
+test vgs-below-top {} -body {
+    vgs 14.9
+} -returnCodes error -match glob -result {lookup: gm/ID=14.9 is not reached *falls from 25 to 15 S/A}
+
+# the leakage-set peak at VGS 0 lies below the branch, so it is never used
+test vgs-ignores-bottom {} -body {
+    vgs 30
+} -returnCodes error -match glob -result {lookup: gm/ID=30 is not reached *}
+
+test vgs-without-gm-id {} -body {
+    table::vgs_for [grid] {L 0.13 VDS 0.1 VSB 0}
+} -returnCodes error -result {lookup: VGS is found from gm/ID, so the point needs gm/ID}
+
+test vgs-outside-length {} -body {
+    vgs 20 L 0.6
+} -returnCodes error -result {lookup: L=0.6 is outside the table, which covers 0.13 to 0.52}
+
+cleanupTests
