@@ -1,5 +1,23 @@
 namespace eval spice {}
 
+proc spice::read_text {path} {
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+proc spice::write_text {path text} {
+    set channel [open $path w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+}
+
 # the first line of an ngspice log that voids the run, or nothing
 proc spice::log_error {text} {
     foreach line [split $text \n] {
@@ -12,15 +30,8 @@ proc spice::log_error {text} {
 
 # the log's text, or an error naming its first voiding line
 proc spice::check_log {log} {
-    if {[catch {
-        set channel [open $log r]
-        try {
-            set text [read $channel]
-        } finally {
-            close $channel
-        }
-    } message]} {
-        error "spice: cannot read the ngspice log $log: $message"
+    if {[catch {spice::read_text $log} text]} {
+        error "spice: cannot read the ngspice log $log: $text"
     }
     set first [spice::log_error $text]
     if {$first ne ""} {

@@ -64,19 +64,10 @@ proc sweep::osdi_file {kit} {
     return $path
 }
 
-proc sweep::read_text {path} {
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
-}
-
 # the .lib sections of the corner file
 proc sweep::sections {kit} {
     set sections {}
-    foreach line [split [sweep::read_text [sweep::model_file $kit]] \n] {
+    foreach line [split [spice::read_text [sweep::model_file $kit]] \n] {
         if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name]} {
             lappend sections [string tolower $name]
         }
@@ -90,9 +81,9 @@ proc sweep::kit_version {kit} {
     set release unknown
     set log [file join [sweep::kit_root $kit] CHANGELOG.md]
     if {[file readable $log]} {
-        regexp -line {^## (\[.*\S)\s*$} [sweep::read_text $log] -> release
+        regexp -line {^## (\[.*\S)\s*$} [spice::read_text $log] -> release
     }
-    set text [sweep::read_text [sweep::model_file $kit]]
+    set text [spice::read_text [sweep::model_file $kit]]
     set model unknown
     set revision unknown
     regexp -line {Model:\s+(\S+(?: \S+)*)} $text -> model
@@ -208,7 +199,7 @@ proc sweep::convert {data_path} {
     variable drains
     variable bodies
 
-    set text [sweep::read_text $data_path]
+    set text [spice::read_text $data_path]
     set per_device [llength $quantities]
     set vgs_points [sweep::vgs_points]
     set expected [expr {[llength $lengths] * $per_device + 3}]
@@ -352,12 +343,8 @@ proc sweep::start {job jobs} {
     set run [file join $state(folder) run $name]
     file delete -force $run
     file mkdir $run
-    set channel [open [file join $run .spiceinit] w]
-    puts -nonewline $channel [sweep::spiceinit $state(kit)]
-    close $channel
-    set channel [open [file join $run deck.spice] w]
-    puts -nonewline $channel [sweep::deck $state(kit) $device $process $temperature]
-    close $channel
+    spice::write_text [file join $run .spiceinit] [sweep::spiceinit $state(kit)]
+    spice::write_text [file join $run deck.spice] [sweep::deck $state(kit) $device $process $temperature]
 
     # ngspice reads .spiceinit from its working folder
     set here [pwd]
@@ -382,9 +369,7 @@ proc sweep::finished {pipe job run jobs} {
     fconfigure $pipe -blocking 1
     set status [catch {close $pipe} message]
     set log [file join $run ngspice.log]
-    set channel [open $log w]
-    puts -nonewline $channel $state(log,$pipe)
-    close $channel
+    spice::write_text $log $state(log,$pipe)
     unset state(log,$pipe)
     incr state(running) -1
     dict with job {}
@@ -396,9 +381,7 @@ proc sweep::finished {pipe job run jobs} {
         spice::check_log $log
         set table [sweep::header $state(kit) $device $process $temperature]
         append table [sweep::convert [file join $run sweep.txt]]
-        set channel [open $final.tmp w]
-        puts -nonewline $channel $table
-        close $channel
+        spice::write_text $final.tmp $table
         file rename -force $final.tmp $final
     } message]} {
         file delete $final.tmp

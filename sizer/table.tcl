@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] spice.tcl]
+
 namespace eval table {
     variable axes {L VGS VDS VSB}
     variable figures {gm/ID gm/gds ID/W Cgg/W vdsat vth gds/W ig/W}
@@ -18,9 +20,7 @@ proc table::load {path device} {
     if {![file readable $path]} {
         error "table: cannot read $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [spice::read_text $path]
 
     set meta [dict create]
     set header {}

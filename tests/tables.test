@@ -23,14 +23,10 @@ proc table {device corner} {
 proc simulate {name process temperature lines control} {
     set run [file join $::folder $name]
     file mkdir $run
-    set channel [open [file join $run .spiceinit] w]
-    puts -nonewline $channel [sweep::spiceinit ihp-sg13g2]
-    close $channel
+    spice::write_text [file join $run .spiceinit] [sweep::spiceinit ihp-sg13g2]
     set deck [list "* $name" ".lib \"[sweep::model_file ihp-sg13g2]\" mos_$process" ".temp $temperature"]
     lappend deck {*}$lines .control {*}$control .endc .end
-    set channel [open [file join $run deck.spice] w]
-    puts $channel [join $deck \n]
-    close $channel
+    spice::write_text [file join $run deck.spice] [join $deck \n]\n
     set here [pwd]
     cd $run
     try {
@@ -186,8 +182,9 @@ test cgg-against-ac {} -body {
 # planted fault: the reader copy with swapped columns must miss the operating point
 test fault-swapped-columns {} -setup {
     set copy [file join $folder swapped_columns]
-    file mkdir [file join $copy sizer]
-    file copy -force [file join $root sizer table.tcl] [file join $copy sizer table.tcl]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $root sizer] [file join $copy sizer]
     exec patch -s -p1 -d $copy -i [file join $root tests faults swapped_columns.patch]
     set faulty [interp create]
 } -body {
