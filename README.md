@@ -1,12 +1,13 @@
 # kaypixelsizer
 
-kaypixelsizer is a gm/ID sizing tool in plain Tcl, proved on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V) by a two-stage self-biased pixel amplifier, `pixel_amp`, and an 8:1 transmission-gate column multiplexer, `column_mux`. Today the repository holds `pixel_amp` with hand sizes, its schematic, Magic layout, benches and sign-off configuration. The sizing tool and `column_mux` are not built yet, and signoff/pending lists what is missing.
+kaypixelsizer is a gm/ID sizing tool in plain Tcl, proved on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V) by a two-stage self-biased pixel amplifier, `pixel_amp`, and an 8:1 transmission-gate column multiplexer, `column_mux`. Today the repository holds `pixel_amp` with hand sizes, its schematic, Magic layout, benches and sign-off configuration, and the first part of the sizing tool, `bin/kaypixelsizer`, which makes the device tables and looks figures up in them (doc/kaypixelsizer.rst). The sizing procedure, the prediction check and `column_mux` are not built yet, and signoff/pending lists what is missing.
 
 ## Set-up on a fresh machine
 
 ```
-make        # netlist, layout and a whole signoff run of pixel_amp
-make test   # everything CI runs: clean build, unit tests, signoff, then the pending list
+make          # device tables, netlist, layout and a whole signoff run of pixel_amp
+make tables  # the 18 device tables in build/tables, one ngspice job per core (JOBS=N to change)
+make test    # everything CI runs: clean build, tables, unit tests, signoff, then the pending list
 ```
 
 CI runs `.ci/run`, which installs the Debian packages the build uses and calls `make test`.
@@ -16,7 +17,7 @@ CI runs `.ci/run`, which installs the Debian packages the build uses and calls `
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: DRC and LVS with the kit's decks, Magic extraction, and the benches at every locked corner on the extracted netlist |
-| tclsh 8.6 with tcllib | the benches' deck writers, the measurement code and the unit tests |
+| tclsh 8.6 with tcllib | kaypixelsizer, the benches' deck writers, the measurement code and the unit tests |
 | ngspice with the kit's OSDI PSP models | every simulation |
 | xschem | schematic netlists, with the kit's xschemrc |
 | Magic | layout, with the kit's device generators |
@@ -33,10 +34,11 @@ The kit is found under `PDK_ROOT` (default /opt/pdk) as ihp-sg13g2.
 | xschem/ | schematic, symbol and xschemrc |
 | layout/ | the Magic script that draws the cell |
 | benches/ | the bench deck writers and their shared bias frame |
-| sizer/ | Tcl code shared by the benches and, later, the sizing tool |
+| bin/ | the kaypixelsizer command |
+| sizer/ | Tcl code of kaypixelsizer (sweep, tables, lookup), also used by the benches |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
 | runs/ | short reports of timed and study runs |
-| tests/ | tcltest files, their cases, fixtures and fault patches |
+| tests/ | tcltest files, their cases, fixtures and fault patches, and misses.txt, the tests that fail and stay in |
 
 The locked limits in signoff/*.limits.toml are copies of the client's lock and are never edited.

@@ -1,6 +1,6 @@
 # CI time
 
-All times were taken on 22 Dec 2026 on this project's development machine (8 cores), from fresh clones of main with an empty HOME.
+All times were taken on 22 and 23 Dec 2026 on this project's development machine (8 cores), from fresh clones of main with an empty HOME.
 
 ## One extracted selfbias run
 
@@ -22,6 +22,7 @@ time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
 
 | run | cores | wall time | of which `make test` |
 |---|---|---|---|
+| ci10, commit "kaypixelsizer sweep and lookup: device tables for both lv devices at nine corners, reader, interpolation and inverse lookup, with tests against single-device ngspice runs" (23 Dec) | 2 (taskset -c 0,1) | 4 min 53 s | 290 s |
 | ci9, commit "One netlist reader: capacitors come from frame::read_cell, and the charge bench sums them" | 2 (taskset -c 0,1) | 5 min 40 s | 337 s |
 | ci8, commit "One transient writer for the selfbias, charge and supply benches; wording" | 2 (taskset -c 0,1) | 6 min 42 s | 398 s |
 | ci6, commit "Charge bench: incremental gain per electron of each added count, with hand-worked tests" | 2 (taskset -c 0,1) | 6 min 22 s | 380 s |
@@ -30,7 +31,7 @@ time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
 | ci2, an earlier commit without the charge bench | 2 (taskset -c 0,1) | 6 min 34 s | 392 s |
 | ci, the same earlier commit | 8 | 2 min 25 s | 143 s |
 
-The 2-core runs are the ones that count against the 60 minute limit. Runs ci9, ci8 and ci6 ran 116 unit tests and the runs listed below for ci3 plus the three supply runs. Run ci3 ran 110 unit tests, the netlist and layout, and the whole `signoff run signoff/pixel_amp.toml`: DRC, LVS, extraction, 126 selfbias runs (40 samples and the nominal run at each of the three corners, and the three 1.32 V runs of the supply row), 3 ac runs, 3 charge runs, and the faults load_min_length, diode_drain_open and diode_drain_open_lvs. The supply bench was not run there, because no row used it yet; run ci4 adds its three runs through the supply_step stretch row. The ci2 run was slower than ci3 although it did less, and other simulations ran on the machine during ci2, so load moves these figures by a minute or more.
+The 2-core runs are the ones that count against the 60 minute limit. Run ci10 made the 18 device tables, ran 197 unit tests with one listed miss, and ran the same signoff run as ci9. Runs ci9, ci8 and ci6 ran 116 unit tests and the runs listed below for ci3 plus the three supply runs. Run ci3 ran 110 unit tests, the netlist and layout, and the whole `signoff run signoff/pixel_amp.toml`: DRC, LVS, extraction, 126 selfbias runs (40 samples and the nominal run at each of the three corners, and the three 1.32 V runs of the supply row), 3 ac runs, 3 charge runs, and the faults load_min_length, diode_drain_open and diode_drain_open_lvs. The supply bench was not run there, because no row used it yet; run ci4 adds its three runs through the supply_step stretch row. The ci2 run was slower than ci3 although it did less, and other simulations ran on the machine during ci2, so load moves these figures by a minute or more.
 
 ## The plan's CI table, restated
 
@@ -39,7 +40,8 @@ The plan budgets 35 minutes for the pixel_amp signoff run. At about 2 s per extr
 | step | time on 2 cores |
 |---|---|
 | netlist and layout | under 5 s |
-| unit tests | under 5 s |
+| all 18 tables | about 11 s (runs/tables.md) |
+| unit tests | about 7 s, most of it reading tables |
 | signoff run, pixel_amp, as built today | 5 to 6 min |
-| all 18 tables, the sizer and the prediction check | not built |
+| the sizer and the prediction check | not built |
 | signoff run, column_mux | not built |
