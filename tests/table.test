@@ -200,6 +200,24 @@ test vgs-ignores-bottom {} -body {
     vgs 30
 } -returnCodes error -match glob -result {lookup: gm/ID=30 is not reached *}
 
+# the peak picked in both orders: the later of two rising points, and the earlier
+proc peak {length wanted} {
+    table::vgs_for [table::load [case grid_peak.tsv] sg13_lv_nmos] \
+        [dict create L $length VDS 0.1 VSB 0 gm/ID $wanted]
+}
+
+test vgs-peak-inside-branch {} -body {
+    near [peak 0.13 26] [expr {0.2 + 0.1 / 3}]
+} -result ok
+
+test vgs-peak-at-branch-start {} -body {
+    near [peak 0.52 26] 0.15
+} -result ok
+
+test vgs-peak-range {} -body {
+    peak 0.13 28.5
+} -returnCodes error -match glob -result {*from VGS=0.2 to 0.4 V gm/ID falls from 28 to 16 S/A}
+
 test vgs-without-gm-id {} -body {
     table::vgs_for [grid] {L 0.13 VDS 0.1 VSB 0}
 } -returnCodes error -result {lookup: VGS is found from gm/ID, so the point needs gm/ID}

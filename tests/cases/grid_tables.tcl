@@ -38,6 +38,20 @@ foreach length {0.13 0.52} {
     }
 }
 
+# a gm/ID peak inside the branch, at VGS 0.2 for L 0.13 and at VGS 0.1 for L 0.52
+set peak_head [string map [list "gm/ID 30 - 50 VGS (40 at VGS 0), plus 2 at L 0.52" \
+    "gm/ID 20 24 28 22 16 over VGS at L 0.13, 20 28 24 22 16 at L 0.52"] $head]
+set peak_rows {}
+foreach length {0.13 0.52} values {{20 24 28 22 16} {20 28 24 22 16}} {
+    foreach vgs {0 0.1 0.2 0.3 0.4} gm_id $values {
+        foreach vds {0.1 0.5} {
+            foreach vsb {0 0.4} {
+                lappend peak_rows [join [lreplace [row $length $vgs $vds $vsb] 4 4 $gm_id] \t]
+            }
+        }
+    }
+}
+
 proc write {name text} {
     set channel [open [file join $::folder $name] w]
     puts -nonewline $channel $text
@@ -46,6 +60,7 @@ proc write {name text} {
 
 set header_line [lindex [split [string trim $head] \n] end]
 write grid_table.tsv "[string trimleft $head]\n[join $rows \n]\n"
+write grid_peak.tsv "[string trimleft $peak_head]\n[join $peak_rows \n]\n"
 write grid_empty.tsv ""
 write grid_no_vth.tsv [string map [list "\tvth\t" "\tvt\t"] "[string trimleft $head]\n[join $rows \n]\n"]
 write grid_short_row.tsv "[string trimleft $head]\n[join [lreplace $rows 5 5 [join [lrange [split [lindex $rows 5] \t] 0 end-1] \t]] \n]\n"
