@@ -97,20 +97,14 @@ proc run_file {path} {
     interp delete $child
     cd $here
 
-    # a listed test still runs: its failure is a listed miss, and its pass fails
-    # the run until the list is corrected
+    # nothing is skipped; a listed test runs, its failure is a listed miss, and its
+    # pass fails the run until the list is corrected
     dict with counts($file) {}
-    set listed 0
     foreach name $skipped_names {
-        if {[dict exists $misses $name]} {
-            puts "$file: listed miss, skipped: $name ([dict get $misses $name])"
-            incr listed
-        } else {
-            puts "$file: skipped, not listed in misses.txt: $name"
-        }
+        puts "$file: skipped: $name"
     }
-    set listed [expr {min($listed, $skipped)}]
-    set failed [expr {$failed + $skipped - $listed + $errors}]
+    set failed [expr {$failed + $skipped + $errors}]
+    set listed 0
     foreach name $failed_names {
         if {[dict exists $misses $name]} {
             puts "$file: listed miss: $name ([dict get $misses $name])"
