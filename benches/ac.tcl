@@ -27,9 +27,7 @@ proc ac::run {} {
     variable step
     variable step_at
     variable step_read
-    frame::check_gap
-    set folder [frame::env SIGNOFF_DIR]
-    set cell [frame::read_cell [frame::env SIGNOFF_NETLIST] pixel_amp]
+    lassign [frame::start] folder cell
     set end [dict get [frame::edges] end]
 
     set deck [file join $folder ac.spice]

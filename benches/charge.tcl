@@ -80,9 +80,7 @@ proc charge::run {} {
     variable inject_width
     variable read_after
     variable couplings
-    frame::check_gap
-    set folder [frame::env SIGNOFF_DIR]
-    set cell [frame::read_cell [frame::env SIGNOFF_NETLIST] pixel_amp]
+    lassign [frame::start] folder cell
     set edges [frame::edges]
     set end [dict get $edges end]
     set inject [expr {[dict get $edges c2_fall] + $inject_after}]

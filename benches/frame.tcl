@@ -58,6 +58,12 @@ proc frame::check_gap {} {
     }
 }
 
+# the run folder and the cell under test, once the clock sequence is checked
+proc frame::start {} {
+    frame::check_gap
+    return [list [frame::env SIGNOFF_DIR] [frame::read_cell [frame::env SIGNOFF_NETLIST] pixel_amp]]
+}
+
 proc frame::env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "frame: $name is not set; run this bench from signoff"

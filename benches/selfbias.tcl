@@ -3,9 +3,7 @@ source [file join [file dirname [info script]] frame.tcl]
 namespace eval selfbias {}
 
 proc selfbias::run {} {
-    frame::check_gap
-    set folder [frame::env SIGNOFF_DIR]
-    set cell [frame::read_cell [frame::env SIGNOFF_NETLIST] pixel_amp]
+    lassign [frame::start] folder cell
     set amplifiers [frame::find_amplifiers $cell]
     set edges [frame::edges]
     set end [dict get $edges end]

@@ -30,9 +30,7 @@ proc supply::run {} {
     variable step
     variable step_after
     variable read_after
-    frame::check_gap
-    set folder [frame::env SIGNOFF_DIR]
-    set cell [frame::read_cell [frame::env SIGNOFF_NETLIST] pixel_amp]
+    lassign [frame::start] folder cell
     set edges [frame::edges]
     set at [expr {[dict get $edges c2_fall] + $step_after}]
 
