@@ -2,7 +2,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+SPEC := design/pixel_amp.spec
 SIZES := design/pixel_amp.sizes
+SIZER := bin/kaypixelsizer sizer/size.tcl sizer/spec.tcl sizer/table.tcl sizer/spice.tcl
 SAMPLES ?= 300
 PORTS := IN OUT1 OUT2 PHI_RST_N PHI_C1_N PHI_C2 VRST VRST2 VCASP VCASN VB1 VB2 IN2 VDD VSS
 JOBS ?= $(shell nproc)
@@ -12,7 +14,7 @@ CORNERS := tt.-40 tt.27 tt.125 ss.-40 ss.27 ss.125 ff.-40 ff.27 ff.125
 TABLES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/tables/$(device).$(corner).tsv))
 SLICE := tests/cases/sg13_lv_nmos.tt.27.slice.tsv
 
-.PHONY: all tables slice netlist layout signoff mc unit test clean pending
+.PHONY: all tables slice sizes predict netlist layout signoff mc unit test clean pending
 
 all: tables signoff
 
@@ -27,6 +29,18 @@ slice: build/tables/sg13_lv_nmos.tt.27.tsv
 	{ echo '# slice of $<, written by make slice'; \
 	  awk -F'\t' '/^#/ || $$1 == "L" || (($$1 == 0.5 || $$1 == 0.75) && ($$3 == 0.05 || $$3 == 0.6) && \
 	    ($$4 == 0 || $$4 == 0.4) && int($$2 * 100 + 0.5) % 10 == 0)' $<; } > $(SLICE)
+
+# the committed sizes file is written by the sizer; signoff's rebuilt check compares it
+# with this fresh copy, so a change of spec, sizer or tables that is not committed fails
+sizes: build/pixel_amp.sizes
+
+build/pixel_amp.sizes: $(SPEC) $(SIZER) $(TABLES)
+	mkdir -p build
+	bin/kaypixelsizer size $(SPEC) --out $@ > build/pixel_amp.size.txt
+	cat build/pixel_amp.size.txt
+
+predict: tables build/pixel_amp.spice
+	bin/kaypixelsizer predict $(SIZES)
 
 netlist: build/pixel_amp.spice
 
@@ -44,7 +58,7 @@ build/gds/pixel_amp.gds: layout/pixel_amp.tcl $(SIZES) sizer/sizes.tcl
 	mkdir -p build/gds build/mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel_amp.tcl </dev/null
 
-signoff: build/pixel_amp.spice build/gds/pixel_amp.gds
+signoff: build/pixel_amp.spice build/gds/pixel_amp.gds build/pixel_amp.sizes
 	signoff run signoff/pixel_amp.toml
 
 # more mismatch samples of the saturation row than CI runs, on the extracted netlist
@@ -62,6 +76,7 @@ pending:
 test: clean
 	status=0; \
 	$(MAKE) unit || status=1; \
+	$(MAKE) predict || status=1; \
 	$(MAKE) signoff || status=1; \
 	$(MAKE) pending; \
 	exit $$status

@@ -1,11 +1,18 @@
 namespace eval sizes {
     variable table
     array set table {}
+    variable currents [dict create]
+
+    # columns every device must give as positive numbers; the predicted columns may hold -
+    variable sizes_columns {w l m}
 }
 
 proc sizes::load {path} {
     variable table
+    variable currents
+    variable sizes_columns
     array unset table
+    set currents [dict create]
     if {![file readable $path]} {
         error "sizes: cannot read $path"
     }
@@ -23,6 +30,16 @@ proc sizes::load {path} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
+
+        # bias reference currents, in A
+        if {[lindex $fields 0] eq "current"} {
+            if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 2]]
+                    || [lindex $fields 2] <= 0} {
+                error "sizes: $path:$number: a current line is current NAME AMPERES: $line"
+            }
+            dict set currents [lindex $fields 1] [lindex $fields 2]
+            continue
+        }
         if {$header eq ""} {
             set header $fields
             foreach column {device w l m} {
@@ -40,6 +57,13 @@ proc sizes::load {path} {
             if {$column eq "device"} {
                 continue
             }
+            if {$column ni $sizes_columns} {
+                if {$value ne "-" && ![string is double -strict $value]} {
+                    error "sizes: $path:$number: $device $column is not a number: $value"
+                }
+                set table($device,$column) $value
+                continue
+            }
             if {![string is double -strict $value] || $value <= 0} {
                 error "sizes: $path:$number: $device $column is not a positive number: $value"
             }
@@ -54,6 +78,14 @@ proc sizes::load {path} {
         error "sizes: $path holds no devices"
     }
     return $count
+}
+
+proc sizes::current {name} {
+    variable currents
+    if {![dict exists $currents $name]} {
+        error "sizes: no current $name"
+    }
+    return [dict get $currents $name]
 }
 
 proc sizes::get {device column} {

@@ -48,6 +48,28 @@ test load-empty {} -body {
 
 test load-project-sizes {} -body {
     sizes::load [file join $root design pixel_amp.sizes]
-} -result 15
+} -result 17
+
+test load-predicted {predicted columns may hold -, and current lines give the references} -body {
+    sizes::load [case sizes_predicted.sizes]
+    list [sizes::get MIN1 gm] [sizes::get MSW1 id] [sizes::current stage1]
+} -result {58.8 - 6e-06}
+
+test load-garbled-prediction {} -body {
+    sizes::load [case sizes_garbled_prediction.sizes]
+} -returnCodes error -match glob -result {*:2: MIN1 gm is not a number: lots}
+
+test load-dash-width {a size column never holds -} -body {
+    sizes::load [case sizes_dash_width.sizes]
+} -returnCodes error -match glob -result {*:2: MIN1 w is not a positive number: -}
+
+test load-bad-current {} -body {
+    sizes::load [case sizes_bad_current.sizes]
+} -returnCodes error -match glob -result {*:3: a current line is current NAME AMPERES: *}
+
+test current-unknown {} -body {
+    sizes::load [case sizes_ok.sizes]
+    sizes::current stage1
+} -returnCodes error -result {sizes: no current stage1}
 
 cleanupTests

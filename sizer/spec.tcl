@@ -1,0 +1,102 @@
+namespace eval spec {
+    # keys with one value each
+    variable scalars {
+        vdd vdd_low vdd_high temperature
+        stage1_current stage1_step stage2_current
+        c_in c_str c_load c_p c_out2_in c_n2_in c_out2_budget c_n2_budget c_in2_wiring
+        gain_db supply_current sat_margin input_noise charge_gain
+        supply_budget margin stage1_gain_db total_gain_db stage2_gain_db
+        out2_swing signal_electrons cc_division cascode_share
+        vb2_overshoot bias_pulse bias_gap frame margin_from reset_time
+        leak_in_net leak_in_gross leak_vb1_net
+        w_min w_max cstr_width
+    }
+
+    # keys followed by a device name and its values
+    variable per_device {gm_id lengths}
+
+    # values that must be above zero; the couplings may be zero
+    variable may_be_zero {c_out2_in c_n2_in c_in2_wiring}
+}
+
+# a number with an optional SPICE scale suffix, or an error naming where it stands
+proc spec::number {word where} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]?)$} $word -> value suffix]} {
+        error "spec: $where: $word is not a number"
+    }
+    set suffix [string tolower $suffix]
+    if {$suffix eq ""} {
+        return [expr {double($value)}]
+    }
+    if {![dict exists $scales $suffix]} {
+        error "spec: $where: $word has an unknown scale suffix $suffix"
+    }
+    return [expr {$value * [dict get $scales $suffix]}]
+}
+
+# the sizing input as a dict; devices keep their values under gm_id and lengths
+proc spec::load {path} {
+    variable scalars
+    variable per_device
+    variable may_be_zero
+    if {![file readable $path]} {
+        error "spec: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set spec [dict create gm_id {} lengths {}]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set key [lindex $words 0]
+        set where "$path:$number"
+        if {$key in $per_device} {
+            if {[llength $words] < 3} {
+                error "spec: $where: $key needs a device and a value"
+            }
+            set device [lindex $words 1]
+            set values [lmap word [lrange $words 2 end] {spec::number $word $where}]
+            if {$key eq "gm_id" && [llength $values] != 1} {
+                error "spec: $where: gm_id takes one value for $device"
+            }
+            foreach value $values {
+                if {$value <= 0} {
+                    error "spec: $where: $key of $device must be above zero, not $value"
+                }
+            }
+            if {[dict exists $spec $key $device]} {
+                error "spec: $where: $key of $device is given twice"
+            }
+            dict set spec $key $device $values
+            continue
+        }
+        if {$key ni $scalars} {
+            error "spec: $where: unknown key $key"
+        }
+        if {[llength $words] != 2} {
+            error "spec: $where: $key takes one value"
+        }
+        if {[dict exists $spec $key]} {
+            error "spec: $where: $key is given twice"
+        }
+        set value [spec::number [lindex $words 1] $where]
+        if {$value < 0 || ($value == 0 && $key ni $may_be_zero)} {
+            error "spec: $where: $key must be above zero, not [lindex $words 1]"
+        }
+        dict set spec $key $value
+    }
+    foreach key $scalars {
+        if {![dict exists $spec $key]} {
+            error "spec: $path has no $key"
+        }
+    }
+    return $spec
+}
