@@ -67,7 +67,7 @@ proc ac::run {} {
         lappend lines "let op_$node = v($node)"
         lappend lines "echo \"op $node \$&op_$node\""
     }
-    lappend lines "ac dec 20 1 1e8"
+    lappend lines "ac dec 20 1e-3 1e8"
     lappend lines "let gain = mag(v(out2) / v(in))"
     lappend lines "let gain1 = mag(v(out1) / v(in))"
     lappend lines "let gain2 = mag(v(out2) / v(in2))"

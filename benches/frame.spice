@@ -1,17 +1,15 @@
 * pixel_amp bench frame: bias lines and supplies shared by the benches
-* the replicas take the sizes of MIN1 and MIN2 from the sizes file
-* the reference currents are the only ideal elements, and they stay in the bench
-
-.param i_stage1=6u i_stage2=4u
+* the replicas and the cascode diodes take their sizes, and the references their
+* currents, from the sizes file; the reference currents are the only ideal elements
 
 .subckt pixel_bias VDD VSS VRST VRST2 VCASP VCASN
-XREP1 VRST VRST VDD VDD sg13_lv_pmos w={w_min1} l={l_min1} ng=1 m=1
+XREP1 VRST VRST VDD VDD sg13_lv_pmos w={w_min1} l={l_min1} ng=1 m={m_min1}
 IREF1 VRST VSS {i_stage1}
-XCASP VCASP VCASP VDD VDD sg13_lv_pmos w=0.4u l=0.5u ng=1 m=1
+XCASP VCASP VCASP VDD VDD sg13_lv_pmos w={w_casp} l={l_casp} ng=1 m={m_casp}
 IREF2 VCASP VSS {i_stage1}
-XREP2 VRST2 VRST2 VSS VSS sg13_lv_nmos w={w_min2} l={l_min2} ng=1 m=1
+XREP2 VRST2 VRST2 VSS VSS sg13_lv_nmos w={w_min2} l={l_min2} ng=1 m={m_min2}
 IREF3 VDD VRST2 {i_stage2}
-XCASN VCASN VCASN VSS VSS sg13_lv_nmos w=0.25u l=2u ng=1 m=1
+XCASN VCASN VCASN VSS VSS sg13_lv_nmos w={w_casn} l={l_casn} ng=1 m={m_casn}
 IREF4 VDD VCASN {i_stage2}
 .ends
 

@@ -23,6 +23,9 @@ namespace eval frame {
         MLD2  pmos OUT2 VB2   VDD
     }
 
+    # the sizes file of the cell and the bench's bias lines
+    variable sizes_path [file join $root design pixel_amp.sizes]
+
     # ports that each cell of a bench has to itself
     variable own_ports {IN OUT1 OUT2 VB1 VB2 IN2}
 
@@ -222,7 +225,7 @@ proc frame::amplifier_type {device} {
 proc frame::deck_head {title cell {suffixes {""}}} {
     variable port_nets
     variable own_ports
-    sizes::load [file join $frame::root design pixel_amp.sizes]
+    sizes::load $frame::sizes_path
     set edges [frame::edges]
     set reset [frame::time reset]
     set c1 [frame::time c1]
@@ -233,8 +236,11 @@ proc frame::deck_head {title cell {suffixes {""}}} {
     lappend lines $title
     lappend lines ".include \"[frame::env SIGNOFF_HEADER]\""
     lappend lines ".include \"[frame::env SIGNOFF_NETLIST]\""
-    lappend lines ".param w_min1=[sizes::um MIN1 w] l_min1=[sizes::um MIN1 l]"
-    lappend lines ".param w_min2=[sizes::um MIN2 w] l_min2=[sizes::um MIN2 l]"
+    foreach {name device} {min1 MIN1 min2 MIN2 casp MBCASP casn MBCASN} {
+        lappend lines ".param w_$name=[sizes::um $device w] l_$name=[sizes::um $device l]\
+            m_$name=[sizes::get $device m]"
+    }
+    lappend lines ".param i_stage1=[sizes::current stage1] i_stage2=[sizes::current stage2]"
     lappend lines ".include \"[file join $frame::root benches frame.spice]\""
     lappend lines ""
     lappend lines "VPHIRST phi_rst_n vdd_step pwl(0 0 $reset 0 [expr {$reset + $edge}] {vdd})"

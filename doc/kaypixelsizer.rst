@@ -1,7 +1,7 @@
 kaypixelsizer
 =============
 
-kaypixelsizer sizes transistors by the gm/ID method from device tables that it makes itself with ngspice and the kit's PSP models. It runs in tclsh 8.6 with no compiled extension. Today it makes the tables and looks figures up in them. The sizing procedure and the prediction check are not built yet, and signoff/pending lists them.
+kaypixelsizer sizes transistors by the gm/ID method from device tables that it makes itself with ngspice and the kit's PSP models. It runs in tclsh 8.6 with no compiled extension. It makes the tables, looks figures up in them, sizes pixel_amp from a spec file and checks its own prediction against ngspice.
 
 Device tables
 -------------
@@ -76,6 +76,49 @@ The inverse lookup returns VGS for a wanted gm/ID at a given L, VDS and VSB. gm/
 
 The tables are drawn at a width of 5 um. At L = 0.5 um and a fixed VGS of 0.45 V a 0.5 um wide NMOS carries 27 % less current per micrometre than the table gives, but at the same gm/ID its ID/W stays within 6 % of the table, and so do widths of 0.15 um and 2 um (runs/tables.md). A width taken from ID/W at a wanted gm/ID is therefore much closer than one taken at a fixed VGS.
 
+Sizing
+------
+
+``kaypixelsizer size design/pixel_amp.spec`` writes design/pixel_amp.sizes and prints a report that names the row or the spec entry behind each choice. The spec file holds the bias currents, the capacitances (C_in, C_str, the 2 pF column load, C_p and the in-phase couplings with their budgets), the specification's rows, the design targets, the leakage budgets, the gm/ID of each amplifier transistor and the lengths each device may take. Values are SI units with the SPICE scale suffixes. A missing, repeated, unknown or garbled entry and a current that is not above zero stop the sizer with the file and line.
+
+The procedure follows the seven steps of the plan. Every device is looked up at its own VSB and at the drain voltage of the sized cell, and steps 2 to 6 run three times so that each device is sized at the levels that the others give it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What the sizer does
+   * - 1, 4
+     - Stage 1 starts at the spec's current and rises in the spec's steps until the white term of eq. 5 closes at the input_noise row or the supply budget binds. The kT/C term of eq. 1 on C_str is reported; it is frozen for the frame and does not enter the two-sample noise.
+   * - 2
+     - MIN1 takes the length with the least gate current into IN at its gm/ID. MLD1 takes the shortest length that gives the planned stage 1 gain, and MCAS1 the shortest that keeps the cascode side of the output conductance under the spec's share of the load's.
+   * - 3
+     - eq. 3 gives C_eq and the charge gain, with the in-phase couplings to OUT2 and N2 entered as -C_f(A - 1). At their budgets the same couplings must leave the positive-feedback loop gain under one at every locked corner.
+   * - 5
+     - The VCASP and VCASN diodes of the bias block are sized to split each stack between input and cascode for the greatest least margin at 1.08 V over all nine table corners, keeping room for the signal swing at the output where any split allows it. The least margin at 1.08 V is reported for each corner.
+   * - 6
+     - MIN2 takes the length with the least gate current into IN2. MLD2 takes the shortest length giving what the total gain still needs, bounded so that the signal electrons stay inside the OUT2 swing at the corner of highest charge gain. CC is square and sized for the spec's division onto IN2. MDIO2 takes the shortest length at which VB2 overshoots by no more than the spec's share of the stage 2 current while OUT2 slews into its load, at every corner and 1.32 V.
+   * - 7
+     - At each locked corner the sizer sums the off current of the bias switch and the gate currents at VB1 and VB2, reports the regime of each diode (forward, near zero, reverse) with its time constant or the drift of its node, and compares the gate current into IN and VB1 with their budgets.
+
+The switches take the spec's length and the smallest width that charges their load within a fifth of the window at ss, -40 °C and 1.08 V. W is rounded to the 5 nm grid and is at least 0.15 um, and m counts parallel kit devices only.
+
+The operating point that the sizer predicts is the end of the frame. The replicas of the bias block set IN and IN2, so each stage carries the replica's current at its own drain voltage, and each diode still carries the discharge that its bias clock started, C_str·n·kT/q / ((1 + A)·t), with n·kT/q from the diode's own gm/ID.
+
+A row that no size meets stops the sizer with the row and the best value reached: the supply budget before anything is sized, and after sizing the saturation margin at 1.08 V, the gain and charge gain at the locked corners, the OUT2 swing and the latch check. The sizes file is written only when every row is met.
+
+The sizes file
+--------------
+
+Each device has a row with w and l in um and m. Each amplifier transistor also has the predicted id, vgs, vds, vsb and vdsat, gm and gds in uS, gm/ID and the low-frequency gain of its stage with VB held; the other devices have - there. Two current lines give the bias references of the benches, and the printed report follows as comment lines. The file is the only source of sizes: the schematic reads it through tcleval attributes, the layout script and the benches read it too. CI rewrites it into build/pixel_amp.sizes, and signoff's rebuilt check holds the committed file equal to that copy.
+
+Prediction check
+----------------
+
+``kaypixelsizer predict design/pixel_amp.sizes`` recomputes the prediction from the tables at the sizes and operating point that the file records, runs the self-bias transient of benches/frame.tcl on the schematic netlist at tt, 27 °C and 1.2 V, reads gm, gds, VGS and vdsat of each amplifier transistor at the end of the frame, and measures each stage gain at 100 Hz by .ac with IN, VB1, VB2 and IN2 held at their frame-end levels. The check writes its own corner header and .spiceinit in build/predict/.
+
+Each gm, gds and stage gain must lie within 20 % of the simulated value; VGS and vdsat are printed. A known miss is listed by hand in signoff/pending under sizer:predict:DEVICE.FIGURE with both values. The check fails on a miss that is not listed, on a listed miss that is met, and on a listed key that it does not know, and it never writes the list. ``make predict`` runs it, and ``make test`` runs it on every landing. Because the prediction is recomputed with the table reader in use, the swapped_columns fault of signoff/pixel_amp.toml is caught without a new sizing run.
+
 Command line
 ------------
 
@@ -90,6 +133,10 @@ Command line
      - prints one interpolated figure
    * - ``kaypixelsizer lookup D P.T VGS L=.. VDS=.. VSB=.. gm/ID=.. [--tables DIR]``
      - prints the VGS that gives the wanted gm/ID
+   * - ``kaypixelsizer size SPEC [--tables DIR] [--out SIZES]``
+     - writes the sizes file beside the spec, or to SIZES, and prints the report
+   * - ``kaypixelsizer predict SIZES [--tables DIR] [--netlist FILE] [--pending FILE] [--run DIR]``
+     - compares the prediction with ngspice; the defaults are build/tables, build/pixel_amp.spice, signoff/pending and build/predict
 
 For example, ``bin/kaypixelsizer lookup sg13_lv_nmos tt.27 VGS L=0.5 VDS=0.6 VSB=0.4 gm/ID=15`` prints 0.385784. A failed command prints its message on standard error and exits with 1, and a call without a known command prints the usage and exits with 2.
 

@@ -75,69 +75,85 @@ The gap is fixed for every corner and bench. A longer gap would let settle_us re
 Bias lines
 ----------
 
-The benches build the bias lines with kit transistors and ideal reference currents, which stay in the bench. VRST is the gate of a diode-connected replica of MIN1 carrying the stage 1 current (6 uA) from VDD, so that MIN1 carries that current after reset whatever the supply. VRST2 is a replica of MIN2 carrying 4 uA to VSS. VCASP comes from a 0.4/0.5 um PMOS diode at 6 uA and VCASN from a 0.25/2 um NMOS diode at 4 uA. These two diodes were sized in the runs of runs/pixel_amp_sizing.md to share the headroom between each input device and its cascode over the three corners.
+The benches build the bias lines with kit transistors and ideal reference currents, which stay in the bench. VRST is the gate of a diode-connected replica of MIN1 carrying the stage 1 reference current from VDD, so that MIN1 carries about that current after reset whatever the supply. VRST2 is a replica of MIN2 carrying the stage 2 reference to VSS. VCASP and VCASN come from a PMOS and an NMOS diode carrying the stage 1 and stage 2 references. The two currents, 6 uA and 4 uA, and the sizes of the four bias devices are read from the sizes file, where MBCASP and MBCASN are the two cascode diodes.
 
-Hand sizes
-----------
+The replicas run with VDS equal to VGS while MIN1 and MIN2 sit at about 0.23 V and 0.33 V, so at L = 0.13 um the stages carry less than the reference: 4.8 uA and 3.4 uA by the tables at tt, 27 °C.
 
-The sizes in design/pixel_amp.sizes are a first hand design, which the sizing tool is to replace. Transistor figures are from runs/pixel_amp_devices.spice, which biases each amplifier transistor alone at its current (tt, 27 °C, 1.2 V).
+Sizes
+-----
+
+design/pixel_amp.sizes is written by ``bin/kaypixelsizer size design/pixel_amp.spec`` (doc/kaypixelsizer.rst) and must not be edited by hand. Its report, kept at the end of the file, names the row or spec entry behind each choice. The table gives the prediction at tt, 27 °C and 1.2 V at the end of the frame.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
      - W/L (um)
-     - Current
-     - VGS (V)
+     - Current (uA)
+     - gm/ID (S/A)
      - gm (uS)
      - gds (uS)
      - vdsat (V)
-     - Gate leakage (pA)
+     - Chosen by
    * - MIN1
-     - 3/0.5
-     - 5.8 uA
-     - 0.507
-     - 64.5
-     - 1.61 at VDS 0.3 V
-     - 0.172
-     - 2.6
+     - 6.18/0.13
+     - 4.84
+     - 20.9
+     - 101
+     - 6.02
+     - 0.134
+     - gm/ID from the spec, the length with the least gate current into IN
+   * - MCAS1
+     - 6.685/0.5
+     - 4.84
+     - 16.2
+     - 78.4
+     - 0.77
+     - 0.139
+     - the shortest length keeping the cascode side under 10 % of the output conductance
    * - MLD1
-     - 1.2/3
-     - 5.9 uA
-     - 0.521
-     - 38.4
-     - 1.20 at VDS 0.4 V
-     - 0.265
-     - 9.7
+     - 0.825/2.5
+     - 4.84
+     - 6.6
+     - 32.0
+     - 0.93
+     - 0.263
+     - the shortest length giving the planned 40 dB stage 1 gain
    * - MIN2
-     - 0.3/1
-     - 3.7 uA
-     - 0.537
-     - 24.8
-     - 1.50 at VDS 0.3 V
-     - 0.261
-     - 1.8
+     - 0.175/0.13
+     - 3.37
+     - 10.7
+     - 36.1
+     - 2.73
+     - 0.188
+     - the length with the least gate current into IN2
+   * - MCAS2
+     - 1.02/0.13
+     - 3.37
+     - 17.9
+     - 60.3
+     - 4.20
+     - 0.134
+     - as MCAS1
    * - MLD2
-     - 0.3/0.13
-     - 4.0 uA
-     - 0.622
-     - 36.4
-     - 1.88 at VDS 0.6 V
-     - 0.219
-     - 0.19
+     - 1.28/0.15
+     - 3.37
+     - 14.8
+     - 50.0
+     - 2.69
+     - 0.155
+     - the shortest length adding the 21 dB that 60 dB in all needs
 
-MIN1 keeps the 3/0.5 um of the plan. At 6 uA it runs at gm/ID of 11 S/A, below the planned 18 to 22 S/A, because weak inversion at this current needs a gate of about 20 um by 0.5 um, with seven times the gate leakage into IN. MLD1 was widened from the plan's 0.6/2 um to 1.2/3 um. The wider gate lowers VB1 and with it the level at which OUT1 self-biases, which leaves room for MIN1 and MCAS1 at 1.08 V (design review 20), and the longer gate raises the stage 1 gain. Its cost is 9.7 pA of gate current out of VB1, which discharges CSTR1 at about 28 mV per millisecond.
+MLD1 runs at 6 S/A, below the plan's 8 to 12 S/A. g_ml/g_mi is then 0.32, and the load reaches the 40 dB stage 1 gain at L = 2.5 um with 2 um² of gate. At 8 S/A the tables need L = 5 um and 15 um² of gate, with nearly three times the gate current out of VB1. MIN1 at 20 S/A takes the shortest length, because at a fixed gm/ID a longer gate needs a wider one and the gate current into IN grows with the area (2.3 pA at 0.13 um against 6.6 pA at 0.5 um at 6 uA). MIN2 at 10 S/A and MLD2 at 14 S/A leave the stage 2 stack 56 mV or more at 1.08 V over the nine table corners, where the strongly inverted MIN2 of the hand design left 25 mV (runs/pixel_amp_sizing.md).
 
-With the cascode, the stage 1 output conductance is set by MLD1, so the stage 1 gain is about gm(MIN1)/gds(MLD1) = 64.5/1.20, or 54 (35 dB), below the 40 dB target. Stage 2 was cut to about 20 dB on purpose. Its gain is about gm(MIN2)/gds(MLD2) = 24.8/1.88, or 13 (22 dB). OUT1 still rises by tens of millivolts after PHI_C2, and a stage 2 gain near 200 turned that into a fall of OUT2 to the triode region of MCAS2 (design review 21). The 2 pF column line puts the stage 2 pole near 1.9 uS / (2π · 2 pF), or 150 kHz.
+The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MDIO1 is 0.15/1 um, from the spec, since no row binds it in the sizer. MDIO2 is 0.15/2.5 um, the shortest length at which VB2 overshoots by no more than 80 % of the stage 2 current while OUT2 slews into 2 pF. On that measure the hand design's 0.15/2 um diode, which dropped OUT2 to 0.50 V in its schematic run, scores 1.25 at tt, and its 0.15/4 um diode, which held, scores 0.63. The 80 % limit lies between the two, and it is checked at every corner.
 
-The switches are small: MRST 0.15/0.5 um PMOS in its own n-well tied to VRST, MSW1 0.15/1 um PMOS, MSW2 0.15/1 um NMOS and MCLP2 0.15/0.5 um NMOS. MDIO1 is 0.15/1 um. MDIO2 is 0.15/4 um. In the schematic runs of runs/pixel_amp_sizing.md a 0.15/2 um MDIO2 let VB2 charge past the balance and dropped OUT2 to 0.50 V, as in design review 12, while 0.15/10 um left OUT2 near VDD and MLD2 out of saturation for several microseconds after PHI_C2 at ss 125 °C. The cascodes are wide for a low vdsat, MCAS1 6/0.5 um and MCAS2 2/0.5 um, because at ss 125 °C and 1.08 V each stack has only about 0.5 V above its self-biased output.
-
-Each CSTR is 11 um by 21.05 um of cap_cmim, 347 fF of area term and 2.6 fF of edge term, 350 fF in all. CC is 6 um by 6 um, 56 fF, with its top plate on IN2 so that the large bottom plate stays off IN2. CSTR1 has its top plate on VB1 and CSTR2 on VB2.
+Each CSTR is 11 um by 21.06 um of cap_cmim, 350.1 fF. CC is 3.5 um by 3.5 um, 18.9 fF, for a division of 0.85 onto IN2, which has 0.3 fF of MIN2 gate and about 3 fF of wiring. CC has its top plate on IN2, CSTR1 on VB1 and CSTR2 on VB2.
 
 Charge gain by eq. 3
 --------------------
 
-With C_in plus the MIN1 gate at 46 fF, C_p at 0.15 fF and a stage 1 gain of 54, eq. 3 of "Design and operation of self-biased high-gain amplifier arrays for photon-counting sensors" gives C_eq = 0.15 + 46.15/54 = 1.00 fF, or 0.160 mV/e at OUT1. The stage 2 pole lies near 1 us, so one microsecond after injection OUT2 has reached most of 13 times the step at IN2. CC's 56 fF against about 6.4 fF at IN2 (2.4 fF of MIN2 gate, about 0.3 fF of MCLP2 drain and 3.7 fF of extracted wiring) passes 0.90 of OUT1 to IN2, so the charge gain is about 0.160 × 0.90 × 13, or 1.9 mV/e, and 100 electrons move OUT2 by about 190 mV, inside the planned 350 mV swing. The charge bench measures this estimate's parts in the extracted results below.
+With C_in plus the MIN1 gate at 43.6 fF, C_p at 0.15 fF and a stage 1 gain of 102, eq. 3 of "Design and operation of self-biased high-gain amplifier arrays for photon-counting sensors" gives C_eq = 0.15 + 43.75/102 = 0.58 fF, or 0.276 mV/e at OUT1 (the sizer's figure at tt). The extracted layout of run ci13 has no capacitor from IN to OUT2 or N2, so the in-phase term -C_f(A - 1) is zero today; at its budgets (0.02 fF to OUT2 at a gain near 1100 and 0.3 fF to N2 at about 50) it would take about 22 fF and 15 fF off the input side, and the sizer holds the sum of both under the input capacitance at every locked corner. CC passes 0.85 of OUT1 to IN2 and stage 2 adds 12.5, so the charge gain is about 0.276 × 0.85 × 12.5, or 2.9 mV/e, and 100 electrons move OUT2 by about 295 mV, inside the planned 350 mV swing. The stage 2 pole lies near 2.9 uS / (2π · 2 pF), or 230 kHz, so one microsecond after injection OUT2 has reached most of its step.
 
 Leakage into IN
 ---------------

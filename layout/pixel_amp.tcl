@@ -64,13 +64,54 @@ proc stack {x y low high} {
 # deck fails on pSD.i, pSD.j and first and second metal spacing.
 proc device {name type orient args} {
     global cell
-    set parameters [list w [sizes::get $name w] l [sizes::get $name l] \
+    set width [sizes::get $name w]
+    set steps [expr {round($width * 200.0)}]
+    set drawn [expr {$steps % 2 ? ($steps - 1) / 200.0 : $width}]
+    set parameters [list w $drawn l [sizes::get $name l] \
         m [sizes::get $name m] nf 1 guard 1 botc 0 \
         diff_gate_space 0.2 gate_to_polycont 0.36 {*}$args]
     set master [magic::gencell_makecell sg13g2::$type {*}$parameters]
+    if {$drawn != $width} {
+        if {[sizes::get $name m] != 1} {
+            fail "$name: a width off the 10 nm grid is drawn only for m 1"
+        }
+        widen $master $type $width
+    }
     load $cell
     instantiate $master $name $orient
     return $name
+}
+
+# The kit's generator centres the channel and rounds both of its edges out to
+# the 5 nm grid, so a width of an odd number of 5 nm steps comes out 5 nm too
+# wide, more than LVS allows on a narrow device. Such a device is generated
+# 5 nm narrower and its diffusion grown by one step on the gate contact side,
+# where the poly runs on to the contact. Masters are shared, so a master that
+# already has the width is left alone.
+proc widen {master type width} {
+    set diffusion [expr {[string match *pmos $type] ? "pdiff" : "ndiff"}]
+    set channel [expr {[string match *pmos $type] ? "pmos" : "nmos"}]
+    load $master
+    select top cell
+    lassign [select bbox] left bottom right top
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    select clear
+    select area $channel
+    lassign [select bbox] - channelBottom - channelTop
+    select clear
+    if {$channelTop - $channelBottom > $width - 0.001} {
+        return
+    }
+    select area $diffusion
+    lassign [select bbox] diffusionLeft - diffusionRight
+    select clear
+    findlabel G
+    lassign [box values] - gateY
+    if {$gateY > $channelTop} {
+        rect $diffusion $diffusionLeft $channelTop $diffusionRight [expr {$channelTop + 0.005}]
+    } else {
+        rect $diffusion $diffusionLeft [expr {$channelBottom - 0.005}] $diffusionRight $channelBottom
+    }
 }
 
 # each new instance goes to its own spot first, as Magic refuses to stack
@@ -96,6 +137,18 @@ proc capacitor {name} {
 
 proc bounds {name} {
     select cell $name
+    set result [select bbox]
+    select clear
+    return $result
+}
+
+# top plate of a capacitor as the kit draws it, inside the bottom plate; the
+# instance is expanded first, as Magic selects no paint in an unexpanded cell
+proc plate {name} {
+    lassign [bounds $name] left bottom right top
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    expand
+    select area mimcapcontact
     set result [select bbox]
     select clear
     return $result
@@ -222,17 +275,39 @@ proc draw {} {
     set gap 0.8
     set wellGap 1.9
 
-    # capacitors
+    # TopMetal1 width and space (TM1.a, TM1.b)
+    set topMetal 1.64
+
+    # storage capacitors apart by room for a shield between their top plates
     capacitor CSTR1
     capacitor CSTR2
     capacitor CC
     place CSTR1 0 0
     lassign [bounds CSTR1] - - store1Right store1Top
-    place CSTR2 [expr {$store1Right + 0.6}] 0
+    lassign [plate CSTR1] - plateBottom plateRight plateTop
+    set plateInset [expr {$store1Right - $plateRight}]
+    place CSTR2 [expr {$store1Right + 3 * $topMetal - 2 * $plateInset}] 0
     lassign [bounds CSTR2] store2Left - store2Right store2Top
     set cellRight $store2Right
     set capsTop [expr {max($store1Top, $store2Top)}]
     set islandY [expr {$capsTop + 1.0}]
+
+    # VB1 and VB2 sit on the two top plates, and VB2 steps when PHI_C2 rises,
+    # so a VSS TopMetal1 shield runs between the plates
+    set shieldLeft [expr {$plateRight + $topMetal}]
+    rect m6 $shieldLeft $plateBottom [expr {$shieldLeft + $topMetal}] $plateTop
+
+    # The shield's vias keep the TopMetal1 enclosure (TV1.d) from its left
+    # edge and land on a Metal5 strip that widens the CSTR1 bottom plate (VSS).
+    # The CSTR2 bottom plate (VDD) is widened to 0.6 um from the strip (Mn.f),
+    # so that the gap in Metal5 lies under the shield, not over VB1 wiring.
+    set viaX [expr {$shieldLeft + 0.63}]
+    for {set y [expr {$plateBottom + 0.8}]} {$y < $plateTop - 0.8} {set y [expr {$y + 2.0}]} {
+        square via5 $viaX $y 0.62
+    }
+    set stripRight [expr {$viaX + 0.31}]
+    rect m5 $store1Right 0 $stripRight $store1Top
+    rect m5 [expr {$stripRight + 0.6}] 0 $store2Left $store2Top
 
     # stage 1 input, with the reset switch beside it in its own well
     device MIN1 sg13_lv_pmos 90h
@@ -341,11 +416,22 @@ proc draw {} {
     # VB1 node
     set vb1Y [expr {max($load1Top, $diode1Top) + 0.5}]
     set vb1Span {}
-    foreach {name terminal} {MLD1 G MDIO1 G MSW1 D} {
+    foreach {name terminal} {MLD1 G MDIO1 G} {
         lassign [pin $name $terminal] x y
         wire m2 $x $y $x $vb1Y
         lappend vb1Span $x
     }
+
+    # msw1 drain to vb1 past the diode, turning under the load row, as a riser
+    # straight up would cross the Metal2 pads of the stage 2 column
+    set jogY [expr {$loadRow - $gap / 2.0}]
+    set linkX [expr {$diode1Right + 0.3}]
+    lassign [pin MSW1 D] x y
+    if {$y > $jogY - 0.4} {
+        fail "MSW1 reaches the VB1 jog under the load row"
+    }
+    path m2 [list $x $y $x $jogY $linkX $jogY $linkX $vb1Y]
+    lappend vb1Span $linkX
 
     # mdio1 drain to vb1
     lassign [pin MDIO1 D] x y
@@ -428,6 +514,17 @@ proc draw {} {
     place MLD2 [expr {$left + $column2 - [pinx MLD2 D]}] $bottom
     lassign [bounds MLD2] - - load2Right load2Top
     set out2Y [expr {($load2Top + $cas2Bottom) / 2.0}]
+    lassign [ring MLD2] - load2RingBottom
+    set load2TieY [expr {$load2RingBottom - 0.6}]
+    if {$load2TieY - 0.2 < $jogY + 0.35} {
+        fail "the stage 2 column runs into the VB1 jog"
+    }
+    foreach name {MCAS2 MLD2} {
+        lassign [ring $name] left bottom
+        if {$left < $linkX + 0.3 && $bottom < $vb1Y + 0.3} {
+            fail "$name runs into the VB1 link"
+        }
+    }
 
     # VB2 spine between the load column and the long diode
     set spineX [expr {max($load2Right, $switch2Right, $cas2Right) + 0.5}]
@@ -504,9 +601,8 @@ proc draw {} {
     lassign [ring MCAS2] - - - cas2RingTop
     wire m1 $column2 $cas2RingTop $column2 $in2RingBottom 0.2
     lassign [pin MLD2 S] x y
-    lassign [ring MLD2] - load2RingBottom
-    wire m1 $x $y $x [expr {$load2RingBottom - 0.6}] 0.2
-    stack $x [expr {$load2RingBottom - 0.6}] 1 5
+    wire m1 $x $y $x $load2TieY 0.2
+    stack $x $load2TieY 1 5
     lassign [ring MDIO2] - - x
     wire m1 $x [lindex [ring MDIO2] 1] $x $railMiddle 0.2
 
@@ -522,6 +618,11 @@ proc draw {} {
     set vddStackX [expr {max($store2Left + 0.6, $phiC1X + 0.8)}]
     stack $vddStackX $railMiddle 1 5
     portlabel VDD m1 0.12 $railMiddle 14
+
+    # VDD strap on Metal2 from the rail up to the stage 2 load tie, between
+    # the MSW1 drain riser (VB1) and the VB2 wiring of the stage 2 column
+    path m2 [list $vddStackX $railMiddle $vddStackX $load2TieY [pinx MLD2 S] $load2TieY]
+
     set vssStackX [expr {min($vrst2X - 1.0, $store1Right - 0.8)}]
     if {abs($vssStackX - $column1) < 0.8} {
         set vssStackX [expr {$column1 - 0.8}]

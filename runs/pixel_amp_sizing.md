@@ -1,6 +1,6 @@
-# pixel_amp hand sizing runs
+# pixel_amp sizing runs
 
-These runs chose the hand sizes of design/pixel_amp.sizes. In the schematic steps each line is one `signoff sim signoff/pixel_amp.toml selfbias --schematic --corner C --samples 0` at tt, ss_hot and ff_cold, on the xschem netlist with the sizes file edited as shown. The runs were made on 22 Dec 2026 with the 4 us gap and the bench of this commit, before layout. Each step keeps the change of the step above it.
+The first part of this record chose the hand sizes that design/pixel_amp.sizes held until the sizing tool replaced them (see Sized by the tool, below). In the schematic steps each line is one `signoff sim signoff/pixel_amp.toml selfbias --schematic --corner C --samples 0` at tt, ss_hot and ff_cold, on the xschem netlist with the sizes file edited as shown. The runs were made on 22 Dec 2026 with the 4 us gap and the bench of this commit, before layout. Each step keeps the change of the step above it.
 
 | step | change | sat_margin_v tt / ss_hot / ff_cold (V) | final_out2_v tt / ss_hot / ff_cold (V) |
 |---|---|---|---|
@@ -30,3 +30,33 @@ After layout the runs moved to the extracted netlist: the same command without `
 A VCASN diode of 0.3/2 um at step 9 moved about 0.14 V of margin from MIN2 to MCAS2 and left MIN2 with 0.045 V at tt. The whole spec check, `signoff run signoff/pixel_amp.toml --only spec`, with 40 mismatch samples at each corner, gave a least margin of -0.104 V with 65 of 120 samples under 50 mV at step 6, -0.041 V with 42 under at step 10, and -0.171 V with 54 under at step 11. At step 10, 41 of the 42 failing samples are at ss_hot, where MCAS1 (22) and MCAS2 (15) run out of headroom at 1.08 V. Step 10 first failed DRC (NW.b1), because the wider MCAS1 reached back over MRST's well; after the layout script was changed to keep it clear, the same check gave -0.058 V with 41 samples under 50 mV, all 40 ss_hot samples and one at tt.
 
 The single-transistor figures of doc/pixel_amp.rst come from runs/pixel_amp_devices.spice, run as `ngspice -b runs/pixel_amp_devices.spice` with the kit's .spiceinit and PDK=ihp-sg13g2.
+
+## Sized by the tool
+
+The sizes file is now written by `bin/kaypixelsizer size design/pixel_amp.spec`. The gm/ID of stage 2 in the spec was chosen from the sizer's own predicted least VDS - VDSAT at 1.08 V over the nine table corners, each line one sizer run on 23 Dec with the spec of that line and stage 1 starting at 3 uA.
+
+| MIN2 / MCAS2 / MLD2 gm/ID (S/A) | least predicted margin at 1.08 V | where | outcome |
+|---|---|---|---|
+| 6.5 / 17 / 8.5 | 24.9 mV | MIN2 at ss -40 °C | saturation row not met |
+| 10 / 12 / 8.5 | 2.7 mV | MCAS2 at ss 125 °C | saturation row not met |
+| 8 / 12 / 8.5 | 2.5 mV | MCAS2 at ss 125 °C | saturation row not met |
+| 10 / 17 / 8.5 | 32.1 mV | MCAS2 at ss 125 °C | saturation row not met |
+| 12 / 15 / 8.5 | 40.7 mV | MIN2 at tt -40 °C | saturation row not met |
+| 12 / 15 / 12 | 62 mV | MIN2 at tt -40 °C | in-phase loop gain 1.04 at ss 125 °C |
+| 10 / 17 / 12 | 50 mV | MIN2 at ss -40 °C | OUT2 swing 354 mV against 350 mV |
+| 10 / 17 / 14 | 56 mV | MIN2 at ss -40 °C | every row met, kept |
+
+A load of higher gm/ID lowers VSG of MLD2 and lifts OUT2, which gives the stage 2 stack the room that a strongly inverted MIN2 took. At a 3.5 uA stage 1 the white term of eq. 5 closed at 2.9 e, but the schematic selfbias run at tt then showed OUT1 rising 128 mV after PHI_C2 (104 mV with the old 1.2/3 um MLD1), and stage 2 turned that into OUT2 at 0.14 V. At 6 uA the same run gave 18 mV, so the spec starts stage 1 at the plan's 6 uA, where eq. 5 already closes.
+
+Schematic runs of the hand and the sized cell, one `signoff sim signoff/pixel_amp.toml BENCH --schematic --corner C --samples 0` each on 23 Dec, give these figures at tt / ss_hot / ff_cold.
+
+| figure | hand sizes | sized by the tool |
+|---|---|---|
+| sat_margin_v (V) | 0.007 / -0.012 / -0.003 | 0.055 / -0.027 / 0.055 |
+| gain_db | 55.4 / 53.1 / 56.2 | 61.7 / 59.9 / 60.2 |
+| stage1_gain_db | 35.3 / 35.9 / 34.6 | 40.3 / 40.2 / 39.1 |
+| 50 e charge gain 1 us after injection (mV/e) | 1.22 / 0.96 / 1.22 | 3.38 / 2.82 / 2.46 |
+| idd_ua at the corner's supply | 9.9 / 9.9 / 9.2 | 7.7 / 9.2 / 7.2 |
+| out1_drift_mv | 29 / 37 / 12 | 18 / 33 / 7 |
+
+In both the ss_hot minimum is set early in the frame, by MCAS2 in the hand cell and by MLD2 in the sized one.
