@@ -103,9 +103,9 @@ The procedure follows the seven steps of the plan. Every device is looked up at 
 
 The switches take the spec's length and the smallest width that charges their load within a fifth of the window at ss, -40 °C and 1.08 V. W is rounded to the 5 nm grid and is at least 0.15 um, and m counts parallel kit devices only.
 
-The operating point that the sizer predicts is the end of the frame. The replicas of the bias block set IN and IN2, so each stage carries the replica's current at its own drain voltage, and each diode still carries the discharge that its bias clock started, C_str·n·kT/q / ((1 + A)·t), with n·kT/q from the diode's own gm/ID.
+The operating point that the sizer predicts is the end of the frame. The replicas of the bias block set IN and IN2, so each stage carries the replica's current at its own drain voltage. Each diode still carries the discharge that its bias clock started, C_str·n·kT/q / ((1 + A)·t) with n·kT/q from the diode's own gm/ID, and on top of it the leakage at its bias node that drives it forward. The headroom step takes the same model at margin_from (2 us) after the last bias clock, where the saturation row starts to be read and the discharge squeezes each load the most.
 
-A row that no size meets stops the sizer with the row and the best value reached: the supply budget before anything is sized, and after sizing the saturation margin at 1.08 V, the gain and charge gain at the locked corners, the OUT2 swing and the latch check. The sizes file is written only when every row is met.
+A row that no size meets stops the sizer with the row and the best value reached: the supply budget before anything is sized, and after sizing the saturation margin at 1.08 V, the gain and charge gain at the locked corners, the OUT2 swing and the latch check. A specification row that signoff/pending holds open for pixel_amp (pixel_amp:spec:ROW) is reported with the same message and does not stop the sizer, so the list stays the one record of what is unmet. The design targets, the swing and the latch check always stop it.
 
 The sizes file
 --------------
@@ -133,8 +133,8 @@ Command line
      - prints one interpolated figure
    * - ``kaypixelsizer lookup D P.T VGS L=.. VDS=.. VSB=.. gm/ID=.. [--tables DIR]``
      - prints the VGS that gives the wanted gm/ID
-   * - ``kaypixelsizer size SPEC [--tables DIR] [--out SIZES]``
-     - writes the sizes file beside the spec, or to SIZES, and prints the report
+   * - ``kaypixelsizer size SPEC [--tables DIR] [--out SIZES] [--pending FILE]``
+     - writes the sizes file beside the spec, or to SIZES, and prints the report; the default pending list is signoff/pending
    * - ``kaypixelsizer predict SIZES [--tables DIR] [--netlist FILE] [--pending FILE] [--run DIR]``
      - compares the prediction with ngspice; the defaults are build/tables, build/pixel_amp.spice, signoff/pending and build/predict
 

@@ -77,7 +77,7 @@ Bias lines
 
 The benches build the bias lines with kit transistors and ideal reference currents, which stay in the bench. VRST is the gate of a diode-connected replica of MIN1 carrying the stage 1 reference current from VDD, so that MIN1 carries about that current after reset whatever the supply. VRST2 is a replica of MIN2 carrying the stage 2 reference to VSS. VCASP and VCASN come from a PMOS and an NMOS diode carrying the stage 1 and stage 2 references. The two currents, 6 uA and 4 uA, and the sizes of the four bias devices are read from the sizes file, where MBCASP and MBCASN are the two cascode diodes.
 
-The replicas run with VDS equal to VGS while MIN1 and MIN2 sit at about 0.23 V and 0.33 V, so at L = 0.13 um the stages carry less than the reference: 4.8 uA and 3.4 uA by the tables at tt, 27 °C.
+The replicas run with VDS equal to VGS while MIN1 and MIN2 sit at about 0.23 V and 0.38 V, so the stages carry less than the reference: 4.8 uA and 3.9 uA by the tables at tt, 27 °C.
 
 Sizes
 -----
@@ -97,7 +97,7 @@ design/pixel_amp.sizes is written by ``bin/kaypixelsizer size design/pixel_amp.s
      - Chosen by
    * - MIN1
      - 6.18/0.13
-     - 4.84
+     - 4.83
      - 20.9
      - 101
      - 6.02
@@ -105,60 +105,62 @@ design/pixel_amp.sizes is written by ``bin/kaypixelsizer size design/pixel_amp.s
      - gm/ID from the spec, the length with the least gate current into IN
    * - MCAS1
      - 6.685/0.5
-     - 4.84
+     - 4.83
      - 16.2
-     - 78.4
-     - 0.77
+     - 78.3
+     - 0.765
      - 0.139
      - the shortest length keeping the cascode side under 10 % of the output conductance
    * - MLD1
      - 0.825/2.5
-     - 4.84
+     - 4.83
      - 6.6
      - 32.0
-     - 0.93
-     - 0.263
+     - 0.929
+     - 0.262
      - the shortest length giving the planned 40 dB stage 1 gain
    * - MIN2
-     - 0.175/0.13
-     - 3.37
-     - 10.7
-     - 36.1
-     - 2.73
-     - 0.188
-     - the length with the least gate current into IN2
+     - 0.41/0.5
+     - 3.88
+     - 10.2
+     - 39.5
+     - 1.94
+     - 0.185
+     - the length with the least gate current into IN2, from 0.5 um up
    * - MCAS2
-     - 1.02/0.13
-     - 3.37
-     - 17.9
-     - 60.3
-     - 4.20
-     - 0.134
-     - as MCAS1
+     - 1.815/0.5
+     - 3.88
+     - 17.1
+     - 66.3
+     - 2.93
+     - 0.130
+     - as MCAS1, from 0.5 um up
    * - MLD2
-     - 1.28/0.15
-     - 3.37
-     - 14.8
-     - 50.0
-     - 2.69
+     - 1.655/0.18
+     - 3.88
+     - 14.2
+     - 55.0
+     - 2.73
      - 0.155
      - the shortest length adding the 21 dB that 60 dB in all needs
 
-MLD1 runs at 6 S/A, below the plan's 8 to 12 S/A. g_ml/g_mi is then 0.32, and the load reaches the 40 dB stage 1 gain at L = 2.5 um with 2 um² of gate. At 8 S/A the tables need L = 5 um and 15 um² of gate, with nearly three times the gate current out of VB1. MIN1 at 20 S/A takes the shortest length, because at a fixed gm/ID a longer gate needs a wider one and the gate current into IN grows with the area (2.3 pA at 0.13 um against 6.6 pA at 0.5 um at 6 uA). MIN2 at 10 S/A and MLD2 at 14 S/A leave the stage 2 stack 56 mV or more at 1.08 V over the nine table corners, where the strongly inverted MIN2 of the hand design left 25 mV (runs/pixel_amp_sizing.md).
+MLD1 runs at 6 S/A, below the plan's 8 to 12 S/A. g_ml/g_mi is then 0.32, and the load reaches the 40 dB stage 1 gain at L = 2.5 um with 2 um² of gate. At 8 S/A the tables need L = 5 um and 15 um² of gate, with nearly three times the gate current out of VB1. MIN1 at 20 S/A takes the shortest length, because at a fixed gm/ID a longer gate needs a wider one and the gate current into IN grows with the area (2.3 pA at 0.13 um against 6.6 pA at 0.5 um at 6 uA).
 
-The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MDIO1 is 0.15/1 um, from the spec, since no row binds it in the sizer. MDIO2 is 0.15/2.5 um, the shortest length at which VB2 overshoots by no more than 80 % of the stage 2 current while OUT2 slews into 2 pF. On that measure the hand design's 0.15/2 um diode, which dropped OUT2 to 0.50 V in its schematic run, scores 1.25 at tt, and its 0.15/4 um diode, which held, scores 0.63. The 80 % limit lies between the two, and it is checked at every corner.
+The gm/ID of stage 2 (MIN2 10 S/A, MCAS2 17 S/A, MLD2 14 S/A) and the 0.5 um floor on the lengths of MIN2 and MCAS2 were chosen from the sizer's predicted margins and from extracted runs of the candidates (runs/pixel_amp_sizing.md). At 0.13 um the same gm/ID left 56 to 70 of the 120 mismatch samples under the saturation row, against 40 at 0.5 um. With the diode's discharge 2 us after PHI_C2 counted, the sizer still predicts MLD2 under the row at the hot corners at 1.08 V (5 mV at tt, 125 °C and -24 mV at ff, 125 °C), so the row stays open on signoff/pending.
 
-Each CSTR is 11 um by 21.06 um of cap_cmim, 350.1 fF. CC is 3.5 um by 3.5 um, 18.9 fF, for a division of 0.85 onto IN2, which has 0.3 fF of MIN2 gate and about 3 fF of wiring. CC has its top plate on IN2, CSTR1 on VB1 and CSTR2 on VB2.
+The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MSW2 is 0.15/4 um, long so that its off current, which MDIO2 must carry, stays small at the hot corners (482 pA at ss, 125 °C by the tables). MDIO1 is 0.15/1 um, from the spec, since no row binds it in the sizer. MDIO2 is 0.15/1.5 um, the shortest length at which VB2 overshoots by no more than 80 % of the stage 2 current while OUT2 slews into 2 pF (78 % at ss, -40 °C and 1.32 V). On that measure the earlier sizes' 0.15/2 um diode, which dropped OUT2 to 0.50 V in its schematic run, scores 1.25 at tt, and its 0.15/4 um diode, which held, scores 0.63. The 80 % limit lies between the two, and it is checked at every corner.
+
+Each CSTR is 11 um by 21.06 um of cap_cmim, 350.1 fF. CC is 4.2 um by 4.2 um, 27.1 fF, for a division of 0.85 onto IN2, which has 1.8 fF of MIN2 gate and about 3 fF of wiring. CC has its top plate on IN2, CSTR1 on VB1 and CSTR2 on VB2.
 
 Charge gain by eq. 3
 --------------------
 
-With C_in plus the MIN1 gate at 43.6 fF, C_p at 0.15 fF and a stage 1 gain of 102, eq. 3 of "Design and operation of self-biased high-gain amplifier arrays for photon-counting sensors" gives C_eq = 0.15 + 43.75/102 = 0.58 fF, or 0.276 mV/e at OUT1 (the sizer's figure at tt). The extracted layout of run ci13 has no capacitor from IN to OUT2 or N2, so the in-phase term -C_f(A - 1) is zero today; at its budgets (0.02 fF to OUT2 at a gain near 1100 and 0.3 fF to N2 at about 50) it would take about 22 fF and 15 fF off the input side, and the sizer holds the sum of both under the input capacitance at every locked corner. CC passes 0.85 of OUT1 to IN2 and stage 2 adds 12.5, so the charge gain is about 0.276 × 0.85 × 12.5, or 2.9 mV/e, and 100 electrons move OUT2 by about 295 mV, inside the planned 350 mV swing. The stage 2 pole lies near 2.9 uS / (2π · 2 pF), or 230 kHz, so one microsecond after injection OUT2 has reached most of its step.
+With C_in plus the MIN1 gate at 43.6 fF, C_p at 0.15 fF and a stage 1 gain of 102, eq. 3 of "Design and operation of self-biased high-gain amplifier arrays for photon-counting sensors" gives C_eq = 0.15 + 43.75/102 = 0.58 fF, or 0.276 mV/e at OUT1 (the sizer's figure at tt). The extracted layout of run ci13 has no capacitor from IN to OUT2 or N2, so the in-phase term -C_f(A - 1) is zero today; at its budgets (0.02 fF to OUT2 at a gain near 1100 and 0.3 fF to N2 at about 50) it would take about 22 fF and 15 fF off the input side, and the sizer holds the sum of both under the input capacitance at every locked corner. CC passes 0.85 of OUT1 to IN2 and stage 2 adds 14.0, so the charge gain is about 0.276 × 0.85 × 14.0, or 3.3 mV/e, and 100 electrons move OUT2 by about 330 mV, inside the planned 350 mV swing. The stage 2 pole lies near 2.8 uS / (2π · 2 pF), or 225 kHz, so one microsecond after injection OUT2 has reached most of its step.
 
 Leakage into IN
 ---------------
 
-The plan's 0.6 pA budget for leakage into IN is wrong by about 200 (review finding 15). 0.6 pA over 100 us is 375 electrons. Holding OUT2 to 5 mV over the frame at about 3 mV/e allows 1.7 electrons, or about 3 fA of net current into IN. MIN1's gate alone leaks 2.6 pA at the bias of the table above, so the budget is out of reach without cancellation, and the selfbias study is to record an attempt that cancels the MIN1 gate current.
+The plan budgets about 2 fA of net and 14 fA of gross current into IN, and about 45 fA of net current at VB1 (design review 27 and 30). The sizer's balance step compares the tables' gate currents with these budgets at each locked corner. MIN1's gate passes 0.96 pA to 4.8 pA into IN, 68 to 341 times the gross budget, and the gates on VB1 draw 3.3 pA to 6.3 pA, 73 to 140 times the VB1 budget. At tt and ff, -40 °C the VB1 leakage exceeds MSW1's off current, so MDIO1 is driven backwards and has no equilibrium, and at ss, 125 °C it rests near zero bias with a time constant of 6.6 us. MIN2's gate passes 0.13 pA to 0.50 pA into IN2 once the clamp opens, which by itself moves OUT2 by 4 mV to 24 mV over the frame. The leakage-lean gates of the selfbias study are the plan's lever for these budgets.
 
 Benches
 -------
@@ -234,7 +236,7 @@ The noise and spread benches and the frozen kT/C draw are not built. When the kT
 Extracted results
 -----------------
 
-The figures below are from the signoff run recorded in runs/ci-time.md, on the Magic extraction with resistance and capacitance, without mismatch. The supply current is from the 1.32 V runs, the rest at each corner's own supply.
+The figures below are from the signoff run of the sized cell on 23 Dec, repeated by CI run ci14 (runs/ci-time.md), on the Magic extraction with resistance and capacitance, without mismatch. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the earlier sizes in the 22 Dec run are given in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -245,92 +247,82 @@ The figures below are from the signoff run recorded in runs/ci-time.md, on the M
      - ff, 1.32 V, -40 °C
      - Row
    * - sat_margin_v
-     - 0.075 (MIN2)
-     - 0.026 (MCAS1)
-     - 0.072 (MIN1)
+     - 0.079 MIN1 (0.075)
+     - 0.012 MCAS2 (0.026)
+     - 0.062 MIN1 (0.072)
      - at least 0.05
    * - gain_db
-     - 55.7
-     - 53.3
-     - 57.0
+     - 61.1 (55.7)
+     - 59.4 (53.3)
+     - 60.9 (57.0)
      - at least 50
    * - idd_ua at 1.32 V
-     - 8.05
-     - 8.60
-     - 7.02
+     - 8.66 (8.05)
+     - 9.53 (8.60)
+     - 7.49 (7.02)
      - at most 20
    * - settle_us
-     - 97.8
-     - 35.3
-     - 97.9
+     - 96.0 (97.8)
+     - 38.3 (35.3)
+     - 92.5 (97.9)
      - at most 2
    * - gain_mv_per_e
-     - 0.037
-     - 0.0018
-     - 0.043
+     - 0.032 (0.037)
+     - 0.0029 (0.0018)
+     - 0.014 (0.043)
      - at least 1
-   * - step_gain (20 log10)
-     - 661 (56.4 dB)
-     - 456 (53.2 dB)
-     - 704 (57.0 dB)
+   * - step_gain
+     - 1107
+     - 912
+     - 1160
      -
    * - stage1_gain_db / stage2_gain_db
-     - 35.4 / 21.2
-     - 35.9 / 18.2
-     - 34.7 / 23.3
+     - 39.6 / 22.8
+     - 40.2 / 20.5
+     - 38.8 / 23.6
      -
    * - charge gain 1 us after injection, first 50 e / next 50 e (mV/e)
-     - 1.05 / 1.10
-     - 0.87 / 0.90
-     - 0.91 / 0.97
-     -
-   * - charge gain at the frame end, first 50 e / next 50 e (mV/e)
-     - 0.037 / 0.039
-     - 0.0018 / 0.0018
-     - 0.043 / 0.043
+     - 3.28 / 3.44
+     - 2.59 / 2.62
+     - 2.99 / 3.44
      -
    * - out1_uv_per_e
-     - 159
-     - 163
-     - 140
+     - 294
+     - 297
+     - 251
      -
    * - hold_us
-     - 26.2
-     - 9.4
-     - 20.3
+     - 17.9
+     - 11.6
+     - 8.5
      -
    * - out2_step_mv / out1_step_mv, 50 mV VDD step
-     - -574 / 649
-     - -560 / 422
-     - -754 / 841
+     - -624 / 729
+     - -680 / 480
+     - -791 / 927
      -
    * - out1_drift_mv
-     - 61.4
-     - 34.5
-     - 103.1
-     -
-   * - in_drift_mv
-     - 4.5
-     - 1.9
-     - 7.7
+     - 29.0
+     - 40.9
+     - 10.9
      -
    * - final_out1_v / final_out2_v
-     - 0.465 / 0.825
-     - 0.557 / 0.718
-     - 0.398 / 0.985
+     - 0.451 / 0.921
+     - 0.569 / 0.811
+     - 0.374 / 1.070
      -
 
-Over 40 mismatch samples at each corner the least saturation margin is -0.058 V (ss_hot, sample 40), and 41 of the 120 samples are under 50 mV: every one of the 40 ss_hot samples, where MCAS1 (21) and MCAS2 (14) are most often the worst device, and one tt sample. The gain and supply rows are met at every corner. The cell is 25.0 um by 30.05 um, 0.05 um over the 30 um stretch row in height.
+Over 40 mismatch samples at each corner the least saturation margin is -0.034 V (ss_hot, sample 15), against -0.058 V for the earlier sizes, and 40 of the 120 samples are under 50 mV, all of them at ss_hot, where MCAS2 (23) and MLD2 (17) are the worst device. Every tt and ff_cold sample holds at least 0.060 V and 0.051 V. The gain and supply rows are met at every corner, the gain by 9 dB or more. The cell is 27.72 um by 28.26 um.
 
-A held step does not last. One microsecond after injection the first 50 electrons give 0.87 mV/e to 1.05 mV/e and the next 50 give slightly more, so 100 electrons do not clip at OUT2, but by the frame end all but a few percent of the step is gone. The stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back as the cell without injection drifts up behind it. The charge row therefore fails by a factor of 20 or more, as design review 13 predicted for a held step.
+A held step still does not last. One microsecond after injection the charge gain is 2.6 mV/e to 3.4 mV/e, and 100 electrons stay inside the OUT2 swing, but by the frame end all but about 1 % of the step is gone, as with the earlier sizes: the stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back.
 
-A 50 mV rise of VDD during the frame drives OUT2 down by 0.56 V to 0.75 V, into its limits. MIN1's source follows VDD while C_in holds IN to ground, so the step reaches stage 1 as a 50 mV input, and at a stage 1 gain near 60 it moves OUT1 up until OUT1 clips. The sense agrees with this reading, OUT1 up and OUT2 down. The supply of an array must therefore stay quiet to well under a millivolt during a frame.
+The first layout of the sized cell put the two storage capacitors 0.6 um apart, and the extraction gave 1.39 fF from VB1 to VB2. When PHI_C2 rises, MSW2 pulls VB2 down by about 0.6 V, which kicked VB1 down by about 2.4 mV; VB1 reaches OUT1 at a gain of about 37, so OUT1 stood 88 mV high while the stage 2 clamp sampled it, and stage 2 was biased wrong for the whole frame (OUT2 at 0.98 V and a gain of 17 dB at tt). The extraction of the earlier sizes shows the same 89 mV jump. The plates now sit apart with a TopMetal1 VSS shield between them, and a VDD Metal2 strap separates the MSW1 drain from the VB2 wiring, which brings the coupling to 0.003 fF. VB1 still sees 0.18 fF from IN2, which steps by about 0.44 V when the clamp closes.
 
-The step reading lies within 0.7 dB of gain_db at the three corners, with the same sense. The saturation margin was compared once with a hand calculation at tt: OUT1 at the frame end (0.465 V) less the 0.265 V vdsat of MLD1 in runs/pixel_amp_devices.spice is 0.200 V, against the bench's 0.186 V, the least over the frame.
+A 50 mV rise of VDD during the frame drives OUT2 down by 0.62 V to 0.79 V, into its limits, for the reason given for the earlier sizes: MIN1's source follows VDD while C_in holds IN to ground. The supply of an array must stay quiet to well under a millivolt during a frame.
 
-With the stage 1 gain of the ac bench (35.4 dB, or 59 at tt) and no extracted IN to OUT1 capacitance, eq. 3 gives C_eq = 47 fF / 59 = 0.80 fF, or 200 uV/e at OUT1, where 47 fF is C_in, 10.0 fF of MIN1 gate and 1.1 fF of extracted wiring at IN. The bench reads 159 uV/e 1 us after injection, about 20 % less.
+The step reading lies within 0.1 dB of gain_db at the three corners, with the same sense. With the stage 1 gain of the ac bench (39.6 dB, or 96 at tt) and no extracted IN to OUT1 capacitance, eq. 3 gives C_eq = 44.6 fF / 96 = 0.465 fF, or 344 uV/e at OUT1, where 44.6 fF is C_in, 7.6 fF of MIN1 gate and 1.0 fF of extracted wiring at IN. The bench reads 294 uV/e 1 us after injection, 15 % less.
 
 Selfbias study
 --------------
 
-The study of the settling row is not run yet. The extracted runs show the hazard of design review 1: after PHI_C2, OUT1 keeps rising as MDIO1 discharges VB1, by 35 mV to 103 mV over the frame, IN2 follows, and OUT2 moves with it, so settle_us is 35 us to 98 us against a 2 us row. At ss 125 °C the same drift takes MCAS2 and MCAS1 out of saturation in some samples. IN floats after reset and moves 1.9 mV to 7.7 mV over the frame, which is 540 to 2200 electrons on 46 fF. The same discharge removes a held step within 9 us to 26 us, so the settling and charge rows pull in opposite directions: a remedy that ends the drift sooner also removes a step sooner. The settling, saturation and charge rows stay on signoff/pending with these figures. No remedy has been tried yet, so none of the three attempts that an out-of-reach row needs is recorded.
+The study of the settling row is not run yet. The extracted runs show the hazard of design review 1: after PHI_C2, OUT1 keeps moving as MDIO1 discharges VB1, by 11 mV to 41 mV over the frame in the sized cell, IN2 follows, and OUT2 moves with it, so settle_us is 38 us to 96 us against a 2 us row. At ss 125 °C the same drift leaves MCAS2 or MLD2 under the 50 mV margin in every mismatch sample. IN floats after reset and moves 1.4 mV to 7.5 mV over the frame. The same discharge removes a held step within 8 us to 18 us, so the settling and charge rows pull in opposite directions: a remedy that ends the drift sooner also removes a step sooner. The settling, saturation and charge rows stay on signoff/pending with these figures. No remedy has been tried yet, so none of the three attempts that an out-of-reach row needs is recorded.

@@ -159,16 +159,7 @@ proc predict::read_gains {path} {
 
 # listed misses: rows of the pending list keyed sizer:predict:DEVICE.FIGURE
 proc predict::listed {path} {
-    if {![file readable $path]} {
-        error "predict: cannot read the pending list $path"
-    }
-    set listed {}
-    foreach line [split [spice::read_text $path] \n] {
-        if {[regexp {^sizer:predict:(\S+)} $line -> key]} {
-            lappend listed $key
-        }
-    }
-    return $listed
+    return [size::pending_keys $path sizer:predict:]
 }
 
 # each figure against the simulation; returns the report lines and the failures

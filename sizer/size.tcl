@@ -894,18 +894,24 @@ proc size::unmet {row open message} {
     size::say "[string range $message 6 end]; open in signoff/pending"
 }
 
-# rows of the specification that signoff/pending holds open for pixel_amp
-proc size::open_rows {path} {
+# keys of the pending list that start with the prefix, without it
+proc size::pending_keys {path prefix} {
     if {![file readable $path]} {
-        error "size: cannot read the pending list $path"
+        error "cannot read the pending list $path"
     }
-    set rows {}
-    foreach line [split [spice::read_text $path] \n] {
-        if {[regexp {^pixel_amp:spec:(\S+)} $line -> row]} {
-            lappend rows $row
+    set keys {}
+    foreach line [::split [spice::read_text $path] \n] {
+        set key [lindex [regexp -inline {^\S+} $line] 0]
+        if {[string match $prefix* $key]} {
+            lappend keys [string range $key [string length $prefix] end]
         }
     }
-    return $rows
+    return $keys
+}
+
+# rows of the specification that signoff/pending holds open for pixel_amp
+proc size::open_rows {path} {
+    return [size::pending_keys $path pixel_amp:spec:]
 }
 
 # rows that no size met stop the sizer, naming the best value reached

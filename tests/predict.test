@@ -91,7 +91,7 @@ test listed-rows {} -body {
 
 test listed-missing {} -body {
     predict::listed [case no_such_pending]
-} -returnCodes error -match glob -result {predict: cannot read the pending list *}
+} -returnCodes error -match glob -result {cannot read the pending list *}
 
 test expected-follows-sizes-file {the recomputed prediction is the one the sizer wrote} -body {
     sizes::load [file join $root design pixel_amp.sizes]

@@ -151,6 +151,24 @@ test rows-latch {} -body {
     size::rows [made_up 100 {MIN1 0.06} {MIN1 0.07}] $spec
 } -returnCodes error -match glob -result {size: the in-phase couplings at their budgets latch the stage: loop gain * at ss.125}
 
+test rows-open {a row that the pending list holds open is reported, not an error} -body {
+    set size::report {}
+    size::rows [made_up 100 {MIN1 0.06} {MIN1 0.049}] $rows_spec {sat_margin}
+    string match {*49.0 mV (MIN1 at ss.-40)*open in signoff/pending} [lindex $size::report end]
+} -result 1
+
+test rows-open-other-row {a row open in the list does not excuse another} -body {
+    size::rows [made_up 20 {MIN1 0.06} {MIN1 0.049}] $rows_spec {sat_margin}
+} -returnCodes error -match glob -result {size: row gain cannot be met*}
+
+test open-rows {} -body {
+    size::open_rows [case size_pending.txt]
+} -result sat_margin
+
+test open-rows-missing {} -body {
+    size::open_rows [case no_such_pending]
+} -returnCodes error -match glob -result {cannot read the pending list *}
+
 # choices on the real tables, which make unit builds first
 
 set tables [file join $root build tables]

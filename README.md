@@ -1,13 +1,15 @@
 # kaypixelsizer
 
-kaypixelsizer is a gm/ID sizing tool in plain Tcl, proved on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V) by a two-stage self-biased pixel amplifier, `pixel_amp`, and an 8:1 transmission-gate column multiplexer, `column_mux`. Today the repository holds `pixel_amp` with hand sizes, its schematic, Magic layout, benches and sign-off configuration, and the first part of the sizing tool, `bin/kaypixelsizer`, which makes the device tables and looks figures up in them (doc/kaypixelsizer.rst). The sizing procedure, the prediction check and `column_mux` are not built yet, and signoff/pending lists what is missing.
+kaypixelsizer is a gm/ID sizing tool in plain Tcl, proved on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V) by a two-stage self-biased pixel amplifier, `pixel_amp`, and an 8:1 transmission-gate column multiplexer, `column_mux`. Today the repository holds `pixel_amp`, sized by the tool, with its schematic, Magic layout, benches and sign-off configuration, and `bin/kaypixelsizer`, which makes the device tables, looks figures up in them, sizes the amplifier from design/pixel_amp.spec and checks its prediction against ngspice (doc/kaypixelsizer.rst). `column_mux` is not built yet, and signoff/pending lists what is missing or unmet.
 
 ## Set-up on a fresh machine
 
 ```
 make          # device tables, netlist, layout and a whole signoff run of pixel_amp
 make tables  # the 18 device tables in build/tables, one ngspice job per core (JOBS=N to change)
-make test    # everything CI runs: clean build, tables, unit tests, signoff, then the pending list
+make sizes   # sizes pixel_amp from design/pixel_amp.spec into build/pixel_amp.sizes, printing the report
+make predict # the prediction check of design/pixel_amp.sizes against ngspice
+make test    # everything CI runs: clean build, tables, unit tests, prediction check, signoff, then the pending list
 ```
 
 CI runs `.ci/run`, which installs the Debian packages the build uses and calls `make test`.
@@ -30,15 +32,17 @@ The kit is found under `PDK_ROOT` (default /opt/pdk) as ihp-sg13g2.
 
 | folder | holds |
 |---|---|
-| design/ | the sizes file, the only place device sizes live |
+| design/ | the sizing input and the sizes file it gives, the only place device sizes live |
 | xschem/ | schematic, symbol and xschemrc |
 | layout/ | the Magic script that draws the cell |
 | benches/ | the bench deck writers and their shared bias frame |
 | bin/ | the kaypixelsizer command |
-| sizer/ | Tcl code of kaypixelsizer (sweep, tables, lookup), also used by the benches |
+| sizer/ | Tcl code of kaypixelsizer (sweep, tables, lookup, size, predict), also used by the benches |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
 | runs/ | short reports of timed and study runs |
 | tests/ | tcltest files, their cases, fixtures and fault patches, and misses.txt, the tests that fail and stay in |
+
+design/pixel_amp.sizes is written by `bin/kaypixelsizer size design/pixel_amp.spec`; after a change of the spec, the sizer or the tables it is rewritten and committed, because signoff's rebuilt check compares it with the copy that CI makes.
 
 The locked limits in signoff/*.limits.toml are copies of the client's lock and are never edited.

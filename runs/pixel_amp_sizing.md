@@ -1,6 +1,6 @@
 # pixel_amp sizing runs
 
-The first part of this record chose the hand sizes that design/pixel_amp.sizes held until the sizing tool replaced them (see Sized by the tool, below). In the schematic steps each line is one `signoff sim signoff/pixel_amp.toml selfbias --schematic --corner C --samples 0` at tt, ss_hot and ff_cold, on the xschem netlist with the sizes file edited as shown. The runs were made on 22 Dec 2026 with the 4 us gap and the bench of this commit, before layout. Each step keeps the change of the step above it.
+The first part of this record chose the earlier sizes that design/pixel_amp.sizes held until the sizing tool replaced them (see Sized by the tool, below). In the schematic steps each line is one `signoff sim signoff/pixel_amp.toml selfbias --schematic --corner C --samples 0` at tt, ss_hot and ff_cold, on the xschem netlist with the sizes file edited as shown. The runs were made on 22 Dec 2026 with the 4 us gap and the bench of this commit, before layout. Each step keeps the change of the step above it.
 
 | step | change | sat_margin_v tt / ss_hot / ff_cold (V) | final_out2_v tt / ss_hot / ff_cold (V) |
 |---|---|---|---|
@@ -48,9 +48,9 @@ The sizes file is now written by `bin/kaypixelsizer size design/pixel_amp.spec`.
 
 A load of higher gm/ID lowers VSG of MLD2 and lifts OUT2, which gives the stage 2 stack the room that a strongly inverted MIN2 took. At a 3.5 uA stage 1 the white term of eq. 5 closed at 2.9 e, but the schematic selfbias run at tt then showed OUT1 rising 128 mV after PHI_C2 (104 mV with the old 1.2/3 um MLD1), and stage 2 turned that into OUT2 at 0.14 V. At 6 uA the same run gave 18 mV, so the spec starts stage 1 at the plan's 6 uA, where eq. 5 already closes.
 
-Schematic runs of the hand and the sized cell, one `signoff sim signoff/pixel_amp.toml BENCH --schematic --corner C --samples 0` each on 23 Dec, give these figures at tt / ss_hot / ff_cold.
+Schematic runs of the earlier sizes and of the first sizer output (before the leakage was added to the diode model and before the 0.5 um floor on MIN2 and MCAS2), one `signoff sim signoff/pixel_amp.toml BENCH --schematic --corner C --samples 0` each on 23 Dec, give these figures at tt / ss_hot / ff_cold.
 
-| figure | hand sizes | sized by the tool |
+| figure | earlier sizes | first sizer output |
 |---|---|---|
 | sat_margin_v (V) | 0.007 / -0.012 / -0.003 | 0.055 / -0.027 / 0.055 |
 | gain_db | 55.4 / 53.1 / 56.2 | 61.7 / 59.9 / 60.2 |
@@ -59,4 +59,17 @@ Schematic runs of the hand and the sized cell, one `signoff sim signoff/pixel_am
 | idd_ua at the corner's supply | 9.9 / 9.9 / 9.2 | 7.7 / 9.2 / 7.2 |
 | out1_drift_mv | 29 / 37 / 12 | 18 / 33 / 7 |
 
-In both the ss_hot minimum is set early in the frame, by MCAS2 in the hand cell and by MLD2 in the sized one.
+The candidates were then run on the extraction, on 23 Dec: the whole spec check (`make signoff`, 40 mismatch samples at each corner) where the last two columns are filled, otherwise `signoff sim signoff/pixel_amp.toml selfbias --corner C --samples 0` and the same for ac. Margins are the least over the frame in volts, with the worst device.
+
+| candidate | stage 2 sizes (um) | nominal margin tt / ss_hot / ff_cold | gain_db tt / ss_hot / ff_cold | least margin over 120 samples | samples under 50 mV |
+|---|---|---|---|---|---|
+| earlier sizes (run of 22 Dec) | MIN2 0.3/1, MCAS2 2/0.5, MLD2 0.3/0.13, MDIO2 0.15/4 | 0.075 / 0.026 / 0.072 | 55.7 / 53.3 / 57.0 | -0.058 | 41 |
+| first sizer output, plates 0.6 um apart | MIN2 0.175/0.13, MCAS2 1.02/0.13, MLD2 1.28/0.15, MDIO2 0.15/2.5 | -0.023 MLD2 / -0.080 MLD2 / 0.045 MLD2 | 17.5 / 59.8 / none | -0.125 | 100 |
+| the same with VB1 shielded from VB2 | as above | 0.055 MLD2 / -0.031 MLD2 / 0.055 MIN2 | 59.5 / 59.0 / 58.8 | -0.095 | 70 |
+| MIN2 12, MCAS2 20, MLD2 8.5 S/A, MSW2 0.15/4 | MIN2 0.295/0.13, MCAS2 1.775/0.13, MLD2 0.295/0.13, MDIO2 0.15/4 | -0.040 MCAS2 / -0.165 MCAS2 / 0.062 MIN1 | 64.3 / 62.5 / 62.6 | | |
+| MIN2 10, MCAS2 17, MLD2 14 S/A, MSW2 0.15/4 | MIN2 0.175/0.13, MCAS2 1.005/0.13, MLD2 1.665/0.18, MDIO2 0.15/1.5 | 0.079 MIN1 / -0.060 MCAS2 / 0.062 MIN1 | 62.1 / 60.9 / 61.0 | -0.130 | 56 |
+| the same from 0.5 um, kept | MIN2 0.41/0.5, MCAS2 1.815/0.5, MLD2 1.655/0.18, MDIO2 0.15/1.5 | 0.079 MIN1 / 0.012 MCAS2 / 0.062 MIN1 | 61.1 / 59.4 / 60.9 | -0.034 | 40 |
+
+The first extraction of the sized cell showed OUT1 jumping 88 mV while PHI_C2 was high, which left stage 2 biased wrong for the frame. The cause was 1.39 fF between the top plates of CSTR1 and CSTR2: MSW2 pulls VB2 down by about 0.6 V when PHI_C2 rises, VB1 follows by about 2.4 mV, and VB1 reaches OUT1 at a gain of about 37. The extraction of the earlier sizes (run ci13) shows the same 89 mV jump. A VSS shield between the plates brought the coupling to 0.003 fF. In the first sized runs the ac bench also found no lower corner above 1 Hz at ff_cold, so its sweep now starts at 1 mHz.
+
+Of the extracted candidates only the kept one is no worse than the earlier sizes on the saturation row, and it meets the gain row by more than 9 dB. The short stage 2 devices spread much wider over the mismatch samples than the 0.5 um ones at the same gm/ID.
