@@ -236,7 +236,7 @@ The noise and spread benches and the frozen kT/C draw are not built. When the kT
 Extracted results
 -----------------
 
-The figures below are from the signoff run of the sized cell on 23 Dec, repeated by CI run ci14 (runs/ci-time.md), on the Magic extraction with resistance and capacitance, without mismatch. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the earlier sizes in the 22 Dec run are given in brackets.
+The figures below are from the signoff run of the sized cell on 23 Dec, repeated by CI run ci15 (runs/ci-time.md), on the Magic extraction with resistance and capacitance, without mismatch. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the earlier sizes in the 22 Dec run are given in brackets.
 
 .. list-table::
    :header-rows: 1
