@@ -1,14 +1,6 @@
 source [file join [file dirname [info script]] frame.tcl]
 
 namespace eval ac {
-    # a hold of 1 TOhm would move these nodes by volts under picoampere leakage, so each is
-    # held through a resistor switched down from 1e30 Ohm after the transient. IN, VB1 and VB2
-    # are then fixed, and IN2 keeps a 1e13 H inductor so it is free above a fraction of a hertz.
-    # IN2's resistor is 1 MOhm, because through 1 Ohm the few picoamperes of its DC current are
-    # lost in ngspice's voltage tolerance and a later transient starts with IN2 out of balance
-    variable held {in vb1 vb2 in2}
-    variable henry [dict create in 0 vb1 0 vb2 0 in2 1e13]
-    variable ohm [dict create in 1 vb1 1 vb2 1 in2 1e6]
     variable compared {out1 out2}
     variable read_at 3e3
 
@@ -19,9 +11,6 @@ namespace eval ac {
 }
 
 proc ac::run {} {
-    variable held
-    variable henry
-    variable ohm
     variable compared
     variable read_at
     variable step
@@ -34,34 +23,10 @@ proc ac::run {} {
     set table [file join $folder ac.txt]
     set lines [frame::deck_head "* pixel_amp ac bench" $cell]
 
-    # holds, open during the transient
-    foreach node $held {
-        set stimulus [expr {$node eq "in" ? " ac 1 pulse(0 0 0 1n 1n 1 2)" : ""}]
-        if {[dict get $henry $node] > 0} {
-            lappend lines "RHOLD_$node $node hold_l_$node 1e30"
-            lappend lines "LHOLD_$node hold_l_$node hold_v_$node [dict get $henry $node]"
-        } else {
-            lappend lines "RHOLD_$node $node hold_v_$node 1e30"
-        }
-        lappend lines "VHOLD_$node hold_v_$node 0 0$stimulus"
-    }
-
+    lappend lines {*}[frame::holds]
     lappend lines ".control"
     lappend lines "tran 20n $end"
-    lappend lines "let last = length(time) - 1"
-    foreach node [concat $held $compared] {
-        lappend lines "let frame_$node = v($node)\[last\]"
-        lappend lines "echo \"frame $node \$&frame_$node\""
-    }
-    # clocks stay at their frame-end levels for every later analysis
-    foreach {source node} {vphirst phi_rst_n vphic1 phi_c1_n vphic2 phi_c2} {
-        lappend lines "let clock_$node = v($node)\[last\]"
-        lappend lines "alter @$source\[pwl\] \[ 0 \$&clock_$node 1 \$&clock_$node \]"
-    }
-    foreach node $held {
-        lappend lines "alter vhold_$node dc = frame_$node"
-        lappend lines "alter rhold_$node resistance = [dict get $ohm $node]"
-    }
+    lappend lines {*}[frame::freeze $compared]
     lappend lines "op"
     foreach node $compared {
         lappend lines "let op_$node = v($node)"

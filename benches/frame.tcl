@@ -26,6 +26,15 @@ namespace eval frame {
     # the sizes file of the cell and the bench's bias lines
     variable sizes_path [file join $root design pixel_amp.sizes]
 
+    # A hold of 1 TOhm would move these nodes by volts under picoampere leakage, so each is
+    # held through a resistor switched down from 1e30 Ohm after the transient. IN, VB1 and VB2
+    # are then fixed, and IN2 keeps a 1e13 H inductor so it is free above a fraction of a hertz.
+    # IN2's resistor is 1 MOhm, because through 1 Ohm the few picoamperes of its DC current are
+    # lost in ngspice's voltage tolerance and a later transient starts with IN2 out of balance.
+    variable held {in vb1 vb2 in2}
+    variable henry [dict create in 0 vb1 0 vb2 0 in2 1e13]
+    variable ohm [dict create in 1 vb1 1 vb2 1 in2 1e6]
+
     # ports that each cell of a bench has to itself
     variable own_ports {IN OUT1 OUT2 VB1 VB2 IN2}
 
@@ -284,6 +293,47 @@ proc frame::transient {deck lines vectors {before {}}} {
     frame::write $deck $lines
     frame::ngspice $deck
     return [measure::read_table $table]
+}
+
+# hold elements on IN, VB1, VB2 and IN2, open during the transient; the source on IN
+# carries the .ac stimulus and a pulse that a later step run can alter
+proc frame::holds {} {
+    variable held
+    variable henry
+    set lines {}
+    foreach node $held {
+        set stimulus [expr {$node eq "in" ? " ac 1 pulse(0 0 0 1n 1n 1 2)" : ""}]
+        if {[dict get $henry $node] > 0} {
+            lappend lines "RHOLD_$node $node hold_l_$node 1e30"
+            lappend lines "LHOLD_$node hold_l_$node hold_v_$node [dict get $henry $node]"
+        } else {
+            lappend lines "RHOLD_$node $node hold_v_$node 1e30"
+        }
+        lappend lines "VHOLD_$node hold_v_$node 0 0$stimulus"
+    }
+    return $lines
+}
+
+# control lines after the transient: the held nodes and the others named are echoed at
+# the frame end, the clocks stay at their frame-end levels for every later analysis, and
+# the holds close on the frame-end levels
+proc frame::freeze {{others {}}} {
+    variable held
+    variable ohm
+    lappend lines "let last = length(time) - 1"
+    foreach node [concat $held $others] {
+        lappend lines "let frame_$node = v($node)\[last\]"
+        lappend lines "echo \"frame $node \$&frame_$node\""
+    }
+    foreach {source node} {vphirst phi_rst_n vphic1 phi_c1_n vphic2 phi_c2} {
+        lappend lines "let clock_$node = v($node)\[last\]"
+        lappend lines "alter @$source\[pwl\] \[ 0 \$&clock_$node 1 \$&clock_$node \]"
+    }
+    foreach node $held {
+        lappend lines "alter vhold_$node dc = frame_$node"
+        lappend lines "alter rhold_$node resistance = [dict get $ohm $node]"
+    }
+    return $lines
 }
 
 proc frame::write {path lines} {

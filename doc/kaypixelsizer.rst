@@ -110,14 +110,14 @@ A row that no size meets stops the sizer with the row and the best value reached
 The sizes file
 --------------
 
-Each device has a row with w and l in um and m. Each amplifier transistor also has the predicted id, vgs, vds, vsb and vdsat, gm and gds in uS, gm/ID and the low-frequency gain of its stage with VB held; the other devices have - there. Two current lines give the bias references of the benches, and the printed report follows as comment lines. The file is the only source of sizes: the schematic reads it through tcleval attributes, the layout script and the benches read it too. CI rewrites it into build/pixel_amp.sizes, and signoff's rebuilt check holds the committed file equal to that copy.
+Each device has a row of the size table with w and l in um and m. A second table, after it, gives each amplifier transistor's predicted id, vgs, vds, vsb and vdsat, gm and gds in uS, gm/ID and the low-frequency gain of its stage with VB held, so that a change of the prediction alone leaves the size table as it was. Two current lines give the bias references of the benches, and the printed report follows as comment lines. The file is the only source of sizes: the schematic reads it through tcleval attributes, the layout script and the benches read it too. CI rewrites it into build/pixel_amp.sizes, and signoff's rebuilt check holds the committed file equal to that copy.
 
 Prediction check
 ----------------
 
 ``kaypixelsizer predict design/pixel_amp.sizes`` recomputes the prediction from the tables at the sizes and operating point that the file records, runs the self-bias transient of benches/frame.tcl on the schematic netlist at tt, 27 °C and 1.2 V, reads gm, gds, VGS and vdsat of each amplifier transistor at the end of the frame, and measures each stage gain at 100 Hz by .ac with IN, VB1, VB2 and IN2 held at their frame-end levels. The check writes its own corner header and .spiceinit in build/predict/.
 
-Each gm, gds and stage gain must lie within 20 % of the simulated value; VGS and vdsat are printed. A known miss is listed by hand in signoff/pending under sizer:predict:DEVICE.FIGURE with both values. The check fails on a miss that is not listed, on a listed miss that is met, and on a listed key that it does not know, and it never writes the list. ``make predict`` runs it, and ``make test`` runs it on every landing. Because the prediction is recomputed with the table reader in use, the swapped_columns fault of signoff/pixel_amp.toml is caught without a new sizing run.
+Each gm, gds and stage gain must lie within 20 % of the simulated value; VGS and vdsat are printed. A known miss is entered in signoff/pending under sizer:predict:DEVICE.FIGURE with both values. The check fails on a miss that is not listed, on a listed miss that is met, and on a listed key that it does not know, and it never writes the list. ``make predict`` runs it, and ``make test`` runs it on every landing. Because the prediction is recomputed with the table reader in use, the swapped_columns fault of signoff/pixel_amp.toml is caught without a new sizing run.
 
 Command line
 ------------

@@ -82,7 +82,7 @@ The replicas run with VDS equal to VGS while MIN1 and MIN2 sit at about 0.23 V a
 Sizes
 -----
 
-design/pixel_amp.sizes is written by ``bin/kaypixelsizer size design/pixel_amp.spec`` (doc/kaypixelsizer.rst) and must not be edited by hand. Its report, kept at the end of the file, names the row or spec entry behind each choice. The table gives the prediction at tt, 27 °C and 1.2 V at the end of the frame.
+design/pixel_amp.sizes is written by ``bin/kaypixelsizer size design/pixel_amp.spec`` (doc/kaypixelsizer.rst). A change of size goes through the spec and a new sizer run, since signoff compares the file with a fresh one. Its report, kept at the end of the file, names the row or spec entry behind each choice. The table gives the prediction at tt, 27 °C and 1.2 V at the end of the frame.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +97,7 @@ design/pixel_amp.sizes is written by ``bin/kaypixelsizer size design/pixel_amp.s
      - Chosen by
    * - MIN1
      - 6.18/0.13
-     - 4.83
+     - 4.84
      - 20.9
      - 101
      - 6.02
@@ -105,19 +105,19 @@ design/pixel_amp.sizes is written by ``bin/kaypixelsizer size design/pixel_amp.s
      - gm/ID from the spec, the length with the least gate current into IN
    * - MCAS1
      - 6.685/0.5
-     - 4.83
+     - 4.84
      - 16.2
      - 78.3
-     - 0.765
+     - 0.767
      - 0.139
      - the shortest length keeping the cascode side under 10 % of the output conductance
    * - MLD1
      - 0.825/2.5
-     - 4.83
+     - 4.84
      - 6.6
      - 32.0
      - 0.929
-     - 0.262
+     - 0.263
      - the shortest length giving the planned 40 dB stage 1 gain
    * - MIN2
      - 0.41/0.5
@@ -236,7 +236,7 @@ The noise and spread benches and the frozen kT/C draw are not built. When the kT
 Extracted results
 -----------------
 
-The figures below are from the signoff run of the sized cell on 23 Dec, repeated by CI run ci15 (runs/ci-time.md), on the Magic extraction with resistance and capacitance, without mismatch. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the earlier sizes in the 22 Dec run are given in brackets.
+The figures below are from CI run ci18 (runs/ci-time.md), on the Magic extraction with resistance and capacitance, without mismatch. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the earlier sizes in the 22 Dec run are given in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -247,9 +247,9 @@ The figures below are from the signoff run of the sized cell on 23 Dec, repeated
      - ff, 1.32 V, -40 °C
      - Row
    * - sat_margin_v
-     - 0.079 MIN1 (0.075)
+     - 0.077 MIN1 (0.075)
      - 0.012 MCAS2 (0.026)
-     - 0.062 MIN1 (0.072)
+     - 0.061 MIN1 (0.072)
      - at least 0.05
    * - gain_db
      - 61.1 (55.7)
@@ -257,14 +257,14 @@ The figures below are from the signoff run of the sized cell on 23 Dec, repeated
      - 60.9 (57.0)
      - at least 50
    * - idd_ua at 1.32 V
-     - 8.66 (8.05)
-     - 9.53 (8.60)
-     - 7.49 (7.02)
+     - 8.64 (8.05)
+     - 9.51 (8.60)
+     - 7.43 (7.02)
      - at most 20
    * - settle_us
      - 96.0 (97.8)
-     - 38.3 (35.3)
-     - 92.5 (97.9)
+     - 38.2 (35.3)
+     - 92.6 (97.9)
      - at most 2
    * - gain_mv_per_e
      - 0.032 (0.037)
@@ -272,9 +272,9 @@ The figures below are from the signoff run of the sized cell on 23 Dec, repeated
      - 0.014 (0.043)
      - at least 1
    * - step_gain
-     - 1107
-     - 912
-     - 1160
+     - 1034
+     - 913
+     - 867
      -
    * - stage1_gain_db / stage2_gain_db
      - 39.6 / 22.8
@@ -283,36 +283,36 @@ The figures below are from the signoff run of the sized cell on 23 Dec, repeated
      -
    * - charge gain 1 us after injection, first 50 e / next 50 e (mV/e)
      - 3.28 / 3.44
-     - 2.59 / 2.62
+     - 2.59 / 2.63
      - 2.99 / 3.44
      -
    * - out1_uv_per_e
-     - 294
+     - 293
      - 297
-     - 251
+     - 250
      -
    * - hold_us
      - 17.9
      - 11.6
-     - 8.5
+     - 8.4
      -
    * - out2_step_mv / out1_step_mv, 50 mV VDD step
-     - -624 / 729
-     - -680 / 480
+     - -624 / 730
+     - -681 / 481
      - -791 / 927
      -
    * - out1_drift_mv
      - 29.0
-     - 40.9
+     - 40.8
      - 10.9
      -
    * - final_out1_v / final_out2_v
-     - 0.451 / 0.921
-     - 0.569 / 0.811
+     - 0.450 / 0.922
+     - 0.568 / 0.811
      - 0.374 / 1.070
      -
 
-Over 40 mismatch samples at each corner the least saturation margin is -0.034 V (ss_hot, sample 15), against -0.058 V for the earlier sizes, and 40 of the 120 samples are under 50 mV, all of them at ss_hot, where MCAS2 (23) and MLD2 (17) are the worst device. Every tt and ff_cold sample holds at least 0.060 V and 0.051 V. The gain and supply rows are met at every corner, the gain by 9 dB or more. The cell is 27.72 um by 28.26 um.
+Over 40 mismatch samples at each corner the least saturation margin is -0.033 V (ss_hot, sample 15), against -0.058 V for the earlier sizes, and 41 of the 120 samples are under 50 mV: all 40 at ss_hot, where MCAS2 (23) and MLD2 (17) are the worst device, and one at ff_cold (0.049 V, MIN1). Every tt sample holds at least 0.060 V. The gain and supply rows are met at every corner, the gain by 9 dB or more. The cell is 27.72 um by 28.26 um.
 
 A held step still does not last. One microsecond after injection the charge gain is 2.6 mV/e to 3.4 mV/e, and 100 electrons stay inside the OUT2 swing, but by the frame end all but about 1 % of the step is gone, as with the earlier sizes: the stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back.
 
@@ -320,7 +320,7 @@ The first layout of the sized cell put the two storage capacitors 0.6 um apart, 
 
 A 50 mV rise of VDD during the frame drives OUT2 down by 0.62 V to 0.79 V, into its limits, for the reason given for the earlier sizes: MIN1's source follows VDD while C_in holds IN to ground. The supply of an array must stay quiet to well under a millivolt during a frame.
 
-The step reading lies within 0.1 dB of gain_db at the three corners, with the same sense. With the stage 1 gain of the ac bench (39.6 dB, or 96 at tt) and no extracted IN to OUT1 capacitance, eq. 3 gives C_eq = 44.6 fF / 96 = 0.465 fF, or 344 uV/e at OUT1, where 44.6 fF is C_in, 7.6 fF of MIN1 gate and 1.0 fF of extracted wiring at IN. The bench reads 294 uV/e 1 us after injection, 15 % less.
+The step reading lies within 2.1 dB of gain_db at the three corners (0.8 dB at tt), with the same sense. With the stage 1 gain of the ac bench (39.6 dB, or 96 at tt) and no extracted IN to OUT1 capacitance, eq. 3 gives C_eq = 44.6 fF / 96 = 0.465 fF, or 344 uV/e at OUT1, where 44.6 fF is C_in, 7.6 fF of MIN1 gate and 1.0 fF of extracted wiring at IN. The bench reads 293 uV/e 1 us after injection, 15 % less.
 
 Selfbias study
 --------------

@@ -26,11 +26,7 @@ proc predict::expected {tables} {
     set ops [dict create]
     foreach {name type} $amplifiers {
         foreach column {w l m id vds vsb} {
-            set value [sizes::get $name $column]
-            if {$value eq "-"} {
-                error "predict: the sizes file gives no $column for $name; rerun kaypixelsizer size"
-            }
-            dict set record $column $value
+            dict set record $column [sizes::get $name $column]
         }
         dict set design devices $name [dict create w [dict get $record w] l [dict get $record l] \
             m [dict get $record m]]
@@ -82,17 +78,7 @@ proc predict::deck {folder netlist} {
     set lines [frame::deck_head "* pixel_amp prediction check" $cell]
     set end [dict get [frame::edges] end]
 
-    # holds open during the transient; IN2 keeps a large inductor so that it is free in .ac
-    foreach node {in vb1 vb2 in2} {
-        if {$node eq "in2"} {
-            lappend lines "RHOLD_$node $node hold_l_$node 1e30"
-            lappend lines "LHOLD_$node hold_l_$node hold_v_$node 1e13"
-        } else {
-            lappend lines "RHOLD_$node $node hold_v_$node 1e30"
-        }
-        lappend lines "VHOLD_$node hold_v_$node 0 0[expr {$node eq "in" ? " ac 1" : ""}]"
-    }
-
+    lappend lines {*}[frame::holds]
     set vectors {}
     foreach {name type} $amplifiers {
         foreach quantity $quantities {
@@ -106,18 +92,7 @@ proc predict::deck {folder netlist} {
     lappend lines "set wr_vecnames"
     lappend lines "option numdgt=9"
     lappend lines "wrdata [file join $folder op.txt] [join $vectors]"
-    lappend lines "let last = length(time) - 1"
-    foreach node {in vb1 vb2 in2} {
-        lappend lines "let frame_$node = v($node)\[last\]"
-    }
-    foreach {source node} {vphirst phi_rst_n vphic1 phi_c1_n vphic2 phi_c2} {
-        lappend lines "let clock_$node = v($node)\[last\]"
-        lappend lines "alter @$source\[pwl\] \[ 0 \$&clock_$node 1 \$&clock_$node \]"
-    }
-    foreach node {in vb1 vb2 in2} {
-        lappend lines "alter vhold_$node dc = frame_$node"
-        lappend lines "alter rhold_$node resistance = [expr {$node eq "in2" ? "1e6" : "1"}]"
-    }
+    lappend lines {*}[frame::freeze]
     lappend lines "op"
     lappend lines "ac dec 10 10 1e4"
     lappend lines "let gain1 = mag(v(out1) / v(in))"
@@ -131,9 +106,6 @@ proc predict::deck {folder netlist} {
 # the operating point at the end of the frame, from the transient's table
 proc predict::read_op {path} {
     variable amplifiers
-    if {![file readable $path]} {
-        error "predict: no operating-point file $path"
-    }
     set data [measure::read_table $path]
     set result [dict create]
     foreach {name type} $amplifiers {
@@ -147,9 +119,6 @@ proc predict::read_op {path} {
 
 proc predict::read_gains {path} {
     variable read_at
-    if {![file readable $path]} {
-        error "predict: no gain file $path"
-    }
     set data [measure::read_table $path]
     set frequencies [measure::column $data frequency]
     return [dict create \
@@ -213,7 +182,6 @@ proc predict::compare {expected simulated listed} {
 }
 
 proc predict::run {sizes_path tables netlist pending folder} {
-    variable gated
     sizes::load $sizes_path
     set frame::sizes_path [file normalize $sizes_path]
     set expected [predict::expected $tables]
@@ -227,20 +195,17 @@ proc predict::run {sizes_path tables netlist pending folder} {
     spice::write_text [file join $folder .spiceinit] [sweep::spiceinit ihp-sg13g2]
     set deck [file join $folder predict.spice]
     frame::write $deck [predict::deck $folder [file normalize $netlist]]
-    set log [file join $folder predict.out]
 
-    # ngspice reads .spiceinit from its working folder
+    # ngspice reads .spiceinit, which sets one thread and loads the PSP model, from its
+    # working folder
+    set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $folder
     try {
-        set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck >& $log}]
+        frame::ngspice $deck
     } finally {
         cd $here
     }
-    if {$status} {
-        error "predict: ngspice failed on $deck; see $log"
-    }
-    spice::check_log $log
 
     set simulated [dict merge [predict::read_op [file join $folder op.txt]] \
         [predict::read_gains [file join $folder gain.txt]]]

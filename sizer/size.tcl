@@ -256,8 +256,8 @@ proc size::solve {design corner vdd} {
         set load1 [size::op_current $design $corner MLD1 $current1 $out1 0]
         set vb1 [dict get $load1 vgs]
 
-        set gain_vb1 [expr {[dict get $load1 gm] / ([dict get $load1 gds] \
-            + [dict get $in1 gds] * [dict get $cas1 gds] / [dict get $cas1 gm])}]
+        lassign [size::stage_gain $in1 $cas1 $load1] gain1 - out1_conductance
+        set gain_vb1 [expr {[dict get $load1 gm] / $out1_conductance}]
         set switch1 [size::op_vgs $design $corner MSW1 0 [expr {$vdd - $vb1}] 0]
         set gate1 [size::op_vgs $design $corner MDIO1 [dict get $rest1 vgs] [dict get $rest1 vgs] $out1]
         set net1 [expr {[dict get $switch1 id] - [dict get $load1 ig] - [dict get $gate1 ig]}]
@@ -272,8 +272,8 @@ proc size::solve {design corner vdd} {
         set load2 [size::op_current $design $corner MLD2 $current2 [expr {$vdd - $out2}] 0]
         set vb2 [expr {$vdd - [dict get $load2 vgs]}]
 
-        set gain_vb2 [expr {[dict get $load2 gm] / ([dict get $load2 gds] \
-            + [dict get $in2 gds] * [dict get $cas2 gds] / [dict get $cas2 gm])}]
+        lassign [size::stage_gain $in2 $cas2 $load2] gain2 - out2_conductance
+        set gain_vb2 [expr {[dict get $load2 gm] / $out2_conductance}]
         set switch2 [size::op_vgs $design $corner MSW2 0 $vb2 0]
         set gate2 [size::op_vgs $design $corner MDIO2 [dict get $rest2 vgs] [dict get $rest2 vgs] \
             [expr {$vdd - $out2}]]
@@ -294,21 +294,11 @@ proc size::solve {design corner vdd} {
         dict set margins $name [expr {[dict get $op vds] - [dict get $op vdsat]}]
     }
 
-    # gains at low frequency with VB held
-    set out1_conductance [expr {[dict get $load1 gds] \
-        + [dict get $in1 gds] * [dict get $cas1 gds] / [dict get $cas1 gm]}]
-    set out2_conductance [expr {[dict get $load2 gds] \
-        + [dict get $in2 gds] * [dict get $cas2 gds] / [dict get $cas2 gm]}]
-    set gain1 [expr {[dict get $in1 gm] / $out1_conductance}]
-    set gain2 [expr {[dict get $in2 gm] / $out2_conductance}]
-
     return [dict create ops $ops margins $margins vdd $vdd \
         levels [dict create in [expr {$vdd - [dict get $replica1 vgs]}] n1 [expr {$vdd - $vsd_in1}] \
             out1 $out1 vb1 $vb1 in2 [dict get $replica2 vgs] n2 $n2 out2 $out2 vb2 $vb2 \
             vcasp [expr {$vdd - [dict get $casp vgs]}] vcasn [dict get $casn vgs]] \
-        gain1 $gain1 gain2 $gain2 go1 $out1_conductance go2 $out2_conductance \
-        vb1_gain [expr {[dict get $load1 gm] / $out1_conductance}] \
-        vb2_gain [expr {[dict get $load2 gm] / $out2_conductance}] \
+        gain1 $gain1 gain2 $gain2 go2 $out2_conductance vb1_gain $gain_vb1 vb2_gain $gain_vb2 \
         rest1 $rest1 rest2 $rest2 balance1 $balance1 balance2 $balance2 net1 $net1 net2 $net2 \
         switch1 [dict get $switch1 id] switch2 [dict get $switch2 id] \
         gate_in [dict get $in1 ig] gate_in2 [dict get $in2 ig] \
@@ -320,10 +310,6 @@ proc size::solve {design corner vdd} {
 proc size::say {text} {
     variable report
     lappend report $text
-}
-
-proc size::um {value} {
-    return [format %.3f $value]
 }
 
 proc size::set_device {design name w l {m 1}} {
@@ -541,31 +527,30 @@ proc size::stage2_diode {design spec out2} {
 # greatest least margin over the corners at the low supply, with the cascode also
 # keeping room for the signal swing at its output
 proc size::headroom_split {design spec stage swing solutions} {
-    variable types
-    set i [dict get $design [expr {$stage == 1 ? "i1" : "i2"}]]
-    lassign [expr {$stage == 1 ? {MIN1 MCAS1 MBCASP} : {MIN2 MCAS2 MBCASN}}] input_name cascode_name bias_name
+    lassign [size::stack $stage] input_name cascode_name bias_name
+    set current [dict get $design [expr {$stage == 1 ? "i1" : "i2"}]]
+    set tt [dict get $solutions tt.27]
+    set input_op [dict get $tt ops $input_name]
+    set top [size::stack_top $stage $tt]
     foreach bias_l [size::lengths $spec $bias_name] {
-    for {set step 0} {$step <= 40} {incr step} {
-        set headroom [expr {0.02 + 0.01 * $step}]
-        set tt [dict get $solutions tt.27]
-        set input_op [dict get $tt ops $input_name]
-        set cascode_op [dict get $tt ops $cascode_name]
-        set vds [expr {[dict get $input_op vdsat] + $headroom}]
-        set cascode_vds [expr {$stage == 1 ? [dict get $spec vdd] - $vds - [dict get $tt levels out1] \
-            : [dict get $tt levels out2] - $vds}]
-        set cascode [size::op_current $design tt.27 $cascode_name [dict get $input_op id] $cascode_vds $vds]
-        set trial [size::bias_diode $design $spec $bias_name $i [expr {[dict get $cascode vgs] + $vds}] $bias_l]
-        if {[dict get $trial devices $bias_name l] != $bias_l} {
-            continue
-        }
+        for {set step 0} {$step <= 40} {incr step} {
+            set headroom [expr {0.02 + 0.01 * $step}]
+            set vds [expr {[dict get $input_op vdsat] + $headroom}]
+            set cascode [size::op_current $design tt.27 $cascode_name [dict get $input_op id] \
+                [expr {$top - $vds}] $vds]
+            set trial [size::bias_diode $design $spec $bias_name $current \
+                [expr {[dict get $cascode vgs] + $vds}] $bias_l]
 
-        # a bias diode that cannot carry the current at some corner is no candidate
-        if {[catch {size::split_margins $trial $spec $stage $swing $solutions} result]} {
-            continue
+            # a bias diode that cannot carry the current at some corner is no candidate
+            if {[catch {size::split_margins $trial $stage $swing $solutions} result]} {
+                if {![string match "*cannot carry*" $result]} {
+                    error $result $::errorInfo
+                }
+                continue
+            }
+            lassign $result least where bare bare_where
+            lappend candidates [list $least $where $trial $headroom $bare $bare_where]
         }
-        lassign $result least where bare bare_where
-        lappend candidates [list $least $where $trial $headroom $bare $bare_where]
-    }
     }
     if {![info exists candidates]} {
         error "size: no bias diode for stage $stage carries its current at every corner"
@@ -582,31 +567,34 @@ proc size::headroom_split {design spec stage swing solutions} {
     return [list $least $where $trial $headroom 0]
 }
 
-proc size::split_margins {trial spec stage swing solutions} {
-    set i [dict get $trial [expr {$stage == 1 ? "i1" : "i2"}]]
-    lassign [expr {$stage == 1 ? {MIN1 MCAS1 MBCASP} : {MIN2 MCAS2 MBCASN}}] input_name cascode_name bias_name
+# input, cascode and cascode bias diode of a stage
+proc size::stack {stage} {
+    return [expr {$stage == 1 ? {MIN1 MCAS1 MBCASP} : {MIN2 MCAS2 MBCASN}}]
+}
+
+# the level above the cascode: VDD less OUT1 for the PMOS stack, OUT2 for the NMOS one
+proc size::stack_top {stage solution} {
+    if {$stage == 1} {
+        return [expr {[dict get $solution vdd] - [dict get $solution levels out1]}]
+    }
+    return [dict get $solution levels out2]
+}
+
+proc size::split_margins {trial stage swing solutions} {
+    lassign [size::stack $stage] input_name cascode_name bias_name
+    set reference [dict get $trial [expr {$stage == 1 ? "i1" : "i2"}]]
     set least Inf
     set where ""
     set bare Inf
     set bare_where ""
     dict for {corner solution} $solutions {
-        set vdd [dict get $solution vdd]
-        set bias [size::op_current $trial $corner $bias_name $i 0 0 1]
+        set bias [size::op_current $trial $corner $bias_name $reference 0 0 1]
         set input_op [dict get $solution ops $input_name]
         set current [dict get $input_op id]
-        if {$stage == 1} {
-            set out1 [dict get $solution levels out1]
-            set guess [dict get $solution ops MCAS1 vds]
-            set cascode [size::op_current $trial $corner MCAS1 $current $guess [dict get $input_op vds]]
-            set input_vds [expr {[dict get $bias vgs] - [dict get $cascode vgs]}]
-            set cascode_vds [expr {$vdd - $input_vds - $out1}]
-        } else {
-            set out2 [dict get $solution levels out2]
-            set guess [dict get $solution ops MCAS2 vds]
-            set cascode [size::op_current $trial $corner MCAS2 $current $guess [dict get $input_op vds]]
-            set input_vds [expr {[dict get $bias vgs] - [dict get $cascode vgs]}]
-            set cascode_vds [expr {$out2 - $input_vds}]
-        }
+        set guess [dict get $solution ops $cascode_name vds]
+        set cascode [size::op_current $trial $corner $cascode_name $current $guess [dict get $input_op vds]]
+        set input_vds [expr {[dict get $bias vgs] - [dict get $cascode vgs]}]
+        set cascode_vds [expr {[size::stack_top $stage $solution] - $input_vds}]
         set input_again [size::op_current $trial $corner $input_name $current $input_vds 0]
         set cascode [size::op_current $trial $corner $cascode_name $current $cascode_vds $input_vds]
         set margin_input [expr {$input_vds - [dict get $input_again vdsat]}]
@@ -660,7 +648,6 @@ proc size::reason {design name text} {
 # steps 2, 3 and 6 at tt and the nominal supply, repeated so that the levels each
 # device was sized at are those of the sized cell
 proc size::stages {design spec} {
-    variable charge
     set vdd [dict get $spec vdd]
     set margin [dict get $spec margin]
     set levels [dict create vsd_in1 0.25 out1 0.45 n2 0.3 out2 0.75]
@@ -1071,24 +1058,26 @@ proc size::write {design spec_path path} {
     lappend lines "# written by kaypixelsizer size from $spec_path; rerun it rather than editing this file"
     lappend lines "# w and l in um and m parallel kit devices; CSTR1, CSTR2 and CC are cap_cmim plates of w x l"
     lappend lines "# MBCASP and MBCASN are the cascode bias diodes of the array bias block, used by the benches"
-    lappend lines "# predicted at tt, 27 C and 1.2 V at the end of the frame, as magnitudes: id in uA, vgs, vds,"
-    lappend lines "# vsb and vdsat in V, gm and gds in uS, gain the low-frequency gain of the stage with VB held"
-    lappend lines [format "%-7s %-6s %-6s %-2s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %s" \
-        device w l m id vgs vds vsb vdsat gm gds gm/ID gain]
+    lappend lines [format "%-7s %-6s %-6s %s" device w l m]
     foreach name [concat [dict keys $types] $capacitors] {
         set record [dict get $design devices $name]
-        set row [list $name [dict get $record w] [dict get $record l] [dict get $record m]]
-        if {$name in $amplifiers} {
-            set op [dict get $tt ops $name]
-            lappend row [size::number [expr {[dict get $op id] * 1e6}]] [size::number [dict get $op vgs]] \
-                [size::number [dict get $op vds]] [size::number [dict get $op vsb]] \
-                [size::number [dict get $op vdsat]] [size::number [expr {[dict get $op gm] * 1e6}]] \
-                [size::number [expr {[dict get $op gds] * 1e6}]] [size::number [dict get $op gm/ID]] \
-                [size::number [dict get $tt gain[dict get $stage $name]]]
-        } else {
-            lappend row - - - - - - - - -
-        }
-        lappend lines [format "%-7s %-6s %-6s %-2s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %s" {*}$row]
+        lappend lines [format "%-7s %-6s %-6s %s" $name [dict get $record w] [dict get $record l] \
+            [dict get $record m]]
+    }
+
+    lappend lines ""
+    lappend lines "# predicted at tt, 27 C and 1.2 V at the end of the frame, as magnitudes: id in uA, vgs, vds,"
+    lappend lines "# vsb and vdsat in V, gm and gds in uS, gain the low-frequency gain of the stage with VB held"
+    lappend lines [format "%-7s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %s" \
+        device id vgs vds vsb vdsat gm gds gm/ID gain]
+    foreach name $amplifiers {
+        set op [dict get $tt ops $name]
+        lappend lines [format "%-7s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %s" $name \
+            [size::number [expr {[dict get $op id] * 1e6}]] [size::number [dict get $op vgs]] \
+            [size::number [dict get $op vds]] [size::number [dict get $op vsb]] \
+            [size::number [dict get $op vdsat]] [size::number [expr {[dict get $op gm] * 1e6}]] \
+            [size::number [expr {[dict get $op gds] * 1e6}]] [size::number [dict get $op gm/ID]] \
+            [size::number [dict get $tt gain[dict get $stage $name]]]]
     }
     lappend lines ""
     lappend lines "# bias reference currents of the benches, in A"

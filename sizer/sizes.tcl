@@ -3,10 +3,12 @@ namespace eval sizes {
     array set table {}
     variable currents [dict create]
 
-    # columns every device must give as positive numbers; the predicted columns may hold -
+    # columns of the size table, positive numbers for every device
     variable sizes_columns {w l m}
 }
 
+# the size table (device w l m) comes first; a second table, whose header also starts
+# with device, adds predicted figures to devices that the first one sized
 proc sizes::load {path} {
     variable table
     variable currents
@@ -21,6 +23,7 @@ proc sizes::load {path} {
     close $channel
 
     set header {}
+    set sizing 1
     set count 0
     set number 0
     foreach line $lines {
@@ -49,30 +52,42 @@ proc sizes::load {path} {
             }
             continue
         }
+        if {[lindex $fields 0] eq "device"} {
+            if {!$sizing} {
+                error "sizes: $path:$number: a third table"
+            }
+            set header $fields
+            set sizing 0
+            foreach column $sizes_columns {
+                if {$column in $header} {
+                    error "sizes: $path:$number: the prediction table repeats the size column $column"
+                }
+            }
+            continue
+        }
         if {[llength $fields] != [llength $header]} {
             error "sizes: $path:$number: expected [llength $header] fields, found [llength $fields]"
         }
-        set device [lindex $fields [lsearch $header device]]
-        foreach column $header value $fields {
-            if {$column eq "device"} {
-                continue
-            }
-            if {$column ni $sizes_columns} {
-                if {$value ne "-" && ![string is double -strict $value]} {
+        set device [lindex $fields 0]
+        if {!$sizing && ![info exists table($device,w)]} {
+            error "sizes: $path:$number: $device has a prediction but no size"
+        }
+        foreach column [lrange $header 1 end] value [lrange $fields 1 end] {
+            if {!$sizing} {
+                if {![string is double -strict $value]} {
                     error "sizes: $path:$number: $device $column is not a number: $value"
                 }
-                set table($device,$column) $value
-                continue
-            }
-            if {![string is double -strict $value] || $value <= 0} {
+            } elseif {![string is double -strict $value] || $value <= 0} {
                 error "sizes: $path:$number: $device $column is not a positive number: $value"
             }
             set table($device,$column) $value
         }
-        if {![string is integer -strict $table($device,m)]} {
-            error "sizes: $path:$number: $device m is not a whole number: $table($device,m)"
+        if {$sizing} {
+            if {![string is integer -strict $table($device,m)]} {
+                error "sizes: $path:$number: $device m is not a whole number: $table($device,m)"
+            }
+            incr count
         }
-        incr count
     }
     if {$count == 0} {
         error "sizes: $path holds no devices"

@@ -70,7 +70,7 @@ test read-op {the last row of the transient is the end of the frame} -body {
 
 test read-op-missing {} -body {
     predict::read_op [case no_such_op.txt]
-} -returnCodes error -match glob -result {predict: no operating-point file *no_such_op.txt}
+} -returnCodes error -match glob -result {measure: *no_such_op.txt does not exist}
 
 test read-op-garbled {} -body {
     predict::read_op [case predict_op_garbled.txt]
@@ -83,7 +83,7 @@ test read-gains {} -body {
 
 test read-gains-missing {} -body {
     predict::read_gains [case no_such_gain.txt]
-} -returnCodes error -match glob -result {predict: no gain file *}
+} -returnCodes error -match glob -result {measure: *no_such_gain.txt does not exist}
 
 test listed-rows {} -body {
     predict::listed [case predict_pending.txt]

@@ -12,7 +12,7 @@ proc near {value wanted tolerance} {
     expr {abs($value - $wanted) <= $tolerance * abs($wanted)}
 }
 
-# equations worked by hand
+# equations against figures computed outside the sizer
 
 test eq3-paper-example {the paper's example gives close to 170 uV per electron} -body {
     set gain [size::charge_gain [size::ceq 0.805e-15 36e-15 250]]

@@ -50,14 +50,26 @@ test load-project-sizes {} -body {
     sizes::load [file join $root design pixel_amp.sizes]
 } -result 17
 
-test load-predicted {predicted columns may hold -, and current lines give the references} -body {
+test load-predicted {the prediction table adds figures, and current lines give the references} -body {
+    list [sizes::load [case sizes_predicted.sizes]] [sizes::get MIN1 gm] [sizes::current stage1]
+} -result {2 58.8 6e-06}
+
+test load-no-prediction {a device without a prediction row has no predicted figure} -body {
     sizes::load [case sizes_predicted.sizes]
-    list [sizes::get MIN1 gm] [sizes::get MSW1 id] [sizes::current stage1]
-} -result {58.8 - 6e-06}
+    sizes::get MSW1 id
+} -returnCodes error -result {sizes: no id for MSW1}
 
 test load-garbled-prediction {} -body {
     sizes::load [case sizes_garbled_prediction.sizes]
-} -returnCodes error -match glob -result {*:2: MIN1 gm is not a number: lots}
+} -returnCodes error -match glob -result {*:5: MIN1 gm is not a number: lots}
+
+test load-orphan-prediction {} -body {
+    sizes::load [case sizes_orphan_prediction.sizes]
+} -returnCodes error -match glob -result {*:5: MIN2 has a prediction but no size}
+
+test load-prediction-size-column {the prediction table cannot change a size} -body {
+    sizes::load [case sizes_prediction_size_column.sizes]
+} -returnCodes error -match glob -result {*:4: the prediction table repeats the size column l}
 
 test load-dash-width {a size column never holds -} -body {
     sizes::load [case sizes_dash_width.sizes]

@@ -68,10 +68,11 @@ The candidates were then run on the extraction, on 23 Dec: the whole spec check 
 | the same with VB1 shielded from VB2 | as above | 0.055 MLD2 / -0.031 MLD2 / 0.055 MIN2 | 59.5 / 59.0 / 58.8 | -0.095 | 70 |
 | MIN2 12, MCAS2 20, MLD2 8.5 S/A, MSW2 0.15/4 | MIN2 0.295/0.13, MCAS2 1.775/0.13, MLD2 0.295/0.13, MDIO2 0.15/4 | -0.040 MCAS2 / -0.165 MCAS2 / 0.062 MIN1 | 64.3 / 62.5 / 62.6 | | |
 | MIN2 10, MCAS2 17, MLD2 14 S/A, MSW2 0.15/4 | MIN2 0.175/0.13, MCAS2 1.005/0.13, MLD2 1.665/0.18, MDIO2 0.15/1.5 | 0.079 MIN1 / -0.060 MCAS2 / 0.062 MIN1 | 62.1 / 60.9 / 61.0 | -0.130 | 56 |
-| the same from 0.5 um, kept | MIN2 0.41/0.5, MCAS2 1.815/0.5, MLD2 1.655/0.18, MDIO2 0.15/1.5 | 0.079 MIN1 / 0.012 MCAS2 / 0.062 MIN1 | 61.1 / 59.4 / 60.9 | -0.034 | 40 |
+| the same from 0.5 um | MIN2 0.41/0.5, MCAS2 1.815/0.5, MLD2 1.655/0.18, MDIO2 0.15/1.5 | 0.079 MIN1 / 0.012 MCAS2 / 0.062 MIN1 | 61.1 / 59.4 / 60.9 | -0.034 | 40 |
+| the same after the headroom fix below (CI run ci18), kept | as above, MBCASP 0.925/0.75 | 0.077 MIN1 / 0.012 MCAS2 / 0.061 MIN1 | 61.1 / 59.4 / 60.9 | -0.033 | 41 |
 
 The first extraction of the sized cell showed OUT1 jumping 88 mV while PHI_C2 was high, which left stage 2 biased wrong for the frame. The cause was 1.39 fF between the top plates of CSTR1 and CSTR2: MSW2 pulls VB2 down by about 0.6 V when PHI_C2 rises, VB1 follows by about 2.4 mV, and VB1 reaches OUT1 at a gain of about 37. The extraction of the earlier sizes (run ci13) shows the same 89 mV jump. A VSS shield between the plates brought the coupling to 0.003 fF. In the first sized runs the ac bench also found no lower corner above 1 Hz at ff_cold, so its sweep now starts at 1 mHz.
 
-Of the extracted candidates only the kept one is no worse than the earlier sizes on the saturation row, and it meets the gain row by more than 9 dB. The short stage 2 devices spread much wider over the mismatch samples than the 0.5 um ones at the same gm/ID.
+The headroom step first sized each candidate VCASP diode with the cascode's drain taken at the nominal 1.2 V while the stage's levels came from the 1.08 V solution. With the low supply used throughout, the sizer picks MBCASP 0.925/0.75 um instead of 1.205/1 um; one ff_cold sample then falls to 0.049 V, while the worst sample improves slightly. Of the extracted candidates only the last two are no worse than the earlier sizes on the saturation row, and it meets the gain row by more than 9 dB. The short stage 2 devices spread much wider over the mismatch samples than the 0.5 um ones at the same gm/ID.
 
 A further layout trial moved CC over the VSS shield between the storage plates and the VB1 tab to the far end of CSTR1, which removed the 0.18 fF from VB1 to IN2 and cut VB1 to OUT1 from 0.48 fF to 0.33 fF, at the cost of 0.07 fF more from IN2 to VB2. The whole spec check on 23 Dec gave a least margin of -0.039 V over the 120 samples (ss_hot sample 10) with 40 samples under 50 mV, against -0.034 V and 40 without the change, although the tt and ff_cold samples improved (least 0.068 V and 0.054 V, against 0.060 V and 0.051 V). The trial was not kept, because the row's figure is the worst sample.
