@@ -8,25 +8,78 @@ namespace eval ac {
     variable step 1e-5
     variable step_at 60e-6
     variable step_read 50e-6
+
+    # a small sine on IN, read over its last cycles by correlation
+    variable sine 1e-5
+    variable sine_cycles 3
+    variable sine_settle 1
 }
 
-proc ac::run {} {
-    variable compared
+# gains in dB at the reading frequency, and the 3 dB corners of the two-stage gain about it
+proc ac::readings {table} {
     variable read_at
+    set data [measure::read_table $table]
+    set frequencies [measure::column $data frequency]
+    set gain [measure::column $data gain]
+    set result [dict create \
+        upper [measure::corner $frequencies $gain $read_at up] \
+        lower [measure::corner $frequencies $gain $read_at down]]
+    foreach name {gain gain1 gain2} {
+        dict set result $name \
+            [expr {20 * log10([measure::value_at $frequencies [measure::column $data $name] $read_at])}]
+    }
+    return $result
+}
+
+# amplitude of the component at one frequency over whole cycles, by correlation with a
+# sine and a cosine, after the mean and a straight drift are taken off
+proc ac::amplitude {times values frequency from cycles} {
+    set to [expr {$from + $cycles / double($frequency)}]
+    set points [measure::Window $times $values $from $to]
+    set span [expr {$to - $from}]
+    set omega [expr {2 * acos(-1) * $frequency}]
+
+    # a straight line through the window's ends
+    set first [lindex $points 1]
+    set last [lindex $points end]
+    set sums {0.0 0.0}
+    lassign [lrange $points 0 1] t0 v0
+    set v0 [expr {$v0 - $first - ($last - $first) * ($t0 - $from) / $span}]
+    foreach {t value} [lrange $points 2 end] {
+        set value [expr {$value - $first - ($last - $first) * ($t - $from) / $span}]
+        lassign $sums s c
+        set s [expr {$s + ($t - $t0) * ($value * sin($omega * $t) + $v0 * sin($omega * $t0)) / 2}]
+        set c [expr {$c + ($t - $t0) * ($value * cos($omega * $t) + $v0 * cos($omega * $t0)) / 2}]
+        set sums [list $s $c]
+        set t0 $t
+        set v0 $value
+    }
+    lassign $sums s c
+    return [expr {2 / $span * hypot($s, $c)}]
+}
+
+proc ac::run {{with_sine 0}} {
+    variable compared
     variable step
     variable step_at
     variable step_read
+    variable read_at
+    variable sine
+    variable sine_cycles
+    variable sine_settle
     lassign [frame::start] folder cell
     set end [dict get [frame::edges] end]
 
     set deck [file join $folder ac.spice]
     set table [file join $folder ac.txt]
+    set held_table [file join $folder ac_held.txt]
+    set sine_table [file join $folder ac_sine.txt]
     set lines [frame::deck_head "* pixel_amp ac bench" $cell]
 
     lappend lines {*}[frame::holds]
     lappend lines ".control"
     lappend lines "tran 20n $end"
-    lappend lines {*}[frame::freeze $compared]
+    lappend lines {*}[frame::freeze {in direct vb1 dc vb2 dc in2 dc} $compared]
     lappend lines "op"
     foreach node $compared {
         lappend lines "let op_$node = v($node)"
@@ -40,6 +93,14 @@ proc ac::run {} {
     lappend lines "set wr_vecnames"
     lappend lines "option numdgt=9"
     lappend lines "wrdata $table gain gain1 gain2"
+
+    # the same sweep with VB1 and VB2 held at every frequency, so the diode loops are open
+    lappend lines {*}[frame::close_hold vb1 direct] {*}[frame::close_hold vb2 direct]
+    lappend lines "ac dec 20 1e-3 1e8"
+    lappend lines "let gain = mag(v(out2) / v(in))"
+    lappend lines "let gain1 = mag(v(out1) / v(in))"
+    lappend lines "let gain2 = mag(v(out2) / v(in2))"
+    lappend lines "wrdata $held_table gain gain1 gain2"
     lappend lines "setplot tran1"
     lappend lines "let step_low = frame_in"
     lappend lines "let step_high = frame_in + $step"
@@ -56,6 +117,20 @@ proc ac::run {} {
     lappend lines "let drift = out2_before - out2_start"
     lappend lines "let change = out2_after - out2_before"
     lappend lines "echo \"step drift \$&drift change \$&change\""
+
+    # a sine at the reading frequency with the diode loops free, a second reading of gain_db;
+    # ngspice needs gear here and stalls on it at ss 125 C, so it is run only at tt on the
+    # schematic, by make ac-sine
+    if {$with_sine} {
+        lappend lines "setplot tran1"
+        lappend lines "option reltol=1e-4 vntol=1e-6 method=gear"
+        lappend lines "alter @vhold_in\[pulse\] \[ \$&step_low \$&step_low 0 1n 1n 1 2 \]"
+        lappend lines "alter rhold_vb1 resistance = 1e30"
+        lappend lines "alter rhold_vb2 resistance = 1e30"
+        lappend lines "alter @vsine_in\[sin\] \[ 0 $sine $read_at 0 0 0 \]"
+        lappend lines "tran [expr {0.01 / $read_at}] [expr {$sine_cycles / $read_at}]"
+        lappend lines "wrdata $sine_table v(out2) v(in)"
+    }
     lappend lines ".endc"
     lappend lines ".end"
     frame::write $deck $lines
@@ -79,14 +154,8 @@ proc ac::run {} {
         error "ac: .op lies [format %.1f [expr {$agreement * 1e3}]] mV from the frame end, 10 mV at most, so no gain is given"
     }
 
-    set data [measure::read_table $table]
-    set frequencies [measure::column $data frequency]
-    set gain [measure::column $data gain]
-    set upper [measure::corner $frequencies $gain $read_at up]
-    set lower [measure::corner $frequencies $gain $read_at down]
-    set db [lmap name {gain gain1 gain2} {
-        expr {20 * log10([measure::value_at $frequencies [measure::column $data $name] $read_at])}
-    }]
+    set loop [ac::readings $table]
+    set held [ac::readings $held_table]
 
     # the step is a second reading of the same gain, signed, so a step against IN reads negative
     if {![regexp -line {^step drift (\S+) change (\S+)\s*$} $log -> drift change]} {
@@ -94,14 +163,25 @@ proc ac::run {} {
     }
     set step_gain [expr {($change - $drift) / $step}]
 
-    frame::figure gain_db [lindex $db 0]
+    frame::figure gain_db [dict get $loop gain]
+    frame::figure gain_held_db [dict get $held gain]
     frame::figure step_gain $step_gain
     frame::figure step_drift_mv [expr {$drift * 1e3}]
-    frame::figure stage1_gain_db [lindex $db 1]
-    frame::figure stage2_gain_db [lindex $db 2]
-    frame::figure f3db_khz [expr {$upper / 1e3}]
-    frame::figure f_low_hz $lower
+    frame::figure stage1_gain_db [dict get $loop gain1]
+    frame::figure stage2_gain_db [dict get $loop gain2]
+    frame::figure stage1_held_db [dict get $held gain1]
+    frame::figure stage2_held_db [dict get $held gain2]
+    frame::figure f3db_khz [expr {[dict get $held upper] / 1e3}]
+    frame::figure f_low_hz [dict get $loop lower]
+    frame::figure f_low_held_hz [dict get $held lower]
     frame::figure op_agreement_mv [expr {$agreement * 1e3}]
+
+    if {$with_sine} {
+        set data [measure::read_table $sine_table]
+        set amplitude [ac::amplitude [measure::column $data time] [measure::column $data v(out2)] \
+            $read_at [expr {$sine_settle / $read_at}] [expr {$sine_cycles - $sine_settle}]]
+        frame::figure sine_gain_db [expr {20 * log10($amplitude / $sine)}]
+    }
 }
 
 # run only when started as a command, so the tests can load the procedures

@@ -26,14 +26,15 @@ namespace eval frame {
     # the sizes file of the cell and the bench's bias lines
     variable sizes_path [file join $root design pixel_amp.sizes]
 
-    # A hold of 1 TOhm would move these nodes by volts under picoampere leakage, so each is
-    # held through a resistor switched down from 1e30 Ohm after the transient. IN, VB1 and VB2
-    # are then fixed, and IN2 keeps a 1e13 H inductor so it is free above a fraction of a hertz.
-    # IN2's resistor is 1 MOhm, because through 1 Ohm the few picoamperes of its DC current are
-    # lost in ngspice's voltage tolerance and a later transient starts with IN2 out of balance.
+    # A hold of 1 TOhm would move these nodes by volts under picoampere leakage, so each
+    # node has two holds switched down from 1e30 Ohm after the transient. The direct hold
+    # (1 Ohm) fixes the node at every frequency. The DC hold runs through 1e13 H, so the
+    # node is fixed for the operating point and free above a fraction of a hertz; its
+    # resistor is 1 MOhm, because through 1 Ohm the few picoamperes of DC current are lost
+    # in ngspice's voltage tolerance and a later transient starts out of balance.
     variable held {in vb1 vb2 in2}
-    variable henry [dict create in 0 vb1 0 vb2 0 in2 1e13]
-    variable ohm [dict create in 1 vb1 1 vb2 1 in2 1e6]
+    variable henry 1e13
+    variable ohm [dict create direct 1 dc 1e6]
 
     # ports that each cell of a bench has to itself
     variable own_ports {IN OUT1 OUT2 VB1 VB2 IN2}
@@ -48,6 +49,7 @@ namespace eval frame {
 source [file join $frame::root sizer sizes.tcl]
 source [file join $frame::root sizer measure.tcl]
 source [file join $frame::root sizer spice.tcl]
+source [file join $frame::root sizer sweep.tcl]
 
 proc frame::time {name} {
     variable timing
@@ -295,31 +297,36 @@ proc frame::transient {deck lines vectors {before {}}} {
     return [measure::read_table $table]
 }
 
-# hold elements on IN, VB1, VB2 and IN2, open during the transient; the source on IN
-# carries the .ac stimulus and a pulse that a later step run can alter
+# hold elements on IN, VB1, VB2 and IN2, open during the transient; the sources on IN
+# carry the .ac stimulus, and a pulse and a sine that a later run can alter
 proc frame::holds {} {
     variable held
     variable henry
     set lines {}
     foreach node $held {
-        set stimulus [expr {$node eq "in" ? " ac 1 pulse(0 0 0 1n 1n 1 2)" : ""}]
-        if {[dict get $henry $node] > 0} {
-            lappend lines "RHOLD_$node $node hold_l_$node 1e30"
-            lappend lines "LHOLD_$node hold_l_$node hold_v_$node [dict get $henry $node]"
+        lappend lines "RHOLD_$node $node hold_v_$node 1e30"
+        lappend lines "RDC_$node $node hold_l_$node 1e30"
+        lappend lines "LDC_$node hold_l_$node hold_v_$node $henry"
+        if {$node eq "in"} {
+            lappend lines "VHOLD_in hold_v_in hold_s_in 0 ac 1 pulse(0 0 0 1n 1n 1 2)"
+            lappend lines "VSINE_in hold_s_in 0 0 sin(0 0 1k 0 0 0)"
         } else {
-            lappend lines "RHOLD_$node $node hold_v_$node 1e30"
+            lappend lines "VHOLD_$node hold_v_$node 0 0"
         }
-        lappend lines "VHOLD_$node hold_v_$node 0 0$stimulus"
     }
     return $lines
 }
 
 # control lines after the transient: the held nodes and the others named are echoed at
 # the frame end, the clocks stay at their frame-end levels for every later analysis, and
-# the holds close on the frame-end levels
-proc frame::freeze {{others {}}} {
+# each node's hold closes on its frame-end level, direct or for DC only as modes says
+proc frame::freeze {modes {others {}}} {
     variable held
-    variable ohm
+    foreach node $held {
+        if {![dict exists $modes $node] || [dict get $modes $node] ni {direct dc}} {
+            error "frame: the hold of $node must be direct or dc"
+        }
+    }
     lappend lines "let last = length(time) - 1"
     foreach node [concat $held $others] {
         lappend lines "let frame_$node = v($node)\[last\]"
@@ -331,9 +338,46 @@ proc frame::freeze {{others {}}} {
     }
     foreach node $held {
         lappend lines "alter vhold_$node dc = frame_$node"
-        lappend lines "alter rhold_$node resistance = [dict get $ohm $node]"
+        lappend lines {*}[frame::close_hold $node [dict get $modes $node]]
     }
     return $lines
+}
+
+# the control line that closes one node's hold
+proc frame::close_hold {node mode} {
+    variable ohm
+    set element [dict get {direct rhold dc rdc} $mode]
+    return [list "alter ${element}_$node resistance = [dict get $ohm $mode]"]
+}
+
+# a run folder at tt, 27 C and 1.2 V for a bench run outside signoff: its header, a
+# .spiceinit that sets one thread and loads the PSP model, and the variables a bench reads
+proc frame::outside_signoff {folder netlist} {
+    set models [file join [sweep::kit_root ihp-sg13g2] libs.tech ngspice models]
+    lappend lines "* tt"
+    lappend lines ".lib [file join $models cornerMOSlv.lib] mos_tt"
+    lappend lines ".lib [file join $models cornerCAP.lib] cap_typ"
+    lappend lines ".option seed=1 reltol=1e-4"
+    lappend lines ".temp 27"
+    lappend lines ".param vdd=1.2"
+    file mkdir $folder
+    spice::write_text [file join $folder header.spice] [join $lines \n]\n
+    spice::write_text [file join $folder .spiceinit] [sweep::spiceinit ihp-sg13g2]
+    set ::env(SIGNOFF_HEADER) [file normalize [file join $folder header.spice]]
+    set ::env(SIGNOFF_NETLIST) [file normalize $netlist]
+    set ::env(SIGNOFF_DIR) [file normalize $folder]
+    set ::env(OMP_NUM_THREADS) 1
+}
+
+# ngspice reads .spiceinit from its working folder
+proc frame::in_folder {folder script} {
+    set here [pwd]
+    cd $folder
+    try {
+        uplevel 1 $script
+    } finally {
+        cd $here
+    }
 }
 
 proc frame::write {path lines} {

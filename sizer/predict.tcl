@@ -54,26 +54,11 @@ proc predict::vector {name type quantity} {
     return "@n.xdut.x[string tolower $name].nsg13_lv_$type\[$quantity\]"
 }
 
-# header of the typical corner, written by the check itself since it runs outside signoff
-proc predict::header {kit} {
-    set models [file join [sweep::kit_root $kit] libs.tech ngspice models]
-    lappend lines "* tt"
-    lappend lines ".lib [file join $models cornerMOSlv.lib] mos_tt"
-    lappend lines ".lib [file join $models cornerCAP.lib] cap_typ"
-    lappend lines ".option seed=1 reltol=1e-4"
-    lappend lines ".temp 27"
-    lappend lines ".param vdd=1.2"
-    return [join $lines \n]\n
-}
-
 # the self-bias transient, the operating point of each amplifier transistor at the end of
 # the frame, then IN, VB1, VB2 and IN2 held there for .op and .ac
 proc predict::deck {folder netlist} {
     variable amplifiers
     variable quantities
-    set ::env(SIGNOFF_HEADER) [file join $folder header.spice]
-    set ::env(SIGNOFF_NETLIST) $netlist
-    set ::env(SIGNOFF_DIR) $folder
     lassign [frame::start] - cell
     set lines [frame::deck_head "* pixel_amp prediction check" $cell]
     set end [dict get [frame::edges] end]
@@ -92,7 +77,7 @@ proc predict::deck {folder netlist} {
     lappend lines "set wr_vecnames"
     lappend lines "option numdgt=9"
     lappend lines "wrdata [file join $folder op.txt] [join $vectors]"
-    lappend lines {*}[frame::freeze]
+    lappend lines {*}[frame::freeze {in direct vb1 direct vb2 direct in2 dc}]
     lappend lines "op"
     lappend lines "ac dec 10 10 1e4"
     lappend lines "let gain1 = mag(v(out1) / v(in))"
@@ -191,21 +176,10 @@ proc predict::run {sizes_path tables netlist pending folder} {
     foreach name {op.txt gain.txt} {
         file delete [file join $folder $name]
     }
-    spice::write_text [file join $folder header.spice] [predict::header ihp-sg13g2]
-    spice::write_text [file join $folder .spiceinit] [sweep::spiceinit ihp-sg13g2]
+    frame::outside_signoff $folder $netlist
     set deck [file join $folder predict.spice]
     frame::write $deck [predict::deck $folder [file normalize $netlist]]
-
-    # ngspice reads .spiceinit, which sets one thread and loads the PSP model, from its
-    # working folder
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $folder
-    try {
-        frame::ngspice $deck
-    } finally {
-        cd $here
-    }
+    frame::in_folder $folder {frame::ngspice $deck}
 
     set simulated [dict merge [predict::read_op [file join $folder op.txt]] \
         [predict::read_gains [file join $folder gain.txt]]]
