@@ -74,11 +74,19 @@ proc ac::run {{with_sine 0}} {
     set table [file join $folder ac.txt]
     set held_table [file join $folder ac_held.txt]
     set sine_table [file join $folder ac_sine.txt]
+    set ktc_table [file join $folder ac_ktc.txt]
+    set rms [frame::ktc_noise $folder $cell]
     set lines [frame::deck_head "* pixel_amp ac bench" $cell]
+    lappend lines {*}[frame::ktc_draw $rms]
 
     lappend lines {*}[frame::holds]
     lappend lines ".control"
     lappend lines "tran 20n $end"
+    lappend lines {*}[frame::ktc_off]
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "option numdgt=9"
+    lappend lines "wrdata $ktc_table [join [frame::ktc_vectors]]"
     lappend lines {*}[frame::freeze {in direct vb1 dc vb2 dc in2 dc} $compared]
     lappend lines "op"
     foreach node $compared {
@@ -175,6 +183,7 @@ proc ac::run {{with_sine 0}} {
     frame::figure f_low_hz [dict get $loop lower]
     frame::figure f_low_held_hz [dict get $held lower]
     frame::figure op_agreement_mv [expr {$agreement * 1e3}]
+    frame::ktc_figures $rms [measure::read_table $ktc_table]
 
     if {$with_sine} {
         set data [measure::read_table $sine_table]

@@ -90,7 +90,9 @@ proc charge::run {} {
     foreach count $counts {
         lappend suffixes _$count
     }
+    set rms [frame::ktc_noise $folder $cell]
     set lines [frame::deck_head "* pixel_amp charge bench" $cell $suffixes]
+    lappend lines {*}[frame::ktc_draw $rms $suffixes]
 
     # electrons leave IN as a short current pulse
     foreach count $counts {
@@ -98,7 +100,7 @@ proc charge::run {} {
         lappend lines "IINJ_$count in_$count 0 pulse(0 $current $inject 1n 1n [expr {$inject_width - 1e-9}] 1)"
     }
 
-    set vectors {}
+    set vectors [frame::ktc_vectors]
     foreach suffix $suffixes {
         lappend vectors v(out1$suffix) v(out2$suffix)
     }
@@ -130,6 +132,7 @@ proc charge::run {} {
     dict for {figure pair} $couplings {
         frame::figure $figure [expr {[charge::coupling $cell {*}$pair] * 1e18}]
     }
+    frame::ktc_figures $rms $data
     puts "smallest gain: $reading"
 }
 

@@ -36,6 +36,15 @@ namespace eval frame {
     variable henry 1e13
     variable ohm [dict create direct 1 dc 1e6]
 
+    # the frozen kT/C draw of each bias node: its .noise is taken at the frozen bias of the
+    # instant it is applied, VB1 just before PHI_C2 rises and VB2 at the end of its 2 us
+    # settling window, and its charge is delivered over one short window
+    variable ktc_nodes {vb1 vb2}
+    variable ktc_before 200e-9
+    variable ktc_settle 2e-6
+    variable ktc_width 20e-9
+    variable noise_sweep {dec 20 1 1e9}
+
     # ports that each cell of a bench has to itself
     variable own_ports {IN OUT1 OUT2 VB1 VB2 IN2}
 
@@ -50,6 +59,7 @@ source [file join $frame::root sizer sizes.tcl]
 source [file join $frame::root sizer measure.tcl]
 source [file join $frame::root sizer spice.tcl]
 source [file join $frame::root sizer sweep.tcl]
+source [file join $frame::root sizer spec.tcl]
 
 proc frame::time {name} {
     variable timing
@@ -318,22 +328,39 @@ proc frame::holds {} {
 }
 
 # control lines after the transient: the held nodes and the others named are echoed at
-# the frame end, the clocks stay at their frame-end levels for every later analysis, and
-# each node's hold closes on its frame-end level, direct or for DC only as modes says
-proc frame::freeze {modes {others {}}} {
+# the frame end (or at the time given), the clocks stay at those levels for every later
+# analysis, and each node's hold closes on its level, direct or for DC only as modes says
+proc frame::freeze {modes {others {}} {at {}}} {
     variable held
     foreach node $held {
         if {![dict exists $modes $node] || [dict get $modes $node] ni {direct dc}} {
             error "frame: the hold of $node must be direct or dc"
         }
     }
-    lappend lines "let last = length(time) - 1"
-    foreach node [concat $held $others] {
-        lappend lines "let frame_$node = v($node)\[last\]"
+    set lines {}
+    if {$at eq ""} {
+        lappend lines "let last = length(time) - 1"
+    }
+    set nodes [concat $held $others]
+    set clocks {vphirst phi_rst_n vphic1 phi_c1_n vphic2 phi_c2}
+    set levels {}
+    foreach node $nodes {
+        lappend levels frame_$node $node
+    }
+    foreach {source node} $clocks {
+        lappend levels clock_$node $node
+    }
+    foreach {vector node} $levels {
+        if {$at eq ""} {
+            lappend lines "let $vector = v($node)\[last\]"
+        } else {
+            lappend lines "meas tran $vector find v($node) at=$at"
+        }
+    }
+    foreach node $nodes {
         lappend lines "echo \"frame $node \$&frame_$node\""
     }
-    foreach {source node} {vphirst phi_rst_n vphic1 phi_c1_n vphic2 phi_c2} {
-        lappend lines "let clock_$node = v($node)\[last\]"
+    foreach {source node} $clocks {
         lappend lines "alter @$source\[pwl\] \[ 0 \$&clock_$node 1 \$&clock_$node \]"
     }
     foreach node $held {
@@ -348,6 +375,120 @@ proc frame::close_hold {node mode} {
     variable ohm
     set element [dict get {direct rhold dc rdc} $mode]
     return [list "alter ${element}_$node resistance = [dict get $ohm $mode]"]
+}
+
+# times at which the kT/C draws are applied
+proc frame::ktc_times {} {
+    variable ktc_before
+    variable ktc_settle
+    set edges [frame::edges]
+    return [dict create \
+        vb1 [expr {[dict get $edges c2] - $ktc_before}] \
+        vb2 [expr {[dict get $edges c2_fall] + $ktc_settle}]]
+}
+
+# the rms kT/C noise of VB1 and VB2, each from a .noise at the frozen bias of the instant its
+# draw is applied, with every held node free above a fraction of a hertz
+proc frame::ktc_noise {folder cell} {
+    variable ktc_nodes
+    variable noise_sweep
+    set times [frame::ktc_times]
+    set deck [file join $folder ktc_noise.spice]
+    set lines [frame::deck_head "* pixel_amp kT/C noise of the bias nodes" $cell]
+    lappend lines {*}[frame::holds]
+    foreach node $ktc_nodes {
+        lappend lines "IKTC_$node 0 $node dc 0 ac 1"
+    }
+
+    # IN is held, because its reset level is absorbed into VB1 and a free IN would count
+    # the random walk of its gate current from 1 Hz; stage 2 is not yet biased when VB1's
+    # draw falls, so it is held for that .noise too
+    set modes [dict create \
+        vb1 {in direct vb1 dc vb2 direct in2 direct} \
+        vb2 {in direct vb1 dc vb2 dc in2 dc}]
+    lappend lines ".control"
+    lappend lines "tran 20n [tcl::mathfunc::max {*}[dict values $times]]"
+    set plot 0
+    foreach node $ktc_nodes {
+        lappend lines "setplot tran1"
+        lappend lines {*}[frame::freeze [dict get $modes $node] {} [dict get $times $node]]
+        lappend lines "noise v($node) iktc_$node $noise_sweep"
+        incr plot 2
+        lappend lines "setplot noise$plot"
+        lappend lines "echo \"ktc $node \$&onoise_total\""
+    }
+    lappend lines ".endc"
+    lappend lines ".end"
+    frame::write $deck $lines
+    set log [frame::ngspice $deck]
+    set result [dict create]
+    foreach node $ktc_nodes {
+        if {![regexp -line "^ktc $node (\\S+)\\s*$" $log -> rms] || ![regexp $measure::number $rms]} {
+            error "frame: the kT/C noise run gave no rms for $node; see [file rootname $deck].out"
+        }
+        dict set result $node $rms
+    }
+    return $result
+}
+
+# one trnoise source per bias node, whose first draw falls at the node's instant and is
+# delivered there as a charge C_str times the draw, into the node of every cell named; the
+# draw of a later run in the same ngspice session would differ, so each deck has one transient
+proc frame::ktc_draw {rms {suffixes {""}}} {
+    variable ktc_nodes
+    variable ktc_width
+    set c_str [dict get [spec::load [file join $frame::root design pixel_amp.spec]] c_str]
+    set times [frame::ktc_times]
+    set lines {}
+    foreach node $ktc_nodes {
+        set at [dict get $times $node]
+        set edge 1e-9
+        lappend lines "VKTC_$node ktc_$node 0 trnoise([dict get $rms $node] $at 0 0)"
+        lappend lines "VKTCW_$node ktc_window_$node 0 pwl(0 0 $at 0 [expr {$at + $edge}] 1\
+            [expr {$at + $ktc_width}] 1 [expr {$at + $ktc_width + $edge}] 0)"
+        foreach suffix $suffixes {
+            lappend lines "BKTC_$node$suffix 0 $node$suffix\
+                i = [expr {$c_str / $ktc_width}] * v(ktc_$node) * v(ktc_window_$node)"
+        }
+    }
+    return $lines
+}
+
+# control lines after the frame's transient: a later transient in the same session stalls
+# at a multiple of a trnoise source's step, and the draw is not wanted there, so both stop
+proc frame::ktc_off {} {
+    variable ktc_nodes
+    return [lmap node $ktc_nodes {string cat "alter @vktc_$node\[trnoise\] \[ 0 0 0 0 \]"}]
+}
+
+# vectors a transient saves for frame::ktc_figures
+proc frame::ktc_vectors {} {
+    variable ktc_nodes
+    return [concat [lmap node $ktc_nodes {string cat v($node)}] [lmap node $ktc_nodes {string cat v(ktc_$node)}]]
+}
+
+# each drawn value as delivered, the step it put on its node, and the rms it was drawn with
+proc frame::ktc_figures {rms data} {
+    variable ktc_width
+    set times [measure::column $data time]
+    dict for {node at} [frame::ktc_times] {
+        set drawn [measure::value_at $times [measure::column $data v(ktc_$node)] [expr {$at + $ktc_width / 2}]]
+        set step [frame::ktc_step $times [measure::column $data v($node)] $at]
+        frame::figure ktc_${node}_uv [expr {$drawn * 1e6}]
+        frame::figure ktc_${node}_step_uv [expr {$step * 1e6}]
+        frame::figure ${node}_noise_uv [expr {[dict get $rms $node] * 1e6}]
+    }
+}
+
+# the step that the draw put on a node, less the node's own slope before it
+proc frame::ktc_step {times values at} {
+    variable ktc_width
+    set before [expr {$at - 10e-9}]
+    set after [expr {$at + $ktc_width + 30e-9}]
+    set earlier [expr {$before - 200e-9}]
+    set v_before [measure::value_at $times $values $before]
+    set slope [expr {($v_before - [measure::value_at $times $values $earlier]) / ($before - $earlier)}]
+    return [expr {[measure::value_at $times $values $after] - $v_before - $slope * ($after - $before)}]
 }
 
 # a run folder at tt, 27 C and 1.2 V for a bench run outside signoff: its header, a

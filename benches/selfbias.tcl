@@ -9,7 +9,7 @@ proc selfbias::run {} {
     set end [dict get $edges end]
 
     # saved vectors
-    set vectors {v(in) v(out1) v(out2) i(vcell)}
+    set vectors [concat {v(in) v(out1) v(out2) i(vcell)} [frame::ktc_vectors]]
     dict for {device instances} $amplifiers {
         set type [frame::amplifier_type $device]
         foreach instance $instances {
@@ -17,7 +17,9 @@ proc selfbias::run {} {
         }
     }
 
+    set rms [frame::ktc_noise $folder $cell]
     set lines [frame::deck_head "* pixel_amp selfbias bench" $cell]
+    lappend lines {*}[frame::ktc_draw $rms]
     set data [frame::transient [file join $folder selfbias.spice] $lines $vectors]
     set times [measure::column $data time]
     set out1 [measure::column $data v(out1)]
@@ -73,6 +75,7 @@ proc selfbias::run {} {
     frame::figure in_drift_mv [expr {$in_drift * 1e3}]
     frame::figure final_out1_v $final_out1
     frame::figure final_out2_v $final_out2
+    frame::ktc_figures $rms $data
     puts "worst device: $worst"
 }
 

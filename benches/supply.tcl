@@ -34,9 +34,11 @@ proc supply::run {} {
     set edges [frame::edges]
     set at [expr {[dict get $edges c2_fall] + $step_after}]
 
+    set rms [frame::ktc_noise $folder $cell]
     set lines [frame::deck_head "* pixel_amp supply bench" $cell]
+    lappend lines {*}[frame::ktc_draw $rms]
     set step_line "alter @vstep\[pwl\] \[ 0 0 $at 0 [expr {$at + 10e-9}] $step 1 $step \]"
-    set data [frame::transient [file join $folder supply.spice] $lines {v(out2) v(out1)} [list $step_line]]
+    set data [frame::transient [file join $folder supply.spice] $lines [concat {v(out2) v(out1)} [frame::ktc_vectors]] [list $step_line]]
     set times [measure::column $data time]
     lassign [supply::response $times [measure::column $data v(out2)] $at $read_after] change peak drift
     lassign [supply::response $times [measure::column $data v(out1)] $at $read_after] change1
@@ -45,6 +47,7 @@ proc supply::run {} {
     frame::figure out2_peak_mv [expr {$peak * 1e3}]
     frame::figure out1_step_mv [expr {$change1 * 1e3}]
     frame::figure out2_drift_mv [expr {$drift * 1e3}]
+    frame::ktc_figures $rms $data
 }
 
 # run only when started as a command, so the tests can load the procedures
