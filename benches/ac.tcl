@@ -82,7 +82,6 @@ proc ac::run {{with_sine 0}} {
     lappend lines {*}[frame::holds]
     lappend lines ".control"
     lappend lines "tran 20n $end"
-    lappend lines {*}[frame::ktc_off]
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
     lappend lines "option numdgt=9"

@@ -431,9 +431,9 @@ proc frame::ktc_noise {folder cell} {
     return $result
 }
 
-# one trnoise source per bias node, whose first draw falls at the node's instant and is
-# delivered there as a charge C_str times the draw, into the node of every cell named; the
-# draw of a later run in the same ngspice session would differ, so each deck has one transient
+# one random source per bias node, holding a single draw over the frame, delivered at the
+# node's instant as a charge C_str times the draw into the node of every cell named; it is a
+# trrandom source because ngspice's trnoise draws anew on every run whatever the seed
 proc frame::ktc_draw {rms {suffixes {""}}} {
     variable ktc_nodes
     variable ktc_width
@@ -443,7 +443,7 @@ proc frame::ktc_draw {rms {suffixes {""}}} {
     foreach node $ktc_nodes {
         set at [dict get $times $node]
         set edge 1e-9
-        lappend lines "VKTC_$node ktc_$node 0 trnoise([dict get $rms $node] $at 0 0)"
+        lappend lines "VKTC_$node ktc_$node 0 trrandom(2 1 0 [dict get $rms $node] 0)"
         lappend lines "VKTCW_$node ktc_window_$node 0 pwl(0 0 $at 0 [expr {$at + $edge}] 1\
             [expr {$at + $ktc_width}] 1 [expr {$at + $ktc_width + $edge}] 0)"
         foreach suffix $suffixes {
@@ -452,13 +452,6 @@ proc frame::ktc_draw {rms {suffixes {""}}} {
         }
     }
     return $lines
-}
-
-# control lines after the frame's transient: a later transient in the same session stalls
-# at a multiple of a trnoise source's step, and the draw is not wanted there, so both stop
-proc frame::ktc_off {} {
-    variable ktc_nodes
-    return [lmap node $ktc_nodes {string cat "alter @vktc_$node\[trnoise\] \[ 0 0 0 0 \]"}]
 }
 
 # vectors a transient saves for frame::ktc_figures

@@ -27,13 +27,25 @@ proc noise::two_sample {frequencies density spacing} {
         }
         set slope [expr {($s2 - $s1) / ($f2 - $f1)}]
         set offset [expr {$s1 - $slope * $f1}]
-        set plain [expr {$offset * ($f2 - $f1) + $slope * ($f2 * $f2 - $f1 * $f1) / 2}]
-        set turning [expr {
-            (($offset + $slope * $f2) * sin($omega * $f2) - ($offset + $slope * $f1) * sin($omega * $f1)) / $omega
-            + $slope * (cos($omega * $f2) - cos($omega * $f1)) / ($omega * $omega)}]
-        set total [expr {$total + 2 * $plain - 2 * $turning}]
+        set total [expr {$total + [noise::Weighted $offset $slope $f1 $f2 $omega]}]
     }
     return $total
+}
+
+# the integral of (offset + slope f)(2 - 2 cos(omega f)) from f1 to f2; well below the
+# first turn the closed form cancels to nothing in double precision, so a series stands in
+proc noise::Weighted {offset slope f1 f2 omega} {
+    if {$omega * $f2 < 0.05} {
+        set w2 [expr {$omega * $omega}]
+        set w4 [expr {$w2 * $w2 / 12}]
+        return [expr {$w2 * ($offset * ($f2 ** 3 - $f1 ** 3) / 3 + $slope * ($f2 ** 4 - $f1 ** 4) / 4)
+            - $w4 * ($offset * ($f2 ** 5 - $f1 ** 5) / 5 + $slope * ($f2 ** 6 - $f1 ** 6) / 6)}]
+    }
+    set plain [expr {$offset * ($f2 - $f1) + $slope * ($f2 * $f2 - $f1 * $f1) / 2}]
+    set turning [expr {
+        (($offset + $slope * $f2) * sin($omega * $f2) - ($offset + $slope * $f1) * sin($omega * $f1)) / $omega
+        + $slope * (cos($omega * $f2) - cos($omega * $f1)) / ($omega * $omega)}]
+    return [expr {2 * $plain - 2 * $turning}]
 }
 
 # the two-sample rms at OUT2 of one noise table, the charge gain as the greatest of
@@ -47,7 +59,7 @@ proc noise::referred {path spacing} {
     set gain 0.0
     foreach f $frequencies out $output in $input {
         if {![regexp $measure::number $in] || $in <= 0} {
-            error "noise: $path: the input density at $f Hz is $in, not above zero"
+            error "noise: $path: the input density at [format %g $f] Hz is [format %g $in], not above zero"
         }
         set gain [expr {max($gain, $out / $in * 2 * acos(-1) * $f * $electron)}]
     }
@@ -55,21 +67,40 @@ proc noise::referred {path spacing} {
     return [dict create output $rms gain $gain electrons [expr {$rms / $gain}]]
 }
 
-# each kit transistor terminal on a node, as the vector of its current into the device
+# each kit transistor terminal on a node, as the vector of its current and the sign that
+# turns it into current into the node; PSP gives an NMOS terminal's current into the device
+# and a PMOS terminal's current out of it
 proc noise::terminals {cell node} {
-    set vectors {}
+    set terminals {}
     foreach device [dict get $cell devices] {
         set type [string range [dict get $device model] end-3 end]
         foreach net [dict get $device nets] quantity {ide ige ise ibe} {
             if {$net eq $node} {
-                lappend vectors "@n.xdut.[dict get $device name].nsg13_lv_$type\[$quantity\]"
+                lappend terminals [frame::psp_vector [dict get $device name] $type $quantity] \
+                    [expr {$type eq "pmos" ? 1 : -1}]
             }
         }
     }
-    if {![llength $vectors]} {
+    if {![llength $terminals]} {
         error "noise: no transistor terminal on $node"
     }
-    return $vectors
+    return $terminals
+}
+
+# net and gross current into a node from the terminals' logged currents
+proc noise::currents {terminals log} {
+    set net 0.0
+    set gross 0.0
+    set index 0
+    foreach {vector sign} $terminals {
+        if {![regexp -line "^terminal $index (\\S+)\\s*$" $log -> current] || ![regexp $measure::number $current]} {
+            error "noise: the log has no current for $vector"
+        }
+        set net [expr {$net + $sign * $current}]
+        set gross [expr {$gross + abs($current)}]
+        incr index
+    }
+    return [list $net $gross]
 }
 
 proc noise::run {} {
@@ -83,6 +114,8 @@ proc noise::run {} {
     set table [file join $folder noise.txt]
     set held_table [file join $folder noise_held.txt]
     set terminals [noise::terminals $cell IN]
+    set amplifiers [frame::find_amplifiers $cell]
+    set operating {MIN1 gm MLD1 gm MLD2 gds MCAS2 gds MCAS2 gm MIN2 gds}
     set lines [frame::deck_head "* pixel_amp noise bench" $cell]
     lappend lines {*}[frame::holds]
     lappend lines {*}[frame::ktc_draw $rms]
@@ -94,10 +127,16 @@ proc noise::run {} {
     lappend lines {*}[frame::freeze {in dc vb1 dc vb2 dc in2 dc}]
     lappend lines "op"
     set index 0
-    foreach vector $terminals {
+    foreach {vector sign} $terminals {
         lappend lines "let terminal_$index = $vector"
         lappend lines "echo \"terminal $index \$&terminal_$index\""
         incr index
+    }
+    foreach {device quantity} $operating {
+        set instance [lindex [dict get $amplifiers $device] 0]
+        set vector [frame::psp_vector $instance [frame::amplifier_type $device] $quantity]
+        lappend lines "let op_$device = $vector"
+        lappend lines "echo \"op $device $quantity \$&op_$device\""
     }
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
@@ -116,16 +155,7 @@ proc noise::run {} {
     frame::write $deck $lines
     set log [frame::ngspice $deck]
 
-    # currents into IN: each terminal's current flows into its device, so out of IN
-    set net 0.0
-    set gross 0.0
-    for {set index 0} {$index < [llength $terminals]} {incr index} {
-        if {![regexp -line "^terminal $index (\\S+)\\s*$" $log -> current] || ![regexp $measure::number $current]} {
-            error "noise: the log has no current for [lindex $terminals $index]"
-        }
-        set net [expr {$net - $current}]
-        set gross [expr {$gross + abs($current)}]
-    }
+    lassign [noise::currents $terminals $log] net gross
 
     set loop [noise::referred $table $spacing]
     set held [noise::referred $held_table $spacing]
@@ -142,6 +172,17 @@ proc noise::run {} {
     foreach node {vb1 vb2} {
         frame::figure ${node}_noise_uv [expr {[dict get $rms $node] * 1e6}]
     }
+
+    # the operating point that a reading of eq. 5 needs, with the stage 2 output
+    # conductance of the cascode seen from OUT2
+    foreach {device quantity} $operating {
+        if {![regexp -line "^op $device $quantity (\\S+)\\s*$" $log -> value($device.$quantity)]} {
+            error "noise: the log has no $quantity of $device"
+        }
+    }
+    frame::figure gm_min1_us [expr {$value(MIN1.gm) * 1e6}]
+    frame::figure gm_mld1_us [expr {$value(MLD1.gm) * 1e6}]
+    frame::figure go2_us [expr {($value(MLD2.gds) + $value(MCAS2.gds) * $value(MIN2.gds) / $value(MCAS2.gm)) * 1e6}]
 }
 
 # run only when started as a command, so the tests can load the procedures

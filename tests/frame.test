@@ -82,4 +82,65 @@ test env-missing {} -setup {
     frame::env SIGNOFF_NO_SUCH
 } -returnCodes error -match glob -result {*SIGNOFF_NO_SUCH is not set*}
 
+# holds and freeze
+test freeze-unknown-mode {} -body {
+    frame::freeze {in direct vb1 open vb2 dc in2 dc}
+} -returnCodes error -result {frame: the hold of vb1 must be direct or dc}
+
+test freeze-missing-mode {} -body {
+    frame::freeze {in direct vb1 dc vb2 dc}
+} -returnCodes error -result {frame: the hold of in2 must be direct or dc}
+
+test freeze-modes {} -body {
+    lsearch -all -inline -glob [frame::freeze {in direct vb1 dc vb2 dc in2 dc}] {alter r*}
+} -result {{alter rhold_in resistance = 1} {alter rdc_vb1 resistance = 1e6} {alter rdc_vb2 resistance = 1e6} {alter rdc_in2 resistance = 1e6}}
+
+test freeze-at-time {} -body {
+    lindex [frame::freeze {in direct vb1 dc vb2 dc in2 dc} {} 5.8e-6] 1
+} -result {meas tran frame_vb1 find v(vb1) at=5.8e-6}
+
+test freeze-at-end {} -body {
+    lrange [frame::freeze {in direct vb1 dc vb2 dc in2 dc}] 0 1
+} -result {{let last = length(time) - 1} {let frame_in = v(in)[last]}}
+
+# kT/C draw
+test ktc-times {} -body {
+    dict map {node t} [frame::ktc_times] {format %.2f [expr {$t * 1e6}]}
+} -result {vb1 5.80 vb2 8.50}
+
+test ktc-draw-charge {} -body {
+    lsearch -inline -glob [frame::ktc_draw {vb1 1e-4 vb2 2e-6} {"" _50}] {BKTC_vb1_50 *}
+} -match glob -result {BKTC_vb1_50 0 vb1_50*i = 1.750*e-5 * v(ktc_vb1) * v(ktc_window_vb1)}
+
+test ktc-draw-first-step {} -body {
+    lindex [frame::ktc_draw {vb1 1e-4 vb2 2e-6}] 0
+} -result {VKTC_vb1 ktc_vb1 0 trrandom(2 1 0 1e-4 0)}
+
+# a ramp of 1 V/s with a 100 uV step in the draw window
+proc ramp_with_draw {step} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set t [expr {5e-6 + $index * 1e-9}]
+        lappend times $t
+        lappend values [expr {0.5 + 1.0 * $t + ($t > 5.81e-6 ? $step : 0.0)}]
+    }
+    return [list $times $values]
+}
+
+test ktc-step-up {} -body {
+    lassign [ramp_with_draw 1e-4] times values
+    format %.3f [expr {[frame::ktc_step $times $values 5.8e-6] * 1e6}]
+} -result 100.000
+
+test ktc-step-down {} -body {
+    lassign [ramp_with_draw -1e-4] times values
+    format %.3f [expr {[frame::ktc_step $times $values 5.8e-6] * 1e6}]
+} -result -100.000
+
+test ktc-step-outside {} -body {
+    lassign [ramp_with_draw 1e-4] times values
+    frame::ktc_step $times $values 5.0e-6
+} -returnCodes error -match glob -result {measure: time * is outside the data *}
+
 cleanupTests
