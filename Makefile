@@ -6,6 +6,7 @@ SPEC := design/pixel_amp.spec
 SIZES := design/pixel_amp.sizes
 SIZER := bin/kaypixelsizer sizer/size.tcl sizer/spec.tcl sizer/table.tcl sizer/spice.tcl
 SAMPLES ?= 300
+CORNER ?= tt
 PORTS := IN OUT1 OUT2 PHI_RST_N PHI_C1_N PHI_C2 VRST VRST2 VCASP VCASN VB1 VB2 IN2 VDD VSS
 JOBS ?= $(shell nproc)
 
@@ -66,9 +67,14 @@ build/gds/pixel_amp.gds: layout/pixel_amp.tcl $(SIZES) sizer/sizes.tcl
 signoff: build/pixel_amp.spice build/gds/pixel_amp.gds build/pixel_amp.sizes
 	signoff run signoff/pixel_amp.toml
 
-# more mismatch samples of the saturation row than CI runs, on the extracted netlist
+# more mismatch samples of the saturation and gain rows than CI runs, on the extracted
+# netlist at one corner; signoff sim fails while a row is missed, so the summary still runs
 mc: build/pixel_amp.spice build/gds/pixel_amp.gds
-	signoff sim signoff/pixel_amp.toml selfbias --samples $(SAMPLES)
+	status=0; \
+	signoff sim signoff/pixel_amp.toml selfbias --samples $(SAMPLES) --corner $(CORNER) || status=1; \
+	signoff sim signoff/pixel_amp.toml ac --samples $(SAMPLES) --corner $(CORNER) || status=1; \
+	tclsh benches/mc_summary.tcl $(SAMPLES) $(CORNER) || status=1; \
+	exit $$status
 
 unit: tables
 	tclsh tests/all.tcl

@@ -224,6 +224,15 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
    * - ac
      - op_agreement_mv
      - largest difference of OUT1 and OUT2 between .op and the frame end; at 10 mV or more the bench gives no gain
+   * - spread
+     - gain_spread_pct
+     - (max - min) / mean of the linear gain 10^(gain_db/20) of the ac bench over 40 mismatch samples at tt, in percent
+   * - spread
+     - gain_mean_db, gain_min_db, gain_max_db
+     - the mean of the linear gain in dB, and the least and greatest gain_db with the seed of each
+   * - spread
+     - gain_held_spread_pct
+     - the same spread of gain_held_db
 
 The holds of the ac bench are resistors that are 1e30 Ohm during the transient and 1 Ohm for .op, .ac and the step runs, and the clocks are held at their frame-end levels for those analyses. A 1 TOhm hold would move a node by a volt for each picoampere that leaks into it. IN2 keeps a 1e13 H inductor in series, so that it is held for .op and free above a fraction of a hertz.
 
@@ -231,7 +240,11 @@ The charge bench places three cells in one deck, one with 50 electrons, one with
 
 The coupling sum was compared once with the capacitor list of the extracted tt netlist. IN to VDD has three capacitors there, 121.6 aF, 121.6 aF and 243.2 aF, or 486.4 aF, and the bench's sum gives 486.42 aF. IN to OUT2, OUT1 and N2 have no capacitor in that netlist.
 
-The noise and spread benches and the frozen kT/C draw are not built. When the kT/C draw is built, the draw for VB1 is to be applied just before PHI_C2 rises, after the stage 1 discharge, and the draw for VB2 at the end of its 2 us settling window, so that the discharge does not erase it (design review 16).
+The spread bench runs the ac bench as a child process for each of 40 mismatch samples, two at a time, each in a folder of its own under the run folder. Its header is the one signoff gives with the mos, res, cap and hbt sections replaced by their _mismatch sections and the seed set to the sample number, which is how signoff draws its own samples, so sample N of the spread bench is signoff's sample N of the ac bench. A sample that fails, or prints no readable gain_db, fails the bench. The spread is taken on the linear gain because the row is about the two-stage voltage gain, and the bench prints every sample's gain on a line of its own. Its only row names tt, so signoff runs it at tt alone. The spread was compared once with awk on the 40 gains that a tt run printed, which gives 331.864 %, the same as the bench (tests/spread.test).
+
+``make mc SAMPLES=N CORNER=C`` runs N mismatch samples of the selfbias and ac benches at one corner with ``signoff sim`` and then benches/mc_summary.tcl, which reads each sample's command.log and prints the least saturation margin, the spread of gain_db and gain_held_db by the spread bench's computation, and the samples that gave no figure or missed the saturation or gain row. runs/mc_tt_200.md records 200 samples at tt.
+
+The noise bench and the frozen kT/C draw are not built. When the kT/C draw is built, the draw for VB1 is to be applied just before PHI_C2 rises, after the stage 1 discharge, and the draw for VB2 at the end of its 2 us settling window, so that the discharge does not erase it (design review 16).
 
 Extracted results
 -----------------

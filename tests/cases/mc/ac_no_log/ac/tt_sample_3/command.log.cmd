@@ -1,0 +1,1 @@
+bash -e -o pipefail -c 'tclsh benches/ac.tcl'

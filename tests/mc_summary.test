@@ -1,0 +1,142 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches mc_summary.tcl]
+
+proc case {name} {
+    return [file join $::root tests cases mc $name]
+}
+
+# the complete runs of both benches, as signoff sim leaves them
+set selfbias_ok runs/pixel_amp.sim.selfbias/spec
+set ac_ok runs/pixel_amp.sim.ac/spec
+
+proc selfbias {name {samples 3}} {
+    mc::read_bench [case $name] selfbias tt $samples {sat_margin_v}
+}
+
+proc ac {name {samples 3}} {
+    mc::read_bench [case $name] ac tt $samples {gain_db gain_held_db}
+}
+
+# least of the samples
+test least-first {} -body {
+    mc::least {1 0.06 2 0.07}
+} -result {1 0.06}
+
+test least-second {} -body {
+    mc::least {1 0.07 2 0.06}
+} -result {2 0.06}
+
+test least-equal {} -body {
+    mc::least {1 0.07 2 0.06 3 0.06}
+} -result {2 0.06}
+
+test least-negative {} -body {
+    mc::least {1 0.02 2 -0.03 3 0.01}
+} -result {2 -0.03}
+
+test least-passes-over-missing {} -body {
+    mc::least {1 {} 2 0.07 3 0.08}
+} -result {2 0.07}
+
+test least-none {} -body {
+    mc::least {1 {} 2 {}}
+} -returnCodes error -result {mc: no sample gave a value}
+
+# run folders of signoff sim
+test read-selfbias {} -body {
+    selfbias $selfbias_ok
+} -result {1 {sat_margin_v 0.0685359} 2 {sat_margin_v 0.0819738} 3 {sat_margin_v 0.0737957}}
+
+test read-ac {} -body {
+    ac $ac_ok
+} -result {1 {gain_db 32.7291 gain_held_db 61.2712} 2 {gain_db 27.3878 gain_held_db 60.7881} 3 {gain_db 37.187 gain_held_db 61.7139}}
+
+test read-failed-sample {} -body {
+    selfbias selfbias_failing
+} -result {1 {sat_margin_v {}} 2 {sat_margin_v 0.0412} 3 {sat_margin_v 0.0737957}}
+
+test read-no-csv {} -body {
+    ac ac_no_csv
+} -returnCodes error -match glob -result {mc: */ac_no_csv/values.csv is missing, so signoff sim did not finish}
+
+test read-no-log {} -body {
+    ac ac_no_log
+} -returnCodes error -match glob -result {mc: */ac_no_log/ac/tt_sample_3/command.log is missing}
+
+test read-garbled {} -body {
+    ac ac_garbled
+} -returnCodes error -result {spread: ac sample 2 printed a garbled gain_db: 27.38.78}
+
+test read-other-count {} -body {
+    ac $ac_ok 4
+} -returnCodes error -match glob -result {mc: */pixel_amp.sim.ac/spec/ac holds 3 samples at tt, not 4}
+
+test read-other-corner {} -body {
+    mc::read_bench [case $ac_ok] ac ss_hot 3 {gain_db}
+} -returnCodes error -match glob -result {mc: */pixel_amp.sim.ac/spec/ac holds 0 samples at ss_hot, not 3}
+
+test read-not-a-values-table {} -body {
+    ac ac_bad_table
+} -returnCodes error -match glob -result {mc: */ac_bad_table/values.csv does not begin with the heading of signoff's values table: gain,tt,31.9916,dB,layout}
+
+# summaries; the gain spreads of the three samples are 105.6 % and 10.65 % of the linear gain
+test summary-gain-low {} -body {
+    mc::summary [selfbias $selfbias_ok] [ac $ac_ok] 3
+} -result {{{least sat_margin_v 0.06854 V at sample 1} {gain_db spread 105.6 % of the mean linear gain, 27.39 dB at sample 2 to 37.19 dB at sample 3, mean 33.32 dB} {gain_held_db spread 10.65 % of the mean linear gain, 60.79 dB at sample 2 to 61.71 dB at sample 3, mean 61.27 dB} {failing samples 3 of 3} {  no selfbias figure: 0} {  no ac figure: 0} {  sat_margin_v under 0.05 V: 0} {  gain_db under 50 dB: 3}} 0}
+
+test summary-met {} -body {
+    lindex [mc::summary [selfbias $selfbias_ok] [ac ac_high] 3] end
+} -result 1
+
+test summary-failing-samples {} -body {
+    lassign [mc::summary [selfbias selfbias_failing] [ac ac_high] 3] lines met
+    list [lindex $lines 0] {*}[lrange $lines 3 end] $met
+} -result {{least sat_margin_v 0.0412 V at sample 2} {failing samples 2 of 3} {  no selfbias figure: 1} {  no ac figure: 0} {  sat_margin_v under 0.05 V: 1} {  gain_db under 50 dB: 0} 0}
+
+test summary-no-gain {} -body {
+    set ac [ac ac_high]
+    dict set ac 2 gain_db {}
+    lassign [mc::summary [selfbias $selfbias_ok] $ac 3] lines met
+    list [lindex $lines 1] [lindex $lines 3] [lindex $lines 5] $met
+} -result {{gain_db spread none, spread: 2 samples gave a gain, not 3} {failing samples 1 of 3} {  no ac figure: 1} 0}
+
+# the command line
+test run-usage {} -body {
+    mc::run {200}
+} -returnCodes error -result {usage: tclsh benches/mc_summary.tcl SAMPLES CORNER, with 2 samples or more}
+
+test run-one-sample {} -body {
+    mc::run {1 tt}
+} -returnCodes error -result {usage: tclsh benches/mc_summary.tcl SAMPLES CORNER, with 2 samples or more}
+
+test run-from-folders {} -setup {
+    set saved $mc::runs
+    set mc::runs [case runs]
+} -body {
+    mc::run {3 tt}
+} -cleanup {
+    set mc::runs $saved
+} -result 0 -output {3 mismatch samples of selfbias and ac at tt
+least sat_margin_v 0.06854 V at sample 1
+gain_db spread 105.6 % of the mean linear gain, 27.39 dB at sample 2 to 37.19 dB at sample 3, mean 33.32 dB
+gain_held_db spread 10.65 % of the mean linear gain, 60.79 dB at sample 2 to 61.71 dB at sample 3, mean 61.27 dB
+failing samples 3 of 3
+  no selfbias figure: 0
+  no ac figure: 0
+  sat_margin_v under 0.05 V: 0
+  gain_db under 50 dB: 3
+}
+
+test run-missing-folder {} -setup {
+    set saved $mc::runs
+    set mc::runs [case no_such_runs]
+} -body {
+    mc::run {3 tt}
+} -cleanup {
+    set mc::runs $saved
+} -returnCodes error -match glob -result {mc: */no_such_runs/pixel_amp.sim.selfbias/spec/values.csv is missing, so signoff sim did not finish}
+
+cleanupTests

@@ -9,6 +9,7 @@ make          # device tables, netlist, layout and a whole signoff run of pixel_
 make tables  # the 18 device tables in build/tables, one ngspice job per core (JOBS=N to change)
 make sizes   # sizes pixel_amp from design/pixel_amp.spec into build/pixel_amp.sizes, printing the report
 make predict # the prediction check of design/pixel_amp.sizes against ngspice
+make mc SAMPLES=200 CORNER=tt  # mismatch samples of the selfbias and ac benches at one corner, and their summary
 make test    # everything CI runs: clean build, tables, unit tests, prediction check, signoff, then the pending list
 ```
 
