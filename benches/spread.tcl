@@ -118,6 +118,22 @@ proc spread::figures {gains count} {
         max_db [lindex $greatest 2] max_sample [lindex $greatest 0]]
 }
 
+# rms over the samples of each drawn kT/C value over the rms it was drawn with
+proc spread::draw_ratio {draws targets count} {
+    if {[dict size $draws] != $count || [dict size $targets] != $count} {
+        error "spread: [dict size $draws] draws and [dict size $targets] targets, not $count"
+    }
+    set sum 0.0
+    dict for {sample draw} $draws {
+        set target [dict get $targets $sample]
+        if {$target <= 0} {
+            error "spread: sample $sample was drawn with an rms of $target"
+        }
+        set sum [expr {$sum + ($draw / $target) ** 2}]
+    }
+    return [expr {sqrt($sum / $count)}]
+}
+
 # every sample of the ac bench in a folder of its own, at most workers at a time;
 # returns sample -> {exit_code output}
 proc spread::run_samples {folder header count} {
@@ -228,6 +244,10 @@ proc spread::run {} {
     puts [format "gain_max_db = %.6g at seed %d" [dict get $loop max_db] [dict get $loop max_sample]]
     frame::figure gain_held_spread_pct [dict get $open spread_pct]
     frame::figure gain_held_mean_db [dict get $open mean_db]
+    foreach node {vb1 vb2} {
+        frame::figure ktc_${node}_ratio [spread::draw_ratio [spread::collect $outcomes ktc_${node}_uv $samples] \
+            [spread::collect $outcomes ${node}_noise_uv $samples] $samples]
+    }
     dict for {sample decibels} $gains {
         puts [format "sample %d gain %.6g dB held %.6g dB" $sample $decibels [dict get $held $sample]]
     }

@@ -220,10 +220,29 @@ gain_min_db = 30.1 at seed 1
 gain_max_db = 30.3 at seed 3
 gain_held_spread_pct = 0
 gain_held_mean_db = 60
+ktc_vb1_ratio = 1.08321
+ktc_vb2_ratio = 1
 sample 1 gain 30.1 dB held 60 dB
 sample 2 gain 30.2 dB held 60 dB
 sample 3 gain 30.3 dB held 60 dB
 }
 
 file delete -force $scratch
+# kT/C draws against their rms: draws of 1 and 3 times the rms give sqrt(5)
+test draw-ratio {} -body {
+    format %.6f [spread::draw_ratio {1 10 2 -30} {1 10 2 10} 2]
+} -result [format %.6f [expr {sqrt(5)}]]
+
+test draw-ratio-other-order {} -body {
+    format %.6f [spread::draw_ratio {2 -30 1 10} {2 10 1 10} 2]
+} -result [format %.6f [expr {sqrt(5)}]]
+
+test draw-ratio-short {} -body {
+    spread::draw_ratio {1 10} {1 10 2 10} 2
+} -returnCodes error -result {spread: 1 draws and 2 targets, not 2}
+
+test draw-ratio-zero-target {} -body {
+    spread::draw_ratio {1 10 2 10} {1 10 2 0} 2
+} -returnCodes error -result {spread: sample 2 was drawn with an rms of 0}
+
 cleanupTests

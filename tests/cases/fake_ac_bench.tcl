@@ -22,4 +22,8 @@ if {[info exists env(SPREAD_FAKE_SILENT)] && $seed == $env(SPREAD_FAKE_SILENT)} 
 }
 puts "gain_db = [expr {30 + $seed / 10.0}]"
 puts "gain_held_db = 60"
+puts "ktc_vb1_uv = [expr {$seed % 2 ? 300 : -200}]"
+puts "vb1_noise_uv = 250"
+puts "ktc_vb2_uv = 4"
+puts "vb2_noise_uv = 4"
 puts "running $beside threads $env(OMP_NUM_THREADS) seed $env(SIGNOFF_SEED)"
