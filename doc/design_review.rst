@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18, 19, 25 and 26 from the project's own runs, and findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes). That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
+The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18, 19, 25 and 26 from the project's own runs, findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes), and findings 27 to 31 from the review of the plan's revised section on self-bias settling and hold, as recorded in the plan's design review. That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,28 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
      - major
      - None in the cell, as the plan has no supply row. The figure is printed by the supply bench, and the array's supply must stay quiet to well under a millivolt during a frame.
      - supply bench, out2_step_mv
+   * - 27
+     - Cancelling the gate current into IN leaves its shot noise. MIN1 (3/0.5 um) passes 2.67 pA into IN at tt, about 32 e rms over a 100 us two-sample difference, and a cancellation matched at tt leaves +0.86 pA at ss 125 °C and -12.4 pA at ff -40 °C.
+     - critical
+     - IN gets a gross budget of about 14 fA, and the lever is the least gross gate current. The noise bench leaves IN floating above a fraction of a hertz, prints in_gross_fa and in_shot_e, and its figure was compared with eq. 5 plus q I tau. The sized cell's MIN1 (6.18/0.13 um) passes 0.66 pA to 3.26 pA into IN, 20 e to 45 e of shot noise, and input_noise_e is 16 e to 20 e. The leakage-lean gates of the selfbias study are not tried yet.
+     - noise bench, input_noise_e, in_gross_fa, in_shot_e; runs/noise_check.md
+   * - 28
+     - A designed balance taken from an off-state leak varies 17 to 57 times over the corners. Sized for ff -40 °C it puts 12 nA to 40 nA on VB1 at ss 125 °C and MLD1's margin to 0.023 V or -0.025 V. A pull-up at VB2 leaves no equilibrium.
+     - critical
+     - The balance is a current taken from the bias lines, a pull-up at VB1 and a pull-down at VB2, checked with the saturation row at ss 125 °C. Not built.
+     - not yet (selfbias study, attempt 1)
+   * - 29
+     - The settle and hold law holds only while the diode conducts forward. At ff -40 °C MLD1's gate current reverse-biases MDIO1 and the loop is open. At ss 125 °C the diode rests near VDS = 0, where its channel conductance sets tau.
+     - major
+     - The sizer's balance step reports each diode's regime (forward, near zero, reverse) and tau at each locked corner. The law measured on the cell against the sizer, and the delayed hold, are not built.
+     - sizer report in design/pixel_amp.sizes; the measured law is not yet covered (selfbias study)
+   * - 30
+     - The leakage budget was taken at 1 mV/e. At the design's 2.9 mV/e, 8 fA over 98 us is 14 mV at OUT2, and VB1 had no budget although MLD1 leaks 4 pA to 23 pA.
+     - major
+     - Budgets at 4 mV/e of about 2 fA net and 14 fA gross into IN and 45 fA net into VB1, which the sizer compares with the tables' gate currents at each corner. The noise bench prints the net and gross current into IN at the frame-end bias. Attempt 3 of the selfbias study is not built.
+     - sizer report; noise bench, in_net_fa and in_gross_fa
+   * - 31
+     - The ac bench held VB1 and VB2 through 1 Ohm for .ac, so the gain row passed with the diode loops cut. With the loops in place each stage is tens of dB down at 3 kHz.
+     - major
+     - VB1 and VB2 are held for the operating point only, so gain_db is read with the loops in place, and gain_held_db is printed beside it. On the extracted cell gain_db is 22 dB to 37 dB against 59 dB to 61 dB held, so the gain row is on signoff/pending for the selfbias study. A 3 kHz sine transient agreed with gain_db within 0.02 dB at tt. The shipping rule of the plan is the selfbias study's to apply.
+     - ac bench, gain_db and gain_held_db; runs/ac_sine.md; spread bench

@@ -193,13 +193,19 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
      - movement of the floating IN node from the PHI_C2 falling edge to the frame end
    * - ac
      - gain_db
-     - \|OUT2/IN\| at 3 kHz with IN, VB1 and VB2 held at their frame-end levels and IN2 held through 1e13 H
+     - \|OUT2/IN\| at 3 kHz with IN held at its frame-end level and VB1, VB2 and IN2 held for the operating point only, so that the diode loops act
+   * - ac
+     - gain_held_db
+     - the same gain with VB1 and VB2 also held at 3 kHz, the diode loops open
    * - ac
      - step_gain
-     - signed OUT2 change per volt 50 us after a 10 uV step on IN at the same frozen bias, less the change over the 50 us before the step, as a second reading of gain_db
+     - signed OUT2 change per volt 50 us after a 10 uV step on IN with VB1 and VB2 held, less the change over the 50 us before the step, as a second reading of gain_held_db
    * - ac
      - stage1_gain_db, stage2_gain_db
-     - \|OUT1/IN\| and \|OUT2/IN2\| at 3 kHz
+     - \|OUT1/IN\| and \|OUT2/IN2\| at 3 kHz with the loops in place
+   * - ac
+     - stage1_held_db, stage2_held_db, f_low_held_hz
+     - the same with VB1 and VB2 held, and the 3 dB point below 3 kHz of gain_held_db
    * - charge
      - gain_mv_per_e
      - the smallest of four readings: OUT2 per electron for the first 50 electrons and for the next 50, each read 1 us after the injection and at the frame end, against a twin cell without injection; a step in the wrong sense reads negative
@@ -220,10 +226,37 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
      - largest change of OUT2 within those 5 us, with the same correction
    * - ac
      - f_low_hz, f3db_khz
-     - 3 dB points below and above 3 kHz
+     - the 3 dB point of gain_db below 3 kHz, and that of gain_held_db above it
    * - ac
      - op_agreement_mv
      - largest difference of OUT1 and OUT2 between .op and the frame end; at 10 mV or more the bench gives no gain
+   * - noise
+     - input_noise_e
+     - rms in electrons of the difference of two OUT2 samples 100 us apart, from .noise at the frame-end bias with IN, VB1, VB2 and IN2 held for the operating point only, divided by the charge gain
+   * - noise
+     - noise_gain_mv_per_e
+     - the charge gain of that division, the greatest over frequency of \|OUT2/I(IN)\| times 2 pi f times q
+   * - noise
+     - input_noise_held_e, noise_gain_held_mv_per_e
+     - the same with VB1 and VB2 also held at every frequency, the configuration of eq. 5
+   * - noise
+     - out2_noise_mv, out2_noise_held_mv
+     - the two-sample rms at OUT2 in each configuration
+   * - noise
+     - in_gross_fa, in_net_fa, in_shot_e
+     - sum of the magnitudes and sum of the currents into IN from every transistor terminal on IN at the operating point, and sqrt(I_gross 100 us / q)
+   * - noise
+     - gm_min1_us, gm_mld1_us, go2_us
+     - the operating point that eq. 5 needs, go2 being MLD2's gds plus MCAS2's gds times MIN2's gds over MCAS2's gm
+   * - every transient bench
+     - vb1_noise_uv, vb2_noise_uv
+     - rms noise of VB1 and VB2 from .noise at the frozen bias of the instant of each draw, IN held and the diode loop in place
+   * - every transient bench
+     - ktc_vb1_uv, ktc_vb2_uv, ktc_vb1_step_uv, ktc_vb2_step_uv
+     - the kT/C value drawn for the run, and the step it put on its node, less the node's own slope over the 200 ns before
+   * - spread
+     - ktc_vb1_ratio, ktc_vb2_ratio
+     - rms over the 40 samples of each drawn value over the rms it was drawn with, held to 0.8 to 1.2 by two of the project's own rows
    * - spread
      - gain_spread_pct
      - (max - min) / mean of the linear gain 10^(gain_db/20) of the ac bench over 40 mismatch samples at tt, in percent
@@ -234,7 +267,9 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
      - gain_held_spread_pct
      - the same spread of gain_held_db
 
-The holds of the ac bench are resistors that are 1e30 Ohm during the transient and 1 Ohm for .op, .ac and the step runs, and the clocks are held at their frame-end levels for those analyses. A 1 TOhm hold would move a node by a volt for each picoampere that leaks into it. IN2 keeps a 1e13 H inductor in series, so that it is held for .op and free above a fraction of a hertz.
+Each of IN, VB1, VB2 and IN2 has two holds, switched from 1e30 Ohm after the transient, and the clocks are held at their frame-end levels for the analyses that follow. The direct hold is 1 Ohm and fixes the node at every frequency. The DC hold is 1 MOhm in series with 1e13 H, so that the node is held for .op and free above a fraction of a hertz. A 1 TOhm hold would move a node by a volt for each picoampere that leaks into it. The ac bench holds IN directly and VB1, VB2 and IN2 for DC, so gain_db is read with the diode loops in place (design review 31), and it then closes the direct holds of VB1 and VB2 for gain_held_db and the step run. The prediction check reads the stage gains with IN, VB1 and VB2 held directly, as the sizer computes them.
+
+gain_db was compared once with a second reading of the same configuration. A 10 uV sine at 3 kHz on IN, with the loops free and read by correlation over two cycles after one cycle of settling, gave 31.97 dB against 31.99 dB from .ac at tt on the extracted cell, before the kT/C draw was added (``make ac-sine``, runs/ac_sine.md). A step cannot stand in here, because the loops remove it within about 20 us. The sine transient needs ngspice's gear method, stalls at ss 125 °C and, with the kT/C draw in the deck, stops at its first time point, so it is not part of the bench and the comparison has not been repeated on the present deck.
 
 The charge bench places three cells in one deck, one with 50 electrons, one with 100 and one without, all with the same bias lines and clocks, so that drift and leakage cancel in the differences. The electrons leave IN as a 10 ns current pulse 20 us after PHI_C2 falls. Reading each step again at the frame end and taking the second 50 electrons on their own follows design review 13 and 14, so that a step that decays within the frame, or one that clips at the OUT2 swing, cannot pass.
 
@@ -244,12 +279,14 @@ The spread bench runs the ac bench as a child process for each of 40 mismatch sa
 
 ``make mc SAMPLES=N CORNER=C`` runs N mismatch samples of the selfbias and ac benches at one corner with ``signoff sim`` and then benches/mc_summary.tcl, which reads each sample's command.log and prints the least saturation margin, the spread of gain_db and gain_held_db by the spread bench's computation, and the samples that gave no figure or missed the saturation or gain row. runs/mc_tt_200.md records 200 samples at tt.
 
-The noise bench and the frozen kT/C draw are not built. When the kT/C draw is built, the draw for VB1 is to be applied just before PHI_C2 rises, after the stage 1 discharge, and the draw for VB2 at the end of its 2 us settling window, so that the discharge does not erase it (design review 16).
+The noise bench runs the self-bias transient, holds IN, VB1, VB2 and IN2 for the operating point only and runs .noise from 1 Hz to 1 GHz, so IN floats at the noise frequencies and the shot noise of the gate current into it counts (design review 27). The output density is weighted by 4 sin^2(pi f T) for two samples T = 100 us apart and integrated exactly over each interval of the sweep, on a density taken as linear between points. The weighting was tested against white noise through one pole, whose two-sample variance is pi S0 fc (1 - exp(-2 pi fc T)), and against the shot noise of 14 fA on a node, which gives sqrt(I T / q) = 2.96 e (tests/noise.test). The electrons are the OUT2 rms over the greatest charge gain of the sweep. With VB1 and VB2 held the bench gives 39.5 e at tt, against 31.0 e from the white term of eq. 5 and the q I tau term of 1.53 pA into IN, evaluated at the simulated operating point (runs/noise_check.md). The rest is flicker noise, which eq. 5 leaves out.
+
+Every transient bench applies a frozen kT/C draw to VB1 and VB2. A separate ngspice run takes the self-bias transient to 2 us after PHI_C2 falls and runs .noise on VB1 at the frozen bias 200 ns before PHI_C2 rises, and on VB2 at the end of its 2 us settling window, with IN held and the diode loops in place. The main deck then holds one Gaussian draw of that rms for each node from a trrandom source seeded by the sample's seed, and delivers C_str times the draw as a charge in 20 ns at that instant, after the node's discharge (design review 16). The charge bench's three cells share one draw. trnoise, which the specification names, draws a new value on every ngspice run whatever the seed, so it cannot give a fixed seed per sample, and this stays on signoff/pending. Over the 40 selfbias samples at tt the drawn values have 0.92 and 1.07 times the .noise rms at VB1 and VB2, and the step on VB1 is about 0.85 of the draw, because VB1 carries the gate and Miller capacitance of MLD1 beside C_str. The spread bench holds the same ratio for its own 40 samples. VB1's .noise is 267 uV at tt, 2.5 times kT/C on 350 fF (109 uV at 300 K, eq. 1), because while the loop acts VB1 follows the gate-referred noise of MLD1 and MIN1, flicker included, which the reset term leaves out.
 
 Extracted results
 -----------------
 
-The figures below are from CI run ci18 (runs/ci-time.md), on the Magic extraction with resistance and capacitance, without mismatch. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the earlier sizes in the 22 Dec run are given in brackets.
+The figures below are from CI run ci20 (runs/ci-time.md), on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of CI run ci18, before the gain was read with the loops in place and before the kT/C draw, are given in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -260,44 +297,79 @@ The figures below are from CI run ci18 (runs/ci-time.md), on the Magic extractio
      - ff, 1.32 V, -40 °C
      - Row
    * - sat_margin_v
-     - 0.077 MIN1 (0.075)
-     - 0.012 MCAS2 (0.026)
-     - 0.061 MIN1 (0.072)
+     - 0.077 MIN1 (0.077)
+     - -0.014 MCAS2 (0.012)
+     - 0.061 MIN1 (0.061)
      - at least 0.05
-   * - gain_db
-     - 61.1 (55.7)
-     - 59.4 (53.3)
-     - 60.9 (57.0)
+   * - gain_db, diode loops in place
+     - 36.7
+     - 21.9
+     - 24.4
      - at least 50
+   * - gain_held_db
+     - 61.4 (61.1)
+     - 59.4 (59.4)
+     - 61.0 (60.9)
+     - at least 50, the project's own row
    * - idd_ua at 1.32 V
-     - 8.64 (8.05)
-     - 9.51 (8.60)
-     - 7.43 (7.02)
+     - 8.75 (8.64)
+     - 9.66 (9.51)
+     - 7.55 (7.43)
      - at most 20
    * - settle_us
-     - 96.0 (97.8)
-     - 38.2 (35.3)
-     - 92.6 (97.9)
+     - 97.8 (96.0)
+     - 40.0 (38.2)
+     - 96.8 (92.6)
      - at most 2
    * - gain_mv_per_e
-     - 0.032 (0.037)
-     - 0.0029 (0.0018)
-     - 0.014 (0.043)
+     - 0.063 (0.032)
+     - 0.0029 (0.0029)
+     - 0.043 (0.014)
      - at least 1
-   * - step_gain
-     - 1034
-     - 913
-     - 867
+   * - input_noise_e, loops in place / held
+     - 19.9 / 39.5
+     - 19.5 / 37.3
+     - 16.2 / 49.0
+     - at most 3, stretch
+   * - in_gross_fa / in_shot_e
+     - 1531 / 30.9
+     - 659 / 20.3
+     - 3255 / 45.1
      -
-   * - stage1_gain_db / stage2_gain_db
-     - 39.6 / 22.8
-     - 40.2 / 20.5
-     - 38.8 / 23.6
+   * - vb1_noise_uv / vb2_noise_uv
+     - 267 / 4.07
+     - 372 / 4.69
+     - 207 / 3.59
+     -
+   * - ktc_vb1_uv / ktc_vb2_uv, the draw of seed 1
+     - 207 / -4.64
+     - 287 / -5.34
+     - 160 / -4.09
+     -
+   * - step_gain, VB held
+     - 1162
+     - 909
+     - 1049
+     -
+   * - stage1_gain_db / stage2_gain_db, loops in place
+     - 24.0 / 14.0
+     - 24.8 / -1.7
+     - 17.0 / 8.9
+     -
+   * - stage1_held_db / stage2_held_db
+     - 39.6 / 23.1
+     - 40.2 / 20.4
+     - 38.8 / 23.7
+     -
+   * - f_low_hz / f3db_khz
+     - 2479 / 227
+     - 2382 / 257
+     - 2469 / 212
      -
    * - charge gain 1 us after injection, first 50 e / next 50 e (mV/e)
-     - 3.28 / 3.44
-     - 2.59 / 2.63
-     - 2.99 / 3.44
+     - 3.33 / 3.22
+     - 2.63 / 2.55
+     - 3.04 / 3.49
      -
    * - out1_uv_per_e
      - 293
@@ -305,37 +377,37 @@ The figures below are from CI run ci18 (runs/ci-time.md), on the Magic extractio
      - 250
      -
    * - hold_us
-     - 17.9
-     - 11.6
-     - 8.4
+     - 18.4
+     - 12.6
+     - 8.5
      -
    * - out2_step_mv / out1_step_mv, 50 mV VDD step
-     - -624 / 730
-     - -681 / 481
-     - -791 / 927
+     - -572 / 730
+     - -651 / 481
+     - -741 / 927
      -
    * - out1_drift_mv
-     - 29.0
-     - 40.8
-     - 10.9
+     - 33.2
+     - 45.8
+     - 14.3
      -
    * - final_out1_v / final_out2_v
-     - 0.450 / 0.922
-     - 0.568 / 0.811
-     - 0.374 / 1.070
+     - 0.450 / 0.903
+     - 0.568 / 0.808
+     - 0.374 / 1.061
      -
 
-Over 40 mismatch samples at each corner the least saturation margin is -0.033 V (ss_hot, sample 15), against -0.058 V for the earlier sizes, and 41 of the 120 samples are under 50 mV: all 40 at ss_hot, where MCAS2 (23) and MLD2 (17) are the worst device, and one at ff_cold (0.049 V, MIN1). Every tt sample holds at least 0.060 V. The gain and supply rows are met at every corner, the gain by 9 dB or more. The cell is 27.72 um by 28.26 um.
+Over 40 mismatch samples at each corner the least saturation margin is -0.085 V (ss_hot, sample 3), and 44 of the 120 samples are under 50 mV: all 40 at ss_hot, where MCAS2 (21) and MLD2 (19) are the worst device, three at tt (least 0.008 V, sample 31) and one at ff_cold (0.049 V, MIN1). Before the kT/C draw every tt sample held at least 0.060 V. The supply row and the project's gain_held row are met at every corner. With the diode loops in place the gain row is missed at every corner, by 13 dB to 28 dB, and the gain at 3 kHz spreads 300 % over the 40 tt samples of the spread bench, against 42 % with VB held. The loops' high-pass corner lies close to the 3 kHz reading, so each sample's diode current at the frame end sets its gain. The cell is 27.72 um by 28.26 um.
 
-A held step still does not last. One microsecond after injection the charge gain is 2.6 mV/e to 3.4 mV/e, and 100 electrons stay inside the OUT2 swing, but by the frame end all but about 1 % of the step is gone, as with the earlier sizes: the stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back.
+A held step still does not last. One microsecond after injection the charge gain is 2.55 mV/e to 3.49 mV/e, and 100 electrons stay inside the OUT2 swing, but by the frame end all but about 1 % of the step is gone, as with the earlier sizes: the stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back.
 
 The first layout of the sized cell put the two storage capacitors 0.6 um apart, and the extraction gave 1.39 fF from VB1 to VB2. When PHI_C2 rises, MSW2 pulls VB2 down by about 0.6 V, which kicked VB1 down by about 2.4 mV; VB1 reaches OUT1 at a gain of about 37, so OUT1 stood 88 mV high while the stage 2 clamp sampled it, and stage 2 was biased wrong for the whole frame (OUT2 at 0.98 V and a gain of 17 dB at tt). The extraction of the earlier sizes shows the same 89 mV jump. The plates now sit apart with a TopMetal1 VSS shield between them, and a VDD Metal2 strap separates the MSW1 drain from the VB2 wiring, which brings the coupling to 0.003 fF. VB1 still sees 0.18 fF from IN2, which steps by about 0.44 V when the clamp closes.
 
-A 50 mV rise of VDD during the frame drives OUT2 down by 0.62 V to 0.79 V, into its limits, for the reason given for the earlier sizes: MIN1's source follows VDD while C_in holds IN to ground. The supply of an array must stay quiet to well under a millivolt during a frame.
+A 50 mV rise of VDD during the frame drives OUT2 down by 0.57 V to 0.74 V, into its limits, for the reason given for the earlier sizes: MIN1's source follows VDD while C_in holds IN to ground. The supply of an array must stay quiet to well under a millivolt during a frame.
 
-The step reading lies within 2.1 dB of gain_db at the three corners (0.8 dB at tt), with the same sense. With the stage 1 gain of the ac bench (39.6 dB, or 96 at tt) and no extracted IN to OUT1 capacitance, eq. 3 gives C_eq = 44.6 fF / 96 = 0.465 fF, or 344 uV/e at OUT1, where 44.6 fF is C_in, 7.6 fF of MIN1 gate and 1.0 fF of extracted wiring at IN. The bench reads 293 uV/e 1 us after injection, 15 % less.
+The step reading lies within 0.7 dB of gain_held_db at the three corners (0.1 dB at tt), with the same sense. With the stage 1 gain of the ac bench (39.6 dB, or 96 at tt) and no extracted IN to OUT1 capacitance, eq. 3 gives C_eq = 44.6 fF / 96 = 0.465 fF, or 344 uV/e at OUT1, where 44.6 fF is C_in, 7.6 fF of MIN1 gate and 1.0 fF of extracted wiring at IN. The bench reads 293 uV/e 1 us after injection, 15 % less.
 
 Selfbias study
 --------------
 
-The study of the settling row is not run yet. The extracted runs show the hazard of design review 1: after PHI_C2, OUT1 keeps moving as MDIO1 discharges VB1, by 11 mV to 41 mV over the frame in the sized cell, IN2 follows, and OUT2 moves with it, so settle_us is 38 us to 96 us against a 2 us row. At ss 125 °C the same drift leaves MCAS2 or MLD2 under the 50 mV margin in every mismatch sample. IN floats after reset and moves 1.4 mV to 7.5 mV over the frame. The same discharge removes a held step within 8 us to 18 us, so the settling and charge rows pull in opposite directions: a remedy that ends the drift sooner also removes a step sooner. The settling, saturation and charge rows stay on signoff/pending with these figures. No remedy has been tried yet, so none of the three attempts that an out-of-reach row needs is recorded.
+The study of the settling row is not run yet. The extracted runs show the hazard of design review 1: after PHI_C2, OUT1 keeps moving as MDIO1 discharges VB1, by 14 mV to 46 mV over the frame in the sized cell, IN2 follows, and OUT2 moves with it, so settle_us is 40 us to 98 us against a 2 us row. At ss 125 °C the same drift leaves MCAS2 or MLD2 under the 50 mV margin in every mismatch sample. IN floats after reset and moves 1.4 mV to 7.5 mV over the frame. The same discharge removes a held step within 8.5 us to 18.4 us, and its loop high-passes the gain read at 3 kHz, which is why the gain row is missed with the loops in place, so the settling and charge rows pull in opposite directions: a remedy that ends the drift sooner also removes a step sooner. The settling, saturation, charge, gain and spread rows stay on signoff/pending with these figures. No remedy has been tried yet, so none of the three attempts that an out-of-reach row needs is recorded.
