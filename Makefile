@@ -9,12 +9,15 @@ SAMPLES ?= 300
 PORTS := IN OUT1 OUT2 PHI_RST_N PHI_C1_N PHI_C2 VRST VRST2 VCASP VCASN VB1 VB2 IN2 VDD VSS
 JOBS ?= $(shell nproc)
 
+TESTBENCHES := $(foreach bench,selfbias ac charge noise supply spread,build/testbenches/tb_$(bench).spice)
+CELLS := xschem/pixel_amp.sch xschem/pixel_amp.sym xschem/pixel_bias.sch xschem/pixel_bias.sym
+
 DEVICES := sg13_lv_nmos sg13_lv_pmos
 CORNERS := tt.-40 tt.27 tt.125 ss.-40 ss.27 ss.125 ff.-40 ff.27 ff.125
 TABLES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/tables/$(device).$(corner).tsv))
 SLICE := tests/cases/sg13_lv_nmos.tt.27.slice.tsv
 
-.PHONY: all tables slice sizes predict ac-sine netlist layout signoff mc unit test clean pending
+.PHONY: all tables slice sizes predict ac-sine netlist testbenches layout signoff mc unit test clean pending
 
 all: tables signoff
 
@@ -57,6 +60,28 @@ build/pixel_amp.spice: xschem/pixel_amp.sch xschem/xschemrc $(SIZES) sizer/sizes
 	grep -qx '.subckt pixel_amp $(PORTS)' build/pixel_amp.spice.tmp
 	mv build/pixel_amp.spice.tmp build/pixel_amp.spice
 
+# a testbench is a top level, so top_is_subckt stays unset. The checks reject an
+# unresolved attribute (?), a missing symbol, an unconnected pin (netN), and a deck
+# without its control section or .end
+testbenches: $(TESTBENCHES) build/testbenches/.spiceinit
+
+build/testbenches/tb_%.spice: xschem/tb_%.sch $(CELLS) xschem/xschemrc $(SIZES) sizer/sizes.tcl
+	mkdir -p build/testbenches $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	  -o build/testbenches -N tb_$*.spice.tmp $<
+	! grep -n '?' $@.tmp
+	! grep -n 'IS MISSING' $@.tmp
+	! grep -nEw 'net[0-9]+' $@.tmp
+	grep -qx '\.control' $@.tmp
+	grep -qx '\.endc' $@.tmp
+	test "$$(tail -n 1 $@.tmp)" = .end
+	mv $@.tmp $@
+
+# ngspice reads the .spiceinit of the folder it runs in, which sets one thread and loads PSP
+build/testbenches/.spiceinit: sizer/sweep.tcl sizer/spice.tcl
+	mkdir -p build/testbenches
+	echo 'source sizer/sweep.tcl; puts -nonewline [sweep::spiceinit $(PDK)]' | tclsh > $@
+
 layout: build/gds/pixel_amp.gds
 
 build/gds/pixel_amp.gds: layout/pixel_amp.tcl $(SIZES) sizer/sizes.tcl
@@ -70,7 +95,7 @@ signoff: build/pixel_amp.spice build/gds/pixel_amp.gds build/pixel_amp.sizes
 mc: build/pixel_amp.spice build/gds/pixel_amp.gds
 	signoff sim signoff/pixel_amp.toml selfbias --samples $(SAMPLES)
 
-unit: tables
+unit: tables build/pixel_amp.spice testbenches
 	tclsh tests/all.tcl
 
 pending:
@@ -81,6 +106,7 @@ pending:
 test: clean
 	status=0; \
 	$(MAKE) unit || status=1; \
+	$(MAKE) testbenches || status=1; \
 	$(MAKE) predict || status=1; \
 	$(MAKE) signoff || status=1; \
 	$(MAKE) pending; \

@@ -1,0 +1,265 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {noise testbench
+One frame, then .noise of OUT2 at the frozen frame end with IN held for DC only, once with the diode loops in place and once
+with VB1 and VB2 held. The output noise is weighted for two samples 100 us apart and referred to IN in electrons.
+Netlist it with make testbenches and run ngspice in build/testbenches, whose .spiceinit sets one thread and loads the PSP model.} -1100 -800 0 0 0.4 0.4 {}
+N -450 200 -450 170 {}
+C {pixel_bias.sym} -450 300 0 0 {name=XBIAS}
+C {lab_pin.sym} -450 170 0 0 {name=l20 sig_type=std_logic lab=vdd_bias}
+C {gnd.sym} -450 400 0 0 {name=l21 lab=0}
+C {lab_pin.sym} -330 240 0 1 {name=l22 sig_type=std_logic lab=vrst}
+C {lab_pin.sym} -330 280 0 1 {name=l23 sig_type=std_logic lab=vrst2}
+C {lab_pin.sym} -330 320 0 1 {name=l24 sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} -330 360 0 1 {name=l25 sig_type=std_logic lab=vcasn}
+C {vsource.sym} -1100 100 0 0 {name=VCELL value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -1100 70 0 0 {name=l26 sig_type=std_logic lab=vdd_cell}
+C {lab_pin.sym} -1100 130 0 0 {name=l27 sig_type=std_logic lab=vdd_step}
+C {vsource.sym} -900 100 0 0 {name=VBIAS value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -900 70 0 0 {name=l28 sig_type=std_logic lab=vdd_bias}
+C {lab_pin.sym} -900 130 0 0 {name=l29 sig_type=std_logic lab=vdd_step}
+C {lab_pin.sym} -1100 270 0 0 {name=l30 sig_type=std_logic lab=vdd_step}
+C {gnd.sym} -1100 330 0 0 {name=l31 lab=0}
+C {vsource.sym} -1100 -500 0 0 {name=VPHIRST value="pwl(0 0 \{t_reset\} 0 \{t_reset+t_edge\} \{vdd\})" savecurrent=false}
+C {lab_pin.sym} -1100 -530 0 0 {name=l32 sig_type=std_logic lab=phi_rst_n}
+C {lab_pin.sym} -1100 -470 0 0 {name=l33 sig_type=std_logic lab=vdd_step}
+C {vsource.sym} -1100 -350 0 0 {name=VPHIC1 value="pwl(0 \{vdd\} \{t_c1\} \{vdd\} \{t_c1+t_edge\} 0 \{t_c1+t_pulse\} 0 \{t_c1+t_pulse+t_edge\} \{vdd\})" savecurrent=false}
+C {lab_pin.sym} -1100 -380 0 0 {name=l34 sig_type=std_logic lab=phi_c1_n}
+C {lab_pin.sym} -1100 -320 0 0 {name=l35 sig_type=std_logic lab=vdd_step}
+C {vsource.sym} -1100 -200 0 0 {name=VPHIC2 value="pwl(0 0 \{t_c2\} 0 \{t_c2+t_edge\} \{vdd\} \{t_c2+t_pulse\} \{vdd\} \{t_c2+t_pulse+t_edge\} 0)" savecurrent=false}
+C {lab_pin.sym} -1100 -230 0 0 {name=l36 sig_type=std_logic lab=phi_c2}
+C {gnd.sym} -1100 -170 0 0 {name=l37 lab=0}
+C {vsource.sym} -1100 300 0 0 {name=VSTEP value="pwl(0 0 1 0)" savecurrent=false}
+N -140 -120 -300 -120 {}
+N 140 -120 300 -120 {}
+N 0 -180 0 -220 {}
+C {pixel_amp.sym} 0 0 0 0 {name=XDUT}
+C {lab_pin.sym} -300 -120 0 0 {name=l1 sig_type=std_logic lab=in}
+C {capa.sym} -300 -90 0 0 {name=CIN value=36f m=1}
+C {gnd.sym} -300 -60 0 0 {name=l2 lab=0}
+C {lab_pin.sym} -140 -80 0 0 {name=l3 sig_type=std_logic lab=phi_rst_n}
+C {lab_pin.sym} -140 -60 0 0 {name=l4 sig_type=std_logic lab=phi_c1_n}
+C {lab_pin.sym} -140 -40 0 0 {name=l5 sig_type=std_logic lab=phi_c2}
+C {lab_pin.sym} -140 0 0 0 {name=l6 sig_type=std_logic lab=vrst}
+C {lab_pin.sym} -140 20 0 0 {name=l7 sig_type=std_logic lab=vrst2}
+C {lab_pin.sym} -140 60 0 0 {name=l8 sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} -140 80 0 0 {name=l9 sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 300 -120 0 1 {name=l10 sig_type=std_logic lab=out2}
+C {capa.sym} 300 -90 0 0 {name=CCOL value=2p m=1}
+C {gnd.sym} 300 -60 0 0 {name=l11 lab=0}
+C {lab_pin.sym} 140 -40 0 1 {name=l12 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 140 40 0 1 {name=l13 sig_type=std_logic lab=vb1}
+C {lab_pin.sym} 140 60 0 1 {name=l14 sig_type=std_logic lab=vb2}
+C {lab_pin.sym} 140 80 0 1 {name=l15 sig_type=std_logic lab=in2}
+C {lab_pin.sym} 0 -220 0 0 {name=l16 sig_type=std_logic lab=vdd_cell}
+C {gnd.sym} 0 180 0 0 {name=l17 lab=0}
+C {isource.sym} -380 -90 0 0 {name=IQ value="dc 0 ac 1"}
+C {gnd.sym} -380 -120 2 0 {name=l80 lab=0}
+C {lab_pin.sym} -380 -60 0 0 {name=l81 sig_type=std_logic lab=in}
+N 500 300 580 300 {}
+N 500 300 500 320 {}
+N 580 300 580 320 {}
+N 580 380 580 400 {}
+N 580 400 580 420 {}
+N 580 480 580 500 {}
+N 580 500 500 500 {}
+N 500 380 500 500 {}
+N 500 500 500 520 {}
+N 500 580 500 600 {}
+C {lab_pin.sym} 500 300 0 0 {name=l60 sig_type=std_logic lab=in}
+C {res.sym} 500 350 0 0 {name=RHOLD_in value=1e30 m=1}
+C {res.sym} 580 350 0 0 {name=RDC_in value=1e30 m=1}
+C {lab_pin.sym} 580 400 0 1 {name=l61 sig_type=std_logic lab=hold_l_in}
+C {ind.sym} 580 450 0 0 {name=LDC_in value=1e13 m=1}
+C {lab_pin.sym} 500 500 0 0 {name=l62 sig_type=std_logic lab=hold_v_in}
+C {vsource.sym} 500 550 0 0 {name=VHOLD_in value="0 ac 1 pulse(0 0 0 1n 1n 1 2)" savecurrent=false}
+C {lab_pin.sym} 500 600 0 0 {name=l63 sig_type=std_logic lab=hold_s_in}
+C {vsource.sym} 500 630 0 0 {name=VSINE_in value="0 sin(0 0 1k 0 0 0)" savecurrent=false}
+C {gnd.sym} 500 660 0 0 {name=l64 lab=0}
+N 750 300 830 300 {}
+N 750 300 750 320 {}
+N 830 300 830 320 {}
+N 830 380 830 400 {}
+N 830 400 830 420 {}
+N 830 480 830 500 {}
+N 830 500 750 500 {}
+N 750 380 750 500 {}
+N 750 500 750 520 {}
+C {lab_pin.sym} 750 300 0 0 {name=l65 sig_type=std_logic lab=vb1}
+C {res.sym} 750 350 0 0 {name=RHOLD_vb1 value=1e30 m=1}
+C {res.sym} 830 350 0 0 {name=RDC_vb1 value=1e30 m=1}
+C {lab_pin.sym} 830 400 0 1 {name=l66 sig_type=std_logic lab=hold_l_vb1}
+C {ind.sym} 830 450 0 0 {name=LDC_vb1 value=1e13 m=1}
+C {lab_pin.sym} 750 500 0 0 {name=l67 sig_type=std_logic lab=hold_v_vb1}
+C {vsource.sym} 750 550 0 0 {name=VHOLD_vb1 value=0 savecurrent=false}
+C {gnd.sym} 750 580 0 0 {name=l68 lab=0}
+N 1000 300 1080 300 {}
+N 1000 300 1000 320 {}
+N 1080 300 1080 320 {}
+N 1080 380 1080 400 {}
+N 1080 400 1080 420 {}
+N 1080 480 1080 500 {}
+N 1080 500 1000 500 {}
+N 1000 380 1000 500 {}
+N 1000 500 1000 520 {}
+C {lab_pin.sym} 1000 300 0 0 {name=l69 sig_type=std_logic lab=vb2}
+C {res.sym} 1000 350 0 0 {name=RHOLD_vb2 value=1e30 m=1}
+C {res.sym} 1080 350 0 0 {name=RDC_vb2 value=1e30 m=1}
+C {lab_pin.sym} 1080 400 0 1 {name=l70 sig_type=std_logic lab=hold_l_vb2}
+C {ind.sym} 1080 450 0 0 {name=LDC_vb2 value=1e13 m=1}
+C {lab_pin.sym} 1000 500 0 0 {name=l71 sig_type=std_logic lab=hold_v_vb2}
+C {vsource.sym} 1000 550 0 0 {name=VHOLD_vb2 value=0 savecurrent=false}
+C {gnd.sym} 1000 580 0 0 {name=l72 lab=0}
+N 1250 300 1330 300 {}
+N 1250 300 1250 320 {}
+N 1330 300 1330 320 {}
+N 1330 380 1330 400 {}
+N 1330 400 1330 420 {}
+N 1330 480 1330 500 {}
+N 1330 500 1250 500 {}
+N 1250 380 1250 500 {}
+N 1250 500 1250 520 {}
+C {lab_pin.sym} 1250 300 0 0 {name=l73 sig_type=std_logic lab=in2}
+C {res.sym} 1250 350 0 0 {name=RHOLD_in2 value=1e30 m=1}
+C {res.sym} 1330 350 0 0 {name=RDC_in2 value=1e30 m=1}
+C {lab_pin.sym} 1330 400 0 1 {name=l74 sig_type=std_logic lab=hold_l_in2}
+C {ind.sym} 1330 450 0 0 {name=LDC_in2 value=1e13 m=1}
+C {lab_pin.sym} 1250 500 0 0 {name=l75 sig_type=std_logic lab=hold_v_in2}
+C {vsource.sym} 1250 550 0 0 {name=VHOLD_in2 value=0 savecurrent=false}
+C {gnd.sym} 1250 580 0 0 {name=l76 lab=0}
+C {vsource.sym} 600 -500 0 0 {name=VKTC_vb1 value="trnoise(\{ktc_vb1_rms\} \{t_ktc_vb1\} 0 0)" savecurrent=false}
+C {lab_pin.sym} 600 -530 0 0 {name=l40 sig_type=std_logic lab=ktc_vb1}
+C {gnd.sym} 600 -470 0 0 {name=l41 lab=0}
+C {vsource.sym} 600 -350 0 0 {name=VKTCW_vb1 value="pwl(0 0 \{t_ktc_vb1\} 0 \{t_ktc_vb1+1n\} 1 \{t_ktc_vb1+ktc_width\} 1 \{t_ktc_vb1+ktc_width+1n\} 0)" savecurrent=false}
+C {lab_pin.sym} 600 -380 0 0 {name=l42 sig_type=std_logic lab=ktc_window_vb1}
+C {gnd.sym} 600 -320 0 0 {name=l43 lab=0}
+C {bsource.sym} 600 -200 0 0 {name=BKTC_vb1 VAR=i FUNC="\{c_str/ktc_width\} * v(ktc_vb1) * v(ktc_window_vb1)" m=1}
+C {lab_pin.sym} 600 -230 0 0 {name=l44 sig_type=std_logic lab=0}
+C {lab_pin.sym} 600 -170 0 0 {name=l45 sig_type=std_logic lab=vb1}
+C {vsource.sym} 1300 -500 0 0 {name=VKTC_vb2 value="trnoise(\{ktc_vb2_rms\} \{t_ktc_vb2\} 0 0)" savecurrent=false}
+C {lab_pin.sym} 1300 -530 0 0 {name=l46 sig_type=std_logic lab=ktc_vb2}
+C {gnd.sym} 1300 -470 0 0 {name=l47 lab=0}
+C {vsource.sym} 1300 -350 0 0 {name=VKTCW_vb2 value="pwl(0 0 \{t_ktc_vb2\} 0 \{t_ktc_vb2+1n\} 1 \{t_ktc_vb2+ktc_width\} 1 \{t_ktc_vb2+ktc_width+1n\} 0)" savecurrent=false}
+C {lab_pin.sym} 1300 -380 0 0 {name=l48 sig_type=std_logic lab=ktc_window_vb2}
+C {gnd.sym} 1300 -320 0 0 {name=l49 lab=0}
+C {bsource.sym} 1300 -200 0 0 {name=BKTC_vb2 VAR=i FUNC="\{c_str/ktc_width\} * v(ktc_vb2) * v(ktc_window_vb2)" m=1}
+C {lab_pin.sym} 1300 -230 0 0 {name=l50 sig_type=std_logic lab=0}
+C {lab_pin.sym} 1300 -170 0 0 {name=l51 sig_type=std_logic lab=vb2}
+C {code_shown.sym} -1100 700 0 0 {name=MODELS only_toplevel=false value="tcleval(.lib $::MODELS_NGSPICE/cornerMOSlv.lib mos_tt
+.lib $::MODELS_NGSPICE/cornerCAP.lib cap_typ
+)"}
+C {code_shown.sym} -1100 850 0 0 {name=SETUP only_toplevel=false value="
+.option seed=1 reltol=1e-4
+.temp 27
+.param vdd=1.2
+* clock sequence
+.param t_reset=1u t_c1=1.5u t_pulse=0.5u t_gap=4u t_frame=100u t_edge=10n
+.param t_c1_release=\{t_c1+t_pulse\} t_c2=\{t_c1_release+t_gap\} t_c2_fall=\{t_c2+t_pulse\} t_end=\{t_c2_fall+t_frame\}
+* kT/C draws on VB1 and VB2
+.param t_ktc_vb1=\{t_c2-200n\} t_ktc_vb2=\{t_c2_fall+2u\} ktc_width=20n c_str=350f
+* vb1_noise_uv and vb2_noise_uv that the noise bench printed at tt, 27 C and 1.2 V on the schematic
+.param ktc_vb1_rms=267.621u ktc_vb2_rms=4.07137u
+.csparam t_c1_release=\{t_c1_release\} t_c2=\{t_c2\} t_c2_fall=\{t_c2_fall\} t_end=\{t_end\}
+.csparam t_ktc_vb1=\{t_ktc_vb1\} t_ktc_vb2=\{t_ktc_vb2\} ktc_width=\{ktc_width\}
+.csparam ktc_vb1_rms=\{ktc_vb1_rms\} ktc_vb2_rms=\{ktc_vb2_rms\}
+"}
+C {code_shown.sym} 0 800 0 0 {name=CONTROL only_toplevel=false value="
+.control
+tran 20n $&t_end
+* clocks stay at their frame-end levels, and each hold closes on its node's level
+let last = length(time) - 1
+let frame_in = v(in)[last]
+let frame_vb1 = v(vb1)[last]
+let frame_vb2 = v(vb2)[last]
+let frame_in2 = v(in2)[last]
+let frame_out1 = v(out1)[last]
+let frame_out2 = v(out2)[last]
+let clock_phi_rst_n = v(phi_rst_n)[last]
+let clock_phi_c1_n = v(phi_c1_n)[last]
+let clock_phi_c2 = v(phi_c2)[last]
+alter @vphirst[pwl] [ 0 $&clock_phi_rst_n 1 $&clock_phi_rst_n ]
+alter @vphic1[pwl] [ 0 $&clock_phi_c1_n 1 $&clock_phi_c1_n ]
+alter @vphic2[pwl] [ 0 $&clock_phi_c2 1 $&clock_phi_c2 ]
+alter vhold_in dc = frame_in
+alter vhold_vb1 dc = frame_vb1
+alter vhold_vb2 dc = frame_vb2
+alter vhold_in2 dc = frame_in2
+alter rdc_in resistance = 1e6
+alter rdc_vb1 resistance = 1e6
+alter rdc_vb2 resistance = 1e6
+alter rdc_in2 resistance = 1e6
+
+* currents into IN at the operating point, each terminal's current flowing into its device
+op
+let mrst_drain = @n.xdut.xmrst.nsg13_lv_pmos[ide]
+let min1_gate = @n.xdut.xmin1.nsg13_lv_pmos[ige]
+let in_net_fa = -(mrst_drain + min1_gate) * 1e15
+let in_gross_fa = (abs(mrst_drain) + abs(min1_gate)) * 1e15
+let in_shot_e = sqrt(in_gross_fa * 1e-15 * 100u / 1.602176634e-19)
+
+* OUT2 noise with IN held for DC only, so its gate current counts
+noise v(out2) iq dec 20 1 1e9
+setplot noise1
+let count = length(frequency)
+let f1 = frequency[0, count - 2]
+let f2 = frequency[1, count - 1]
+let density = onoise_spectrum * onoise_spectrum
+let s1 = density[0, count - 2]
+let s2 = density[1, count - 1]
+let omega = 2 * pi * 100u
+let slope = (s2 - s1) / (f2 - f1)
+let offset = s1 - slope * f1
+let plain = offset * (f2 - f1) + slope * (f2 * f2 - f1 * f1) / 2
+let turning = ((offset + slope * f2) * sin(omega * f2) - (offset + slope * f1) * sin(omega * f1)) / omega + slope * (cos(omega * f2) - cos(omega * f1)) / (omega * omega)
+let out2_noise = sqrt(2 * mean(plain - turning) * length(plain))
+let charge_gain = vecmax(onoise_spectrum / inoise_spectrum * 2 * pi * frequency * 1.602176634e-19)
+let electrons = out2_noise / charge_gain
+
+* again with VB1 and VB2 held at every frequency
+alter rhold_vb1 resistance = 1
+alter rhold_vb2 resistance = 1
+noise v(out2) iq dec 20 1 1e9
+setplot noise3
+let count = length(frequency)
+let f1 = frequency[0, count - 2]
+let f2 = frequency[1, count - 1]
+let density = onoise_spectrum * onoise_spectrum
+let s1 = density[0, count - 2]
+let s2 = density[1, count - 1]
+let omega = 2 * pi * 100u
+let slope = (s2 - s1) / (f2 - f1)
+let offset = s1 - slope * f1
+let plain = offset * (f2 - f1) + slope * (f2 * f2 - f1 * f1) / 2
+let turning = ((offset + slope * f2) * sin(omega * f2) - (offset + slope * f1) * sin(omega * f1)) / omega + slope * (cos(omega * f2) - cos(omega * f1)) / (omega * omega)
+let out2_noise = sqrt(2 * mean(plain - turning) * length(plain))
+let charge_gain = vecmax(onoise_spectrum / inoise_spectrum * 2 * pi * frequency * 1.602176634e-19)
+let electrons = out2_noise / charge_gain
+
+let input_noise_e = noise1.electrons
+let input_noise_held_e = noise3.electrons
+let out2_noise_mv = noise1.out2_noise * 1e3
+let out2_noise_held_mv = noise3.out2_noise * 1e3
+let noise_gain_mv_per_e = noise1.charge_gain * 1e3
+let noise_gain_held_mv_per_e = noise3.charge_gain * 1e3
+let in_gross_fa = op1.in_gross_fa
+let in_net_fa = op1.in_net_fa
+let in_shot_e = op1.in_shot_e
+let vb1_noise_uv = ktc_vb1_rms * 1e6
+let vb2_noise_uv = ktc_vb2_rms * 1e6
+echo \\"input_noise_e = $&input_noise_e\\"
+echo \\"input_noise_held_e = $&input_noise_held_e\\"
+echo \\"out2_noise_mv = $&out2_noise_mv\\"
+echo \\"out2_noise_held_mv = $&out2_noise_held_mv\\"
+echo \\"noise_gain_mv_per_e = $&noise_gain_mv_per_e\\"
+echo \\"noise_gain_held_mv_per_e = $&noise_gain_held_mv_per_e\\"
+echo \\"in_gross_fa = $&in_gross_fa\\"
+echo \\"in_net_fa = $&in_net_fa\\"
+echo \\"in_shot_e = $&in_shot_e\\"
+echo \\"vb1_noise_uv = $&vb1_noise_uv\\"
+echo \\"vb2_noise_uv = $&vb2_noise_uv\\"
+.endc
+"}

@@ -1,0 +1,222 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {selfbias testbench
+One frame of the clock sequence, with the kT/C draws on VB1 and VB2. It reads the settling of OUT2, the supply current,
+the drift of OUT1 and IN and the least VDS - VDSAT of the six amplifier transistors.
+Netlist it with make testbenches and run ngspice in build/testbenches, whose .spiceinit sets one thread and loads the PSP model.} -1100 -800 0 0 0.4 0.4 {}
+N -450 200 -450 170 {}
+C {pixel_bias.sym} -450 300 0 0 {name=XBIAS}
+C {lab_pin.sym} -450 170 0 0 {name=l20 sig_type=std_logic lab=vdd_bias}
+C {gnd.sym} -450 400 0 0 {name=l21 lab=0}
+C {lab_pin.sym} -330 240 0 1 {name=l22 sig_type=std_logic lab=vrst}
+C {lab_pin.sym} -330 280 0 1 {name=l23 sig_type=std_logic lab=vrst2}
+C {lab_pin.sym} -330 320 0 1 {name=l24 sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} -330 360 0 1 {name=l25 sig_type=std_logic lab=vcasn}
+C {vsource.sym} -1100 100 0 0 {name=VCELL value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -1100 70 0 0 {name=l26 sig_type=std_logic lab=vdd_cell}
+C {lab_pin.sym} -1100 130 0 0 {name=l27 sig_type=std_logic lab=vdd_step}
+C {vsource.sym} -900 100 0 0 {name=VBIAS value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -900 70 0 0 {name=l28 sig_type=std_logic lab=vdd_bias}
+C {lab_pin.sym} -900 130 0 0 {name=l29 sig_type=std_logic lab=vdd_step}
+C {lab_pin.sym} -1100 270 0 0 {name=l30 sig_type=std_logic lab=vdd_step}
+C {gnd.sym} -1100 330 0 0 {name=l31 lab=0}
+C {vsource.sym} -1100 -500 0 0 {name=VPHIRST value="pwl(0 0 \{t_reset\} 0 \{t_reset+t_edge\} \{vdd\})" savecurrent=false}
+C {lab_pin.sym} -1100 -530 0 0 {name=l32 sig_type=std_logic lab=phi_rst_n}
+C {lab_pin.sym} -1100 -470 0 0 {name=l33 sig_type=std_logic lab=vdd_step}
+C {vsource.sym} -1100 -350 0 0 {name=VPHIC1 value="pwl(0 \{vdd\} \{t_c1\} \{vdd\} \{t_c1+t_edge\} 0 \{t_c1+t_pulse\} 0 \{t_c1+t_pulse+t_edge\} \{vdd\})" savecurrent=false}
+C {lab_pin.sym} -1100 -380 0 0 {name=l34 sig_type=std_logic lab=phi_c1_n}
+C {lab_pin.sym} -1100 -320 0 0 {name=l35 sig_type=std_logic lab=vdd_step}
+C {vsource.sym} -1100 -200 0 0 {name=VPHIC2 value="pwl(0 0 \{t_c2\} 0 \{t_c2+t_edge\} \{vdd\} \{t_c2+t_pulse\} \{vdd\} \{t_c2+t_pulse+t_edge\} 0)" savecurrent=false}
+C {lab_pin.sym} -1100 -230 0 0 {name=l36 sig_type=std_logic lab=phi_c2}
+C {gnd.sym} -1100 -170 0 0 {name=l37 lab=0}
+C {vsource.sym} -1100 300 0 0 {name=VSTEP value="pwl(0 0 1 0)" savecurrent=false}
+N -140 -120 -300 -120 {}
+N 140 -120 300 -120 {}
+N 0 -180 0 -220 {}
+C {pixel_amp.sym} 0 0 0 0 {name=XDUT}
+C {lab_pin.sym} -300 -120 0 0 {name=l1 sig_type=std_logic lab=in}
+C {capa.sym} -300 -90 0 0 {name=CIN value=36f m=1}
+C {gnd.sym} -300 -60 0 0 {name=l2 lab=0}
+C {lab_pin.sym} -140 -80 0 0 {name=l3 sig_type=std_logic lab=phi_rst_n}
+C {lab_pin.sym} -140 -60 0 0 {name=l4 sig_type=std_logic lab=phi_c1_n}
+C {lab_pin.sym} -140 -40 0 0 {name=l5 sig_type=std_logic lab=phi_c2}
+C {lab_pin.sym} -140 0 0 0 {name=l6 sig_type=std_logic lab=vrst}
+C {lab_pin.sym} -140 20 0 0 {name=l7 sig_type=std_logic lab=vrst2}
+C {lab_pin.sym} -140 60 0 0 {name=l8 sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} -140 80 0 0 {name=l9 sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 300 -120 0 1 {name=l10 sig_type=std_logic lab=out2}
+C {capa.sym} 300 -90 0 0 {name=CCOL value=2p m=1}
+C {gnd.sym} 300 -60 0 0 {name=l11 lab=0}
+C {lab_pin.sym} 140 -40 0 1 {name=l12 sig_type=std_logic lab=out1}
+C {lab_pin.sym} 140 40 0 1 {name=l13 sig_type=std_logic lab=vb1}
+C {lab_pin.sym} 140 60 0 1 {name=l14 sig_type=std_logic lab=vb2}
+C {lab_pin.sym} 140 80 0 1 {name=l15 sig_type=std_logic lab=in2}
+C {lab_pin.sym} 0 -220 0 0 {name=l16 sig_type=std_logic lab=vdd_cell}
+C {gnd.sym} 0 180 0 0 {name=l17 lab=0}
+C {vsource.sym} 600 -500 0 0 {name=VKTC_vb1 value="trnoise(\{ktc_vb1_rms\} \{t_ktc_vb1\} 0 0)" savecurrent=false}
+C {lab_pin.sym} 600 -530 0 0 {name=l40 sig_type=std_logic lab=ktc_vb1}
+C {gnd.sym} 600 -470 0 0 {name=l41 lab=0}
+C {vsource.sym} 600 -350 0 0 {name=VKTCW_vb1 value="pwl(0 0 \{t_ktc_vb1\} 0 \{t_ktc_vb1+1n\} 1 \{t_ktc_vb1+ktc_width\} 1 \{t_ktc_vb1+ktc_width+1n\} 0)" savecurrent=false}
+C {lab_pin.sym} 600 -380 0 0 {name=l42 sig_type=std_logic lab=ktc_window_vb1}
+C {gnd.sym} 600 -320 0 0 {name=l43 lab=0}
+C {bsource.sym} 600 -200 0 0 {name=BKTC_vb1 VAR=i FUNC="\{c_str/ktc_width\} * v(ktc_vb1) * v(ktc_window_vb1)" m=1}
+C {lab_pin.sym} 600 -230 0 0 {name=l44 sig_type=std_logic lab=0}
+C {lab_pin.sym} 600 -170 0 0 {name=l45 sig_type=std_logic lab=vb1}
+C {vsource.sym} 1300 -500 0 0 {name=VKTC_vb2 value="trnoise(\{ktc_vb2_rms\} \{t_ktc_vb2\} 0 0)" savecurrent=false}
+C {lab_pin.sym} 1300 -530 0 0 {name=l46 sig_type=std_logic lab=ktc_vb2}
+C {gnd.sym} 1300 -470 0 0 {name=l47 lab=0}
+C {vsource.sym} 1300 -350 0 0 {name=VKTCW_vb2 value="pwl(0 0 \{t_ktc_vb2\} 0 \{t_ktc_vb2+1n\} 1 \{t_ktc_vb2+ktc_width\} 1 \{t_ktc_vb2+ktc_width+1n\} 0)" savecurrent=false}
+C {lab_pin.sym} 1300 -380 0 0 {name=l48 sig_type=std_logic lab=ktc_window_vb2}
+C {gnd.sym} 1300 -320 0 0 {name=l49 lab=0}
+C {bsource.sym} 1300 -200 0 0 {name=BKTC_vb2 VAR=i FUNC="\{c_str/ktc_width\} * v(ktc_vb2) * v(ktc_window_vb2)" m=1}
+C {lab_pin.sym} 1300 -230 0 0 {name=l50 sig_type=std_logic lab=0}
+C {lab_pin.sym} 1300 -170 0 0 {name=l51 sig_type=std_logic lab=vb2}
+C {code_shown.sym} -1100 700 0 0 {name=MODELS only_toplevel=false value="tcleval(.lib $::MODELS_NGSPICE/cornerMOSlv.lib mos_tt
+.lib $::MODELS_NGSPICE/cornerCAP.lib cap_typ
+)"}
+C {code_shown.sym} -1100 850 0 0 {name=SETUP only_toplevel=false value="
+.option seed=1 reltol=1e-4
+.temp 27
+.param vdd=1.2
+* clock sequence
+.param t_reset=1u t_c1=1.5u t_pulse=0.5u t_gap=4u t_frame=100u t_edge=10n
+.param t_c1_release=\{t_c1+t_pulse\} t_c2=\{t_c1_release+t_gap\} t_c2_fall=\{t_c2+t_pulse\} t_end=\{t_c2_fall+t_frame\}
+* kT/C draws on VB1 and VB2
+.param t_ktc_vb1=\{t_c2-200n\} t_ktc_vb2=\{t_c2_fall+2u\} ktc_width=20n c_str=350f
+* vb1_noise_uv and vb2_noise_uv that the noise bench printed at tt, 27 C and 1.2 V on the schematic
+.param ktc_vb1_rms=267.621u ktc_vb2_rms=4.07137u
+.csparam t_c1_release=\{t_c1_release\} t_c2=\{t_c2\} t_c2_fall=\{t_c2_fall\} t_end=\{t_end\}
+.csparam t_ktc_vb1=\{t_ktc_vb1\} t_ktc_vb2=\{t_ktc_vb2\} ktc_width=\{ktc_width\}
+.csparam ktc_vb1_rms=\{ktc_vb1_rms\} ktc_vb2_rms=\{ktc_vb2_rms\}
+"}
+C {code_shown.sym} 0 800 0 0 {name=CONTROL only_toplevel=false value="
+.control
+save v(in) v(out1) v(out2) i(vcell) v(vb1) v(vb2) v(ktc_vb1) v(ktc_vb2)
+save @n.xdut.xmin1.nsg13_lv_pmos[vds] @n.xdut.xmin1.nsg13_lv_pmos[vdss]
+save @n.xdut.xmcas1.nsg13_lv_pmos[vds] @n.xdut.xmcas1.nsg13_lv_pmos[vdss]
+save @n.xdut.xmld1.nsg13_lv_nmos[vds] @n.xdut.xmld1.nsg13_lv_nmos[vdss]
+save @n.xdut.xmin2.nsg13_lv_nmos[vds] @n.xdut.xmin2.nsg13_lv_nmos[vdss]
+save @n.xdut.xmcas2.nsg13_lv_nmos[vds] @n.xdut.xmcas2.nsg13_lv_nmos[vdss]
+save @n.xdut.xmld2.nsg13_lv_pmos[vds] @n.xdut.xmld2.nsg13_lv_pmos[vdss]
+tran 20n $&t_end
+let last = length(time) - 1
+
+* final levels, and where OUT2 last leaves 5 mV about its end level
+let final_out1_v = v(out1)[last]
+let final_out2_v = v(out2)[last]
+let deviation = v(out2) - final_out2_v
+let outside = (abs(deviation) gt 5m) and (time gt t_c2_fall)
+let crossing = vecmax(outside * vector(length(time)))
+let settle = 0
+if (crossing gt 0) and (crossing lt last)
+  let edge = 5m * (2 * (deviation[crossing] gt 0) - 1)
+  let settle = time[crossing] - t_c2_fall + (time[crossing + 1] - time[crossing]) * (deviation[crossing] - edge) / (deviation[crossing] - deviation[crossing + 1])
+end
+let settle_us = settle * 1e6
+let settle_from_c1_us = (settle + t_c2_fall - t_c1_release) * 1e6
+
+* OUT1 movement after the last bias clock, and IN leaking on its own
+meas tran out1_start find v(out1) at=$&t_c2_fall
+meas tran out1_high max v(out1) from=$&t_c2_fall to=$&t_end
+meas tran out1_low min v(out1) from=$&t_c2_fall to=$&t_end
+let rise = out1_high - out1_start
+let fall = out1_start - out1_low
+let out1_drift_mv = 1e3 * (rise + fall + abs(rise - fall)) / 2
+meas tran in_start find v(in) at=$&t_c2_fall
+let in_drift_mv = 1e3 * (v(in)[last] - in_start)
+
+* supply current over the last 10 us
+let from = t_end - 10u
+meas tran cell_current avg i(vcell) from=$&from to=$&t_end
+let idd_ua = -cell_current * 1e6
+
+* least VDS - VDSAT of each amplifier transistor from 2 us after the last clock
+let from = t_c2_fall + 2u
+let margin = @n.xdut.xmin1.nsg13_lv_pmos[vds] - @n.xdut.xmin1.nsg13_lv_pmos[vdss]
+meas tran least_min1 min margin from=$&from to=$&t_end
+let margin = @n.xdut.xmcas1.nsg13_lv_pmos[vds] - @n.xdut.xmcas1.nsg13_lv_pmos[vdss]
+meas tran least_mcas1 min margin from=$&from to=$&t_end
+let margin = @n.xdut.xmld1.nsg13_lv_nmos[vds] - @n.xdut.xmld1.nsg13_lv_nmos[vdss]
+meas tran least_mld1 min margin from=$&from to=$&t_end
+let margin = @n.xdut.xmin2.nsg13_lv_nmos[vds] - @n.xdut.xmin2.nsg13_lv_nmos[vdss]
+meas tran least_min2 min margin from=$&from to=$&t_end
+let margin = @n.xdut.xmcas2.nsg13_lv_nmos[vds] - @n.xdut.xmcas2.nsg13_lv_nmos[vdss]
+meas tran least_mcas2 min margin from=$&from to=$&t_end
+let margin = @n.xdut.xmld2.nsg13_lv_pmos[vds] - @n.xdut.xmld2.nsg13_lv_pmos[vdss]
+meas tran least_mld2 min margin from=$&from to=$&t_end
+let sat_margin_v = least_min1
+if least_mcas1 lt sat_margin_v
+  let sat_margin_v = least_mcas1
+end
+if least_mld1 lt sat_margin_v
+  let sat_margin_v = least_mld1
+end
+if least_min2 lt sat_margin_v
+  let sat_margin_v = least_min2
+end
+if least_mcas2 lt sat_margin_v
+  let sat_margin_v = least_mcas2
+end
+if least_mld2 lt sat_margin_v
+  let sat_margin_v = least_mld2
+end
+
+* kT/C draws as delivered, and the step each put on its node beyond the node's own slope
+* meas keeps seven digits, so each node is read about its level before the draw
+let at_vb1 = t_ktc_vb1 + ktc_width / 2
+let before_vb1 = t_ktc_vb1 - 10n
+let earlier_vb1 = before_vb1 - 200n
+let after_vb1 = t_ktc_vb1 + ktc_width + 30n
+meas tran drawn_vb1 find v(ktc_vb1) at=$&at_vb1
+meas tran level_vb1 find v(vb1) at=$&before_vb1
+let about_vb1 = v(vb1) - level_vb1
+meas tran vb1_earlier find about_vb1 at=$&earlier_vb1
+meas tran vb1_before find about_vb1 at=$&before_vb1
+meas tran vb1_after find about_vb1 at=$&after_vb1
+let ktc_vb1_uv = drawn_vb1 * 1e6
+let ktc_vb1_step_uv = 1e6 * (vb1_after - vb1_before - (vb1_before - vb1_earlier) / (before_vb1 - earlier_vb1) * (after_vb1 - before_vb1))
+let vb1_noise_uv = ktc_vb1_rms * 1e6
+let at_vb2 = t_ktc_vb2 + ktc_width / 2
+let before_vb2 = t_ktc_vb2 - 10n
+let earlier_vb2 = before_vb2 - 200n
+let after_vb2 = t_ktc_vb2 + ktc_width + 30n
+meas tran drawn_vb2 find v(ktc_vb2) at=$&at_vb2
+meas tran level_vb2 find v(vb2) at=$&before_vb2
+let about_vb2 = v(vb2) - level_vb2
+meas tran vb2_earlier find about_vb2 at=$&earlier_vb2
+meas tran vb2_before find about_vb2 at=$&before_vb2
+meas tran vb2_after find about_vb2 at=$&after_vb2
+let ktc_vb2_uv = drawn_vb2 * 1e6
+let ktc_vb2_step_uv = 1e6 * (vb2_after - vb2_before - (vb2_before - vb2_earlier) / (before_vb2 - earlier_vb2) * (after_vb2 - before_vb2))
+let vb2_noise_uv = ktc_vb2_rms * 1e6
+
+echo \\"sat_margin_v = $&sat_margin_v\\"
+echo \\"sat_min1_v = $&least_min1\\"
+echo \\"sat_mcas1_v = $&least_mcas1\\"
+echo \\"sat_mld1_v = $&least_mld1\\"
+echo \\"sat_min2_v = $&least_min2\\"
+echo \\"sat_mcas2_v = $&least_mcas2\\"
+echo \\"sat_mld2_v = $&least_mld2\\"
+if crossing lt last
+  echo \\"settle_us = $&settle_us\\"
+  echo \\"settle_from_c1_us = $&settle_from_c1_us\\"
+else
+  echo \\"selfbias: OUT2 is still outside the band at the end of the frame\\"
+end
+echo \\"idd_ua = $&idd_ua\\"
+echo \\"out1_drift_mv = $&out1_drift_mv\\"
+echo \\"in_drift_mv = $&in_drift_mv\\"
+echo \\"final_out1_v = $&final_out1_v\\"
+echo \\"final_out2_v = $&final_out2_v\\"
+echo \\"ktc_vb1_uv = $&ktc_vb1_uv\\"
+echo \\"ktc_vb1_step_uv = $&ktc_vb1_step_uv\\"
+echo \\"vb1_noise_uv = $&vb1_noise_uv\\"
+echo \\"ktc_vb2_uv = $&ktc_vb2_uv\\"
+echo \\"ktc_vb2_step_uv = $&ktc_vb2_step_uv\\"
+echo \\"vb2_noise_uv = $&vb2_noise_uv\\"
+.endc
+"}

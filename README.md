@@ -9,7 +9,8 @@ make          # device tables, netlist, layout and a whole signoff run of pixel_
 make tables  # the 18 device tables in build/tables, one ngspice job per core (JOBS=N to change)
 make sizes   # sizes pixel_amp from design/pixel_amp.spec into build/pixel_amp.sizes, printing the report
 make predict # the prediction check of design/pixel_amp.sizes against ngspice
-make test    # everything CI runs: clean build, tables, unit tests, prediction check, signoff, then the pending list
+make testbenches # netlists the xschem testbenches into build/testbenches, where ngspice runs them
+make test    # everything CI runs: clean build, tables, unit tests, testbenches, prediction check, signoff, then the pending list
 ```
 
 CI runs `.ci/run`, which installs the Debian packages the build uses and calls `make test`.
@@ -33,7 +34,7 @@ The kit is found under `PDK_ROOT` (default /opt/pdk) as ihp-sg13g2.
 | folder | holds |
 |---|---|
 | design/ | the sizing input and the sizes file it gives, the only place device sizes live |
-| xschem/ | schematic, symbol and xschemrc |
+| xschem/ | the cell's schematic and symbol, the bias frame, a testbench for each bench, and xschemrc |
 | layout/ | the Magic script that draws the cell |
 | benches/ | the bench deck writers and their shared bias frame |
 | bin/ | the kaypixelsizer command |
