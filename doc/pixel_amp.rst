@@ -165,7 +165,7 @@ The plan budgets about 2 fA of net and 14 fA of gross current into IN, and about
 Benches
 -------
 
-The benches are Tcl deck writers in benches/, run by signoff as command benches on the extracted netlist at every locked corner. Each finds the cell's ports in the netlist it is given, adds the bias lines, clocks, C_in and the 2 pF column line of benches/frame.spice and benches/frame.tcl, runs ngspice with one thread, and prints its figures as name = value.
+The benches are Tcl deck writers in benches/, run by signoff as command benches on the extracted netlist at every locked corner. Each finds the cell's ports in the netlist it is given, adds the bias lines, clocks, C_in and the 2 pF column line of benches/frame.spice and benches/frame.tcl, runs ngspice with one thread, and prints its figures as name = value. Each also has an xschem testbench for the schematic (see Testbenches).
 
 .. list-table::
    :header-rows: 1
@@ -282,6 +282,103 @@ The spread bench runs the ac bench as a child process for each of 40 mismatch sa
 The noise bench runs the self-bias transient, holds IN, VB1, VB2 and IN2 for the operating point only and runs .noise from 1 Hz to 1 GHz, so IN floats at the noise frequencies and the shot noise of the gate current into it counts (design review 27). The output density is weighted by 4 sin^2(pi f T) for two samples T = 100 us apart and integrated exactly over each interval of the sweep, on a density taken as linear between points. The weighting was tested against white noise through one pole, whose two-sample variance is pi S0 fc (1 - exp(-2 pi fc T)), and against the shot noise of 14 fA on a node, which gives sqrt(I T / q) = 2.96 e (tests/noise.test). The electrons are the OUT2 rms over the greatest charge gain of the sweep. With VB1 and VB2 held the bench gives 39.5 e at tt, against 31.0 e from the white term of eq. 5 and the q I tau term of 1.53 pA into IN, evaluated at the simulated operating point (runs/noise_check.md). The rest is flicker noise, which eq. 5 leaves out.
 
 Every transient bench applies a frozen kT/C draw to VB1 and VB2. A separate ngspice run takes the self-bias transient to 2 us after PHI_C2 falls and runs .noise on VB1 at the frozen bias 200 ns before PHI_C2 rises, and on VB2 at the end of its 2 us settling window, with IN held and the diode loops in place. The main deck then holds one Gaussian draw of that rms for each node from a trrandom source seeded by the sample's seed, and delivers C_str times the draw as a charge in 20 ns at that instant, after the node's discharge (design review 16). The charge bench's three cells share one draw. trnoise, which the specification names, draws a new value on every ngspice run whatever the seed, so it cannot give a fixed seed per sample, and this stays on signoff/pending. Over the 40 selfbias samples at tt the drawn values have 0.92 and 1.07 times the .noise rms at VB1 and VB2, and the step on VB1 is about 0.85 of the draw, because VB1 carries the gate and Miller capacitance of MLD1 beside C_str. The spread bench holds the same ratio for its own 40 samples. VB1's .noise is 267 uV at tt, 2.5 times kT/C on 350 fF (109 uV at 300 K, eq. 1), because while the loop acts VB1 follows the gate-referred noise of MLD1 and MIN1, flicker included, which the reset term leaves out.
+
+Testbenches
+-----------
+
+Each bench has an xschem testbench in xschem/ that runs the same analyses on the schematic at tt, 27 °C and 1.2 V. A testbench draws the cell as XDUT from pixel_amp.sym, with CIN of 36 fF on IN and CCOL of 2 pF on OUT2, and the bias frame as XBIAS from pixel_bias.sym. pixel_bias.sch holds the four replica diodes and reference currents of benches/frame.spice, with the sizes and currents read from design/pixel_amp.sizes as in pixel_amp.sch. The supplies VSTEP, VCELL and VBIAS, the clocks VPHIRST, VPHIC1 and VPHIC2 and the kT/C draw sources VKTC, VKTCW and BKTC of each bias node are drawn with the xschem device symbols under the names that benches/frame.tcl gives them. XBIAS comes before XDUT in every testbench, as in the bench decks, so a mismatch seed draws the same sample in both.
+
+Three code blocks complete a testbench. MODELS loads the kit's tt sections of cornerMOSlv.lib and cornerCAP.lib. SETUP holds the clock sequence, the kT/C instants and window, C_str and the rms of the two draws as .param lines, and passes the ones that the control section reads through .csparam. CONTROL runs the bench's analyses in ngspice's control language and echoes each figure under the bench's name as name = value.
+
+``make testbenches`` netlists every testbench into build/testbenches and writes a .spiceinit there that sets one thread and loads the PSP model, so ``cd build/testbenches && ngspice -b tb_ac.spice`` runs one. The target fails on a netlist with an unresolved attribute, a missing symbol, an unconnected pin, or no .control, .endc or .end. ``make unit`` and ``make test`` build it first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Figures
+   * - tb_selfbias
+     - one frame
+     - sat_margin_v and sat_*_v for the six amplifier transistors, settle_us, settle_from_c1_us, idd_ua, out1_drift_mv, in_drift_mv, final_out1_v, final_out2_v, ktc figures
+   * - tb_ac
+     - one frame, .op and two .ac sweeps at the frozen frame end (diode loops in place, then VB1 and VB2 held), then a 10 uV step on IN
+     - gain_db, gain_held_db, step_gain, step_drift_mv, stage1 and stage2 gains in both sweeps, f3db_khz, f_low_hz, f_low_held_hz, op_agreement_mv, ktc figures
+   * - tb_charge
+     - one frame of three cells, XDUT, XDUT_50 and XDUT_100, with 50 and 100 electrons taken off IN 20 us after PHI_C2 falls
+     - gain_mv_per_e and the four readings behind it, out1_uv_per_e, hold_us, ktc figures
+   * - tb_noise
+     - one frame, .op with IN held for DC only, and .noise of OUT2 with the loops in place and with VB1 and VB2 held
+     - input_noise_e, input_noise_held_e, out2_noise_mv, out2_noise_held_mv, noise_gain_mv_per_e, noise_gain_held_mv_per_e, in_gross_fa, in_net_fa, in_shot_e, vb1_noise_uv, vb2_noise_uv
+   * - tb_supply
+     - one frame with a 50 mV step of VSTEP 20 us after PHI_C2 falls
+     - out2_step_mv, out2_peak_mv, out1_step_mv, out2_drift_mv, ktc figures
+   * - tb_spread
+     - tb_ac with the kit's mismatch sections, one sample for the seed in SETUP
+     - as tb_ac
+
+The ktc figures are ktc_vb1_uv, ktc_vb1_step_uv, vb1_noise_uv and the same three for VB2. The control section computes the two-sample weighting of the noise bench, the settling crossing and the 3 dB corners itself, so a testbench needs no Tcl step after ngspice. The corners are interpolated linearly in frequency where the bench interpolates in log frequency, which moves them by less than 0.2 %.
+
+A few bench outputs have no counterpart. The charge bench's couplings c_in_out2_af, c_in_out1_af and c_in_n2_af sum the capacitors of the extracted netlist, and the schematic has none. The text lines "worst device" and "smallest gain" are left out, since the device or reading behind the least figure can be seen from the figures beside it. The sine reading of ``make ac-sine`` is not in tb_ac.
+
+The rms of the kT/C draws, 267.621 uV on VB1 and 4.07137 uV on VB2, are the vb1_noise_uv and vb2_noise_uv that the noise bench printed at tt on the schematic, and the test ktc-rms-follows-noise-bench holds every testbench to a fresh run of frame::ktc_noise within 1 %. The bench computes them again for each corner and netlist. The draw comes from a trrandom source that repeats with .option seed, as in the benches.
+
+tb_spread draws the sample of .option seed in SETUP. signoff gives the samples of a row the seeds 1 to N, and with the same seed the ac bench on the schematic netlist draws the same sample, as the comparison at seed 1 shows. The extracted cell lists its devices in another order, so its sample of the same seed is a different draw.
+
+Comparison with the command benches
+-----------------------------------
+
+tests/testbench.test runs each netlisted testbench and its command bench at tt on build/pixel_amp.spice, each in its own folder under build/unit/testbench, and compares every figure that the testbench prints. Both sides run without a kT/C draw, the bench through a frame::ktc_noise that returns zero and the testbench with its rms params set to zero in the copy it runs. tb_spread is compared with the ac bench under a header of the kit's mismatch sections at seed 1. A figure that either side does not print, or prints as something other than a number, fails the test, and so does a bench figure that the testbench lacks unless it is one of the three couplings. A copy of tb_noise with CIN at 72 fF must fail the comparison, and does on input_noise_e, noise_gain_mv_per_e and six other figures. The file runs in about 20 s on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - Allowed difference
+     - Largest difference found
+   * - V (_v)
+     - 1 % or 0.5 mV
+     - 2 uV (sat_mcas1_v)
+   * - mV (_mv)
+     - 1 % or 0.5 mV
+     - 0.011 mV (step_drift_mv of tb_spread)
+   * - uV (_uv)
+     - 1 % or 0.5 uV
+     - 0.0003 uV (ktc_vb1_step_uv of tb_charge)
+   * - dB (_db)
+     - 0.2 dB
+     - 0.0004 dB (gain_db of tb_spread)
+   * - kHz and Hz
+     - 1 % or 0.01 of the unit
+     - 0.17 % (f_low_held_hz of tb_spread)
+   * - us (_us)
+     - 1 % or 0.1 us
+     - 0.001 us (settle_us)
+   * - uA (_ua)
+     - 1 % or 0.01 uA
+     - 0.00004 uA (idd_ua)
+   * - fA (_fa)
+     - 1 % or 1 fA
+     - 0.04 fA (in_gross_fa)
+   * - electrons (_e)
+     - 1 % or 0.01 e
+     - 0.0003 e (input_noise_held_e)
+   * - mV/e
+     - 1 % or 0.0001 mV/e
+     - 0.000026 mV/e (gain_100e_end_mv_per_e)
+   * - uV/e
+     - 1 % or 0.1 uV/e
+     - 0.003 uV/e (out1_uv_per_e)
+   * - step_gain
+     - 1 % or 1
+     - 0.42 % (tb_ac)
+
+The frame-end charge gains are a few microvolts of OUT2 per electron, so their floor of 0.0001 mV/e, 5 uV for 50 electrons, decides them, and the two decks differ there by about a quarter of it.
+
+The testbenches as deck benches
+-------------------------------
+
+None of the testbenches can serve signoff as a deck bench as it stands. SETUP sets .temp 27, which signoff rejects at any other corner, and .option seed=1, which would fix every mismatch sample of a spread row to the same draw. The kT/C rms are constants for tt on the schematic, where the command benches take them from a .noise run of the same corner and netlist. tb_selfbias reads the margins and tb_noise the currents into IN from device names of the schematic, which the extracted cell renumbers, so those need ``--schematic`` or the command bench's search by nets. tb_charge cannot give the couplings, which come from the extracted netlist, though a post script could. tb_supply is the nearest to a deck bench once .temp and .option seed leave SETUP, if its kT/C figures are left out, which every transient bench must carry. For these reasons every bench stays a command bench and the testbenches are compared with them.
 
 Extracted results
 -----------------

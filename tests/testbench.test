@@ -15,7 +15,7 @@ proc case {name} {
     return [file join $::root tests cases $name]
 }
 
-# the trnoise draw depends on the deck's random state, which differs between the bench's
+# the kT/C draw depends on the deck's random state, which may differ between the bench's
 # deck and the testbench's, so both sides run without a draw, the bench through this
 # ktc_noise and the testbench with its rms params set to zero
 rename frame::ktc_noise frame::ktc_noise_of_bench

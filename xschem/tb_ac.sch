@@ -57,7 +57,7 @@ C {lab_pin.sym} 140 60 0 1 {name=l14 sig_type=std_logic lab=vb2}
 C {lab_pin.sym} 140 80 0 1 {name=l15 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 0 -220 0 0 {name=l16 sig_type=std_logic lab=vdd_cell}
 C {gnd.sym} 0 180 0 0 {name=l17 lab=0}
-C {vsource.sym} 600 -500 0 0 {name=VKTC_vb1 value="trnoise(\{ktc_vb1_rms\} \{t_ktc_vb1\} 0 0)" savecurrent=false}
+C {vsource.sym} 600 -500 0 0 {name=VKTC_vb1 value="trrandom(2 1 0 \{ktc_vb1_rms\} 0)" savecurrent=false}
 C {lab_pin.sym} 600 -530 0 0 {name=l40 sig_type=std_logic lab=ktc_vb1}
 C {gnd.sym} 600 -470 0 0 {name=l41 lab=0}
 C {vsource.sym} 600 -350 0 0 {name=VKTCW_vb1 value="pwl(0 0 \{t_ktc_vb1\} 0 \{t_ktc_vb1+1n\} 1 \{t_ktc_vb1+ktc_width\} 1 \{t_ktc_vb1+ktc_width+1n\} 0)" savecurrent=false}
@@ -66,7 +66,7 @@ C {gnd.sym} 600 -320 0 0 {name=l43 lab=0}
 C {bsource.sym} 600 -200 0 0 {name=BKTC_vb1 VAR=i FUNC="\{c_str/ktc_width\} * v(ktc_vb1) * v(ktc_window_vb1)" m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l44 sig_type=std_logic lab=0}
 C {lab_pin.sym} 600 -170 0 0 {name=l45 sig_type=std_logic lab=vb1}
-C {vsource.sym} 1300 -500 0 0 {name=VKTC_vb2 value="trnoise(\{ktc_vb2_rms\} \{t_ktc_vb2\} 0 0)" savecurrent=false}
+C {vsource.sym} 1300 -500 0 0 {name=VKTC_vb2 value="trrandom(2 1 0 \{ktc_vb2_rms\} 0)" savecurrent=false}
 C {lab_pin.sym} 1300 -530 0 0 {name=l46 sig_type=std_logic lab=ktc_vb2}
 C {gnd.sym} 1300 -470 0 0 {name=l47 lab=0}
 C {vsource.sym} 1300 -350 0 0 {name=VKTCW_vb2 value="pwl(0 0 \{t_ktc_vb2\} 0 \{t_ktc_vb2+1n\} 1 \{t_ktc_vb2+ktc_width\} 1 \{t_ktc_vb2+ktc_width+1n\} 0)" savecurrent=false}
@@ -167,8 +167,6 @@ C {code_shown.sym} -1100 850 0 0 {name=SETUP only_toplevel=false value="
 C {code_shown.sym} 0 800 0 0 {name=CONTROL only_toplevel=false value="
 .control
 tran 20n $&t_end
-alter @vktc_vb1[trnoise] [ 0 0 0 0 ]
-alter @vktc_vb2[trnoise] [ 0 0 0 0 ]
 * kT/C draws as delivered, and the step each put on its node beyond the node's own slope
 * meas keeps seven digits, so each node is read about its level before the draw
 let at_vb1 = t_ktc_vb1 + ktc_width / 2

@@ -131,7 +131,7 @@ C {ind.sym} 1330 450 0 0 {name=LDC_in2 value=1e13 m=1}
 C {lab_pin.sym} 1250 500 0 0 {name=l75 sig_type=std_logic lab=hold_v_in2}
 C {vsource.sym} 1250 550 0 0 {name=VHOLD_in2 value=0 savecurrent=false}
 C {gnd.sym} 1250 580 0 0 {name=l76 lab=0}
-C {vsource.sym} 600 -500 0 0 {name=VKTC_vb1 value="trnoise(\{ktc_vb1_rms\} \{t_ktc_vb1\} 0 0)" savecurrent=false}
+C {vsource.sym} 600 -500 0 0 {name=VKTC_vb1 value="trrandom(2 1 0 \{ktc_vb1_rms\} 0)" savecurrent=false}
 C {lab_pin.sym} 600 -530 0 0 {name=l40 sig_type=std_logic lab=ktc_vb1}
 C {gnd.sym} 600 -470 0 0 {name=l41 lab=0}
 C {vsource.sym} 600 -350 0 0 {name=VKTCW_vb1 value="pwl(0 0 \{t_ktc_vb1\} 0 \{t_ktc_vb1+1n\} 1 \{t_ktc_vb1+ktc_width\} 1 \{t_ktc_vb1+ktc_width+1n\} 0)" savecurrent=false}
@@ -140,7 +140,7 @@ C {gnd.sym} 600 -320 0 0 {name=l43 lab=0}
 C {bsource.sym} 600 -200 0 0 {name=BKTC_vb1 VAR=i FUNC="\{c_str/ktc_width\} * v(ktc_vb1) * v(ktc_window_vb1)" m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l44 sig_type=std_logic lab=0}
 C {lab_pin.sym} 600 -170 0 0 {name=l45 sig_type=std_logic lab=vb1}
-C {vsource.sym} 1300 -500 0 0 {name=VKTC_vb2 value="trnoise(\{ktc_vb2_rms\} \{t_ktc_vb2\} 0 0)" savecurrent=false}
+C {vsource.sym} 1300 -500 0 0 {name=VKTC_vb2 value="trrandom(2 1 0 \{ktc_vb2_rms\} 0)" savecurrent=false}
 C {lab_pin.sym} 1300 -530 0 0 {name=l46 sig_type=std_logic lab=ktc_vb2}
 C {gnd.sym} 1300 -470 0 0 {name=l47 lab=0}
 C {vsource.sym} 1300 -350 0 0 {name=VKTCW_vb2 value="pwl(0 0 \{t_ktc_vb2\} 0 \{t_ktc_vb2+1n\} 1 \{t_ktc_vb2+ktc_width\} 1 \{t_ktc_vb2+ktc_width+1n\} 0)" savecurrent=false}
@@ -193,13 +193,18 @@ alter rdc_vb1 resistance = 1e6
 alter rdc_vb2 resistance = 1e6
 alter rdc_in2 resistance = 1e6
 
-* currents into IN at the operating point, each terminal's current flowing into its device
+* currents into IN at the operating point; PSP gives a PMOS terminal's current out of the device
 op
 let mrst_drain = @n.xdut.xmrst.nsg13_lv_pmos[ide]
 let min1_gate = @n.xdut.xmin1.nsg13_lv_pmos[ige]
-let in_net_fa = -(mrst_drain + min1_gate) * 1e15
+let in_net_fa = (mrst_drain + min1_gate) * 1e15
 let in_gross_fa = (abs(mrst_drain) + abs(min1_gate)) * 1e15
 let in_shot_e = sqrt(in_gross_fa * 1e-15 * 100u / 1.602176634e-19)
+
+* operating point for eq. 5
+let gm_min1_us = @n.xdut.xmin1.nsg13_lv_pmos[gm] * 1e6
+let gm_mld1_us = @n.xdut.xmld1.nsg13_lv_nmos[gm] * 1e6
+let go2_us = (@n.xdut.xmld2.nsg13_lv_pmos[gds] + @n.xdut.xmcas2.nsg13_lv_nmos[gds] * @n.xdut.xmin2.nsg13_lv_nmos[gds] / @n.xdut.xmcas2.nsg13_lv_nmos[gm]) * 1e6
 
 * OUT2 noise with IN held for DC only, so its gate current counts
 noise v(out2) iq dec 20 1 1e9
@@ -248,6 +253,9 @@ let noise_gain_held_mv_per_e = noise3.charge_gain * 1e3
 let in_gross_fa = op1.in_gross_fa
 let in_net_fa = op1.in_net_fa
 let in_shot_e = op1.in_shot_e
+let gm_min1_us = op1.gm_min1_us
+let gm_mld1_us = op1.gm_mld1_us
+let go2_us = op1.go2_us
 let vb1_noise_uv = ktc_vb1_rms * 1e6
 let vb2_noise_uv = ktc_vb2_rms * 1e6
 echo \\"input_noise_e = $&input_noise_e\\"
@@ -259,6 +267,9 @@ echo \\"noise_gain_held_mv_per_e = $&noise_gain_held_mv_per_e\\"
 echo \\"in_gross_fa = $&in_gross_fa\\"
 echo \\"in_net_fa = $&in_net_fa\\"
 echo \\"in_shot_e = $&in_shot_e\\"
+echo \\"gm_min1_us = $&gm_min1_us\\"
+echo \\"gm_mld1_us = $&gm_mld1_us\\"
+echo \\"go2_us = $&go2_us\\"
 echo \\"vb1_noise_uv = $&vb1_noise_uv\\"
 echo \\"vb2_noise_uv = $&vb2_noise_uv\\"
 .endc

@@ -62,7 +62,7 @@ C {lab_pin.sym} 140 60 0 1 {name=l14 sig_type=std_logic lab=vb2}
 C {lab_pin.sym} 140 80 0 1 {name=l15 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 0 -220 0 0 {name=l16 sig_type=std_logic lab=vdd_cell}
 C {gnd.sym} 0 180 0 0 {name=l17 lab=0}
-C {vsource.sym} 600 -500 0 0 {name=VKTC_vb1 value="trnoise(\{ktc_vb1_rms\} \{t_ktc_vb1\} 0 0)" savecurrent=false}
+C {vsource.sym} 600 -500 0 0 {name=VKTC_vb1 value="trrandom(2 1 0 \{ktc_vb1_rms\} 0)" savecurrent=false}
 C {lab_pin.sym} 600 -530 0 0 {name=l40 sig_type=std_logic lab=ktc_vb1}
 C {gnd.sym} 600 -470 0 0 {name=l41 lab=0}
 C {vsource.sym} 600 -350 0 0 {name=VKTCW_vb1 value="pwl(0 0 \{t_ktc_vb1\} 0 \{t_ktc_vb1+1n\} 1 \{t_ktc_vb1+ktc_width\} 1 \{t_ktc_vb1+ktc_width+1n\} 0)" savecurrent=false}
@@ -71,7 +71,7 @@ C {gnd.sym} 600 -320 0 0 {name=l43 lab=0}
 C {bsource.sym} 600 -200 0 0 {name=BKTC_vb1 VAR=i FUNC="\{c_str/ktc_width\} * v(ktc_vb1) * v(ktc_window_vb1)" m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l44 sig_type=std_logic lab=0}
 C {lab_pin.sym} 600 -170 0 0 {name=l45 sig_type=std_logic lab=vb1}
-C {vsource.sym} 1300 -500 0 0 {name=VKTC_vb2 value="trnoise(\{ktc_vb2_rms\} \{t_ktc_vb2\} 0 0)" savecurrent=false}
+C {vsource.sym} 1300 -500 0 0 {name=VKTC_vb2 value="trrandom(2 1 0 \{ktc_vb2_rms\} 0)" savecurrent=false}
 C {lab_pin.sym} 1300 -530 0 0 {name=l46 sig_type=std_logic lab=ktc_vb2}
 C {gnd.sym} 1300 -470 0 0 {name=l47 lab=0}
 C {vsource.sym} 1300 -350 0 0 {name=VKTCW_vb2 value="pwl(0 0 \{t_ktc_vb2\} 0 \{t_ktc_vb2+1n\} 1 \{t_ktc_vb2+ktc_width\} 1 \{t_ktc_vb2+ktc_width+1n\} 0)" savecurrent=false}
