@@ -4,8 +4,18 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches mc_summary.tcl]
 
+# the case trees keep each command.log as command.txt, so the repository holds no logs;
+# a copy in the scratch folder gets the names that signoff sim writes
+set scratch [file join $root build unit mc_summary]
+file delete -force $scratch
+file mkdir $scratch
+file copy [file join $root tests cases mc] [file join $scratch cases]
+foreach path [exec find [file join $scratch cases] -name command.txt] {
+    file rename $path [file join [file dirname $path] command.log]
+}
+
 proc case {name} {
-    return [file join $::root tests cases mc $name]
+    return [file join $::scratch cases $name]
 }
 
 # the complete runs of both benches, as signoff sim leaves them
