@@ -22,6 +22,7 @@ time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
 
 | run | cores | wall time | of which `make test` |
 |---|---|---|---|
+| ci21, commit "Testbenches take the kT/C draw from trrandom as the benches do ..." (23 Dec) | 2 (taskset -c 0,1) | 11 min 24 s | 681 s |
 | ci20, commit "Spread bench checks the kT/C draws of its 40 samples ..." (23 Dec) | 2 (taskset -c 0,1) | 9 min 1 s | 538 s |
 | ci18, commit "Review fixes: the bias frame holds one hold and freeze ..." (23 Dec) | 2 (taskset -c 0,1) | 7 min 38 s | 455 s |
 | ci17, commit "CI timing of run ci16; the extracted figures name run ci15" (23 Dec) | 2 (taskset -c 0,1) | 9 min 16 s | 552 s |
@@ -39,7 +40,7 @@ time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
 | ci2, an earlier commit without the charge bench | 2 (taskset -c 0,1) | 6 min 34 s | 392 s |
 | ci, the same earlier commit | 8 | 2 min 25 s | 143 s |
 
-The 2-core runs are the ones that count against the 60 minute limit. Run ci20 added the noise bench at three corners, the spread bench (40 ac runs at tt, two at a time, about 60 s), the .noise run before every transient bench that sizes its kT/C draw, and the VB-held sweep of the ac bench; it ran 349 unit tests with one listed miss, and signoff spent 198 s on the spec rows and 251 s on the four faults. Run ci15 made the tables, ran 257 unit tests with one listed miss, the prediction check, the sizer (into build/pixel_amp.sizes, which the rebuilt check held equal to the committed file) and the whole signoff run with four faults; it ended SIGNOFF OPEN with every open item on signoff/pending. Other layout runs shared the machine's other six cores during ci15; ci16, on a quiet machine, printed the same figures and took as long, and so did ci17. Run ci18 ran 260 unit tests with one listed miss and the same checks on the sized cell with the corrected headroom step, whose figures doc/pixel_amp.rst gives. Run ci14 failed only because the load_min_length patch still matched an earlier sizes file, so signoff could not plant that fault. Runs ci10, ci11 and ci13 made the 18 device tables and ran the same signoff run as ci9, with 197, 200 and 200 unit tests and one listed miss; every figure that the table tests and the signoff run printed is the same in all three. Runs ci9, ci8 and ci6 ran 116 unit tests and the runs listed below for ci3 plus the three supply runs. Run ci3 ran 110 unit tests, the netlist and layout, and the whole `signoff run signoff/pixel_amp.toml`: DRC, LVS, extraction, 126 selfbias runs (40 samples and the nominal run at each of the three corners, and the three 1.32 V runs of the supply row), 3 ac runs, 3 charge runs, and the faults load_min_length, diode_drain_open and diode_drain_open_lvs. The supply bench was not run there, because no row used it yet; run ci4 adds its three runs through the supply_step stretch row. The ci2 run was slower than ci3 although it did less, and other simulations ran on the machine during ci2, so load moves these figures by a minute or more.
+The 2-core runs are the ones that count against the 60 minute limit. Run ci21 added the netlisting of the six xschem testbenches and their comparison with the command benches (19 tests, about 20 s); it ran 368 unit tests with one listed miss, signoff spent 240 s on the spec rows and 314 s on the faults, and every signoff figure equals that of ci20. Run ci20 added the noise bench at three corners, the spread bench (40 ac runs at tt, two at a time, about 60 s), the .noise run before every transient bench that sizes its kT/C draw, and the VB-held sweep of the ac bench; it ran 349 unit tests with one listed miss, and signoff spent 198 s on the spec rows and 251 s on the four faults. Run ci15 made the tables, ran 257 unit tests with one listed miss, the prediction check, the sizer (into build/pixel_amp.sizes, which the rebuilt check held equal to the committed file) and the whole signoff run with four faults; it ended SIGNOFF OPEN with every open item on signoff/pending. Other layout runs shared the machine's other six cores during ci15; ci16, on a quiet machine, printed the same figures and took as long, and so did ci17. Run ci18 ran 260 unit tests with one listed miss and the same checks on the sized cell with the corrected headroom step, whose figures doc/pixel_amp.rst gives. Run ci14 failed only because the load_min_length patch still matched an earlier sizes file, so signoff could not plant that fault. Runs ci10, ci11 and ci13 made the 18 device tables and ran the same signoff run as ci9, with 197, 200 and 200 unit tests and one listed miss; every figure that the table tests and the signoff run printed is the same in all three. Runs ci9, ci8 and ci6 ran 116 unit tests and the runs listed below for ci3 plus the three supply runs. Run ci3 ran 110 unit tests, the netlist and layout, and the whole `signoff run signoff/pixel_amp.toml`: DRC, LVS, extraction, 126 selfbias runs (40 samples and the nominal run at each of the three corners, and the three 1.32 V runs of the supply row), 3 ac runs, 3 charge runs, and the faults load_min_length, diode_drain_open and diode_drain_open_lvs. The supply bench was not run there, because no row used it yet; run ci4 adds its three runs through the supply_step stretch row. The ci2 run was slower than ci3 although it did less, and other simulations ran on the machine during ci2, so load moves these figures by a minute or more.
 
 ## The plan's CI table, restated
 
@@ -49,7 +50,7 @@ The plan budgets 35 minutes for the pixel_amp signoff run. At about 2 s per extr
 |---|---|
 | netlist and layout | under 5 s |
 | all 18 tables | about 11 s (runs/tables.md) |
-| unit tests | about 7 s, most of it reading tables |
-| signoff run, pixel_amp, as built today | about 7.5 min in run ci20: 198 s for the spec rows (selfbias with 40 samples at three corners, ac, charge, noise and supply at three corners, the spread bench's 40 ac runs at tt) and 251 s for the four faults |
+| unit tests | 34 s on one core (23 Dec, after run ci21), of which the testbench comparison takes about 20 s |
+| signoff run, pixel_amp, as built today | 7.5 to 9.3 min in runs ci20 and ci21: 198 s to 240 s for the spec rows (selfbias with 40 samples at three corners, ac, charge, noise and supply at three corners, the spread bench's 40 ac runs at tt) and 251 s to 314 s for the four faults |
 | the sizer and the prediction check | about 1 min: the sizer 59 s and the prediction check 2.1 s, whole-process medians of 3 and 5 runs pinned to one core on 23 Dec |
 | signoff run, column_mux | not built |
