@@ -18,7 +18,7 @@ CORNERS := tt.-40 tt.27 tt.125 ss.-40 ss.27 ss.125 ff.-40 ff.27 ff.125
 TABLES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/tables/$(device).$(corner).tsv))
 SLICE := tests/cases/sg13_lv_nmos.tt.27.slice.tsv
 
-.PHONY: all tables slice sizes predict ac-sine netlist testbenches layout signoff mc unit test clean pending
+.PHONY: all tables slice sizes predict netlist testbenches layout signoff mc unit test clean pending
 
 all: tables signoff
 
@@ -45,11 +45,6 @@ build/pixel_amp.sizes: $(SPEC) $(SIZER) $(TABLES)
 
 predict: tables build/pixel_amp.spice
 	bin/kaypixelsizer predict $(SIZES)
-
-# the ac bench at tt on the extracted cell of the last signoff run, with a sine reading
-# of the gain beside gain_db
-ac-sine:
-	tclsh benches/ac_sine.tcl
 
 netlist: build/pixel_amp.spice
 

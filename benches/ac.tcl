@@ -8,11 +8,6 @@ namespace eval ac {
     variable step 1e-5
     variable step_at 60e-6
     variable step_read 50e-6
-
-    # a small sine on IN, read over its last cycles by correlation
-    variable sine 1e-5
-    variable sine_cycles 3
-    variable sine_settle 1
 }
 
 # gains in dB at the reading frequency, and the 3 dB corners of the two-stage gain about it
@@ -31,49 +26,17 @@ proc ac::readings {table} {
     return $result
 }
 
-# amplitude of the component at one frequency over whole cycles, by correlation with a
-# sine and a cosine, after the mean and a straight drift are taken off
-proc ac::amplitude {times values frequency from cycles} {
-    set to [expr {$from + $cycles / double($frequency)}]
-    set points [measure::Window $times $values $from $to]
-    set span [expr {$to - $from}]
-    set omega [expr {2 * acos(-1) * $frequency}]
-
-    # a straight line through the window's ends
-    set first [lindex $points 1]
-    set last [lindex $points end]
-    set sums {0.0 0.0}
-    lassign [lrange $points 0 1] t0 v0
-    set v0 [expr {$v0 - $first - ($last - $first) * ($t0 - $from) / $span}]
-    foreach {t value} [lrange $points 2 end] {
-        set value [expr {$value - $first - ($last - $first) * ($t - $from) / $span}]
-        lassign $sums s c
-        set s [expr {$s + ($t - $t0) * ($value * sin($omega * $t) + $v0 * sin($omega * $t0)) / 2}]
-        set c [expr {$c + ($t - $t0) * ($value * cos($omega * $t) + $v0 * cos($omega * $t0)) / 2}]
-        set sums [list $s $c]
-        set t0 $t
-        set v0 $value
-    }
-    lassign $sums s c
-    return [expr {2 / $span * hypot($s, $c)}]
-}
-
-proc ac::run {{with_sine 0}} {
+proc ac::run {} {
     variable compared
     variable step
     variable step_at
     variable step_read
-    variable read_at
-    variable sine
-    variable sine_cycles
-    variable sine_settle
     lassign [frame::start] folder cell
     set end [dict get [frame::edges] end]
 
     set deck [file join $folder ac.spice]
     set table [file join $folder ac.txt]
     set held_table [file join $folder ac_held.txt]
-    set sine_table [file join $folder ac_sine.txt]
     set ktc_table [file join $folder ac_ktc.txt]
     set rms [frame::ktc_noise $folder $cell]
     set lines [frame::deck_head "* pixel_amp ac bench" $cell]
@@ -124,20 +87,6 @@ proc ac::run {{with_sine 0}} {
     lappend lines "let drift = out2_before - out2_start"
     lappend lines "let change = out2_after - out2_before"
     lappend lines "echo \"step drift \$&drift change \$&change\""
-
-    # a sine at the reading frequency with the diode loops free, a second reading of gain_db;
-    # ngspice needs gear here and stalls on it at ss 125 C, so it is run only at tt on the
-    # schematic, by make ac-sine
-    if {$with_sine} {
-        lappend lines "setplot tran1"
-        lappend lines "option reltol=1e-4 vntol=1e-6 method=gear"
-        lappend lines "alter @vhold_in\[pulse\] \[ \$&step_low \$&step_low 0 1n 1n 1 2 \]"
-        lappend lines "alter rhold_vb1 resistance = 1e30"
-        lappend lines "alter rhold_vb2 resistance = 1e30"
-        lappend lines "alter @vsine_in\[sin\] \[ 0 $sine $read_at 0 0 0 \]"
-        lappend lines "tran [expr {0.01 / $read_at}] [expr {$sine_cycles / $read_at}]"
-        lappend lines "wrdata $sine_table v(out2) v(in)"
-    }
     lappend lines ".endc"
     lappend lines ".end"
     frame::write $deck $lines
@@ -183,13 +132,6 @@ proc ac::run {{with_sine 0}} {
     frame::figure f_low_held_hz [dict get $held lower]
     frame::figure op_agreement_mv [expr {$agreement * 1e3}]
     frame::ktc_figures $rms [measure::read_table $ktc_table]
-
-    if {$with_sine} {
-        set data [measure::read_table $sine_table]
-        set amplitude [ac::amplitude [measure::column $data time] [measure::column $data v(out2)] \
-            $read_at [expr {$sine_settle / $read_at}] [expr {$sine_cycles - $sine_settle}]]
-        frame::figure sine_gain_db [expr {20 * log10($amplitude / $sine)}]
-    }
 }
 
 # run only when started as a command, so the tests can load the procedures

@@ -307,22 +307,18 @@ proc frame::transient {deck lines vectors {before {}}} {
     return [measure::read_table $table]
 }
 
-# hold elements on IN, VB1, VB2 and IN2, open during the transient; the sources on IN
-# carry the .ac stimulus, and a pulse and a sine that a later run can alter
+# hold elements on IN, VB1, VB2 and IN2, open during the transient; the source on IN
+# carries the .ac stimulus and a pulse that a later step run can alter
 proc frame::holds {} {
     variable held
     variable henry
     set lines {}
     foreach node $held {
+        set stimulus [expr {$node eq "in" ? " ac 1 pulse(0 0 0 1n 1n 1 2)" : ""}]
         lappend lines "RHOLD_$node $node hold_v_$node 1e30"
         lappend lines "RDC_$node $node hold_l_$node 1e30"
         lappend lines "LDC_$node hold_l_$node hold_v_$node $henry"
-        if {$node eq "in"} {
-            lappend lines "VHOLD_in hold_v_in hold_s_in 0 ac 1 pulse(0 0 0 1n 1n 1 2)"
-            lappend lines "VSINE_in hold_s_in 0 0 sin(0 0 1k 0 0 0)"
-        } else {
-            lappend lines "VHOLD_$node hold_v_$node 0 0"
-        }
+        lappend lines "VHOLD_$node hold_v_$node 0 0$stimulus"
     }
     return $lines
 }

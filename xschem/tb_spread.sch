@@ -93,9 +93,7 @@ C {lab_pin.sym} 580 400 0 1 {name=l61 sig_type=std_logic lab=hold_l_in}
 C {ind.sym} 580 450 0 0 {name=LDC_in value=1e13 m=1}
 C {lab_pin.sym} 500 500 0 0 {name=l62 sig_type=std_logic lab=hold_v_in}
 C {vsource.sym} 500 550 0 0 {name=VHOLD_in value="0 ac 1 pulse(0 0 0 1n 1n 1 2)" savecurrent=false}
-C {lab_pin.sym} 500 600 0 0 {name=l63 sig_type=std_logic lab=hold_s_in}
-C {vsource.sym} 500 630 0 0 {name=VSINE_in value="0 sin(0 0 1k 0 0 0)" savecurrent=false}
-C {gnd.sym} 500 660 0 0 {name=l64 lab=0}
+C {gnd.sym} 500 600 0 0 {name=l63 lab=0}
 N 750 300 830 300 {}
 N 750 300 750 320 {}
 N 830 300 830 320 {}

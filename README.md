@@ -10,7 +10,6 @@ make tables  # the 18 device tables in build/tables, one ngspice job per core (J
 make sizes   # sizes pixel_amp from design/pixel_amp.spec into build/pixel_amp.sizes, printing the report
 make predict # the prediction check of design/pixel_amp.sizes against ngspice
 make mc SAMPLES=200 CORNER=tt  # mismatch samples of the selfbias and ac benches at one corner, and their summary
-make ac-sine # the ac bench at tt on the last signoff run's extracted cell, with a sine reading beside gain_db
 make testbenches # netlists the xschem testbenches into build/testbenches, where ngspice runs them
 make test    # everything CI runs: clean build, tables, unit tests, testbenches, prediction check, signoff, then the pending list
 ```
