@@ -23,6 +23,13 @@ namespace eval frame {
         MLD2  pmos OUT2 VB2   VDD
     }
 
+    # elements that set each bias node once its loop slows or opens, and whose noise the
+    # node keeps at the freeze: the stage's shut-off diode and bias switch
+    variable freezers {
+        vb1 {MDIO1 nmos VB1 VB1 OUT1  MSW1 pmos VB1 PHI_C1_N VDD}
+        vb2 {MDIO2 pmos VB2 VB2 OUT2  MSW2 nmos VB2 PHI_C2 VSS}
+    }
+
     # the sizes file of the cell and the bench's bias lines
     variable sizes_path [file join $root design pixel_amp.sizes]
 
@@ -210,8 +217,14 @@ proc frame::base_net {net} {
 # each amplifier transistor's instances, found by drain, gate and source
 proc frame::find_amplifiers {cell} {
     variable amplifiers
+    return [frame::find_devices $cell $amplifiers]
+}
+
+# device -> instances for a table of device, type, drain, gate and source; drain and
+# source may be swapped, as extraction names them by position
+proc frame::find_devices {cell table} {
     set found [dict create]
-    foreach {device type drain gate source} $amplifiers {
+    foreach {device type drain gate source} $table {
         set matches {}
         foreach instance [dict get $cell devices] {
             lassign [dict get $instance nets] d g s
@@ -366,11 +379,20 @@ proc frame::freeze {modes {others {}} {at {}}} {
     return $lines
 }
 
-# the control line that closes one node's hold
+# the control lines that set both holds of one node, the one of the mode closed and the
+# other open, so that nothing of an earlier freeze carries over
 proc frame::close_hold {node mode} {
     variable ohm
-    set element [dict get {direct rhold dc rdc} $mode]
-    return [list "alter ${element}_$node resistance = [dict get $ohm $mode]"]
+    set elements [dict create direct rhold dc rdc]
+    set lines {}
+    dict for {each element} $elements {
+        set value 1e30
+        if {$each eq $mode} {
+            set value [dict get $ohm $each]
+        }
+        lappend lines "alter ${element}_$node resistance = $value"
+    }
+    return $lines
 }
 
 # times at which the kT/C draws are applied
@@ -383,9 +405,22 @@ proc frame::ktc_times {} {
         vb2 [expr {[dict get $edges c2_fall] + $ktc_settle}]]
 }
 
-# the rms kT/C noise of VB1 and VB2, each from a .noise at the frozen bias of the instant its
-# draw is applied, with every held node free above a fraction of a hertz
+# the .noise of VB1 and VB2, each at the frozen bias of the instant its draw is applied,
+# with every held node free above a fraction of a hertz; returns for each node its total,
+# the part of the elements that freeze it, and that part device by device
 proc frame::ktc_noise {folder cell} {
+    set deck [frame::ktc_deck $folder $cell]
+    set log [frame::ngspice $deck]
+    return [frame::ktc_parts $log [frame::find_freezers $cell] "see [file rootname $deck].out"]
+}
+
+# node -> device -> instances of the elements that freeze each node
+proc frame::find_freezers {cell} {
+    variable freezers
+    dict map {node table} $freezers {frame::find_devices $cell $table}
+}
+
+proc frame::ktc_deck {folder cell} {
     variable ktc_nodes
     variable noise_sweep
     set times [frame::ktc_times]
@@ -408,28 +443,102 @@ proc frame::ktc_noise {folder cell} {
     foreach node $ktc_nodes {
         lappend lines "setplot tran1"
         lappend lines {*}[frame::freeze [dict get $modes $node] {} [dict get $times $node]]
-        lappend lines "noise v($node) iktc_$node $noise_sweep"
+
+        # the last argument asks for the per-device summary, which ngspice names by the
+        # instance path; those names hold dots that its expressions cannot take, so the
+        # whole summary is printed between markers
+        lappend lines "noise v($node) iktc_$node $noise_sweep 1"
         incr plot 2
         lappend lines "setplot noise$plot"
-        lappend lines "echo \"ktc $node \$&onoise_total\""
+        lappend lines "echo \"ktc $node begin\""
+        lappend lines "print all"
+        lappend lines "echo \"ktc $node end\""
     }
     lappend lines ".endc"
     lappend lines ".end"
     frame::write $deck $lines
-    set log [frame::ngspice $deck]
+    return $deck
+}
+
+# each node's total, frozen part and per-device parts from the printed summaries; a
+# missing summary, device or value, or a line that is not a figure, is an error
+proc frame::ktc_parts {log found where} {
     set result [dict create]
-    foreach node $ktc_nodes {
-        if {![regexp -line "^ktc $node (\\S+)\\s*$" $log -> rms] || ![regexp $measure::number $rms]} {
-            error "frame: the kT/C noise run gave no rms for $node; see [file rootname $deck].out"
+    dict for {node devices} $found {
+        set text [frame::ktc_summary $log $node]
+        if {$text eq ""} {
+            error "frame: the kT/C noise run printed no summary for $node; $where"
         }
-        dict set result $node $rms
+        set figures [dict create]
+        foreach line [split $text \n] {
+            if {[string trim $line] eq ""} {
+                continue
+            }
+            if {![regexp {^(\S+) = (\S+)$} $line -> name value] || ![regexp $measure::number $value]} {
+                error "frame: a garbled line in the $node noise summary: $line; $where"
+            }
+            # the PSP summary names two flicker parts alike, so a name printed twice with
+            # two values is kept out, and fails only where it is read
+            if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
+                set value ""
+            }
+            dict set figures $name $value
+        }
+        if {![dict exists $figures onoise_total] || [dict get $figures onoise_total] eq ""} {
+            error "frame: the $node noise summary has no total; $where"
+        }
+        set parts [dict create]
+        set sum 0.0
+        dict for {device instances} $devices {
+            set type [frame::freezer_type $node $device]
+            set squares 0.0
+            foreach instance $instances {
+                set name onoise_total_n.xdut.$instance.nsg13_lv_$type
+                if {![dict exists $figures $name]} {
+                    error "frame: the $node noise summary has no part of $device ($instance); $where"
+                }
+                if {[dict get $figures $name] eq ""} {
+                    error "frame: the $node noise summary gives two values for $device ($instance); $where"
+                }
+                set squares [expr {$squares + [dict get $figures $name] ** 2}]
+            }
+            dict set parts $device [expr {sqrt($squares)}]
+            set sum [expr {$sum + $squares}]
+        }
+        dict set result $node [dict create total [expr {double([dict get $figures onoise_total])}] \
+            frozen [expr {sqrt($sum)}] parts $parts]
     }
     return $result
 }
 
-# one random source per bias node, holding a single draw over the frame, delivered at the
-# node's instant as a charge C_str times the draw into the node of every cell named; it is a
-# trrandom source because ngspice's trnoise draws anew on every run whatever the seed
+# the lines between one node's markers, or nothing; found by string search, because a
+# non-greedy regexp over the whole log takes seconds
+proc frame::ktc_summary {log node} {
+    set begin "\nktc $node begin\n"
+    set end "\nktc $node end\n"
+    set text \n$log\n
+    set first [string first $begin $text]
+    if {$first < 0} {
+        return ""
+    }
+    set from [expr {$first + [string length $begin]}]
+    set last [string first $end $text [expr {$from - 1}]]
+    if {$last < 0} {
+        return ""
+    }
+    return [string range $text $from $last]
+}
+
+proc frame::freezer_type {node device} {
+    variable freezers
+    set table [dict get $freezers $node]
+    return [lindex $table [expr {[lsearch -exact $table $device] + 1}]]
+}
+
+# one random source per bias node, holding a single draw of its frozen part over the frame,
+# delivered at the node's instant as a charge C_str times the draw into the node of every
+# cell named; it is a trrandom source because ngspice's trnoise draws anew on every run
+# whatever the seed
 proc frame::ktc_draw {rms {suffixes {""}}} {
     variable ktc_nodes
     variable ktc_width
@@ -439,7 +548,7 @@ proc frame::ktc_draw {rms {suffixes {""}}} {
     foreach node $ktc_nodes {
         set at [dict get $times $node]
         set edge 1e-9
-        lappend lines "VKTC_$node ktc_$node 0 trrandom(2 1 0 [dict get $rms $node] 0)"
+        lappend lines "VKTC_$node ktc_$node 0 trrandom(2 1 0 [dict get $rms $node frozen] 0)"
         lappend lines "VKTCW_$node ktc_window_$node 0 pwl(0 0 $at 0 [expr {$at + $edge}] 1\
             [expr {$at + $ktc_width}] 1 [expr {$at + $ktc_width + $edge}] 0)"
         foreach suffix $suffixes {
@@ -456,7 +565,7 @@ proc frame::ktc_vectors {} {
     return [concat [lmap node $ktc_nodes {string cat v($node)}] [lmap node $ktc_nodes {string cat v(ktc_$node)}]]
 }
 
-# each drawn value as delivered, the step it put on its node, and the rms it was drawn with
+# each drawn value as delivered, the step it put on its node, and the rms of the node
 proc frame::ktc_figures {rms data} {
     variable ktc_width
     set times [measure::column $data time]
@@ -465,7 +574,15 @@ proc frame::ktc_figures {rms data} {
         set step [frame::ktc_step $times [measure::column $data v($node)] $at]
         frame::figure ktc_${node}_uv [expr {$drawn * 1e6}]
         frame::figure ktc_${node}_step_uv [expr {$step * 1e6}]
-        frame::figure ${node}_noise_uv [expr {[dict get $rms $node] * 1e6}]
+    }
+    frame::ktc_rms_figures $rms
+}
+
+# the .noise total of each bias node and the frozen part that its draw is sized from
+proc frame::ktc_rms_figures {rms} {
+    dict for {node sizes} $rms {
+        frame::figure ${node}_noise_uv [expr {[dict get $sizes total] * 1e6}]
+        frame::figure ktc_${node}_rms_uv [expr {[dict get $sizes frozen] * 1e6}]
     }
 }
 
@@ -516,12 +633,15 @@ proc frame::write {path lines} {
     close $channel
 }
 
-# ngspice in batch; any error line voids the run
+# ngspice in batch; any error line in either stream voids the run. The streams go to two
+# files, because stderr notes written into one file can land inside a printed line.
 proc frame::ngspice {deck} {
     set log [file rootname $deck].out
-    if {[catch {exec ngspice -b $deck >& $log}]} {
-        error "frame: ngspice failed on $deck; see $log"
+    set errors [file rootname $deck].err
+    if {[catch {exec ngspice -b $deck > $log 2> $errors}]} {
+        error "frame: ngspice failed on $deck; see $log and $errors"
     }
+    spice::check_log $errors
     return [spice::check_log $log]
 }
 

@@ -169,9 +169,7 @@ proc noise::run {} {
     frame::figure in_gross_fa [expr {$gross * 1e15}]
     frame::figure in_net_fa [expr {$net * 1e15}]
     frame::figure in_shot_e [expr {sqrt($gross * $spacing / $electron)}]
-    foreach node {vb1 vb2} {
-        frame::figure ${node}_noise_uv [expr {[dict get $rms $node] * 1e6}]
-    }
+    frame::ktc_rms_figures $rms
 
     # the operating point that a reading of eq. 5 needs, with the stage 2 output
     # conductance of the cascode seen from OUT2

@@ -246,7 +246,7 @@ proc spread::run {} {
     frame::figure gain_held_mean_db [dict get $open mean_db]
     foreach node {vb1 vb2} {
         frame::figure ktc_${node}_ratio [spread::draw_ratio [spread::collect $outcomes ktc_${node}_uv $samples] \
-            [spread::collect $outcomes ${node}_noise_uv $samples] $samples]
+            [spread::collect $outcomes ktc_${node}_rms_uv $samples] $samples]
     }
     dict for {sample decibels} $gains {
         puts [format "sample %d gain %.6g dB held %.6g dB" $sample $decibels [dict get $held $sample]]

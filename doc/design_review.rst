@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18, 19, 25 and 26 from the project's own runs, findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes), and findings 27 to 31 from the review of the plan's revised section on self-bias settling and hold, as recorded in the plan's design review. That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
+The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18, 19, 25 and 26 from the project's own runs, findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes), and findings 27 to 31 from the review of the plan's revised section on self-bias settling and hold. That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Findings 32 to 35 come from measuring the landed benches on a fresh clone and on scratch copies of the cell. Findings 36 to 40 come from one fresh reviewer of the revised kT/C draw, gain spread and column_mux, who was given the specification, the plan, the plan's design review and the landed design notes, and who worked by reading and by short ngspice runs of single devices, a transmission-gate pair and stage 2 alone. Findings 27 to 40 are recorded in the plan's design review, "Design review of the architecture", in its sections "Review of the revised self-bias section", "Findings from measuring the landed benches" and "Review of the revised kT/C draw, gain spread and column_mux". Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,48 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
      - major
      - VB1 and VB2 are held for the operating point only, so gain_db is read with the loops in place, and gain_held_db is printed beside it. On the extracted cell gain_db is 22 dB to 37 dB against 59 dB to 61 dB held, so the gain row is on signoff/pending for the selfbias study. A 3 kHz sine transient agreed with gain_db within 0.02 dB at tt. The shipping rule of the plan is the selfbias study's to apply.
      - ac bench, gain_db and gain_held_db; runs/ac_sine.md; spread bench
+   * - 32
+     - The VB1 run of the kT/C .noise holds VB2 and IN2 through 1 Ohm, and the VB2 run lifted neither hold. At tt the 4.07 uV read on VB2 was the thermal noise of that 1 Ohm alone, not the noise of the node.
+     - major
+     - frame::close_hold sets both holds of a node, the one of the mode closed and the other open, so each .noise of the kT/C step sets every hold of every node.
+     - ktc-deck-no-carry-over in tests/frame.test, on the written kT/C deck
+   * - 33
+     - The VB1 draw was sized from the node's total .noise, 267 uV at tt, nearly all of it MIN1 noise that the loop tracks. The draw moved OUT1 by about 9 mV rms, and three tt samples fell under the saturation margin (least 0.008 V).
+     - major
+     - Each draw is the quadrature sum of the per-device .noise parts of the node's shut-off diode and bias switch (MDIO1 and MSW1 on VB1, MDIO2 and MSW2 on VB2), found in the netlist by their nets and read from ngspice's per-device summary. Each bench prints the totals as vb1_noise_uv and vb2_noise_uv and the frozen parts as ktc_vb1_rms_uv and ktc_vb2_rms_uv. At tt on the schematic the frozen part is 13.5 uV on VB1 (MDIO1 13.5 uV, MSW1 1.0 uV, total 267.6 uV) and 36.4 uV on VB2 (MDIO2 22.0 uV, MSW2 29.0 uV, total 478.6 uV).
+     - bench figures vb1_noise_uv, vb2_noise_uv, ktc_vb1_rms_uv and ktc_vb2_rms_uv; spread bench, ktc_vb1_draw and ktc_vb2_draw against the frozen part; ktc-parts-* in tests/frame.test; runs/ktc_check.md
+   * - 34
+     - With the draw of finding 33 and VB1 and VB2 held, 40 tt samples still spread 31 % in gain (60.2 dB to 62.8 dB). Stage 1 spreads 6.9 % and stage 2 33 %, with MLD2 only 0.18 um long.
+     - major
+     - A mismatch step in the sizer is to predict each stage's gain spread from the kit's mismatch data at the operating point, so that the sizes meet the row with margin. Not built, and left to a later issue.
+     - not yet
+   * - 35
+     - At 40 random off-grid points, the lookup gives gm/ID, ID/W and vdsat within 5.4 % of fresh .op runs, but gm/gds is more than 10 % off at 8 of them. The worst points are +63 % near the saturation edge and -16 % in plain saturation (NMOS at ss 27 °C, L 6.74 um, VGS 0.57 V, VDS 0.379 V).
+     - minor
+     - gm/gds is to be interpolated in a form that follows the device, and the lookup scored on random points in and near saturation. Not built, and left to a later issue.
+     - not yet
+   * - 36
+     - A select puts BUS's old level on OUT2, and MDIO2 rectifies an upward step into VB2. With BUS 200 mV above OUT2's rest at tt, OUT2 is 144 mV low 5 us after the select and still 15 mV low at 60 us. A 100 mV step moves 200 fC, 100 times the 2 fC injection target.
+     - major
+     - BUS is to be precharged to VSS in a break-before-make gap before every select, so a select only steps OUT2 down, and the read time after a select is to be stated. Not built, because column_mux is not built.
+     - not yet
+   * - 37
+     - The planned spread step would predict the gain with VB1 and VB2 held, while the row reads it with the loops in place. The loop corners (near 18 kHz in stage 1 and 8 kHz in stage 2) lie above 3 kHz, so each stage's gain there follows its diode current, and MSW2's off current alone moves stage 2 gain by about 16 % per sigma.
+     - major
+     - The step is to predict the row's own figure for the configuration that ships, from the spread of the diode current and the loop corner, and to print the held spread beside it. Not built.
+     - not yet
+   * - 38
+     - A 5 kOhm on-resistance target needs 3.4 um per device at the locked corners and 36 um at the ss -40 °C crossing, which injects 12 fC to 25 fC at 0.2 V. The pixel does not need it, because its own 1/go2 of about 355 kOhm sets the settling of the 2 pF line.
+     - major
+     - The target becomes a tenth of 1/go2, about 35 kOhm, at every corner and crossing over the OUT2 range (about 0.45 V to 1.06 V, widened by 50 mV). Not built, because column_mux is not built.
+     - not yet
+   * - 39
+     - Once VB1 is frozen, its gate current (4.25 pA at tt, 3.3 pA at ss 125 °C, 6.32 pA at ff -40 °C) is a random walk with no gross budget. Over 100 us it gives 1.9 e to 2.8 e at the input, nearly the whole 3 e row at ff -40 °C.
+     - minor (stretch row)
+     - VB1 and VB2 are to get gross budgets beside their net ones, with the 3 e row shared, about 1 e for VB1 and about 12 fA gross at IN. Not built.
+     - not yet
+   * - 40
+     - The hand value of the frozen draw, sqrt(n kT / (2 C_str (1 + A))), came to about 9 uV because A was taken near 100, the gain from IN to OUT1. The loop closes through the load, so A is the gain from VB1 to OUT1, about 32, which gives about 15 uV.
+     - minor
+     - The hand check of the frozen draw takes A as the gain from VB1 to OUT1 with the loop in place, 31.3 at tt on the schematic, and gives 14.6 uV against 13.5 uV from the bench. With VB1 held directly the same point reads 155, which would halve the hand value, so the gain is read with a current into VB1.
+     - benches/ktc_check.tcl, tests/ktc_check.test; runs/ktc_check.md

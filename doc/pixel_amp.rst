@@ -248,9 +248,12 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
    * - noise
      - gm_min1_us, gm_mld1_us, go2_us
      - the operating point that eq. 5 needs, go2 being MLD2's gds plus MCAS2's gds times MIN2's gds over MCAS2's gm
-   * - every transient bench
+   * - every transient bench, noise
      - vb1_noise_uv, vb2_noise_uv
      - rms noise of VB1 and VB2 from .noise at the frozen bias of the instant of each draw, IN held and the diode loop in place
+   * - every transient bench, noise
+     - ktc_vb1_rms_uv, ktc_vb2_rms_uv
+     - the frozen part of that noise, from the shut-off diode and bias switch of the node, which the draw is sized from
    * - every transient bench
      - ktc_vb1_uv, ktc_vb2_uv, ktc_vb1_step_uv, ktc_vb2_step_uv
      - the kT/C value drawn for the run, and the step it put on its node, less the node's own slope over the 200 ns before
@@ -281,7 +284,30 @@ The spread bench runs the ac bench as a child process for each of 40 mismatch sa
 
 The noise bench runs the self-bias transient, holds IN, VB1, VB2 and IN2 for the operating point only and runs .noise from 1 Hz to 1 GHz, so IN floats at the noise frequencies and the shot noise of the gate current into it counts (design review 27). The output density is weighted by 4 sin^2(pi f T) for two samples T = 100 us apart and integrated exactly over each interval of the sweep, on a density taken as linear between points. The weighting was tested against white noise through one pole, whose two-sample variance is pi S0 fc (1 - exp(-2 pi fc T)), and against the shot noise of 14 fA on a node, which gives sqrt(I T / q) = 2.96 e (tests/noise.test). The electrons are the OUT2 rms over the greatest charge gain of the sweep. With VB1 and VB2 held the bench gives 39.5 e at tt, against 31.0 e from the white term of eq. 5 and the q I tau term of 1.53 pA into IN, evaluated at the simulated operating point (runs/noise_check.md). The rest is flicker noise, which eq. 5 leaves out.
 
-Every transient bench applies a frozen kT/C draw to VB1 and VB2. A separate ngspice run takes the self-bias transient to 2 us after PHI_C2 falls and runs .noise on VB1 at the frozen bias 200 ns before PHI_C2 rises, and on VB2 at the end of its 2 us settling window, with IN held and the diode loops in place. The main deck then holds one Gaussian draw of that rms for each node from a trrandom source seeded by the sample's seed, and delivers C_str times the draw as a charge in 20 ns at that instant, after the node's discharge (design review 16). The charge bench's three cells share one draw. trnoise, which the specification names, draws a new value on every ngspice run whatever the seed, so it cannot give a fixed seed per sample, and this stays on signoff/pending. Over the 40 selfbias samples at tt the drawn values have 0.92 and 1.07 times the .noise rms at VB1 and VB2, and the step on VB1 is about 0.85 of the draw, because VB1 carries the gate and Miller capacitance of MLD1 beside C_str. The spread bench holds the same ratio for its own 40 samples. VB1's .noise is 267 uV at tt, 2.5 times kT/C on 350 fF (109 uV at 300 K, eq. 1), because while the loop acts VB1 follows the gate-referred noise of MLD1 and MIN1, flicker included, which the reset term leaves out.
+Every transient bench applies a frozen kT/C draw to VB1 and VB2. A separate ngspice run takes the self-bias transient to 2 us after PHI_C2 falls and runs .noise on VB1 at the frozen bias 200 ns before PHI_C2 rises, and on VB2 at the end of its 2 us settling window, with IN held and the diode loops in place. Each .noise sets both holds of every node (frame::close_hold), so that the direct holds of the VB1 run do not stay on VB2 and IN2 for the VB2 run (design review 32). The main deck then holds one Gaussian draw for each node from a trrandom source seeded by the sample's seed, and delivers C_str times the draw as a charge in 20 ns at that instant, after the node's discharge (design review 16). The charge bench's three cells share one draw. trnoise, which the specification names, draws a new value on every ngspice run whatever the seed, so it cannot give a fixed seed per sample, and this stays on signoff/pending.
+
+The draw is sized from the part of the node's noise that freezes, not from its total (design review 33). While the diode loop acts, VB1 follows the noise of MIN1 and MLD1 at low frequency, and at the freeze the loop holds OUT1 at its balance, so that part is not stored. What is stored is the noise of the elements that set the node once the loop slows or opens, the shut-off diode and the bias switch. Each .noise asks ngspice for its per-device summary, and the bench takes the parts of MDIO1 and MSW1 on VB1, and of MDIO2 and MSW2 on VB2, found in the netlist by their nets, and adds them in quadrature. A device with several instances in the extracted netlist adds its instances the same way. A missing summary, device or value, or a summary line that is not a figure, fails the bench. Both streams of ngspice are kept in separate files (.out and .err), because a note on stderr can otherwise land inside a printed summary line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node, tt on the schematic
+     - Total
+     - Diode
+     - Switch
+     - Frozen part, drawn
+   * - VB1
+     - 267.6 uV (MIN1 263.5 uV)
+     - MDIO1 13.50 uV
+     - MSW1 1.00 uV
+     - 13.53 uV
+   * - VB2
+     - 478.6 uV
+     - MDIO2 22.03 uV
+     - MSW2 29.02 uV
+     - 36.44 uV
+
+The frozen part of VB1 was compared with sqrt(n kT / (2 C_str (1 + A))), with n = I_D / (g_m kT/q) = 1.159 from MDIO1's operating point at the freeze and A = 31.3, the gain from VB1 to OUT1 with the loop in place. This gives 14.57 uV against 13.53 uV from the bench, a ratio of 0.93 (benches/ktc_check.tcl, held within 25 % by tests/ktc_check.test, record in runs/ktc_check.md). A read with VB1 held directly gives a higher gain, because the diode no longer closes the loop through the node and IN's ac source reaches OUT1 as well, so it is not the A of the loop. The node's total equals the quadrature sum of every device's and resistor's part of the summary within 0.001 % on both nodes. MDIO1's part is 11.1 uV of channel noise, 7.0 uV of gate shot noise and 3.0 uV of flicker noise, and the hand value counts the channel noise only.
 
 Testbenches
 -----------
@@ -317,18 +343,39 @@ Three code blocks complete a testbench. MODELS loads the kit's tt sections of co
      - tb_ac with the kit's mismatch sections, one sample for the seed in SETUP
      - as tb_ac
 
-The ktc figures are ktc_vb1_uv, ktc_vb1_step_uv, vb1_noise_uv and the same three for VB2. The control section computes the two-sample weighting of the noise bench, the settling crossing and the 3 dB corners itself, so a testbench needs no Tcl step after ngspice. The corners are interpolated linearly in frequency where the bench interpolates in log frequency, which moves them by less than 0.2 %.
+The ktc figures are ktc_vb1_uv, ktc_vb1_step_uv, vb1_noise_uv, ktc_vb1_rms_uv and the same four for VB2. The control section computes the two-sample weighting of the noise bench, the settling crossing and the 3 dB corners itself, so a testbench needs no Tcl step after ngspice. The corners are interpolated linearly in frequency where the bench interpolates in log frequency, which moves them by less than 0.2 %.
 
 A few bench outputs have no counterpart. The charge bench's couplings c_in_out2_af, c_in_out1_af and c_in_n2_af sum the capacitors of the extracted netlist, and the schematic has none. The text lines "worst device" and "smallest gain" are left out, since the device or reading behind the least figure can be seen from the figures beside it. The sine reading of ``make ac-sine`` is not in tb_ac.
 
-The rms of the kT/C draws, 267.621 uV on VB1 and 4.07137 uV on VB2, are the vb1_noise_uv and vb2_noise_uv that the noise bench printed at tt on the schematic, and the test ktc-rms-follows-noise-bench holds every testbench to a fresh run of frame::ktc_noise within 1 %. The bench computes them again for each corner and netlist. The draw comes from a trrandom source that repeats with .option seed, as in the benches.
+Each kT/C draw is sized from the frozen part of its node, the .noise of the stage's shut-off diode and bias switch (MDIO1 and MSW1 for VB1, MDIO2 and MSW2 for VB2), and the node's whole .noise is printed beside it. Both come from params in SETUP that hold what the noise bench printed at tt on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Param
+     - Printed as
+     - Value
+   * - vb1_noise
+     - vb1_noise_uv
+     - 267.626 uV
+   * - ktc_vb1_rms
+     - ktc_vb1_rms_uv
+     - 13.5327 uV
+   * - vb2_noise
+     - vb2_noise_uv
+     - 478.555 uV
+   * - ktc_vb2_rms
+     - ktc_vb2_rms_uv
+     - 36.4356 uV
+
+The test ktc-rms-follows-noise-bench holds the totals of every testbench to the total, and its rms params to the frozen part, of a fresh run of frame::ktc_noise within 1 %. The bench computes them again for each corner and netlist. The draw comes from a trrandom source that repeats with .option seed, as in the benches.
 
 tb_spread draws the sample of .option seed in SETUP. signoff gives the samples of a row the seeds 1 to N, and with the same seed the ac bench on the schematic netlist draws the same sample, as the comparison at seed 1 shows. The extracted cell lists its devices in another order, so its sample of the same seed is a different draw.
 
 Comparison with the command benches
 -----------------------------------
 
-tests/testbench.test runs each netlisted testbench and its command bench at tt on build/pixel_amp.spice, each in its own folder under build/unit/testbench, and compares every figure that the testbench prints. Both sides run without a kT/C draw, the bench through a frame::ktc_noise that returns zero and the testbench with its rms params set to zero in the copy it runs. tb_spread is compared with the ac bench under a header of the kit's mismatch sections at seed 1. A figure that either side does not print, or prints as something other than a number, fails the test, and so does a bench figure that the testbench lacks unless it is one of the three couplings. A copy of tb_noise with CIN at 72 fF must fail the comparison, and does on input_noise_e, noise_gain_mv_per_e and six other figures. The file runs in about 20 s on one core.
+tests/testbench.test runs each netlisted testbench and its command bench at tt on build/pixel_amp.spice, each in its own folder under build/unit/testbench, and compares every figure that the testbench prints. Both sides run without a kT/C draw, the bench through a frame::ktc_noise that returns a zero total and frozen part for each node, and the testbench with vb1_noise, vb2_noise, ktc_vb1_rms and ktc_vb2_rms set to zero in the copy it runs. tb_spread is compared with the ac bench under a header of the kit's mismatch sections at seed 1. A figure that either side does not print, or prints as something other than a number, fails the test, and so does a bench figure that the testbench lacks unless it is one of the three couplings. A copy of tb_noise with CIN at 72 fF must fail the comparison, and does on input_noise_e, noise_gain_mv_per_e and eight other figures. The file runs in about 30 s on one core.
 
 .. list-table::
    :header-rows: 1

@@ -16,7 +16,7 @@ test read-ports {} -body {
 test read-continuation {} -body {
     set cell [frame::read_cell [case amp_flat.spice] pixel_amp]
     llength [dict get $cell devices]
-} -result 10
+} -result 12
 
 test read-no-cell {} -body {
     frame::read_cell [case amp_flat.spice] column_mux
@@ -56,6 +56,15 @@ test find-missing-load {} -body {
     frame::find_amplifiers [frame::read_cell [case amp_no_load.spice] pixel_amp]
 } -returnCodes error -result {frame: no nmos transistor with drain OUT1, gate VB1 and source VSS for MLD1}
 
+# diodes and bias switches by their nets
+test find-freezers {} -body {
+    frame::find_freezers [frame::read_cell [case amp_flat.spice] pixel_amp]
+} -result {vb1 {MDIO1 x4 MSW1 x10} vb2 {MDIO2 x8 MSW2 x11}}
+
+test find-freezers-missing-switch {} -body {
+    frame::find_freezers [frame::read_cell [case amp_no_switch.spice] pixel_amp]
+} -returnCodes error -result {frame: no pmos transistor with drain VB1, gate PHI_C1_N and source VDD for MSW1}
+
 # clock sequence
 test gap-at-limit {} -body {
     frame::check_gap
@@ -93,7 +102,11 @@ test freeze-missing-mode {} -body {
 
 test freeze-modes {} -body {
     lsearch -all -inline -glob [frame::freeze {in direct vb1 dc vb2 dc in2 dc}] {alter r*}
-} -result {{alter rhold_in resistance = 1} {alter rdc_vb1 resistance = 1e6} {alter rdc_vb2 resistance = 1e6} {alter rdc_in2 resistance = 1e6}}
+} -result {{alter rhold_in resistance = 1} {alter rdc_in resistance = 1e30} {alter rhold_vb1 resistance = 1e30} {alter rdc_vb1 resistance = 1e6} {alter rhold_vb2 resistance = 1e30} {alter rdc_vb2 resistance = 1e6} {alter rhold_in2 resistance = 1e30} {alter rdc_in2 resistance = 1e6}}
+
+test close-hold-direct-opens-dc {} -body {
+    frame::close_hold vb2 direct
+} -result {{alter rhold_vb2 resistance = 1} {alter rdc_vb2 resistance = 1e30}}
 
 test freeze-at-time {} -body {
     lindex [frame::freeze {in direct vb1 dc vb2 dc in2 dc} {} 5.8e-6] 1
@@ -108,13 +121,183 @@ test ktc-times {} -body {
     dict map {node t} [frame::ktc_times] {format %.2f [expr {$t * 1e6}]}
 } -result {vb1 5.80 vb2 8.50}
 
+set rms {vb1 {total 3e-4 frozen 1e-4 parts {}} vb2 {total 5e-4 frozen 2e-6 parts {}}}
+
 test ktc-draw-charge {} -body {
-    lsearch -inline -glob [frame::ktc_draw {vb1 1e-4 vb2 2e-6} {"" _50}] {BKTC_vb1_50 *}
+    lsearch -inline -glob [frame::ktc_draw $rms {"" _50}] {BKTC_vb1_50 *}
 } -match glob -result {BKTC_vb1_50 0 vb1_50*i = 1.750*e-5 * v(ktc_vb1) * v(ktc_window_vb1)}
 
-test ktc-draw-first-step {} -body {
-    lindex [frame::ktc_draw {vb1 1e-4 vb2 2e-6}] 0
-} -result {VKTC_vb1 ktc_vb1 0 trrandom(2 1 0 1e-4 0)}
+test ktc-draw-frozen-part {the draw is the frozen part, not the total} -body {
+    lsearch -all -inline -glob [frame::ktc_draw $rms] {VKTC_* trrandom*}
+} -result {{VKTC_vb1 ktc_vb1 0 trrandom(2 1 0 1e-4 0)} {VKTC_vb2 ktc_vb2 0 trrandom(2 1 0 2e-6 0)}}
+
+test ktc-rms-figures {} -body {
+    frame::ktc_rms_figures $rms
+} -output "vb1_noise_uv = 300\nktc_vb1_rms_uv = 100\nvb2_noise_uv = 500\nktc_vb2_rms_uv = 2\n"
+
+# the hold elements set since the last .noise, at each .noise of a deck
+proc hold_states {lines} {
+    set state [dict create]
+    set result [dict create]
+    foreach line $lines {
+        if {[regexp {^alter (rhold|rdc)_(\w+) resistance = (\S+)$} $line -> element node value]} {
+            dict set state $node $element $value
+        } elseif {[regexp {^noise v\((\w+)\)} $line -> node]} {
+            dict set result $node $state
+            set state [dict create]
+        }
+    }
+    return $result
+}
+
+# per run, the nodes whose two holds are not both set, and the nodes held directly
+proc hold_report {lines} {
+    set report {}
+    dict for {run state} [hold_states $lines] {
+        set unset {}
+        set direct {}
+        foreach node $frame::held {
+            if {![dict exists $state $node rhold] || ![dict exists $state $node rdc]} {
+                lappend unset $node
+            } elseif {[dict get $state $node rhold] < 1e3} {
+                lappend direct $node
+            }
+        }
+        lappend report $run [list unset $unset direct $direct]
+    }
+    return $report
+}
+
+proc ktc_deck_lines {} {
+    set place [file join $::root build unit frame ktc_deck]
+    file delete -force $place
+    file mkdir $place
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) [file join $place header.spice]
+    set ::env(SIGNOFF_NETLIST) [case amp_flat.spice]
+    try {
+        set deck [frame::ktc_deck $place [frame::read_cell [case amp_flat.spice] pixel_amp]]
+    } finally {
+        array unset ::env SIGNOFF_*
+        array set ::env $saved
+    }
+    return [split [spice::read_text $deck] \n]
+}
+
+test ktc-deck-no-carry-over {the VB2 run holds directly only IN, which the VB1 run also holds} -body {
+    hold_report [ktc_deck_lines]
+} -result {vb1 {unset {} direct {in vb2 in2}} vb2 {unset {} direct in}}
+
+test ktc-deck-carry-over-found {without the lines that open a hold, the VB1 holds carry over} -body {
+    set lines [lsearch -all -inline -not -glob [ktc_deck_lines] {alter * resistance = 1e30}]
+    set states [hold_states $lines]
+    set direct {}
+    foreach node $frame::held {
+        foreach run {vb1 vb2} {
+            if {[dict exists $states $run $node rhold]} {
+                set last($node) [dict get $states $run $node rhold]
+            }
+        }
+        if {[info exists last($node)] && $last($node) < 1e3} {
+            lappend direct $node
+        }
+    }
+    list [dict get [hold_report $lines] vb2] $direct
+} -result {{unset {in vb1 vb2 in2} direct {}} {in vb2 in2}}
+
+test ktc-deck-summary {each .noise asks for the per-device summary and prints it between markers} -body {
+    set lines [ktc_deck_lines]
+    list [lsearch -all -inline -glob $lines {noise v(*}] [llength [lsearch -all $lines {print all}]]
+} -result {{{noise v(vb1) iktc_vb1 dec 20 1 1e9 1} {noise v(vb2) iktc_vb2 dec 20 1 1e9 1}} 2}
+
+# ngspice's two streams
+proc with_fake_ngspice {name script} {
+    set saved $::env(PATH)
+    set ::env(PATH) [case $name]:$saved
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::env(PATH) $saved
+    }
+}
+
+test ngspice-error-on-stderr {an error line that only stderr carries voids the run} -setup {
+    set place [file join $::root build unit frame streams]
+    file delete -force $place
+    file mkdir $place
+    close [open [file join $place deck.spice] w]
+} -body {
+    with_fake_ngspice fake_ngspice_stderr {
+        frame::ngspice [file join $place deck.spice]
+    }
+} -returnCodes error -match glob -result {spice: ngspice reported: Error: no such vector onoise_total (see *deck.err)}
+
+test ngspice-error-on-stdout {} -setup {
+    set place [file join $::root build unit frame streams]
+    file delete -force $place
+    file mkdir $place
+    close [open [file join $place deck.spice] w]
+} -body {
+    with_fake_ngspice fake_ngspice_error {
+        frame::ngspice [file join $place deck.spice]
+    }
+} -returnCodes error -match glob -result {spice: ngspice reported: Error: unknown subckt: * (see *deck.out)}
+
+# frozen parts from a printed summary
+set freezers [frame::find_freezers [frame::read_cell [case amp_flat.spice] pixel_amp]]
+set summary [spice::read_text [case ktc_summary.txt]]
+
+proc parts {text {found {}}} {
+    if {$found eq ""} {
+        set found $::freezers
+    }
+    set result [frame::ktc_parts $text $found "see the case"]
+    dict map {node sizes} $result {
+        dict map {name value} $sizes {
+            if {$name eq "parts"} {
+                dict map {device part} $value {format %.4g $part}
+            } else {
+                format %.4g $value
+            }
+        }
+    }
+}
+
+test ktc-parts {} -body {
+    parts $summary
+} -result {vb1 {total 0.0002676 frozen 5e-05 parts {MDIO1 3e-05 MSW1 4e-05}} vb2 {total 0.0004786 frozen 2.236e-05 parts {MDIO2 2e-05 MSW2 1e-05}}}
+
+test ktc-parts-two-instances {the pieces of one device add in quadrature} -body {
+    regsub {(?n)^(onoise_total_n.xdut.x10.nsg13_lv_pmos = .*)$} $summary \
+        "\\1\nonoise_total_n.xdut.x12.nsg13_lv_pmos = 3.000000e-05" text
+    dict get [parts $text {vb1 {MDIO1 x4 MSW1 {x10 x12}}}] vb1
+} -result {total 0.0002676 frozen 5.831e-05 parts {MDIO1 3e-05 MSW1 5e-05}}
+
+test ktc-parts-missing-device {} -body {
+    regsub {(?n)^onoise_total_n.xdut.x11.nsg13_lv_nmos = .*\n} $summary {} text
+    parts $text
+} -returnCodes error -result {frame: the vb2 noise summary has no part of MSW2 (x11); see the case}
+
+test ktc-parts-garbled {} -body {
+    regsub {= 4.000000e-05} $summary {= 4.0e-05V} text
+    parts $text
+} -returnCodes error -result {frame: a garbled line in the vb1 noise summary: onoise_total_n.xdut.x10.nsg13_lv_pmos = 4.0e-05V; see the case}
+
+test ktc-parts-no-end {} -body {
+    regsub {(?n)^ktc vb2 end$} $summary {} text
+    parts $text
+} -returnCodes error -result {frame: the kT/C noise run printed no summary for vb2; see the case}
+
+test ktc-parts-no-total {} -body {
+    regsub {(?n)^onoise_total = 4.785552e-04\n} $summary {} text
+    parts $text
+} -returnCodes error -result {frame: the vb2 noise summary has no total; see the case}
+
+test ktc-parts-two-values {a device total printed twice with two values is refused} -body {
+    regsub {(?n)^(onoise_total_n.xdut.x8.nsg13_lv_pmos = .*)$} $summary \
+        "\\1\nonoise_total_n.xdut.x8.nsg13_lv_pmos = 9.000000e-05" text
+    parts $text
+} -returnCodes error -result {frame: the vb2 noise summary gives two values for MDIO2 (x8); see the case}
 
 # a ramp of 1 V/s with a 100 uV step in the draw window
 proc ramp_with_draw {step} {

@@ -17,10 +17,10 @@ proc case {name} {
 
 # the kT/C draw depends on the deck's random state, which may differ between the bench's
 # deck and the testbench's, so both sides run without a draw, the bench through this
-# ktc_noise and the testbench with its rms params set to zero
+# ktc_noise and the testbench with its totals and rms params set to zero
 rename frame::ktc_noise frame::ktc_noise_of_bench
 proc frame::ktc_noise {folder cell} {
-    return {vb1 0 vb2 0}
+    return {vb1 {total 0 frozen 0 parts {}} vb2 {total 0 frozen 0 parts {}}}
 }
 
 # allowed difference by unit, a share of the bench's value or the floor where that is larger,
@@ -182,6 +182,7 @@ proc read_deck {name} {
 proc testbench_run {label name changes} {
     global folder
     set deck [read_deck $name]
+    lappend changes {(?n)^(\.param vb1_noise=)\S+ (vb2_noise=)\S+$} {\10 \20}
     lappend changes {(?n)^(\.param ktc_vb1_rms=)\S+ (ktc_vb2_rms=)\S+$} {\10 \20}
     foreach {pattern replacement} $changes {
         if {[regsub -all $pattern $deck $replacement deck] != 1} {
@@ -292,7 +293,50 @@ test params-follow-frame {clock sequence, kT/C window and C_str} -body {
     set off
 } -result {}
 
-test ktc-rms-follows-noise-bench {the rms params are the noise bench's at tt on the schematic} -body {
+# the node totals against the noise bench's totals, and the rms params of the draws against
+# its frozen parts, each within 1 %
+proc ktc_params_off {name params rms} {
+    set off {}
+    foreach node {vb1 vb2} {
+        foreach {param part} [list ${node}_noise total ktc_${node}_rms frozen] {
+            if {![dict exists $params $param]} {
+                error "testbench: tb_$name has no $param"
+            }
+            set value [frame::farads [dict get $params $param]]
+            if {$value eq ""} {
+                error "testbench: tb_$name gives $param as '[dict get $params $param]', not a number"
+            }
+            set expected [dict get $rms $node $part]
+            if {abs($value - $expected) > 0.01 * $expected} {
+                lappend off "tb_$name $param $value, the noise bench $expected"
+            }
+        }
+    }
+    return $off
+}
+
+set ktc_example {vb1 {total 100e-6 frozen 10e-6 parts {}} vb2 {total 400e-6 frozen 40e-6 parts {}}}
+
+test ktc-params-inside {} -body {
+    ktc_params_off selfbias {vb1_noise 100.99u vb2_noise 396.04u ktc_vb1_rms 9.901u ktc_vb2_rms 40.396u} \
+        $ktc_example
+} -result {}
+
+test ktc-params-just-past {a total just above and a frozen part just below} -body {
+    set off [ktc_params_off selfbias {vb1_noise 101.01u vb2_noise 400u ktc_vb1_rms 10u ktc_vb2_rms 39.596u} \
+        $ktc_example]
+    lmap line $off {lindex $line 1}
+} -result {vb1_noise ktc_vb2_rms}
+
+test ktc-params-missing {} -body {
+    ktc_params_off ac {vb1_noise 100u vb2_noise 400u ktc_vb1_rms 10u} $ktc_example
+} -returnCodes error -result {testbench: tb_ac has no ktc_vb2_rms}
+
+test ktc-params-garbled {} -body {
+    ktc_params_off ac {vb1_noise 100u vb2_noise 4o0u ktc_vb1_rms 10u ktc_vb2_rms 40u} $ktc_example
+} -returnCodes error -result {testbench: tb_ac gives vb2_noise as '4o0u', not a number}
+
+test ktc-rms-follows-noise-bench {the totals and rms params are the noise bench's at tt on the schematic} -body {
     set netlist [file join $root build pixel_amp.spice]
     set place [file join $folder ktc_noise]
     file delete -force $place
@@ -300,13 +344,7 @@ test ktc-rms-follows-noise-bench {the rms params are the noise bench's at tt on 
     set rms [frame::in_folder $place {frame::ktc_noise_of_bench $place [frame::read_cell $netlist pixel_amp]}]
     set off {}
     foreach name {selfbias ac charge noise supply spread} {
-        set params [deck_params [read_deck $name]]
-        foreach node {vb1 vb2} {
-            set value [frame::farads [dict get $params ktc_${node}_rms]]
-            if {abs($value - [dict get $rms $node]) > 0.01 * [dict get $rms $node]} {
-                lappend off "tb_$name ktc_${node}_rms $value, the noise bench [dict get $rms $node]"
-            }
-        }
+        lappend off {*}[ktc_params_off $name [deck_params [read_deck $name]] $rms]
     }
     set off
 } -result {}

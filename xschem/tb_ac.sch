@@ -156,10 +156,13 @@ C {code_shown.sym} -1100 850 0 0 {name=SETUP only_toplevel=false value="
 .param t_c1_release=\{t_c1+t_pulse\} t_c2=\{t_c1_release+t_gap\} t_c2_fall=\{t_c2+t_pulse\} t_end=\{t_c2_fall+t_frame\}
 * kT/C draws on VB1 and VB2
 .param t_ktc_vb1=\{t_c2-200n\} t_ktc_vb2=\{t_c2_fall+2u\} ktc_width=20n c_str=350f
-* vb1_noise_uv and vb2_noise_uv that the noise bench printed at tt, 27 C and 1.2 V on the schematic
-.param ktc_vb1_rms=267.621u ktc_vb2_rms=4.07137u
+* .noise totals of VB1 and VB2 that the noise bench printed at tt, 27 C and 1.2 V on the schematic
+.param vb1_noise=267.626u vb2_noise=478.555u
+* the parts of the shut-off diode and bias switch of each node, which the draws are sized from
+.param ktc_vb1_rms=13.5327u ktc_vb2_rms=36.4356u
 .csparam t_c1_release=\{t_c1_release\} t_c2=\{t_c2\} t_c2_fall=\{t_c2_fall\} t_end=\{t_end\}
 .csparam t_ktc_vb1=\{t_ktc_vb1\} t_ktc_vb2=\{t_ktc_vb2\} ktc_width=\{ktc_width\}
+.csparam vb1_noise=\{vb1_noise\} vb2_noise=\{vb2_noise\}
 .csparam ktc_vb1_rms=\{ktc_vb1_rms\} ktc_vb2_rms=\{ktc_vb2_rms\}
 "}
 C {code_shown.sym} 0 800 0 0 {name=CONTROL only_toplevel=false value="
@@ -179,7 +182,8 @@ meas tran vb1_before find about_vb1 at=$&before_vb1
 meas tran vb1_after find about_vb1 at=$&after_vb1
 let ktc_vb1_uv = drawn_vb1 * 1e6
 let ktc_vb1_step_uv = 1e6 * (vb1_after - vb1_before - (vb1_before - vb1_earlier) / (before_vb1 - earlier_vb1) * (after_vb1 - before_vb1))
-let vb1_noise_uv = ktc_vb1_rms * 1e6
+let vb1_noise_uv = vb1_noise * 1e6
+let ktc_vb1_rms_uv = ktc_vb1_rms * 1e6
 let at_vb2 = t_ktc_vb2 + ktc_width / 2
 let before_vb2 = t_ktc_vb2 - 10n
 let earlier_vb2 = before_vb2 - 200n
@@ -192,7 +196,8 @@ meas tran vb2_before find about_vb2 at=$&before_vb2
 meas tran vb2_after find about_vb2 at=$&after_vb2
 let ktc_vb2_uv = drawn_vb2 * 1e6
 let ktc_vb2_step_uv = 1e6 * (vb2_after - vb2_before - (vb2_before - vb2_earlier) / (before_vb2 - earlier_vb2) * (after_vb2 - before_vb2))
-let vb2_noise_uv = ktc_vb2_rms * 1e6
+let vb2_noise_uv = vb2_noise * 1e6
+let ktc_vb2_rms_uv = ktc_vb2_rms * 1e6
 * clocks stay at their frame-end levels, and each hold closes on its node's level
 let last = length(time) - 1
 let frame_in = v(in)[last]
@@ -293,8 +298,10 @@ setplot tran1
 echo \\"ktc_vb1_uv = $&ktc_vb1_uv\\"
 echo \\"ktc_vb1_step_uv = $&ktc_vb1_step_uv\\"
 echo \\"vb1_noise_uv = $&vb1_noise_uv\\"
+echo \\"ktc_vb1_rms_uv = $&ktc_vb1_rms_uv\\"
 echo \\"ktc_vb2_uv = $&ktc_vb2_uv\\"
 echo \\"ktc_vb2_step_uv = $&ktc_vb2_step_uv\\"
 echo \\"vb2_noise_uv = $&vb2_noise_uv\\"
+echo \\"ktc_vb2_rms_uv = $&ktc_vb2_rms_uv\\"
 .endc
 "}

@@ -159,10 +159,13 @@ C {code_shown.sym} -1100 850 0 0 {name=SETUP only_toplevel=false value="
 .param t_c1_release=\{t_c1+t_pulse\} t_c2=\{t_c1_release+t_gap\} t_c2_fall=\{t_c2+t_pulse\} t_end=\{t_c2_fall+t_frame\}
 * kT/C draws on VB1 and VB2
 .param t_ktc_vb1=\{t_c2-200n\} t_ktc_vb2=\{t_c2_fall+2u\} ktc_width=20n c_str=350f
-* vb1_noise_uv and vb2_noise_uv that the noise bench printed at tt, 27 C and 1.2 V on the schematic
-.param ktc_vb1_rms=267.621u ktc_vb2_rms=4.07137u
+* .noise totals of VB1 and VB2 that the noise bench printed at tt, 27 C and 1.2 V on the schematic
+.param vb1_noise=267.626u vb2_noise=478.555u
+* the parts of the shut-off diode and bias switch of each node, which the draws are sized from
+.param ktc_vb1_rms=13.5327u ktc_vb2_rms=36.4356u
 .csparam t_c1_release=\{t_c1_release\} t_c2=\{t_c2\} t_c2_fall=\{t_c2_fall\} t_end=\{t_end\}
 .csparam t_ktc_vb1=\{t_ktc_vb1\} t_ktc_vb2=\{t_ktc_vb2\} ktc_width=\{ktc_width\}
+.csparam vb1_noise=\{vb1_noise\} vb2_noise=\{vb2_noise\}
 .csparam ktc_vb1_rms=\{ktc_vb1_rms\} ktc_vb2_rms=\{ktc_vb2_rms\}
 "}
 C {code_shown.sym} 0 800 0 0 {name=CONTROL only_toplevel=false value="
@@ -254,8 +257,10 @@ let in_shot_e = op1.in_shot_e
 let gm_min1_us = op1.gm_min1_us
 let gm_mld1_us = op1.gm_mld1_us
 let go2_us = op1.go2_us
-let vb1_noise_uv = ktc_vb1_rms * 1e6
-let vb2_noise_uv = ktc_vb2_rms * 1e6
+let vb1_noise_uv = vb1_noise * 1e6
+let ktc_vb1_rms_uv = ktc_vb1_rms * 1e6
+let vb2_noise_uv = vb2_noise * 1e6
+let ktc_vb2_rms_uv = ktc_vb2_rms * 1e6
 echo \\"input_noise_e = $&input_noise_e\\"
 echo \\"input_noise_held_e = $&input_noise_held_e\\"
 echo \\"out2_noise_mv = $&out2_noise_mv\\"
@@ -269,6 +274,8 @@ echo \\"gm_min1_us = $&gm_min1_us\\"
 echo \\"gm_mld1_us = $&gm_mld1_us\\"
 echo \\"go2_us = $&go2_us\\"
 echo \\"vb1_noise_uv = $&vb1_noise_uv\\"
+echo \\"ktc_vb1_rms_uv = $&ktc_vb1_rms_uv\\"
 echo \\"vb2_noise_uv = $&vb2_noise_uv\\"
+echo \\"ktc_vb2_rms_uv = $&ktc_vb2_rms_uv\\"
 .endc
 "}

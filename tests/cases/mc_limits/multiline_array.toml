@@ -1,0 +1,12 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[spec]]
+name = "sat_margin"
+figure = "selfbias.sat_margin_v"
+min = 0.05
+unit = "V"
+corners = [
+    "tt",
+    "ss_hot",
+]
