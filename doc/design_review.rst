@@ -175,7 +175,7 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
    * - 33
      - The VB1 draw was sized from the node's total .noise, 267 uV at tt, nearly all of it MIN1 noise that the loop tracks. The draw moved OUT1 by about 9 mV rms, and three tt samples fell under the saturation margin (least 0.008 V).
      - major
-     - Each draw is the quadrature sum of the per-device .noise parts of the node's shut-off diode and bias switch (MDIO1 and MSW1 on VB1, MDIO2 and MSW2 on VB2), found in the netlist by their nets and read from ngspice's per-device summary. Each bench prints the totals as vb1_noise_uv and vb2_noise_uv and the frozen parts as ktc_vb1_rms_uv and ktc_vb2_rms_uv. At tt on the schematic the frozen part is 13.5 uV on VB1 (MDIO1 13.5 uV, MSW1 1.0 uV, total 267.6 uV) and 36.4 uV on VB2 (MDIO2 22.0 uV, MSW2 29.0 uV, total 478.6 uV).
+     - Each draw is the quadrature sum of the per-device .noise parts of the node's shut-off diode and bias switch (MDIO1 and MSW1 on VB1, MDIO2 and MSW2 on VB2), found in the netlist by their nets and read from ngspice's per-device summary. Each bench prints the totals as vb1_noise_uv and vb2_noise_uv and the frozen parts as ktc_vb1_rms_uv and ktc_vb2_rms_uv. At tt on the schematic the frozen part is 13.5 uV on VB1 (MDIO1 13.5 uV, MSW1 1.0 uV, total 267.6 uV) and 36.4 uV on VB2 (MDIO2 22.0 uV, MSW2 29.0 uV, total 478.6 uV). On the extracted cell every tt sample of the saturation row held at least 0.060 V in CI run ci24.
      - bench figures vb1_noise_uv, vb2_noise_uv, ktc_vb1_rms_uv and ktc_vb2_rms_uv; spread bench, ktc_vb1_draw and ktc_vb2_draw against the frozen part; ktc-parts-* in tests/frame.test; runs/ktc_check.md
    * - 34
      - With the draw of finding 33 and VB1 and VB2 held, 40 tt samples still spread 31 % in gain (60.2 dB to 62.8 dB). Stage 1 spreads 6.9 % and stage 2 33 %, with MLD2 only 0.18 um long.

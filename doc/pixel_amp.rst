@@ -309,6 +309,8 @@ The draw is sized from the part of the node's noise that freezes, not from its t
 
 The frozen part of VB1 was compared with sqrt(n kT / (2 C_str (1 + A))), with n = I_D / (g_m kT/q) = 1.159 from MDIO1's operating point at the freeze and A = 31.3, the gain from VB1 to OUT1 with the loop in place. This gives 14.57 uV against 13.53 uV from the bench, a ratio of 0.93 (benches/ktc_check.tcl, held within 25 % by tests/ktc_check.test, record in runs/ktc_check.md). A read with VB1 held directly gives a higher gain, because the diode no longer closes the loop through the node and IN's ac source reaches OUT1 as well, so it is not the A of the loop. The node's total equals the quadrature sum of every device's and resistor's part of the summary within 0.001 % on both nodes. MDIO1's part is 11.1 uV of channel noise, 7.0 uV of gate shot noise and 3.0 uV of flicker noise, and the hand value counts the channel noise only.
 
+The .noise runs from 1 Hz, so noise below the inverse of the time since the node was last driven is counted as frozen although it cannot have built up. Where the loop is slow this dominates. At ff_cold in CI run ci24 the frozen part of VB2 is 449 uV, of which MSW2 gives 449 uV (357 uV flicker, 226 uV channel and 151 uV gate shot noise), while MSW2 released VB2 only 2.5 us before the draw and the sizer gives VB2's loop a time constant of 171 us there. At ss_hot the total on VB2 is 1567 uV and the frozen part 37.5 uV. The saturation row held at ff_cold in every sample but one (sample 22, MIN1) with that draw. A lower limit tied to the time since the bias clock is not built.
+
 Testbenches
 -----------
 
@@ -430,7 +432,7 @@ None of the testbenches can serve signoff as a deck bench as it stands. SETUP se
 Extracted results
 -----------------
 
-The figures below are from CI run ci20 (runs/ci-time.md), on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of CI run ci18, before the gain was read with the loops in place and before the kT/C draw, are given in brackets.
+The figures below are from CI run ci24 (runs/ci-time.md), on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench, sized from the frozen part of each node. The supply current is from the 1.32 V runs, the rest at each corner's own supply. Earlier runs, with the draw sized from the node's total and the VB2 .noise taken through a 1 Ohm hold, are in the history of this file (CI run ci20).
 
 .. list-table::
    :header-rows: 1
@@ -441,79 +443,84 @@ The figures below are from CI run ci20 (runs/ci-time.md), on the Magic extractio
      - ff, 1.32 V, -40 °C
      - Row
    * - sat_margin_v
-     - 0.077 MIN1 (0.077)
-     - -0.014 MCAS2 (0.012)
-     - 0.061 MIN1 (0.061)
+     - 0.077 MIN1
+     - 0.012 MCAS2
+     - 0.061 MIN1
      - at least 0.05
    * - gain_db, diode loops in place
-     - 36.7
+     - 32.0
      - 21.9
-     - 24.4
+     - 21.6
      - at least 50
    * - gain_held_db
-     - 61.4 (61.1)
-     - 59.4 (59.4)
-     - 61.0 (60.9)
+     - 61.1
+     - 59.4
+     - 60.9
      - at least 50, the project's own row
    * - idd_ua at 1.32 V
-     - 8.75 (8.64)
-     - 9.66 (9.51)
-     - 7.55 (7.43)
+     - 8.65
+     - 9.52
+     - 7.44
      - at most 20
    * - settle_us
-     - 97.8 (96.0)
-     - 40.0 (38.2)
-     - 96.8 (92.6)
+     - 96.0
+     - 38.3
+     - 90.8
      - at most 2
    * - gain_mv_per_e
-     - 0.063 (0.032)
-     - 0.0029 (0.0029)
-     - 0.043 (0.014)
+     - 0.0328
+     - 0.00285
+     - 0.0104
      - at least 1
    * - input_noise_e, loops in place / held
-     - 19.9 / 39.5
-     - 19.5 / 37.3
-     - 16.2 / 49.0
+     - 19.1 / 39.6
+     - 19.5 / 37.2
+     - 15.6 / 49.0
      - at most 3, stretch
    * - in_gross_fa / in_shot_e
      - 1531 / 30.9
      - 659 / 20.3
      - 3255 / 45.1
      -
-   * - vb1_noise_uv / vb2_noise_uv
-     - 267 / 4.07
-     - 372 / 4.69
-     - 207 / 3.59
+   * - vb1_noise_uv / ktc_vb1_rms_uv
+     - 267 / 13.2
+     - 372 / 16.6
+     - 207 / 11.8
+     -
+   * - vb2_noise_uv / ktc_vb2_rms_uv
+     - 419 / 40.8
+     - 1567 / 37.5
+     - 495 / 449.3
      -
    * - ktc_vb1_uv / ktc_vb2_uv, the draw of seed 1
-     - 207 / -4.64
-     - 287 / -5.34
-     - 160 / -4.09
+     - 10.2 / -46.5
+     - 12.8 / -42.7
+     - 9.1 / -512.0
      -
    * - step_gain, VB held
-     - 1162
-     - 909
-     - 1049
+     - 1283
+     - 915
+     - 889
      -
    * - stage1_gain_db / stage2_gain_db, loops in place
-     - 24.0 / 14.0
-     - 24.8 / -1.7
-     - 17.0 / 8.9
+     - 24.0 / 9.3
+     - 24.8 / -1.6
+     - 17.0 / 6.0
      -
    * - stage1_held_db / stage2_held_db
-     - 39.6 / 23.1
-     - 40.2 / 20.4
-     - 38.8 / 23.7
+     - 39.6 / 22.8
+     - 40.2 / 20.5
+     - 38.8 / 23.6
      -
    * - f_low_hz / f3db_khz
-     - 2479 / 227
-     - 2382 / 257
-     - 2469 / 212
+     - 2492 / 232
+     - 2382 / 252
+     - 2458 / 211
      -
    * - charge gain 1 us after injection, first 50 e / next 50 e (mV/e)
-     - 3.33 / 3.22
-     - 2.63 / 2.55
-     - 3.04 / 3.49
+     - 3.27 / 3.44
+     - 2.59 / 2.63
+     - 2.97 / 3.42
      -
    * - out1_uv_per_e
      - 293
@@ -521,37 +528,37 @@ The figures below are from CI run ci20 (runs/ci-time.md), on the Magic extractio
      - 250
      -
    * - hold_us
-     - 18.4
-     - 12.6
-     - 8.5
+     - 17.9
+     - 11.6
+     - 8.4
      -
    * - out2_step_mv / out1_step_mv, 50 mV VDD step
-     - -572 / 730
-     - -651 / 481
-     - -741 / 927
+     - -623 / 730
+     - -680 / 481
+     - -804 / 927
      -
    * - out1_drift_mv
-     - 33.2
-     - 45.8
-     - 14.3
+     - 29.2
+     - 41.0
+     - 11.1
      -
    * - final_out1_v / final_out2_v
-     - 0.450 / 0.903
-     - 0.568 / 0.808
-     - 0.374 / 1.061
+     - 0.450 / 0.921
+     - 0.568 / 0.810
+     - 0.374 / 1.071
      -
 
-Over 40 mismatch samples at each corner the least saturation margin is -0.085 V (ss_hot, sample 3), and 44 of the 120 samples are under 50 mV: all 40 at ss_hot, where MCAS2 (21) and MLD2 (19) are the worst device, three at tt (least 0.008 V, sample 31) and one at ff_cold (0.049 V, MIN1). Before the kT/C draw every tt sample held at least 0.060 V. The supply row and the project's gain_held row are met at every corner. With the diode loops in place the gain row is missed at every corner, by 13 dB to 28 dB, and the gain at 3 kHz spreads 300 % over the 40 tt samples of the spread bench, against 42 % with VB held. The loops' high-pass corner lies close to the 3 kHz reading, so each sample's diode current at the frame end sets its gain. The cell is 27.72 um by 28.26 um.
+Over 40 mismatch samples at each corner the least saturation margin is -0.034 V (ss_hot, sample 16), and 41 of the 120 samples are under 50 mV: all 40 at ss_hot, where MCAS2 (23) and MLD2 (17) are the worst device, and one at ff_cold (0.049 V, sample 22, MIN1). Every tt sample holds at least 0.060 V (sample 26), as before the kT/C draw was added, where the draw from VB1's total put three tt samples under the row (CI run ci20). The supply row and the project's gain_held row are met at every corner. With the diode loops in place the gain row is missed at every corner, by 18 dB to 28 dB, and the gain at 3 kHz spreads 334 % over the 40 tt samples of the spread bench, against 31 % with VB held. The loops' high-pass corner lies close to the 3 kHz reading, so each sample's diode current at the frame end sets its gain. The cell is 27.72 um by 28.26 um.
 
-A held step still does not last. One microsecond after injection the charge gain is 2.55 mV/e to 3.49 mV/e, and 100 electrons stay inside the OUT2 swing, but by the frame end all but about 1 % of the step is gone, as with the earlier sizes: the stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back.
+A held step still does not last. One microsecond after injection the charge gain is 2.59 mV/e to 3.44 mV/e (CI run ci24), and 100 electrons stay inside the OUT2 swing, but by the frame end all but about 1 % of the step is gone, as with the earlier sizes: the stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back.
 
 The first layout of the sized cell put the two storage capacitors 0.6 um apart, and the extraction gave 1.39 fF from VB1 to VB2. When PHI_C2 rises, MSW2 pulls VB2 down by about 0.6 V, which kicked VB1 down by about 2.4 mV; VB1 reaches OUT1 at a gain of about 37, so OUT1 stood 88 mV high while the stage 2 clamp sampled it, and stage 2 was biased wrong for the whole frame (OUT2 at 0.98 V and a gain of 17 dB at tt). The extraction of the earlier sizes shows the same 89 mV jump. The plates now sit apart with a TopMetal1 VSS shield between them, and a VDD Metal2 strap separates the MSW1 drain from the VB2 wiring, which brings the coupling to 0.003 fF. VB1 still sees 0.18 fF from IN2, which steps by about 0.44 V when the clamp closes.
 
 A 50 mV rise of VDD during the frame drives OUT2 down by 0.57 V to 0.74 V, into its limits, for the reason given for the earlier sizes: MIN1's source follows VDD while C_in holds IN to ground. The supply of an array must stay quiet to well under a millivolt during a frame.
 
-The step reading lies within 0.7 dB of gain_held_db at the three corners (0.1 dB at tt), with the same sense. With the stage 1 gain of the ac bench (39.6 dB, or 96 at tt) and no extracted IN to OUT1 capacitance, eq. 3 gives C_eq = 44.6 fF / 96 = 0.465 fF, or 344 uV/e at OUT1, where 44.6 fF is C_in, 7.6 fF of MIN1 gate and 1.0 fF of extracted wiring at IN. The bench reads 293 uV/e 1 us after injection, 15 % less.
+The step reading lies within 1.9 dB of gain_held_db at the three corners in CI run ci24 (+1.1 dB at tt, -0.2 dB at ss_hot, -1.9 dB at ff_cold), against 0.7 dB in CI run ci23 before the draw was resized. It moves with small changes of the deck, so it is a rough second reading of gain_held_db and not a check of it. With the stage 1 gain of the ac bench (39.6 dB, or 96 at tt) and no extracted IN to OUT1 capacitance, eq. 3 gives C_eq = 44.6 fF / 96 = 0.465 fF, or 344 uV/e at OUT1, where 44.6 fF is C_in, 7.6 fF of MIN1 gate and 1.0 fF of extracted wiring at IN. The bench reads 293 uV/e 1 us after injection, 15 % less.
 
 Selfbias study
 --------------
 
-The study of the settling row is not run yet. The extracted runs show the hazard of design review 1: after PHI_C2, OUT1 keeps moving as MDIO1 discharges VB1, by 14 mV to 46 mV over the frame in the sized cell, IN2 follows, and OUT2 moves with it, so settle_us is 40 us to 98 us against a 2 us row. At ss 125 °C the same drift leaves MCAS2 or MLD2 under the 50 mV margin in every mismatch sample. IN floats after reset and moves 1.4 mV to 7.5 mV over the frame. The same discharge removes a held step within 8.5 us to 18.4 us, and its loop high-passes the gain read at 3 kHz, which is why the gain row is missed with the loops in place, so the settling and charge rows pull in opposite directions: a remedy that ends the drift sooner also removes a step sooner. The settling, saturation, charge, gain and spread rows stay on signoff/pending with these figures. No remedy has been tried yet, so none of the three attempts that an out-of-reach row needs is recorded.
+The study of the settling row is not run yet. The extracted runs show the hazard of design review 1: after PHI_C2, OUT1 keeps moving as MDIO1 discharges VB1, by 11 mV to 41 mV over the frame in the sized cell (CI run ci24), IN2 follows, and OUT2 moves with it, so settle_us is 38 us to 96 us against a 2 us row. At ss 125 °C the same drift leaves MCAS2 or MLD2 under the 50 mV margin in every mismatch sample. IN floats after reset and moves 1.4 mV to 7.5 mV over the frame. The same discharge removes a held step within 8.4 us to 17.9 us, and its loop high-passes the gain read at 3 kHz, which is why the gain row is missed with the loops in place, so the settling and charge rows pull in opposite directions: a remedy that ends the drift sooner also removes a step sooner. The settling, saturation, charge, gain and spread rows stay on signoff/pending with these figures. No remedy has been tried yet, so none of the three attempts that an out-of-reach row needs is recorded.

@@ -22,6 +22,7 @@ time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
 
 | run | cores | wall time | of which `make test` |
 |---|---|---|---|
+| ci24, commit "kT/C draw sized from the diode and bias switch of each node, ..." (23 Dec) | 2 (taskset -c 0,1) | 6 min 24 s | 381 s |
 | ci21, commit "Testbenches take the kT/C draw from trrandom as the benches do ..." (23 Dec) | 2 (taskset -c 0,1) | 11 min 24 s | 681 s |
 | ci20, commit "Spread bench checks the kT/C draws of its 40 samples ..." (23 Dec) | 2 (taskset -c 0,1) | 9 min 1 s | 538 s |
 | ci18, commit "Review fixes: the bias frame holds one hold and freeze ..." (23 Dec) | 2 (taskset -c 0,1) | 7 min 38 s | 455 s |
