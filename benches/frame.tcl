@@ -465,25 +465,7 @@ proc frame::ktc_deck {folder cell} {
 proc frame::ktc_parts {log found where} {
     set result [dict create]
     dict for {node devices} $found {
-        set text [frame::ktc_summary $log $node]
-        if {$text eq ""} {
-            error "frame: the kT/C noise run printed no summary for $node; $where"
-        }
-        set figures [dict create]
-        foreach line [split $text \n] {
-            if {[string trim $line] eq ""} {
-                continue
-            }
-            if {![regexp {^(\S+) = (\S+)$} $line -> name value] || ![regexp $measure::number $value]} {
-                error "frame: a garbled line in the $node noise summary: $line; $where"
-            }
-            # the PSP summary names two flicker parts alike, so a name printed twice with
-            # two values is kept out, and fails only where it is read
-            if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
-                set value ""
-            }
-            dict set figures $name $value
-        }
+        set figures [frame::ktc_summary_figures $log $node $where]
         if {![dict exists $figures onoise_total] || [dict get $figures onoise_total] eq ""} {
             error "frame: the $node noise summary has no total; $where"
         }
@@ -509,6 +491,32 @@ proc frame::ktc_parts {log found where} {
             frozen [expr {sqrt($sum)}] parts $parts]
     }
     return $result
+}
+
+# name -> value of one node's printed summary; a missing summary or a line that is not a
+# figure is an error
+proc frame::ktc_summary_figures {log node where} {
+    set text [frame::ktc_summary $log $node]
+    if {$text eq ""} {
+        error "frame: the kT/C noise run printed no summary for $node; $where"
+    }
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+) = (\S+)$} $line -> name value] || ![regexp $measure::number $value]} {
+            error "frame: a garbled line in the $node noise summary: $line; $where"
+        }
+
+        # the PSP summary names two flicker parts alike, so a name printed twice with two
+        # values is kept out, and fails only where it is read
+        if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
+            set value ""
+        }
+        dict set figures $name $value
+    }
+    return $figures
 }
 
 # the lines between one node's markers, or nothing; found by string search, because a

@@ -44,21 +44,17 @@ proc ktc_check::read {log name} {
 # the total against the quadrature sum of every device's part and every resistor's thermal
 # part of one printed summary
 proc ktc_check::quadrature {log node} {
-    set text [frame::ktc_summary $log $node]
-    if {$text eq ""} {
-        error "ktc_check: no $node summary"
-    }
     set total ""
     set sum 0.0
     set count 0
-    foreach line [split $text \n] {
-        if {![regexp {^(\S+) = (\S+)$} $line -> name value]} {
-            continue
-        }
+    dict for {name value} [frame::ktc_summary_figures $log $node "ktc_check"] {
         if {$name eq "onoise_total"} {
             set total $value
         } elseif {[regexp {^onoise_total_n\..*\.nsg13_lv_[np]mos$} $name]
                 || [regexp {^onoise_total_r\w+_thermal$} $name]} {
+            if {$value eq ""} {
+                error "ktc_check: the $node summary gives two values for $name"
+            }
             set sum [expr {$sum + $value ** 2}]
             incr count
         }

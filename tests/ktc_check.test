@@ -50,7 +50,12 @@ test quadrature-no-total {} -body {
 
 test quadrature-no-summary {} -body {
     ktc_check::quadrature "frame vb1 0.52\n" vb1
-} -returnCodes error -result {ktc_check: no vb1 summary}
+} -returnCodes error -result {frame: the kT/C noise run printed no summary for vb1; ktc_check}
+
+test quadrature-garbled {} -body {
+    regsub {= 2.000000e-05} $summary {= 2.0e-05V} text
+    ktc_check::quadrature $text vb2
+} -returnCodes error -result {frame: a garbled line in the vb2 noise summary: onoise_total_n.xdut.x8.nsg13_lv_pmos = 2.0e-05V; ktc_check}
 
 test read-check-line {} -body {
     ktc_check::read "check diode gm 3.47348E-09\ncheck gain 31.3\n" "diode gm"
