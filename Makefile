@@ -18,9 +18,44 @@ CORNERS := tt.-40 tt.27 tt.125 ss.-40 ss.27 ss.125 ff.-40 ff.27 ff.125
 TABLES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/tables/$(device).$(corner).tsv))
 SLICE := tests/cases/sg13_lv_nmos.tt.27.slice.tsv
 
-.PHONY: all tables slice sizes predict netlist testbenches layout signoff mc unit test clean pending
+.PHONY: all setup tables slice sizes predict netlist testbenches layout signoff mc unit test clean pending
 
-all: tables signoff
+all: setup .WAIT tables signoff
+
+# commands and their packages
+DEBIAN_TOOLS := tclsh:tcl patch:patch awk:mawk
+MACHINE_TOOLS := ngspice xschem magic netgen klayout signoff
+
+# the simulators, the kit and signoff come with the machine, so a missing one stops
+# the build instead of being installed
+setup:
+	@missing=; \
+	for pair in $(DEBIAN_TOOLS); do \
+	  command -v $${pair%%:*} >/dev/null || missing="$$missing $${pair#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  install="apt-get update && apt-get install -y$$missing"; \
+	  if ! command -v apt-get >/dev/null; then \
+	    echo "setup: missing Debian packages$$missing, and this machine has no apt-get"; exit 1; \
+	  elif [ "$$(id -u)" = 0 ]; then as=; \
+	  elif command -v sudo >/dev/null && sudo -n true 2>/dev/null; then as="sudo -n"; \
+	  else echo "setup: missing$$missing, as root run: $$install"; exit 1; fi; \
+	  echo "setup: installing$$missing"; \
+	  $$as env DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
+	  $$as env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends$$missing >/dev/null || \
+	    { echo "setup: apt-get failed, as root run: $$install"; exit 1; }; \
+	  for pair in $(DEBIAN_TOOLS); do \
+	    command -v $${pair%%:*} >/dev/null || { echo "setup: apt-get ran but $${pair%%:*} is still not on PATH"; exit 1; }; \
+	  done; \
+	fi; \
+	echo 'package require Tcl 8.6; package require tcltest' | tclsh >/dev/null 2>&1 || \
+	  { echo "setup: tclsh is not Tcl 8.6 with tcltest (Debian package tcl8.6)"; exit 1; }; \
+	lacking=; \
+	for tool in $(MACHINE_TOOLS); do command -v $$tool >/dev/null || lacking="$$lacking $$tool"; done; \
+	test -d $(PDK_ROOT)/$(PDK) || lacking="$$lacking $(PDK_ROOT)/$(PDK)"; \
+	if [ -n "$$lacking" ]; then \
+	  echo "setup: the machine does not provide$$lacking, which apt cannot install"; exit 1; \
+	fi
 
 tables: $(TABLES)
 
@@ -104,7 +139,7 @@ pending:
 	@cat signoff/pending
 
 # every step runs, the pending list is printed last, and any failure fails the target
-test: clean
+test: setup .WAIT clean
 	status=0; \
 	$(MAKE) unit || status=1; \
 	$(MAKE) testbenches || status=1; \

@@ -74,6 +74,8 @@ The reader refuses a missing column, a short row, a field that is not a plain nu
 
 The inverse lookup returns VGS for a wanted gm/ID at a given L, VDS and VSB. gm/ID is read at every grid VGS from 0.05 V up, the peak is found, and the VGS is interpolated on the falling branch from the peak to 1.32 V. Points below 0.05 V are left out, because the off-state leakage can put a false peak there. A gm/ID above the peak or below the value at 1.32 V fails with the reachable range.
 
+On the command line a bare number is taken in the unit of its key: L in um, the voltages in V and gm/ID in S/A. A value with a SPICE scale suffix (f, p, n, u, m or k, in either case) is SI, as in the spec file, so L=450n, L=0.45u and L=0.45 give exactly the same value. Note that M is milli and meg is not accepted. A value that is neither form fails with the key and the value. A device or corner with no table in the tables folder is refused with the devices, or the corners of that device, that the folder holds, and a folder with no tables at all is refused with a pointer to ``make tables``.
+
 The tables are drawn at a width of 5 um. At L = 0.5 um and a fixed VGS of 0.45 V a 0.5 um wide NMOS carries 27 % less current per micrometre than the table gives, but at the same gm/ID its ID/W stays within 6 % of the table, and so do widths of 0.15 um and 2 um (runs/tables.md). A width taken from ID/W at a wanted gm/ID is therefore much closer than one taken at a fixed VGS.
 
 Sizing

@@ -7,6 +7,27 @@ set folder [file join $root build unit cli]
 file delete -force $folder
 file mkdir $folder
 file copy [file join $root tests cases grid_table.tsv] [file join $folder sg13_lv_nmos.tt.27.tsv]
+file copy [file join $root tests cases grid_table.tsv] [file join $folder sg13_lv_nmos.ff.-40.tsv]
+
+# the same grid as a PMOS table
+set channel [open [file join $root tests cases grid_table.tsv]]
+set text [read $channel]
+close $channel
+set channel [open [file join $folder sg13_lv_pmos.tt.27.tsv] w]
+puts -nonewline $channel [string map {"# device: sg13_lv_nmos" "# device: sg13_lv_pmos"} $text]
+close $channel
+
+# folders with no tables and with a garbled one
+set empty [file join $folder empty]
+file mkdir $empty
+set channel [open [file join $empty notes.txt] w]
+puts $channel "no tables here"
+close $channel
+set garbled [file join $folder garbled]
+file mkdir $garbled
+set channel [open [file join $garbled sg13_lv_nmos.tt.27.tsv] w]
+puts $channel "L VGS VDS VSB"
+close $channel
 
 # output and exit status of one call
 proc call {args} {
@@ -30,9 +51,97 @@ test cli-outside {} -body {
     call lookup sg13_lv_nmos tt.27 vth L=0.13 VGS=0.4 VDS=0.2 VSB=0 --tables $folder
 } -result {1 {lookup: VGS=0.4 is outside the table, which covers 0 to 0.3}}
 
+test cli-suffix-micro {} -body {
+    list [call lookup sg13_lv_nmos tt.27 gm/ID L=0.5u VGS=0.1 VDS=0.1 VSB=0 --tables $folder] \
+        [call lookup sg13_lv_nmos tt.27 gm/ID L=0.5 VGS=0.1 VDS=0.1 VSB=0 --tables $folder] \
+        [call lookup sg13_lv_nmos tt.27 gm/ID L=1U VGS=0.1 VDS=0.1 VSB=0 --tables $folder] \
+        [call lookup sg13_lv_nmos tt.27 gm/ID L=1 VGS=0.1 VDS=0.1 VSB=0 --tables $folder]
+} -result {{0 26.9434} {0 26.9434} {1 {lookup: L=1.0 is outside the table, which covers 0.13 to 0.52}}\
+    {1 {lookup: L=1.0 is outside the table, which covers 0.13 to 0.52}}}
+
+test cli-suffix-milli {} -body {
+    list [call lookup sg13_lv_nmos tt.27 gm/ID L=0.13 VGS=150m VDS=0.1 VSB=0 --tables $folder] \
+        [call lookup sg13_lv_nmos tt.27 gm/ID L=0.13 VGS=0.15 VDS=0.1 VSB=0 --tables $folder] \
+        [call lookup sg13_lv_nmos tt.27 gm/ID L=0.13 VGS=450M VDS=0.1 VSB=0 --tables $folder]
+} -result {{0 22.5} {0 22.5} {1 {lookup: VGS=0.45 is outside the table, which covers 0 to 0.3}}}
+
+test cli-suffix-nano {} -body {
+    list [call lookup sg13_lv_nmos tt.27 gm/ID L=450n VGS=0.1 VDS=0.1 VSB=0 --tables $folder] \
+        [call lookup sg13_lv_nmos tt.27 gm/ID L=0.45 VGS=0.1 VDS=0.1 VSB=0 --tables $folder]
+} -result {{0 26.7914} {0 26.7914}}
+
+# 600n * 1e-9 * 1e6 is 0.6000000000000001 and 3e8n * 1e-9 is 0.30000000000000004
+test cli-suffix-exact {} -body {
+    list [call lookup sg13_lv_nmos tt.27 vth L=600n VGS=0.1 VDS=0.1 VSB=0 --tables $folder] \
+        [call lookup sg13_lv_nmos tt.27 vth L=0.13 VGS=3e8n VDS=0.1 VSB=0 --tables $folder]
+} -result {{1 {lookup: L=0.6 is outside the table, which covers 0.13 to 0.52}} {0 0.295}}
+
+test cli-suffix-other {} -body {
+    list [call lookup sg13_lv_nmos tt.27 vth L=130000p VGS=100e-3 VDS=200000u VSB=3e-4k --tables $folder] \
+        [call lookup sg13_lv_nmos tt.27 VGS L=0.13 VDS=0.1 VSB=0 gm/ID=22500m --tables $folder]
+} -result {{0 0.32} {0 0.15}}
+
+test cli-bare-number {} -body {
+    call lookup sg13_lv_nmos tt.27 vth L=0.13 VGS=1e-1 VDS=.2 VSB=+0.3 --tables $folder
+} -result {0 0.32}
+
+# read as decimal, where expr would take 010 as octal
+test cli-leading-zero {} -body {
+    list [call lookup sg13_lv_nmos tt.27 vth L=0.13 VGS=0.1 VDS=0.2 VSB=010 --tables $folder] \
+        [call lookup sg13_lv_nmos tt.27 vth L=1.3e-010k VGS=0.1 VDS=0.2 VSB=0.3 --tables $folder]
+} -result {{1 {lookup: VSB=10.0 is outside the table, which covers 0 to 0.4}} {0 0.32}}
+
+foreach {name point} {
+    double-suffix L=1uu
+    unknown-suffix L=1x
+    meg L=1meg
+    letters VGS=abc
+    empty VDS=
+    bare-exponent VSB=1e
+    suffix-first L=u1
+    two-points VGS=0.1.2
+    gm-id gm/ID=22.5s
+} {
+    test cli-garbled-$name {} -body {
+        call lookup sg13_lv_nmos tt.27 VGS L=0.13 VGS=0.1 VDS=0.1 VSB=0 gm/ID=22.5 $point --tables $folder
+    } -result [list 1 "lookup: $point is not a number with an optional SPICE scale suffix (f p n u m k)"]
+}
+
+test cli-unknown-key {} -body {
+    call lookup sg13_lv_nmos tt.27 vth L=0.13 VGS=0.1 VDS=0.2 VSB=0 W=1x --tables $folder
+} -result {1 {lookup: unknown key W; give L, VGS, VDS, VSB}}
+
 test cli-missing-table {} -body {
     call lookup sg13_lv_nmos ss.27 vth L=0.13 VGS=0.1 VDS=0.2 VSB=0 --tables $folder
-} -match glob -result {1 {table: cannot read *sg13_lv_nmos.ss.27.tsv}}
+} -result [list 1 "lookup: no table for sg13_lv_nmos at corner ss.27; the tables in $folder cover ff.-40, tt.27"]
+
+test cli-unknown-corner {} -body {
+    call lookup sg13_lv_pmos xx.27 vth L=0.13 VGS=0.1 VDS=0.2 VSB=0 --tables $folder
+} -result [list 1 "lookup: no table for sg13_lv_pmos at corner xx.27; the tables in $folder cover tt.27"]
+
+test cli-unknown-device {} -body {
+    call lookup sg13_hv_nmos tt.27 vth L=0.13 VGS=0.1 VDS=0.2 VSB=0 --tables $folder
+} -result [list 1 "lookup: no table for device sg13_hv_nmos; the tables in $folder cover sg13_lv_nmos, sg13_lv_pmos"]
+
+test cli-no-tables {} -body {
+    call lookup sg13_lv_nmos tt.27 vth L=0.13 VGS=0.1 VDS=0.2 VSB=0 --tables $empty
+} -result [list 1 "lookup: there are no tables in $empty; make tables writes them to build/tables"]
+
+test cli-no-folder {} -body {
+    call lookup sg13_lv_nmos tt.27 vth L=0.13 VGS=0.1 VDS=0.2 VSB=0 --tables [file join $folder absent]
+} -result [list 1 "lookup: there are no tables in [file join $folder absent]; make tables writes them to build/tables"]
+
+test cli-garbled-corner {} -body {
+    call lookup sg13_lv_nmos tt27 vth L=0.13 VGS=0.1 VDS=0.2 VSB=0 --tables $folder
+} -result {1 {sweep: corner tt27 is not PROCESS.TEMP, for example tt.27}}
+
+test cli-garbled-table {} -body {
+    call lookup sg13_lv_nmos tt.27 vth L=0.13 VGS=0.1 VDS=0.2 VSB=0 --tables $garbled
+} -result [list 1 "table: [file join $garbled sg13_lv_nmos.tt.27.tsv]:1: no device line before the header"]
+
+test cli-pmos-table {} -body {
+    call lookup sg13_lv_pmos tt.27 vth L=0.13 VGS=0.1 VDS=0.2 VSB=0.3 --tables $folder
+} -result {0 0.32}
 
 test cli-garbled-point {} -body {
     call lookup sg13_lv_nmos tt.27 vth L0.13 --tables $folder

@@ -4,8 +4,11 @@ kaypixelsizer is a gm/ID sizing tool in plain Tcl, proved on IHP SG13G2 (sg13_lv
 
 ## Set-up on a fresh machine
 
+The build runs on Debian 13 with ngspice 45 and the kit's OSDI PSP models, xschem, Magic, Netgen, KLayout, the `signoff` command and the IHP SG13G2 kit under `PDK_ROOT`, all of which the machine provides. After a clone, `make` is the main job and `make test` runs the tests. Both start with `make setup`, which installs the Debian packages that the build uses (tcl, patch and mawk) when one is missing, as root or through sudo without a password. Otherwise it stops with the command to run as root. A missing tool or kit that the machine provides stops it too, by name, because apt does not install them. When nothing is missing, the step is silent and takes a few hundredths of a second.
+
 ```
 make          # device tables, netlist, layout and a whole signoff run of pixel_amp
+make setup   # installs the missing Debian packages, or stops naming what is missing
 make tables  # the 18 device tables in build/tables, one ngspice job per core (JOBS=N to change)
 make sizes   # sizes pixel_amp from design/pixel_amp.spec into build/pixel_amp.sizes, printing the report
 make predict # the prediction check of design/pixel_amp.sizes against ngspice
@@ -14,14 +17,14 @@ make testbenches # netlists the xschem testbenches into build/testbenches, where
 make test    # everything CI runs: clean build, tables, unit tests, testbenches, prediction check, signoff, then the pending list
 ```
 
-CI runs `.ci/run`, which installs the Debian packages the build uses and calls `make test`.
+CI runs `.ci/run`, which installs make when it is missing and calls `make test`.
 
 ## Tools
 
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off: DRC and LVS with the kit's decks, Magic extraction, and the benches at every locked corner on the extracted netlist |
-| tclsh 8.6 with tcllib | kaypixelsizer, the benches' deck writers, the measurement code and the unit tests |
+| tclsh 8.6 with tcltest | kaypixelsizer, the benches' deck writers, the measurement code and the unit tests |
 | ngspice with the kit's OSDI PSP models | every simulation |
 | xschem | schematic netlists, with the kit's xschemrc |
 | Magic | layout, with the kit's device generators |
