@@ -30,6 +30,8 @@ namespace eval size {
     variable folder ""
     variable cache
     array set cache {}
+    variable points
+    array set points {}
 }
 
 # equations of "Design and operation of self-biased high-gain amplifier arrays for
@@ -112,10 +114,7 @@ proc size::clamp_vsb {vsb} {
 proc size::at_vgs {type corner l w vgs vds vsb} {
     set data [size::table $type $corner]
     set point [dict create L $l VGS $vgs VDS [size::clamp_vds $vds] VSB [size::clamp_vsb $vsb]]
-    set result [dict create vgs $vgs vds $vds vsb $vsb]
-    foreach figure {gm/ID gm/gds ID/W Cgg/W vdsat vth gds/W ig/W} {
-        dict set result $figure [table::lookup $data $figure $point]
-    }
+    set result [dict merge [dict create vgs $vgs vds $vds vsb $vsb] [table::lookup_all $data $point]]
     set id [expr {[dict get $result ID/W] * $w}]
     set gm [expr {[dict get $result gm/ID] * $id}]
     dict set result id $id
@@ -126,34 +125,32 @@ proc size::at_vgs {type corner l w vgs vds vsb} {
     return $result
 }
 
-# VGS at which a device of width w carries the current, by bisection on ID/W; with
-# diode set, VDS follows VGS
+# VGS at which a device of width w carries the current; with diode set, VDS follows VGS
 proc size::vgs_for_current {type corner l w current vds vsb {diode 0}} {
     set data [size::table $type $corner]
     set wanted [expr {$current / $w}]
-    set low 0.0
-    set high 1.32
-    set top_point [dict create L $l VGS $high VDS [size::clamp_vds [expr {$diode ? $high : $vds}]] \
-        VSB [size::clamp_vsb $vsb]]
-    if {[table::lookup $data ID/W $top_point] < $wanted} {
-        error "size: a $w um $type of L $l um cannot carry [format %.3g $current] A at $corner"
+    set refusal "size: a $w um $type of L $l um cannot carry [format %.3g $current] A at $corner"
+    if {$diode} {
+        set vgs [table::diode_vgs_for_density $data [dict create L $l VSB [size::clamp_vsb $vsb]] $wanted]
+    } else {
+        set vgs [table::vgs_for_density $data [dict create L $l VDS [size::clamp_vds $vds] \
+            VSB [size::clamp_vsb $vsb]] $wanted]
     }
-    for {set step 0} {$step < 24} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        set drain [expr {$diode ? $middle : $vds}]
-        set point [dict create L $l VGS $middle VDS [size::clamp_vds $drain] VSB [size::clamp_vsb $vsb]]
-        if {[table::lookup $data ID/W $point] < $wanted} {
-            set low $middle
-        } else {
-            set high $middle
-        }
+    if {$vgs eq ""} {
+        error $refusal
     }
-    return [expr {($low + $high) / 2.0}]
+    return $vgs
 }
 
+# the sizing steps ask for the same operating point many times over, so each is kept
 proc size::at_current {type corner l w current vds vsb {diode 0}} {
-    set vgs [size::vgs_for_current $type $corner $l $w $current $vds $vsb $diode]
-    return [size::at_vgs $type $corner $l $w $vgs [expr {$diode ? $vgs : $vds}] $vsb]
+    variable points
+    set key [list $type $corner $l $w $current $vds $vsb $diode]
+    if {![info exists points($key)]} {
+        set vgs [size::vgs_for_current $type $corner $l $w $current $vds $vsb $diode]
+        set points($key) [size::at_vgs $type $corner $l $w $vgs [expr {$diode ? $vgs : $vds}] $vsb]
+    }
+    return $points($key)
 }
 
 # width for a gm/ID at a current, on the grid; returns w and m
@@ -794,6 +791,12 @@ proc size::run {spec folder_path {open {}}} {
     variable report
     variable corners
     variable locked
+    variable cache
+    variable points
+    if {$folder_path ne $folder} {
+        array unset cache
+    }
+    array unset points
     set folder $folder_path
     set report {}
 

@@ -7,6 +7,9 @@ namespace eval table {
     # figures interpolated in log, because they change by decades over the grid
     variable logarithmic {ID/W}
 
+    # order of the grid points in a table's list of figures, as the sweep writes them
+    variable layout {L VSB VDS VGS}
+
     # the inverse lookup keeps off the bottom of the VGS axis, where gm/ID of a
     # nearly off device is set by leakage and not by the channel
     variable branch_start 0.05
@@ -17,76 +20,62 @@ namespace eval table {
 proc table::load {path device} {
     variable axes
     variable figures
+    variable layout
     if {![file readable $path]} {
         error "table: cannot read $path"
     }
-    set text [spice::read_text $path]
+    set lines [split [spice::read_text $path] \n]
 
+    # comments and the header
     set meta [dict create]
     set header {}
     set number 0
-    set rows {}
-    foreach line [split $text \n] {
+    foreach line $lines {
         incr number
         if {[string trim $line] eq ""} {
             continue
         }
         if {[string index $line 0] eq "#"} {
-            if {[regexp {^#\s*([a-z ]+):\s*(.*?)\s*$} $line -> key value]} {
-                dict set meta $key $value
-            }
+            set meta [table::Meta $meta $line]
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {![llength $header]} {
-            if {![dict exists $meta device]} {
-                error "table: $path:$number: no device line before the header"
-            }
-            if {[dict get $meta device] ne $device} {
-                error "table: $path:$number: the table is for [dict get $meta device], not $device"
-            }
-            foreach column [concat $axes $figures] {
-                if {$column ni $fields} {
-                    error "table: $path:$number: the header has no column $column"
-                }
-            }
-            set header $fields
-            set width [llength $header]
-            set order [lmap column [concat $axes $figures] {lsearch -exact $header $column}]
-            continue
+        if {![dict exists $meta device]} {
+            error "table: $path:$number: no device line before the header"
         }
-        if {[llength $fields] != $width} {
-            error "table: $path:$number: expected $width fields, found [llength $fields]"
+        if {[dict get $meta device] ne $device} {
+            error "table: $path:$number: the table is for [dict get $meta device], not $device"
         }
-        if {![regexp {^[-+.0-9eE\s]+$} $line]} {
-            set bad [lsearch -inline -not -regexp $fields {^[-+.0-9eE]+$}]
-            error "table: $path:$number: not a number: $bad"
-        }
-        foreach field $fields column $header {
-            if {![string is double -strict $field]} {
-                error "table: $path:$number: $column is not a number: $field"
+        foreach column [concat $axes $figures] {
+            if {$column ni $fields} {
+                error "table: $path:$number: the header has no column $column"
             }
         }
-        lappend rows [lmap position $order {lindex $fields $position}] $number
+        set header $fields
+        break
     }
     if {![llength $header]} {
         error "table: $path:[expr {max($number, 1)}]: the table is empty"
     }
-    if {![llength $rows]} {
-        error "table: $path:$number: the table has no rows"
+
+    # records of the axes and figures; a table as the sweep writes it is read whole,
+    # and any other goes line by line
+    set records [table::Records_at_once $lines $number $header]
+    if {$records eq ""} {
+        lassign [table::Records_by_line $path $lines $number $header $meta] records meta
     }
+    set stride [expr {[llength $axes] + [llength $figures]}]
 
     # the grid: every combination of the axis values exactly once
-    set points [dict create]
-    foreach {row number} $rows {
-        foreach axis $axes value [lrange $row 0 3] {
-            dict set points $axis $value 1
-        }
-    }
     set grid [dict create]
-    set size 1
+    set column 0
     foreach axis $axes {
-        set values [lsort -real [dict keys [dict get $points $axis]]]
+        set distinct [lsort -unique -stride $stride -index $column $records]
+        set values {}
+        for {set position $column} {$position < [llength $distinct]} {incr position $stride} {
+            lappend values [lindex $distinct $position]
+        }
+        set values [lsort -real $values]
         for {set index 1} {$index < [llength $values]} {incr index} {
             if {[lindex $values $index] == [lindex $values $index-1]} {
                 error "table: $path: the $axis axis holds [lindex $values $index] twice, written differently"
@@ -99,30 +88,182 @@ proc table::load {path device} {
             error "table: $path: L must be positive, found [lindex $values 0]"
         }
         dict set grid $axis $values
-        set position 0
-        foreach value $values {
-            dict set positions $axis $value $position
-            incr position
+        incr column
+    }
+
+    # records in the order of the layout, which must then step through the grid exactly
+    set expected [table::Enumeration $grid]
+    if {[table::Points $records] ne $expected} {
+        foreach axis [lreverse $layout] {
+            set records [lsort -real -stride $stride -index [lsearch -exact $axes $axis] $records]
         }
-        set size [expr {$size * [llength $values]}]
-    }
-    set count [expr {[llength $rows] / 2}]
-    set cells [lrepeat $size {}]
-    foreach {row number} $rows {
-        set index [table::Index $grid [lmap axis $axes value [lrange $row 0 3] {
-            dict get $positions $axis $value
-        }]]
-        if {[llength [lindex $cells $index]]} {
-            error "table: $path:$number: the grid point [table::Describe [lrange $row 0 3]] appears twice"
+        if {[table::Points $records] ne $expected} {
+            table::Grid_fault $path $lines $number $header $grid
         }
-        lset cells $index [lrange $row 4 end]
     }
-    if {$count != $size} {
-        set index [lsearch -exact $cells {}]
-        error "table: $path: $count rows for a grid of $size points; missing\
-            [table::Describe [table::Point $grid $index]]"
+
+    set strides {}
+    foreach axis $axes {
+        set step $stride
+        foreach inner [lrange $layout [lsearch -exact $layout $axis]+1 end] {
+            set step [expr {$step * [llength [dict get $grid $inner]]}]
+        }
+        lappend strides $step
     }
-    return [dict create path $path device $device meta $meta grid $grid cells $cells]
+    return [dict create path $path device $device meta $meta grid $grid values $records record $stride \
+        strides $strides]
+}
+
+proc table::Meta {meta line} {
+    if {[regexp {^#\s*([a-z ]+):\s*(.*?)\s*$} $line -> key value]} {
+        dict set meta $key $value
+    }
+    return $meta
+}
+
+# every field of a table with its columns in their own order, tab-separated rows, no
+# comment or blank line among them and only decimal numbers, checked on the whole table at
+# once; nothing where any of that does not hold
+proc table::Records_at_once {lines header_number header} {
+    variable axes
+    variable figures
+    if {$header ne [concat $axes $figures]} {
+        return ""
+    }
+    set rows [lrange $lines $header_number end]
+    if {[lindex $rows end] eq ""} {
+        set rows [lrange $rows 0 end-1]
+    }
+    if {![llength $rows] || [lsearch -exact $rows ""] >= 0 || [lsearch -glob $rows {[#]*}] >= 0} {
+        return ""
+    }
+    set text [join $rows \t]
+    set records [split $text \t]
+    if {[llength $records] != [llength $rows] * [llength $header]} {
+        return ""
+    }
+
+    # string is double also takes hexadecimal, octal and binary forms, nan and inf
+    if {[regexp {[^-+.0-9eE\t]} $text]} {
+        return ""
+    }
+    foreach field $records {
+        if {![string is double -strict $field]} {
+            return ""
+        }
+    }
+    return $records
+}
+
+# the same records read line by line, naming the first line at fault
+proc table::Records_by_line {path lines header_number header meta} {
+    variable axes
+    variable figures
+    set width [llength $header]
+    set order [lmap column [concat $axes $figures] {lsearch -exact $header $column}]
+    set records {}
+    set number $header_number
+    foreach line [lrange $lines $header_number end] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[string index $line 0] eq "#"} {
+            set meta [table::Meta $meta $line]
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "table: $path:$number: expected $width fields, found [llength $fields]"
+        }
+        if {![regexp {^[-+.0-9eE\s]+$} $line]} {
+            error "table: $path:$number: not a number: [lsearch -inline -not -regexp $fields {^[-+.0-9eE]+$}]"
+        }
+        foreach field $fields column $header {
+            if {![string is double -strict $field]} {
+                error "table: $path:$number: $column is not a number: $field"
+            }
+        }
+        foreach position $order {
+            lappend records [lindex $fields $position]
+        }
+    }
+    if {![llength $records]} {
+        error "table: $path:$number: the table has no rows"
+    }
+    return [list $records $meta]
+}
+
+# axis values of every record, as L VGS VDS VSB
+proc table::Points {records} {
+    return [lmap {l vgs vds vsb - - - - - - - -} $records {string cat $l " " $vgs " " $vds " " $vsb}]
+}
+
+# every grid point in the order of the layout, as L VGS VDS VSB
+proc table::Enumeration {grid} {
+    variable layout
+    if {$layout ne {L VSB VDS VGS}} {
+        error "table: no enumeration for the layout $layout"
+    }
+    set points {}
+    foreach l [dict get $grid L] {
+        foreach vsb [dict get $grid VSB] {
+            foreach vds [dict get $grid VDS] {
+                foreach vgs [dict get $grid VGS] {
+                    lappend points "$l $vgs $vds $vsb"
+                }
+            }
+        }
+    }
+    return $points
+}
+
+# the repeated or missing point of a table whose rows do not step through its grid
+proc table::Grid_fault {path lines header_number header grid} {
+    variable axes
+    set positions [lmap axis $axes {lsearch -exact $header $axis}]
+    set seen [dict create]
+    set number $header_number
+    foreach line [lrange $lines $header_number end] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        set point [join [lmap position $positions {lindex $fields $position}]]
+        if {[dict exists $seen $point]} {
+            error "table: $path:$number: the grid point [table::Describe $point] appears twice"
+        }
+        dict set seen $point 1
+    }
+    set size [llength [table::Enumeration $grid]]
+    foreach point [table::Enumeration $grid] {
+        if {![dict exists $seen $point]} {
+            error "table: $path: [dict size $seen] rows for a grid of $size points; missing\
+                [table::Describe $point]"
+        }
+    }
+    error "table: $path: the rows do not step through the grid of their axis values"
+}
+
+# figures of one grid point, in the order of table::figures
+proc table::cell {data index} {
+    variable axes
+    set stride [dict get $data record]
+    set start [expr {$index * $stride + [llength $axes]}]
+    return [lrange [dict get $data values] $start [expr {($index + 1) * $stride - 1}]]
+}
+
+# number of grid points
+proc table::size {data} {
+    return [expr {[llength [dict get $data values]] / [dict get $data record]}]
+}
+
+# position of a figure in a grid point's record, after the axes
+proc table::Column {figure} {
+    variable axes
+    variable figures
+    return [expr {[llength $axes] + [lsearch -exact $figures $figure]}]
 }
 
 proc table::Describe {values} {
@@ -130,27 +271,17 @@ proc table::Describe {values} {
     return [join [lmap axis $axes value $values {string cat $axis = $value}] ", "]
 }
 
-# flat position of a grid point, L outermost
-proc table::Index {grid positions} {
-    variable axes
-    set index 0
-    foreach axis $axes position $positions {
-        set index [expr {$index * [llength [dict get $grid $axis]] + $position}]
-    }
-    return $index
-}
-
 proc table::Point {grid index} {
     variable axes
-    set values {}
-    foreach axis [lreverse $axes] {
+    variable layout
+    set point [dict create]
+    foreach axis [lreverse $layout] {
         set count [llength [dict get $grid $axis]]
-        set values [linsert $values 0 [lindex [dict get $grid $axis] [expr {$index % $count}]]]
+        dict set point $axis [lindex [dict get $grid $axis] [expr {$index % $count}]]
         set index [expr {$index / $count}]
     }
-    return $values
+    return [lmap axis $axes {dict get $point $axis}]
 }
-
 # the lower grid position and the weight of the upper one for x; L is bracketed in log
 proc table::Bracket {grid axis x} {
     set values [dict get $grid $axis]
@@ -162,11 +293,16 @@ proc table::Bracket {grid axis x} {
     if {$x < $first || $x > $last} {
         error "lookup: $axis=$x is outside the table, which covers $first to $last"
     }
-    set index [expr {[llength $values] - 2}]
-    for {set position 0} {$position < [llength $values] - 1} {incr position} {
-        if {$x <= [lindex $values $position+1]} {
-            set index $position
-            break
+
+    # the first interval whose upper end is at or above x
+    set index 0
+    set top [expr {[llength $values] - 2}]
+    while {$index < $top} {
+        set middle [expr {($index + $top) / 2}]
+        if {$x <= [lindex $values $middle+1]} {
+            set top $middle
+        } else {
+            set index [expr {$middle + 1}]
         }
     }
     set low [lindex $values $index]
@@ -194,49 +330,213 @@ proc table::Point_values {point} {
     return [lmap axis $axes {dict get $point $axis}]
 }
 
-# one figure at a point, interpolated between the 16 grid points around it
-proc table::lookup {data figure point} {
+# the grid points around a point with their weights, as offsets into the flat list of
+# figures, in the order L, VGS, VDS, VSB with VSB fastest; points of zero weight are left out
+proc table::Weights {data values} {
     variable axes
-    variable figures
-    variable logarithmic
-    set column [lsearch -exact $figures $figure]
-    if {$column < 0} {
-        error "lookup: unknown figure $figure; the tables hold [join $figures {, }] (and VGS by inverse lookup)"
-    }
     set grid [dict get $data grid]
-    set brackets [lmap axis $axes value [table::Point_values $point] {
-        table::Bracket $grid $axis $value
-    }]
-    set logarithmic_figure [expr {$figure in $logarithmic}]
-    set sum 0.0
-    for {set corner 0} {$corner < 16} {incr corner} {
-        set weight 1.0
-        set positions {}
-        foreach bracket $brackets bit {3 2 1 0} {
-            lassign $bracket index upper
-            if {($corner >> $bit) & 1} {
-                set weight [expr {$weight * $upper}]
-                lappend positions [expr {$index + 1}]
-            } else {
-                set weight [expr {$weight * (1.0 - $upper)}]
-                lappend positions $index
-            }
-        }
-        if {$weight == 0} {
+    set offset 0
+    set factors {}
+    foreach axis $axes value $values stride [dict get $data strides] {
+        lassign [table::Bracket $grid $axis $value] index upper
+        incr offset [expr {$index * $stride}]
+        lappend factors [list [expr {1.0 - $upper}] 0 $upper $stride]
+    }
+    lassign $factors by_l by_vgs by_vds by_vsb
+    set terms {}
+    foreach {weight_l step_l} $by_l {
+        if {$weight_l == 0} {
             continue
         }
-        set value [lindex [dict get $data cells] [table::Index $grid $positions] $column]
-        if {$logarithmic_figure} {
-            if {$value <= 0} {
-                error "lookup: $figure is $value at [table::Describe [table::Point $grid \
-                    [table::Index $grid $positions]]], so it cannot be interpolated in log"
+        foreach {weight_vgs step_vgs} $by_vgs {
+            if {$weight_vgs == 0} {
+                continue
             }
-            set value [expr {log($value)}]
+            set weight_2 [expr {$weight_l * $weight_vgs}]
+            foreach {weight_vds step_vds} $by_vds {
+                if {$weight_vds == 0} {
+                    continue
+                }
+                set weight_3 [expr {$weight_2 * $weight_vds}]
+                foreach {weight_vsb step_vsb} $by_vsb {
+                    if {$weight_vsb == 0} {
+                        continue
+                    }
+                    lappend terms [expr {$offset + $step_l + $step_vgs + $step_vds + $step_vsb}] \
+                        [expr {$weight_3 * $weight_vsb}]
+                }
+            }
         }
-        set sum [expr {$sum + $weight * $value}]
     }
-    if {$logarithmic_figure} {
-        return [expr {exp($sum)}]
+    return $terms
+}
+
+proc table::Sum {data terms figure} {
+    variable logarithmic
+
+    set column [table::Column $figure]
+    set values [dict get $data values]
+    set sum 0.0
+    if {$figure ni $logarithmic} {
+        foreach {offset weight} $terms {
+            set sum [expr {$sum + $weight * [lindex $values $offset+$column]}]
+        }
+        return $sum
+    }
+    foreach {offset weight} $terms {
+        set value [lindex $values $offset+$column]
+        if {$value <= 0} {
+            set index [expr {$offset / [dict get $data record]}]
+            error "lookup: $figure is $value at [table::Describe [table::Point [dict get $data grid] $index]],\
+                so it cannot be interpolated in log"
+        }
+        set sum [expr {$sum + $weight * log($value)}]
+    }
+    return [expr {exp($sum)}]
+}
+
+proc table::Check_figure {figure} {
+    variable figures
+    if {$figure ni $figures} {
+        error "lookup: unknown figure $figure; the tables hold [join $figures {, }] (and VGS by inverse lookup)"
+    }
+}
+
+# one figure at a point, interpolated between the 16 grid points around it
+proc table::lookup {data figure point} {
+    table::Check_figure $figure
+    return [table::Sum $data [table::Weights $data [table::Point_values $point]] $figure]
+}
+
+# every figure at a point, as a dict
+proc table::lookup_all {data point} {
+    variable figures
+    set terms [table::Weights $data [table::Point_values $point]]
+    set result [dict create]
+    foreach figure $figures {
+        dict set result $figure [table::Sum $data $terms $figure]
+    }
+    return $result
+}
+
+# VGS at which ID/W reaches the wanted value at the point's L, VDS and VSB, or nothing
+# where it stays below it up to the top of the VGS axis. Log ID/W is linear in VGS between
+# grid points, so the crossing is solved on the interval that a search of the points finds
+proc table::vgs_for_density {data point wanted} {
+    set grid [dict get $data grid]
+    lassign [dict get $data strides] stride_l stride_vgs stride_vds stride_vsb
+    set values [dict get $data values]
+    set column [table::Column ID/W]
+    set voltages [dict get $grid VGS]
+    set offset $column
+    set factors {}
+    foreach axis {L VDS VSB} stride [list $stride_l $stride_vds $stride_vsb] {
+        lassign [table::Bracket $grid $axis [dict get $point $axis]] index upper
+        incr offset [expr {$index * $stride}]
+        lappend factors [list [expr {1.0 - $upper}] 0 $upper $stride]
+    }
+    set terms {}
+    foreach {weight_l step_l} [lindex $factors 0] {
+        foreach {weight_vds step_vds} [lindex $factors 1] {
+            foreach {weight_vsb step_vsb} [lindex $factors 2] {
+                set weight [expr {$weight_l * $weight_vds * $weight_vsb}]
+                if {$weight != 0} {
+                    lappend terms [expr {$offset + $step_l + $step_vds + $step_vsb}] $weight
+                }
+            }
+        }
+    }
+
+    set level [expr {log($wanted)}]
+    set high [expr {[llength $voltages] - 1}]
+    set at_high [table::Level $values $terms [expr {$high * $stride_vgs}]]
+    if {$at_high < $level} {
+        return ""
+    }
+    set low 0
+    set at_low [table::Level $values $terms [expr {$low * $stride_vgs}]]
+    if {$at_low >= $level} {
+        return [lindex $voltages 0]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set at_middle [table::Level $values $terms [expr {$middle * $stride_vgs}]]
+        if {$at_middle < $level} {
+            set low $middle
+            set at_low $at_middle
+        } else {
+            set high $middle
+            set at_high $at_middle
+        }
+    }
+    set fraction [expr {($level - $at_low) / ($at_high - $at_low)}]
+    set low_vgs [lindex $voltages $low]
+    return [expr {$low_vgs + $fraction * ([lindex $voltages $high] - $low_vgs)}]
+}
+
+# VGS at which a diode-connected device (VDS equal to VGS, held at or above the
+# table's first VDS) reaches the wanted ID/W, or nothing where it stays below it. Between
+# the grid points of VGS and VDS, log ID/W is quadratic in VGS, so it is solved there
+# from three points
+proc table::diode_vgs_for_density {data point wanted} {
+    set grid [dict get $data grid]
+    set floor [lindex [dict get $grid VDS] 0]
+    set voltages [lsort -real -unique [concat [dict get $grid VGS] [lmap vds [dict get $grid VDS] {
+        if {$vds <= [lindex [dict get $grid VGS] end]} {set vds} else continue
+    }]]]
+    set level [expr {log($wanted)}]
+    set at [list apply {{data point floor vgs} {
+        dict set point VGS $vgs
+        dict set point VDS [expr {max($vgs, $floor)}]
+        return [expr {log([table::lookup $data ID/W $point])}]
+    }} $data $point $floor]
+
+    set high [expr {[llength $voltages] - 1}]
+    set at_high [{*}$at [lindex $voltages $high]]
+    if {$at_high < $level} {
+        return ""
+    }
+    set low 0
+    set at_low [{*}$at [lindex $voltages $low]]
+    if {$at_low >= $level} {
+        return [lindex $voltages 0]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set at_middle [{*}$at [lindex $voltages $middle]]
+        if {$at_middle < $level} {
+            set low $middle
+            set at_low $at_middle
+        } else {
+            set high $middle
+            set at_high $at_middle
+        }
+    }
+
+    # the quadratic through both ends and the middle, in the interval's own coordinate
+    set low_vgs [lindex $voltages $low]
+    set span [expr {[lindex $voltages $high] - $low_vgs}]
+    set at_middle [{*}$at [expr {$low_vgs + 0.5 * $span}]]
+    set c [expr {$at_low - $level}]
+    set a [expr {2.0 * ($at_high + $at_low - 2.0 * $at_middle)}]
+    set b [expr {$at_high - $at_low - $a}]
+    if {abs($a) <= 1e-12 * (abs($b) + abs($c))} {
+        set fraction [expr {-$c / $b}]
+    } else {
+        set root [expr {sqrt(max($b * $b - 4.0 * $a * $c, 0.0))}]
+        set fraction [expr {(-$b + $root) / (2.0 * $a)}]
+        if {$fraction < 0.0 || $fraction > 1.0} {
+            set fraction [expr {(-$b - $root) / (2.0 * $a)}]
+        }
+    }
+    return [expr {$low_vgs + min(max($fraction, 0.0), 1.0) * $span}]
+}
+
+# weighted sum of the logs of the figures at the terms' offsets, shifted along the flat list
+proc table::Level {values terms shift} {
+    set sum 0.0
+    foreach {offset weight} $terms {
+        set sum [expr {$sum + $weight * log([lindex $values $offset+$shift])}]
     }
     return $sum
 }

@@ -76,6 +76,71 @@ test load-no-device-line {} -body {
     table::load [case grid_no_device.tsv] sg13_lv_nmos
 } -returnCodes error -match glob -result {table: *grid_no_device.tsv:4: no device line before the header}
 
+# the whole-table read and the line-by-line read give the same table
+proc copy_case {name text} {
+    set path [file join $::root build unit table $name]
+    file mkdir [file dirname $path]
+    spice::write_text $path $text
+    return $path
+}
+
+proc grid_text {} {
+    return [spice::read_text [case grid_table.tsv]]
+}
+
+test load-spaces-read-by-line {} -body {
+    set spaced [table::load [copy_case spaced.tsv [string map {\t "  "} [grid_text]]] sg13_lv_nmos]
+    set plain [grid]
+    list [expr {[dict get $spaced values] eq [dict get $plain values]}] \
+        [expr {[dict get $spaced grid] eq [dict get $plain grid]}]
+} -result {1 1}
+
+test load-layout-order-unsorted {} -body {
+    set lines [split [string trimright [grid_text] \n] \n]
+    set head [lsearch -all -inline -glob $lines {[#L]*}]
+    set rows [lsearch -all -inline -not -glob $lines {[#L]*}]
+    set sorted [lsort -real -index 0 [lsort -real -index 3 [lsort -real -index 2 [lsort -real -index 1 \
+        [lmap row $rows {split $row \t}]]]]]
+    set text [join [concat $head [lmap row $sorted {join $row \t}]] \n]\n
+    set ordered [table::load [copy_case ordered.tsv $text] sg13_lv_nmos]
+    expr {[dict get $ordered values] eq [dict get [grid] values]}
+} -result 1
+
+test load-comment-among-rows {} -body {
+    set lines [split [grid_text] \n]
+    set text [join [linsert $lines 10 "# note: a comment among the rows"] \n]
+    set data [table::load [copy_case comment.tsv $text] sg13_lv_nmos]
+    list [dict get $data meta note] [expr {[dict get $data values] eq [dict get [grid] values]}]
+} -result {{a comment among the rows} 1}
+
+proc whole {text} {
+    set lines [split $text \n]
+    set header [lsearch -exact $lines [join [concat $table::axes $table::figures] \t]]
+    return [table::Records_at_once $lines [expr {$header + 1}] [concat $table::axes $table::figures]]
+}
+
+test whole-read-takes-the-sweep-form {} -body {
+    expr {[llength [whole [grid_text]]] == 32 * 12}
+} -result 1
+
+test whole-read-refuses {} -body {
+    lmap value {nan 0x10 1.2.3 inf - 0.2950} {
+        llength [whole [string map [list "\t0.295\t" "\t$value\t"] [grid_text]]]
+    }
+} -result {0 0 0 0 0 384}
+
+test load-hexadecimal-value {} -body {
+    set text [grid_text]
+    set at [string first "\n0.52" $text]
+    set text [string replace $text [expr {$at + 1}] [expr {$at + 4}] 0x10]
+    table::load [copy_case hexadecimal.tsv $text] sg13_lv_nmos
+} -returnCodes error -match glob -result {table: *hexadecimal.tsv:*: not a number: 0x10}
+
+test load-malformed-number {} -body {
+    set text [string map {"\t0.315\t" "\t0.3.15\t"} [grid_text]]
+    table::load [copy_case malformed.tsv $text] sg13_lv_nmos
+} -returnCodes error -match glob -result {table: *malformed.tsv:*: vth is not a number: 0.3.15}
+
 # lookup on grid points and between them
 test lookup-grid-point {} -body {
     at vth VDS 0.5 VSB 0.4

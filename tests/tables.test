@@ -85,18 +85,16 @@ test slice-matches-table {} -body {
     set data [table sg13_lv_nmos tt.27]
     set grid [dict get $slice grid]
     set misses {}
-    set index 0
-    foreach cell [dict get $slice cells] {
+    for {set index 0} {$index < [table::size $slice]} {incr index} {
         set point [dict create {*}[concat {*}[lmap axis {L VGS VDS VSB} value [table::Point $grid $index] {
             list $axis $value
         }]]]
-        foreach figure $table::figures value $cell {
+        foreach figure $table::figures value [table::cell $slice $index] {
             set fresh [table::lookup $data $figure $point]
             if {abs($fresh - $value) > 1e-5 * abs($value) + 1e-30} {
                 lappend misses "$figure at $point: $fresh, slice $value"
             }
         }
-        incr index
     }
     list $index [lrange $misses 0 4]
 } -result {112 {}}
@@ -197,6 +195,68 @@ test fault-swapped-columns {} -setup {
     interp delete $faulty
 } -result 1
 
+# VGS for a current density against bisection on the interpolated ID/W
+proc bisect {data point wanted diode} {
+    set low 0.0
+    set high 1.32
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        dict set point VGS $middle
+        if {$diode} {
+            dict set point VDS [expr {max($middle, 0.01)}]
+        }
+        if {[table::lookup $data ID/W $point] < $wanted} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+proc solved {data point wanted diode} {
+    if {$diode} {
+        set vgs [table::diode_vgs_for_density $data $point $wanted]
+    } else {
+        set vgs [table::vgs_for_density $data $point $wanted]
+    }
+    set difference [expr {abs($vgs - [bisect $data $point $wanted $diode])}]
+    if {$difference < 1e-6} {
+        return ok
+    }
+    return "$wanted: $vgs, [format %.2g $difference] V from bisection"
+}
+
+test vgs-for-density-matches-bisection {} -body {
+    set data [table sg13_lv_nmos tt.27]
+    lmap wanted {1e-10 1e-8 1e-6 2e-5 1e-4} {solved $data {L 0.6 VDS 0.55 VSB 0.1} $wanted 0}
+} -result {ok ok ok ok ok}
+
+test diode-vgs-for-density-matches-bisection {} -body {
+    set data [table sg13_lv_pmos ss.125]
+    lmap wanted {1e-11 1e-9 1e-7 1e-6 1e-5} {solved $data {L 1.2 VSB 0.3} $wanted 1}
+} -result {ok ok ok ok ok}
+
+test vgs-for-density-past-top {} -body {
+    set data [table sg13_lv_nmos tt.27]
+    set top [table::lookup $data ID/W {L 0.6 VGS 1.32 VDS 0.55 VSB 0.1}]
+    set below [table::vgs_for_density $data {L 0.6 VDS 0.55 VSB 0.1} [expr {$top * 0.999}]]
+    list [table::vgs_for_density $data {L 0.6 VDS 0.55 VSB 0.1} [expr {$top * 1.001}]] \
+        [expr {$below > 1.3 && $below < 1.32}]
+} -result {{} 1}
+
+test diode-vgs-for-density-past-top {} -body {
+    set data [table sg13_lv_pmos ss.125]
+    set top [table::lookup $data ID/W {L 1.2 VGS 1.32 VDS 1.32 VSB 0.3}]
+    set below [table::diode_vgs_for_density $data {L 1.2 VSB 0.3} [expr {$top * 0.999}]]
+    list [table::diode_vgs_for_density $data {L 1.2 VSB 0.3} [expr {$top * 1.001}]] \
+        [expr {$below > 1.3 && $below < 1.32}]
+} -result {{} 1}
+
+test vgs-for-density-below-bottom {} -body {
+    table::vgs_for_density [table sg13_lv_nmos tt.27] {L 0.6 VDS 0.55 VSB 0.1} 1e-30
+} -result 0
+
 # PMOS gm/gds over every PMOS table
 proc pmos_series {check} {
     set misses {}
@@ -204,13 +264,12 @@ proc pmos_series {check} {
         foreach temperature $::sweep::temperatures {
             set data [table sg13_lv_pmos $process.$temperature]
             set grid [dict get $data grid]
-            set cells [dict get $data cells]
             set lengths [llength [dict get $grid L]]
-            set size [llength $cells]
+            set size [table::size $data]
             for {set index 0} {$index < $size / $lengths} {incr index} {
                 set series {}
                 for {set length 0} {$length < $lengths} {incr length} {
-                    lappend series [lindex $cells [expr {$length * $size / $lengths + $index}]]
+                    lappend series [table::cell $data [expr {$length * $size / $lengths + $index}]]
                 }
                 set point [table::Point $grid $index]
                 set miss [$check $point $series]
