@@ -18,7 +18,7 @@ CORNERS := tt.-40 tt.27 tt.125 ss.-40 ss.27 ss.125 ff.-40 ff.27 ff.125
 TABLES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/tables/$(device).$(corner).tsv))
 SLICE := tests/cases/sg13_lv_nmos.tt.27.slice.tsv
 
-.PHONY: all setup tables slice sizes predict netlist testbenches layout signoff mc unit test clean pending
+.PHONY: all setup tables slice score sizes predict netlist testbenches layout signoff mc unit test clean pending
 
 all: setup .WAIT tables signoff
 
@@ -66,8 +66,13 @@ $(TABLES) &: bin/kaypixelsizer sizer/sweep.tcl sizer/spice.tcl
 # only when the table is meant to change
 slice: build/tables/sg13_lv_nmos.tt.27.tsv
 	{ echo '# slice of $<, written by make slice'; \
-	  awk -F'\t' '/^#/ || $$1 == "L" || (($$1 == 0.5 || $$1 == 0.75) && ($$3 == 0.05 || $$3 == 0.6) && \
+	  awk -F'\t' '(/^#/ && !/^# crc32:/) || $$1 == "L" || (($$1 == 0.5 || $$1 == 0.75) && ($$3 == 0.05 || $$3 == 0.6) && \
 	    ($$4 == 0 || $$4 == 0.4) && int($$2 * 100 + 0.5) % 10 == 0)' $<; } > $(SLICE)
+
+# the lookup against single-device ngspice runs at 240 points of a fixed seed (SEED=N to change)
+SEED ?= 7919
+score: tables
+	bin/kaypixelsizer score --seed $(SEED) --run build/score
 
 # the committed sizes file is written by the sizer; signoff's rebuilt check compares it
 # with this fresh copy, so a change of spec, sizer or tables that is not committed fails

@@ -349,7 +349,7 @@ The ktc figures are ktc_vb1_uv, ktc_vb1_step_uv, vb1_noise_uv, ktc_vb1_rms_uv an
 
 A few bench outputs have no counterpart. The charge bench's couplings c_in_out2_af, c_in_out1_af and c_in_n2_af sum the capacitors of the extracted netlist, and the schematic has none. The text lines "worst device" and "smallest gain" are left out, since the device or reading behind the least figure can be seen from the figures beside it. The sine reading of ``make ac-sine`` is not in tb_ac.
 
-Each kT/C draw is sized from the frozen part of its node, the .noise of the stage's shut-off diode and bias switch (MDIO1 and MSW1 for VB1, MDIO2 and MSW2 for VB2), and the node's whole .noise is printed beside it. Both come from params in SETUP that hold what the noise bench printed at tt on the schematic:
+Each kT/C draw is sized from the frozen part of its node, the .noise of the stage's shut-off diode and bias switch (MDIO1 and MSW1 for VB1, MDIO2 and MSW2 for VB2), and the node's whole .noise is printed beside it. Both come from params in SETUP that hold what the noise bench printed at tt on the schematic of the cell sized on the tables of 18 drain voltages:
 
 .. list-table::
    :header-rows: 1
@@ -359,16 +359,16 @@ Each kT/C draw is sized from the frozen part of its node, the .noise of the stag
      - Value
    * - vb1_noise
      - vb1_noise_uv
-     - 267.626 uV
+     - 268.108 uV
    * - ktc_vb1_rms
      - ktc_vb1_rms_uv
-     - 13.5327 uV
+     - 13.6437 uV
    * - vb2_noise
      - vb2_noise_uv
-     - 478.555 uV
+     - 472.639 uV
    * - ktc_vb2_rms
      - ktc_vb2_rms_uv
-     - 36.4356 uV
+     - 36.8814 uV
 
 The test ktc-rms-follows-noise-bench holds the totals of every testbench to the total, and its rms params to the frozen part, of a fresh run of frame::ktc_noise within 1 %. The bench computes them again for each corner and netlist. The draw comes from a trrandom source that repeats with .option seed, as in the benches.
 

@@ -9,7 +9,7 @@ namespace eval sweep {
     variable lengths {0.13 0.18 0.25 0.35 0.5 0.75 1 1.5 2 3 5 8}
     variable vgs_step 0.02
     variable vgs_top 1.32
-    variable drains {0.01 0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.32}
+    variable drains {0.01 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.6 0.7 0.8 0.9 1 1.1 1.32}
     variable bodies {0 0.2 0.4 0.6}
     variable width 5
 
@@ -292,6 +292,11 @@ proc sweep::header {kit device process temperature} {
     return [join $lines \n]\n
 }
 
+# the last line of a table, which tells the reader that the rows are as written here
+proc sweep::checksum {text} {
+    return "# crc32: [zlib crc32 $text]\n"
+}
+
 # run
 
 namespace eval sweep {
@@ -381,6 +386,7 @@ proc sweep::finished {pipe job run jobs} {
         spice::check_log $log
         set table [sweep::header $state(kit) $device $process $temperature]
         append table [sweep::convert [file join $run sweep.txt]]
+        append table [sweep::checksum $table]
         spice::write_text $final.tmp $table
         file rename -force $final.tmp $final
     } message]} {

@@ -5,7 +5,7 @@ namespace eval table {
     variable figures {gm/ID gm/gds ID/W Cgg/W vdsat vth gds/W ig/W}
 
     # figures interpolated in log, because they change by decades over the grid
-    variable logarithmic {ID/W}
+    variable logarithmic {ID/W gds/W}
 
     # order of the grid points in a table's list of figures, as the sweep writes them
     variable layout {L VSB VDS VGS}
@@ -24,7 +24,8 @@ proc table::load {path device} {
     if {![file readable $path]} {
         error "table: cannot read $path"
     }
-    set lines [split [spice::read_text $path] \n]
+    set text [spice::read_text $path]
+    set lines [split $text \n]
 
     # comments and the header
     set meta [dict create]
@@ -58,105 +59,89 @@ proc table::load {path device} {
         error "table: $path:[expr {max($number, 1)}]: the table is empty"
     }
 
-    # records of the axes and figures; a table as the sweep writes it is read whole,
-    # and any other goes line by line
-    set records [table::Records_at_once $lines $number $header]
-    if {$records eq ""} {
-        lassign [table::Records_by_line $path $lines $number $header $meta] records meta
-    }
-    set stride [expr {[llength $axes] + [llength $figures]}]
-
-    # the grid: every combination of the axis values exactly once
-    set grid [dict create]
-    set column 0
-    foreach axis $axes {
-        set distinct [lsort -unique -stride $stride -index $column $records]
-        set values {}
-        for {set position $column} {$position < [llength $distinct]} {incr position $stride} {
-            lappend values [lindex $distinct $position]
-        }
-        set values [lsort -real $values]
-        for {set index 1} {$index < [llength $values]} {incr index} {
-            if {[lindex $values $index] == [lindex $values $index-1]} {
-                error "table: $path: the $axis axis holds [lindex $values $index] twice, written differently"
+    # rows that the sweep's checksum shows untouched are taken as written, and each is
+    # split when a lookup first reads it; the rows of any other table are checked here
+    set written [table::Written $path $text $lines $number $header $meta]
+    if {[llength $written]} {
+        lassign $written records grid
+    } else {
+        lassign [table::Records $path $lines $number $header $meta] records meta
+        set grid [table::Grid $path $records]
+        set expected [table::Enumeration $grid]
+        if {[table::Points $records] ne $expected} {
+            foreach axis [lreverse $layout] {
+                set records [lsort -real -index [lsearch -exact $axes $axis] $records]
+            }
+            if {[table::Points $records] ne $expected} {
+                table::Grid_fault $path $lines $number $header $grid
             }
         }
-        if {[llength $values] < 2} {
-            error "table: $path: the $axis axis has one point, [lindex $values 0]"
-        }
-        if {$axis eq "L" && [lindex $values 0] <= 0} {
-            error "table: $path: L must be positive, found [lindex $values 0]"
-        }
-        dict set grid $axis $values
-        incr column
     }
 
-    # records in the order of the layout, which must then step through the grid exactly
-    set expected [table::Enumeration $grid]
-    if {[table::Points $records] ne $expected} {
-        foreach axis [lreverse $layout] {
-            set records [lsort -real -stride $stride -index [lsearch -exact $axes $axis] $records]
-        }
-        if {[table::Points $records] ne $expected} {
-            table::Grid_fault $path $lines $number $header $grid
-        }
-    }
-
+    # steps through the records along each axis
     set strides {}
     foreach axis $axes {
-        set step $stride
+        set step 1
         foreach inner [lrange $layout [lsearch -exact $layout $axis]+1 end] {
             set step [expr {$step * [llength [dict get $grid $inner]]}]
         }
         lappend strides $step
     }
-    return [dict create path $path device $device meta $meta grid $grid values $records record $stride \
-        strides $strides]
+    return [dict create path $path device $device meta $meta grid $grid values $records strides $strides]
 }
 
 proc table::Meta {meta line} {
-    if {[regexp {^#\s*([a-z ]+):\s*(.*?)\s*$} $line -> key value]} {
+    if {[regexp {^#\s*([a-z0-9 ]+):\s*(.*?)\s*$} $line -> key value]} {
         dict set meta $key $value
     }
     return $meta
 }
 
-# every field of a table with its columns in their own order, tab-separated rows, no
-# comment or blank line among them and only decimal numbers, checked on the whole table at
-# once; nothing where any of that does not hold
-proc table::Records_at_once {lines header_number header} {
+# The sweep ends each table with the CRC-32 of all that comes before it. Where it
+# matches, the rows are as the sweep wrote and checked them, in the layout's order with
+# the axes first, and the grid is read from the rows that start each step. Nothing where
+# the table has no checksum or another text
+proc table::Written {path text lines header_number header meta} {
     variable axes
     variable figures
-    if {$header ne [concat $axes $figures]} {
-        return ""
+    variable layout
+    if {[lindex $lines end] ne "" || ![regexp {^# crc32:\s*(\S*)\s*$} [lindex $lines end-1] -> sum]} {
+        return {}
     }
-    set rows [lrange $lines $header_number end]
-    if {[lindex $rows end] eq ""} {
-        set rows [lrange $rows 0 end-1]
+    if {![string is entier -strict $sum] || $sum < 0} {
+        error "table: $path: the checksum line holds $sum, not a CRC-32"
     }
-    if {![llength $rows] || [lsearch -exact $rows ""] >= 0 || [lsearch -glob $rows {[#]*}] >= 0} {
-        return ""
+    set end [string last "\n# crc32:" $text]
+    if {[zlib crc32 [string range $text 0 $end]] != $sum || $header ne [concat $axes $figures]} {
+        return {}
     }
-    set text [join $rows \t]
-    set records [split $text \t]
-    if {[llength $records] != [llength $rows] * [llength $header]} {
-        return ""
-    }
+    set records [lrange $lines $header_number end-2]
 
-    # string is double also takes hexadecimal, octal and binary forms, nan and inf
-    if {[regexp {[^-+.0-9eE\t]} $text]} {
-        return ""
-    }
-    foreach field $records {
-        if {![string is double -strict $field]} {
-            return ""
+    # each axis rises through its values and starts again when the next one out steps
+    set grid [dict create]
+    set step 1
+    foreach axis [lreverse $layout] {
+        set column [lsearch -exact $axes $axis]
+        set values {}
+        for {set index 0} {$index < [llength $records]} {incr index $step} {
+            set value [lindex $records $index $column]
+            if {[llength $values] && $value <= [lindex $values end]} {
+                break
+            }
+            lappend values $value
         }
+        dict set grid $axis $values
+        set step [expr {$step * [llength $values]}]
     }
-    return $records
+    if {$step != [llength $records]} {
+        error "table: $path: [llength $records] rows under a sound checksum, for a grid of $step points"
+    }
+    return [list $records [dict create {*}[concat {*}[lmap axis $axes {list $axis [dict get $grid $axis]}]]]]
 }
 
-# the same records read line by line, naming the first line at fault
-proc table::Records_by_line {path lines header_number header meta} {
+# the rows read line by line, with their columns in the order of the axes and figures,
+# naming the first line at fault
+proc table::Records {path lines header_number header meta} {
     variable axes
     variable figures
     set width [llength $header]
@@ -184,9 +169,7 @@ proc table::Records_by_line {path lines header_number header meta} {
                 error "table: $path:$number: $column is not a number: $field"
             }
         }
-        foreach position $order {
-            lappend records [lindex $fields $position]
-        }
+        lappend records [lmap position $order {lindex $fields $position}]
     }
     if {![llength $records]} {
         error "table: $path:$number: the table has no rows"
@@ -194,17 +177,39 @@ proc table::Records_by_line {path lines header_number header meta} {
     return [list $records $meta]
 }
 
+# the values each axis takes in the records
+proc table::Grid {path records} {
+    variable axes
+    set grid [dict create]
+    set column 0
+    foreach axis $axes {
+        set values [lsort -real [lmap record [lsort -unique -index $column $records] {
+            lindex $record $column
+        }]]
+        for {set index 1} {$index < [llength $values]} {incr index} {
+            if {[lindex $values $index] == [lindex $values $index-1]} {
+                error "table: $path: the $axis axis holds [lindex $values $index] twice, written differently"
+            }
+        }
+        if {[llength $values] < 2} {
+            error "table: $path: the $axis axis has one point, [lindex $values 0]"
+        }
+        if {$axis eq "L" && [lindex $values 0] <= 0} {
+            error "table: $path: L must be positive, found [lindex $values 0]"
+        }
+        dict set grid $axis $values
+        incr column
+    }
+    return $grid
+}
+
 # axis values of every record, as L VGS VDS VSB
 proc table::Points {records} {
-    return [lmap {l vgs vds vsb - - - - - - - -} $records {string cat $l " " $vgs " " $vds " " $vsb}]
+    return [lmap record $records {join [lrange $record 0 3]}]
 }
 
 # every grid point in the order of the layout, as L VGS VDS VSB
 proc table::Enumeration {grid} {
-    variable layout
-    if {$layout ne {L VSB VDS VGS}} {
-        error "table: no enumeration for the layout $layout"
-    }
     set points {}
     foreach l [dict get $grid L] {
         foreach vsb [dict get $grid VSB] {
@@ -236,10 +241,10 @@ proc table::Grid_fault {path lines header_number header grid} {
         }
         dict set seen $point 1
     }
-    set size [llength [table::Enumeration $grid]]
-    foreach point [table::Enumeration $grid] {
+    set points [table::Enumeration $grid]
+    foreach point $points {
         if {![dict exists $seen $point]} {
-            error "table: $path: [dict size $seen] rows for a grid of $size points; missing\
+            error "table: $path: [dict size $seen] rows for a grid of [llength $points] points; missing\
                 [table::Describe $point]"
         }
     }
@@ -249,14 +254,12 @@ proc table::Grid_fault {path lines header_number header grid} {
 # figures of one grid point, in the order of table::figures
 proc table::cell {data index} {
     variable axes
-    set stride [dict get $data record]
-    set start [expr {$index * $stride + [llength $axes]}]
-    return [lrange [dict get $data values] $start [expr {($index + 1) * $stride - 1}]]
+    return [lrange [lindex [dict get $data values] $index] [llength $axes] end]
 }
 
 # number of grid points
 proc table::size {data} {
-    return [expr {[llength [dict get $data values]] / [dict get $data record]}]
+    return [llength [dict get $data values]]
 }
 
 # position of a figure in a grid point's record, after the axes
@@ -330,8 +333,8 @@ proc table::Point_values {point} {
     return [lmap axis $axes {dict get $point $axis}]
 }
 
-# the grid points around a point with their weights, as offsets into the flat list of
-# figures, in the order L, VGS, VDS, VSB with VSB fastest; points of zero weight are left out
+# the grid points around a point with their weights, as positions in the list of records,
+# in the order L, VGS, VDS, VSB with VSB fastest; points of zero weight are left out
 proc table::Weights {data values} {
     variable axes
     set grid [dict get $data grid]
@@ -374,19 +377,25 @@ proc table::Weights {data values} {
 proc table::Sum {data terms figure} {
     variable logarithmic
 
+    # gm/gds from its parts, because gds falls by decades where the device saturates
+    # and a ratio interpolated across that knee does not follow it
+    if {$figure eq "gm/gds"} {
+        return [expr {[table::Sum $data $terms gm/ID] * [table::Sum $data $terms ID/W]
+            / [table::Sum $data $terms gds/W]}]
+    }
+
     set column [table::Column $figure]
     set values [dict get $data values]
     set sum 0.0
     if {$figure ni $logarithmic} {
-        foreach {offset weight} $terms {
-            set sum [expr {$sum + $weight * [lindex $values $offset+$column]}]
+        foreach {index weight} $terms {
+            set sum [expr {$sum + $weight * [lindex $values $index $column]}]
         }
         return $sum
     }
-    foreach {offset weight} $terms {
-        set value [lindex $values $offset+$column]
+    foreach {index weight} $terms {
+        set value [lindex $values $index $column]
         if {$value <= 0} {
-            set index [expr {$offset / [dict get $data record]}]
             error "lookup: $figure is $value at [table::Describe [table::Point [dict get $data grid] $index]],\
                 so it cannot be interpolated in log"
         }
@@ -414,8 +423,11 @@ proc table::lookup_all {data point} {
     set terms [table::Weights $data [table::Point_values $point]]
     set result [dict create]
     foreach figure $figures {
-        dict set result $figure [table::Sum $data $terms $figure]
+        if {$figure ne "gm/gds"} {
+            dict set result $figure [table::Sum $data $terms $figure]
+        }
     }
+    dict set result gm/gds [expr {[dict get $result gm/ID] * [dict get $result ID/W] / [dict get $result gds/W]}]
     return $result
 }
 
@@ -428,7 +440,7 @@ proc table::vgs_for_density {data point wanted} {
     set values [dict get $data values]
     set column [table::Column ID/W]
     set voltages [dict get $grid VGS]
-    set offset $column
+    set offset 0
     set factors {}
     foreach axis {L VDS VSB} stride [list $stride_l $stride_vds $stride_vsb] {
         lassign [table::Bracket $grid $axis [dict get $point $axis]] index upper
@@ -449,18 +461,18 @@ proc table::vgs_for_density {data point wanted} {
 
     set level [expr {log($wanted)}]
     set high [expr {[llength $voltages] - 1}]
-    set at_high [table::Level $values $terms [expr {$high * $stride_vgs}]]
+    set at_high [table::Level $values $terms [expr {$high * $stride_vgs}] $column]
     if {$at_high < $level} {
         return ""
     }
     set low 0
-    set at_low [table::Level $values $terms [expr {$low * $stride_vgs}]]
+    set at_low [table::Level $values $terms [expr {$low * $stride_vgs}] $column]
     if {$at_low >= $level} {
         return [lindex $voltages 0]
     }
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
-        set at_middle [table::Level $values $terms [expr {$middle * $stride_vgs}]]
+        set at_middle [table::Level $values $terms [expr {$middle * $stride_vgs}] $column]
         if {$at_middle < $level} {
             set low $middle
             set at_low $at_middle
@@ -532,11 +544,11 @@ proc table::diode_vgs_for_density {data point wanted} {
     return [expr {$low_vgs + min(max($fraction, 0.0), 1.0) * $span}]
 }
 
-# weighted sum of the logs of the figures at the terms' offsets, shifted along the flat list
-proc table::Level {values terms shift} {
+# weighted sum of the logs of one figure at the terms' records, shifted along the list
+proc table::Level {values terms shift column} {
     set sum 0.0
-    foreach {offset weight} $terms {
-        set sum [expr {$sum + $weight * log([lindex $values $offset+$shift])}]
+    foreach {index weight} $terms {
+        set sum [expr {$sum + $weight * log([lindex $values $index+$shift $column])}]
     }
     return $sum
 }

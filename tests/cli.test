@@ -155,6 +155,19 @@ test cli-unknown-option {} -body {
     call sweep --core 2
 } -result {1 {unknown option --core}}
 
+# score options, refused before ngspice runs
+test cli-score-unknown-option {} -body {
+    call score --point 10
+} -result {1 {unknown option --point}}
+
+test cli-score-option-without-value {} -body {
+    call score --seed
+} -result {1 {option --seed needs a value}}
+
+test cli-score-argument {} -body {
+    call score extra
+} -result {1 {score takes no argument extra}}
+
 test cli-usage {} -body {
     lindex [call] 0
 } -result 2

@@ -120,11 +120,15 @@ test deck-devices {} -body {
     set deck [sweep::deck ihp-sg13g2 sg13_lv_nmos tt 27]
     list [llength [regexp -all -line -inline {^XM[0-9]+ d g 0 b sg13_lv_nmos w=5u l=\S+ ng=1 m=1$} $deck]] \
         [regexp -line {^XM12 .* l=8u } $deck] [llength [regexp -all -line -inline {^dc } $deck]]
-} -result {12 1 36}
+} -result {12 1 72}
 
 test deck-grid {} -body {
     list [llength [sweep::vgs_points]] [lindex [sweep::vgs_points] end]
 } -result {67 1.32}
+
+test checksum-line {} -body {
+    list [sweep::checksum "a\n"] [sweep::checksum "b\n"]
+} -result [list "# crc32: [zlib crc32 a\n]\n" "# crc32: [zlib crc32 b\n]\n"]
 
 test kit-version {} -body {
     sweep::kit_version ihp-sg13g2
@@ -154,6 +158,6 @@ test convert-empty {} -setup {
     close [open $path w]
 } -body {
     sweep::convert $path
-} -returnCodes error -match glob -result {sweep: *empty.txt holds 0 sweeps, expected 36}
+} -returnCodes error -match glob -result {sweep: *empty.txt holds 0 sweeps, expected 72}
 
 cleanupTests

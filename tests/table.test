@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizer sweep.tcl]
 source [file join $root sizer table.tcl]
 
 proc case {name} {
@@ -18,6 +19,10 @@ proc at {figure args} {
         dict set point $key $value
     }
     return [table::lookup [grid] $figure $point]
+}
+
+proc at_point {data figure point} {
+    return [table::lookup $data $figure $point]
 }
 
 proc near {value expected {tolerance 1e-9}} {
@@ -46,19 +51,19 @@ test load-empty {} -body {
 
 test load-missing-column {} -body {
     table::load [case grid_no_vth.tsv] sg13_lv_nmos
-} -returnCodes error -match glob -result {table: *grid_no_vth.tsv:5: the header has no column vth}
+} -returnCodes error -match glob -result {table: *grid_no_vth.tsv:6: the header has no column vth}
 
 test load-short-row {} -body {
     table::load [case grid_short_row.tsv] sg13_lv_nmos
-} -returnCodes error -match glob -result {table: *grid_short_row.tsv:11: expected 12 fields, found 11}
+} -returnCodes error -match glob -result {table: *grid_short_row.tsv:12: expected 12 fields, found 11}
 
 test load-garbled-field {} -body {
     table::load [case grid_garbled.tsv] sg13_lv_nmos
-} -returnCodes error -match glob -result {table: *grid_garbled.tsv:13: not a number: 0.3x15}
+} -returnCodes error -match glob -result {table: *grid_garbled.tsv:14: not a number: 0.3x15}
 
 test load-nan-field {} -body {
     table::load [case grid_nan.tsv] sg13_lv_nmos
-} -returnCodes error -match glob -result {table: *grid_nan.tsv:15: not a number: nan}
+} -returnCodes error -match glob -result {table: *grid_nan.tsv:16: not a number: nan}
 
 test load-missing-point {} -body {
     table::load [case grid_missing_point.tsv] sg13_lv_nmos
@@ -66,15 +71,15 @@ test load-missing-point {} -body {
 
 test load-repeated-point {} -body {
     table::load [case grid_repeated_point.tsv] sg13_lv_nmos
-} -returnCodes error -match glob -result {table: *grid_repeated_point.tsv:18: the grid point L=0.13, VGS=0.2, VDS=0.5, VSB=0.4 appears twice}
+} -returnCodes error -match glob -result {table: *grid_repeated_point.tsv:19: the grid point L=0.13, VGS=0.2, VDS=0.5, VSB=0.4 appears twice}
 
 test load-wrong-device {} -body {
     table::load [case grid_table.tsv] sg13_lv_pmos
-} -returnCodes error -match glob -result {table: *grid_table.tsv:5: the table is for sg13_lv_nmos, not sg13_lv_pmos}
+} -returnCodes error -match glob -result {table: *grid_table.tsv:6: the table is for sg13_lv_nmos, not sg13_lv_pmos}
 
 test load-no-device-line {} -body {
     table::load [case grid_no_device.tsv] sg13_lv_nmos
-} -returnCodes error -match glob -result {table: *grid_no_device.tsv:4: no device line before the header}
+} -returnCodes error -match glob -result {table: *grid_no_device.tsv:5: no device line before the header}
 
 # the whole-table read and the line-by-line read give the same table
 proc copy_case {name text} {
@@ -113,21 +118,62 @@ test load-comment-among-rows {} -body {
     list [dict get $data meta note] [expr {[dict get $data values] eq [dict get [grid] values]}]
 } -result {{a comment among the rows} 1}
 
-proc whole {text} {
-    set lines [split $text \n]
-    set header [lsearch -exact $lines [join [concat $table::axes $table::figures] \t]]
-    return [table::Records_at_once $lines [expr {$header + 1}] [concat $table::axes $table::figures]]
+# the rows in the layout's order, as the sweep writes them, with its checksum
+proc swept_text {} {
+    set lines [split [string trimright [grid_text] \n] \n]
+    set head [lsearch -all -inline -glob $lines {[#L]*}]
+    set rows [lsearch -all -inline -not -glob $lines {[#L]*}]
+    set sorted [lsort -real -index 0 [lsort -real -index 3 [lsort -real -index 2 [lsort -real -index 1 \
+        [lmap row $rows {split $row \t}]]]]]
+    set text [join [concat $head [lmap row $sorted {join $row \t}]] \n]\n
+    return $text[sweep::checksum $text]
 }
 
-test whole-read-takes-the-sweep-form {} -body {
-    expr {[llength [whole [grid_text]]] == 32 * 12}
-} -result 1
-
-test whole-read-refuses {} -body {
-    lmap value {nan 0x10 1.2.3 inf - 0.2950} {
-        llength [whole [string map [list "\t0.295\t" "\t$value\t"] [grid_text]]]
+proc same_table {first second} {
+    set size [table::size $first]
+    if {$size != [table::size $second] || [dict get $first grid] ne [dict get $second grid]} {
+        return "grid differs"
     }
-} -result {0 0 0 0 0 384}
+    for {set index 0} {$index < $size} {incr index} {
+        if {[table::cell $first $index] ne [table::cell $second $index]} {
+            return "point $index differs"
+        }
+    }
+    return same
+}
+
+test load-by-checksum {} -body {
+    set data [table::load [copy_case swept.tsv [swept_text]] sg13_lv_nmos]
+    list [same_table $data [grid]] [llength [lindex [dict get $data values] 0]] \
+        [string is list -strict [lindex [dict get $data values] 0]]
+} -result {same 12 1}
+
+test load-checksum-rows-kept-as-text {} -body {
+    set data [table::load [copy_case swept.tsv [swept_text]] sg13_lv_nmos]
+    string first \t [lindex [dict get $data values] 0]
+} -result 4
+
+test load-edited-after-checksum {} -body {
+    set text [string map {"\t0.315\t" "\t0.316\t"} [swept_text]]
+    set data [table::load [copy_case edited.tsv $text] sg13_lv_nmos]
+    list [string is list [lindex [dict get $data values] 0]] [at_point $data vth {L 0.13 VGS 0 VDS 0.5 VSB 0.4}]
+} -result {1 0.316}
+
+test load-garbled-after-checksum {} -body {
+    set text [string map {"\t0.315\t" "\t0.3.15\t"} [swept_text]]
+    table::load [copy_case garbled_swept.tsv $text] sg13_lv_nmos
+} -returnCodes error -match glob -result {table: *garbled_swept.tsv:*: vth is not a number: 0.3.15}
+
+test load-garbled-checksum {} -body {
+    set text [regsub {# crc32: [0-9]+} [swept_text] {# crc32: 12ab}]
+    table::load [copy_case bad_sum.tsv $text] sg13_lv_nmos
+} -returnCodes error -match glob -result {table: *bad_sum.tsv: the checksum line holds 12ab, not a CRC-32}
+
+test load-short-under-checksum {} -body {
+    set lines [split [swept_text] \n]
+    set text [join [lrange $lines 0 end-3] \n]\n
+    table::load [copy_case short_swept.tsv $text[sweep::checksum $text]] sg13_lv_nmos
+} -returnCodes error -match glob -result {table: *short_swept.tsv: 31 rows under a sound checksum, for a grid of 32 points}
 
 test load-hexadecimal-value {} -body {
     set text [grid_text]
@@ -166,12 +212,22 @@ test lookup-rising-figure {} -body {
     near [at Cgg/W VGS 0.175] 1.175e-15
 } -result ok
 
+# gm/gds is formed from gm/ID, ID/W and gds/W, the last two interpolated in log
+test lookup-gm-gds-on-grid {} -body {
+    near [at gm/gds L 0.52 VDS 0.5] 600 1e-5
+} -result ok
+
 test lookup-length-in-log {} -body {
-    near [at gm/gds L 0.26] 275
+    near [at gm/gds L 0.26] [expr {26.0 * sqrt((110.0 / 25) * (440.0 / 27))}] 1e-5
 } -result ok
 
 test lookup-length-rising-in-log {} -body {
-    near [at gm/gds L [expr {0.13 * pow(4.0, 0.25)}]] [expr {110 + 330 * 0.25}]
+    near [at gm/gds L [expr {0.13 * pow(4.0, 0.25)}]] \
+        [expr {25.5 * pow(110.0 / 25, 0.75) * pow(440.0 / 27, 0.25)}] 1e-5
+} -result ok
+
+test lookup-gm-gds-between-drains {} -body {
+    near [at gm/gds VDS 0.3] [expr {25.0 * sqrt((110.0 / 25) * (150.0 / 25))}] 1e-5
 } -result ok
 
 test lookup-current-in-log {} -body {

@@ -9,14 +9,16 @@ proc row {length vgs vds vsb} {
     if {$length > 0.2} {
         set gm_id [expr {$gm_id + 2.0}]
     }
+    set gm_gds [expr {100.0 * ($length / 0.13) * (1.0 + $vds)}]
+    set density [expr {1e-9 * pow(10.0, 10.0 * $vgs) * 0.13 / $length}]
     return [list $length $vgs $vds $vsb \
         [format %g $gm_id] \
-        [format %g [expr {100.0 * ($length / 0.13) * (1.0 + $vds)}]] \
-        [format %g [expr {1e-9 * pow(10.0, 10.0 * $vgs) * 0.13 / $length}]] \
+        [format %g $gm_gds] \
+        [format %g $density] \
         [format %g [expr {1e-15 * (1.0 + $vgs)}]] \
         [format %g [expr {0.05 + 0.5 * $vgs}]] \
         [format %g [expr {0.3 + 0.1 * $vsb - 0.05 * $vds}]] \
-        [format %g [expr {1e-6 * $vds}]] \
+        [format %.6g [expr {$gm_id * $density / $gm_gds}]] \
         [format %g [expr {-1e-17 + 1e-16 * $vgs}]]]
 }
 
@@ -24,7 +26,8 @@ set head {
 # generator: tests/cases/grid_tables.tcl
 # device: sg13_lv_nmos
 # figures: gm/ID 30 - 50 VGS (40 at VGS 0), plus 2 at L 0.52; gm/gds 100 (L / 0.13) (1 + VDS);
-# figures: ID/W 1e-9 10^(10 VGS) 0.13 / L; vth 0.3 + 0.1 VSB - 0.05 VDS
+# figures: ID/W 1e-9 10^(10 VGS) 0.13 / L; vth 0.3 + 0.1 VSB - 0.05 VDS;
+# figures: gds/W gm/ID ID/W / gm/gds
 L	VGS	VDS	VSB	gm/ID	gm/gds	ID/W	Cgg/W	vdsat	vth	gds/W	ig/W}
 
 set rows {}

@@ -10,6 +10,7 @@ The build runs on Debian 13 with ngspice 45 and the kit's OSDI PSP models, xsche
 make          # device tables, netlist, layout and a whole signoff run of pixel_amp
 make setup   # installs the missing Debian packages, or stops naming what is missing
 make tables  # the 18 device tables in build/tables, one ngspice job per core (JOBS=N to change)
+make score   # scores the table lookup against single-device ngspice runs at 240 random points
 make sizes   # sizes pixel_amp from design/pixel_amp.spec into build/pixel_amp.sizes, printing the report
 make predict # the prediction check of design/pixel_amp.sizes against ngspice
 make mc SAMPLES=200 CORNER=tt  # mismatch samples of the selfbias and ac benches at one corner, and their summary
