@@ -185,8 +185,8 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
    * - 35
      - At 40 random off-grid points, the lookup gives gm/ID, ID/W and vdsat within 5.4 % of fresh .op runs, but gm/gds is more than 10 % off at 8 of them. The worst points are +63 % near the saturation edge and -16 % in plain saturation (NMOS at ss 27 °C, L 6.74 um, VGS 0.57 V, VDS 0.379 V).
      - minor
-     - gm/gds is to be interpolated in a form that follows the device, and the lookup scored on random points in and near saturation. Not built, and left to a later issue.
-     - not yet
+     - gm/gds is formed from gm/ID, ID/W and gds/W with gds/W in log, and the tables hold 18 drain voltages, dense from 0.1 V to 0.5 V. Over 240 random points of each of three seeds every saturated point is within 10 % (worst -6.6 %), and the two points of the finding give -1.2 % and -3.6 % in CI run ci27 (runs/tables.md).
+     - tests/score.test (subset-gm-gds-saturated), ``kaypixelsizer score``
    * - 36
      - A select puts BUS's old level on OUT2, and MDIO2 rectifies an upward step into VB2. With BUS 200 mV above OUT2's rest at tt, OUT2 is 144 mV low 5 us after the select and still 15 mV low at 60 us. A 100 mV step moves 200 fC, 100 times the 2 fC injection target.
      - major

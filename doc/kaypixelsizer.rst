@@ -18,7 +18,7 @@ Device tables
    * - VGS
      - 0 to 1.32 V in 20 mV steps
    * - VDS
-     - 0.01, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9 and 1.32 V
+     - 0.01, 0.05, 0.1 to 0.5 in 50 mV steps, 0.6 to 1.1 in 100 mV steps, and 1.32 V (18 points)
    * - VSB
      - 0, 0.2, 0.4 and 0.6 V
 
@@ -63,6 +63,8 @@ The comment lines at the top of a table name the generator, the kit with its cha
      - A/um
      - gate current per micrometre
 
+The last line of a table is the CRC-32 of everything above it (``# crc32: N``). Where the reader finds it and it matches, the rows are the ones that the sweep checked as it wrote them, so they are taken as they are, in the sweep's order (L outermost, then VSB, VDS and VGS), and each row is split into numbers when a lookup first reads it. A table without the line, or whose text no longer matches it, is read line by line and every field is checked, and its rows may come in any order. A checksum line that does not hold a number fails the read. The line is what lets the sizer load the 18 tables in about 0.1 s each.
+
 PMOS voltages and currents are stored as magnitudes, with the signs of the NMOS table. ig/W is positive for current into an NMOS gate and out of a PMOS gate, which is the normal direction in inversion. The operating-point cgg of the PSP model leaves out the gate overlap capacitance, about a quarter of the total for a 0.5 um device in saturation, so the sweep adds cgsol and cgdol. The sum is the capacitance that an .ac source at the gate sees.
 
 Below about 0.2 V of VGS the PMOS gm/ID and gm/gds can be negative, because the off-state drain leakage falls as VGS rises. These rows are kept as the model gives them.
@@ -70,7 +72,9 @@ Below about 0.2 V of VGS the PMOS gm/ID and gm/gds can be negative, because the 
 Lookup
 ------
 
-The reader refuses a missing column, a short row, a field that is not a plain number, a repeated or missing grid point, an empty file and a table of another device, naming the file and line. A figure is interpolated linearly in VGS, VDS and VSB and linearly in log L from the 16 grid points around the request. ID/W is interpolated in log. A request outside the grid fails with the range that the table covers, so nothing is extrapolated.
+The reader refuses a missing column, a short row, a field that is not a plain number, a repeated or missing grid point, an empty file and a table of another device, naming the file and line. A figure is interpolated linearly in VGS, VDS and VSB and linearly in log L from the 16 grid points around the request. ID/W and gds/W are interpolated in log. gm/gds is not interpolated as a ratio but formed from the interpolated gm/ID, ID/W and gds/W, because gds falls by decades across the saturation knee and a ratio interpolated across it does not follow the device. A request outside the grid fails with the range that the table covers, so nothing is extrapolated.
+
+The VDS axis is dense between 0.1 and 0.5 V, where the knee lies for most biases, because neither linear nor log interpolation followed gds across a knee that fell between the earlier points 150 mV apart (runs/tables.md). ``kaypixelsizer score`` measures the lookup against ngspice operating points at random off-grid points. Each point has its own 5 um device with its own three sources, and the points of one device, process and temperature share one .op deck. The points come from a fixed seed (7919 unless ``--seed`` gives another), with the device, process and temperature drawn from the tables, L log-uniform from 0.13 to 8 um, VGS from 0.25 to 1.32 V, VDS from 0.01 to 1.32 V and VSB from 0 to 0.6 V. Each point is classed by the ngspice vdsat as saturated (VDS at least vdsat + 50 mV), edge (within 50 mV below that) or triode. The command prints, per class and figure, the points within 10 %, the median error and the worst point, lists every gm/gds point outside 10 %, and writes every point to score.tsv in its run folder. It is a record and exits 0 whatever the misses. A failed ngspice run, a missing or garbled printed value, or a lookup that fails stops it. The scores of the tables before and after this grid are in runs/tables.md, and tests/score.test runs eleven fixed points in every unit run.
 
 The inverse lookup returns VGS for a wanted gm/ID at a given L, VDS and VSB. gm/ID is read at every grid VGS from 0.05 V up, the peak is found, and the VGS is interpolated on the falling branch from the peak to 1.32 V. Points below 0.05 V are left out, because the off-state leakage can put a false peak there. A gm/ID above the peak or below the value at 1.32 V fails with the reachable range.
 
@@ -104,6 +108,8 @@ The procedure follows the seven steps of the plan. Every device is looked up at 
      - At each locked corner the sizer sums the off current of the bias switch and the gate currents at VB1 and VB2, reports the regime of each diode (forward, near zero, reverse) with its time constant or the drift of its node, and compares the gate current into IN and VB1 with their budgets.
 
 The switches take the spec's length and the smallest width that charges their load within a fifth of the window at ss, -40 °C and 1.08 V. W is rounded to the 5 nm grid and is at least 0.15 um, and m counts parallel kit devices only.
+
+The sizer finds the VGS for a current on the interpolated tables directly. At fixed L, VDS and VSB, log ID/W is linear in VGS between grid points, so a search over the grid points finds the interval and the crossing is solved there. For a diode-connected device VDS follows VGS, log ID/W is quadratic in VGS between the grid points of both axes, and the crossing is solved from three points of that interval. Every operating point is kept for the run, because the headroom step asks for the same points again for each of its 574 candidate splits. A run takes about 5 s on one core (runs/pixel_amp_sizing.md).
 
 The operating point that the sizer predicts is the end of the frame. The replicas of the bias block set IN and IN2, so each stage carries the replica's current at its own drain voltage. Each diode still carries the discharge that its bias clock started, C_str·n·kT/q / ((1 + A)·t) with n·kT/q from the diode's own gm/ID, and on top of it the leakage at its bias node that drives it forward. The headroom step takes the same model at margin_from (2 us) after the last bias clock, where the saturation row starts to be read and the discharge squeezes each load the most.
 

@@ -432,7 +432,7 @@ None of the testbenches can serve signoff as a deck bench as it stands. SETUP se
 Extracted results
 -----------------
 
-The figures below are from CI run ci24 (runs/ci-time.md), on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench, sized from the frozen part of each node. The supply current is from the 1.32 V runs, the rest at each corner's own supply. Earlier runs, with the draw sized from the node's total and the VB2 .noise taken through a 1 Ohm hold, are in the history of this file (CI run ci20).
+The figures below are from CI run ci27 (runs/ci-time.md), of the cell resized from the tables of 18 drain voltages, on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench, sized from the frozen part of each node. The supply current is from the 1.32 V runs, the rest at each corner's own supply. Earlier runs are in the history of this file: the earlier sizes with the same draw (CI run ci24), and the draw sized from the node's total with the VB2 .noise taken through a 1 Ohm hold (CI run ci20).
 
 .. list-table::
    :header-rows: 1
@@ -443,122 +443,122 @@ The figures below are from CI run ci24 (runs/ci-time.md), on the Magic extractio
      - ff, 1.32 V, -40 °C
      - Row
    * - sat_margin_v
-     - 0.077 MIN1
-     - 0.012 MCAS2
-     - 0.061 MIN1
+     - 0.078 MIN1
+     - 0.008 MCAS2
+     - 0.060 MIN1
      - at least 0.05
    * - gain_db, diode loops in place
-     - 32.0
+     - 32.8
      - 21.9
      - 21.6
      - at least 50
    * - gain_held_db
-     - 61.1
-     - 59.4
-     - 60.9
+     - 61.0
+     - 59.2
+     - 60.8
      - at least 50, the project's own row
    * - idd_ua at 1.32 V
-     - 8.65
-     - 9.52
-     - 7.44
+     - 8.64
+     - 9.56
+     - 7.45
      - at most 20
    * - settle_us
-     - 96.0
-     - 38.3
-     - 90.8
+     - 96.6
+     - 39.1
+     - 91.6
      - at most 2
    * - gain_mv_per_e
-     - 0.0328
-     - 0.00285
-     - 0.0104
+     - 0.0395
+     - 0.00270
+     - 0.0123
      - at least 1
    * - input_noise_e, loops in place / held
-     - 19.1 / 39.6
-     - 19.5 / 37.2
-     - 15.6 / 49.0
+     - 19.4 / 39.6
+     - 19.6 / 37.3
+     - 15.8 / 49.0
      - at most 3, stretch
    * - in_gross_fa / in_shot_e
-     - 1531 / 30.9
-     - 659 / 20.3
-     - 3255 / 45.1
+     - 1525 / 30.9
+     - 656 / 20.2
+     - 3247 / 45.0
      -
    * - vb1_noise_uv / ktc_vb1_rms_uv
-     - 267 / 13.2
-     - 372 / 16.6
-     - 207 / 11.8
+     - 268 / 13.3
+     - 373 / 16.8
+     - 207 / 11.9
      -
    * - vb2_noise_uv / ktc_vb2_rms_uv
-     - 419 / 40.8
-     - 1567 / 37.5
-     - 495 / 449.3
+     - 420 / 40.5
+     - 1532 / 37.5
+     - 496 / 451.3
      -
    * - ktc_vb1_uv / ktc_vb2_uv, the draw of seed 1
-     - 10.2 / -46.5
-     - 12.8 / -42.7
-     - 9.1 / -512.0
+     - 10.3 / -46.2
+     - 13.0 / -42.8
+     - 9.2 / -514.3
      -
    * - step_gain, VB held
-     - 1283
-     - 915
-     - 889
+     - 875
+     - 891
+     - 1065
      -
    * - stage1_gain_db / stage2_gain_db, loops in place
-     - 24.0 / 9.3
+     - 24.1 / 10.1
      - 24.8 / -1.6
-     - 17.0 / 6.0
+     - 17.0 / 6.1
      -
    * - stage1_held_db / stage2_held_db
-     - 39.6 / 22.8
-     - 40.2 / 20.5
-     - 38.8 / 23.6
+     - 39.5 / 22.9
+     - 40.0 / 20.5
+     - 38.7 / 23.6
      -
    * - f_low_hz / f3db_khz
-     - 2492 / 232
-     - 2382 / 252
-     - 2458 / 211
+     - 2492 / 230
+     - 2382 / 253
+     - 2458 / 213
      -
    * - charge gain 1 us after injection, first 50 e / next 50 e (mV/e)
-     - 3.27 / 3.44
-     - 2.59 / 2.63
-     - 2.97 / 3.42
+     - 3.19 / 3.33
+     - 2.49 / 2.51
+     - 2.90 / 3.32
      -
    * - out1_uv_per_e
-     - 293
-     - 297
-     - 250
+     - 283
+     - 283
+     - 242
      -
    * - hold_us
-     - 17.9
-     - 11.6
-     - 8.4
+     - 18.4
+     - 12.0
+     - 8.6
      -
    * - out2_step_mv / out1_step_mv, 50 mV VDD step
-     - -623 / 730
-     - -680 / 481
-     - -804 / 927
+     - -614 / 730
+     - -672 / 482
+     - -798 / 928
      -
    * - out1_drift_mv
-     - 29.2
-     - 41.0
+     - 29.5
+     - 41.7
      - 11.1
      -
    * - final_out1_v / final_out2_v
-     - 0.450 / 0.921
+     - 0.450 / 0.918
      - 0.568 / 0.810
-     - 0.374 / 1.071
+     - 0.373 / 1.070
      -
 
-Over 40 mismatch samples at each corner the least saturation margin is -0.034 V (ss_hot, sample 16), and 41 of the 120 samples are under 50 mV: all 40 at ss_hot, where MCAS2 (23) and MLD2 (17) are the worst device, and one at ff_cold (0.049 V, sample 22, MIN1). Every tt sample holds at least 0.060 V (sample 26), as before the kT/C draw was added, where the draw from VB1's total put three tt samples under the row (CI run ci20). The supply row and the project's gain_held row are met at every corner. With the diode loops in place the gain row is missed at every corner, by 18 dB to 28 dB, and the gain at 3 kHz spreads 334 % over the 40 tt samples of the spread bench, against 31 % with VB held. The loops' high-pass corner lies close to the 3 kHz reading, so each sample's diode current at the frame end sets its gain. The cell is 27.72 um by 28.26 um.
+Over 40 mismatch samples at each corner the least saturation margin is -0.080 V (ss_hot, sample 17), and 41 of the 120 samples are under 50 mV: all 40 at ss_hot, where MLD2 (23) and MCAS2 (17) are the worst device, and one at ff_cold (0.0498 V, sample 22, MIN1). Every tt sample holds at least 0.053 V (sample 26). The earlier sizes gave -0.034 V at ss_hot and 0.060 V at tt (CI run ci24), with the same 41 samples under the row. The relaid cell lists its devices in another order and so draws other samples for the same seeds, and its ss_hot median rose from -0.010 V to 0.003 V while the tail widened. The nominal runs of both sizes on one tree are in runs/pixel_amp_sizing.md. The supply row and the project's gain_held row are met at every corner. With the diode loops in place the gain row is missed at every corner, by 18 dB to 28 dB, and the gain at 3 kHz spreads 340 % over the 40 tt samples of the spread bench, against 28 % with VB held. The loops' high-pass corner lies close to the 3 kHz reading, so each sample's diode current at the frame end sets its gain. The cell is 27.72 um by 28.26 um.
 
-A held step still does not last. One microsecond after injection the charge gain is 2.59 mV/e to 3.44 mV/e (CI run ci24), and 100 electrons stay inside the OUT2 swing, but by the frame end all but about 1 % of the step is gone, as with the earlier sizes: the stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back.
+A held step still does not last. One microsecond after injection the charge gain is 2.49 mV/e to 3.33 mV/e (CI run ci27), and 100 electrons stay inside the OUT2 swing, but by the frame end all but about 1 % of the step is gone, as with the earlier sizes: the stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back.
 
 The first layout of the sized cell put the two storage capacitors 0.6 um apart, and the extraction gave 1.39 fF from VB1 to VB2. When PHI_C2 rises, MSW2 pulls VB2 down by about 0.6 V, which kicked VB1 down by about 2.4 mV; VB1 reaches OUT1 at a gain of about 37, so OUT1 stood 88 mV high while the stage 2 clamp sampled it, and stage 2 was biased wrong for the whole frame (OUT2 at 0.98 V and a gain of 17 dB at tt). The extraction of the earlier sizes shows the same 89 mV jump. The plates now sit apart with a TopMetal1 VSS shield between them, and a VDD Metal2 strap separates the MSW1 drain from the VB2 wiring, which brings the coupling to 0.003 fF. VB1 still sees 0.18 fF from IN2, which steps by about 0.44 V when the clamp closes.
 
 A 50 mV rise of VDD during the frame drives OUT2 down by 0.57 V to 0.74 V, into its limits, for the reason given for the earlier sizes: MIN1's source follows VDD while C_in holds IN to ground. The supply of an array must stay quiet to well under a millivolt during a frame.
 
-The step reading lies within 1.9 dB of gain_held_db at the three corners in CI run ci24 (+1.1 dB at tt, -0.2 dB at ss_hot, -1.9 dB at ff_cold), against 0.7 dB in CI run ci23 before the draw was resized. It moves with small changes of the deck, so it is a rough second reading of gain_held_db and not a check of it. With the stage 1 gain of the ac bench (39.6 dB, or 96 at tt) and no extracted IN to OUT1 capacitance, eq. 3 gives C_eq = 44.6 fF / 96 = 0.465 fF, or 344 uV/e at OUT1, where 44.6 fF is C_in, 7.6 fF of MIN1 gate and 1.0 fF of extracted wiring at IN. The bench reads 293 uV/e 1 us after injection, 15 % less.
+The step reading lies within 2.2 dB of gain_held_db at the three corners in CI run ci27 (-2.2 dB at tt, -0.2 dB at ss_hot and at ff_cold), against 1.9 dB in CI run ci24 and 0.7 dB in CI run ci23 before the draw was resized. It moves with small changes of the deck, so it is a rough second reading of gain_held_db and not a check of it. With the stage 1 gain of the ac bench (39.5 dB, or 94 at tt) and no extracted IN to OUT1 capacitance, eq. 3 gives C_eq = 44.6 fF / 94 = 0.474 fF, or 338 uV/e at OUT1, where 44.6 fF is C_in, 7.6 fF of MIN1 gate and 1.0 fF of extracted wiring at IN as read from the extraction of CI run ci24 (MIN1 is now 0.5 % narrower). The bench reads 283 uV/e 1 us after injection, 16 % less.
 
 Selfbias study
 --------------
 
-The study of the settling row is not run yet. The extracted runs show the hazard of design review 1: after PHI_C2, OUT1 keeps moving as MDIO1 discharges VB1, by 11 mV to 41 mV over the frame in the sized cell (CI run ci24), IN2 follows, and OUT2 moves with it, so settle_us is 38 us to 96 us against a 2 us row. At ss 125 °C the same drift leaves MCAS2 or MLD2 under the 50 mV margin in every mismatch sample. IN floats after reset and moves 1.4 mV to 7.5 mV over the frame. The same discharge removes a held step within 8.4 us to 17.9 us, and its loop high-passes the gain read at 3 kHz, which is why the gain row is missed with the loops in place, so the settling and charge rows pull in opposite directions: a remedy that ends the drift sooner also removes a step sooner. The settling, saturation, charge, gain and spread rows stay on signoff/pending with these figures. No remedy has been tried yet, so none of the three attempts that an out-of-reach row needs is recorded.
+The study of the settling row is not run yet. The extracted runs show the hazard of design review 1: after PHI_C2, OUT1 keeps moving as MDIO1 discharges VB1, by 11 mV to 42 mV over the frame in the sized cell (CI run ci27), IN2 follows, and OUT2 moves with it, so settle_us is 39 us to 97 us against a 2 us row. At ss 125 °C the same drift leaves MCAS2 or MLD2 under the 50 mV margin in every mismatch sample. IN floats after reset and moves 1.4 mV to 7.5 mV over the frame. The same discharge removes a held step within 8.6 us to 18.4 us, and its loop high-passes the gain read at 3 kHz, which is why the gain row is missed with the loops in place, so the settling and charge rows pull in opposite directions: a remedy that ends the drift sooner also removes a step sooner. The settling, saturation, charge, gain and spread rows stay on signoff/pending with these figures. No remedy has been tried yet, so none of the three attempts that an out-of-reach row needs is recorded.

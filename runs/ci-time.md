@@ -22,6 +22,7 @@ time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
 
 | run | cores | wall time | of which `make test` |
 |---|---|---|---|
+| ci27, commit "gm/gds off the grid: formed from gm/ID, ID/W and gds/W ..." (23 Dec) | 2 (taskset -c 0,1) | 5 min 30 s | 330 s |
 | ci24, commit "kT/C draw sized from the diode and bias switch of each node, ..." (23 Dec) | 2 (taskset -c 0,1) | 6 min 24 s | 381 s |
 | ci21, commit "Testbenches take the kT/C draw from trrandom as the benches do ..." (23 Dec) | 2 (taskset -c 0,1) | 11 min 24 s | 681 s |
 | ci20, commit "Spread bench checks the kT/C draws of its 40 samples ..." (23 Dec) | 2 (taskset -c 0,1) | 9 min 1 s | 538 s |
@@ -50,8 +51,8 @@ The plan budgets 35 minutes for the pixel_amp signoff run. At about 2 s per extr
 | step | time on 2 cores |
 |---|---|
 | netlist and layout | under 5 s |
-| all 18 tables | about 11 s (runs/tables.md) |
+| all 18 tables | about 21 s with 18 drain voltages, 11 s with the earlier 9 (runs/tables.md) |
 | unit tests | 34 s on one core (23 Dec, after run ci21), of which the testbench comparison takes about 20 s |
 | signoff run, pixel_amp, as built today | 7.5 to 9.3 min in runs ci20 and ci21: 198 s to 240 s for the spec rows (selfbias with 40 samples at three corners, ac, charge, noise and supply at three corners, the spread bench's 40 ac runs at tt) and 251 s to 314 s for the four faults |
-| the sizer and the prediction check | about 1 min: the sizer 59 s and the prediction check 2.1 s, whole-process medians of 3 and 5 runs pinned to one core on 23 Dec |
+| the sizer and the prediction check | about 7 s: the sizer 4.7 s (56.2 s before commit fe152f4, runs/pixel_amp_sizing.md) and the prediction check 2.1 s, whole-process medians pinned to one core on 23 Dec |
 | signoff run, column_mux | not built |

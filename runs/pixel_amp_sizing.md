@@ -76,3 +76,39 @@ The first extraction of the sized cell showed OUT1 jumping 88 mV while PHI_C2 wa
 The headroom step first sized each candidate VCASP diode with the cascode's drain taken at the nominal 1.2 V while the stage's levels came from the 1.08 V solution. With the low supply used throughout, the sizer picks MBCASP 0.925/0.75 um instead of 1.205/1 um; one ff_cold sample then falls to 0.049 V, while the worst sample improves slightly. Of the extracted candidates only the last two are no worse than the earlier sizes on the saturation row, and it meets the gain row by more than 9 dB. The short stage 2 devices spread much wider over the mismatch samples than the 0.5 um ones at the same gm/ID.
 
 A further layout trial moved CC over the VSS shield between the storage plates and the VB1 tab to the far end of CSTR1, which removed the 0.18 fF from VB1 to IN2 and cut VB1 to OUT1 from 0.48 fF to 0.33 fF, at the cost of 0.07 fF more from IN2 to VB2. The whole spec check on 23 Dec gave a least margin of -0.039 V over the 120 samples (ss_hot sample 10) with 40 samples under 50 mV, against -0.034 V and 40 without the change, although the tt and ff_cold samples improved (least 0.068 V and 0.054 V, against 0.060 V and 0.051 V). The trial was not kept, because the row's figure is the worst sample.
+
+## Sizer run time
+
+`bin/kaypixelsizer size design/pixel_amp.spec --out FILE` was timed on 23 Dec 2026 as five whole-process runs after one warm-up, pinned to one core of this project's development machine (8 cores, AMD EPYC).
+
+| commit | tables | wall time, median (min to max) | peak memory |
+|---|---|---|---|
+| b375899 | 9 drain voltages | 56.2 s (54.8 to 57.8) | 447 MiB |
+| fe152f4 | 9 drain voltages | 5.31 s (5.26 to 5.47) | 591 MiB |
+| a1daeb3 | 18 drain voltages with checksum | 4.69 s (4.55 to 4.85) | 267 MiB |
+
+A profile of the first run by procedure, on the same machine, showed 887,588 table lookups taking 62 s of the 80 s under the profiler and the 18 table reads 9.9 s. Most lookups came from a 24-step bisection on ID/W for every VGS that carries a current, about 25,900 of them, and about 43 % of those asked for a point already computed. Commit fe152f4 reads each table with whole-table checks, takes every figure at a point from one set of weights, solves the VGS for a current on the interval that the grid gives (exactly for a fixed VDS, from a quadratic for a diode), and keeps each operating point for the run. Its design/pixel_amp.sizes is byte-identical to that of b375899, on the same tables. Commit a1daeb3 doubles the tables and adds the checksum, with which a table written by the sweep is read without checking each field again (doc/kaypixelsizer.rst).
+
+## Resized on the tables of 18 drain voltages
+
+Commit a1daeb3 forms gm/gds from gm/ID, ID/W and gds/W and sizes on the tables of 18 drain voltages, so every figure that depends on gds moves, and with it the sizes below. Each comes from the report line of its device.
+
+| device | before (um) | after (um) | reason |
+|---|---|---|---|
+| MCAS1 | 6.685/0.5 | 4.9/0.35 | the cascode side of the stage 1 output conductance is now read at 10 % of the load's at L = 0.35 um, inside the spec's 10 %, where the ratio interpolated across the knee had given more; the width follows the same gm/ID at the shorter length |
+| MIN1 | 6.18/0.13 | 6.15/0.13 | the width for the same current at gm/ID 20 moves 0.5 % on the new tables |
+| MCAS2 | 1.815/0.5 | 1.82/0.5 | the same, on the 5 nm grid |
+| MLD2 | 1.655/0.18 | 1.645/0.18 | the same |
+| MBCASP | 0.925/0.75 | 0.89/0.75 | the stage 1 split is taken for MCAS1's new VGS, still 90 mV over the input's vdsat |
+
+The predicted stage gains with VB held are 99.9 and 14.18 against 102.1 and 14.01, and the least predicted margin at 1.08 V is -25.6 mV (MLD2 at ff 125 °C) against -23.9 mV. The prediction check of CI run ci27 holds every figure within 20 % but MCAS1's gds, +23.1 % as before (signoff/pending). At the bias that the sizer predicts for MCAS1 the lookup is within 0.3 % of ngspice (runs/tables.md).
+
+On the extraction the resized cell is close to the earlier one. Nominal runs of `signoff sim signoff/pixel_amp.toml selfbias --corner C --samples 0` on one tree of commit a1daeb3, after `make netlist layout` with the sizes file of each line, gave these figures on 23 Dec.
+
+| sizes | sat_margin_v tt / ss_hot (V) | worst at ss_hot | out1_drift_mv tt / ss_hot |
+|---|---|---|---|
+| a1daeb3 as committed | 0.0775 / 0.0078 | MCAS2 | 29.5 / 41.7 |
+| the same with MCAS1 6.685/0.5 | 0.0819 / 0.0098 | MCAS2 | 29.3 / 41.2 |
+| the sizes of b375899 | 0.0775 / 0.0118 | MCAS2 | 29.2 / 41.0 |
+
+The ss_hot margin is 4 mV lower than with the earlier sizes, 2 mV of it from MCAS1. Over the 40 mismatch samples of CI run ci27 the least margin at ss_hot is -0.080 V against -0.034 V in ci24, with the median at 0.003 V against -0.010 V and all 40 samples under 50 mV in both. The relaid cell lists its devices in another order, so its samples are other draws of the same seeds. The saturation row was missed before and stays on signoff/pending.
