@@ -532,14 +532,12 @@ proc score::Fill {jobs} {
 
 proc score::Finished {pipe run jobs} {
     variable state
-    append state(log,$pipe) [read $pipe]
-    if {![eof $pipe]} {
+    set log [file join $run ngspice.log]
+    set ended [spice::read_pipe $pipe ::score::state(log,$pipe) $log]
+    if {![llength $ended]} {
         return
     }
-    fconfigure $pipe -blocking 1
-    set status [catch {close $pipe} message]
-    set log [file join $run ngspice.log]
-    spice::write_text $log $state(log,$pipe)
+    lassign $ended status message
     unset state(log,$pipe)
     incr state(running) -1
     if {$status && $state(error) eq ""} {

@@ -18,6 +18,20 @@ proc spice::write_text {path text} {
     }
 }
 
+# what a background ngspice has printed, kept in the named variable; once it has
+# exited, its log is written and its exit status and message are returned
+proc spice::read_pipe {pipe name log} {
+    upvar #0 $name text
+    append text [read $pipe]
+    if {![eof $pipe]} {
+        return {}
+    }
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message]
+    spice::write_text $log $text
+    return [list $status $message]
+}
+
 # the first line of an ngspice log that voids the run, or nothing
 proc spice::log_error {text} {
     foreach line [split $text \n] {

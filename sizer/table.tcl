@@ -460,27 +460,13 @@ proc table::vgs_for_density {data point wanted} {
     }
 
     set level [expr {log($wanted)}]
-    set high [expr {[llength $voltages] - 1}]
-    set at_high [table::Level $values $terms [expr {$high * $stride_vgs}] $column]
-    if {$at_high < $level} {
-        return ""
+    set found [table::Crossing [llength $voltages] $level [list apply {{values terms stride column position} {
+        table::Level $values $terms [expr {$position * $stride}] $column
+    }} $values $terms $stride_vgs $column]]
+    if {[llength $found] < 2} {
+        return [lmap position $found {lindex $voltages $position}]
     }
-    set low 0
-    set at_low [table::Level $values $terms [expr {$low * $stride_vgs}] $column]
-    if {$at_low >= $level} {
-        return [lindex $voltages 0]
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        set at_middle [table::Level $values $terms [expr {$middle * $stride_vgs}] $column]
-        if {$at_middle < $level} {
-            set low $middle
-            set at_low $at_middle
-        } else {
-            set high $middle
-            set at_high $at_middle
-        }
-    }
+    lassign $found low high at_low at_high
     set fraction [expr {($level - $at_low) / ($at_high - $at_low)}]
     set low_vgs [lindex $voltages $low]
     return [expr {$low_vgs + $fraction * ([lindex $voltages $high] - $low_vgs)}]
@@ -502,28 +488,13 @@ proc table::diode_vgs_for_density {data point wanted} {
         dict set point VDS [expr {max($vgs, $floor)}]
         return [expr {log([table::lookup $data ID/W $point])}]
     }} $data $point $floor]
-
-    set high [expr {[llength $voltages] - 1}]
-    set at_high [{*}$at [lindex $voltages $high]]
-    if {$at_high < $level} {
-        return ""
+    set found [table::Crossing [llength $voltages] $level [list apply {{at voltages position} {
+        {*}$at [lindex $voltages $position]
+    }} $at $voltages]]
+    if {[llength $found] < 2} {
+        return [lmap position $found {lindex $voltages $position}]
     }
-    set low 0
-    set at_low [{*}$at [lindex $voltages $low]]
-    if {$at_low >= $level} {
-        return [lindex $voltages 0]
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        set at_middle [{*}$at [lindex $voltages $middle]]
-        if {$at_middle < $level} {
-            set low $middle
-            set at_low $at_middle
-        } else {
-            set high $middle
-            set at_high $at_middle
-        }
-    }
+    lassign $found low high at_low at_high
 
     # the quadratic through both ends and the middle, in the interval's own coordinate
     set low_vgs [lindex $voltages $low]
@@ -542,6 +513,34 @@ proc table::diode_vgs_for_density {data point wanted} {
         }
     }
     return [expr {$low_vgs + min(max($fraction, 0.0), 1.0) * $span}]
+}
+
+# the two neighbouring positions between which a rising level crosses the wanted one,
+# with the levels there, found by halving; nothing where the top position stays below it,
+# and position 0 alone where it is already reached there
+proc table::Crossing {count level at} {
+    set high [expr {$count - 1}]
+    set at_high [{*}$at $high]
+    if {$at_high < $level} {
+        return {}
+    }
+    set low 0
+    set at_low [{*}$at $low]
+    if {$at_low >= $level} {
+        return 0
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set at_middle [{*}$at $middle]
+        if {$at_middle < $level} {
+            set low $middle
+            set at_low $at_middle
+        } else {
+            set high $middle
+            set at_high $at_middle
+        }
+    }
+    return [list $low $high $at_low $at_high]
 }
 
 # weighted sum of the logs of one figure at the terms' records, shifted along the list
