@@ -20,9 +20,6 @@ namespace eval score {
     variable figures {gm/ID gm/gds ID/W vdsat}
     variable quantities {ids gm gds vdss}
     variable keys {device process temperature L VGS VDS VSB}
-
-    variable state
-    array set state {}
 }
 
 # points
@@ -478,7 +475,7 @@ proc score::run {kit points tables folder jobs} {
             [score::deck $kit {*}$group [lmap member $members {lindex $points $member}]]
         lappend runs $run
     }
-    score::simulate $runs $jobs
+    spice::run_folders $runs $jobs score::Finished
 
     set results [lrepeat [llength $points] {}]
     dict for {group members} $groups {
@@ -493,58 +490,10 @@ proc score::run {kit points tables folder jobs} {
     return $results
 }
 
-# ngspice in each run folder, at most jobs at a time; after an error no new run starts
-proc score::simulate {runs jobs} {
-    variable state
-    array unset state
-    array set state [list queue $runs running 0 error "" done 0]
-    score::Fill $jobs
-    while {$state(running) > 0} {
-        vwait ::score::state(done)
+proc score::Finished {run status message} {
+    if {$status} {
+        error "score: ngspice failed in $run: [string trim $message] (see [file join $run ngspice.log])"
     }
-    if {$state(error) ne ""} {
-        error $state(error)
-    }
-}
-
-proc score::Fill {jobs} {
-    variable state
-    while {$state(running) < $jobs && [llength $state(queue)] && $state(error) eq ""} {
-        set state(queue) [lassign $state(queue) run]
-
-        # ngspice reads .spiceinit from its working folder
-        set here [pwd]
-        cd $run
-        try {
-            set pipe [open |[list env OMP_NUM_THREADS=1 ngspice -b deck.spice 2>@1] r]
-        } on error message {
-            set state(error) "score: cannot start ngspice in $run: $message"
-            return
-        } finally {
-            cd $here
-        }
-        fconfigure $pipe -blocking 0
-        fileevent $pipe readable [list score::Finished $pipe $run $jobs]
-        set state(log,$pipe) ""
-        incr state(running)
-    }
-}
-
-proc score::Finished {pipe run jobs} {
-    variable state
-    set log [file join $run ngspice.log]
-    set ended [spice::read_pipe $pipe ::score::state(log,$pipe) $log]
-    if {![llength $ended]} {
-        return
-    }
-    lassign $ended status message
-    unset state(log,$pipe)
-    incr state(running) -1
-    if {$status && $state(error) eq ""} {
-        set state(error) "score: ngspice failed in $run: [string trim $message] (see $log)"
-    }
-    score::Fill $jobs
-    set state(done) 1
 }
 
 # command line

@@ -315,68 +315,31 @@ proc sweep::run {kit devices corners jobs folder} {
     set queue [sweep::plan $kit $devices $corners]
     sweep::prepare_folder $folder
 
+    set by_run [dict create]
+    foreach job $queue {
+        set name [dict get $job name]
+        set final [file join $folder $name.tsv]
+        file delete $final $final.tmp
+        set run [file join $folder run $name]
+        file delete -force $run
+        file mkdir $run
+        spice::write_text [file join $run .spiceinit] [sweep::spiceinit $kit]
+        spice::write_text [file join $run deck.spice] \
+            [sweep::deck $kit [dict get $job device] [dict get $job process] [dict get $job temperature]]
+        dict set by_run $run $job
+    }
     array unset state
-    array set state [list queue $queue running 0 left [llength $queue] error "" \
-        kit $kit folder $folder done 0]
-    sweep::fill $jobs
-    while {$state(running) > 0} {
-        vwait sweep::state(done)
-    }
-    if {$state(error) ne ""} {
-        error $state(error)
-    }
+    array set state [list left [llength $queue] kit $kit folder $folder]
+    spice::run_folders [dict keys $by_run] $jobs [list sweep::finished $by_run]
     return [llength $queue]
 }
 
-# start jobs until the limit is reached; after an error no new job starts
-proc sweep::fill {jobs} {
+# the table of a run that has ended, written under a temporary name and renamed once whole
+proc sweep::finished {by_run run status message} {
     variable state
-    while {$state(running) < $jobs && [llength $state(queue)] && $state(error) eq ""} {
-        set job [lindex $state(queue) 0]
-        set state(queue) [lrange $state(queue) 1 end]
-        if {[catch {sweep::start $job $jobs} message]} {
-            set state(error) $message
-        }
-    }
-}
-
-proc sweep::start {job jobs} {
-    variable state
-    dict with job {}
+    dict with by_run $run {}
     set final [file join $state(folder) $name.tsv]
-    file delete $final $final.tmp
-    set run [file join $state(folder) run $name]
-    file delete -force $run
-    file mkdir $run
-    spice::write_text [file join $run .spiceinit] [sweep::spiceinit $state(kit)]
-    spice::write_text [file join $run deck.spice] [sweep::deck $state(kit) $device $process $temperature]
-
-    # ngspice reads .spiceinit from its working folder
-    set here [pwd]
-    cd $run
-    try {
-        set pipe [open |[list env OMP_NUM_THREADS=1 ngspice -b deck.spice 2>@1] r]
-    } finally {
-        cd $here
-    }
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list sweep::finished $pipe $job $run $jobs]
-    set state(log,$pipe) ""
-    incr state(running)
-}
-
-proc sweep::finished {pipe job run jobs} {
-    variable state
     set log [file join $run ngspice.log]
-    set ended [spice::read_pipe $pipe ::sweep::state(log,$pipe) $log]
-    if {![llength $ended]} {
-        return
-    }
-    lassign $ended status message
-    unset state(log,$pipe)
-    incr state(running) -1
-    dict with job {}
-    set final [file join $state(folder) $name.tsv]
     if {[catch {
         if {$status} {
             error "ngspice failed: [string trim $message] (see $log)"
@@ -387,16 +350,11 @@ proc sweep::finished {pipe job run jobs} {
         append table [sweep::checksum $table]
         spice::write_text $final.tmp $table
         file rename -force $final.tmp $final
-    } message]} {
+    } problem]} {
         file delete $final.tmp
-        if {$state(error) eq ""} {
-            set state(error) "sweep: $name: [regsub {^(sweep|spice): } $message {}]"
-        }
-    } else {
-        incr state(left) -1
-        puts "sweep: $name.tsv written, $state(left) left"
-        flush stdout
+        error "sweep: $name: [regsub {^(sweep|spice): } $problem {}]"
     }
-    sweep::fill $jobs
-    set state(done) 1
+    incr state(left) -1
+    puts "sweep: $name.tsv written, $state(left) left"
+    flush stdout
 }

@@ -435,29 +435,14 @@ proc table::lookup_all {data point} {
 # where it stays below it up to the top of the VGS axis. Log ID/W is linear in VGS between
 # grid points, so the crossing is solved on the interval that a search of the points finds
 proc table::vgs_for_density {data point wanted} {
-    set grid [dict get $data grid]
-    lassign [dict get $data strides] stride_l stride_vgs stride_vds stride_vsb
+    set voltages [dict get $data grid VGS]
+    set stride_vgs [lindex [dict get $data strides] 1]
     set values [dict get $data values]
     set column [table::Column ID/W]
-    set voltages [dict get $grid VGS]
-    set offset 0
-    set factors {}
-    foreach axis {L VDS VSB} stride [list $stride_l $stride_vds $stride_vsb] {
-        lassign [table::Bracket $grid $axis [dict get $point $axis]] index upper
-        incr offset [expr {$index * $stride}]
-        lappend factors [list [expr {1.0 - $upper}] 0 $upper $stride]
-    }
-    set terms {}
-    foreach {weight_l step_l} [lindex $factors 0] {
-        foreach {weight_vds step_vds} [lindex $factors 1] {
-            foreach {weight_vsb step_vsb} [lindex $factors 2] {
-                set weight [expr {$weight_l * $weight_vds * $weight_vsb}]
-                if {$weight != 0} {
-                    lappend terms [expr {$offset + $step_l + $step_vds + $step_vsb}] $weight
-                }
-            }
-        }
-    }
+
+    # the grid points around the point at the first VGS, which the search shifts along VGS
+    set terms [table::Weights $data [list [dict get $point L] [lindex $voltages 0] [dict get $point VDS] \
+        [dict get $point VSB]]]
 
     set level [expr {log($wanted)}]
     set found [table::Crossing [llength $voltages] $level [list apply {{values terms stride column position} {
