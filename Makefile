@@ -18,7 +18,7 @@ CORNERS := tt.-40 tt.27 tt.125 ss.-40 ss.27 ss.125 ff.-40 ff.27 ff.125
 TABLES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/tables/$(device).$(corner).tsv))
 SLICE := tests/cases/sg13_lv_nmos.tt.27.slice.tsv
 
-.PHONY: all setup tables slice score sizes predict netlist testbenches layout signoff mc unit test clean pending
+.PHONY: all setup tables slice score sizes predict netlist testbenches layout signoff mc study unit test clean pending
 
 all: setup .WAIT tables signoff
 
@@ -135,6 +135,11 @@ mc: build/pixel_amp.spice build/gds/pixel_amp.gds
 	signoff sim signoff/pixel_amp.toml ac --samples $(SAMPLES) --corner $(CORNER) || status=1; \
 	tclsh benches/mc_summary.tcl $(SAMPLES) $(CORNER) || status=1; \
 	exit $$status
+
+# the selfbias study: the designed balance swept on the extracted cell at the locked
+# corners, written to runs/selfbias_study.tsv and plotted in doc/selfbias_tradeoff.svg
+study: tables build/pixel_amp.spice build/gds/pixel_amp.gds
+	tclsh benches/study.tcl
 
 unit: tables build/pixel_amp.spice testbenches
 	tclsh tests/all.tcl

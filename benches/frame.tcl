@@ -52,6 +52,9 @@ namespace eval frame {
     variable ktc_width 20e-9
     variable noise_sweep {dec 20 1 1e9}
 
+    # mirror devices of the designed balance, W and L in um
+    variable balance_size {0.5u 5u}
+
     # ports that each cell of a bench has to itself
     variable own_ports {IN OUT1 OUT2 VB1 VB2 IN2}
 
@@ -296,6 +299,43 @@ proc frame::deck_head {title cell {suffixes {""}}} {
         lappend lines "XDUT$suffix $nets pixel_amp"
         lappend lines "CIN$suffix in$suffix 0 36f"
         lappend lines "CCOL$suffix out2$suffix 0 2p"
+    }
+    lappend lines {*}[frame::balance_lines $suffixes]
+    return $lines
+}
+
+# the designed balance of the selfbias study, given as the bench parameter balance (in
+# A, zero for none): a PMOS mirror output pulls VB1 up and an NMOS one pulls VB2 down,
+# each fed from a diode on the bias side, with a meter in series to read what it delivers
+proc frame::balance_current {} {
+    if {![info exists ::env(SIGNOFF_BALANCE)]} {
+        return 0.0
+    }
+    set current [frame::farads $::env(SIGNOFF_BALANCE)]
+    if {$current eq "" || $current < 0} {
+        error "frame: the balance parameter '$::env(SIGNOFF_BALANCE)' is not a current of zero or more"
+    }
+    return $current
+}
+
+proc frame::balance_lines {suffixes} {
+    variable balance_size
+    set current [frame::balance_current]
+    if {$current == 0} {
+        return {}
+    }
+    lassign $balance_size w l
+    set device "w=$w l=$l ng=1 m=1"
+    lappend lines ""
+    lappend lines "XBALP bal_p bal_p vdd_bias vdd_bias sg13_lv_pmos $device"
+    lappend lines "IBALP bal_p 0 $current"
+    lappend lines "XBALN bal_n bal_n 0 0 sg13_lv_nmos $device"
+    lappend lines "IBALN vdd_bias bal_n $current"
+    foreach suffix $suffixes {
+        lappend lines "XBAL1$suffix bal1$suffix bal_p vdd_cell vdd_cell sg13_lv_pmos $device"
+        lappend lines "VBAL1$suffix bal1$suffix vb1$suffix 0"
+        lappend lines "XBAL2$suffix bal2$suffix bal_n 0 0 sg13_lv_nmos $device"
+        lappend lines "VBAL2$suffix vb2$suffix bal2$suffix 0"
     }
     return $lines
 }

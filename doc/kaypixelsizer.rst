@@ -85,7 +85,7 @@ The tables are drawn at a width of 5 um. At L = 0.5 um and a fixed VGS of 0.45 V
 Sizing
 ------
 
-``kaypixelsizer size design/pixel_amp.spec`` writes design/pixel_amp.sizes and prints a report that names the row or the spec entry behind each choice. The spec file holds the bias currents, the capacitances (C_in, C_str, the 2 pF column load, C_p and the in-phase couplings with their budgets), the specification's rows, the design targets, the leakage budgets, the gm/ID of each amplifier transistor and the lengths each device may take. Values are SI units with the SPICE scale suffixes. A missing, repeated, unknown or garbled entry and a current that is not above zero stop the sizer with the file and line.
+``kaypixelsizer size design/pixel_amp.spec`` writes design/pixel_amp.sizes and prints a report that names the row or the spec entry behind each choice. The spec file holds the bias currents, the capacitances (C_in, C_str, the 2 pF column load, C_p and the in-phase couplings with their budgets), the specification's rows, the design targets, the leakage budgets, the designed balance at VB1 and VB2, the gm/ID of each amplifier transistor and the lengths each device may take. Values are SI units with the SPICE scale suffixes. A missing, repeated, unknown or garbled entry and a current that is not above zero (or below zero for the designed balance) stop the sizer with the file and line.
 
 The procedure follows the seven steps of the plan. Every device is looked up at its own VSB and at the drain voltage of the sized cell, and steps 2 to 6 run three times so that each device is sized at the levels that the others give it.
 
@@ -105,7 +105,7 @@ The procedure follows the seven steps of the plan. Every device is looked up at 
    * - 6
      - MIN2 takes the length with the least gate current into IN2. MLD2 takes the shortest length giving what the total gain still needs, bounded so that the signal electrons stay inside the OUT2 swing at the corner of highest charge gain. CC is square and sized for the spec's division onto IN2. MDIO2 takes the shortest length at which VB2 overshoots by no more than the spec's share of the stage 2 current while OUT2 slews into its load, at every corner and 1.32 V.
    * - 7
-     - At each locked corner the sizer sums the off current of the bias switch and the gate currents at VB1 and VB2, reports the regime of each diode (forward, near zero, reverse) with its time constant or the drift of its node, and compares the gate current into IN and VB1 with their budgets.
+     - The balance step (below) reports the regime of MDIO1 and MDIO2 with the loop's time constant or the drift of its node at all nine corners, and compares the currents into IN and VB1 with their budgets at the locked corners.
 
 The switches take the spec's length and the smallest width that charges their load within a fifth of the window at ss, -40 °C and 1.08 V. W is rounded to the 5 nm grid and is at least 0.15 um, and m counts parallel kit devices only.
 
@@ -114,6 +114,76 @@ The sizer finds the VGS for a current on the interpolated tables directly. At fi
 The operating point that the sizer predicts is the end of the frame. The replicas of the bias block set IN and IN2, so each stage carries the replica's current at its own drain voltage. Each diode still carries the discharge that its bias clock started, C_str·n·kT/q / ((1 + A)·t) with n·kT/q from the diode's own gm/ID, and on top of it the leakage at its bias node that drives it forward. The headroom step takes the same model at margin_from (2 us) after the last bias clock, where the saturation row starts to be read and the discharge squeezes each load the most.
 
 A row that no size meets stops the sizer with the row and the best value reached: the supply budget before anything is sized, and after sizing the saturation margin at 1.08 V, the gain and charge gain at the locked corners, the OUT2 swing and the latch check. A specification row that signoff/pending holds open for pixel_amp (pixel_amp:spec:ROW) is reported with the same message and does not stop the sizer, so the list stays the one record of what is unmet. The design targets, the swing and the latch check always stop it.
+
+Balance step
+------------
+
+Each stage's load gate node (VB1, VB2) is tied to the stage output only by its diode shut-off switch (MDIO1, MDIO2). The balance step sums the currents that meet at each node, finds where the diode rests, and gives the time constant of the loop that the diode closes around its stage,
+
+::
+
+    tau = C_str / ((1 + A) * g_d)
+
+where A is the gain from VB to the stage output and g_d the diode's conductance. The net current at a node counts positive in the direction that drives its diode forward.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Drives the diode forward
+     - Drives it backwards
+   * - VB1
+     - MSW1's off current and the designed pull-up balance_vb1 from VDD
+     - the gate currents of MLD1 and MDIO1
+   * - VB2
+     - MSW2's off current and the designed pull-down balance_vb2 to VSS
+     - the gate currents of MLD2 and MDIO2
+
+The designed balance is taken from the bias lines. Both currents are spec keys in A (zero is allowed), and the sizer also adds them to the operating point, so the diode current and the stage levels follow the balance. With both at zero the sizes are the same as without them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Regime
+     - Net current
+     - g_d
+   * - forward
+     - at least the diode's current at 3 kT/q
+     - gm + gds of the diode-connected device at the net current
+   * - near zero
+     - above zero and below that current
+     - gm + gds at VGS = VDS = 10 mV, the first VDS of the tables, because the channel's own conductance ties the node there and not I / (n·kT/q)
+   * - reverse
+     - zero or below
+     - none, because no equilibrium exists. VB drifts at net / C_str and the stage output at A times that, in the opposite sense.
+
+3 kT/q is taken at the corner's temperature, which gives 60 mV at -40 °C, 78 mV at 27 °C and 103 mV at 125 °C. A diode that rests below 10 mV is reported at 10 mV. Each loop is described twice: at the frame's equilibrium, where the diode carries the net current alone, and 21 us after PHI_C2 falls, where the discharge C_str·n·kT/q / ((1 + A)·t) still flows on top of the net. Stage 1's clock is released bias_gap + bias_pulse (4.5 us) before PHI_C2 falls, so its t is 25.5 us.
+
+The sizer reports the step at all nine table corners. The three locked corners are solved at their own supplies (1.2 V at tt 27 °C, 1.08 V at ss 125 °C and 1.32 V at ff -40 °C) and the other six at the nominal 1.2 V, and each line names its supply. At each locked corner the gross current into IN (the sum of magnitudes) and the net current are compared with leak_in_gross and leak_in_net, and the net leakage into VB1 without the designed balance with leak_vb1_net. A current within its budget is reported as within it, and one over it with its ratio to the budget. MIN1's gate is the only term at IN that the tables hold, because MRST's gate and junction are not in them, and the line says so. A table whose ig/W column is missing or holds a field that is not a number stops the step at the table read.
+
+``kaypixelsizer balance SIZES`` gives the same figures for a sized cell at the three locked corners. It takes the devices and the stage currents from the sizes file, and C_str, the clock times, the supplies and the designed balance from the spec (design/pixel_amp.spec unless ``--spec`` names another). ``--vb1`` and ``--vb2`` set the designed balance in place of the spec's, and ``--after`` sets the time after PHI_C2 falls (21u by default), each in SI units with an optional SPICE scale suffix. It prints one tab-separated table with a header line and one row per corner and node, with numbers in %.6g.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Content
+   * - corner, node
+     - the locked corner and vb1 or vb2
+   * - balance_a, net_a
+     - the designed balance and the net current in A
+   * - regime
+     - forward, near_zero or reverse
+   * - diode_v, conductance_s
+     - the diode's voltage in V and g_d in S at the frame's equilibrium, both 0 in reverse
+   * - tau_end_s
+     - tau at the frame's equilibrium in s, Inf in reverse
+   * - tau_after_s
+     - tau in s at the ``--after`` time with the discharge flowing, Inf where the net outruns the discharge
+   * - out_drift_v_per_s
+     - the rate of the stage output in reverse, rising positive, and 0 in the other regimes
+
+Without a designed balance MDIO1 is driven backwards at tt 27 °C and ff -40 °C and rests near zero at ss 125 °C, while MDIO2 is forward at all three. With ``--vb1 1n --vb2 1n`` both diodes are forward at every locked corner, with tau from 0.33 us to 0.83 us.
 
 The sizes file
 --------------
@@ -145,7 +215,9 @@ Command line
      - writes the sizes file beside the spec, or to SIZES, and prints the report; the default pending list is signoff/pending
    * - ``kaypixelsizer predict SIZES [--tables DIR] [--netlist FILE] [--pending FILE] [--run DIR]``
      - compares the prediction with ngspice; the defaults are build/tables, build/pixel_amp.spice, signoff/pending and build/predict
+   * - ``kaypixelsizer balance SIZES [--spec SPEC] [--vb1 I] [--vb2 I] [--after T] [--tables DIR]``
+     - prints the balance step at the locked corners; the defaults are design/pixel_amp.spec, the spec's balance, 21u and build/tables
 
-For example, ``bin/kaypixelsizer lookup sg13_lv_nmos tt.27 VGS L=0.5 VDS=0.6 VSB=0.4 gm/ID=15`` prints 0.385784. A failed command prints its message on standard error and exits with 1, and a call without a known command prints the usage and exits with 2.
+For example, ``bin/kaypixelsizer lookup sg13_lv_nmos tt.27 VGS L=0.5 VDS=0.6 VSB=0.4 gm/ID=15`` prints 0.385784. A failed command prints its message on standard error and exits with 1, and a call without a known command prints the usage and exits with 2. The balance command also exits with 2 on an unknown option, a missing sizes file argument or an option value that is not a current or time.
 
 The committed file tests/cases/sg13_lv_nmos.tt.27.slice.tsv holds 112 rows of the tt 27 °C NMOS table, and the tests compare it with the fresh table. ``make slice`` rewrites it from the current table, so it is run only when the table is meant to change.

@@ -252,3 +252,67 @@ proc measure::corner {frequencies values from direction} {
     }
     error "measure: the magnitude never falls 3 dB [expr {$step > 0 ? "above" : "below"}] $from"
 }
+
+# time constant of a decaying difference: a least-squares line through ln|value| from
+# the reading to where the difference first falls to 1/e of its value there (the
+# crossing interpolated in the log), or to the end of the data if it never does. A
+# difference that changes sign before 1/e has no time constant, and one that does not
+# decay gives Inf.
+proc measure::decay_constant {times values from} {
+    set points [Window $times $values $from [lindex $times end]]
+    set start [lindex $points 1]
+    if {$start == 0} {
+        error "measure: no difference at $from to take a time constant of"
+    }
+    set level [expr {log(abs($start) / exp(1.0))}]
+    set fit {}
+    foreach {t value} $points {
+        if {![string is double -strict $value]} {
+            error "measure: the value at $t is not a number: $value"
+        }
+        if {$value * $start <= 0} {
+            error "measure: the difference changes sign at $t before it decays to 1/e"
+        }
+        set y [expr {log(abs($value))}]
+        if {$y <= $level} {
+            lassign [lrange $fit end-1 end] t0 y0
+            lappend fit [expr {$t0 + ($t - $from - $t0) * ($y0 - $level) / ($y0 - $y)}] $level
+            break
+        }
+        lappend fit [expr {$t - $from}] $y
+    }
+    set count [expr {[llength $fit] / 2}]
+    set sum_t 0.0
+    set sum_y 0.0
+    foreach {t y} $fit {
+        set sum_t [expr {$sum_t + $t}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set mean_t [expr {$sum_t / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set covariance 0.0
+    set spread 0.0
+    foreach {t y} $fit {
+        set covariance [expr {$covariance + ($t - $mean_t) * ($y - $mean_y)}]
+        set spread [expr {$spread + ($t - $mean_t) ** 2}]
+    }
+    set slope [expr {$covariance / $spread}]
+    if {$slope >= 0} {
+        return Inf
+    }
+    return [expr {-1.0 / $slope}]
+}
+
+# time of the greatest magnitude between two times, the peak of a response
+proc measure::peak_time {times values from to} {
+    set best {}
+    foreach {t value} [Window $times $values $from $to] {
+        if {![string is double -strict $value]} {
+            error "measure: the value at $t is not a number: $value"
+        }
+        if {![llength $best] || abs($value) > [lindex $best 1]} {
+            set best [list $t [expr {abs($value)}]]
+        }
+    }
+    return [lindex $best 0]
+}

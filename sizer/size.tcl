@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] table.tcl]
 source [file join [file dirname [info script]] spec.tcl]
+source [file join [file dirname [info script]] sizes.tcl]
 
 namespace eval size {
     variable charge 1.602176634e-19
@@ -26,6 +27,12 @@ namespace eval size {
     variable vds_floor 0.01
     variable vds_top 1.32
     variable vsb_top 0.6
+
+    # the balance step reads each loop's tau this long after PHI_C2 falls
+    variable after 21e-6
+
+    # a diode within this many kT/q of zero bias rests near zero
+    variable near_zero 3.0
 
     variable folder ""
     variable cache
@@ -189,38 +196,74 @@ proc size::op_vgs {design corner name vgs vds vsb} {
     return [size::at_vgs $type $corner $l $w $vgs $vds $vsb]
 }
 
-# leakage balance at a bias node: where the switch's off current exceeds the gate
-# currents, the diode carries the difference, and the loop's time constant follows from
-# its conductance there; otherwise the diode is driven backwards and no equilibrium exists
-proc size::balance {design corner name net source_level loop_gain c_str} {
-    variable vds_floor
-    lassign [size::device $design $name] type l w
-    if {$net <= 0} {
-        return [dict create regime reverse vgs 0.0 conductance 0.0 tau Inf]
+# kelvin of a table corner such as ss.-40
+proc size::kelvin {corner} {
+    set temperature [lindex [::split $corner .] end]
+    if {![string is double -strict $temperature]} {
+        error "size: corner $corner has no temperature"
     }
-    set floor [size::at_vgs $type $corner $l $w $vds_floor $vds_floor $source_level]
-    if {$net <= [dict get $floor id]} {
-        set op $floor
-    } else {
-        set op [size::at_current $type $corner $l $w $net 0 $source_level 1]
-    }
-    set conductance [expr {[dict get $op gm] + [dict get $op gds]}]
-    set regime [expr {[dict get $op vgs] < 0.1 ? "near zero" : "forward"}]
-    set tau [expr {$c_str / ((1.0 + $loop_gain) * $conductance)}]
-    return [dict create regime $regime vgs [dict get $op vgs] conductance $conductance tau $tau]
+    return [expr {$temperature + 273.15}]
 }
 
-# the diode a time after its bias clock, still carrying the discharge that the clock
-# started, I = C_str n kT/q / ((1 + A) t) with n kT/q from the diode's own gm/ID, and on
-# top of it whatever leakage at the bias node drives it forward
-proc size::diode_at {design corner name elapsed source_level loop_gain c_str leakage} {
+proc size::thermal {corner} {
+    variable boltzmann
+    variable charge
+    return [expr {$boltzmann * [size::kelvin $corner] / $charge}]
+}
+
+# regime of a bias diode carrying a current forward, and the time constant of the loop
+# it closes around its stage; a current at or below zero drives it backwards, so the
+# node has no equilibrium and drifts at current / C_str in the sense the current counts
+proc size::balance {design corner name current source_level loop_gain c_str} {
+    variable vds_floor
+    variable near_zero
+    lassign [size::device $design $name] type l w
+    if {$current <= 0} {
+        return [dict create regime reverse current $current diode_v 0.0 conductance 0.0 tau Inf \
+            drift [expr {$current / $c_str}]]
+    }
+    set edge [expr {$near_zero * [size::thermal $corner]}]
+    set boundary [dict get [size::at_vgs $type $corner $l $w $edge $edge $source_level] id]
+    set op [size::at_current $type $corner $l $w $current 0 $source_level 1]
+
+    # near zero bias the channel's own conductance ties the node, not I / (n kT/q), and the
+    # slope of the diode's curve at its voltage gives it; below the tables' VDS floor the
+    # diode is reported at the floor
+    set regime [expr {$current < $boundary ? "near_zero" : "forward"}]
+    set diode_v [expr {max([dict get $op vgs], $vds_floor)}]
+    if {[dict get $op vgs] < $vds_floor} {
+        set op [size::at_vgs $type $corner $l $w $vds_floor $vds_floor $source_level]
+    }
+    set conductance [expr {[dict get $op gm] + [dict get $op gds]}]
+    set tau [expr {$c_str / ((1.0 + $loop_gain) * $conductance)}]
+    return [dict create regime $regime current $current diode_v $diode_v conductance $conductance \
+        tau $tau boundary $boundary drift 0.0]
+}
+
+# the diode current a time after its bias clock: the discharge that the clock started,
+# C_str n kT/q / ((1 + A) t) with n kT/q from the diode's own gm/ID, plus the leakage at
+# the bias node; the operating point is empty where the sum is not forward
+proc size::discharge {design corner name elapsed source_level loop_gain c_str leakage} {
     lassign [size::device $design $name] type l w
     set slope 0.035
+    set op {}
     for {set pass 0} {$pass < 3} {incr pass} {
-        set current [expr {$c_str * $slope / ((1.0 + $loop_gain) * $elapsed) + max($leakage, 0.0)}]
+        set current [expr {$c_str * $slope / ((1.0 + $loop_gain) * $elapsed) + $leakage}]
+        if {$current <= 0} {
+            return [list $current {}]
+        }
         set op [size::at_current $type $corner $l $w $current 0 $source_level 1]
-        set slope [expr {1.0 / [dict get $op gm/ID]}]
+        if {[dict get $op gm/ID] > 0} {
+            set slope [expr {1.0 / [dict get $op gm/ID]}]
+        }
     }
+    return [list $current $op]
+}
+
+# the operating point counts only leakage that drives the diode forward
+proc size::diode_at {design corner name elapsed source_level loop_gain c_str leakage} {
+    lassign [size::discharge $design $corner $name $elapsed $source_level $loop_gain $c_str \
+        [expr {max($leakage, 0.0)}]] current op
     dict set op current $current
     return $op
 }
@@ -257,7 +300,8 @@ proc size::solve {design corner vdd} {
         set gain_vb1 [expr {[dict get $load1 gm] / $out1_conductance}]
         set switch1 [size::op_vgs $design $corner MSW1 0 [expr {$vdd - $vb1}] 0]
         set gate1 [size::op_vgs $design $corner MDIO1 [dict get $rest1 vgs] [dict get $rest1 vgs] $out1]
-        set net1 [expr {[dict get $switch1 id] - [dict get $load1 ig] - [dict get $gate1 ig]}]
+        set net1 [expr {[dict get $switch1 id] + [dict get $design balance_vb1] - [dict get $load1 ig] \
+            - [dict get $gate1 ig]}]
         set rest1 [size::diode_at $design $corner MDIO1 [dict get $design elapsed1] $out1 $gain_vb1 \
             $c_str $net1]
         set out1 [expr {$vb1 - [dict get $rest1 vgs]}]
@@ -274,14 +318,16 @@ proc size::solve {design corner vdd} {
         set switch2 [size::op_vgs $design $corner MSW2 0 $vb2 0]
         set gate2 [size::op_vgs $design $corner MDIO2 [dict get $rest2 vgs] [dict get $rest2 vgs] \
             [expr {$vdd - $out2}]]
-        set net2 [expr {[dict get $switch2 id] - [dict get $load2 ig] - [dict get $gate2 ig]}]
+        set net2 [expr {[dict get $switch2 id] + [dict get $design balance_vb2] - [dict get $load2 ig] \
+            - [dict get $gate2 ig]}]
         set rest2 [size::diode_at $design $corner MDIO2 [dict get $design elapsed2] \
             [expr {$vdd - $out2}] $gain_vb2 $c_str $net2]
         set out2 [expr {$vb2 + [dict get $rest2 vgs]}]
     }
 
-    # leakage at the bias nodes: the off MSW1 charges VB1 and the NMOS gates on it discharge
-    # it; MLD2's and MDIO2's gate currents charge VB2 and the off MSW2 discharges it
+    # leakage at the bias nodes: the off MSW1 and the designed balance charge VB1 and the
+    # NMOS gates on it discharge it; MLD2's and MDIO2's gate currents charge VB2, and the
+    # off MSW2 and the designed balance discharge it
     set balance1 [size::balance $design $corner MDIO1 $net1 $out1 $gain_vb1 $c_str]
     set balance2 [size::balance $design $corner MDIO2 $net2 [expr {$vdd - $out2}] $gain_vb2 $c_str]
 
@@ -300,7 +346,10 @@ proc size::solve {design corner vdd} {
         switch1 [dict get $switch1 id] switch2 [dict get $switch2 id] \
         gate_in [dict get $in1 ig] gate_in2 [dict get $in2 ig] \
         gate_vb1 [expr {[dict get $load1 ig] + [dict get $gate1 ig]}] \
-        gate_vb2 [expr {[dict get $load2 ig] + [dict get $gate2 ig]}]]
+        gate_vb2 [expr {[dict get $load2 ig] + [dict get $gate2 ig]}] \
+        load_gate1 [dict get $load1 ig] diode_gate1 [dict get $gate1 ig] \
+        load_gate2 [dict get $load2 ig] diode_gate2 [dict get $gate2 ig] \
+        source1 $out1 source2 [expr {$vdd - $out2}]]
 }
 
 # report lines, printed by the command and kept in the sizes file's notes
@@ -612,18 +661,39 @@ proc size::split_margins {trial stage swing solutions} {
     return [list $least $where $bare $bare_where]
 }
 
+# storage, designed balance and the time from each bias clock to the frame end, which
+# stage 1 reaches bias_gap + bias_pulse later than stage 2
+proc size::frame_keys {spec} {
+    return [dict create c_str [dict get $spec c_str] \
+        elapsed1 [expr {[dict get $spec bias_gap] + [dict get $spec bias_pulse] + [dict get $spec frame]}] \
+        elapsed2 [dict get $spec frame] \
+        balance_vb1 [dict get $spec balance_vb1] balance_vb2 [dict get $spec balance_vb2]]
+}
+
 proc size::initial {spec} {
     set w_min [expr {[dict get $spec w_min] * 1e6}]
-    set design [dict create i1 [dict get $spec stage1_current] i2 [dict get $spec stage2_current] \
-        c_str [dict get $spec c_str] \
-        elapsed1 [expr {[dict get $spec bias_gap] + [dict get $spec bias_pulse] + [dict get $spec frame]}] \
-        elapsed2 [dict get $spec frame] devices {} reasons {}]
+    set design [dict merge [dict create i1 [dict get $spec stage1_current] i2 [dict get $spec stage2_current]] \
+        [size::frame_keys $spec] [dict create devices {} reasons {}]]
     foreach name {MRST MDIO1 MSW1 MCLP2 MSW2 MDIO2 MBCASP MBCASN} {
         set design [size::set_device $design $name $w_min [lindex [size::lengths $spec $name] 0]]
     }
     lassign [size::storage $spec] w l
     foreach name {CSTR1 CSTR2} {
         set design [size::set_device $design $name $w $l]
+    }
+    return $design
+}
+
+# a sized cell from a sizes file, with the spec's storage, clock times and balance
+proc size::from_sizes {spec path} {
+    variable types
+    variable capacitors
+    sizes::load $path
+    set design [dict merge [dict create i1 [sizes::current stage1] i2 [sizes::current stage2]] \
+        [size::frame_keys $spec] [dict create devices {} reasons {}]]
+    foreach name [concat [dict keys $types] $capacitors] {
+        set design [size::set_device $design $name [sizes::get $name w] [sizes::get $name l] \
+            [sizes::get $name m]]
     }
     return $design
 }
@@ -785,12 +855,9 @@ proc size::noise {spec solution c_i} {
         $c_i [dict get $spec c_p]]
 }
 
-# the whole procedure; returns the design with its tt solution, and fills the report
-proc size::run {spec folder_path {open {}}} {
+# a folder of tables, with the operating points of any other folder dropped
+proc size::use_tables {folder_path} {
     variable folder
-    variable report
-    variable corners
-    variable locked
     variable cache
     variable points
     if {$folder_path ne $folder} {
@@ -798,6 +865,14 @@ proc size::run {spec folder_path {open {}}} {
     }
     array unset points
     set folder $folder_path
+}
+
+# the whole procedure; returns the design with its tt solution, and fills the report
+proc size::run {spec folder_path {open {}}} {
+    variable report
+    variable corners
+    variable locked
+    size::use_tables $folder_path
     set report {}
 
     # step 1: stage 1 current from the supply row
@@ -870,9 +945,195 @@ proc size::run {spec folder_path {open {}}} {
     }
     dict set design locked $locked_solutions
 
+    # step 7: the balance at every table corner, the locked ones at their own supplies
+    set balance_solutions [dict create]
+    foreach corner $corners {
+        if {[dict exists $locked_solutions $corner]} {
+            dict set balance_solutions $corner [dict get $locked_solutions $corner]
+        } else {
+            dict set balance_solutions $corner [size::solve $design $corner [dict get $spec vdd]]
+        }
+    }
+    dict set design balance [size::balance_step $design $spec $balance_solutions $size::after]
+
     size::summary $design $spec $current_reason
     size::rows $design $spec $open
     return $design
+}
+
+# the balance step at one corner: for each bias node the currents that meet there, the
+# diode's regime at the frame's equilibrium and again a time after PHI_C2 falls with the
+# discharge still flowing, and the currents into IN that the tables hold
+proc size::balance_corner {design spec solution corner after} {
+    set c_str [dict get $design c_str]
+    set lead [expr {[dict get $spec bias_gap] + [dict get $spec bias_pulse]}]
+    set record [dict create vdd [dict get $solution vdd] frame [dict get $spec frame]]
+    set tracking [size::tracking $design $spec $solution]
+    foreach node {1 2} {
+        set gain [dict get $solution vb${node}_gain]
+        set source [dict get $solution source$node]
+        set net [dict get $solution net$node]
+        set follow [dict get $tracking $node]
+        set total [expr {$net + $follow}]
+        set rest [size::balance $design $corner MDIO$node $total $source $gain $c_str]
+        set elapsed [expr {$node == 1 ? $after + $lead : $after}]
+        lassign [size::discharge $design $corner MDIO$node $elapsed $source $gain $c_str $total] current
+        set later [size::balance $design $corner MDIO$node $current $source $gain $c_str]
+
+        # VB1 rises with its net and VB2 falls with its own, and each output moves against its VB
+        set vb_drift [expr {$node == 1 ? [dict get $rest drift] : 0.0 - [dict get $rest drift]}]
+        set switch [dict get $solution switch$node]
+        set load_gate [dict get $solution load_gate$node]
+        set diode_gate [dict get $solution diode_gate$node]
+        dict set record vb$node [dict create switch $switch balance [dict get $design balance_vb$node] \
+            load_gate $load_gate diode_gate $diode_gate leakage [expr {$switch - $load_gate - $diode_gate}] \
+            net $net tracking $follow current $total regime [dict get $rest regime] \
+            diode_v [dict get $rest diode_v] conductance [dict get $rest conductance] tau [dict get $rest tau] \
+            loop_gain $gain vb_drift $vb_drift out_drift [expr {0.0 - $gain * $vb_drift}] after $after \
+            elapsed $elapsed after_current $current after_regime [dict get $later regime] \
+            tau_after [dict get $later tau] pole [expr {$node == 2 ? [dict get $spec c_load] / [dict get $solution go2] : 0.0}]]
+    }
+
+    # MIN1's gate is the one term at IN that the tables hold
+    set terms [list [dict get $solution gate_in]]
+    set gross 0.0
+    set net 0.0
+    foreach term $terms {
+        set gross [expr {$gross + abs($term)}]
+        set net [expr {$net + $term}]
+    }
+    dict set record in [dict create gross $gross net $net]
+    return $record
+}
+
+# the diode currents that let each loop follow its input's ramp. MIN1's gate current
+# ramps IN, so VB1 must fall by gm(MIN1) / gm(MLD1) of that ramp to keep the stage
+# current, which only MDIO1 can carry out of VB1; OUT1 follows VB1, its share reaches
+# IN2 through CC beside MIN2's own gate current, and VB2 must move by gm(MIN2) / gm(MLD2)
+# of the IN2 ramp. A positive current drives the diode forward.
+proc size::tracking {design spec solution} {
+    set c_str [dict get $design c_str]
+    set ops [dict get $solution ops]
+    set in_ramp [expr {[dict get $solution gate_in] / ([dict get $spec c_in] + [dict get $ops MIN1 cgg])}]
+    set follow1 [expr {[dict get $ops MIN1 gm] / [dict get $ops MLD1 gm]}]
+    set out1_ramp [expr {-$follow1 * $in_ramp}]
+    set cc [size::mim [dict get $design devices CC w] [dict get $design devices CC l]]
+    set in2_total [expr {$cc + [dict get $ops MIN2 cgg] + [dict get $spec c_in2_wiring]}]
+    set in2_ramp [expr {($cc * $out1_ramp - [dict get $solution gate_in2]) / $in2_total}]
+    set follow2 [expr {[dict get $ops MIN2 gm] / [dict get $ops MLD2 gm]}]
+    return [dict create 1 [expr {$c_str * $follow1 * $in_ramp}] 2 [expr {-$c_str * $follow2 * $in2_ramp}] \
+        in_ramp $in_ramp in2_ramp $in2_ramp]
+}
+
+# the balance step over a dict of corner and solution
+proc size::balance_step {design spec solutions after} {
+    set result [dict create]
+    dict for {corner solution} $solutions {
+        dict set result $corner [size::balance_corner $design $spec $solution $corner $after]
+    }
+    return $result
+}
+
+# the balance step of a sizes file at the three locked corners and their supplies
+proc size::balance_locked {spec path tables after} {
+    variable locked
+    size::use_tables $tables
+    set design [size::from_sizes $spec $path]
+    set solutions [dict create]
+    foreach {corner supply} $locked {
+        dict set solutions $corner [size::solve $design $corner [dict get $spec $supply]]
+    }
+    return [size::balance_step $design $spec $solutions $after]
+}
+
+# a current against its budget, both in A, as the report words it
+proc size::against {value budget} {
+    if {abs($value) <= $budget} {
+        return [format "within its budget of %.3g fA" [expr {$budget * 1e15}]]
+    }
+    set ratio [expr {abs($value) / $budget}]
+    set ratio [format [expr {$ratio >= 10 ? "%.0f" : "%.3g"}] $ratio]
+    return [format "%s times its budget of %.3g fA" $ratio [expr {$budget * 1e15}]]
+}
+
+# three figures, or whole units from a thousand up
+proc size::figure {value} {
+    if {abs($value) >= 1000} {
+        return [format %.0f $value]
+    }
+    return [format %.3g $value]
+}
+
+# report lines of the balance step at one corner and bias node
+proc size::balance_lines {corner node record} {
+    set figures [dict get $record vb$node]
+    foreach key {switch balance load_gate diode_gate net tracking} {
+        set $key [size::figure [expr {[dict get $figures $key] * 1e12}]]
+    }
+    set text [format "balance VB%d %s at %.2f V: MSW%d off %s pA, designed %s pA, MLD%d gate %s pA,\
+        MDIO%d gate %s pA, net %s pA, and %s pA to follow the input's ramp" $node $corner [dict get $record vdd] \
+        $node $switch $balance $node $load_gate $node $diode_gate $net $tracking]
+    set frame [dict get $record frame]
+    if {[dict get $figures regime] eq "reverse"} {
+        set vb [expr {[dict get $figures vb_drift] * $frame}]
+        set out [expr {[dict get $figures out_drift] * $frame}]
+        set rest [format "reverse, no equilibrium, VB%d %s %.2f mV and OUT%d %s %.0f mV over the frame" \
+            $node [expr {$vb < 0 ? "falls" : "rises"}] [expr {abs($vb) * 1e3}] \
+            $node [expr {$out < 0 ? "falls" : "rises"}] [expr {abs($out) * 1e3}]]
+    } else {
+        set rest [format "%s, diode at %.0f mV, %s nS, tau %s us" \
+            [string map {_ " "} [dict get $figures regime]] [expr {[dict get $figures diode_v] * 1e3}] \
+            [size::figure [expr {[dict get $figures conductance] * 1e9}]] \
+            [size::figure [expr {[dict get $figures tau] * 1e6}]]]
+    }
+    if {[dict get $figures after_regime] eq "reverse"} {
+        set later "reverse, the loop open"
+    } else {
+        set later [format "%s, tau %s us" [string map {_ " "} [dict get $figures after_regime]] \
+            [size::figure [expr {[dict get $figures tau_after] * 1e6}]]]
+    }
+    return [list $text [format "regime VB%d %s: %s; %g us after PHI_C2 %s" $node $corner $rest \
+        [expr {[dict get $figures after] * 1e6}] $later]]
+}
+
+# report lines of the currents into IN and VB1 against their budgets at one corner
+proc size::budget_lines {corner record spec} {
+    set in [dict get $record in]
+    set vb1 [dict get $record vb1 leakage]
+    return [list [format "leakage into IN %s: gross %.3g pA, %s; net %.3g pA, %s (MIN1's gate, as MRST's gate\
+        and junction are not in the tables)" $corner [expr {[dict get $in gross] * 1e12}] \
+        [size::against [dict get $in gross] [dict get $spec leak_in_gross]] [expr {[dict get $in net] * 1e12}] \
+        [size::against [dict get $in net] [dict get $spec leak_in_net]]] \
+        [format "leakage into VB1 %s: net %.3g pA without the designed balance, %s" $corner [expr {$vb1 * 1e12}] \
+        [size::against $vb1 [dict get $spec leak_vb1_net]]]]
+}
+
+# the balance step as a tab-separated table, one row per corner and bias node
+proc size::balance_table {balance} {
+    set lines [list [join {corner node balance_a net_a tracking_a regime diode_v conductance_s tau_end_s tau_after_s\
+        pole_s out_drift_v_per_s} \t]]
+    dict for {corner record} $balance {
+        foreach node {vb1 vb2} {
+            set figures [dict get $record $node]
+            set row [list $corner $node]
+            foreach key {balance net tracking} {
+                lappend row [format %.6g [dict get $figures $key]]
+            }
+            lappend row [dict get $figures regime]
+            foreach key {diode_v conductance tau tau_after pole} {
+                set value [dict get $figures $key]
+                if {$value == Inf} {
+                    lappend row Inf
+                } else {
+                    lappend row [format %.6g $value]
+                }
+            }
+            set drift [expr {[dict get $figures regime] eq "reverse" ? [dict get $figures out_drift] : 0.0}]
+            lappend row [format %.6g $drift]
+            lappend lines [join $row \t]
+        }
+    }
+    return $lines
 }
 
 # a row that no size meets stops the sizer with the best value reached, unless the row
@@ -1007,33 +1268,17 @@ proc size::summary {design spec current_reason} {
             [dict get $solution vdd] [expr {[dict get $spec margin_from] * 1e6}] [expr {$least * 1e3}] $worst]
     }
 
-    dict for {corner solution} [dict get $design locked] {
+    dict for {corner record} [dict get $design balance] {
         foreach node {1 2} {
-            set balance [dict get $solution balance$node]
-            set net [dict get $solution net$node]
-            set gate [dict get $solution gate_vb$node]
-            set switch [dict get $solution switch$node]
-            if {[dict get $balance regime] eq "reverse"} {
-                set rate [expr {abs($net) / [dict get $spec c_str] * [dict get $spec frame]}]
-                set text [format "reverse, no equilibrium: VB%d runs %.2f mV over the frame, %.0f mV at OUT%d" \
-                    $node [expr {$rate * 1e3}] [expr {$rate * [dict get $solution vb${node}_gain] * 1e3}] $node]
-            } else {
-                set text [format "%s, diode at %.0f mV, tau %.3g us" [dict get $balance regime] \
-                    [expr {[dict get $balance vgs] * 1e3}] [expr {[dict get $balance tau] * 1e6}]]
+            foreach line [size::balance_lines $corner $node $record] {
+                size::say $line
             }
-            size::say [format "balance VB%d %s: switch off current %.3g pA, gate currents %.3g pA, net %.3g pA; %s" \
-                $node $corner [expr {$switch * 1e12}] [expr {$gate * 1e12}] [expr {$net * 1e12}] $text]
         }
-        set gate_in [expr {abs([dict get $solution gate_in])}]
-        size::say [format "leakage into IN %s: MIN1 gate %.3g pA, %.0f times the gross budget of %.3g fA and\
-            %.0f times the net budget of %.3g fA (MRST's gate and junction are not in the tables)" $corner \
-            [expr {$gate_in * 1e12}] [expr {$gate_in / [dict get $spec leak_in_gross]}] \
-            [expr {[dict get $spec leak_in_gross] * 1e15}] [expr {$gate_in / [dict get $spec leak_in_net]}] \
-            [expr {[dict get $spec leak_in_net] * 1e15}]]
-        set gate_vb1 [dict get $solution gate_vb1]
-        size::say [format "leakage at VB1 %s: %.3g pA of gate current, %.0f times the net budget of %.3g fA" \
-            $corner [expr {$gate_vb1 * 1e12}] [expr {$gate_vb1 / [dict get $spec leak_vb1_net]}] \
-            [expr {[dict get $spec leak_vb1_net] * 1e15}]]
+    }
+    dict for {corner solution} [dict get $design locked] {
+        foreach line [size::budget_lines $corner [dict get $design balance $corner] $spec] {
+            size::say $line
+        }
         set cc [size::mim [dict get $design devices CC w] [dict get $design devices CC l]]
         set ramp [expr {abs([dict get $solution gate_in2]) / ($cc + [dict get $design c_in2]) * [dict get $spec frame]}]
         size::say [format "leakage into IN2 %s: MIN2 gate %.3g pA moves IN2 %.2f mV and OUT2 about %.1f mV over the frame" \

@@ -9,14 +9,15 @@ namespace eval spec {
         out2_swing signal_electrons cc_division cascode_share
         vb2_overshoot bias_pulse bias_gap frame margin_from reset_time
         leak_in_net leak_in_gross leak_vb1_net
+        balance_vb1 balance_vb2
         w_min w_max cstr_width
     }
 
     # keys followed by a device name and its values
     variable per_device {gm_id lengths}
 
-    # values that must be above zero; the couplings may be zero
-    variable may_be_zero {c_out2_in c_n2_in c_in2_wiring}
+    # values that must be above zero; the couplings and the designed balance may be zero
+    variable may_be_zero {c_out2_in c_n2_in c_in2_wiring balance_vb1 balance_vb2}
 }
 
 # a number with an optional SPICE scale suffix, or an error naming where it stands
@@ -88,7 +89,10 @@ proc spec::load {path} {
             error "spec: $where: $key is given twice"
         }
         set value [spec::number [lindex $words 1] $where]
-        if {$value < 0 || ($value == 0 && $key ni $may_be_zero)} {
+        if {$key in $may_be_zero && $value < 0} {
+            error "spec: $where: $key must be zero or above, not [lindex $words 1]"
+        }
+        if {$key ni $may_be_zero && $value <= 0} {
             error "spec: $where: $key must be above zero, not [lindex $words 1]"
         }
         dict set spec $key $value

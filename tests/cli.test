@@ -168,6 +168,64 @@ test cli-score-argument {} -body {
     call score extra
 } -result {1 {score takes no argument extra}}
 
+# the balance step on the committed sizes and the real tables
+set sizes [file join $root design pixel_amp.sizes]
+set tables [file join $root build tables]
+
+# the fields of one row of the balance table, by the names of its header
+proc balance_row {output corner node} {
+    set lines [split $output \n]
+    set header [split [lindex $lines 0] \t]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line \t]
+        if {[lrange $fields 0 1] eq [list $corner $node]} {
+            return [concat {*}[lmap name $header value $fields {list $name $value}]]
+        }
+    }
+    error "no row for $corner $node in: $output"
+}
+
+test cli-balance-table {six rows under the header, the locked corners at both bias nodes} -body {
+    lassign [call balance $sizes --tables $tables] status output
+    set lines [split $output \n]
+    list $status [llength $lines] [lindex $lines 0] [lmap line [lrange $lines 1 end] {
+        join [lrange [split $line \t] 0 1] .
+    }]
+} -result [list 0 7 "corner\tnode\tbalance_a\tnet_a\ttracking_a\tregime\tdiode_v\tconductance_s\ttau_end_s\ttau_after_s\tpole_s\tout_drift_v_per_s" \
+    {tt.27.vb1 tt.27.vb2 ss.125.vb1 ss.125.vb2 ff.-40.vb1 ff.-40.vb2}]
+
+test cli-balance-garbled-current {} -body {
+    call balance $sizes --vb1 1x --tables $tables
+} -result {2 {balance: --vb1 1x is not a current of zero or more with an optional SPICE scale suffix (f p n u m k)}}
+
+test cli-balance-negative-current {} -body {
+    call balance $sizes --vb2 -1n --tables $tables
+} -result {2 {balance: --vb2 -1n is not a current of zero or more with an optional SPICE scale suffix (f p n u m k)}}
+
+test cli-balance-zero-time {} -body {
+    call balance $sizes --after 0 --tables $tables
+} -result {2 {balance: --after 0 is not a time above zero with an optional SPICE scale suffix (f p n u m k)}}
+
+test cli-balance-unknown-option {} -body {
+    call balance $sizes --vb3 1n
+} -result {2 {unknown option --vb3}}
+
+test cli-balance-no-sizes {} -body {
+    call balance --vb1 1n
+} -result {2 {balance needs one sizes file}}
+
+# tau / tau_law is g n kT/q / I at the same loop gain and C_str, I the net and tracking currents and n kT/q the inverse
+# of the table's gm/ID at the diode's voltage and MDIO1's source near OUT1
+test cli-balance-forward {1 nA into VB1 makes MDIO1 forward at tt.27, within 10 % of the weak-inversion law} -body {
+    lassign [call balance $sizes --vb1 1n --tables $tables] status output
+    set row [balance_row $output tt.27 vb1]
+    set voltage [dict get $row diode_v]
+    lassign [call lookup sg13_lv_nmos tt.27 gm/ID L=1 VGS=$voltage VDS=$voltage VSB=0.45 --tables $tables] - gm_id
+    set law [expr {[dict get $row tau_end_s] * [dict get $row conductance_s] / (([dict get $row net_a] + [dict get $row tracking_a]) * $gm_id)}]
+    list $status [dict get $row balance_a] [dict get $row regime] \
+        [expr {abs($law / [dict get $row tau_end_s] - 1.0) <= 0.1}]
+} -result {0 1e-09 forward 1}
+
 test cli-usage {} -body {
     lindex [call] 0
 } -result 2

@@ -326,4 +326,49 @@ test ktc-step-outside {} -body {
     frame::ktc_step $times $values 5.0e-6
 } -returnCodes error -match glob -result {measure: time * is outside the data *}
 
+# designed balance of the selfbias study
+proc with_balance {value script} {
+    set saved [array get ::env SIGNOFF_BALANCE]
+    if {$value eq ""} {
+        unset -nocomplain ::env(SIGNOFF_BALANCE)
+    } else {
+        set ::env(SIGNOFF_BALANCE) $value
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        unset -nocomplain ::env(SIGNOFF_BALANCE)
+        array set ::env $saved
+    }
+}
+
+test balance-unset {benches outside the study have no balance devices} -body {
+    with_balance "" {list [frame::balance_current] [frame::balance_lines {""}]}
+} -result {0.0 {}}
+
+test balance-zero {} -body {
+    with_balance 0.0 {frame::balance_lines {""}}
+} -result {}
+
+test balance-suffix {} -body {
+    with_balance 1n {frame::balance_current}
+} -result 1e-9
+
+test balance-senses {VB1 is pulled up from the cell supply and VB2 down to VSS, each through its meter} -body {
+    with_balance 100p {
+        lmap line [frame::balance_lines {"" _in}] {
+            if {![regexp {^(XBAL[12]\S*|VBAL\S+|IBAL\S+) (\S+) (\S+) (\S+)} $line -> name a b c]} continue
+            list $name $a $b $c
+        }
+    }
+} -result {{IBALP bal_p 0 1e-10} {IBALN vdd_bias bal_n 1e-10} {XBAL1 bal1 bal_p vdd_cell} {VBAL1 bal1 vb1 0} {XBAL2 bal2 bal_n 0} {VBAL2 vb2 bal2 0} {XBAL1_in bal1_in bal_p vdd_cell} {VBAL1_in bal1_in vb1_in 0} {XBAL2_in bal2_in bal_n 0} {VBAL2_in vb2_in bal2_in 0}}
+
+test balance-negative {} -body {
+    with_balance -1n {frame::balance_current}
+} -returnCodes error -result {frame: the balance parameter '-1n' is not a current of zero or more}
+
+test balance-garbled {} -body {
+    with_balance 1nA! {frame::balance_current}
+} -returnCodes error -result {frame: the balance parameter '1nA!' is not a current of zero or more}
+
 cleanupTests

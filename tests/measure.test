@@ -307,5 +307,98 @@ test worst-non-numeric {} -body {
     measure::worst_device {xm1 0.1 xm2 low}
 } -returnCodes error -result {measure: margin of xm2 is not a number: low}
 
+# decay_constant
+proc decay {tau start {step 1e-7} {until 20e-6} {floor 0}} {
+    set times {}
+    set values {}
+    for {set index 0} {$index * $step <= $until + 1e-15} {incr index} {
+        set t [expr {$index * $step}]
+        lappend times $t
+        lappend values [expr {$start * exp(-$t / $tau) + $floor}]
+    }
+    return [list $times $values]
+}
+
+test decay-exponential {2 us from an exponential sampled at 100 ns} -body {
+    lassign [decay 2e-6 0.03] times values
+    format %.4f [expr {[measure::decay_constant $times $values 1e-6] * 1e6}]
+} -result 2.0000
+
+test decay-negative-step {a falling step gives the same time constant as a rising one} -body {
+    lassign [decay 2e-6 -0.03] times values
+    format %.4f [expr {[measure::decay_constant $times $values 1e-6] * 1e6}]
+} -result 2.0000
+
+test decay-stops-at-one-over-e {a later floor beyond 1/e does not enter the fit} -body {
+    lassign [decay 1e-6 1.0 1e-8 10e-6] times values
+    set values [lmap t $times value $values {expr {$t > 1.2e-6 ? 0.3 : $value}}]
+    format %.3f [expr {[measure::decay_constant $times $values 0] * 1e6}]
+} -result 1.000
+
+test decay-slower-than-the-data {a 1 ms tail over 20 us is fitted from the whole window} -body {
+    lassign [decay 1e-3 0.01] times values
+    format %.0f [expr {[measure::decay_constant $times $values 0] * 1e6}]
+} -result 1000
+
+test decay-held {a difference that stays put has no finite time constant} -body {
+    lassign [decay 1 0.01] times values
+    set values [lmap value $values {expr {0.01}}]
+    measure::decay_constant $times $values 0
+} -result Inf
+
+test decay-growing {} -body {
+    lassign [decay -5e-6 0.01] times values
+    measure::decay_constant $times $values 0
+} -result Inf
+
+test decay-sign-change {an undershoot before 1/e is refused} -body {
+    measure::decay_constant {0 1 2 3} {1.0 0.6 -0.2 0.1} 0
+} -returnCodes error -result {measure: the difference changes sign at 2 before it decays to 1/e}
+
+test decay-crossing-interpolated {1/e between two samples is placed on the log line} -body {
+    set e [expr {exp(1.0)}]
+    format %.4f [measure::decay_constant {0 2 4} [list 1.0 [expr {1 / $e ** 2}] 0.01] 0]
+} -result 1.0000
+
+test decay-just-past-one-over-e {a second sample just under 1/e ends the fit there, just over it takes the third} -body {
+    set e [expr {exp(1.0)}]
+    set under [measure::decay_constant {0 1 2} [list 1.0 [expr {0.999 / $e}] 0.5] 0]
+    set over [measure::decay_constant {0 1 2} [list 1.0 [expr {1.001 / $e}] [expr {1.001 / $e ** 2}]] 0]
+    list [format %.3f $under] [format %.3f $over]
+} -result {0.999 1.001}
+
+test decay-reading-at-end {} -body {
+    measure::decay_constant {0 1 2} {1.0 0.1 0.01} 2
+} -returnCodes error -result {measure: window 2 to 2 is empty}
+
+# peak_time
+test peak-positive {} -body {
+    measure::peak_time {0 1 2 3 4} {0 0.2 0.5 0.4 0.1} 0 4
+} -result 2
+
+test peak-negative {the greatest magnitude, whatever its sign} -body {
+    measure::peak_time {0 1 2 3 4} {0 -0.2 -0.5 0.4 0.1} 0 4
+} -result 2
+
+test peak-unequal-both-orders {} -body {
+    list [measure::peak_time {0 1 2} {0.3 0.31 0.1} 0 2] [measure::peak_time {0 1 2} {0.31 0.3 0.1} 0 2]
+} -result {1 0}
+
+test peak-garbled {} -body {
+    measure::peak_time {0 1 2 3 4} {0.3 0.2 x 0.2 0.1} 0 4
+} -returnCodes error -result {measure: the value at 2 is not a number: x}
+
+test decay-zero-start {} -body {
+    measure::decay_constant {0 1 2 3} {0 0.1 0.2 0.3} 0
+} -returnCodes error -result {measure: no difference at 0 to take a time constant of}
+
+test decay-reading-outside {} -body {
+    measure::decay_constant {0 1 2 3} {1 0.5 0.2 0.1} 5
+} -returnCodes error -match glob -result {measure: window start 5 is outside the data*}
+
+test decay-garbled {} -body {
+    measure::decay_constant {0 1 2 3} {1 0.5 low 0.1} 0
+} -returnCodes error -result {measure: the value at 2 is not a number: low}
+
 file delete -force $scratch
 cleanupTests

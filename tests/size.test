@@ -100,8 +100,15 @@ test spec-two-gm-id {} -body {
     spec::load [case spec_two_gm_id.spec]
 } -returnCodes error -match glob -result {spec: *:67: gm_id takes one value for MIN1}
 
+# the fixture has no designed balance, so its copy gets both keys at zero
 test spec-over-budget {a first current that the supply budget cannot hold names the row} -body {
-    size::run [spec::load [case spec_over_budget.spec]] [file join $root build tables]
+    set path [file join $root build unit size spec_over_budget.spec]
+    file mkdir [file dirname $path]
+    file copy -force [case spec_over_budget.spec] $path
+    set channel [open $path a]
+    puts $channel "balance_vb1 0\nbalance_vb2 0"
+    close $channel
+    size::run [spec::load $path] [file join $root build tables]
 } -returnCodes error -match glob -result {size: row supply_current cannot be met: * take 16 uA against a budget of 15 uA}
 
 # rows that no size meets, on a made-up design: two locked corners and two headroom corners
