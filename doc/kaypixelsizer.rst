@@ -139,6 +139,8 @@ where A is the gain from VB to the stage output and g_d the diode's conductance.
      - MSW2's off current and the designed pull-down balance_vb2 to VSS
      - the gate currents of MLD2 and MDIO2
 
+Each loop must also follow its input's ramp, and that current flows through the diode as well. MIN1's gate current charges IN, so MIN1's current falls, and VB1 must fall by gm(MIN1) / gm(MLD1) of the IN ramp to keep MLD1 at the same current. Only MDIO1 can take that charge off VB1, so it carries C_str·gm(MIN1)/gm(MLD1)·I_IN / C_IN forward, with C_IN the 36 fF detector capacitance plus MIN1's gate. OUT1 follows VB1, CC passes its share of that ramp to IN2 beside MIN2's own gate current, and VB2 must move by gm(MIN2) / gm(MLD2) of the IN2 ramp. The step adds these tracking currents to the nets. At tt 27 °C it is 56 pA at VB1, against a net leakage of -4.0 pA, so MDIO1 conducts forward where the leakage alone would drive it backwards. The extracted cell of CI run ci27 confirms this: MDIO1 carries 31 pA to 35 pA from 25 us after PHI_C2 to the frame end, although MSW1 passes only 0.34 pA into VB1 (runs/selfbias_study.md). The tracking currents enter the balance step only, and the operating points of the sizing steps do not include them yet.
+
 The designed balance is taken from the bias lines. Both currents are spec keys in A (zero is allowed), and the sizer also adds them to the operating point, so the diode current and the stage levels follow the balance. With both at zero the sizes are the same as without them.
 
 .. list-table::
@@ -152,7 +154,7 @@ The designed balance is taken from the bias lines. Both currents are spec keys i
      - gm + gds of the diode-connected device at the net current
    * - near zero
      - above zero and below that current
-     - gm + gds at VGS = VDS = 10 mV, the first VDS of the tables, because the channel's own conductance ties the node there and not I / (n·kT/q)
+     - gm + gds of the diode-connected device at its voltage, which near zero bias is the channel's own conductance and not I / (n·kT/q); below 10 mV, the first VDS of the tables, it is taken at 10 mV
    * - reverse
      - zero or below
      - none, because no equilibrium exists. VB drifts at net / C_str and the stage output at A times that, in the opposite sense.
@@ -171,7 +173,7 @@ The sizer reports the step at all nine table corners. The three locked corners a
    * - corner, node
      - the locked corner and vb1 or vb2
    * - balance_a, net_a
-     - the designed balance and the net current in A
+     - the designed balance and the net leakage in A, balance included
    * - regime
      - forward, near_zero or reverse
    * - diode_v, conductance_s
@@ -180,10 +182,14 @@ The sizer reports the step at all nine table corners. The three locked corners a
      - tau at the frame's equilibrium in s, Inf in reverse
    * - tau_after_s
      - tau in s at the ``--after`` time with the discharge flowing, Inf where the net outruns the discharge
+   * - tracking_a
+     - the current in A that lets the loop follow its input's ramp, positive forward
+   * - pole_s
+     - the output pole of the stage in s, C_load / g_out for stage 2 and 0 for stage 1, whose output pole lies at a few nanoseconds. A step held at OUT2 is seen through it, so a decay read at OUT2 is compared with tau_after_s plus pole_s.
    * - out_drift_v_per_s
      - the rate of the stage output in reverse, rising positive, and 0 in the other regimes
 
-Without a designed balance MDIO1 is driven backwards at tt 27 °C and ff -40 °C and rests near zero at ss 125 °C, while MDIO2 is forward at all three. With ``--vb1 1n --vb2 1n`` both diodes are forward at every locked corner, with tau from 0.33 us to 0.83 us.
+Without a designed balance the tracking current keeps MDIO1 forward at tt 27 °C (81 mV) and ff -40 °C (131 mV), and near zero at ss 125 °C (24 mV), where the leakage alone would drive it backwards at the first two. MDIO2 is forward at all three. With ``--vb1 1n --vb2 1n`` both diodes are forward at every locked corner, with tau from 0.29 us to 0.80 us. The study's comparison of these figures with the extracted cell is in pixel_amp's reference, section Selfbias study.
 
 The sizes file
 --------------

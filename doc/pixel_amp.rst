@@ -160,7 +160,7 @@ With C_in plus the MIN1 gate at 43.6 fF, C_p at 0.15 fF and a stage 1 gain of 10
 Leakage into IN
 ---------------
 
-The plan budgets about 2 fA of net and 14 fA of gross current into IN, and about 45 fA of net current at VB1 (design review 27 and 30). The sizer's balance step compares the tables' gate currents with these budgets at each locked corner. MIN1's gate passes 0.96 pA to 4.8 pA into IN, 68 to 341 times the gross budget, and the gates on VB1 draw 3.3 pA to 6.3 pA, 73 to 140 times the VB1 budget. At tt and ff, -40 °C the VB1 leakage exceeds MSW1's off current, so MDIO1 is driven backwards and has no equilibrium, and at ss, 125 °C it rests near zero bias with a time constant of 6.6 us. MIN2's gate passes 0.13 pA to 0.50 pA into IN2 once the clamp opens, which by itself moves OUT2 by 4 mV to 24 mV over the frame. The leakage-lean gates of the selfbias study are the plan's lever for these budgets.
+The plan budgets about 2 fA of net and 14 fA of gross current into IN, and about 45 fA of net current at VB1 (design review 27 and 30). The sizer's balance step compares the tables' gate currents with these budgets at each locked corner. MIN1's gate passes 0.96 pA to 4.8 pA into IN, 68 to 341 times the gross budget, and the gates on VB1 draw 3.3 pA to 6.3 pA, 73 to 140 times the VB1 budget. At tt and ff, -40 °C the VB1 leakage exceeds MSW1's off current, but MDIO1 still conducts forward, because VB1 must follow the ramp that MIN1's gate current puts on IN (see Selfbias study). MIN2's gate passes 0.13 pA to 0.50 pA into IN2 once the clamp opens, which by itself moves OUT2 by 4 mV to 24 mV over the frame. The leakage-lean gates of the selfbias study are the plan's lever for these budgets.
 
 Benches
 -------
@@ -561,4 +561,297 @@ The step reading lies within 2.2 dB of gain_held_db at the three corners in CI r
 Selfbias study
 --------------
 
-The study of the settling row is not run yet. The extracted runs show the hazard of design review 1: after PHI_C2, OUT1 keeps moving as MDIO1 discharges VB1, by 11 mV to 42 mV over the frame in the sized cell (CI run ci27), IN2 follows, and OUT2 moves with it, so settle_us is 39 us to 97 us against a 2 us row. At ss 125 °C the same drift leaves MCAS2 or MLD2 under the 50 mV margin in every mismatch sample. IN floats after reset and moves 1.4 mV to 7.5 mV over the frame. The same discharge removes a held step within 8.6 us to 18.4 us, and its loop high-passes the gain read at 3 kHz, which is why the gain row is missed with the loops in place, so the settling and charge rows pull in opposite directions: a remedy that ends the drift sooner also removes a step sooner. The settling, saturation, charge, gain and spread rows stay on signoff/pending with these figures. No remedy has been tried yet, so none of the three attempts that an out-of-reach row needs is recorded.
+After a bias clock falls, VB relaxes through the diode, which is then the only element that ties VB to the stage output. While the diode conducts, its loop settles the bias and removes a held step with one time constant, C_str / ((1 + A)·g_d), so the settling row and the charge row pull against each other. The study measures that law on the extracted cell and tries three ways to break it. This section records the first attempt, a designed balance current.
+
+How the study is run
+~~~~~~~~~~~~~~~~~~~~
+
+``make study`` runs benches/study.tcl, which runs the selfbias, charge, ac, noise and hold benches through ``signoff sim`` on the extracted cell at the three locked corners, each with the bench parameter ``balance`` swept over none, 10 pA, 30 pA, 100 pA, 300 pA, 1 nA, 3 nA and 10 nA. The balance is taken from the bias lines, so that it follows a reference current and not an off-state leak: an ideal reference in the bench feeds a diode-connected 0.5/5 um PMOS and NMOS, whose mirror outputs pull VB1 up from the cell supply and VB2 down to VSS. A 0 V source in series with each output reads the current delivered (balance1_pa, balance2_pa). For 10 pA the PMOS delivers 10.5 pA at tt, 11.3 pA at ff, -40 °C and 38 pA at ss, 125 °C, where its own leakage adds. The NMOS adds more, so 10 pA gives 81 pA at tt and 792 pA at ss, 125 °C. The sizer's predictions use the delivered currents. At balance none the benches are those of CI, and their figures equal CI run ci27's.
+
+The study writes runs/selfbias_study.tsv (one row per corner and balance) and draws doc/selfbias_tradeoff.svg from it with doc/tradeoff_plot.tcl. Both files are generated and committed with their generators. The figures below are from the study run of 23 Dec on commit b5ccc85 (runs/selfbias_study.md).
+
+The hold bench (benches/hold.tcl) places three cells in one deck, as the charge bench does. One gets 100 electrons on IN 20 us after PHI_C2 falls, one gets 400 electrons off IN2 at the same time, and one gets nothing. Each stage's time constant is fitted to ln|difference| of its own output against the bare cell, from the peak of the response within 10 us of the injection until the difference falls to 1/e (hold1_tau_us from OUT1, hold2_tau_us from OUT2). It also prints each diode's forward voltage 1 us after the injection and at the frame end. The bench runs only in the study. It has no xschem testbench and no row in CI.
+
+The law, measured
+~~~~~~~~~~~~~~~~~
+
+The table gives each stage's fitted time constant against the sizer's prediction at the delivered currents (``kaypixelsizer balance --vb1 --vb2 --after 21u``). The prediction for stage 2 includes its output pole, 2 pF over the output conductance (0.66 us to 0.72 us), because a step held at OUT2 is seen through it. "miss" marks a ratio outside 0.5 to 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Balance
+     - Delivered at VB1 / VB2 (pA)
+     - Stage 1 tau, measured / predicted (us)
+     - Stage 2 tau, measured / predicted (us)
+     - settle_us
+     - Charge gain at the frame end (mV/e)
+     - sat_margin_v
+   * - tt
+     - none
+     - 0 / 0
+     - 13.18 / 4.669, miss
+     - 86.81 / 6.042, miss
+     - 96.6
+     - 0.03948
+     - 0.07752
+   * - tt
+     - 10 pA
+     - 10.54 / 80.78
+     - 10.62 / 4.113, miss
+     - 15.31 / 3.85, miss
+     - 45.4
+     - 0.003434
+     - 0.08135
+   * - tt
+     - 30 pA
+     - 30.52 / 105.8
+     - 7.569 / 3.369, miss
+     - 5.34 / 3.51
+     - 32.38
+     - 0.003837
+     - 0.08061
+   * - tt
+     - 100 pA
+     - 100.7 / 197.2
+     - 3.743 / 2.058
+     - 2.248 / 2.719
+     - 16.16
+     - 0.004086
+     - 0.06621
+   * - tt
+     - 300 pA
+     - 301.2 / 465.2
+     - 1.542 / 0.9945
+     - 1.465 / 1.789
+     - 6.845
+     - 0.00425
+     - 0.04597
+   * - tt
+     - 1 nA
+     - 1004 / 1405
+     - 0.515 / 0.3739
+     - 0.8703 / 1.045
+     - 3.479
+     - 0.004325
+     - 0.01826
+   * - tt
+     - 3 nA
+     - 3016 / 4070
+     - 0.1854 / 0.1538
+     - 0.5607 / 0.6463
+     - 4
+     - 0.00434
+     - -0.0109
+   * - tt
+     - 10 nA
+     - 1.007e+04 / 1.303e+04
+     - 0.07258 / 0.06356
+     - 0.4173 / 0.4026
+     - 1.706
+     - 0.004222
+     - -0.04611
+   * - ss_hot
+     - none
+     - 0 / 0
+     - 13.68 / 4.554, miss
+     - 8.122 / 2.268, miss
+     - 39.1
+     - 0.002704
+     - 0.007803
+   * - ss_hot
+     - 10 pA
+     - 37.95 / 791.5
+     - 8.402 / 3.311, miss
+     - 1.381 / 1.367
+     - 12.22
+     - 0.004181
+     - 0.002046
+   * - ss_hot
+     - 30 pA
+     - 54.73 / 814.4
+     - 7.129 / 2.982, miss
+     - 1.364 / 1.355
+     - 11.02
+     - 0.004238
+     - 0.0008104
+   * - ss_hot
+     - 100 pA
+     - 120.3 / 894.9
+     - 4.46 / 2.152, miss
+     - 1.343 / 1.314
+     - 7.835
+     - 0.004355
+     - -0.00314
+   * - ss_hot
+     - 300 pA
+     - 316.9 / 1128
+     - 2.115 / 1.172
+     - 1.234 / 1.215
+     - 4.99
+     - 0.004458
+     - -0.01007
+   * - ss_hot
+     - 1 nA
+     - 1016 / 1971
+     - 0.7673 / 0.4831
+     - 1.02 / 0.9952
+     - 3.456
+     - 0.004509
+     - -0.02041
+   * - ss_hot
+     - 3 nA
+     - 3020 / 4426
+     - 0.2946 / 0.1998
+     - 0.7953 / 0.729
+     - 1.836
+     - 0.004489
+     - -0.04044
+   * - ss_hot
+     - 10 nA
+     - 1.004e+04 / 1.281e+04
+     - 0.127 / 0.08439
+     - 0.7572 / 0.4861
+     - 1.516
+     - 0.004285
+     - -0.07878
+   * - ff_cold
+     - none
+     - 0 / 0
+     - 6.133 / 2.269, miss
+     - 78.21 / 4.837, miss
+     - 91.59
+     - 0.01231
+     - 0.05993
+   * - ff_cold
+     - 10 pA
+     - 11.29 / 24.99
+     - 5.443 / 2.116, miss
+     - 44.31 / 4.202, miss
+     - 68.38
+     - 0.002872
+     - 0.06972
+   * - ff_cold
+     - 30 pA
+     - 31.25 / 53.34
+     - 4.199 / 1.884, miss
+     - 18.49 / 3.625, miss
+     - 48.74
+     - 0.003159
+     - 0.06976
+   * - ff_cold
+     - 100 pA
+     - 101.4 / 153.6
+     - 2.343 / 1.319
+     - 1.834 / 2.51
+     - 42.28
+     - 0.003469
+     - 0.06983
+   * - ff_cold
+     - 300 pA
+     - 302.1 / 442.3
+     - 1.036 / 0.7098
+     - 1.074 / 1.54
+     - 44.44
+     - 0.003671
+     - 0.06892
+   * - ff_cold
+     - 1 nA
+     - 1007 / 1446
+     - 0.3534 / 0.2893
+     - 0.6308 / 0.8607
+     - 45.48
+     - 0.003788
+     - 0.04098
+   * - ff_cold
+     - 3 nA
+     - 3029 / 4256
+     - 0.1312 / 0.1157
+     - 0.399 / 0.5384
+     - 45.83
+     - 0.003823
+     - 0.014
+   * - ff_cold
+     - 10 nA
+     - 1.014e+04 / 1.374e+04
+     - 0.05219 / 0.05213
+     - 0.2868 / 0.3375
+     - 45.7
+     - 0.003794
+     - -0.008368
+
+Where the designed balance sets the diode current, the law holds. Stage 1 lies within a factor of 2 from 100 pA up at tt and ff, -40 °C and from 300 pA up at ss, 125 °C, and within 1.6 from 1 nA up. Stage 2 lies within a factor of 2 from 30 pA up at tt, 10 pA up at ss, 125 °C and 100 pA up at ff, -40 °C, with ratios from 0.70 to 1.56. Of the 48 comparisons 16 are misses, 10 at stage 1 and 6 at stage 2, all at 100 pA or less. They have four causes, each found in the extracted runs.
+
+* Each loop must follow its input's ramp. MIN1's gate current charges IN (3.5 mV over the frame at tt), and VB1 must fall with it to keep MLD1 at the stage current. The terminal currents of the extracted tt run show MDIO1 carrying 31 pA to 35 pA from 25 us after PHI_C2 to the frame end, with 0.34 pA from MSW1 and 6.1 pA into MLD1's gate, and 55 pA to 59 pA at ff, -40 °C. This tracking current, not the discharge or the leakage, keeps MDIO1 forward without a balance. The sizer's balance step now adds it (doc/kaypixelsizer.rst, Balance step), which moved its tt prediction from 57 us to 4.7 us, against 13.2 us measured.
+* The sizer's tracking current is still about twice the extracted one, because the tables overstate MIN1's gate current. A single MIN1 (6.15/0.13 um) at the sizer's bias passes 2.22 pA with the kit's schematic default pre_layout=1, the value the tables hold, and 1.54 pA with pre_layout=0 and the drain and source geometry of the extraction, which is what the extracted cell uses (1.51 pA in the tt run). The flag shortens the gate overlap of the model (lov), which carries most of the gate current at 0.13 um. The tables also scale the gate current of a 5 um device by width, which puts MLD1's (0.825/2.5 um) at 4.25 pA where the device passes 5.46 pA. Both misses are on signoff/pending.
+* Stage 2 overshoots. Without a balance or with a small one, VB2 rises past its balance while OUT2 slews into the 2 pF load, so MDIO2 is reverse-biased at the injection (-51 mV at tt and -63 mV at ff, -40 °C) and the loop is open until MSW2's off current pulls VB2 back. The measured time constant (78 us to 87 us) is then that of the open stage. The sizer's discharge model has no overshoot.
+* At ss, 125 °C without a balance stage 2 is 3.6 times slower than predicted, with MDIO2 forward. The sizer's current there is MSW2's off current of 481 pA, scaled by width from the tables' 5 um device to MSW2's 0.15/4 um, the same scaling that misplaces MLD1's gate current. It was not checked against a single device in this run.
+
+The balance also moves the operating point. A larger current raises each diode's forward voltage (MDIO1 from 59 mV to 212 mV and MDIO2 from 211 mV to 380 mV at tt, from none to 10 nA), so OUT1 falls and OUT2 rises, and MLD2 loses its saturation margin: 0.078 V with none, 0.046 V at 300 pA and -0.046 V at 10 nA at tt, and at ss, 125 °C the row is missed from none up.
+
+At ff, -40 °C settle_us stays between 42 us and 49 us from 30 pA up. With the loops fast, the settling is set by the IN ramp: MIN1's gate current (3.0 pA) lifts IN by 7.0 mV over the frame, and the two loops pass it to OUT2 at their DC gains (about 2.5 at stage 1, 0.85 through CC and 0.6 at stage 2), which moves OUT2 by about 8.5 mV. Settling within 5 mV at that corner needs about half of MIN1's gate current, which is the aim of the second attempt.
+
+The trade-off curve
+~~~~~~~~~~~~~~~~~~~
+
+doc/selfbias_tradeoff.svg plots settle_us against the charge gain at the frame end over the balance, one curve per corner, with the settle row (at most 2 us) and the charge_gain row (at least 1 mV/e) as dashed lines and the region that meets both shaded. Every point lies far from that region. The balance shortens settle_us at tt from 96.6 us to 1.7 us and at ss, 125 °C from 39.1 us to 1.5 us, while the charge gain at the frame end stays between 0.0029 mV/e and 0.0045 mV/e for every balance from 10 pA up. Without one it is 0.039 mV/e at tt, 0.0027 mV/e at ss, 125 °C and 0.012 mV/e at ff, -40 °C. A step is gone within the loop's time constant in every case, so the balance trades the settling row against nothing that the charge row can use: one microsecond after injection the charge gain falls from 2.5 mV/e to 3.2 mV/e without a balance to 0.27 mV/e or less at 1 nA.
+
+Attempt 1, a designed balance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The balance is recorded at 1 nA, the least that brings the stage 1 loop well below a microsecond at every corner, and at 10 nA, the only value at which settle_us is met at two corners. Figures from the study run of 23 Dec (runs/selfbias_study.tsv), with the supply current from the 1.32 V runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1 nA / 10 nA
+     - ss, 125 °C, 1 nA / 10 nA
+     - ff, -40 °C, 1 nA / 10 nA
+   * - settle_us
+     - 3.48 / 1.71
+     - 3.46 / 1.52
+     - 45.5 / 45.7
+   * - charge gain 1 us after injection (mV/e)
+     - 0.18 / -0.0004
+     - 0.27 / -0.011
+     - -0.034 / 0.015
+   * - charge gain at the frame end (mV/e)
+     - 0.0043 / 0.0042
+     - 0.0045 / 0.0043
+     - 0.0038 / 0.0038
+   * - hold_us
+     - 0.24 / 79.0
+     - 0.30 / 0.18
+     - 0.10 / 0.32
+   * - gain_db, loops in place
+     - 2.2 / 1.7
+     - 2.9 / 2.0
+     - 1.3 / 1.1
+   * - sat_margin_v
+     - 0.018 / -0.046
+     - -0.020 / -0.079
+     - 0.041 / -0.008
+   * - idd_ua at 1.32 V
+     - 7.51 / 7.45
+     - 8.55 / 8.48
+     - 6.41 / 6.39
+   * - input_noise_e
+     - 14.0 / 19.8
+     - 16.7 / 22.3
+     - 11.6 / 16.6
+   * - in_gross_fa
+     - 1486 / 1486
+     - 655 / 654
+     - 3047 / 3046
+   * - out1_drift_mv
+     - 8.9 / 8.5
+     - 9.0 / 7.0
+     - 14.2 / 15.7
+   * - in_drift_mv
+     - 3.38 / 3.38
+     - 1.32 / 1.32
+     - 7.01 / 7.01
+
+hold_us is the charge bench's time for the difference to fall to 1/e of its reading 1 us after injection. Where the step is gone before that reading, as at tt and 10 nA, it measures the residue and not the loop. The balance meets no binding row that the cell without it misses at every corner: settle is met at two corners only, and the saturation, gain and charge rows are lost or left further behind. So the cell in CI keeps its configuration without a balance. The remaining attempts are the leakage-lean gates and the delayed hold with them.

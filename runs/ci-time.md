@@ -22,6 +22,7 @@ time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
 
 | run | cores | wall time | of which `make test` |
 |---|---|---|---|
+| ci30, commit "Selfbias study, part 1: the balance step in the sizer ..." (23 Dec) | 2 (taskset -c 0,1) | about 5 min 33 s, from the clone to the last line of the log | 333 s |
 | ci27, commit "gm/gds off the grid: formed from gm/ID, ID/W and gds/W ..." (23 Dec) | 2 (taskset -c 0,1) | 5 min 30 s | 330 s |
 | ci24, commit "kT/C draw sized from the diode and bias switch of each node, ..." (23 Dec) | 2 (taskset -c 0,1) | 6 min 24 s | 381 s |
 | ci21, commit "Testbenches take the kT/C draw from trrandom as the benches do ..." (23 Dec) | 2 (taskset -c 0,1) | 11 min 24 s | 681 s |
@@ -42,7 +43,7 @@ time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
 | ci2, an earlier commit without the charge bench | 2 (taskset -c 0,1) | 6 min 34 s | 392 s |
 | ci, the same earlier commit | 8 | 2 min 25 s | 143 s |
 
-The 2-core runs are the ones that count against the 60 minute limit. Run ci21 added the netlisting of the six xschem testbenches and their comparison with the command benches (19 tests, about 20 s); it ran 368 unit tests with one listed miss, signoff spent 240 s on the spec rows and 314 s on the faults, and every signoff figure equals that of ci20. Run ci20 added the noise bench at three corners, the spread bench (40 ac runs at tt, two at a time, about 60 s), the .noise run before every transient bench that sizes its kT/C draw, and the VB-held sweep of the ac bench; it ran 349 unit tests with one listed miss, and signoff spent 198 s on the spec rows and 251 s on the four faults. Run ci15 made the tables, ran 257 unit tests with one listed miss, the prediction check, the sizer (into build/pixel_amp.sizes, which the rebuilt check held equal to the committed file) and the whole signoff run with four faults; it ended SIGNOFF OPEN with every open item on signoff/pending. Other layout runs shared the machine's other six cores during ci15; ci16, on a quiet machine, printed the same figures and took as long, and so did ci17. Run ci18 ran 260 unit tests with one listed miss and the same checks on the sized cell with the corrected headroom step, whose figures doc/pixel_amp.rst gives. Run ci14 failed only because the load_min_length patch still matched an earlier sizes file, so signoff could not plant that fault. Runs ci10, ci11 and ci13 made the 18 device tables and ran the same signoff run as ci9, with 197, 200 and 200 unit tests and one listed miss; every figure that the table tests and the signoff run printed is the same in all three. Runs ci9, ci8 and ci6 ran 116 unit tests and the runs listed below for ci3 plus the three supply runs. Run ci3 ran 110 unit tests, the netlist and layout, and the whole `signoff run signoff/pixel_amp.toml`: DRC, LVS, extraction, 126 selfbias runs (40 samples and the nominal run at each of the three corners, and the three 1.32 V runs of the supply row), 3 ac runs, 3 charge runs, and the faults load_min_length, diode_drain_open and diode_drain_open_lvs. The supply bench was not run there, because no row used it yet; run ci4 adds its three runs through the supply_step stretch row. The ci2 run was slower than ci3 although it did less, and other simulations ran on the machine during ci2, so load moves these figures by a minute or more.
+The 2-core runs are the ones that count against the 60 minute limit. Run ci30 ran 668 unit tests with one listed miss, and its values.csv equals ci29's: the study's hold bench is in signoff/pixel_amp.toml for `signoff sim` only, and no row runs it in CI. Run ci21 added the netlisting of the six xschem testbenches and their comparison with the command benches (19 tests, about 20 s); it ran 368 unit tests with one listed miss, signoff spent 240 s on the spec rows and 314 s on the faults, and every signoff figure equals that of ci20. Run ci20 added the noise bench at three corners, the spread bench (40 ac runs at tt, two at a time, about 60 s), the .noise run before every transient bench that sizes its kT/C draw, and the VB-held sweep of the ac bench; it ran 349 unit tests with one listed miss, and signoff spent 198 s on the spec rows and 251 s on the four faults. Run ci15 made the tables, ran 257 unit tests with one listed miss, the prediction check, the sizer (into build/pixel_amp.sizes, which the rebuilt check held equal to the committed file) and the whole signoff run with four faults; it ended SIGNOFF OPEN with every open item on signoff/pending. Other layout runs shared the machine's other six cores during ci15; ci16, on a quiet machine, printed the same figures and took as long, and so did ci17. Run ci18 ran 260 unit tests with one listed miss and the same checks on the sized cell with the corrected headroom step, whose figures doc/pixel_amp.rst gives. Run ci14 failed only because the load_min_length patch still matched an earlier sizes file, so signoff could not plant that fault. Runs ci10, ci11 and ci13 made the 18 device tables and ran the same signoff run as ci9, with 197, 200 and 200 unit tests and one listed miss; every figure that the table tests and the signoff run printed is the same in all three. Runs ci9, ci8 and ci6 ran 116 unit tests and the runs listed below for ci3 plus the three supply runs. Run ci3 ran 110 unit tests, the netlist and layout, and the whole `signoff run signoff/pixel_amp.toml`: DRC, LVS, extraction, 126 selfbias runs (40 samples and the nominal run at each of the three corners, and the three 1.32 V runs of the supply row), 3 ac runs, 3 charge runs, and the faults load_min_length, diode_drain_open and diode_drain_open_lvs. The supply bench was not run there, because no row used it yet; run ci4 adds its three runs through the supply_step stretch row. The ci2 run was slower than ci3 although it did less, and other simulations ran on the machine during ci2, so load moves these figures by a minute or more.
 
 ## The plan's CI table, restated
 
