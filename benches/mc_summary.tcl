@@ -3,91 +3,6 @@ source [file join [file dirname [info script]] spread.tcl]
 namespace eval mc {
     variable runs [file join $frame::root build signoff]
     variable limits [file join $frame::root signoff pixel_amp.limits.toml]
-
-    # decimal TOML numbers, with underscores only between digits
-    variable decimal {^[-+]?(0|[1-9](_?[0-9])*)(\.[0-9](_?[0-9])*)?([eE][-+]?[0-9](_?[0-9])*)?$}
-}
-
-# one key of one named [[spec]] row of a limits file, as written there less any underscores
-# and plus sign, so that the summary prints the limit as the file gives it
-proc mc::spec_limit {path row key} {
-    variable decimal
-    if {![file exists $path]} {
-        error "mc: $path is missing, so the $row row cannot be read"
-    }
-
-    # a line that is neither a heading nor a key line, such as one of a multi-line array
-    # or string, fails the read rather than being passed over
-    set rows {}
-    set current {}
-    set number 0
-    foreach line [split [spice::read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^(\[\[?)\s*([A-Za-z0-9_.-]+)\s*(\]\]?)\s*(#.*)?$} $line -> opening table closing]
-            && [string length $opening] == [string length $closing]} {
-            if {$current ne ""} {
-                lappend rows $current
-            }
-            set current {}
-            if {$opening eq "\[\[" && $table eq "spec"} {
-                set current [dict create line $number name {} keys {}]
-            }
-            continue
-        }
-        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $line -> name value]} {
-            error "mc: line $number of $path is neither a table heading nor a key line,\
-                so the $row row cannot be read: $line"
-        }
-        if {$current eq ""} {
-            continue
-        }
-        if {$name eq "name"} {
-            if {![regexp {^"([^"\\]*)"\s*(#.*)?$} $value -> text]
-                && ![regexp {^'([^']*)'\s*(#.*)?$} $value -> text]} {
-                error "mc: line $number of $path gives a \[\[spec\]\] row name that is not\
-                    a plain string, so the $row row cannot be read: $line"
-            }
-            dict set current name $text
-        }
-        dict update current keys keys {
-            dict lappend keys $name [list $number $value]
-        }
-    }
-    if {$current ne ""} {
-        lappend rows $current
-    }
-
-    set found {}
-    foreach candidate $rows {
-        if {[dict get $candidate name] eq $row} {
-            lappend found $candidate
-        }
-    }
-    if {![llength $found]} {
-        error "mc: $path has no \[\[spec\]\] row named $row"
-    }
-    if {[llength $found] > 1} {
-        set lines [lmap candidate $found {dict get $candidate line}]
-        error "mc: $path has [llength $found] \[\[spec\]\] rows named $row, at lines [join $lines {, }]"
-    }
-
-    set keys [dict get [lindex $found 0] keys]
-    if {![dict exists $keys $key]} {
-        error "mc: the $row row of $path has no $key"
-    }
-    if {[llength [dict get $keys $key]] > 1} {
-        error "mc: the $row row of $path gives $key [llength [dict get $keys $key]] times"
-    }
-    lassign [lindex [dict get $keys $key] 0] number value
-    regsub {\s*#.*$} $value {} value
-    if {![regexp $decimal $value]} {
-        error "mc: the $row row of $path gives a $key that is not a number, at line $number: $value"
-    }
-    return [string trimleft [string map {_ {}} $value] +]
 }
 
 # sample -> {figure value} from each sample's command.log of one signoff sim; a figure that
@@ -209,8 +124,8 @@ proc mc::run {arguments} {
         error "usage: tclsh benches/mc_summary.tcl SAMPLES CORNER, with 2 samples or more"
     }
     lassign $arguments samples corner
-    set least_margin [mc::spec_limit $limits sat_margin min]
-    set least_gain [mc::spec_limit $limits gain min]
+    set least_margin [spec::limit $limits sat_margin min]
+    set least_gain [spec::limit $limits gain min]
     set selfbias [mc::read_bench [file join $runs pixel_amp.sim.selfbias spec] selfbias $corner $samples \
         {sat_margin_v}]
     set ac [mc::read_bench [file join $runs pixel_amp.sim.ac spec] ac $corner $samples \

@@ -1,11 +1,10 @@
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] .. sizer spec.tcl]
+
 namespace eval tradeoff {
     # plain decimals only, because [string is double] also takes nan, inf and hex
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
-    # decimal TOML numbers, with underscores only between digits
-    variable decimal {^[-+]?(0|[1-9](_?[0-9])*)(\.[0-9](_?[0-9])*)?([eE][-+]?[0-9](_?[0-9])*)?$}
 
     # a frame-end charge gain under this (mV/e) is drawn on it with an open marker
     variable floor 1e-4
@@ -126,80 +125,21 @@ proc tradeoff::read_study {path} {
     return [dict map {corner points} $runs {lsort -real -index 0 $points}]
 }
 
-# the settle max (us) and charge_gain min (mV/e) of the [[spec]] rows of a limits file;
-# lines outside [[spec]] rows and lines that are not key lines are passed over
+# the settle max (us) and charge_gain min (mV/e) of the [[spec]] rows of a limits file
 proc tradeoff::read_limits {path} {
-    variable decimal
-    set text [read_text $path]
-
-    set rows {}
-    set current {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[string index $line 0] eq "\["} {
-            if {$current ne ""} {
-                lappend rows $current
-            }
-            set current {}
-            if {[regexp {^\[\[\s*spec\s*\]\]\s*(#.*)?$} $line]} {
-                set current [dict create line $line_number name {} keys {}]
-            }
-            continue
-        }
-        if {$current eq "" || ![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $line -> key value]} {
-            continue
-        }
-        if {$key eq "name" && [regexp {^"([^"\\]*)"\s*(#.*)?$} $value -> name]} {
-            dict set current name $name
-        }
-        dict set current keys $key [list $line_number $value]
-    }
-    if {$current ne ""} {
-        lappend rows $current
-    }
-
     set limits [dict create]
     foreach {row bound unit} {settle max us charge_gain min mV/e} {
-        set found [lmap candidate $rows {
-            if {[dict get $candidate name] ne $row} continue
-            set candidate
-        }]
-        if {![llength $found]} {
-            error "tradeoff: $path has no \[\[spec\]\] row named $row"
-        }
-        if {[llength $found] > 1} {
-            set lines [lmap candidate $found {dict get $candidate line}]
-            error "tradeoff: $path has [llength $found] \[\[spec\]\] rows named $row, at lines [join $lines {, }]"
-        }
-        set keys [dict get [lindex $found 0] keys]
-
-        if {![dict exists $keys $bound]} {
-            error "tradeoff: the $row row of $path has no $bound"
-        }
-        lassign [dict get $keys $bound] line_number text
-        regexp {^([^#]*?)\s*(#.*)?$} $text -> text
-        if {![regexp $decimal $text]} {
-            error "tradeoff: $path:$line_number: the $bound of the $row row is not a number: $text"
-        }
-        set value [expr {double([string map {_ {}} $text])}]
+        set value [spec::limit $path $row $bound]
         if {$value <= 0 || $value == Inf} {
-            error "tradeoff: $path:$line_number: the $bound of the $row row cannot be drawn on a logarithmic axis: $text"
+            error "tradeoff: the $bound of the $row row of $path cannot be drawn on a logarithmic axis: $value"
         }
 
         # the axes are drawn in us and mV/e, so a row in other units would be misplaced
-        if {![dict exists $keys unit]} {
-            error "tradeoff: the $row row of $path has no unit"
-        }
-        lassign [dict get $keys unit] line_number text
-        if {![regexp {^"([^"\\]*)"\s*(#.*)?$} $text -> given] || $given ne $unit} {
+        lassign [spec::limit_entry $path $row unit] line_number text
+        if {![regexp {^"([^"\\]*)"$} $text -> given] || $given ne $unit} {
             error "tradeoff: $path:$line_number: the $row row gives unit $text, the plot is drawn in $unit"
         }
-        dict set limits ${row}_$bound $value
+        dict set limits ${row}_$bound [expr {double($value)}]
     }
     return $limits
 }

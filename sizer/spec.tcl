@@ -16,6 +16,9 @@ namespace eval spec {
     # keys followed by a device name and its values
     variable per_device {gm_id lengths}
 
+    # decimal TOML numbers, with underscores only between digits
+    variable decimal {^[-+]?(0|[1-9](_?[0-9])*)(\.[0-9](_?[0-9])*)?([eE][-+]?[0-9](_?[0-9])*)?$}
+
     # values that must be above zero; the couplings and the designed balance may be zero
     variable may_be_zero {c_out2_in c_n2_in c_in2_wiring balance_vb1 balance_vb2}
 }
@@ -103,4 +106,95 @@ proc spec::load {path} {
         }
     }
     return $spec
+}
+
+# one key of one named [[spec]] row of a limits file, as its line number and its text
+proc spec::limit_entry {path row key} {
+    if {![file exists $path]} {
+        error "spec: $path is missing, so the $row row cannot be read"
+    }
+
+    # a line that is neither a heading nor a key line, such as one of a multi-line array
+    # or string, fails the read rather than being passed over
+    set rows {}
+    set current {}
+    set number 0
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^(\[\[?)\s*([A-Za-z0-9_.-]+)\s*(\]\]?)\s*(#.*)?$} $line -> opening table closing]
+            && [string length $opening] == [string length $closing]} {
+            if {$current ne ""} {
+                lappend rows $current
+            }
+            set current {}
+            if {$opening eq "\[\[" && $table eq "spec"} {
+                set current [dict create line $number name {} keys {}]
+            }
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $line -> name value]} {
+            error "spec: line $number of $path is neither a table heading nor a key line,\
+                so the $row row cannot be read: $line"
+        }
+        if {$current eq ""} {
+            continue
+        }
+        if {$name eq "name"} {
+            if {![regexp {^"([^"\\]*)"\s*(#.*)?$} $value -> text]
+                && ![regexp {^'([^']*)'\s*(#.*)?$} $value -> text]} {
+                error "spec: line $number of $path gives a \[\[spec\]\] row name that is not\
+                    a plain string, so the $row row cannot be read: $line"
+            }
+            dict set current name $text
+        }
+        dict update current keys keys {
+            dict lappend keys $name [list $number $value]
+        }
+    }
+    if {$current ne ""} {
+        lappend rows $current
+    }
+
+    set found {}
+    foreach candidate $rows {
+        if {[dict get $candidate name] eq $row} {
+            lappend found $candidate
+        }
+    }
+    if {![llength $found]} {
+        error "spec: $path has no \[\[spec\]\] row named $row"
+    }
+    if {[llength $found] > 1} {
+        set lines [lmap candidate $found {dict get $candidate line}]
+        error "spec: $path has [llength $found] \[\[spec\]\] rows named $row, at lines [join $lines {, }]"
+    }
+
+    set keys [dict get [lindex $found 0] keys]
+    if {![dict exists $keys $key]} {
+        error "spec: the $row row of $path has no $key"
+    }
+    if {[llength [dict get $keys $key]] > 1} {
+        error "spec: the $row row of $path gives $key [llength [dict get $keys $key]] times"
+    }
+    lassign [lindex [dict get $keys $key] 0] number value
+    regsub {\s*#.*$} $value {} value
+    return [list $number $value]
+}
+
+# a number of that row, as written there less any underscores and plus sign, so that a
+# limit is printed as the file gives it
+proc spec::limit {path row key} {
+    variable decimal
+    lassign [spec::limit_entry $path $row $key] number value
+    if {![regexp $decimal $value]} {
+        error "spec: the $row row of $path gives a $key that is not a number, at line $number: $value"
+    }
+    return [string trimleft [string map {_ {}} $value] +]
 }

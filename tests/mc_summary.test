@@ -39,58 +39,58 @@ proc limits_case {name} {
 
 proc summary {selfbias ac samples} {
     mc::summary $selfbias $ac $samples \
-        [mc::spec_limit $::limits sat_margin min] [mc::spec_limit $::limits gain min]
+        [spec::limit $::limits sat_margin min] [spec::limit $::limits gain min]
 }
 
 # limits of the spec rows
 test limits-locked-file {} -body {
-    list [mc::spec_limit $limits sat_margin min] [mc::spec_limit $limits gain min]
+    list [spec::limit $limits sat_margin min] [spec::limit $limits gain min]
 } -result {0.05 50}
 
 test limits-max {} -body {
-    mc::spec_limit $limits supply_current max
+    spec::limit $limits supply_current max
 } -result 20
 
 test limits-other-tables {} -body {
     set path [limits_case other_tables.toml]
-    list [mc::spec_limit $path sat_margin min] [mc::spec_limit $path gain min]
+    list [spec::limit $path sat_margin min] [spec::limit $path gain min]
 } -result {0.050 1000}
 
 test limits-missing-file {} -body {
-    mc::spec_limit [limits_case no_such.toml] sat_margin min
-} -returnCodes error -match glob -result {mc: */mc_limits/no_such.toml is missing, so the sat_margin row cannot be read}
+    spec::limit [limits_case no_such.toml] sat_margin min
+} -returnCodes error -match glob -result {spec: */mc_limits/no_such.toml is missing, so the sat_margin row cannot be read}
 
 test limits-no-row {} -body {
-    mc::spec_limit [limits_case no_sat_margin.toml] sat_margin min
-} -returnCodes error -match glob -result {mc: */mc_limits/no_sat_margin.toml has no \[\[spec\]\] row named sat_margin}
+    spec::limit [limits_case no_sat_margin.toml] sat_margin min
+} -returnCodes error -match glob -result {spec: */mc_limits/no_sat_margin.toml has no \[\[spec\]\] row named sat_margin}
 
 test limits-no-min {} -body {
-    mc::spec_limit [limits_case no_min.toml] sat_margin min
-} -returnCodes error -match glob -result {mc: the sat_margin row of */mc_limits/no_min.toml has no min}
+    spec::limit [limits_case no_min.toml] sat_margin min
+} -returnCodes error -match glob -result {spec: the sat_margin row of */mc_limits/no_min.toml has no min}
 
 test limits-no-max {} -body {
-    mc::spec_limit $limits gain max
-} -returnCodes error -match glob -result {mc: the gain row of */signoff/pixel_amp.limits.toml has no max}
+    spec::limit $limits gain max
+} -returnCodes error -match glob -result {spec: the gain row of */signoff/pixel_amp.limits.toml has no max}
 
 test limits-garbled-min {} -body {
-    mc::spec_limit [limits_case garbled_min.toml] sat_margin min
-} -returnCodes error -match glob -result {mc: the sat_margin row of */mc_limits/garbled_min.toml gives a min that is not a number, at line 7: 0,05}
+    spec::limit [limits_case garbled_min.toml] sat_margin min
+} -returnCodes error -match glob -result {spec: the sat_margin row of */mc_limits/garbled_min.toml gives a min that is not a number, at line 7: 0,05}
 
 test limits-string {} -body {
-    mc::spec_limit $limits gain figure
-} -returnCodes error -match glob -result {mc: the gain row of */signoff/pixel_amp.limits.toml gives a figure that is not a number, at line *: "ac.gain_db"}
+    spec::limit $limits gain figure
+} -returnCodes error -match glob -result {spec: the gain row of */signoff/pixel_amp.limits.toml gives a figure that is not a number, at line *: "ac.gain_db"}
 
 test limits-repeated-row {} -body {
-    mc::spec_limit [limits_case repeated.toml] sat_margin min
-} -returnCodes error -match glob -result {mc: */mc_limits/repeated.toml has 2 \[\[spec\]\] rows named sat_margin, at lines 4, 16}
+    spec::limit [limits_case repeated.toml] sat_margin min
+} -returnCodes error -match glob -result {spec: */mc_limits/repeated.toml has 2 \[\[spec\]\] rows named sat_margin, at lines 4, 16}
 
 test limits-repeated-key {} -body {
-    mc::spec_limit [limits_case min_twice.toml] sat_margin min
-} -returnCodes error -match glob -result {mc: the sat_margin row of */mc_limits/min_twice.toml gives min 2 times}
+    spec::limit [limits_case min_twice.toml] sat_margin min
+} -returnCodes error -match glob -result {spec: the sat_margin row of */mc_limits/min_twice.toml gives min 2 times}
 
 test limits-unread-line {} -body {
-    mc::spec_limit [limits_case multiline_array.toml] sat_margin min
-} -returnCodes error -match glob -result {mc: line 10 of */mc_limits/multiline_array.toml is neither a table heading nor a key line, so the sat_margin row cannot be read: "tt",}
+    spec::limit [limits_case multiline_array.toml] sat_margin min
+} -returnCodes error -match glob -result {spec: line 10 of */mc_limits/multiline_array.toml is neither a table heading nor a key line, so the sat_margin row cannot be read: "tt",}
 
 # least of the samples
 test least-first {} -body {
@@ -241,6 +241,6 @@ test run-missing-limits {} -setup {
     mc::run {3 tt}
 } -cleanup {
     set mc::limits $saved
-} -returnCodes error -match glob -result {mc: */mc_limits/no_such.toml is missing, so the sat_margin row cannot be read}
+} -returnCodes error -match glob -result {spec: */mc_limits/no_such.toml is missing, so the sat_margin row cannot be read}
 
 cleanupTests

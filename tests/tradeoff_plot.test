@@ -182,35 +182,35 @@ test limits-locked-file {} -body {
 
 test limits-missing-file {} -body {
     tradeoff::read_limits [case tradeoff_no_such.toml]
-} -returnCodes error -match glob -result {tradeoff: */tradeoff_no_such.toml does not exist}
+} -returnCodes error -match glob -result {spec: */tradeoff_no_such.toml is missing, so the settle row cannot be read}
 
 test limits-missing-row {} -body {
     tradeoff::read_limits [case tradeoff_no_charge_gain.toml]
-} -returnCodes error -match glob -result {tradeoff: */tradeoff_no_charge_gain.toml has no \[\[spec\]\] row named charge_gain}
+} -returnCodes error -match glob -result {spec: */tradeoff_no_charge_gain.toml has no \[\[spec\]\] row named charge_gain}
 
 test limits-garbled-max {} -body {
     tradeoff::read_limits [case tradeoff_garbled_max.toml]
-} -returnCodes error -match glob -result {tradeoff: */tradeoff_garbled_max.toml:4: the max of the settle row is not a number: 2,0}
+} -returnCodes error -match glob -result {spec: the settle row of */tradeoff_garbled_max.toml gives a max that is not a number, at line 4: 2,0}
 
 test limits-string-min {} -body {
     tradeoff::read_limits [limits {{max = 2.0} {unit = "us"}} {{min = "1.0"} {unit = "mV/e"}}]
-} -returnCodes error -match glob -result {tradeoff: */limits.toml:8: the min of the charge_gain row is not a number: "1.0"}
+} -returnCodes error -match glob -result {spec: the charge_gain row of */limits.toml gives a min that is not a number, at line 8: "1.0"}
 
 test limits-nan-max {} -body {
     tradeoff::read_limits [limits {{max = nan} {unit = "us"}} {{min = 1.0} {unit = "mV/e"}}]
-} -returnCodes error -match glob -result {tradeoff: */limits.toml:3: the max of the settle row is not a number: nan}
+} -returnCodes error -match glob -result {spec: the settle row of */limits.toml gives a max that is not a number, at line 3: nan}
 
 test limits-no-max {} -body {
     tradeoff::read_limits [limits {{min = 2.0} {unit = "us"}} {{min = 1.0} {unit = "mV/e"}}]
-} -returnCodes error -match glob -result {tradeoff: the settle row of */limits.toml has no max}
+} -returnCodes error -match glob -result {spec: the settle row of */limits.toml has no max}
 
 test limits-no-min {} -body {
     tradeoff::read_limits [limits {{max = 2.0} {unit = "us"}} {{max = 1.0} {unit = "mV/e"}}]
-} -returnCodes error -match glob -result {tradeoff: the charge_gain row of */limits.toml has no min}
+} -returnCodes error -match glob -result {spec: the charge_gain row of */limits.toml has no min}
 
 test limits-zero-max {} -body {
     tradeoff::read_limits [limits {{max = 0} {unit = "us"}} {{min = 1.0} {unit = "mV/e"}}]
-} -returnCodes error -match glob -result {tradeoff: */limits.toml:3: the max of the settle row cannot be drawn on a logarithmic axis: 0}
+} -returnCodes error -match glob -result {tradeoff: the max of the settle row of */limits.toml cannot be drawn on a logarithmic axis: 0}
 
 test limits-other-unit {} -body {
     tradeoff::read_limits [limits {{max = 2000} {unit = "ns"}} {{min = 1.0} {unit = "mV/e"}}]
@@ -218,7 +218,15 @@ test limits-other-unit {} -body {
 
 test limits-no-unit {} -body {
     tradeoff::read_limits [limits {{max = 2.0} {unit = "us"}} {{min = 1.0}}]
-} -returnCodes error -match glob -result {tradeoff: the charge_gain row of */limits.toml has no unit}
+} -returnCodes error -match glob -result {spec: the charge_gain row of */limits.toml has no unit}
+
+test limits-multiline-array {a line the reader cannot place fails the read} -body {
+    set path [limits {{max = 2.0} {unit = "us"}} {{min = 1.0} {unit = "mV/e"}}]
+    set channel [open $path a]
+    puts $channel "corners = \[\n    \"tt\",\n\]"
+    close $channel
+    tradeoff::read_limits $path
+} -returnCodes error -match glob -result {spec: line * of */limits.toml is neither a table heading nor a key line, so the settle row cannot be read: "tt",}
 
 test limits-two-settle-rows {} -body {
     set path [limits {{max = 2.0} {unit = "us"}} {{min = 1.0} {unit = "mV/e"}}]
@@ -226,7 +234,7 @@ test limits-two-settle-rows {} -body {
     puts $channel "\n\[\[spec\]\]\nname = \"settle\"\nmax = 3.0\nunit = \"us\""
     close $channel
     tradeoff::read_limits $path
-} -returnCodes error -match glob -result {tradeoff: */limits.toml has 2 \[\[spec\]\] rows named settle, at lines 1, 11}
+} -returnCodes error -match glob -result {spec: */limits.toml has 2 \[\[spec\]\] rows named settle, at lines 1, 11}
 
 # axis decades
 test decades-rising-order {} -body {
@@ -434,7 +442,7 @@ test command-garbled-limits-writes-nothing {} -body {
     set out [file join $scratch limits.svg]
     set status [run_plot [case tradeoff_study.tsv] [case tradeoff_garbled_max.toml] $out]
     list $status [file exists $out] [file exists $out.tmp]
-} -match glob -result {{1 {tradeoff: */tradeoff_garbled_max.toml:4: the max of the settle row is not a number: 2,0}} 0 0}
+} -match glob -result {{1 {spec: the settle row of */tradeoff_garbled_max.toml gives a max that is not a number, at line 4: 2,0}} 0 0}
 
 test command-missing-study-writes-nothing {} -body {
     set out [file join $scratch missing.svg]

@@ -17,10 +17,7 @@ name = "settle"
 figure = "selfbias.settle_us"
 max = 2.0
 unit = "us"
-corners = [
-    "tt",
-    "ss_hot",
-]
+corners = ["tt", "ss_hot"]
 
 [[spec]]
 name = "charge_gain"
