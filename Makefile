@@ -4,10 +4,10 @@ export PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 SPEC := design/pixel_amp.spec
 SIZES := design/pixel_amp.sizes
-SIZER := bin/kaypixelsizer sizer/size.tcl sizer/spec.tcl sizer/table.tcl sizer/spice.tcl
+SIZER := bin/kaypixelsizer sizer/size.tcl sizer/hold.tcl sizer/spec.tcl sizer/table.tcl sizer/spice.tcl sizer/sweep.tcl
 SAMPLES ?= 300
 CORNER ?= tt
-PORTS := IN OUT1 OUT2 PHI_RST_N PHI_C1_N PHI_C2 VRST VRST2 VCASP VCASN VB1 VB2 IN2 VDD VSS
+PORTS := IN OUT1 OUT2 PHI_RST_N PHI_C1_N PHI_C2 VRST VRST2 VCASP VCASN VTIM VB1 VB2 IN2 VDD VSS
 JOBS ?= $(shell nproc)
 
 TESTBENCHES := $(foreach bench,selfbias ac charge noise supply spread,build/testbenches/tb_$(bench).spice)

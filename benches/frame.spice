@@ -13,6 +13,12 @@ XCASN VCASN VCASN VSS VSS sg13_lv_nmos w={w_casn} l={l_casn} ng=1 m={m_casn}
 IREF4 VDD VCASN {i_stage2}
 .ends
 
+* the timer bias of the delayed hold, a diode like the timer sinks
+.subckt timer_bias VDD VSS VTIM
+XTIM VTIM VTIM VSS VSS sg13_lv_nmos w={w_tim} l={l_tim} ng=1 m={m_tim}
+IREF5 VDD VTIM {i_timer}
+.ends
+
 * the cell has its own supply source, so its current is read alone; VSTEP lies under
 * both supplies and the high level of the active-low clocks, for the supply bench
 VSTEP vdd_step 0 pwl(0 0 1 0)

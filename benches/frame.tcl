@@ -30,6 +30,23 @@ namespace eval frame {
         vb2 {MDIO2 pmos VB2 VB2 OUT2  MSW2 nmos VB2 PHI_C2 VSS}
     }
 
+    # with the delayed hold the bias switch and the diode sit on VX behind the hold, and the
+    # three set the node until the hold opens
+    variable freezers_hold {
+        vb1 {MHD1 nmos VB1 H1N VX1  MDIO1 nmos VX1 VX1 OUT1  MSW1 pmos VX1 PHI_C1_N VDD}
+        vb2 {MHD2 nmos VB2 H2 VX2  MDIO2 pmos VX2 VX2 OUT2  MSW2 nmos VX2 PHI_C2 VSS}
+    }
+
+    # A cell with the delayed hold freezes each bias node when its timer runs out, 2 us to
+    # 3.5 us after the stage's clock is released. Its .noise is taken while the hold still
+    # conducts, and its draw is applied once the hold is open.
+    variable hold 0
+    variable hold_noise {vb1 1.8e-6 vb2 1.8e-6}
+    variable hold_draw 4.5e-6
+
+    # the timer bias follows MTS1 and the timer current of the sizes file
+    variable timer_from_sizes 1
+
     # the sizes file of the cell and the bench's bias lines
     variable sizes_path [file join $root design pixel_amp.sizes]
 
@@ -61,7 +78,7 @@ namespace eval frame {
     # bench nets for the cell's ports
     variable port_nets [dict create \
         IN in OUT1 out1 OUT2 out2 PHI_RST_N phi_rst_n PHI_C1_N phi_c1_n \
-        PHI_C2 phi_c2 VRST vrst VRST2 vrst2 VCASP vcasp VCASN vcasn \
+        PHI_C2 phi_c2 VRST vrst VRST2 vrst2 VCASP vcasp VCASN vcasn VTIM vtim \
         VB1 vb1 VB2 vb2 IN2 in2 VDD vdd_cell VSS 0]
 }
 
@@ -95,7 +112,16 @@ proc frame::check_gap {} {
 # the run folder and the cell under test, once the clock sequence is checked
 proc frame::start {} {
     frame::check_gap
-    return [list [frame::env SIGNOFF_DIR] [frame::read_cell [frame::env SIGNOFF_NETLIST] pixel_amp]]
+    set cell [frame::read_cell [frame::env SIGNOFF_NETLIST] pixel_amp]
+    frame::note_hold $cell
+    return [list [frame::env SIGNOFF_DIR] $cell]
+}
+
+# a cell with the timer bias port has the delayed hold
+proc frame::note_hold {cell} {
+    variable hold
+    set hold [expr {"VTIM" in [dict get $cell ports]}]
+    return $hold
 }
 
 proc frame::env {name} {
@@ -279,6 +305,11 @@ proc frame::deck_head {title cell {suffixes {""}}} {
     }
     lappend lines ".param i_stage1=[sizes::current stage1] i_stage2=[sizes::current stage2]"
     lappend lines ".include \"[file join $frame::root benches frame.spice]\""
+    if {"VTIM" in [dict get $cell ports] && $frame::timer_from_sizes} {
+        lappend lines ".param w_tim=[sizes::um MTS1 w] l_tim=[sizes::um MTS1 l] m_tim=[sizes::get MTS1 m]\
+            i_timer=[sizes::current timer]"
+        lappend lines "XTIMER vdd_bias 0 vtim timer_bias"
+    }
     lappend lines ""
     lappend lines "VPHIRST phi_rst_n vdd_step pwl(0 0 $reset 0 [expr {$reset + $edge}] {vdd})"
     lappend lines "VPHIC1 phi_c1_n vdd_step pwl(0 {vdd} $c1 {vdd} [expr {$c1 + $edge}] 0\
@@ -439,10 +470,26 @@ proc frame::close_hold {node mode} {
 proc frame::ktc_times {} {
     variable ktc_before
     variable ktc_settle
+    variable hold
+    variable hold_draw
     set edges [frame::edges]
     return [dict create \
         vb1 [expr {[dict get $edges c2] - $ktc_before}] \
-        vb2 [expr {[dict get $edges c2_fall] + $ktc_settle}]]
+        vb2 [expr {[dict get $edges c2_fall] + ($hold ? $hold_draw : $ktc_settle)}]]
+}
+
+# times at which the .noise of each bias node is taken: at its draw, or with the hold
+# while the hold still conducts
+proc frame::ktc_noise_times {} {
+    variable hold
+    variable hold_noise
+    if {!$hold} {
+        return [frame::ktc_times]
+    }
+    set edges [frame::edges]
+    return [dict create \
+        vb1 [expr {[dict get $edges c1_release] + [dict get $hold_noise vb1]}] \
+        vb2 [expr {[dict get $edges c2_fall] + [dict get $hold_noise vb2]}]]
 }
 
 # the .noise of VB1 and VB2, each at the frozen bias of the instant its draw is applied,
@@ -457,13 +504,16 @@ proc frame::ktc_noise {folder cell} {
 # node -> device -> instances of the elements that freeze each node
 proc frame::find_freezers {cell} {
     variable freezers
-    dict map {node table} $freezers {frame::find_devices $cell $table}
+    variable freezers_hold
+    set tables [expr {"VTIM" in [dict get $cell ports] ? $freezers_hold : $freezers}]
+    dict map {node table} $tables {frame::find_devices $cell $table}
 }
 
 proc frame::ktc_deck {folder cell} {
     variable ktc_nodes
     variable noise_sweep
-    set times [frame::ktc_times]
+    frame::note_hold $cell
+    set times [frame::ktc_noise_times]
     set deck [file join $folder ktc_noise.spice]
     set lines [frame::deck_head "* pixel_amp kT/C noise of the bias nodes" $cell]
     lappend lines {*}[frame::holds]
@@ -579,8 +629,15 @@ proc frame::ktc_summary {log node} {
 
 proc frame::freezer_type {node device} {
     variable freezers
-    set table [dict get $freezers $node]
-    return [lindex $table [expr {[lsearch -exact $table $device] + 1}]]
+    variable freezers_hold
+    foreach tables [list $freezers $freezers_hold] {
+        set table [dict get $tables $node]
+        set position [lsearch -exact $table $device]
+        if {$position >= 0} {
+            return [lindex $table $position+1]
+        }
+    }
+    error "frame: $device does not freeze $node"
 }
 
 # one random source per bias node, holding a single draw of its frozen part over the frame,
@@ -652,7 +709,7 @@ proc frame::outside_signoff {folder netlist} {
     lappend lines "* tt"
     lappend lines ".lib [file join $models cornerMOSlv.lib] mos_tt"
     lappend lines ".lib [file join $models cornerCAP.lib] cap_typ"
-    lappend lines ".option seed=1 reltol=1e-4"
+    lappend lines ".option seed=1 reltol=1e-4 gmin=1e-15"
     lappend lines ".temp 27"
     lappend lines ".param vdd=1.2"
     file mkdir $folder

@@ -72,6 +72,7 @@ proc ktc_check::run {folder netlist} {
     variable charge
     frame::outside_signoff $folder $netlist
     set cell [frame::read_cell $netlist pixel_amp]
+    frame::note_hold $cell
     set temperature [expr {27 + 273.15}]
     set c_str [dict get [spec::load [file join $frame::root design pixel_amp.spec]] c_str]
 

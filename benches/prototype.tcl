@@ -6,6 +6,10 @@ namespace eval prototype {
     variable inject_width 10e-9
     variable count 100
 
+    # the sizes of the paper's figure 3 cell before the hold was built, which the study
+    # configuration also takes its netlist from
+    variable paper_sizes [file join [file dirname [file dirname [file normalize [info script]]]] runs paper_cell pixel_amp.sizes]
+
     # timer bias of the array, a diode like the sinks fed by an ideal reference
     variable timer_bias {w 1.5 l 12 current 6e-9}
 
@@ -143,6 +147,39 @@ proc prototype::device_line {name type nets size} {
     return "X$name [join $nets] sg13_lv_$type w=${w}u l=${l}u ng=1 m=1"
 }
 
+# first time after from at which the values pass the level going up (rise) or down
+proc prototype::crossing {times values from level direction} {
+    if {$direction ni {rise fall}} {
+        error "prototype: a crossing rises or falls, not '$direction'"
+    }
+    set previous {}
+    foreach t $times value $values {
+        if {$t < $from} {
+            continue
+        }
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            if {($direction eq "rise" && $v0 < $level && $value >= $level) ||
+                ($direction eq "fall" && $v0 > $level && $value <= $level)} {
+                return [expr {$t0 + ($level - $v0) * ($t - $t0) / ($value - $v0)}]
+            }
+        }
+        set previous [list $t $value]
+    }
+    error "prototype: the waveform does not $direction through $level after $from s"
+}
+
+# the gate net of each stage's hold and the sense in which it opens the hold
+proc prototype::hold_gates {attempt} {
+    set gates {}
+    foreach {name type nets size} [dict get $attempt add] {
+        if {$name in {MHD1 MHD2}} {
+            lappend gates $name [lindex $nets 1] [expr {$type eq "nmos" ? "fall" : "rise"}]
+        }
+    }
+    return $gates
+}
+
 proc prototype::read_lines {path} {
     if {![file readable $path]} {
         error "prototype: cannot read netlist $path"
@@ -183,7 +220,8 @@ proc prototype::run {} {
     frame::write $netlist [prototype::variant [prototype::read_lines [frame::env SIGNOFF_NETLIST]] $attempt]
     set cell [frame::read_cell $netlist pixel_amp]
     set ::env(SIGNOFF_NETLIST) $netlist
-    dict set frame::port_nets VTIM vtim
+    set frame::sizes_path $prototype::paper_sizes
+    set frame::timer_from_sizes 0
 
     set edges [frame::edges]
     set end [dict get $edges end]
@@ -205,6 +243,9 @@ proc prototype::run {} {
     set amplifiers [frame::find_amplifiers $cell]
     set vectors {v(in) v(out1) v(out2) i(vcell) v(vb1) v(vb2)}
     lappend vectors v(out2_$count)
+    foreach {name gate direction} [prototype::hold_gates $attempt] {
+        lappend vectors v(xdut.[string tolower $gate])
+    }
     dict for {device instances} $amplifiers {
         set type [frame::amplifier_type $device]
         foreach instance $instances {
@@ -247,6 +288,16 @@ proc prototype::run {} {
     frame::figure out2_end_v $final
     # both cells share the supply source, so each draws half
     frame::figure idd_ua [expr {$idd / 2 * 1e6}]
+
+    # hold edges from each stage's own clock release, at half the supply
+    set half [expr {[frame::env SIGNOFF_VDD] / 2.0}]
+    set releases [dict create MHD1 [dict get $edges c1_release] MHD2 $c2_fall]
+    foreach {name gate direction} [prototype::hold_gates $attempt] {
+        set from [dict get $releases $name]
+        set edge [prototype::crossing $times [measure::column $data v(xdut.[string tolower $gate])] \
+            $from $half $direction]
+        frame::figure [string tolower $name]_open_us [expr {($edge - $from) * 1e6}]
+    }
     puts "worst device: $worst, attempt [dict get $attempt name]"
 }
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18, 19, 25 and 26 from the project's own runs, findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes), and findings 27 to 31 from the review of the plan's revised section on self-bias settling and hold. That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Findings 32 to 35 come from measuring the landed benches on a fresh clone and on scratch copies of the cell. Findings 36 to 40 come from one fresh reviewer of the revised kT/C draw, gain spread and column_mux, who was given the specification, the plan, the plan's design review and the landed design notes, and who worked by reading and by short ngspice runs of single devices, a transmission-gate pair and stage 2 alone. Findings 27 to 40 are recorded in the plan's design review, "Design review of the architecture", in its sections "Review of the revised self-bias section", "Findings from measuring the landed benches" and "Review of the revised kT/C draw, gain spread and column_mux". Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
+The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18, 19, 25 and 26 from the project's own runs, findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes), and findings 27 to 31 from the review of the plan's revised section on self-bias settling and hold. That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Findings 32 to 35 come from measuring the landed benches on a fresh clone and on scratch copies of the cell. Findings 36 to 40 come from one fresh reviewer of the revised kT/C draw, gain spread and column_mux, who was given the specification, the plan, the plan's design review and the landed design notes, and who worked by reading and by short ngspice runs of single devices, a transmission-gate pair and stage 2 alone. Findings 27 to 40 are recorded in the plan's design review, "Design review of the architecture", in its sections "Review of the revised self-bias section", "Findings from measuring the landed benches" and "Review of the revised kT/C draw, gain spread and column_mux". Findings 41 to 45 come from one fresh reviewer of the delayed hold with in-cell timers (selfbias study, attempt 3), who was given only the specification, the plan and a description of the change with its first schematic figures, and who worked by reading and by short ngspice runs of each stage alone with its own sizes for the devices the change did not list. Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,29 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
      - minor
      - The hand check of the frozen draw takes A as the gain from VB1 to OUT1 with the loop in place, 31.3 at tt on the schematic, and gives 14.6 uV against 13.5 uV from the bench. With VB1 held directly the same point reads 155, which would halve the hand value, so the gain is read with a current into VB1.
      - benches/ktc_check.tcl, tests/ktc_check.test; runs/ktc_check.md
+   * - 41
+     - The first form of the change misses the saturation row at nominal (9.4 mV at tt, -18.4 mV at ss, 1.08 V, 125 °C, 1.0 mV at ff, 1.32 V, -40 °C). A 0.5/0.13 um MIN1 at 6 uA is in strong inversion with vdsat 0.18 V to 0.24 V against 0.11 V to 0.16 V at 6.15 um.
+     - critical
+     - The sizer now sizes the hold cell whole: MIN1 at 9 S/A (0.51/0.13 um), the stage 1 split over the nine corners at 1.08 V and the locked corners at their own supplies, MDIO1 0.15/3 um so that OUT1 rests lower, and MDIO2 widened until MLD2 keeps the row at 1.08 V. On the extracted cell (CI run ci34) the nominal margins are 54 / 49 / 39 mV and 72 of the 120 mismatch samples stay under 50 mV, so the row stays open.
+     - selfbias bench, sat_margin_v, 40 samples at each corner
+   * - 42
+     - At 6 nA the 1.5/12 um timer diode sits at 27 mV to 68 mV at 125 °C, under 4 kT/q, so its mirror passes 1.45 to 2.4 times the reference and the timer runs fast (39 of 40 samples under 2 us at tt, 125 °C). The delay also grows 17 % from 1.08 V to 1.32 V.
+     - major
+     - The sinks are 0.2/12 um, whose diode sits at 0.16 V to 0.18 V at the three locked corners and 0.10 V at tt, 125 °C with the 5.8 nA reference (single-device .op), and the first inverter is sized for half the supply. The sizer checks the delay at every locked corner's supply against its window of 2 us to 3.5 us (2.52 us to 3.08 us). The supply dependence stays, and the window over mismatch and at the hot crossings is not run.
+     - sizer hold lines; tests/hold.test; not yet for mismatch
+   * - 43
+     - A 0.15/1 um hold injects 4 to 6 times the charge of a 0.15/0.13 um one. MHD1 steps OUT1 by 31 mV to 101 mV, and MHD2 steps OUT2 by 18 mV to 37 mV after the clamp, where nothing removes it.
+     - major
+     - Both holds are 0.15/0.13 um. The stage 1 hold opens before PHI_C2, whose clamp removes the OUT1 step. The OUT2 step of MHD2 stays in the frozen bias and counts in every bench's saturation reading. The plan's 4 us gap leaves 0.9 us to the latest stage 1 edge at the locked corners.
+     - selfbias bench, sat_margin_v from 2 us after PHI_C2
+   * - 44
+     - Widening MDIO2 from 0.15/1.5 to 0.3/1.0 um breaks the overshoot rule, and in the reviewer's stage 2 OUT2 collapses to 0.16 V to 0.34 V.
+     - major
+     - MDIO2 is widened only while the sizer's overshoot check holds: 0.3/1.5 um, 76 % of the stage 2 current at ss, -40 °C and 1.32 V against the 80 % limit. The collapse is not seen on the project's cell at the three locked corners.
+     - sizer MDIO2 line; selfbias bench, sat_mcas2_v
+   * - 45
+     - The first inverter of each timer sees a slow ramp and draws 16 uA to 17 uA of crowbar current at ff, 1.32 V, so the cell peaks near 26 uA for a fraction of a microsecond, and every cell of a tile at once.
+     - minor
+     - The first inverters are 0.405/0.5 um PMOS over 0.15/2 um NMOS, about a quarter of the earlier NMOS strength. The supply row is read as the mean over the last 10 us of the frame and does not see the peak, which is not measured.
+     - not yet
+

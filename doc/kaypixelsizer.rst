@@ -95,28 +95,41 @@ The procedure follows the seven steps of the plan. Every device is looked up at 
    * - Step
      - What the sizer does
    * - 1, 4
-     - Stage 1 starts at the spec's current and rises in the spec's steps until the white term of eq. 5 closes at the input_noise row or the supply budget binds. The kT/C term of eq. 1 on C_str is reported; it is frozen for the frame and does not enter the two-sample noise.
+     - Stage 1 starts at the spec's current and rises in the spec's steps until the white term of eq. 5 closes at the input_noise row or the supply budget binds. A step of zero keeps the first current. The kT/C term of eq. 1 on C_str is reported; it is frozen for the frame and does not enter the two-sample noise.
    * - 2
      - MIN1 takes the length with the least gate current into IN at its gm/ID. MLD1 takes the shortest length that gives the planned stage 1 gain, and MCAS1 the shortest that keeps the cascode side of the output conductance under the spec's share of the load's.
    * - 3
      - eq. 3 gives C_eq and the charge gain, with the in-phase couplings to OUT2 and N2 entered as -C_f(A - 1). At their budgets the same couplings must leave the positive-feedback loop gain under one at every locked corner.
    * - 5
-     - The VCASP and VCASN diodes of the bias block are sized to split each stack between input and cascode for the greatest least margin at 1.08 V over all nine table corners, keeping room for the signal swing at the output where any split allows it. The least margin at 1.08 V is reported for each corner.
+     - The VCASP and VCASN diodes of the bias block are sized to split each stack between input and cascode for the greatest least margin at 1.08 V over all nine table corners and at the three locked corners on their own supplies, keeping room for the signal swing at the output where any split allows it. The least margin at 1.08 V is reported for each corner.
    * - 6
-     - MIN2 takes the length with the least gate current into IN2. MLD2 takes the shortest length giving what the total gain still needs, bounded so that the signal electrons stay inside the OUT2 swing at the corner of highest charge gain. CC is square and sized for the spec's division onto IN2. MDIO2 takes the shortest length at which VB2 overshoots by no more than the spec's share of the stage 2 current while OUT2 slews into its load, at every corner and 1.32 V.
+     - MIN2 takes the length with the least gate current into IN2. MLD2 takes the shortest length giving what the total gain still needs; where the swing bound is the lower, so that the signal electrons stay inside the OUT2 swing at the corner of highest charge gain, it takes the longest length whose gain stays under that bound. CC is square and sized for the spec's division onto IN2. MDIO2 takes the shortest length at which VB2 overshoots by no more than the spec's share of the stage 2 current while OUT2 slews into its load, at every corner and 1.32 V. With the delayed hold it is then widened in steps of the smallest width, while the overshoot holds, until MLD2 keeps the saturation row at every corner at 1.08 V.
    * - 7
      - The balance step (below) reports the regime of MDIO1 and MDIO2 with the loop's time constant or the drift of its node at all nine corners, and compares the currents into IN and VB1 with their budgets at the locked corners.
 
+With the spec's delayed hold keys, MLD1's length is chosen by the frozen drift instead (below), and a hold step sizes the holds and timers.
+
 The switches take the spec's length and the smallest width that charges their load within a fifth of the window at ss, -40 °C and 1.08 V. W is rounded to the 5 nm grid and is at least 0.15 um, and m counts parallel kit devices only.
 
-The sizer finds the VGS for a current on the interpolated tables directly. At fixed L, VDS and VSB, log ID/W is linear in VGS between grid points, so a search over the grid points finds the interval and the crossing is solved there. For a diode-connected device VDS follows VGS, log ID/W is quadratic in VGS between the grid points of both axes, and the crossing is solved from three points of that interval. Every operating point is kept for the run, because the headroom step asks for the same points again for each of its 574 candidate splits. A run takes about 5 s on one core (runs/pixel_amp_sizing.md).
+The sizer finds the VGS for a current on the interpolated tables directly. At fixed L, VDS and VSB, log ID/W is linear in VGS between grid points, so a search over the grid points finds the interval and the crossing is solved there. For a diode-connected device VDS follows VGS, log ID/W is quadratic in VGS between the grid points of both axes, and the crossing is solved from three points of that interval. Every operating point is kept for the run, because the headroom step asks for the same points again for each of its 574 candidate splits. A run of the paper's cell took about 5 s on one core (runs/pixel_amp_sizing.md).
 
 The operating point that the sizer predicts is the end of the frame. The replicas of the bias block set IN and IN2, so each stage carries the replica's current at its own drain voltage. Each diode still carries the discharge that its bias clock started, C_str·n·kT/q / ((1 + A)·t) with n·kT/q from the diode's own gm/ID, and on top of it the leakage at its bias node that drives it forward. The headroom step takes the same model at margin_from (2 us) after the last bias clock, where the saturation row starts to be read and the discharge squeezes each load the most.
 
 A row that no size meets stops the sizer with the row and the best value reached: the supply budget before anything is sized, and after sizing the saturation margin at 1.08 V, the gain and charge gain at the locked corners, the OUT2 swing and the latch check. A specification row that signoff/pending holds open for pixel_amp (pixel_amp:spec:ROW) is reported with the same message and does not stop the sizer, so the list stays the one record of what is unmet. The design targets, the swing and the latch check always stop it.
 
+Delayed hold
+------------
+
+The spec keys hold_delay1, hold_delay2, their windows (hold1_earliest, hold1_latest, hold2_earliest, hold2_latest), timer_cap, timer_threshold and timer_sink_width describe the cell's holds. They are given all together or not at all. With them the operating point freezes when each hold opens: each diode keeps the discharge current it carried at its stage's delay, both in the headroom step and at the end of the frame.
+
+The hold step takes the timing plate (timer_cap on a side) and the reference current that discharges it from the nominal supply to the threshold in hold_delay1, C_T (1 - threshold) VDD / hold_delay1. MTS1 takes the spec's sink width and length, and MTS2 the same length with its width scaled by the ratio of the delays. Each delay is then computed at the three locked corners' supplies, with the mirrored current unchanged, and one outside its window stops the sizer naming the corner. The first inverter of each timer gets the PMOS width at which its current at the threshold equals that of its NMOS at the smallest width, both at half the supply across them at tt, and the holds, resets and the other inverters take the smallest width at the spec's lengths. The reference current goes into the sizes file as ``current timer``.
+
+Once the holds are open, MIN1's gate current ramps IN, which OUT1 follows at 1 / C_eq of eq. 3, and the gate current out of VB1 ramps VB1, which OUT1 follows at the load's gain from VB1. The frozen drift of OUT1 over the frame is the sum of the two. For each allowed MLD1 length the whole stage sizing is rerun, and the length kept is the one whose drift is least at the worst locked corner while stage 1 keeps stage1_gain_db at tt. The two currents are not taken from the tables, which scale a 5 um device by width with the kit's schematic default pre_layout=1: an .op of MIN1 and MLD1 at each candidate's size and bias with pre_layout=0, as extraction writes the devices (one ngspice deck per locked corner, with a 0 V meter in each gate), gives 0.58 to 0.61 of the tables for MIN1 at 0.51/0.13 um and 1.36 to 1.39 for MLD1 at 0.67/2.0 um over the three corners. With pre_layout=1 the same .op gave 0.80 and 1.28 at tt, and the extracted cell drifted 19 mV to 31 mV at OUT1 with the length chosen that way, against 10 mV to 12 mV now. A reading that is missing, repeated or not a number stops the sizer. The report gives the drift at each locked corner with both parts. MHD1's leakage and MRST's are not counted. The sizer then takes about 19 s.
+
 Balance step
 ------------
+
+With the delayed hold the loop exists only until the hold opens, so the step describes each loop as it would run on, and the frozen drift above is the figure of the frame. The step is kept for the paper's cell and for its tests.
 
 Each stage's load gate node (VB1, VB2) is tied to the stage output only by its diode shut-off switch (MDIO1, MDIO2). The balance step sums the currents that meet at each node, finds where the diode rests, and gives the time constant of the loop that the diode closes around its stage,
 

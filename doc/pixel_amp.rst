@@ -1,7 +1,18 @@
 pixel_amp
 =========
 
-pixel_amp is a two-stage self-biased amplifier for one detector node. Stage 1 is a PMOS-input cascode common-source stage with an NMOS load (MLD1). Its load gate VB1 is set by the diode shut-off switch MDIO1 after the bias clock PHI_C1_N has pulled it to VDD, and it is held on CSTR1. Stage 2 is the complement, an NMOS-input cascode with a PMOS load (MLD2) biased by MDIO2, MSW2 and CSTR2. It is AC-coupled through CC and its input is clamped to VRST2 by MCLP2 while PHI_C2 is high. An electron on IN moves OUT1 up and OUT2 down, so both diodes are turned further off by a signal.
+pixel_amp is a two-stage self-biased amplifier for one detector node. Stage 1 is a PMOS-input cascode common-source stage with an NMOS load (MLD1). Its load gate VB1 is set by the diode shut-off switch MDIO1 after the bias clock PHI_C1_N has pulled it up, and it is held on CSTR1. Stage 2 is the complement, an NMOS-input cascode with a PMOS load (MLD2) biased by MDIO2, MSW2 and CSTR2. It is AC-coupled through CC and its input is clamped to VRST2 by MCLP2 while PHI_C2 is high. An electron on IN moves OUT1 up and OUT2 down, so both diodes are turned further off by a signal.
+
+Each stage has a delayed hold. The bias switch and the diode meet at a node VX, and a hold transistor (MHD1, MHD2) joins VX to the storage node VB. An in-cell timer, started by the stage's own bias clock, opens the hold about 2.8 us after the clock is released, once the diode's discharge is over. From then on VB floats on its storage capacitor, and a charge on IN stays at OUT2 for the whole frame instead of being removed by the diode loop.
+
+Delayed hold
+------------
+
+The timer of stage 1 is MRT1, MTS1, CT1 and two inverters. While PHI_C1_N is low, MRT1 holds T1 at VDD and the hold conducts. When the clock is released, the sink MTS1 discharges CT1 at the timer current, and when T1 crosses the first inverter's threshold (half the supply at tt) H1N falls and MHD1 opens. Stage 2's timer is the same with the clock inverted by MCP2 and MCN2, and MHD2 is driven by H2. Both sinks are mirrors of one bias line, VTIM, which the array's bias block makes from a reference current with a diode sized like MTS1, as it makes VCASN. The delay is C_T (1 - threshold) VDD / I_timer, 2.80 us at tt and 1.2 V, 2.52 us at ss, 125 °C and 1.08 V and 3.08 us at ff, -40 °C and 1.32 V by the sizer. The stage 1 hold must open after its discharge and before PHI_C2 rises 4 us after the release, so that the clamp removes the OUT1 step that MHD1 leaves, and the sizer holds both delays inside 2 us to 3.5 us at every locked corner.
+
+The hold is a departure from the paper's figure 3 circuit, made because the diode loop removes a held charge within its own time constant (the first part of the selfbias study), so that the frame-end charge gain of the paper's circuit is 0.003 mV/e to 0.04 mV/e on the extracted cell against the 1 mV/e row. It keeps to the plan's rules: each stage still has one external clock, the timers run from a DC bias line, and the diode alone sets the load bias while the hold conducts. What freezes is the bias the diode reached at the hold's edge, plus the hold's charge at opening (a step of a few millivolts on OUT1, which the stage 2 clamp removes, and on OUT2, which stays).
+
+Once both holds are open, IN and VB1 float. MIN1's gate current ramps IN, which OUT1 follows at 1 / C_eq of eq. 3, and MLD1's gate current ramps VB1 down, which OUT1 follows at the load's gain. The two move OUT1 in opposite senses, and the sizer chooses MLD1's length where they cancel best over the locked corners, with each gate current from an .op of the device at its own size (doc/kaypixelsizer.rst). OUT2 sees what is left through CC and stage 2, which is why stage 2 adds no more gain than 52 dB in all needs. MIN1 itself runs at 9 S/A (0.51/0.13 um), so that its gate current into IN is 0.29 pA at tt by an .op of the device as extraction writes it, where the earlier 6.15/0.13 um input drew 2.3 pA by the tables.
 
 Ports
 -----
@@ -36,6 +47,9 @@ Ports
    * - VCASP, VCASN
      - in
      - cascode gate bias
+   * - VTIM
+     - in
+     - timer bias, the gate of the array's timer diode
    * - VB1, VB2, IN2
      - in/out
      - test ports, open in the array
@@ -63,9 +77,15 @@ Every bench uses the sequence below, set once in benches/frame.tcl. Times are fr
    * - gap
      -
      - 4 us, the longest any bench may use
+   * - stage 1 hold opens
+     - timer
+     - about 4.8 us (2.5 us to 3.1 us after the release over the corners)
    * - stage 2 bias
      - PHI_C2 high
      - 6.0 us to 6.5 us
+   * - stage 2 hold opens
+     - timer
+     - about 9.3 us (2.5 us to 3.1 us after PHI_C2 falls)
    * - frame
      -
      - 100 us after PHI_C2 falls, to 106.5 us
@@ -75,9 +95,9 @@ The gap is fixed for every corner and bench. A longer gap would let settle_us re
 Bias lines
 ----------
 
-The benches build the bias lines with kit transistors and ideal reference currents, which stay in the bench. VRST is the gate of a diode-connected replica of MIN1 carrying the stage 1 reference current from VDD, so that MIN1 carries about that current after reset whatever the supply. VRST2 is a replica of MIN2 carrying the stage 2 reference to VSS. VCASP and VCASN come from a PMOS and an NMOS diode carrying the stage 1 and stage 2 references. The two currents, 6 uA and 4 uA, and the sizes of the four bias devices are read from the sizes file, where MBCASP and MBCASN are the two cascode diodes.
+The benches build the bias lines with kit transistors and ideal reference currents, which stay in the bench. VRST is the gate of a diode-connected replica of MIN1 carrying the stage 1 reference current from VDD, so that MIN1 carries about that current after reset whatever the supply. VRST2 is a replica of MIN2 carrying the stage 2 reference to VSS. VCASP and VCASN come from a PMOS and an NMOS diode carrying the stage 1 and stage 2 references. VTIM comes from a diode-connected NMOS sized like MTS1 carrying the timer reference current (5.8 nA). The three currents and the sizes of the five bias devices are read from the sizes file, where MBCASP and MBCASN are the two cascode diodes.
 
-The replicas run with VDS equal to VGS while MIN1 and MIN2 sit at about 0.23 V and 0.38 V, so the stages carry less than the reference: 4.8 uA and 3.9 uA by the tables at tt, 27 °C.
+The replicas run with VDS equal to VGS while MIN1 and MIN2 sit at about 0.29 V and 0.31 V, so the stages carry less than the reference: 4.8 uA and 3.7 uA by the tables at tt, 27 °C.
 
 Sizes
 -----
@@ -96,71 +116,75 @@ design/pixel_amp.sizes is written by ``bin/kaypixelsizer size design/pixel_amp.s
      - vdsat (V)
      - Chosen by
    * - MIN1
-     - 6.18/0.13
-     - 4.84
-     - 20.9
-     - 101
-     - 6.02
-     - 0.134
-     - gm/ID from the spec, the length with the least gate current into IN
+     - 0.51/0.13
+     - 4.83
+     - 9.8
+     - 47.2
+     - 4.72
+     - 0.201
+     - gm/ID from the spec, low for the least gate area on IN; the length with the least gate current
    * - MCAS1
-     - 6.685/0.5
-     - 4.84
+     - 3.685/0.25
+     - 4.83
      - 16.2
      - 78.3
-     - 0.767
-     - 0.139
+     - 1.49
+     - 0.143
      - the shortest length keeping the cascode side under 10 % of the output conductance
    * - MLD1
-     - 0.825/2.5
-     - 4.84
+     - 0.67/2.0
+     - 4.83
      - 6.6
      - 32.0
-     - 0.929
-     - 0.263
-     - the shortest length giving the planned 40 dB stage 1 gain
+     - 1.13
+     - 0.262
+     - the length at which the frozen drifts of IN and VB1 cancel best at OUT1, with stage 1 above 30 dB
    * - MIN2
      - 0.41/0.5
-     - 3.88
-     - 10.2
-     - 39.5
-     - 1.94
+     - 3.74
+     - 10.3
+     - 38.5
+     - 2.10
      - 0.185
      - the length with the least gate current into IN2, from 0.5 um up
    * - MCAS2
      - 1.815/0.5
-     - 3.88
-     - 17.1
-     - 66.3
-     - 2.93
-     - 0.130
+     - 3.74
+     - 17.4
+     - 65.0
+     - 2.53
+     - 0.128
      - as MCAS1, from 0.5 um up
    * - MLD2
-     - 1.655/0.18
-     - 3.88
-     - 14.2
-     - 55.0
-     - 2.73
-     - 0.155
-     - the shortest length adding the 21 dB that 60 dB in all needs
+     - 1.835/0.2
+     - 3.74
+     - 14.3
+     - 53.6
+     - 2.70
+     - 0.153
+     - the shortest length adding what 52 dB in all needs
 
-MLD1 runs at 6 S/A, below the plan's 8 to 12 S/A. g_ml/g_mi is then 0.32, and the load reaches the 40 dB stage 1 gain at L = 2.5 um with 2 um² of gate. At 8 S/A the tables need L = 5 um and 15 um² of gate, with nearly three times the gate current out of VB1. MIN1 at 20 S/A takes the shortest length, because at a fixed gm/ID a longer gate needs a wider one and the gate current into IN grows with the area (2.3 pA at 0.13 um against 6.6 pA at 0.5 um at 6 uA).
+MIN1 runs at 9 S/A, where it is 0.51 um wide and its gate passes 0.29 pA into IN at tt (by an .op of the extracted form) against 2.3 pA at 20 S/A by the tables. The stage 1 current stays at 6 uA, because eq. 5 cannot close on the stretch row (3.23 e at 6 uA), and a larger current only adds gate current. Stage 1 is then planned at 30 dB or more. MLD1 runs at 6 S/A, below the plan's 8 to 12 S/A, and its length is the one at which its gate current out of VB1 best cancels MIN1's at OUT1 over the frame: 2.0 um, leaving +4.5 / +5.7 / +3.0 mV at tt / ss, 125 °C / ff, -40 °C by the sizer.
 
-The gm/ID of stage 2 (MIN2 10 S/A, MCAS2 17 S/A, MLD2 14 S/A) and the 0.5 um floor on the lengths of MIN2 and MCAS2 were chosen from the sizer's predicted margins and from extracted runs of the candidates (runs/pixel_amp_sizing.md). At 0.13 um the same gm/ID left 56 to 70 of the 120 mismatch samples under the saturation row, against 40 at 0.5 um. With the diode's discharge 2 us after PHI_C2 counted, the sizer still predicts MLD2 under the row at the hot corners at 1.08 V (5 mV at tt, 125 °C and -24 mV at ff, 125 °C), so the row stays open on signoff/pending.
+The gm/ID of stage 2 (MIN2 10 S/A, MCAS2 17 S/A, MLD2 14 S/A) and the 0.5 um floor on the lengths of MIN2 and MCAS2 were chosen from the sizer's predicted margins and from extracted runs of the candidates (runs/pixel_amp_sizing.md). At 0.13 um the same gm/ID left 56 to 70 of the 120 mismatch samples under the saturation row, against 40 at 0.5 um. Stage 2 adds what 52 dB in all needs, 23 dB, so that what is left of OUT1's frozen drift reaches OUT2 at about 11. The sizer still predicts MLD2 under the row at ff, 125 °C and 1.08 V, a crossing outside the locked corners, so the row stays open on signoff/pending.
 
-The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MSW2 is 0.15/4 um, long so that its off current, which MDIO2 must carry, stays small at the hot corners (482 pA at ss, 125 °C by the tables). MDIO1 is 0.15/1 um, from the spec, since no row binds it in the sizer. MDIO2 is 0.15/1.5 um, the shortest length at which VB2 overshoots by no more than 80 % of the stage 2 current while OUT2 slews into 2 pF (78 % at ss, -40 °C and 1.32 V). On that measure the earlier sizes' 0.15/2 um diode, which dropped OUT2 to 0.50 V in its schematic run, scores 1.25 at tt, and its 0.15/4 um diode, which held, scores 0.63. The 80 % limit lies between the two, and it is checked at every corner.
+The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MSW2 is 0.15/4 um, long so that its off current stays small at the hot corners. MDIO1 is 0.15/3 um, from the spec, so that OUT1 rests lower and MIN1 and MCAS1 keep room at 1.08 V. MDIO2 is 0.3/1.5 um: 1.5 um is the shortest length at which VB2 overshoots by no more than 80 % of the stage 2 current while OUT2 slews into 2 pF, and it is then widened while that holds, because with the hold OUT2 rests where the diode stood when MHD2 opened, and a wider diode puts it lower and gives MLD2 room (67 % at ss, -40 °C and 1.32 V). On the overshoot measure the earlier sizes' 0.15/2 um diode, which dropped OUT2 to 0.50 V in its schematic run, scores 1.25 at tt, and its 0.15/4 um diode, which held, scores 0.63.
+
+The holds are 0.15/0.13 um, the least charge at opening. The timer sinks are 0.2/12 um, narrow so that VTIM sits at 0.16 V to 0.18 V at the locked corners, several kT/q above VSS, with 2.4 um² of gate for matching. The first inverter of each timer (0.405/0.5 um PMOS, 0.15/2 um NMOS) is sized for a threshold of half the supply at tt and starved against its crowbar current on the slow ramp. CT1 and CT2 are 4.2 um by 4.2 um of cap_cmim, 27.1 fF.
 
 Each CSTR is 11 um by 21.06 um of cap_cmim, 350.1 fF. CC is 4.2 um by 4.2 um, 27.1 fF, for a division of 0.85 onto IN2, which has 1.8 fF of MIN2 gate and about 3 fF of wiring. CC has its top plate on IN2, CSTR1 on VB1 and CSTR2 on VB2.
 
 Charge gain by eq. 3
 --------------------
 
-With C_in plus the MIN1 gate at 43.6 fF, C_p at 0.15 fF and a stage 1 gain of 102, eq. 3 of "Design and operation of self-biased high-gain amplifier arrays for photon-counting sensors" gives C_eq = 0.15 + 43.75/102 = 0.58 fF, or 0.276 mV/e at OUT1 (the sizer's figure at tt). The extracted layout of run ci13 has no capacitor from IN to OUT2 or N2, so the in-phase term -C_f(A - 1) is zero today; at its budgets (0.02 fF to OUT2 at a gain near 1100 and 0.3 fF to N2 at about 50) it would take about 22 fF and 15 fF off the input side, and the sizer holds the sum of both under the input capacitance at every locked corner. CC passes 0.85 of OUT1 to IN2 and stage 2 adds 14.0, so the charge gain is about 0.276 × 0.85 × 14.0, or 3.3 mV/e, and 100 electrons move OUT2 by about 330 mV, inside the planned 350 mV swing. The stage 2 pole lies near 2.8 uS / (2π · 2 pF), or 225 kHz, so one microsecond after injection OUT2 has reached most of its step.
+With C_in plus the MIN1 gate at about 37 fF, C_p at 0.15 fF and a stage 1 gain of 39, eq. 3 of "Design and operation of self-biased high-gain amplifier arrays for photon-counting sensors" gives C_eq = 1.10 fF, or 0.145 mV/e at OUT1 (the sizer's figure at tt). The extracted layout has had no capacitor from IN to OUT2 or N2 (c_in_out2_af and c_in_n2_af in the charge bench), so the in-phase term -C_f(A - 1) is zero; at its budgets (0.02 fF to OUT2 and 0.3 fF to N2) the sizer holds its sum under the input capacitance at every locked corner. CC passes 0.85 of OUT1 to IN2 and stage 2 adds 13.9, so the charge gain is about 0.145 × 0.85 × 13.9, or 1.71 mV/e, and 100 electrons move OUT2 by about 171 mV. The two-stage bandwidth is about 170 kHz at tt (f3db_khz), so one microsecond after injection OUT2 has not yet reached its step, and the frame-end reading is the larger one.
 
 Leakage into IN
 ---------------
 
-The plan budgets about 2 fA of net and 14 fA of gross current into IN, and about 45 fA of net current at VB1 (design review 27 and 30). The sizer's balance step compares the tables' gate currents with these budgets at each locked corner. MIN1's gate passes 0.96 pA to 4.8 pA into IN, 68 to 341 times the gross budget, and the gates on VB1 draw 3.3 pA to 6.3 pA, 73 to 140 times the VB1 budget. At tt and ff, -40 °C the VB1 leakage exceeds MSW1's off current, but MDIO1 still conducts forward, because VB1 must follow the ramp that MIN1's gate current puts on IN (see Selfbias study). MIN2's gate passes 0.13 pA to 0.50 pA into IN2 once the clamp opens, which by itself moves OUT2 by 4 mV to 24 mV over the frame. The leakage-lean gates of the selfbias study are the plan's lever for these budgets.
+The plan budgets about 2 fA of net and 14 fA of gross current into IN, and about 45 fA of net current at VB1 (design review 27 and 30). The sizer's balance step compares the tables' gate currents with these budgets at each locked corner. With the lean MIN1 its gate passes 0.24 pA to 0.93 pA into IN by the tables, 17 to 66 times the gross budget, and the net leakage at VB1 is 2.7 pA to 7.5 pA, 59 to 167 times the VB1 budget. An .op of each device at its own size with pre_layout=0, as extraction writes it, gives 0.58 to 0.61 of the tables for MIN1 and 1.36 to 1.39 for MLD1, and the frozen drift is computed from those. MIN2's gate passes 0.13 pA to 0.50 pA into IN2 once the clamp opens, which by itself moves OUT2 by 4 mV to 20 mV over the frame.
+
+With the delayed hold these currents no longer shift a loop's balance. They ramp the floating nodes instead, and the design lets the ramps of IN and VB1 cancel at OUT1 (see Delayed hold). The gross currents stay far over the noise budget, and the input_noise stretch row is further from its 3 e than before, because the loops no longer filter the gate shot noise.
 
 Benches
 -------
@@ -314,7 +338,7 @@ The .noise runs from 1 Hz, so noise below the inverse of the time since the node
 Testbenches
 -----------
 
-Each bench has an xschem testbench in xschem/ that runs the same analyses on the schematic at tt, 27 °C and 1.2 V. A testbench draws the cell as XDUT from pixel_amp.sym, with CIN of 36 fF on IN and CCOL of 2 pF on OUT2, and the bias frame as XBIAS from pixel_bias.sym. pixel_bias.sch holds the four replica diodes and reference currents of benches/frame.spice, with the sizes and currents read from design/pixel_amp.sizes as in pixel_amp.sch. The supplies VSTEP, VCELL and VBIAS, the clocks VPHIRST, VPHIC1 and VPHIC2 and the kT/C draw sources VKTC, VKTCW and BKTC of each bias node are drawn with the xschem device symbols under the names that benches/frame.tcl gives them. XBIAS comes before XDUT in every testbench, as in the bench decks, so a mismatch seed draws the same sample in both.
+Each bench has an xschem testbench in xschem/ that runs the same analyses on the schematic at tt, 27 °C and 1.2 V. A testbench draws the cell as XDUT from pixel_amp.sym, with CIN of 36 fF on IN and CCOL of 2 pF on OUT2, and the bias frame as XBIAS from pixel_bias.sym. pixel_bias.sch holds the four replica diodes and reference currents of benches/frame.spice and the timer diode MBTIM with its reference, which benches/frame.spice draws as its own subcircuit timer_bias, with the sizes and currents read from design/pixel_amp.sizes as in pixel_amp.sch. The testbenches set gmin to 1e-15 S, as the benches' headers do. The supplies VSTEP, VCELL and VBIAS, the clocks VPHIRST, VPHIC1 and VPHIC2 and the kT/C draw sources VKTC, VKTCW and BKTC of each bias node are drawn with the xschem device symbols under the names that benches/frame.tcl gives them. XBIAS comes before XDUT in every testbench, as in the bench decks, so a mismatch seed draws the same sample in both.
 
 Three code blocks complete a testbench. MODELS loads the kit's tt sections of cornerMOSlv.lib and cornerCAP.lib. SETUP holds the clock sequence, the kT/C instants and window, C_str and the rms of the two draws as .param lines, and passes the ones that the control section reads through .csparam. CONTROL runs the bench's analyses in ngspice's control language and echoes each figure under the bench's name as name = value.
 
@@ -384,7 +408,7 @@ tests/testbench.test runs each netlisted testbench and its command bench at tt o
 
    * - Unit
      - Allowed difference
-     - Largest difference found
+     - Largest difference found on the paper's cell
    * - V (_v)
      - 1 % or 0.5 mV
      - 2 uV (sat_mcas1_v)
@@ -422,7 +446,7 @@ tests/testbench.test runs each netlisted testbench and its command bench at tt o
      - 1 % or 1
      - 0.42 % (tb_ac)
 
-The frame-end charge gains are a few microvolts of OUT2 per electron, so their floor of 0.0001 mV/e, 5 uV for 50 electrons, decides them, and the two decks differ there by about a quarter of it.
+On the paper's cell the frame-end charge gains were a few microvolts of OUT2 per electron, so their floor of 0.0001 mV/e decided them. On the cell with the delayed hold the two decks freeze slightly different bias points: OUT1 rests at 0.4263 V in tb_selfbias and 0.4297 V in the selfbias bench at tt, so sat_mld1_v falls outside (0.1651 V against 0.1685 V). selfbias-agrees stays in as a listed miss in tests/misses.txt, and the cause of the difference was not traced. During the sizing, out1_drift_mv and step_gain fell outside in the same way at other sizes.
 
 The testbenches as deck benches
 -------------------------------
@@ -432,7 +456,7 @@ None of the testbenches can serve signoff as a deck bench as it stands. SETUP se
 Extracted results
 -----------------
 
-The figures below are from CI run ci27 (runs/ci-time.md), of the cell resized from the tables of 18 drain voltages, on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench, sized from the frozen part of each node. The supply current is from the 1.32 V runs, the rest at each corner's own supply. Earlier runs are in the history of this file: the earlier sizes with the same draw (CI run ci24), and the draw sized from the node's total with the VB2 .noise taken through a 1 Ohm hold (CI run ci20).
+The figures below are from CI run ci34 (runs/ci-time.md), of the cell with the delayed hold, on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the paper's cell (CI run ci27) are in the history of this file and under Selfbias study.
 
 .. list-table::
    :header-rows: 1
@@ -443,130 +467,69 @@ The figures below are from CI run ci27 (runs/ci-time.md), of the cell resized fr
      - ff, 1.32 V, -40 °C
      - Row
    * - sat_margin_v
-     - 0.078 MIN1
-     - 0.008 MCAS2
-     - 0.060 MIN1
+     - 0.054 MIN1
+     - 0.049 MCAS1
+     - 0.039 MIN1
      - at least 0.05
-   * - gain_db, diode loops in place
-     - 32.8
-     - 21.9
-     - 21.6
+   * - gain_db
+     - 56.2
+     - 56.0
+     - 56.2
      - at least 50
    * - gain_held_db
-     - 61.0
-     - 59.2
-     - 60.8
+     - 57.4
+     - 57.1
+     - 57.6
      - at least 50, the project's own row
    * - idd_ua at 1.32 V
-     - 8.64
-     - 9.56
-     - 7.45
+     - 8.35
+     - 9.02
+     - 7.87
      - at most 20
    * - settle_us
-     - 96.6
-     - 39.1
-     - 91.6
+     - 77.3
+     - 92.1
+     - 93.7
      - at most 2
-   * - gain_mv_per_e
-     - 0.0395
-     - 0.00270
-     - 0.0123
+   * - gain_mv_per_e, the least reading
+     - 1.77
+     - 1.51
+     - 1.87
      - at least 1
-   * - input_noise_e, loops in place / held
-     - 19.4 / 39.6
-     - 19.6 / 37.3
-     - 15.8 / 49.0
-     - at most 3, stretch
-   * - in_gross_fa / in_shot_e
-     - 1525 / 30.9
-     - 656 / 20.2
-     - 3247 / 45.0
-     -
-   * - vb1_noise_uv / ktc_vb1_rms_uv
-     - 268 / 13.3
-     - 373 / 16.8
-     - 207 / 11.9
-     -
-   * - vb2_noise_uv / ktc_vb2_rms_uv
-     - 420 / 40.5
-     - 1532 / 37.5
-     - 496 / 451.3
-     -
-   * - ktc_vb1_uv / ktc_vb2_uv, the draw of seed 1
-     - 10.3 / -46.2
-     - 13.0 / -42.8
-     - 9.2 / -514.3
-     -
-   * - step_gain, VB held
-     - 875
-     - 891
-     - 1065
-     -
-   * - stage1_gain_db / stage2_gain_db, loops in place
-     - 24.1 / 10.1
-     - 24.8 / -1.6
-     - 17.0 / 6.1
-     -
-   * - stage1_held_db / stage2_held_db
-     - 39.5 / 22.9
-     - 40.0 / 20.5
-     - 38.7 / 23.6
-     -
-   * - f_low_hz / f3db_khz
-     - 2492 / 230
-     - 2382 / 253
-     - 2458 / 213
-     -
-   * - charge gain 1 us after injection, first 50 e / next 50 e (mV/e)
-     - 3.19 / 3.33
-     - 2.49 / 2.51
-     - 2.90 / 3.32
-     -
-   * - out1_uv_per_e
-     - 283
-     - 283
-     - 242
-     -
-   * - hold_us
-     - 18.4
-     - 12.0
-     - 8.6
-     -
-   * - out2_step_mv / out1_step_mv, 50 mV VDD step
-     - -614 / 730
-     - -672 / 482
-     - -798 / 928
+   * - charge gain at the frame end, 50 e / 100 e (mV/e)
+     - 2.89 / 3.30
+     - 2.72 / 2.41
+     - 2.78 / 3.21
      -
    * - out1_drift_mv
-     - 29.5
-     - 41.7
-     - 11.1
+     - 10.0
+     - 11.5
+     - 11.7
      -
-   * - final_out1_v / final_out2_v
-     - 0.450 / 0.918
-     - 0.568 / 0.810
-     - 0.373 / 1.070
+   * - final_out2_v
+     - 0.818
+     - 0.675
+     - 0.904
      -
+   * - input_noise_e
+     - 81.1
+     - 97.0
+     - 69.4
+     - at most 3, stretch
 
-Over 40 mismatch samples at each corner the least saturation margin is -0.080 V (ss_hot, sample 17), and 41 of the 120 samples are under 50 mV: all 40 at ss_hot, where MLD2 (23) and MCAS2 (17) are the worst device, and one at ff_cold (0.0498 V, sample 22, MIN1). Every tt sample holds at least 0.053 V (sample 26). The earlier sizes gave -0.034 V at ss_hot and 0.060 V at tt (CI run ci24), with the same 41 samples under the row. The relaid cell lists its devices in another order and so draws other samples for the same seeds, and its ss_hot median rose from -0.010 V to 0.003 V while the tail widened. The nominal runs of both sizes on one tree are in runs/pixel_amp_sizing.md. The supply row and the project's gain_held row are met at every corner. With the diode loops in place the gain row is missed at every corner, by 18 dB to 28 dB, and the gain at 3 kHz spreads 340 % over the 40 tt samples of the spread bench, against 28 % with VB held. The loops' high-pass corner lies close to the 3 kHz reading, so each sample's diode current at the frame end sets its gain. The cell is 27.72 um by 28.26 um.
+The charge, gain and supply rows are met at every corner, and the charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. The least is the 1 us reading, because the two-stage bandwidth (140 kHz to 150 kHz) leaves OUT2 short of its step then. At the frame end the charge is still held, and at ss, 125 °C the second 50 electrons give less (2.41 mV/e) as OUT2 nears MCAS2's edge.
 
-A held step still does not last. One microsecond after injection the charge gain is 2.49 mV/e to 3.33 mV/e (CI run ci27), and 100 electrons stay inside the OUT2 swing, but by the frame end all but about 1 % of the step is gone, as with the earlier sizes: the stage 1 diode keeps discharging VB1, and a signal that turns it further off is taken back.
-
-The first layout of the sized cell put the two storage capacitors 0.6 um apart, and the extraction gave 1.39 fF from VB1 to VB2. When PHI_C2 rises, MSW2 pulls VB2 down by about 0.6 V, which kicked VB1 down by about 2.4 mV; VB1 reaches OUT1 at a gain of about 37, so OUT1 stood 88 mV high while the stage 2 clamp sampled it, and stage 2 was biased wrong for the whole frame (OUT2 at 0.98 V and a gain of 17 dB at tt). The extraction of the earlier sizes shows the same 89 mV jump. The plates now sit apart with a TopMetal1 VSS shield between them, and a VDD Metal2 strap separates the MSW1 drain from the VB2 wiring, which brings the coupling to 0.003 fF. VB1 still sees 0.18 fF from IN2, which steps by about 0.44 V when the clamp closes.
-
-A 50 mV rise of VDD during the frame drives OUT2 down by 0.57 V to 0.74 V, into its limits, for the reason given for the earlier sizes: MIN1's source follows VDD while C_in holds IN to ground. The supply of an array must stay quiet to well under a millivolt during a frame.
-
-The step reading lies within 2.2 dB of gain_held_db at the three corners in CI run ci27 (-2.2 dB at tt, -0.2 dB at ss_hot and at ff_cold), against 1.9 dB in CI run ci24 and 0.7 dB in CI run ci23 before the draw was resized. It moves with small changes of the deck, so it is a rough second reading of gain_held_db and not a check of it. With the stage 1 gain of the ac bench (39.5 dB, or 94 at tt) and no extracted IN to OUT1 capacitance, eq. 3 gives C_eq = 44.6 fF / 94 = 0.474 fF, or 338 uV/e at OUT1, where 44.6 fF is C_in, 7.6 fF of MIN1 gate and 1.0 fF of extracted wiring at IN as read from the extraction of CI run ci24 (MIN1 is now 0.5 % narrower). The bench reads 283 uV/e 1 us after injection, 16 % less.
+Over 40 mismatch samples at each corner 72 of the 120 samples are under 50 mV of saturation margin (12 at tt, 25 at ss, 125 °C and 35 at ff, -40 °C), the least -0.150 V at ss, 125 °C (sample 30, MCAS1). The gain spreads 55.6 % over the 40 tt samples (53.1 dB to 58.1 dB). settle_us stays near the frame length, because OUT2 follows what is left of the frozen drift for the whole frame. The cell is 29.07 um by 28.26 um, and the output_near_input fault, an OUT2 wire beside IN with 615 aF of extracted coupling, takes the charge gain to 0.002 mV/e at tt (layout run of 23 Dec) and is caught on the charge row.
 
 Selfbias study
 --------------
 
-After a bias clock falls, VB relaxes through the diode, which is then the only element that ties VB to the stage output. While the diode conducts, its loop settles the bias and removes a held step with one time constant, C_str / ((1 + A)·g_d), so the settling row and the charge row pull against each other. The study measures that law on the extracted cell and tries three ways to break it. This section records the first attempt, a designed balance current.
+After a bias clock falls, VB relaxes through the diode, which is then the only element that ties VB to the stage output. While the diode conducts, its loop settles the bias and removes a held step with one time constant, C_str / ((1 + A)·g_d), so the settling row and the charge row pull against each other. The study measures that law on the extracted cell and tries three ways to break it: a designed balance current, leakage-lean gates and a delayed hold with them. The third is the configuration that ships (see Delayed hold).
 
 How the study is run
 ~~~~~~~~~~~~~~~~~~~~
 
-``make study`` runs benches/study.tcl, which runs the selfbias, charge, ac, noise and hold benches through ``signoff sim`` on the extracted cell at the three locked corners, each with the bench parameter ``balance`` swept over none, 10 pA, 30 pA, 100 pA, 300 pA, 1 nA, 3 nA and 10 nA. The balance is taken from the bias lines, so that it follows a reference current and not an off-state leak: an ideal reference in the bench feeds a diode-connected 0.5/5 um PMOS and NMOS, whose mirror outputs pull VB1 up from the cell supply and VB2 down to VSS. A 0 V source in series with each output reads the current delivered (balance1_pa, balance2_pa). For 10 pA the PMOS delivers 10.5 pA at tt, 11.3 pA at ff, -40 °C and 38 pA at ss, 125 °C, where its own leakage adds. The NMOS adds more, so 10 pA gives 81 pA at tt and 792 pA at ss, 125 °C. The sizer's predictions use the delivered currents. At balance none the benches are those of CI, and their figures equal CI run ci27's.
+``make study`` runs benches/study.tcl, which runs the selfbias, charge, ac, noise and hold benches through ``signoff sim`` on the extracted cell at the three locked corners, each with the bench parameter ``balance`` swept over none, 10 pA, 30 pA, 100 pA, 300 pA, 1 nA, 3 nA and 10 nA. The balance is taken from the bias lines, so that it follows a reference current and not an off-state leak: an ideal reference in the bench feeds a diode-connected 0.5/5 um PMOS and NMOS, whose mirror outputs pull VB1 up from the cell supply and VB2 down to VSS. A 0 V source in series with each output reads the current delivered (balance1_pa, balance2_pa). For 10 pA the PMOS delivers 10.5 pA at tt, 11.3 pA at ff, -40 °C and 38 pA at ss, 125 °C, where its own leakage adds. The NMOS adds more, so 10 pA gives 81 pA at tt and 792 pA at ss, 125 °C. The sizer's predictions use the delivered currents. At balance none the benches were those of CI, and their figures equalled CI run ci27's. These runs were made on the paper's cell at commit b5ccc85 with ngspice's default gmin (see Simulator setting); on today's cell the holds open the loops 2.8 us after each clock, so a balance no longer acts during the frame and ``make study`` is not rerun.
 
 The study writes runs/selfbias_study.tsv (one row per corner and balance) and draws doc/selfbias_tradeoff.svg from it with doc/tradeoff_plot.tcl. Both files are generated and committed with their generators. The figures below are from the study run of 23 Dec on commit b5ccc85 (runs/selfbias_study.md).
 
@@ -855,3 +818,60 @@ The balance is recorded at 1 nA, the least that brings the stage 1 loop well bel
      - 7.01 / 7.01
 
 hold_us is the charge bench's time for the difference to fall to 1/e of its reading 1 us after injection. Where the step is gone before that reading, as at tt and 10 nA, it measures the residue and not the loop. The balance meets no binding row that the cell without it misses at every corner: settle is met at two corners only, and the saturation, gain and charge rows are lost or left further behind. So the cell in CI keeps its configuration without a balance. The remaining attempts are the leakage-lean gates and the delayed hold with them.
+
+Simulator setting
+~~~~~~~~~~~~~~~~~
+
+Every deck runs with ``.option gmin=1e-15`` ([spice] options in signoff/pixel_amp.toml, and the options of the xschem testbenches and of the benches' own headers). With ngspice's default gmin of 1e-12 S, a 0 V meter in series with MIN1's gate read 1.22 pA into the gate in the two-cell prototype deck of the delayed hold at tt, while the PSP instance itself reported 0.076 pA of gate current (ige). With gmin at 1e-15 S the meter read 0.074 pA, in agreement with the device. A single device driven by sources shows no such difference, and the mechanism inside ngspice was not traced. On the paper's cell the setting left every tt and ss, 125 °C figure of the schematic selfbias and charge benches unchanged to five digits and moved ff, -40 °C (settle_us from 75.3 us to 62.5 us). On a cell whose nodes float it decides the result: the prototype of attempt 3 gives 0.081 / 0.32 / 0.048 mV/e at the frame end with the default and 2.31 / 0.39 / 2.29 mV/e with 1e-15 S (runs/selfbias_study.md).
+
+Attempts 2 and 3 on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two remaining attempts were first run as prototypes on the schematic of the paper's cell as it stood before the hold was built (runs/paper_cell, with its sizes), by benches/prototype.tcl through ``signoff sim signoff/pixel_amp_study.toml prototype --schematic --samples 0 --at attempt=1,2,3,4``. The bench rewrites that cell for each prototype, places one bare cell and one that gets 100 electrons 20 us after PHI_C2 falls, and reads the saturation margin, settle_us and the charge gain 1 us after injection and at the frame end with the project's measures. It applies no mismatch and no kT/C draw. Prototypes 1 and 2 are attempt 2, leakage-lean gates with the diode loop of the paper: MIN1 0.5/0.13 um, and in prototype 2 also MLD1 0.6/0.5 um under an NMOS cascode (2/0.5 um, gate on VCASN). Prototypes 3 and 4 are attempt 3, the delayed hold with the lean MIN1 and in-cell timers (1.5/12 um sinks, 4.2 um CT plates): prototype 3 with a 0.15/0.13 um PMOS hold in stage 1 and both timers alike, prototype 4 with a 0.15/1 um NMOS hold behind two inverters in stage 1, a 0.15/1 um NMOS hold in stage 2, a stage 2 sink of a third of the width and MDIO2 0.3/1.0 um. Figures of the run of 23 Dec, at tt / ss, 125 °C / ff, -40 °C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Prototype
+     - sat_margin_v
+     - settle_us
+     - Charge gain 1 us after injection (mV/e)
+     - Charge gain at the frame end (mV/e)
+   * - 1, lean MIN1
+     - -0.176 / -0.026 / -0.144
+     - 94.8 / 43.2 / 84.3
+     - 1.45 / 1.78 / 1.25
+     - 0.245 / 0.0012 / 0.183
+   * - 2, lean MIN1 and cascoded lean load
+     - -0.163 / -0.200 / -0.010
+     - 98.3 / 39.0 / 98.0
+     - 1.54 / 0.92 / 4.89
+     - 0.044 / 0.0013 / -0.050
+   * - 3, PMOS hold in stage 1
+     - 0.010 / -0.091 / 0.002
+     - 85.9 / 90.9 / 95.8
+     - 1.69 / 1.21 / 1.83
+     - 2.31 / 0.393 / 2.29
+   * - 4, NMOS holds, slower stage 2 timer
+     - 0.009 / -0.018 / 0.001
+     - 92.2 / 92.7 / 97.4
+     - 2.10 / 1.76 / 2.28
+     - 3.33 / 2.31 / 3.30
+
+The lean gates alone keep the loop law: the charge is still removed within the frame, and with less gate current into IN the loops settle where the stage has less room (prototype 1), while the cascoded load leaves OUT1 too low for its two devices (prototype 2). The delayed hold keeps the charge. In prototype 3 the PMOS hold, off with its gate at VDD, adds current into VB1 at ss, 125 °C (5.8 pA by a series meter in a separate deck with a 0.15/0.5 um PMOS hold, against 4.7 pA out through MLD1's gate), so OUT1 falls about 30 mV over the frame and OUT2 runs into MLD2's triode region. An NMOS hold draws from VB1 instead and prototype 4 meets the charge row at all three corners. Its holds opened 2.23 us to 2.72 us after PHI_C1_N and 6.0 us to 8.1 us after PHI_C2 falls (prototype bench, mhd1_open_us and mhd2_open_us, at half the supply). The same edges by hand, C_T (VDD / 2) / I with 27.1 fF and 6 nA for stage 1 and 2 nA for stage 2, are 2.71 us and 8.13 us at tt, against 2.66 us and 8.07 us from the bench. Prototypes 3 and 4 read again with a separate deck and its own analysis gave the same figures within 1.5 % (charge gain) and 0.1 mV (margin).
+
+The shipped configuration
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Prototype 4 missed the saturation row at every corner, MIN1 at tt and ff, -40 °C and MCAS2 at ss, 125 °C. The cell was then sized whole by the sizer with the hold (doc/kaypixelsizer.rst): MIN1 at 9 S/A, stage 1 planned at 30 dB and stage 2 at what 52 dB in all needs, MLD1 by the frozen drift (0.67/2.0 um), both holds at 0.15/0.13 um and both timers alike (0.2/12 um sinks, design review 42 and 43), MDIO1 0.15/3 um and MDIO2 0.3/1.5 um. Its extracted figures are under Extracted results. The sizer balances the frozen drift with the gate currents of the extracted device form (pre_layout=0). On the schematic the kit's default pre_layout=1 gives MIN1 1.35 times that gate current, OUT1 then drifts 12 mV at tt and 24 mV at ff, -40 °C, and at ff, -40 °C OUT2 reaches MLD2's edge (sat_margin_v -0.028 V) and the frame-end charge gain falls to 0.91 mV/e (``signoff sim signoff/pixel_amp.toml BENCH --schematic``, runs/selfbias_study.md). An earlier sizing of the same configuration, with MLD1 chosen on pre_layout=1 (0.835/2.5 um), met the charge row on the schematic (1.85 / 1.67 / 1.90 mV/e) and drifted 19 mV to 31 mV at OUT1 on the extracted cell. The cell thus meets the charge row only while the two gate currents stay within about a third of the model. A held 100 e step decays with 22.6 ms at OUT1 and 1.7 ms at OUT2 at tt (hold bench on the schematic of the earlier sizing).
+
+The saturation row
+~~~~~~~~~~~~~~~~~~
+
+The lean MIN1 runs in strong inversion (vdsat 0.20 V at tt against 0.13 V at 20 S/A), so the stage 1 stack keeps about 120 mV of spare room at 1.08 V and 125 °C to share between MIN1 and MCAS1, and the mismatch sigma of the least margin is 12 mV to 21 mV at each corner. Three sizings of the hold cell were run with 40 samples at each corner on the schematic (runs/selfbias_study.md): (a) MDIO1 0.15/1 um with the split at 1.08 V, 63 of 120 samples under 50 mV; (b) MDIO1 0.15/3 um, which rests OUT1 lower, with the split also held at the locked corners' supplies, 53; (c) as (b) with MDIO1 0.15/8 um and MCAS1 at 22 S/A, 74, because the drift rule then picks a shorter MLD1 and stage 2 loses its room. The shipped sizing is (b) with MLD1 chosen on the extracted gate currents, and on the extracted cell 72 of 120 samples are under the row (CI run ci34). Holding 50 mV in every sample needs about 4 sigma over the nominal, about 110 mV for MIN1 at ff, -40 °C, which a lean MIN1 cannot give: at 20 S/A it would carry about five times the gate current into IN, and the frozen drift would then exceed the OUT2 range. The row stays open, with the diode_drain_open fault that needs it.
+
+Rows out of reach
+~~~~~~~~~~~~~~~~~
+
+settle is out of reach together with charge_gain. Settling within 5 mV by 2 us needs the bias loops closed and fast (attempt 1: 1.71 us at tt at a 10 nA balance), and any loop that fast removes a held charge within its time constant (0.004 mV/e at the frame end). Once the loops are opened to hold the charge (attempt 3), OUT2 follows the frozen drift for the whole frame, and holding it within 5 mV over 98 us allows about 3 fA into IN and 45 fA at VB1 against 0.14 pA to 0.54 pA and 3 pA to 8 pA in the kit's lv gates. The leakage-lean gates (attempt 2) narrow the current into IN by a factor of about 5 by the tables, not the 50 to 200 needed. The trade-off curve of part 1 and the three attempts show no configuration that meets both, and the shipped configuration, which meets charge_gain, reads 77.3 / 92.1 / 93.7 us (CI run ci34).
+

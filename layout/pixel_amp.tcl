@@ -209,6 +209,16 @@ proc pads {name args} {
     }
 }
 
+# a gate wire that first clears the source and drain pads above the channel, and
+# on a long gate also its contact pad, which runs out past the stub
+proc gatewire {name x2} {
+    lassign [pin $name G] x y
+    set y2 [expr {$y + ([sizes::get $name l] > 0.5 ? 0.5 : 0.3)}]
+    wire m2 $x $y $x $y2 0.3
+    wire m2 $x $y2 $x2 $y2
+    return $y2
+}
+
 # unit step across the channel, pointing away from the gate contact
 proc away {name} {
     lassign [pin $name D] drainX drainY
@@ -278,19 +288,25 @@ proc draw {} {
     # TopMetal1 width and space (TM1.a, TM1.b)
     set topMetal 1.64
 
+    # the VB1 tab leaves the storage plate on the left, past the bottom plate
+    set tabMargin 1.35
+
     # storage capacitors apart by room for a shield between their top plates
     capacitor CSTR1
     capacitor CSTR2
     capacitor CC
-    place CSTR1 0 0
-    lassign [bounds CSTR1] - - store1Right store1Top
-    lassign [plate CSTR1] - plateBottom plateRight plateTop
+    capacitor CT1
+    capacitor CT2
+    place CSTR1 $tabMargin 0
+    lassign [bounds CSTR1] store1Left - store1Right store1Top
+    lassign [plate CSTR1] plateLeft plateBottom plateRight plateTop
     set plateInset [expr {$store1Right - $plateRight}]
     place CSTR2 [expr {$store1Right + 3 * $topMetal - 2 * $plateInset}] 0
     lassign [bounds CSTR2] store2Left - store2Right store2Top
     set cellRight $store2Right
     set capsTop [expr {max($store1Top, $store2Top)}]
     set islandY [expr {$capsTop + 1.0}]
+    set stripBottom [expr {$capsTop + 0.6}]
 
     # VB1 and VB2 sit on the two top plates, and VB2 steps when PHI_C2 rises,
     # so a VSS TopMetal1 shield runs between the plates
@@ -309,6 +325,20 @@ proc draw {} {
     rect m5 $store1Right 0 $stripRight $store1Top
     rect m5 [expr {$stripRight + 0.6}] 0 $store2Left $store2Top
 
+    # timer capacitors in the top row, CT1 over the stage 1 timer with a VSS
+    # shield between it and CC, whose top plate is IN2
+    place CT1 $store1Left $stripBottom
+    lassign [bounds CT1] ct1Left ct1Bottom ct1Right ct1Top
+    lassign [plate CT1] ct1PlateLeft ct1PlateBottom ct1PlateRight ct1PlateTop
+    set topShieldLeft [expr {$ct1PlateRight + $topMetal}]
+    set topShieldRight [expr {$topShieldLeft + $topMetal}]
+    rect m6 $topShieldLeft [expr {$plateTop + $topMetal}] $topShieldRight $ct1PlateTop
+    set topShieldX [expr {($topShieldLeft + $topShieldRight) / 2.0}]
+    rect m5 $ct1Left $store1Top [expr {$topShieldX + 0.5}] $ct1Top
+    for {set y [expr {$ct1PlateBottom + 0.5}]} {$y < $ct1PlateTop - 0.4} {set y [expr {$y + 1.5}]} {
+        square via5 $topShieldX $y 0.62
+    }
+
     # stage 1 input, with the reset switch beside it in its own well
     device MIN1 sg13_lv_pmos 90h
     device MCAS1 sg13_lv_pmos 90h
@@ -316,6 +346,7 @@ proc draw {} {
     device MSW1 sg13_lv_pmos 90
     device MLD1 sg13_lv_nmos h
     device MDIO1 sg13_lv_nmos h
+    device MHD1 sg13_lv_nmos 0
 
     set railTop 0.6
     lassign [bounds MRST] - - resetWidth
@@ -413,32 +444,50 @@ proc draw {} {
     wire m2 [pinx MLD1 D] $out1Y [pinx MDIO1 S] $out1Y
     stack $column1 $out1Y 2 3
 
-    # VB1 node
+    # Hold switch over the diode, with VB1 on its drain and VX1 on its source.
+    # The two nodes share one level, VB1 to the left and VX1 to the right.
     set vb1Y [expr {max($load1Top, $diode1Top) + 0.5}]
-    set vb1Span {}
-    foreach {name terminal} {MLD1 G MDIO1 G} {
-        lassign [pin $name $terminal] x y
-        wire m2 $x $y $x $vb1Y
-        lappend vb1Span $x
+    set vx1Left [pinx MDIO1 G]
+    lassign [bounds MHD1] left bottom right top
+    place MHD1 [expr {$left + $vx1Left - [pinx MHD1 S]}] [expr {$vb1Y + 0.4}]
+    lassign [bounds MHD1] hold1Left - hold1Right hold1Top
+    lassign [pin MHD1 D] x y
+    if {$x > $vx1Left - 0.41} {
+        fail "VB1 and VX1 meet on the hold level"
     }
+    wire m2 $x $y $x $vb1Y
+    set vb1Right $x
+    lassign [pin MHD1 S] x y
+    wire m2 $x $y $x $vb1Y
+    lassign [pin MLD1 G] x y
+    wire m2 $x $y $x $vb1Y
+    lassign [pin MDIO1 G] x y
+    wire m2 $x $y $x $vb1Y
+    lassign [ring MHD1] x - - y
+    stack $x $y 1 5
 
-    # msw1 drain to vb1 past the diode, turning under the load row, as a riser
+    # msw1 drain to vx1 past the diode, turning under the load row, as a riser
     # straight up would cross the Metal2 pads of the stage 2 column
     set jogY [expr {$loadRow - $gap / 2.0}]
     set linkX [expr {$diode1Right + 0.3}]
     lassign [pin MSW1 D] x y
     if {$y > $jogY - 0.4} {
-        fail "MSW1 reaches the VB1 jog under the load row"
+        fail "MSW1 reaches the VX1 jog under the load row"
     }
     path m2 [list $x $y $x $jogY $linkX $jogY $linkX $vb1Y]
-    lappend vb1Span $linkX
+    wire m2 $vx1Left $vb1Y $linkX $vb1Y
 
-    # mdio1 drain to vb1
+    # mdio1 drain to vx1
     lassign [pin MDIO1 D] x y
     set x2 [expr {$x + 0.4}]
     wire m2 $x $y $x2 $y 0.3
     wire m2 $x2 $y $x2 $vb1Y
-    lappend vb1Span $x2
+
+    # VB1 tab on the left edge, level with the VB1 wiring
+    set tabX 0.82
+    sidetap $tabX [expr {$vb1Y - 0.8}] [expr {$plateLeft + 0.5}]
+    wire m2 $tabX $vb1Y $vb1Right $vb1Y
+    portlabel VB1 m6 $tabX [expr {$vb1Y - 0.8}] 12
 
     # PHI_C1_N to the bottom edge
     lassign [pin MSW1 G] x y
@@ -446,27 +495,133 @@ proc draw {} {
     path m2 [list $x $y $phiC1X $y $phiC1X 0.12]
     portlabel PHI_C1_N m2 $phiC1X 0.12 5
 
-    # coupling capacitor above the stage 1 riser, leaving room on its left for
-    # the VB1 tab at the TopMetal1 spacing
+    # coupling capacitor right of the shield over CT1
     lassign [bounds CC] left bottom right top
-    place CC [expr {max($column1 - 1.0, 3.28)}] [expr {$capsTop + 0.6}]
+    place CC [expr {$topShieldRight + $topMetal - ($ct1PlateLeft - $ct1Left)}] $stripBottom
     lassign [bounds CC] ccLeft ccBottom ccRight ccTop
     set cellTop $ccTop
 
-    # OUT1 riser into the coupling capacitor bottom plate
-    set out1X [expr {min(max($column1, $ccLeft + 0.6), $ccRight - 0.6)}]
+    # stage 1 timer over the hold switch, with the long sink on the left edge
+    # and the inverters and the reset device in two columns beside it
+    device MTS1 sg13_lv_nmos 90
+    device MTN1 sg13_lv_nmos h
+    device MTP1 sg13_lv_pmos h
+    device MRT1 sg13_lv_pmos 0
+    device MTN2 sg13_lv_nmos h
+    device MTP2 sg13_lv_pmos h
+    place MTS1 0.2 [expr {$vb1Y + 0.45}]
+    lassign [bounds MTS1] - - sink1Right
+    set col1 [expr {$sink1Right + $gap}]
+    set row1 [expr {$hold1Top + $gap}]
+    place MTN1 $col1 $row1
+    lassign [bounds MTN1] - - col2
+    set col2 [expr {$col2 + $gap}]
+    place MTN2 $col2 $row1
+    set row2 [expr {max([lindex [bounds MTN1] 3], [lindex [bounds MTN2] 3]) + $gap}]
+    place MTP1 $col1 $row2
+    place MTP2 $col2 $row2
+    set row3 [expr {max([lindex [bounds MTP1] 3], [lindex [bounds MTP2] 3]) + $gap}]
+    place MRT1 $col1 $row3
+    lassign [bounds MTP2] - - timer1Right
+    lassign [bounds MRT1] - - - timer1Top
+    set cellTop [expr {max($cellTop, $timer1Top)}]
+
+    # OUT1 from the load row out past the timer and up into CC
+    set out1X [expr {max($timer1Right, $hold1Right) + 0.9}]
+    if {$out1X < $ccLeft + 0.6 || $out1X > $ccRight - 0.6} {
+        fail "the OUT1 riser misses the coupling capacitor"
+    }
     set joinY [expr {$ccBottom + 0.6}]
-    path m3 [list $column1 $out1Y $column1 $joinY $out1X $joinY $out1X [expr {$cellTop - 0.12}]]
+    path m3 [list $column1 $out1Y $out1X $out1Y $out1X [expr {$cellTop - 0.12}]]
     stack $out1X $joinY 3 5
     portlabel OUT1 m3 $out1X [expr {$cellTop - 0.12}] 2
 
-    # VB1 tab from the storage capacitor top plate
-    set vb1X [expr {$ccLeft + 0.8 - 1.64 - 0.82}]
-    landing $vb1X $islandY [expr {$store1Top - 1.3}]
-    lappend vb1Span $vb1X
-    wire m2 [tcl::mathfunc::min {*}$vb1Span] $vb1Y [tcl::mathfunc::max {*}$vb1Span] $vb1Y
-    wire m2 $vb1X $vb1Y $vb1X [expr {$islandY + 0.8}]
-    portlabel VB1 m6 $vb1X $islandY 11
+    # T1 joins the sink drain, the reset drain, the first inverter gates and
+    # the CT1 tab on the left edge
+    set t1X [expr {$sink1Right + $gap / 2.0}]
+    lassign [pin MTS1 D] x y
+    set t1Y [expr {$y + 0.55}]
+    wire m2 $x $y $x $t1Y
+    sidetap $tabX [expr {$t1Y - 0.8}] [expr {$ct1PlateLeft + 0.5}]
+    wire m2 $tabX $t1Y $x $t1Y 0.4
+    wire m2 $tabX $t1Y $t1X $t1Y
+    stack $t1X $t1Y 2 3
+    set t1Bottom $t1Y
+    lassign [pin MRT1 D] x y
+    wire m2 $x $y $t1X $y
+    stack $t1X $y 2 3
+    foreach name {MTP1 MTN1} {
+        set y [gatewire $name $t1X]
+        stack $t1X $y 2 3
+        set t1Bottom [expr {min($t1Bottom, $y)}]
+    }
+    wire m3 $t1X $t1Bottom $t1X $t1Y
+    netlabel T1 m2 [pinx MTS1 D] [piny MTS1 D]
+
+    # H1 between the columns
+    set h1X [expr {$col2 - $gap / 2.0}]
+    foreach name {MTN1 MTP1} {
+        lassign [pin $name D] x y
+        wire m2 $x $y $h1X $y
+    }
+    gatewire MTN2 $h1X
+    set y [gatewire MTP2 $h1X]
+    wire m2 $h1X [piny MTN1 D] $h1X $y
+    netlabel H1 m2 $h1X [piny MTN1 D]
+
+    # H1N down the right of the second column to the hold switch gate
+    set h1nX [expr {[lindex [bounds MTN2] 2] - 0.35}]
+    foreach name {MTN2 MTP2} {
+        lassign [pin $name D] x y
+        wire m2 $x $y $h1nX $y
+    }
+    lassign [pin MHD1 G] x y
+    set y2 [expr {$y + 0.2}]
+    path m2 [list $h1nX [piny MTP2 D] $h1nX $y2 $x $y2]
+    wire m2 $x $y $x $y2 0.3
+    netlabel H1N m2 $h1nX $y2
+
+    # timer 1 sources to their rings, NMOS rings down to the VSS plate
+    foreach name {MTN1 MTN2 MTP1 MTP2} {
+        strap $name S w
+    }
+    strap MRT1 S e
+    foreach name {MTN1 MTN2} {
+        lassign [ring $name] x y
+        stack [expr {$x - 0.075}] $y 1 5
+    }
+    lassign [ring MTS1] x y right
+    strap MTS1 S s
+    stack [expr {$right - 0.25}] $y 1 5
+
+    # the PMOS rings joined, and VDD brought up the left edge on Metal3
+    lassign [ring MTP1] left bottom right top
+    lassign [ring MTP2] left2
+    wire m1 $right $bottom $left2 $bottom 0.2
+    lassign [ring MRT1] left3 bottom3
+    wire m1 $left $top $left $bottom3 0.2
+    set vddX 0.3
+    set vddY $top
+    set x $right
+    stack $x $vddY 1 4
+    stack $vddX $railMiddle 1 3
+    wire m3 $vddX $railMiddle $vddX $vddY
+    stack $vddX $vddY 3 4
+    wire m4 $vddX $vddY $x $vddY
+
+    # PHI_C1_N up beside the OUT1 riser on Metal3 to the reset device gate,
+    # dropping to Metal2 just clear of the riser, left of VRST2
+    set phiUpX [expr {$out1X + 1.0}]
+    set phiDropX [expr {$out1X + 0.55}]
+    lassign [pin MSW1 G] - phiY
+    stack $phiUpX $phiY 2 3
+    lassign [pin MRT1 G] x y
+    set y [expr {$y + 0.1}]
+    wire m2 $x [piny MRT1 G] $x $y
+    wire m2 $x $y $phiDropX $y
+    stack $phiDropX $y 2 3
+    wire m3 $phiUpX $phiY $phiUpX $y
+    wire m3 $phiDropX $y $phiUpX $y 0.4
 
     # IN2 tab from the coupling capacitor top plate
     set in2X [expr {max($ccRight + 1.0, $store2Left + 0.3)}]
@@ -475,7 +630,7 @@ proc draw {} {
     square via5 $in2X $in2Y 0.62
     rect m5 [expr {$in2X - 0.31}] [expr {$in2Y - 1.0}] [expr {$in2X + 0.31}] [expr {$in2Y + 0.31}]
     stack $in2X [expr {$in2Y - 0.8}] 2 5
-    portlabel IN2 m6 $in2X $in2Y 13
+    portlabel IN2 m6 $in2X $in2Y 14
 
     # stage 2 input row under the VSS rail
     set vssBottom [expr {min($store1Top, $store2Top) - 1.2}]
@@ -485,7 +640,7 @@ proc draw {} {
     device MSW2 sg13_lv_nmos 90v
     device MCAS2 sg13_lv_nmos 90v
     device MLD2 sg13_lv_pmos 90
-    device MDIO2 sg13_lv_pmos 90h
+    device MDIO2 sg13_lv_pmos 90
 
     lassign [bounds MIN2] left bottom right top
     place MIN2 [expr {$in2X + $gap / 2.0}] [expr {$rowTop - ($top - $bottom)}]
@@ -517,25 +672,24 @@ proc draw {} {
     lassign [ring MLD2] - load2RingBottom
     set load2TieY [expr {$load2RingBottom - 0.6}]
     if {$load2TieY - 0.2 < $jogY + 0.35} {
-        fail "the stage 2 column runs into the VB1 jog"
-    }
-    foreach name {MCAS2 MLD2} {
-        lassign [ring $name] left bottom
-        if {$left < $linkX + 0.3 && $bottom < $vb1Y + 0.3} {
-            fail "$name runs into the VB1 link"
-        }
+        fail "the stage 2 column runs into the VX1 jog"
     }
 
-    # VB2 spine between the load column and the long diode
+    # VX2 spine right of the stage 2 column
     set spineX [expr {max($load2Right, $switch2Right, $cas2Right) + 0.5}]
-    set spineX [expr {max($spineX, $in2X + 3.3)}]
+
+    # stage 2 timer sink along the bottom, its drain at the right edge
+    device MTS2 sg13_lv_nmos h
+    place MTS2 [expr {max($phiC1X + 0.6, $switch1Right + $gap)}] [expr {$railTop + $gap}]
+    lassign [bounds MTS2] sink2Left - sink2Right sink2Top
+
+    # shut-off diode under the load, left of the spine
     lassign [bounds MDIO2] left bottom right top
-    place MDIO2 [expr {$spineX + 0.5}] [expr {$railTop + $gap}]
-    lassign [bounds MDIO2] - - diode2Right diode2Top
-    if {$diode2Top > $vssBottom - $gap} {
-        fail "MDIO2 is too long for the stage 2 column"
+    place MDIO2 [expr {$spineX - 0.4 - ($right - $left)}] [expr {$sink2Top + $gap}]
+    lassign [bounds MDIO2] - - - diode2Top
+    if {$diode2Top > $load2TieY - 0.3} {
+        fail "MDIO2 runs into the stage 2 load tie"
     }
-    set cellRight [expr {max($cellRight, $diode2Right)}]
     set edgeX [expr {$cellRight - 0.12}]
 
     # IN2 node
@@ -546,6 +700,9 @@ proc draw {} {
     # VRST2 to the top edge
     lassign [pin MCLP2 S] x y
     set vrst2X [expr {$clampLeft - 0.3}]
+    if {$vrst2X < $phiDropX + 0.51} {
+        fail "VRST2 runs into the PHI_C1_N drop"
+    }
     path m2 [list $x $y $vrst2X $y $vrst2X [expr {$cellTop - 0.12}]]
     portlabel VRST2 m2 $vrst2X [expr {$cellTop - 0.12}] 8
 
@@ -564,30 +721,143 @@ proc draw {} {
     portlabel VCASN m3 $edgeX $y 10
     wire m2 $column2 [piny MCAS2 D] $column2 [piny MLD2 D]
     stack $column2 $out2Y 2 3
-    lassign [lift MDIO2 S] x y
-    wire m3 $x $y $x $out2Y
     wire m3 $column2 $out2Y $edgeX $out2Y
     portlabel OUT2 m3 $edgeX $out2Y 3
+    lassign [pin MDIO2 S] x y
+    set y [expr {$y - 0.45}]
+    wire m2 $x [piny MDIO2 S] $x $y
+    set x2 [expr {$spineX - 0.45}]
+    wire m2 $x $y $x2 $y
+    stack $x2 $y 2 3
+    wire m3 $x2 $y $x2 $out2Y
 
-    # VB2 spine and its tab
-    set vb2X [expr {min($spineX, $store2Right - 1.62)}]
-    if {$vb2X < $in2X + 3.3} {
-        fail "no room for the VB2 tab beside the IN2 tab"
-    }
-    landing $vb2X $islandY [expr {$store2Top - 1.3}]
+    # VX2 spine to the bias switch and the diode
     set branchY [expr {$switch2Bottom - 0.35}]
     lassign [pin MSW2 D] x y
     path m2 [list $x $y $x $branchY $spineX $branchY]
     lassign [pin MDIO2 D] x y
-    set y2 [expr {$y + 0.6}]
-    path m2 [list $x $y $x $y2 $spineX $y2]
-    foreach {name terminal} {MDIO2 G MLD2 G} {
-        lassign [pin $name $terminal] x y
-        wire m2 $x $y $spineX $y
-        set branchY [expr {min($branchY, $y)}]
+    wire m2 $x $y $x [expr {$y + 0.3}] 0.3
+    wire m2 $x [expr {$y + 0.3}] $spineX [expr {$y + 0.3}]
+    lassign [pin MDIO2 G] x y
+    wire m2 $x $y $spineX $y
+
+    # VB2 tab right of the IN2 tab, and CT2 right of it
+    set vb2X [expr {$in2X + 2 * $topMetal + 0.02}]
+    landing $vb2X $islandY [expr {$store2Top - 1.3}]
+    portlabel VB2 m6 $vb2X $islandY 13
+    lassign [bounds CT2] left bottom right top
+    place CT2 [expr {$vb2X + 0.82 + $topMetal - ($ct1PlateLeft - $ct1Left)}] $stripBottom
+    lassign [bounds CT2] - - ct2Right
+    lassign [plate CT2] - - ct2PlateRight ct2PlateTop
+
+    # stage 2 hold switch and H2 driver over the VSS rail, the rest of the
+    # timer in a column right of the spine
+    device MHD2 sg13_lv_nmos 0
+    device MTP4 sg13_lv_pmos 0
+    device MTN4 sg13_lv_nmos 0
+    device MRT2 sg13_lv_pmos 180
+    device MTP3 sg13_lv_pmos 0
+    device MTN3 sg13_lv_nmos 0
+    device MCP2 sg13_lv_pmos h
+    device MCN2 sg13_lv_nmos h
+    set stripRow [expr {$vssBottom + 0.6 + 0.1}]
+    place MHD2 [expr {$vb2X + 0.6}] $stripRow
+    set colR [expr {$spineX + 0.6}]
+    place MTP4 $colR $stripRow
+    place MTN4 $colR [expr {[lindex [bounds MTP4] 3] + $gap}]
+    set y [expr {$sink2Top + $gap}]
+    foreach name {MTN3 MTP3 MRT2 MCP2 MCN2} {
+        place $name $colR $y
+        set y [expr {[lindex [bounds $name] 3] + $gap}]
     }
-    path m2 [list $spineX $branchY $spineX [expr {$islandY + 0.8}] $vb2X [expr {$islandY + 0.8}]]
-    portlabel VB2 m6 $vb2X $islandY 12
+    if {[lindex [bounds MCN2] 3] > $vssBottom - 0.3} {
+        fail "the stage 2 timer column runs into the VSS rail"
+    }
+    if {[lindex [bounds MTN4] 3] > $cellTop} {
+        fail "the H2 driver runs past the top edge"
+    }
+    if {$ct2Right + 1.34 > $cellRight} {
+        fail "the CT2 tab runs past the right edge"
+    }
+
+    # VB2 to the hold switch drain, and down on Metal4 to the load gate
+    lassign [pin MHD2 D] x y
+    path m2 [list $vb2X [expr {$islandY + 0.8}] $vb2X $y $x $y]
+    lassign [pin MLD2 G] x y
+    set x [expr {max($x, $vb2X)}]
+    wire m2 [pinx MLD2 G] $y $x $y
+    stack $x $y 2 4
+    wire m4 $x $y $x [expr {$islandY + 0.8}]
+
+    # VX2 from the hold switch source down to the spine
+    lassign [pin MHD2 S] x y
+    set y2 [expr {$stripRow + 0.2}]
+    path m2 [list $x $y $x $y2 $spineX $y2 $spineX $branchY]
+    wire m2 $spineX [piny MDIO2 G] $spineX $branchY
+    wire m2 $spineX [expr {[piny MDIO2 D] + 0.3}] $spineX $branchY
+    netlabel VX2 m2 $spineX $branchY
+
+    # H2 from the inverter drains to the hold switch gate
+    set h2X [expr {$colR - 0.3}]
+    lassign [pin MHD2 G] gx gy
+    wire m2 $gx $gy $gx [expr {$gy + 0.2}] 0.3
+    set gy [expr {$gy + 0.2}]
+    lassign [pin MTP4 D] x y
+    path m2 [list $x $y $h2X $y $h2X $gy $gx $gy]
+    lassign [lift MTN4 D] x y
+    stack $h2X [expr {$gy + 0.6}] 2 3
+    path m3 [list $x $y $h2X $y $h2X [expr {$gy + 0.6}]]
+    wire m2 $h2X $gy $h2X [expr {$gy + 0.6}]
+    netlabel H2 m2 $h2X $gy
+
+    # T2 riser at the right edge from the sink drain to the CT2 tab
+    set t2X [expr {$cellRight - 0.45}]
+    lassign [pin MTS2 D] x y
+    wire m2 $x $y $t2X $y 0.3
+    set t2Top [expr {$ct2PlateTop - 1.0}]
+    sidetap [expr {$ct2Right + 0.52}] [expr {$t2Top - 0.8}] [expr {$ct2PlateRight - 0.5}]
+    wire m2 [expr {$ct2Right + 0.52}] $t2Top $t2X $t2Top
+    wire m2 $t2X $y $t2X $t2Top
+    lassign [pin MRT2 D] x y
+    wire m2 $x $y $t2X $y
+    foreach name {MTP3 MTN3} {
+        gatewire $name $t2X
+    }
+    netlabel T2 m2 $t2X [piny MTS2 D]
+
+    # G2 from the first inverter up to the H2 driver gates on Metal4
+    set g2X [expr {$spineX + 0.35}]
+    foreach name {MTP3 MTN3} {
+        lassign [lift $name D] x y
+        wire m3 $x $y $g2X $y
+        stack $g2X $y 3 4
+    }
+    set g2Top [piny MTN3 D]
+    foreach name {MTP4 MTN4} {
+        lassign [lift $name G] x y
+        stack $x $y 3 4
+        wire m4 $x $y $g2X $y
+        set g2Top [expr {max($g2Top, $y)}]
+    }
+    wire m4 $g2X [piny MTN3 D] $g2X $g2Top
+    netlabel G2 m3 $g2X [piny MTP3 D]
+
+    # C2N from the clock inverter up the column to the reset device gate
+    set c2nX [expr {[pinx MCP2 D] + 0.35}]
+    foreach name {MCP2 MCN2} {
+        lassign [pin $name D] x y
+        wire m2 $x $y $c2nX $y 0.3
+        stack $c2nX $y 2 4
+    }
+    lassign [lift MRT2 G] x y
+    stack $x $y 3 4
+    path m4 [list $x $y $c2nX $y $c2nX [piny MCN2 D]]
+    netlabel C2N m2 [pinx MCP2 D] [piny MCP2 D]
+
+    # PHI_C2 from its edge wire to the clock inverter gates
+    lift MCP2 G
+    lassign [lift MCN2 G] x y
+    wire m3 $x [piny MCP2 G] $x $y 0.4
 
     # stage 2 ties
     set vssMiddle [expr {$vssBottom + 0.3}]
@@ -603,8 +873,49 @@ proc draw {} {
     lassign [pin MLD2 S] x y
     wire m1 $x $y $x $load2TieY 0.2
     stack $x $load2TieY 1 5
-    lassign [ring MDIO2] - - x
-    wire m1 $x [lindex [ring MDIO2] 1] $x $railMiddle 0.2
+    lassign [ring MDIO2] left bottom right top
+    stack $left [expr {($bottom + $top) / 2.0}] 1 5
+
+    # timer 2 ties, PMOS rings up to the CSTR2 plate (VDD) and NMOS rings to VSS
+    foreach name {MTP3 MTN3 MTP4 MTN4} {
+        strap $name S e
+    }
+    foreach name {MRT2 MCP2 MCN2} {
+        strap $name S w
+    }
+    lassign [ring MRT2] left bottom
+    stack [expr {$left - 0.035}] $bottom 1 5
+    lassign [ring MTP3] left bottom right
+    stack [expr {$right + 0.035}] $bottom 1 5
+    lassign [ring MCP2] left bottom right top
+    stack [expr {$left - 0.115}] [expr {($bottom + $top) / 2.0}] 1 5
+    lassign [ring MTP4] left bottom right top
+    stack [expr {$right + 0.05}] $bottom 1 5
+    lassign [ring MCN2] left bottom right top
+    wire m1 [expr {$right - 0.1}] $top [expr {$right - 0.1}] $vssMiddle 0.2
+    lassign [ring MTN3] left bottom right top
+    wire m1 [expr {$right - 0.1}] $bottom [expr {$right - 0.1}] [lindex [ring MTS2] 3] 0.2
+    lassign [ring MHD2] left bottom right top
+    wire m1 [expr {$left + 0.1}] $bottom [expr {$left + 0.1}] $vssMiddle 0.2
+    lassign [ring MTN4] left bottom right top
+    stack [expr {$right - 0.1}] [expr {$top - 0.1}] 1 5
+    lassign [ring MHD2] - - hold2RingRight hold2RingTop
+    set x [expr {$hold2RingRight - 0.1}]
+    path m1 [list $left [expr {$bottom + 0.1}] $x [expr {$bottom + 0.1}] $x $hold2RingTop]
+    lassign [ring MTS2] left bottom right top
+    strap MTS2 S w
+    stack [expr {$left - 0.065}] $bottom 1 5
+
+    # VTIM on Metal4 from the stage 2 sink gate along the bottom, up the left
+    # edge and into the stage 1 sink gate
+    lassign [pin MTS2 G] x y
+    set vtimY [expr {$sink2Top + 0.35}]
+    stack $x $y 2 4
+    wire m4 $x $y $x $vtimY
+    lassign [pin MTS1 G] x1 y1
+    stack $x1 $y1 2 4
+    path m4 [list $x $vtimY 0.12 $vtimY 0.12 $y1 $x1 $y1]
+    portlabel VTIM m4 0.12 $y1 11
 
     foreach name {MRST MCAS1 MDIO1 MCLP2 MCAS2 MDIO2} {
         pads $name
@@ -612,30 +923,44 @@ proc draw {} {
     foreach name {MIN1 MSW1 MLD1 MIN2 MLD2 MSW2} {
         pads $name S
     }
+    foreach name {MHD1 MTN1 MTP1 MTN2 MTP2 MRT1 MHD2 MTP4 MTN4 MRT2 MTP3 MTN3 MCP2 MCN2} {
+        pads $name S
+    }
+    pads MTS1 S
+    pads MTS2 S
 
     # supply rails
     rect m1 0 $railBottom $cellRight $railTop
     set vddStackX [expr {max($store2Left + 0.6, $phiC1X + 0.8)}]
     stack $vddStackX $railMiddle 1 5
-    portlabel VDD m1 0.12 $railMiddle 14
+    portlabel VDD m1 0.12 $railMiddle 15
 
-    # VDD strap on Metal2 from the rail up to the stage 2 load tie, between
-    # the MSW1 drain riser (VB1) and the VB2 wiring of the stage 2 column
-    path m2 [list $vddStackX $railMiddle $vddStackX $load2TieY [pinx MLD2 S] $load2TieY]
+    # VDD strap on Metal2 from the rail up to the stage 2 load tie
+    # it crosses the stage 2 sink on Metal3, clear of the sink's gate strap
+    set y [expr {$sink2Top + 0.5}]
+    wire m3 $vddStackX $railMiddle $vddStackX $y
+    stack $vddStackX $y 2 3
+    path m2 [list $vddStackX $y $vddStackX $load2TieY [pinx MLD2 S] $load2TieY]
 
-    set vssStackX [expr {min($vrst2X - 1.0, $store1Right - 0.8)}]
-    if {abs($vssStackX - $column1) < 0.8} {
-        set vssStackX [expr {$column1 - 0.8}]
-    }
+    set vssStackX [expr {$viaX - 0.7}]
     rect m1 [expr {$vssStackX - 0.3}] $vssBottom $cellRight [expr {$vssBottom + 0.6}]
     stack $vssStackX $vssMiddle 1 5
-    portlabel VSS m1 $edgeX $vssMiddle 15
+    portlabel VSS m1 $edgeX $vssMiddle 16
 }
 
 # top plate tab: TopVia1 on a Metal5 island above the plate, a via stack
 # down to Metal2 just above the island
 proc landing {x y plateY} {
     rect m6 [expr {$x - 0.82}] $plateY [expr {$x + 0.82}] [expr {$y + 0.82}]
+    square via5 $x $y 0.62
+    rect m5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 1.0}]
+    stack $x [expr {$y + 0.8}] 2 5
+}
+
+# the same tab reaching the plate sideways, past the end of its bottom plate
+proc sidetap {x y plateX} {
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] $plateX [expr {$y + 0.82}]
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
     square via5 $x $y 0.62
     rect m5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 1.0}]
     stack $x [expr {$y + 0.8}] 2 5

@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] table.tcl]
 source [file join [file dirname [info script]] spec.tcl]
 source [file join [file dirname [info script]] sizes.tcl]
+source [file join [file dirname [info script]] hold.tcl]
 
 namespace eval size {
     variable charge 1.602176634e-19
@@ -178,11 +179,13 @@ proc size::width_for {type corner l gm_id current vds vsb w_min w_max} {
 
 proc size::device {design name} {
     variable types
+    variable hold_types
+    set all [dict merge $types $hold_types]
     if {![dict exists $design devices $name]} {
         error "size: $name is not sized yet"
     }
     set record [dict get $design devices $name]
-    return [list [dict get $types $name] [dict get $record l] \
+    return [list [dict get $all $name] [dict get $record l] \
         [expr {[dict get $record w] * [dict get $record m]}]]
 }
 
@@ -367,7 +370,7 @@ proc size::lengths {spec name} {
     if {![dict exists $spec lengths $name]} {
         error "spec: no lengths for $name"
     }
-    return [lmap value [dict get $spec lengths $name] {expr {$value * 1e6}}]
+    return [lmap value [dict get $spec lengths $name] {expr {round($value * 1e10) / 1e4}}]
 }
 
 proc size::gm_id {spec name} {
@@ -417,7 +420,8 @@ proc size::stage_gain {input cascode load} {
 # load and cascode of one stage: the shortest load length whose stage gain reaches the
 # wanted gain, each with the shortest cascode length that keeps the cascode's share of
 # the output conductance under the spec's limit
-proc size::load_and_cascode {design spec stage current wanted levels} {
+# wanted is a floor, or with bound high a ceiling, where the longest load under it is kept
+proc size::load_and_cascode {design spec stage current wanted levels {bound low}} {
     variable types
     set w_min [expr {[dict get $spec w_min] * 1e6}]
     set w_max [expr {[dict get $spec w_max] * 1e6}]
@@ -454,7 +458,17 @@ proc size::load_and_cascode {design spec stage current wanted levels} {
             }
         }
         lassign $chosen cascode_w cascode_l cascode_m share
-        set best [list $gain $load_w $load_l $load_m $cascode_w $cascode_l $cascode_m $share]
+        set candidate [list $gain $load_w $load_l $load_m $cascode_w $cascode_l $cascode_m $share]
+        if {$bound eq "high"} {
+            if {$best eq "" || $gain <= $wanted} {
+                set best $candidate
+            }
+            if {$gain > $wanted} {
+                break
+            }
+            continue
+        }
+        set best $candidate
         if {$gain >= $wanted} {
             break
         }
@@ -566,6 +580,9 @@ proc size::stage2_diode {design spec out2} {
             break
         }
     }
+    if {[size::has_hold $spec]} {
+        set chosen [size::widen_diode2 $chosen $spec $out2]
+    }
     return $chosen
 }
 
@@ -634,15 +651,17 @@ proc size::split_margins {trial stage swing solutions} {
     set bare Inf
     set bare_where ""
     dict for {corner solution} $solutions {
-        set bias [size::op_current $trial $corner $bias_name $reference 0 0 1]
+        # a key may add the supply to the table corner, as in "ff.-40 at vdd_high"
+        set table [lindex $corner 0]
+        set bias [size::op_current $trial $table $bias_name $reference 0 0 1]
         set input_op [dict get $solution ops $input_name]
         set current [dict get $input_op id]
         set guess [dict get $solution ops $cascode_name vds]
-        set cascode [size::op_current $trial $corner $cascode_name $current $guess [dict get $input_op vds]]
+        set cascode [size::op_current $trial $table $cascode_name $current $guess [dict get $input_op vds]]
         set input_vds [expr {[dict get $bias vgs] - [dict get $cascode vgs]}]
         set cascode_vds [expr {[size::stack_top $stage $solution] - $input_vds}]
-        set input_again [size::op_current $trial $corner $input_name $current $input_vds 0]
-        set cascode [size::op_current $trial $corner $cascode_name $current $cascode_vds $input_vds]
+        set input_again [size::op_current $trial $table $input_name $current $input_vds 0]
+        set cascode [size::op_current $trial $table $cascode_name $current $cascode_vds $input_vds]
         set margin_input [expr {$input_vds - [dict get $input_again vdsat]}]
         set margin_cascode [expr {$cascode_vds - [dict get $cascode vdsat]}]
         foreach {margin name} [list $margin_input $input_name $margin_cascode $cascode_name] {
@@ -665,9 +684,19 @@ proc size::split_margins {trial stage swing solutions} {
 # stage 1 reaches bias_gap + bias_pulse later than stage 2
 proc size::frame_keys {spec} {
     return [dict create c_str [dict get $spec c_str] \
-        elapsed1 [expr {[dict get $spec bias_gap] + [dict get $spec bias_pulse] + [dict get $spec frame]}] \
-        elapsed2 [dict get $spec frame] \
+        elapsed1 [size::held $spec 1 [expr {[dict get $spec bias_gap] + [dict get $spec bias_pulse] \
+            + [dict get $spec frame]}]] \
+        elapsed2 [size::held $spec 2 [dict get $spec frame]] \
         balance_vb1 [dict get $spec balance_vb1] balance_vb2 [dict get $spec balance_vb2]]
+}
+
+# with the delayed hold, a stage's bias freezes when its hold opens, so its diode keeps
+# the current it carried then
+proc size::held {spec stage elapsed} {
+    if {![size::has_hold $spec]} {
+        return $elapsed
+    }
+    return [expr {min($elapsed, [dict get $spec hold_delay$stage])}]
 }
 
 proc size::initial {spec} {
@@ -688,10 +717,16 @@ proc size::initial {spec} {
 proc size::from_sizes {spec path} {
     variable types
     variable capacitors
+    variable hold_types
+    variable hold_capacitors
     sizes::load $path
     set design [dict merge [dict create i1 [sizes::current stage1] i2 [sizes::current stage2]] \
         [size::frame_keys $spec] [dict create devices {} reasons {}]]
-    foreach name [concat [dict keys $types] $capacitors] {
+    set names [concat [dict keys $types] $capacitors]
+    if {[size::has_hold $spec]} {
+        set names [concat $names [dict keys $hold_types] $hold_capacitors]
+    }
+    foreach name $names {
         set design [size::set_device $design $name [sizes::get $name w] [sizes::get $name l] \
             [sizes::get $name m]]
     }
@@ -701,9 +736,9 @@ proc size::from_sizes {spec path} {
 # the saturation row is read from margin_from after the last bias clock, where each
 # diode still carries the most of its discharge and squeezes its load the most
 proc size::early {design spec} {
-    dict set design elapsed1 [expr {[dict get $spec bias_gap] + [dict get $spec bias_pulse] \
-        + [dict get $spec margin_from]}]
-    dict set design elapsed2 [dict get $spec margin_from]
+    dict set design elapsed1 [size::held $spec 1 [expr {[dict get $spec bias_gap] + [dict get $spec bias_pulse] \
+        + [dict get $spec margin_from]}]]
+    dict set design elapsed2 [size::held $spec 2 [dict get $spec margin_from]]
     return $design
 }
 
@@ -762,7 +797,8 @@ proc size::stages {design spec} {
         set ceiling [expr {[dict get $spec out2_swing] / ([dict get $spec signal_electrons] * $out1_gain \
             * $division * $peak)}]
         set wanted2 [expr {min($needed, $ceiling)}]
-        lassign [size::load_and_cascode $design $spec 2 $i2 $wanted2 $levels] design gain2 share2
+        lassign [size::load_and_cascode $design $spec 2 $i2 $wanted2 $levels \
+            [expr {$needed <= $ceiling ? "low" : "high"}]] design gain2 share2
         set bound [expr {$needed <= $ceiling ? [format "the %.1f dB that stage 2 must add for %.0f dB in all\
             (gain row)" [size::db $needed] [dict get $spec total_gain_db]] : [format "%.1f dB, the most that\
             keeps %g electrons inside the %.0f mV OUT2 swing at the corner of highest charge gain" \
@@ -900,6 +936,11 @@ proc size::run {spec folder_path {open {}}} {
             set current_reason [format "eq. 5 closes at %.2f e (input_noise row %g e)" $noise [dict get $spec input_noise]]
             break
         }
+        if {[dict get $spec stage1_step] == 0} {
+            set current_reason [format "from the spec, which keeps it fixed; eq. 5 gives %.2f e against the\
+                input_noise row of %g e, a stretch row" $noise [dict get $spec input_noise]]
+            break
+        }
         if {$i1 + [dict get $spec stage1_step] + $i2 > $budget * (1 + 1e-9)} {
             set current_reason [format "the supply budget binds (%.3g uA with stage 2); eq. 5 gives %.2f e,\
                 above the input_noise row of %g e, which is a stretch row" \
@@ -910,16 +951,29 @@ proc size::run {spec folder_path {open {}}} {
     }
     dict set design noise $noise
 
+    # with the holds, the load length is set by the frozen drift of OUT1
+    if {[size::has_hold $spec]} {
+        set design [size::drift_load $design $spec]
+        set tt [size::solve $design tt.27 [dict get $spec vdd]]
+        set charge [size::charge $design $spec $tt]
+    }
+
     # step 5: headroom at the low supply, over every table corner, early in the frame
     set low [dict get $spec vdd_low]
     set solutions [dict create]
     foreach corner $corners {
         dict set solutions $corner [size::solve [size::early $design $spec] $corner $low]
     }
+    # the split also holds at the locked corners on their own supplies, where the input's
+    # drain voltage follows the bias diode and not the low supply
+    set split_solutions $solutions
+    foreach {corner supply} $locked {
+        dict set split_solutions "$corner at $supply" [size::solve [size::early $design $spec] $corner [dict get $spec $supply]]
+    }
     set swing2 [expr {[dict get $spec signal_electrons] * [dict get $charge out2]}]
     set swing1 [expr {$swing2 / ([dict get $design division] * [dict get $tt gain2])}]
     foreach {stage swing bias} [list 1 $swing1 MBCASP 2 $swing2 MBCASN] {
-        lassign [size::headroom_split $design $spec $stage $swing $solutions] least where trial headroom kept
+        lassign [size::headroom_split $design $spec $stage $swing $split_solutions] least where trial headroom kept
         set design [dict replace $design devices [dict get $trial devices]]
         set swing_text [expr {$kept ? [format "with %.0f mV kept for the signal at the output" [expr {$swing * 1e3}]] \
             : [format "without the %.0f mV signal swing at the output, which no split fits above the row" \
@@ -927,6 +981,11 @@ proc size::run {spec folder_path {open {}}} {
         set design [size::reason $design $bias [format "the stage %d stack split at %.0f mV over the input's\
             vdsat at tt, the greatest least margin at %.2f V over the nine corners %s (%.0f mV, %s);\
             sat_margin row" $stage [expr {$headroom * 1e3}] $low $swing_text [expr {$least * 1e3}] $where]]
+    }
+
+    # the holds and their timers
+    if {[size::has_hold $spec]} {
+        set design [size::timers $design $spec]
     }
 
     # final operating points
@@ -1232,10 +1291,20 @@ proc size::summary {design spec current_reason} {
     set charge [dict get $design charge]
     size::say [format "stage 1 current %.3g uA: %s" [expr {[dict get $design i1] * 1e6}] $current_reason]
     size::say [format "stage 2 current %.3g uA: from the spec" [expr {[dict get $design i2] * 1e6}]]
-    foreach name {MIN1 MCAS1 MLD1 MDIO1 MSW1 MRST CC MIN2 MCAS2 MLD2 MDIO2 MSW2 MCLP2 MBCASP MBCASN} {
+    set names {MIN1 MCAS1 MLD1 MDIO1 MSW1 MRST CC MIN2 MCAS2 MLD2 MDIO2 MSW2 MCLP2 MBCASP MBCASN}
+    if {[size::has_hold $spec]} {
+        lappend names MHD1 MHD2 MTS1 MTS2 CT1 MRT1 MRT2 MCP2 MTP1 MTP2 MTP3 MTP4
+    }
+    foreach name $names {
         set record [dict get $design devices $name]
         size::say [format "%s %s/%s um: %s" $name [dict get $record w] [dict get $record l] \
             [dict get $design reasons $name]]
+    }
+    if {[size::has_hold $spec]} {
+        size::say "MCN2, MTN1, MTN2, MTN3 and MTN4 are the NMOS halves of the inverters, at the PMOS halves' sizes; CT2 is CT1's twin"
+        foreach line [concat [size::timer_lines $design $spec] [size::drift_lines $design $spec]] {
+            size::say $line
+        }
     }
     lassign [dict get $design devices CSTR1] - w - l
     size::say [format "CSTR1, CSTR2 %s x %s um: %.1f fF of cap_cmim at the spec's plate width (C_str)" \
@@ -1299,6 +1368,8 @@ proc size::number {value} {
 proc size::write {design spec_path path} {
     variable types
     variable capacitors
+    variable hold_types
+    variable hold_capacitors
     variable amplifiers
     variable stage
     variable report
@@ -1307,7 +1378,11 @@ proc size::write {design spec_path path} {
     lappend lines "# w and l in um and m parallel kit devices; CSTR1, CSTR2 and CC are cap_cmim plates of w x l"
     lappend lines "# MBCASP and MBCASN are the cascode bias diodes of the array bias block, used by the benches"
     lappend lines [format "%-7s %-6s %-6s %s" device w l m]
-    foreach name [concat [dict keys $types] $capacitors] {
+    set names [concat [dict keys $types] $capacitors]
+    if {[dict exists $design devices MHD1]} {
+        set names [concat [dict keys $types] [dict keys $hold_types] $capacitors $hold_capacitors]
+    }
+    foreach name $names {
         set record [dict get $design devices $name]
         lappend lines [format "%-7s %-6s %-6s %s" $name [dict get $record w] [dict get $record l] \
             [dict get $record m]]
@@ -1331,6 +1406,9 @@ proc size::write {design spec_path path} {
     lappend lines "# bias reference currents of the benches, in A"
     lappend lines [format "current stage1 %.6g" [dict get $design i1]]
     lappend lines [format "current stage2 %.6g" [dict get $design i2]]
+    if {[dict exists $design i_timer]} {
+        lappend lines [format "current timer %.6g" [dict get $design i_timer]]
+    }
     lappend lines ""
     lappend lines "# sizing report"
     foreach line $report {

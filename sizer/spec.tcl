@@ -13,6 +13,12 @@ namespace eval spec {
         w_min w_max cstr_width
     }
 
+    # the delayed hold: all or none of these
+    variable hold_scalars {
+        hold_delay1 hold_delay2 hold1_earliest hold1_latest hold2_earliest hold2_latest
+        timer_cap timer_threshold timer_sink_width
+    }
+
     # keys followed by a device name and its values
     variable per_device {gm_id lengths}
 
@@ -20,7 +26,8 @@ namespace eval spec {
     variable decimal {^[-+]?(0|[1-9](_?[0-9])*)(\.[0-9](_?[0-9])*)?([eE][-+]?[0-9](_?[0-9])*)?$}
 
     # values that must be above zero; the couplings and the designed balance may be zero
-    variable may_be_zero {c_out2_in c_n2_in c_in2_wiring balance_vb1 balance_vb2}
+    # and a stage 1 step of zero keeps the first current
+    variable may_be_zero {c_out2_in c_n2_in c_in2_wiring balance_vb1 balance_vb2 stage1_step}
 }
 
 # a number with an optional SPICE scale suffix, or an error naming where it stands
@@ -42,6 +49,7 @@ proc spec::number {word where} {
 # the sizing input as a dict; devices keep their values under gm_id and lengths
 proc spec::load {path} {
     variable scalars
+    variable hold_scalars
     variable per_device
     variable may_be_zero
     if {![file readable $path]} {
@@ -82,7 +90,7 @@ proc spec::load {path} {
             dict set spec $key $device $values
             continue
         }
-        if {$key ni $scalars} {
+        if {$key ni $scalars && $key ni $hold_scalars} {
             error "spec: $where: unknown key $key"
         }
         if {[llength $words] != 2} {
@@ -104,6 +112,14 @@ proc spec::load {path} {
         if {![dict exists $spec $key]} {
             error "spec: $path has no $key"
         }
+    }
+    set given [lmap key $hold_scalars {expr {[dict exists $spec $key] ? $key : [continue]}}]
+    if {[llength $given] && [llength $given] != [llength $hold_scalars]} {
+        set missing [lmap key $hold_scalars {expr {$key in $given ? [continue] : $key}}]
+        error "spec: $path gives part of the delayed hold; it has no [join $missing {, }]"
+    }
+    if {[llength $given] && [dict get $spec timer_threshold] >= 1} {
+        error "spec: $path: timer_threshold is a fraction of the supply, below 1"
     }
     return $spec
 }

@@ -143,8 +143,8 @@ test balance-discharge-outrun {a reverse net larger than the discharge leaves no
 
 # the designed balance in the operating point of the sized cell
 
-set spec [spec::load [file join $root design pixel_amp.spec]]
-set sized [size::from_sizes $spec [file join $root design pixel_amp.sizes]]
+set spec [spec::load [file join $root runs paper_cell pixel_amp.spec]]
+set sized [size::from_sizes $spec [file join $root runs paper_cell pixel_amp.sizes]]
 
 proc leakage {solution node} {
     expr {[dict get $solution switch$node] - [dict get $solution load_gate$node] \

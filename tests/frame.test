@@ -61,6 +61,25 @@ test find-freezers {} -body {
     frame::find_freezers [frame::read_cell [case amp_flat.spice] pixel_amp]
 } -result {vb1 {MDIO1 x4 MSW1 x10} vb2 {MDIO2 x8 MSW2 x11}}
 
+test find-freezers-hold {with the hold the switch and the diode sit on VX behind it} -body {
+    frame::find_freezers [frame::read_cell [case amp_hold.spice] pixel_amp]
+} -result {vb1 {MHD1 xmhd1 MDIO1 xmdio1 MSW1 xmsw1} vb2 {MHD2 xmhd2 MDIO2 xmdio2 MSW2 xmsw2}}
+
+test freezer-type-hold {} -body {
+    list [frame::freezer_type vb1 MHD1] [frame::freezer_type vb2 MDIO2]
+} -result {nmos pmos}
+
+test freezer-type-unknown {} -body {
+    frame::freezer_type vb1 MLD1
+} -returnCodes error -result {frame: MLD1 does not freeze vb1}
+
+test note-hold {a cell with the timer bias port has the hold} -body {
+    list [frame::note_hold [frame::read_cell [case amp_flat.spice] pixel_amp]] \
+        [frame::note_hold [frame::read_cell [case amp_hold.spice] pixel_amp]]
+} -cleanup {
+    set frame::hold 0
+} -result {0 1}
+
 test find-freezers-missing-switch {} -body {
     frame::find_freezers [frame::read_cell [case amp_no_switch.spice] pixel_amp]
 } -returnCodes error -result {frame: no pmos transistor with drain VB1, gate PHI_C1_N and source VDD for MSW1}
@@ -120,6 +139,14 @@ test freeze-at-end {} -body {
 test ktc-times {} -body {
     dict map {node t} [frame::ktc_times] {format %.2f [expr {$t * 1e6}]}
 } -result {vb1 5.80 vb2 8.50}
+
+test ktc-times-hold {with the hold, .noise while it conducts and the draw once it is open} -body {
+    set frame::hold 1
+    set draw [dict map {node t} [frame::ktc_times] {format %.2f [expr {$t * 1e6}]}]
+    set noise [dict map {node t} [frame::ktc_noise_times] {format %.2f [expr {$t * 1e6}]}]
+    set frame::hold 0
+    list $draw $noise [dict map {node t} [frame::ktc_noise_times] {format %.2f [expr {$t * 1e6}]}]
+} -result {{vb1 5.80 vb2 11.00} {vb1 3.80 vb2 8.30} {vb1 5.80 vb2 8.50}}
 
 set rms {vb1 {total 3e-4 frozen 1e-4 parts {}} vb2 {total 5e-4 frozen 2e-6 parts {}}}
 

@@ -9,9 +9,13 @@ proc case {name} {
     return [file join $::root tests cases $name]
 }
 
-# the frozen part of VB1 against sqrt(n kT / (2 C_str (1 + A))) at tt on the schematic
+# The frozen part of VB1 against sqrt(n kT / (2 C_str (1 + A))) at tt on the schematic of
+# the paper's cell, where the diode's channel noise sets it. With the delayed hold the
+# hold MHD1's part dominates, which the formula does not describe.
 test hand-value-vb1 {within 25 %, with A the gain from VB1 to OUT1 in the loop} -body {
-    set result [ktc_check::run [file join $root build unit ktc_check] [file join $root build pixel_amp.spice]]
+    set frame::sizes_path [file join $root runs paper_cell pixel_amp.sizes]
+    set result [ktc_check::run [file join $root build unit ktc_check] [file join $root runs paper_cell pixel_amp.spice]]
+    set frame::sizes_path [file join $root design pixel_amp.sizes]
     set ratio [dict get $result ratio]
     expr {$ratio > 0.75 && $ratio < 1.25 ? "inside" : "ratio $ratio"}
 } -result inside

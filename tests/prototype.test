@@ -103,4 +103,30 @@ test read-missing-netlist {} -body {
     prototype::read_lines /nonexistent/cell.spice
 } -returnCodes error -result {prototype: cannot read netlist /nonexistent/cell.spice}
 
+# hold edges
+test crossing-rise {} -body {
+    prototype::crossing {0 1 2 3} {0 0 1 1} 0 0.5 rise
+} -result 1.5
+
+test crossing-fall {} -body {
+    prototype::crossing {0 1 2 3} {1 1 0 0} 0 0.25 fall
+} -result 1.75
+
+test crossing-after-from {an earlier crossing is passed over} -body {
+    prototype::crossing {0 1 2 3 4} {0 1 0 0 1} 1.5 0.5 rise
+} -result 3.5
+
+test crossing-none {} -body {
+    prototype::crossing {0 1 2} {1 1 1} 0 0.5 fall
+} -returnCodes error -result {prototype: the waveform does not fall through 0.5 after 0 s}
+
+test crossing-bad-direction {} -body {
+    prototype::crossing {0 1} {0 1} 0 0.5 up
+} -returnCodes error -result {prototype: a crossing rises or falls, not 'up'}
+
+test hold-gates {} -body {
+    list [prototype::hold_gates [prototype::attempt 3]] [prototype::hold_gates [prototype::attempt 4]] \
+        [prototype::hold_gates [prototype::attempt 1]]
+} -result {{MHD1 H1 rise MHD2 H2 fall} {MHD1 H1N fall MHD2 H2 fall} {}}
+
 cleanupTests

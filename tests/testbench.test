@@ -142,7 +142,7 @@ proc mismatch_header {folder seed} {
     lappend lines "* tt sample $seed"
     lappend lines ".lib [file join $models cornerMOSlv.lib] mos_tt_mismatch"
     lappend lines ".lib [file join $models cornerCAP.lib] cap_typ_mismatch"
-    lappend lines ".option seed=$seed reltol=1e-4"
+    lappend lines ".option seed=$seed reltol=1e-4 gmin=1e-15"
     lappend lines ".temp 27"
     lappend lines ".param vdd=1.2"
     spice::write_text [file join $folder header.spice] [join $lines \n]\n

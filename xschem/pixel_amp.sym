@@ -21,6 +21,7 @@ L 4 -140 0 -120 0 {}
 L 4 -140 20 -120 20 {}
 L 4 -140 60 -120 60 {}
 L 4 -140 80 -120 80 {}
+L 4 -140 120 -120 120 {}
 L 4 120 40 140 40 {}
 L 4 120 60 140 60 {}
 L 4 120 80 140 80 {}
@@ -36,6 +37,7 @@ B 5 -142.5 -2.5 -137.5 2.5 {name=VRST dir=in}
 B 5 -142.5 17.5 -137.5 22.5 {name=VRST2 dir=in}
 B 5 -142.5 57.5 -137.5 62.5 {name=VCASP dir=in}
 B 5 -142.5 77.5 -137.5 82.5 {name=VCASN dir=in}
+B 5 -142.5 117.5 -137.5 122.5 {name=VTIM dir=in}
 B 5 137.5 37.5 142.5 42.5 {name=VB1 dir=inout}
 B 5 137.5 57.5 142.5 62.5 {name=VB2 dir=inout}
 B 5 137.5 77.5 142.5 82.5 {name=IN2 dir=inout}
@@ -53,6 +55,7 @@ T {VRST} -115 -7.5 0 0 0.2 0.2 {}
 T {VRST2} -115 12.5 0 0 0.2 0.2 {}
 T {VCASP} -115 52.5 0 0 0.2 0.2 {}
 T {VCASN} -115 72.5 0 0 0.2 0.2 {}
+T {VTIM} -115 112.5 0 0 0.2 0.2 {}
 T {VB1} 115 32.5 0 1 0.2 0.2 {}
 T {VB2} 115 52.5 0 1 0.2 0.2 {}
 T {IN2} 115 72.5 0 1 0.2 0.2 {}

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {Replica bias of the pixel_amp testbenches, as benches/frame.spice draws it for the benches.
-MREP1 and MREP2 copy MIN1 and MIN2, and MBCASP and MBCASN are the cascode bias diodes.
+T {Replica bias of the pixel_amp testbenches. MREP1 and MREP2 copy MIN1 and MIN2, and MBCASP
+and MBCASN are the cascode bias diodes, as benches/frame.spice draws them for the benches.
+MBTIM is a diode sized like MTS1 that sets VTIM, the bias of the hold timers.
 The reference currents are the only ideal elements.} -440 -320 0 0 0.3 0.3 {}
 N 20 -30 20 -60 {}
 N 20 0 60 0 {}
@@ -35,12 +36,20 @@ N 180 300 160 300 {}
 N 160 300 160 240 {}
 N 160 240 220 240 {}
 N 220 240 280 240 {}
+N 420 330 420 360 {}
+N 420 300 460 300 {}
+N 420 270 420 240 {}
+N 380 300 360 300 {}
+N 360 300 360 240 {}
+N 360 240 420 240 {}
+N 420 240 480 240 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
 C {opin.sym} -400 -140 0 0 {name=p3 lab=VRST}
 C {opin.sym} -400 -110 0 0 {name=p4 lab=VRST2}
 C {opin.sym} -400 -80 0 0 {name=p5 lab=VCASP}
 C {opin.sym} -400 -50 0 0 {name=p6 lab=VCASN}
+C {opin.sym} -400 -20 0 0 {name=p7 lab=VTIM}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MREP1 w="tcleval([sizes::um MIN1 w])" l="tcleval([sizes::um MIN1 l])" ng=1 m="tcleval([sizes::get MIN1 m])" model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 0 0 1 {name=l2 sig_type=std_logic lab=VDD}
@@ -65,3 +74,9 @@ C {lab_pin.sym} 260 300 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 240 0 1 {name=l15 sig_type=std_logic lab=VCASN}
 C {isource.sym} 220 210 0 0 {name=IREF4 value="tcleval([sizes::current stage2])"}
 C {lab_pin.sym} 220 180 0 0 {name=l16 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MBTIM w="tcleval([sizes::um MTS1 w])" l="tcleval([sizes::um MTS1 l])" ng=1 m="tcleval([sizes::get MTS1 m])" model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 360 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 460 300 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 240 0 1 {name=l19 sig_type=std_logic lab=VTIM}
+C {isource.sym} 420 210 0 0 {name=IREF5 value="tcleval([sizes::current timer])"}
+C {lab_pin.sym} 420 180 0 0 {name=l20 sig_type=std_logic lab=VDD}

@@ -11,11 +11,12 @@ Netlist it with make testbenches and run ngspice in build/testbenches, whose .sp
 N -450 200 -450 170 {}
 C {pixel_bias.sym} -450 300 0 0 {name=XBIAS}
 C {lab_pin.sym} -450 170 0 0 {name=l20 sig_type=std_logic lab=vdd_bias}
-C {gnd.sym} -450 400 0 0 {name=l21 lab=0}
+C {gnd.sym} -450 440 0 0 {name=l21 lab=0}
 C {lab_pin.sym} -330 240 0 1 {name=l22 sig_type=std_logic lab=vrst}
 C {lab_pin.sym} -330 280 0 1 {name=l23 sig_type=std_logic lab=vrst2}
 C {lab_pin.sym} -330 320 0 1 {name=l24 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} -330 360 0 1 {name=l25 sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} -330 400 0 1 {name=l19 sig_type=std_logic lab=vtim}
 C {vsource.sym} -1100 100 0 0 {name=VCELL value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -1100 70 0 0 {name=l26 sig_type=std_logic lab=vdd_cell}
 C {lab_pin.sym} -1100 130 0 0 {name=l27 sig_type=std_logic lab=vdd_step}
@@ -48,6 +49,7 @@ C {lab_pin.sym} -140 0 0 0 {name=l6 sig_type=std_logic lab=vrst}
 C {lab_pin.sym} -140 20 0 0 {name=l7 sig_type=std_logic lab=vrst2}
 C {lab_pin.sym} -140 60 0 0 {name=l8 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} -140 80 0 0 {name=l9 sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} -140 120 0 0 {name=l18 sig_type=std_logic lab=vtim}
 C {lab_pin.sym} 300 -120 0 1 {name=l10 sig_type=std_logic lab=out2}
 C {capa.sym} 300 -90 0 0 {name=CCOL value=2p m=1}
 C {gnd.sym} 300 -60 0 0 {name=l11 lab=0}
@@ -79,18 +81,18 @@ C {code_shown.sym} -1100 700 0 0 {name=MODELS only_toplevel=false value="tcleval
 .lib $::MODELS_NGSPICE/cornerCAP.lib cap_typ
 )"}
 C {code_shown.sym} -1100 850 0 0 {name=SETUP only_toplevel=false value="
-.option seed=1 reltol=1e-4
+.option seed=1 reltol=1e-4 gmin=1e-15
 .temp 27
 .param vdd=1.2
 * clock sequence
 .param t_reset=1u t_c1=1.5u t_pulse=0.5u t_gap=4u t_frame=100u t_edge=10n
 .param t_c1_release=\{t_c1+t_pulse\} t_c2=\{t_c1_release+t_gap\} t_c2_fall=\{t_c2+t_pulse\} t_end=\{t_c2_fall+t_frame\}
 * kT/C draws on VB1 and VB2
-.param t_ktc_vb1=\{t_c2-200n\} t_ktc_vb2=\{t_c2_fall+2u\} ktc_width=20n c_str=350f
+.param t_ktc_vb1=\{t_c2-200n\} t_ktc_vb2=\{t_c2_fall+4.5u\} ktc_width=20n c_str=350f
 * .noise totals of VB1 and VB2 that the noise bench printed at tt, 27 C and 1.2 V on the schematic
-.param vb1_noise=268.108u vb2_noise=472.639u
-* the parts of the shut-off diode and bias switch of each node, which the draws are sized from
-.param ktc_vb1_rms=13.6437u ktc_vb2_rms=36.8814u
+.param vb1_noise=158.04u vb2_noise=1212.0u
+* the parts of the hold, the shut-off diode and the bias switch of each node, which the draws are sized from
+.param ktc_vb1_rms=7.3451u ktc_vb2_rms=14.324u
 .csparam t_c1_release=\{t_c1_release\} t_c2=\{t_c2\} t_c2_fall=\{t_c2_fall\} t_end=\{t_end\}
 .csparam t_ktc_vb1=\{t_ktc_vb1\} t_ktc_vb2=\{t_ktc_vb2\} ktc_width=\{ktc_width\}
 .csparam vb1_noise=\{vb1_noise\} vb2_noise=\{vb2_noise\}

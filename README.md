@@ -14,6 +14,7 @@ make score   # scores the table lookup against single-device ngspice runs at 240
 make sizes   # sizes pixel_amp from design/pixel_amp.spec into build/pixel_amp.sizes, printing the report
 make predict # the prediction check of design/pixel_amp.sizes against ngspice
 make mc SAMPLES=200 CORNER=tt  # mismatch samples of the selfbias and ac benches at one corner, and their summary
+signoff sim signoff/pixel_amp_study.toml prototype --schematic --samples 0 --at attempt=1,2,3,4  # the selfbias study's prototypes on the paper's cell
 make testbenches # netlists the xschem testbenches into build/testbenches, where ngspice runs them
 make test    # everything CI runs: clean build, tables, unit tests, testbenches, prediction check, signoff, then the pending list
 ```
@@ -46,7 +47,7 @@ The kit is found under `PDK_ROOT` (default /opt/pdk) as ihp-sg13g2.
 | sizer/ | Tcl code of kaypixelsizer (sweep, tables, lookup, size, predict), also used by the benches |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
-| runs/ | short reports of timed and study runs |
+| runs/ | short reports of timed and study runs, and in runs/paper_cell the paper's cell that the study's prototypes rewrite |
 | tests/ | tcltest files, their cases, fixtures and fault patches, and misses.txt, the tests that fail and stay in |
 
 design/pixel_amp.sizes is written by `bin/kaypixelsizer size design/pixel_amp.spec`; after a change of the spec, the sizer or the tables it is rewritten and committed, because signoff's rebuilt check compares it with the copy that CI makes.

@@ -25,3 +25,97 @@ MDIO1 takes 31 pA to 59 pA off VB1 while the leakage at VB1 is a few picoamperes
 ## Gate current of a single device
 
 A single sg13_lv_pmos 6.15/0.13 um at VSG 0.4227 V and VSD 0.2264 V (tt, 27 C, the sizer's MIN1 bias) passes 2.217 pA of gate current with the kit's defaults, as the table lookup gives (ig/W 3.603e-13 A/um), and 1.542 pA with `ad=2.091p pd=12.98u as=2.091p ps=12.98u pre_layout=0`, the parameters of the extracted MIN1. A single sg13_lv_nmos 0.825/2.5 um at VGS 0.5041 V and VDS 0.454 V passes 5.46 pA with either pre_layout value, where the table, scaled by width from its 5 um device, gives 4.25 pA. Decks in a scratch folder, `ngspice -b` with one thread.
+
+## Part 2: gmin, 23 Dec
+
+A two-cell deck of the delayed hold (prototype 3 below, written by a scratch generator) at tt with a 0 V meter in series with MIN1's gate and with MRST's drain, one thread:
+
+| gmin | meter at MIN1's gate, into the gate | MIN1 ige (device) | meter at MRST's drain |
+|---|---|---|---|
+| default (1e-12 S) | 1.2198 pA | 0.0760 pA | -0.0292 pA |
+| 1e-15 S | -0.0735 pA | 0.0755 pA | -0.0242 pA |
+
+The same MIN1 (0.15/0.13 um) driven by sources at the same voltages reads -0.076 pA at the meter with the default gmin, in .op and in a transient. The paper's cell on the schematic with gmin 1e-15 in signoff/pixel_amp.toml (`signoff sim signoff/pixel_amp.toml selfbias --schematic --samples 0` and the same for charge) gave the tt and ss_hot figures of the default to five digits and moved ff_cold settle_us from 75.256 us to 62.538 us. The prototypes 3 and 4 with the default gmin read 0.0808 / 0.319 / 0.0478 and 0.0685 / 0.0600 / 0.0377 mV/e at the frame end (tt / ss_hot / ff_cold), against the figures with 1e-15 below. CI run ci33 (commit 57b2dea, the paper's cell with gmin 1e-15) passed in 342 s.
+
+## Part 2: prototypes of attempts 2 and 3, 23 Dec
+
+Commit 57b2dea, then the same bench with the paper's cell read from runs/paper_cell (identical output), 6 cores:
+
+```
+signoff sim signoff/pixel_amp_study.toml prototype --schematic --samples 0 --at attempt=1,2,3,4
+```
+
+| prototype | corner | sat_margin_v | settle_us | gain 1 us (mV/e) | gain at end (mV/e) | OUT2 2 us after PHI_C2 / end (V) | hold edges (us) |
+|---|---|---|---|---|---|---|---|
+| 1 | tt | -0.17631 | 94.77 | 1.4504 | 0.24506 | 0.928 / 0.286 | |
+| 1 | ss_hot | -0.025551 | 43.217 | 1.7796 | 0.001165 | 0.871 / 0.804 | |
+| 1 | ff_cold | -0.1442 | 84.338 | 1.2493 | 0.18343 | 0.873 / 0.199 | |
+| 2 | tt | -0.16349 | 98.29 | 1.5352 | 0.043671 | 0.924 / 0.393 | |
+| 2 | ss_hot | -0.20035 | 38.974 | 0.9179 | 0.0013269 | 0.872 / 0.807 | |
+| 2 | ff_cold | -0.0096901 | 97.963 | 4.8905 | -0.050319 | 0.866 / 0.793 | |
+| 3 | tt | 0.0099268 | 85.941 | 1.6943 | 2.311 | 0.978 / 0.989 | 2.60, 2.78 |
+| 3 | ss_hot | -0.091097 | 90.931 | 1.2103 | 0.39277 | 0.904 / 0.984 | 2.20, 2.31 |
+| 3 | ff_cold | 0.0017619 | 95.755 | 1.8279 | 2.2889 | 0.988 / 1.091 | 2.65, 2.83 |
+| 4 | tt | 0.0093133 | 92.224 | 2.1029 | 3.3344 | 0.799 / 0.842 | 2.66, 8.07 |
+| 4 | ss_hot | -0.01843 | 92.749 | 1.7609 | 2.313 | 0.705 / 0.676 | 2.23, 8.11 |
+| 4 | ff_cold | 0.00095312 | 97.42 | 2.2826 | 3.2975 | 0.800 / 0.955 | 2.72, 6.00 |
+
+The scratch generator with its own analysis gave for prototype 3 2.314 / 0.393 / 2.297 mV/e and 9.9 / -91.1 / 1.8 mV, and for prototype 4 3.288 / 2.300 / 3.297 mV/e and 9.4 / -18.4 / 1.0 mV.
+
+## Part 2: gate currents by .op against the tables, 23 Dec
+
+At the sizer's operating points of the shipped sizes (MIN1 0.51/0.13 um, MLD1 0.835/2.5 um), single-device decks with a 0 V meter at the gate, one thread:
+
+| corner | MIN1 tables / .op (pA) | ratio | MLD1 tables / .op (pA) | ratio |
+|---|---|---|---|---|
+| tt | 0.4877 / 0.3876 | 0.795 | 4.311 / 5.518 | 1.280 |
+| ss_hot | 0.2359 / 0.1916 | 0.812 | 3.179 / 3.988 | 1.255 |
+| ff_cold | 0.9256 / 0.7385 | 0.798 | 6.535 / 8.344 | 1.277 |
+
+With `pre_layout=0`, as Magic's extraction writes every device, at the operating points of the final sizes (MLD1 0.67/2.0 um):
+
+| corner | MIN1 tables / .op (pA) | ratio | MLD1 tables / .op (pA) | ratio |
+|---|---|---|---|---|
+| tt | 0.4877 / 0.2879 | 0.590 | 2.935 / 4.075 | 1.388 |
+| ss_hot | 0.2359 / 0.1430 | 0.606 | 2.144 / 2.914 | 1.359 |
+| ff_cold | 0.9255 / 0.5353 | 0.578 | 4.447 / 6.164 | 1.386 |
+
+MIN1 at 0.51/0.13 um with the extracted instance line (ad, pd, as, ps, pre_layout=0) reads 0.2879 pA, with the same line and pre_layout=1 0.3876 pA. The sizer's drift rule first used pre_layout=1 and chose MLD1 0.835/2.5 um; the full signoff run of that tree gave out1_drift_mv 22.1 / 19.1 / 30.5 on the extracted cell. With pre_layout=0 it chose 0.67/2.0 um, and `signoff sim signoff/pixel_amp.toml selfbias --samples 0` on the extracted cell gave 10.1 / 11.5 / 11.7 mV.
+
+## Part 2: the hold cell at its first sizing on the schematic, 23 Dec
+
+The sizing with MLD1 0.835/2.5 um (drift rule on pre_layout=1 gate currents), working tree before the commit that ships the hold, `make sizes netlist testbenches`, then
+
+```
+signoff sim signoff/pixel_amp.toml BENCH --schematic --samples 0     (selfbias, charge, ac, supply, noise, hold)
+signoff sim signoff/pixel_amp.toml selfbias --schematic --samples 40
+signoff sim signoff/pixel_amp.toml spread --schematic
+```
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| sat_margin_v | 0.05452 (MIN1) | 0.067531 (MCAS1) | 0.038752 (MIN1) |
+| settle_us | 77.936 | 93.517 | 94.993 |
+| gain_mv_per_e | 1.8521 | 1.6689 | 1.8964 |
+| gain_50e_end / gain_100e_end (mV/e) | 2.8318 / 3.2787 | 2.8677 / 2.4334 | 2.5608 / 2.9539 |
+| gain_db / gain_held_db | 55.638 / 56.534 | 56.397 / 57.205 | 55.038 / 56.075 |
+| idd_ua at 1.32 V | 8.1485 | 8.8485 | 7.4812 |
+| out1_drift_mv | 8.5033 | 8.3388 | 8.7155 |
+| input_noise_e | 81.319 | 95.752 | 70.608 |
+| ktc_vb1_rms_uv / ktc_vb2_rms_uv | 6.146 / 15.669 | | |
+
+Mismatch: sat_margin_v 0.037857 to 0.091077 at tt, 0.012626 to 0.10787 at ss_hot, 0.014395 to 0.072204 at ff_cold, 53 of 120 under 0.05 V. Spread at tt: 56.448 % (53.11 dB to 57.921 dB), held 59.2 %, ktc ratios 1.0135 and 0.90978. Hold bench at tt: hold1_tau_us 22577, hold2_tau_us 1701.3.
+
+## Part 2: the shipped sizing on the schematic, 23 Dec
+
+MLD1 0.67/2.0 um, the same commands. tt / ss_hot / ff_cold: sat_margin_v 0.023217 (MLD2) / 0.067237 (MCAS1) / -0.028377 (MLD2); out1_drift_mv 11.989 / 8.2304 / 24.283; final_out2_v 1.0276 / 0.7744 / 1.2234; gain_mv_per_e 1.8114 / 1.6411 / 0.91147; gain_db 50.861 / 55.234 / 43.795. With mismatch 86 of 120 under 0.05 V (least -0.056 V, ff_cold sample 23). Spread 83.5 %. Hold bench at tt: hold1_tau_us 4770.2, hold2_tau_us 125.11. The schematic carries pre_layout=1, whose MIN1 gate current is 1.35 times the extracted form's.
+
+## Part 2: saturation row attempts, 23 Dec
+
+Each on the schematic with `signoff sim signoff/pixel_amp.toml selfbias --schematic --samples 40`, the cell sized by the sizer with the hold:
+
+| attempt | change | nominal sat_margin_v tt / ss_hot / ff_cold | samples under 0.05 V of 120 | least |
+|---|---|---|---|---|
+| a | MIN1 9 S/A, MLD1 held to 2.5 um by the lengths allowed, MDIO1 0.15/1 um, split at 1.08 V | 0.0545 / 0.0530 / 0.0387 | 63 | 0.0120 (ff_cold, sample 19) |
+| b | MDIO1 0.15/3 um, split also at the locked corners' supplies, MLD1 by the frozen drift with .op gate currents at pre_layout=1 (0.835/2.5 um); shipped with the rule on pre_layout=0 (0.67/2.0 um), 72 of 120 extracted in CI run ci34 | 0.0545 / 0.0675 / 0.0388 | 53 | 0.0126 (ss_hot, sample 20) |
+| c | as b with MDIO1 0.15/8 um and MCAS1 at 22 S/A | 0.0285 / 0.0851 / -0.0241 | 74 | -0.0538 (ff_cold, sample 23) |
