@@ -446,7 +446,7 @@ tests/testbench.test runs each netlisted testbench and its command bench at tt o
      - 1 % or 1
      - 0.42 % (tb_ac)
 
-On the paper's cell the frame-end charge gains were a few microvolts of OUT2 per electron, so their floor of 0.0001 mV/e decided them. On the cell with the delayed hold the two decks freeze slightly different bias points: OUT1 rests at 0.4263 V in tb_selfbias and 0.4297 V in the selfbias bench at tt, so sat_mld1_v falls outside (0.1651 V against 0.1685 V). selfbias-agrees stays in as a listed miss in tests/misses.txt, and the cause of the difference was not traced. During the sizing, out1_drift_mv and step_gain fell outside in the same way at other sizes.
+On the paper's cell the frame-end charge gains were a few microvolts of OUT2 per electron, so their floor of 0.0001 mV/e decided them. On the cell with the delayed hold the two decks freeze slightly different bias points when the timers open the holds: OUT1 rests at 0.4263 V in tb_selfbias and 0.4297 V in the selfbias bench at tt, so sat_mld1_v falls outside (0.1651 V against 0.1684 V), and with OUT2 at MLD2's saturation edge at the frame end on the schematic, step_gain, stage2_gain_db and f3db_khz of tb_ac and tb_spread fall outside too. selfbias-agrees, ac-agrees and spread-agrees stay in as listed misses in tests/misses.txt, and the cause of the difference was not traced.
 
 The testbenches as deck benches
 -------------------------------
@@ -858,7 +858,7 @@ The two remaining attempts were first run as prototypes on the schematic of the 
      - 2.10 / 1.76 / 2.28
      - 3.33 / 2.31 / 3.30
 
-The lean gates alone keep the loop law: the charge is still removed within the frame, and with less gate current into IN the loops settle where the stage has less room (prototype 1), while the cascoded load leaves OUT1 too low for its two devices (prototype 2). The delayed hold keeps the charge. In prototype 3 the PMOS hold, off with its gate at VDD, adds current into VB1 at ss, 125 °C (5.8 pA by a series meter in a separate deck with a 0.15/0.5 um PMOS hold, against 4.7 pA out through MLD1's gate), so OUT1 falls about 30 mV over the frame and OUT2 runs into MLD2's triode region. An NMOS hold draws from VB1 instead and prototype 4 meets the charge row at all three corners. Its holds opened 2.23 us to 2.72 us after PHI_C1_N and 6.0 us to 8.1 us after PHI_C2 falls (prototype bench, mhd1_open_us and mhd2_open_us, at half the supply). The same edges by hand, C_T (VDD / 2) / I with 27.1 fF and 6 nA for stage 1 and 2 nA for stage 2, are 2.71 us and 8.13 us at tt, against 2.66 us and 8.07 us from the bench. Prototypes 3 and 4 read again with a separate deck and its own analysis gave the same figures within 1.5 % (charge gain) and 0.1 mV (margin).
+The lean gates alone keep the loop law: the charge is still removed within the frame (0.0012 mV/e to 0.25 mV/e at its end), and OUT2 moves by up to 0.7 V over the frame, so the saturation row fails at every corner in both prototypes. The delayed hold keeps the charge. In prototype 3 the PMOS hold, off with its gate at VDD, adds current into VB1 at ss, 125 °C (5.8 pA by a series meter in a separate deck with a 0.15/0.5 um PMOS hold, against 4.7 pA out through MLD1's gate), so OUT1 falls about 30 mV over the frame and OUT2 runs into MLD2's triode region. An NMOS hold draws from VB1 instead and prototype 4 meets the charge row at all three corners. Its holds opened 2.23 us to 2.72 us after PHI_C1_N and 6.0 us to 8.1 us after PHI_C2 falls (prototype bench, mhd1_open_us and mhd2_open_us, at half the supply). The same edges by hand, C_T (VDD / 2) / I with 27.1 fF and 6 nA for stage 1 and 2 nA for stage 2, are 2.71 us and 8.13 us at tt, against 2.66 us and 8.07 us from the bench. Prototypes 3 and 4 read again with a separate deck and its own analysis gave the same figures within 1.5 % (charge gain) and 0.1 mV (margin).
 
 The shipped configuration
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -228,24 +228,14 @@ proc size::drift_lines {design spec} {
 # voltage at its leftover current, so a wider diode puts OUT2 lower and gives MLD2 room.
 # MDIO2 is widened in steps of the smallest width until MLD2 keeps the saturation row at
 # every corner at the low supply, as long as VB2's overshoot stays under its limit.
-proc size::widen_diode2 {chosen spec out2} {
+proc size::widen_diode2 {chosen spec level} {
     lassign $chosen design l worst where
     set w_min [expr {[dict get $spec w_min] * 1e6}]
     set limit [dict get $spec vb2_overshoot]
-    set vdd [dict get $spec vdd_high]
-    set level [expr {$out2 + $vdd - [dict get $spec vdd]}]
     set best [list [size::load2_margin $design $spec] $chosen]
     for {set steps 2} {$steps <= 6} {incr steps} {
         set trial [size::set_device $design MDIO2 [expr {$w_min * $steps}] $l]
-        set overshoot 0.0
-        set at ""
-        foreach corner $size::corners {
-            set value [size::overshoot $trial $spec $corner $vdd $level]
-            if {$value > $overshoot} {
-                set overshoot $value
-                set at $corner
-            }
-        }
+        lassign [size::worst_overshoot $trial $spec $level] overshoot at
         if {$overshoot > $limit} {
             break
         }

@@ -558,6 +558,20 @@ proc size::overshoot {design spec corner vdd out2} {
     return [expr {$step * [dict get $load gm/ID]}]
 }
 
+# the greatest overshoot over the corners at the high supply, with OUT2 at its level there
+proc size::worst_overshoot {design spec level} {
+    set worst 0.0
+    set where ""
+    foreach corner $size::corners {
+        set value [size::overshoot $design $spec $corner [dict get $spec vdd_high] $level]
+        if {$value > $worst} {
+            set worst $value
+            set where $corner
+        }
+    }
+    return [list $worst $where]
+}
+
 proc size::stage2_diode {design spec out2} {
     set w_min [expr {[dict get $spec w_min] * 1e6}]
     set limit [dict get $spec vb2_overshoot]
@@ -566,15 +580,7 @@ proc size::stage2_diode {design spec out2} {
     set chosen ""
     foreach l [size::lengths $spec MDIO2] {
         set design [size::set_device $design MDIO2 $w_min $l]
-        set worst 0.0
-        set where ""
-        foreach corner $size::corners {
-            set value [size::overshoot $design $spec $corner $vdd $out2]
-            if {$value > $worst} {
-                set worst $value
-                set where $corner
-            }
-        }
+        lassign [size::worst_overshoot $design $spec $out2] worst where
         set chosen [list $design $l $worst $where]
         if {$worst <= $limit} {
             break
