@@ -141,34 +141,34 @@ design/pixel_amp.sizes is written by ``bin/kaypixelsizer size design/pixel_amp.s
      - the length at which the frozen drifts of IN and VB1 cancel best at OUT1, with stage 1 above 30 dB
    * - MIN2
      - 0.41/0.5
-     - 3.74
+     - 3.75
      - 10.3
      - 38.5
      - 2.10
      - 0.185
      - the length with the least gate current into IN2, from 0.5 um up
    * - MCAS2
-     - 1.815/0.5
-     - 3.74
+     - 1.81/0.5
+     - 3.75
      - 17.4
      - 65.0
-     - 2.53
+     - 2.49
      - 0.128
      - as MCAS1, from 0.5 um up
    * - MLD2
-     - 1.835/0.2
-     - 3.74
+     - 2.26/0.25
+     - 3.75
      - 14.3
-     - 53.6
-     - 2.70
-     - 0.153
+     - 53.7
+     - 2.41
+     - 0.151
      - the shortest length adding what 52 dB in all needs
 
 MIN1 runs at 9 S/A, where it is 0.51 um wide and its gate passes 0.29 pA into IN at tt (by an .op of the extracted form) against 2.3 pA at 20 S/A by the tables. The stage 1 current stays at 6 uA, because eq. 5 cannot close on the stretch row (3.23 e at 6 uA), and a larger current only adds gate current. Stage 1 is then planned at 30 dB or more. MLD1 runs at 6 S/A, below the plan's 8 to 12 S/A, and its length is the one at which its gate current out of VB1 best cancels MIN1's at OUT1 over the frame: 2.0 um, leaving +4.5 / +5.7 / +3.0 mV at tt / ss, 125 °C / ff, -40 °C by the sizer.
 
-The gm/ID of stage 2 (MIN2 10 S/A, MCAS2 17 S/A, MLD2 14 S/A) and the 0.5 um floor on the lengths of MIN2 and MCAS2 were chosen from the sizer's predicted margins and from extracted runs of the candidates (runs/pixel_amp_sizing.md). At 0.13 um the same gm/ID left 56 to 70 of the 120 mismatch samples under the saturation row, against 40 at 0.5 um. Stage 2 adds what 52 dB in all needs, 23 dB, so that what is left of OUT1's frozen drift reaches OUT2 at about 11. The sizer still predicts MLD2 under the row at ff, 125 °C and 1.08 V, a crossing outside the locked corners, so the row stays open on signoff/pending.
+The gm/ID of stage 2 (MIN2 10 S/A, MCAS2 17 S/A, MLD2 14 S/A) and the 0.5 um floor on the lengths of MIN2 and MCAS2 were chosen from the sizer's predicted margins and from extracted runs of the candidates (runs/pixel_amp_sizing.md). At 0.13 um the same gm/ID left 56 to 70 of the 120 mismatch samples under the saturation row, against 40 at 0.5 um. Stage 2 adds what 52 dB in all needs, 23.8 dB, so that what is left of OUT1's frozen drift reaches OUT2 at about 11. The sizer still predicts MLD2 under the row at ff, 125 °C and 1.08 V, a crossing outside the locked corners, so the row stays open on signoff/pending.
 
-The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MSW2 is 0.15/4 um, long so that its off current stays small at the hot corners. MDIO1 is 0.15/3 um, from the spec, so that OUT1 rests lower and MIN1 and MCAS1 keep room at 1.08 V. MDIO2 is 0.3/1.5 um: 1.5 um is the shortest length at which VB2 overshoots by no more than 80 % of the stage 2 current while OUT2 slews into 2 pF, and it is then widened while that holds, because with the hold OUT2 rests where the diode stood when MHD2 opened, and a wider diode puts it lower and gives MLD2 room (67 % at ss, -40 °C and 1.32 V). On the overshoot measure the earlier sizes' 0.15/2 um diode, which dropped OUT2 to 0.50 V in its schematic run, scores 1.25 at tt, and its 0.15/4 um diode, which held, scores 0.63.
+The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MSW2 is 0.15/4 um, long so that its off current stays small at the hot corners. MDIO1 is 0.15/3 um, from the spec, so that OUT1 rests lower and MIN1 and MCAS1 keep room at 1.08 V. MDIO2 is 0.15/1.0 um, the shortest length at which VB2 overshoots by no more than 80 % of the stage 2 current while OUT2 slews into 2 pF (71 % at ss, -40 °C and 1.32 V). With the hold the sizer then widens it while that holds, because OUT2 rests where the diode stood when MHD2 opened and a wider diode puts it lower and gives MLD2 room, but 0.3 um already overshoots by more than 80 %, so it stays at the smallest width. On the overshoot measure the earlier sizes' 0.15/2 um diode, which dropped OUT2 to 0.50 V in its schematic run, scores 1.25 at tt, and its 0.15/4 um diode, which held, scores 0.63.
 
 The holds are 0.15/0.13 um, the least charge at opening. The timer sinks are 0.2/12 um, narrow so that VTIM sits at 0.16 V to 0.18 V at the locked corners, several kT/q above VSS, with 2.4 um² of gate for matching. The first inverter of each timer (0.405/0.5 um PMOS, 0.15/2 um NMOS) is sized for a threshold of half the supply at tt and starved against its crowbar current on the slow ramp. CT1 and CT2 are 4.2 um by 4.2 um of cap_cmim, 27.1 fF.
 
@@ -177,7 +177,7 @@ Each CSTR is 11 um by 21.06 um of cap_cmim, 350.1 fF. CC is 4.2 um by 4.2 um, 27
 Charge gain by eq. 3
 --------------------
 
-With C_in plus the MIN1 gate at about 37 fF, C_p at 0.15 fF and a stage 1 gain of 39, eq. 3 of "Design and operation of self-biased high-gain amplifier arrays for photon-counting sensors" gives C_eq = 1.10 fF, or 0.145 mV/e at OUT1 (the sizer's figure at tt). The extracted layout has had no capacitor from IN to OUT2 or N2 (c_in_out2_af and c_in_n2_af in the charge bench), so the in-phase term -C_f(A - 1) is zero; at its budgets (0.02 fF to OUT2 and 0.3 fF to N2) the sizer holds its sum under the input capacitance at every locked corner. CC passes 0.85 of OUT1 to IN2 and stage 2 adds 13.9, so the charge gain is about 0.145 × 0.85 × 13.9, or 1.71 mV/e, and 100 electrons move OUT2 by about 171 mV. The two-stage bandwidth is about 170 kHz at tt (f3db_khz), so one microsecond after injection OUT2 has not yet reached its step, and the frame-end reading is the larger one.
+With C_in plus the MIN1 gate at about 37 fF, C_p at 0.15 fF and a stage 1 gain of 39, eq. 3 of "Design and operation of self-biased high-gain amplifier arrays for photon-counting sensors" gives C_eq = 1.10 fF, or 0.145 mV/e at OUT1 (the sizer's figure at tt). The extracted layout has had no capacitor from IN to OUT2 or N2 (c_in_out2_af and c_in_n2_af in the charge bench), so the in-phase term -C_f(A - 1) is zero; at its budgets (0.02 fF to OUT2 and 0.3 fF to N2) the sizer holds its sum under the input capacitance at every locked corner. CC passes 0.85 of OUT1 to IN2 and stage 2 adds 15.5, so the charge gain is about 0.145 × 0.85 × 15.5, or 1.92 mV/e, and 100 electrons move OUT2 by about 192 mV. The two-stage bandwidth is about 170 kHz at tt (f3db_khz), so one microsecond after injection OUT2 has not yet reached its step, and the frame-end reading is the larger one.
 
 Leakage into IN
 ---------------
@@ -456,7 +456,7 @@ None of the testbenches can serve signoff as a deck bench as it stands. SETUP se
 Extracted results
 -----------------
 
-The figures below are from CI run ci34 (runs/ci-time.md), of the cell with the delayed hold, on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the paper's cell (CI run ci27) are in the history of this file and under Selfbias study.
+The figures below are from CI run ci35 (runs/ci-time.md), of the cell with the delayed hold, on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the paper's cell (CI run ci27) are in the history of this file and under Selfbias study.
 
 .. list-table::
    :header-rows: 1
@@ -468,38 +468,38 @@ The figures below are from CI run ci34 (runs/ci-time.md), of the cell with the d
      - Row
    * - sat_margin_v
      - 0.054 MIN1
-     - 0.049 MCAS1
+     - -0.010 MLD2
      - 0.039 MIN1
      - at least 0.05
    * - gain_db
-     - 56.2
      - 56.0
-     - 56.2
+     - 55.3
+     - 57.4
      - at least 50
    * - gain_held_db
-     - 57.4
-     - 57.1
-     - 57.6
+     - 57.3
+     - 56.5
+     - 59.1
      - at least 50, the project's own row
    * - idd_ua at 1.32 V
-     - 8.35
-     - 9.02
+     - 8.36
+     - 9.05
      - 7.87
      - at most 20
    * - settle_us
-     - 77.3
-     - 92.1
-     - 93.7
+     - 75.0
+     - 91.4
+     - 94.4
      - at most 2
    * - gain_mv_per_e, the least reading
-     - 1.77
-     - 1.51
-     - 1.87
+     - 1.78
+     - 1.44
+     - 2.00
      - at least 1
    * - charge gain at the frame end, 50 e / 100 e (mV/e)
-     - 2.89 / 3.30
-     - 2.72 / 2.41
-     - 2.78 / 3.21
+     - 3.00 / 3.81
+     - 2.77 / 3.33
+     - 3.29 / 3.99
      -
    * - out1_drift_mv
      - 10.0
@@ -507,19 +507,19 @@ The figures below are from CI run ci34 (runs/ci-time.md), of the cell with the d
      - 11.7
      -
    * - final_out2_v
-     - 0.818
-     - 0.675
-     - 0.904
+     - 0.912
+     - 0.788
+     - 0.929
      -
    * - input_noise_e
-     - 81.1
-     - 97.0
-     - 69.4
+     - 81.4
+     - 97.8
+     - 68.7
      - at most 3, stretch
 
-The charge, gain and supply rows are met at every corner, and the charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. The least is the 1 us reading, because the two-stage bandwidth (140 kHz to 150 kHz) leaves OUT2 short of its step then. At the frame end the charge is still held, and at ss, 125 °C the second 50 electrons give less (2.41 mV/e) as OUT2 nears MCAS2's edge.
+The charge, gain and supply rows are met at every corner, and the charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. The least is the 1 us reading, because the two-stage bandwidth (126 kHz to 145 kHz) leaves OUT2 short of its step then, and at the frame end the charge is still held.
 
-Over 40 mismatch samples at each corner 72 of the 120 samples are under 50 mV of saturation margin (12 at tt, 25 at ss, 125 °C and 35 at ff, -40 °C), the least -0.150 V at ss, 125 °C (sample 30, MCAS1). The gain spreads 55.6 % over the 40 tt samples (53.1 dB to 58.1 dB). settle_us stays near the frame length, because OUT2 follows what is left of the frozen drift for the whole frame. The cell is 29.07 um by 28.26 um, and the output_near_input fault, an OUT2 wire beside IN with 615 aF of extracted coupling, takes the charge gain to 0.002 mV/e at tt (layout run of 23 Dec) and is caught on the charge row.
+Over 40 mismatch samples at each corner 87 of the 120 samples are under 50 mV of saturation margin (15 at tt, all 40 at ss, 125 °C and 32 at ff, -40 °C), the least -0.131 V at ss, 125 °C (sample 13, MCAS1). At ss, 125 °C OUT2 rests near MLD2's edge, where MDIO2 stood when its hold opened. The gain spreads 66.8 % over the 40 tt samples (52.3 dB to 58.4 dB). settle_us stays near the frame length, because OUT2 follows what is left of the frozen drift for the whole frame. The cell is 29.07 um by 28.26 um. The load_min_length fault is caught on the gain row, and the output_near_input fault, an OUT2 wire beside IN with 615 aF of extracted coupling, on the charge row (0.002 mV/e at tt in a run of the layout of 23 Dec).
 
 Selfbias study
 --------------
@@ -863,15 +863,15 @@ The lean gates alone keep the loop law: the charge is still removed within the f
 The shipped configuration
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Prototype 4 missed the saturation row at every corner, MIN1 at tt and ff, -40 °C and MCAS2 at ss, 125 °C. The cell was then sized whole by the sizer with the hold (doc/kaypixelsizer.rst): MIN1 at 9 S/A, stage 1 planned at 30 dB and stage 2 at what 52 dB in all needs, MLD1 by the frozen drift (0.67/2.0 um), both holds at 0.15/0.13 um and both timers alike (0.2/12 um sinks, design review 42 and 43), MDIO1 0.15/3 um and MDIO2 0.3/1.5 um. Its extracted figures are under Extracted results. The sizer balances the frozen drift with the gate currents of the extracted device form (pre_layout=0). On the schematic the kit's default pre_layout=1 gives MIN1 1.35 times that gate current, OUT1 then drifts 12 mV at tt and 24 mV at ff, -40 °C, and at ff, -40 °C OUT2 reaches MLD2's edge (sat_margin_v -0.028 V) and the frame-end charge gain falls to 0.91 mV/e (``signoff sim signoff/pixel_amp.toml BENCH --schematic``, runs/selfbias_study.md). An earlier sizing of the same configuration, with MLD1 chosen on pre_layout=1 (0.835/2.5 um), met the charge row on the schematic (1.85 / 1.67 / 1.90 mV/e) and drifted 19 mV to 31 mV at OUT1 on the extracted cell. The cell thus meets the charge row only while the two gate currents stay within about a third of the model. A held 100 e step decays with 22.6 ms at OUT1 and 1.7 ms at OUT2 at tt (hold bench on the schematic of the earlier sizing).
+Prototype 4 missed the saturation row at every corner, MIN1 at tt and ff, -40 °C and MCAS2 at ss, 125 °C. The cell was then sized whole by the sizer with the hold (doc/kaypixelsizer.rst): MIN1 at 9 S/A, stage 1 planned at 30 dB and stage 2 at what 52 dB in all needs, MLD1 by the frozen drift (0.67/2.0 um), both holds at 0.15/0.13 um and both timers alike (0.2/12 um sinks, design review 42 and 43), MDIO1 0.15/3 um and MDIO2 0.15/1.0 um. Its extracted figures are under Extracted results. The sizer balances the frozen drift with the gate currents of the extracted device form (pre_layout=0). On the schematic the kit's default pre_layout=1 gives MIN1 1.35 times that gate current, OUT1 then drifts 12 mV at tt and 24 mV at ff, -40 °C, OUT2 runs past MLD2's saturation edge at all three corners (sat_margin_v -0.019 / -0.012 / -0.039 V), the gain reads 46.8 / 52.5 / 41.2 dB and the charge gain at ff, -40 °C falls to 0.69 mV/e (``signoff sim signoff/pixel_amp.toml BENCH --schematic``, runs/selfbias_study.md). An earlier sizing of the same configuration, with MLD1 chosen on pre_layout=1 (0.835/2.5 um), met the charge row on the schematic (1.85 / 1.67 / 1.90 mV/e) and drifted 19 mV to 31 mV at OUT1 on the extracted cell. The cell thus meets the charge row only while the two gate currents stay within about a third of the model. On the extracted cell a held step decays with 3.8 / 1.7 / 2.9 ms at OUT1 (100 e on IN) and 1.4 ms / no decay / 0.50 ms at OUT2 (400 e off IN2) at tt / ss, 125 °C / ff, -40 °C, against 13 us and 87 us at tt on the paper's cell (hold bench, ``signoff sim signoff/pixel_amp.toml hold --samples 0``, 23 Dec).
 
 The saturation row
 ~~~~~~~~~~~~~~~~~~
 
-The lean MIN1 runs in strong inversion (vdsat 0.20 V at tt against 0.13 V at 20 S/A), so the stage 1 stack keeps about 120 mV of spare room at 1.08 V and 125 °C to share between MIN1 and MCAS1, and the mismatch sigma of the least margin is 12 mV to 21 mV at each corner. Three sizings of the hold cell were run with 40 samples at each corner on the schematic (runs/selfbias_study.md): (a) MDIO1 0.15/1 um with the split at 1.08 V, 63 of 120 samples under 50 mV; (b) MDIO1 0.15/3 um, which rests OUT1 lower, with the split also held at the locked corners' supplies, 53; (c) as (b) with MDIO1 0.15/8 um and MCAS1 at 22 S/A, 74, because the drift rule then picks a shorter MLD1 and stage 2 loses its room. The shipped sizing is (b) with MLD1 chosen on the extracted gate currents, and on the extracted cell 72 of 120 samples are under the row (CI run ci34). Holding 50 mV in every sample needs about 4 sigma over the nominal, about 110 mV for MIN1 at ff, -40 °C, which a lean MIN1 cannot give: at 20 S/A it would carry about five times the gate current into IN, and the frozen drift would then exceed the OUT2 range. The row stays open, with the diode_drain_open fault that needs it.
+The lean MIN1 runs in strong inversion (vdsat 0.20 V at tt against 0.13 V at 20 S/A), so the stage 1 stack keeps about 120 mV of spare room at 1.08 V and 125 °C to share between MIN1 and MCAS1, and the mismatch sigma of the least margin is 12 mV to 21 mV at each corner. Three sizings of the hold cell were run with 40 samples at each corner on the schematic (runs/selfbias_study.md): (a) MDIO1 0.15/1 um with the split at 1.08 V, 63 of 120 samples under 50 mV; (b) MDIO1 0.15/3 um, which rests OUT1 lower, with the split also held at the locked corners' supplies, 53; (c) as (b) with MDIO1 0.15/8 um and MCAS1 at 22 S/A, 74, because the drift rule then picks a shorter MLD1 and stage 2 loses its room. The shipped sizing is (b) with MLD1 chosen on the extracted gate currents and MDIO2 at 0.15/1.0 um, and on the extracted cell 87 of 120 samples are under the row (CI run ci35). Holding 50 mV in every sample needs about 4 sigma over the nominal, about 110 mV for MIN1 at ff, -40 °C, which a lean MIN1 cannot give: at 20 S/A it would carry about five times the gate current into IN, and the frozen drift would then exceed the OUT2 range. The row stays open, with the diode_drain_open fault that needs it.
 
 Rows out of reach
 ~~~~~~~~~~~~~~~~~
 
-settle is out of reach together with charge_gain. Settling within 5 mV by 2 us needs the bias loops closed and fast (attempt 1: 1.71 us at tt at a 10 nA balance), and any loop that fast removes a held charge within its time constant (0.004 mV/e at the frame end). Once the loops are opened to hold the charge (attempt 3), OUT2 follows the frozen drift for the whole frame, and holding it within 5 mV over 98 us allows about 3 fA into IN and 45 fA at VB1 against 0.14 pA to 0.54 pA and 3 pA to 8 pA in the kit's lv gates. The leakage-lean gates (attempt 2) narrow the current into IN by a factor of about 5 by the tables, not the 50 to 200 needed. The trade-off curve of part 1 and the three attempts show no configuration that meets both, and the shipped configuration, which meets charge_gain, reads 77.3 / 92.1 / 93.7 us (CI run ci34).
+settle is out of reach together with charge_gain. Settling within 5 mV by 2 us needs the bias loops closed and fast (attempt 1: 1.71 us at tt at a 10 nA balance), and any loop that fast removes a held charge within its time constant (0.004 mV/e at the frame end). Once the loops are opened to hold the charge (attempt 3), OUT2 follows the frozen drift for the whole frame, and holding it within 5 mV over 98 us allows about 3 fA into IN and 45 fA at VB1 against 0.14 pA to 0.54 pA and 3 pA to 8 pA in the kit's lv gates. The leakage-lean gates (attempt 2) narrow the current into IN by a factor of about 5 by the tables, not the 50 to 200 needed. The trade-off curve of part 1 and the three attempts show no configuration that meets both, and the shipped configuration, which meets charge_gain, reads 75.0 / 91.4 / 94.4 us (CI run ci35).
 

@@ -108,7 +108,11 @@ Mismatch: sat_margin_v 0.037857 to 0.091077 at tt, 0.012626 to 0.10787 at ss_hot
 
 ## Part 2: the shipped sizing on the schematic, 23 Dec
 
-MLD1 0.67/2.0 um, the same commands. tt / ss_hot / ff_cold: sat_margin_v 0.023217 (MLD2) / 0.067237 (MCAS1) / -0.028377 (MLD2); out1_drift_mv 11.989 / 8.2304 / 24.283; final_out2_v 1.0276 / 0.7744 / 1.2234; gain_mv_per_e 1.8114 / 1.6411 / 0.91147; gain_db 50.861 / 55.234 / 43.795. With mismatch 86 of 120 under 0.05 V (least -0.056 V, ff_cold sample 23). Spread 83.5 %. Hold bench at tt: hold1_tau_us 4770.2, hold2_tau_us 125.11. The schematic carries pre_layout=1, whose MIN1 gate current is 1.35 times the extracted form's.
+MLD1 0.67/2.0 um and, after the overshoot reader was mended, MDIO2 0.15/1.0 um and MLD2 2.26/0.25 um (commit a5eba11), with `signoff sim signoff/pixel_amp.toml BENCH --schematic --samples 0` for selfbias, charge and ac. tt / ss_hot / ff_cold: sat_margin_v -0.019181 / -0.012091 / -0.039265, each MLD2; out1_drift_mv 11.995 / 8.1201 / 24.283; final_out2_v 1.0717 / 0.86847 / 1.2375; gain_mv_per_e 1.4472 / 1.5522 / 0.68872; gain_db 46.813 / 52.475 / 41.202. The schematic carries pre_layout=1, whose MIN1 gate current is 1.35 times the extracted form's. Before the mend (MDIO2 0.3/1.5 um, MLD2 1.835/0.2 um) the same runs gave sat_margin_v 0.023 / 0.067 / -0.028, gain_mv_per_e 1.81 / 1.64 / 0.91 and, with mismatch, 86 of 120 under 0.05 V; the hold bench at tt gave hold1_tau_us 4770 and hold2_tau_us 125.
+
+## Part 2: hold bench on the extracted shipped cell, 23 Dec
+
+Commit a5eba11, `signoff sim signoff/pixel_amp.toml hold --samples 0`: hold1_tau_us 3800.9 / 1739 / 2930.9 and hold2_tau_us 1428 / none / 501.36 at tt / ss_hot / ff_cold; at ss_hot the fit of the OUT2 difference has no falling slope, so the bench returns Inf, which signoff prints as none.
 
 ## Part 2: saturation row attempts, 23 Dec
 
@@ -117,5 +121,5 @@ Each on the schematic with `signoff sim signoff/pixel_amp.toml selfbias --schema
 | attempt | change | nominal sat_margin_v tt / ss_hot / ff_cold | samples under 0.05 V of 120 | least |
 |---|---|---|---|---|
 | a | MIN1 9 S/A, MLD1 held to 2.5 um by the lengths allowed, MDIO1 0.15/1 um, split at 1.08 V | 0.0545 / 0.0530 / 0.0387 | 63 | 0.0120 (ff_cold, sample 19) |
-| b | MDIO1 0.15/3 um, split also at the locked corners' supplies, MLD1 by the frozen drift with .op gate currents at pre_layout=1 (0.835/2.5 um); shipped with the rule on pre_layout=0 (0.67/2.0 um), 72 of 120 extracted in CI run ci34 | 0.0545 / 0.0675 / 0.0388 | 53 | 0.0126 (ss_hot, sample 20) |
+| b | MDIO1 0.15/3 um, split also at the locked corners' supplies, MLD1 by the frozen drift with .op gate currents at pre_layout=1 (0.835/2.5 um); shipped with the rule on pre_layout=0 (0.67/2.0 um) and MDIO2 0.15/1.0 um, 87 of 120 extracted in CI run ci35 | 0.0545 / 0.0675 / 0.0388 | 53 | 0.0126 (ss_hot, sample 20) |
 | c | as b with MDIO1 0.15/8 um and MCAS1 at 22 S/A | 0.0285 / 0.0851 / -0.0241 | 74 | -0.0538 (ff_cold, sample 23) |
