@@ -171,4 +171,55 @@ test timers-current {the reference gives stage 1's delay at the nominal supply} 
         [dict get $design devices MTS1 w] [dict get $design devices CT1 w]
 } -result {2.800 0.2 4.2}
 
+# stage 2 choices on the project's sized cell
+set project_spec [spec::load [file join $root design pixel_amp.spec]]
+set project [size::from_sizes $project_spec [file join $root design pixel_amp.sizes]]
+set levels [dict create vsd_in1 0.3 out1 0.45 n2 0.3 out2 0.8]
+
+test load-ceiling {under a ceiling the longest load whose gain stays under it is kept} -body {
+    lassign [size::load_and_cascode $project $project_spec 2 3.7e-6 15.0 $levels high] design gain
+    set l [dict get $design devices MLD2 l]
+    set index [lsearch -real [size::lengths $project_spec MLD2] $l]
+    set next [lindex [size::lengths $project_spec MLD2] [expr {$index + 1}]]
+    set spec_next $project_spec
+    dict set spec_next lengths MLD2 [list [expr {$next * 1e-6}]]
+    lassign [size::load_and_cascode $project $spec_next 2 3.7e-6 15.0 $levels] - gain_next
+    list [expr {$gain <= 15.0}] [expr {$gain_next > 15.0}]
+} -result {1 1}
+
+test load-floor {under a floor the shortest load that reaches it is kept} -body {
+    lassign [size::load_and_cascode $project $project_spec 2 3.7e-6 15.0 $levels] design gain
+    expr {$gain >= 15.0}
+} -result 1
+
+test worst-overshoot-greatest {the greatest over the corners, whatever their order} -body {
+    lassign [size::worst_overshoot $project $project_spec 0.8] worst where
+    set values [lmap corner $size::corners {size::overshoot $project $project_spec $corner 1.32 0.8}]
+    set saved $size::corners
+    set size::corners [lreverse $saved]
+    lassign [size::worst_overshoot $project $project_spec 0.8] again
+    set size::corners $saved
+    list [expr {$worst == [tcl::mathfunc::max {*}$values]}] [expr {$again == $worst}] [expr {$where in $size::corners}]
+} -result {1 1 1}
+
+test worst-overshoot-wider {a wider diode charges VB2 faster} -body {
+    set wider [size::set_device $project MDIO2 0.3 1.0]
+    expr {[lindex [size::worst_overshoot $wider $project_spec 0.8] 0] > [lindex [size::worst_overshoot $project $project_spec 0.8] 0]}
+} -result 1
+
+test widen-diode2-limit {the widening keeps the overshoot under the spec's limit, with OUT2 at the sizer's level} -body {
+    set level [expr {[dict get [size::solve $project tt.27 1.2] levels out2] + 0.12}]
+    lassign [size::worst_overshoot $project $project_spec $level] worst where
+    lassign [size::widen_diode2 [list $project 1.0 $worst $where] $project_spec $level] design l overshoot
+    list [expr {$overshoot <= [dict get $project_spec vb2_overshoot]}] [dict get $design devices MDIO2 l]
+} -result {1 1.0}
+
+test widen-diode2-keeps-width {0.3 um already overshoots, so MDIO2 stays at the smallest width} -body {
+    set level [expr {[dict get [size::solve $project tt.27 1.2] levels out2] + 0.12}]
+    lassign [size::worst_overshoot $project $project_spec $level] worst where
+    set wider [size::set_device $project MDIO2 0.3 1.0]
+    lassign [size::widen_diode2 [list $project 1.0 $worst $where] $project_spec $level] design
+    list [expr {[lindex [size::worst_overshoot $wider $project_spec $level] 0] > 0.8}] [dict get $design devices MDIO2 w]
+} -result {1 0.15}
+
 cleanupTests
