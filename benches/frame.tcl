@@ -118,9 +118,14 @@ proc frame::start {} {
 }
 
 # a cell with the timer bias port has the delayed hold
+proc frame::has_hold {cell} {
+    return [expr {"VTIM" in [dict get $cell ports]}]
+}
+
+# the kT/C times follow the cell the bench runs
 proc frame::note_hold {cell} {
     variable hold
-    set hold [expr {"VTIM" in [dict get $cell ports]}]
+    set hold [frame::has_hold $cell]
     return $hold
 }
 
@@ -305,7 +310,7 @@ proc frame::deck_head {title cell {suffixes {""}}} {
     }
     lappend lines ".param i_stage1=[sizes::current stage1] i_stage2=[sizes::current stage2]"
     lappend lines ".include \"[file join $frame::root benches frame.spice]\""
-    if {"VTIM" in [dict get $cell ports] && $frame::timer_from_sizes} {
+    if {[frame::has_hold $cell] && $frame::timer_from_sizes} {
         lappend lines ".param w_tim=[sizes::um MTS1 w] l_tim=[sizes::um MTS1 l] m_tim=[sizes::get MTS1 m]\
             i_timer=[sizes::current timer]"
         lappend lines "XTIMER vdd_bias 0 vtim timer_bias"
@@ -505,7 +510,7 @@ proc frame::ktc_noise {folder cell} {
 proc frame::find_freezers {cell} {
     variable freezers
     variable freezers_hold
-    set tables [expr {"VTIM" in [dict get $cell ports] ? $freezers_hold : $freezers}]
+    set tables [expr {[frame::has_hold $cell] ? $freezers_hold : $freezers}]
     dict map {node table} $tables {frame::find_devices $cell $table}
 }
 
