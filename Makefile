@@ -18,7 +18,7 @@ CORNERS := tt.-40 tt.27 tt.125 ss.-40 ss.27 ss.125 ff.-40 ff.27 ff.125
 TABLES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/tables/$(device).$(corner).tsv))
 SLICE := tests/cases/sg13_lv_nmos.tt.27.slice.tsv
 
-.PHONY: all setup tables slice score sizes predict netlist testbenches layout signoff mc study unit test clean pending
+.PHONY: all setup tables slice score sizes predict leakage netlist testbenches layout signoff mc study unit test clean pending
 
 all: setup .WAIT tables signoff
 
@@ -85,6 +85,10 @@ build/pixel_amp.sizes: $(SPEC) $(SIZER) $(TABLES)
 
 predict: tables build/pixel_amp.spice
 	bin/kaypixelsizer predict $(SIZES)
+
+# the sizer's gate and off currents against single devices as extraction writes them
+leakage: tables
+	bin/kaypixelsizer leakage $(SIZES)
 
 netlist: build/pixel_amp.spice
 
@@ -154,6 +158,7 @@ test: setup .WAIT clean
 	$(MAKE) unit || status=1; \
 	$(MAKE) testbenches || status=1; \
 	$(MAKE) predict || status=1; \
+	$(MAKE) leakage || status=1; \
 	$(MAKE) signoff || status=1; \
 	$(MAKE) pending; \
 	exit $$status

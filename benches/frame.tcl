@@ -69,6 +69,12 @@ namespace eval frame {
     variable ktc_width 20e-9
     variable noise_sweep {dec 20 1 1e9}
 
+    # Noise slower than the time a node has been free since its clock released it has not
+    # built up on it, so its .noise starts at 1 / (2 pi t). The free time t runs from that
+    # edge to the draw, or with the hold to the hold's opening, after which the node floats.
+    variable ktc_release {vb1 c1_release vb2 c2_fall}
+    variable hold_devices {vb1 MHD1 vb2 MHD2}
+
     # mirror devices of the designed balance, W and L in um
     variable balance_size {0.5u 5u}
 
@@ -211,7 +217,7 @@ proc frame::read_cell {path cell} {
             error "frame: $path:$number: a transistor line needs four nets before its model: $line"
         }
         lappend devices [dict create name $first model $model \
-            nets [lmap net [lrange $words 1 4] {frame::base_net $net}]]
+            nets [lmap net [lrange $words 1 4] {frame::base_net $net}] pins [lrange $words 1 4]]
     }
     if {!$found} {
         error "frame: $path has no subcircuit $cell"
@@ -499,11 +505,95 @@ proc frame::ktc_noise_times {} {
 
 # the .noise of VB1 and VB2, each at the frozen bias of the instant its draw is applied,
 # with every held node free above a fraction of a hertz; returns for each node its total,
-# the part of the elements that freeze it, and that part device by device
+# the part of the elements that freeze it and that part device by device, all in the band
+# from the node's lowest frequency, and its free time and that frequency
 proc frame::ktc_noise {folder cell} {
     set deck [frame::ktc_deck $folder $cell]
     set log [frame::ngspice $deck]
-    return [frame::ktc_parts $log [frame::find_freezers $cell] "see [file rootname $deck].out"]
+    set where "see [file rootname $deck].out"
+    set result [frame::ktc_parts $log [frame::find_freezers $cell] $where]
+    foreach node [dict keys $result] {
+        set free [frame::ktc_free $log $node $where]
+        dict set result $node free $free
+        dict set result $node lowest [frame::ktc_lowest $node $free]
+    }
+    return $result
+}
+
+# the clock edge that releases each bias node
+proc frame::ktc_edges {} {
+    variable ktc_release
+    set edges [frame::edges]
+    return [dict map {node edge} $ktc_release {dict get $edges $edge}]
+}
+
+# node -> the gate net of its hold as the netlist names it, and the sense of the gate's
+# edge that opens the hold
+proc frame::hold_gates {cell} {
+    variable freezers_hold
+    variable hold_devices
+    set gates [dict create]
+    dict for {node device} $hold_devices {
+        set table [dict get $freezers_hold $node]
+        set first [lsearch -exact $table $device]
+        set row [lrange $table $first [expr {$first + 4}]]
+        set instance [lindex [dict get [frame::find_devices $cell $row] $device] 0]
+        foreach each [dict get $cell devices] {
+            if {[dict get $each name] eq $instance} {
+                set net [string tolower [lindex [dict get $each pins] 1]]
+            }
+        }
+        dict set gates $node [list $net [expr {[lindex $row 1] eq "nmos" ? "fall" : "rise"}]]
+    }
+    return $gates
+}
+
+# control lines after the transient: each node's free time ktc_free_NODE, to the hold's
+# opening at half the cell supply or without the hold to the draw, its lowest frequency
+# ktc_from_NODE, and the free time echoed for frame::ktc_free
+proc frame::ktc_free_lines {cell} {
+    variable hold
+    set lines {}
+    if {$hold} {
+        set gates [frame::hold_gates $cell]
+        lappend lines "let ktc_half = v(vdd_cell)\[0\] / 2"
+    }
+    set draws [frame::ktc_times]
+    dict for {node edge} [frame::ktc_edges] {
+        set edge [format %.6g $edge]
+        if {$hold} {
+            lassign [dict get $gates $node] net sense
+            lappend lines "meas tran ktc_open_$node when v(xdut.$net)=\$&ktc_half $sense=1 td=$edge"
+            lappend lines "let ktc_free_$node = ktc_open_$node - $edge"
+        } else {
+            lappend lines "let ktc_free_$node = [format %.6g [expr {[dict get $draws $node] - $edge}]]"
+        }
+        lappend lines "let ktc_from_$node = 1 / (2 * pi * ktc_free_$node)"
+        lappend lines "echo \"ktc $node free \$&ktc_free_$node\""
+    }
+    return $lines
+}
+
+# the free time that the kT/C run printed for one node
+proc frame::ktc_free {log node where} {
+    if {![regexp -line "^ktc $node free (\\S+)\\s*\$" $log -> value]} {
+        error "frame: the kT/C noise run printed no free time for $node; $where"
+    }
+    return $value
+}
+
+# the lowest frequency of a node's .noise, 1 / (2 pi t). The free time t ends by the draw,
+# and with the hold after the .noise instant, which is taken while the hold conducts.
+proc frame::ktc_lowest {node free} {
+    variable hold
+    set edge [dict get [frame::ktc_edges] $node]
+    set most [expr {[dict get [frame::ktc_times] $node] - $edge}]
+    set least [expr {$hold ? [dict get [frame::ktc_noise_times] $node] - $edge : 0.0}]
+    if {![regexp $measure::number $free] || $free <= $least || $free > $most * 1.000001} {
+        error "frame: the free time of $node, '$free' s, is not over [format %.6g $least] s\
+            and at most [format %.6g $most] s"
+    }
+    return [expr {1.0 / (2 * acos(-1) * $free)}]
 }
 
 # node -> device -> instances of the elements that freeze each node
@@ -519,6 +609,7 @@ proc frame::ktc_deck {folder cell} {
     variable noise_sweep
     frame::note_hold $cell
     set times [frame::ktc_noise_times]
+    lassign $noise_sweep kind points - stop
     set deck [file join $folder ktc_noise.spice]
     set lines [frame::deck_head "* pixel_amp kT/C noise of the bias nodes" $cell]
     lappend lines {*}[frame::holds]
@@ -527,13 +618,15 @@ proc frame::ktc_deck {folder cell} {
     }
 
     # IN is held, because its reset level is absorbed into VB1 and a free IN would count
-    # the random walk of its gate current from 1 Hz; stage 2 is not yet biased when VB1's
+    # the random walk of its gate current; stage 2 is not yet biased when VB1's
     # draw falls, so it is held for that .noise too
     set modes [dict create \
         vb1 {in direct vb1 dc vb2 direct in2 direct} \
         vb2 {in direct vb1 dc vb2 dc in2 dc}]
     lappend lines ".control"
-    lappend lines "tran 20n [tcl::mathfunc::max {*}[dict values $times]]"
+    set end [tcl::mathfunc::max {*}[dict values $times] {*}[dict values [frame::ktc_times]]]
+    lappend lines "tran 20n $end"
+    lappend lines {*}[frame::ktc_free_lines $cell]
     set plot 0
     foreach node $ktc_nodes {
         lappend lines "setplot tran1"
@@ -542,7 +635,7 @@ proc frame::ktc_deck {folder cell} {
         # the last argument asks for the per-device summary, which ngspice names by the
         # instance path; those names hold dots that its expressions cannot take, so the
         # whole summary is printed between markers
-        lappend lines "noise v($node) iktc_$node $noise_sweep 1"
+        lappend lines "noise v($node) iktc_$node $kind $points \$&ktc_from_$node $stop 1"
         incr plot 2
         lappend lines "setplot noise$plot"
         lappend lines "echo \"ktc $node begin\""
@@ -707,16 +800,19 @@ proc frame::ktc_step {times values at} {
     return [expr {[measure::value_at $times $values $after] - $v_before - $slope * ($after - $before)}]
 }
 
-# a run folder at tt, 27 C and 1.2 V for a bench run outside signoff: its header, a
-# .spiceinit that sets one thread and loads the PSP model, and the variables a bench reads
-proc frame::outside_signoff {folder netlist} {
+# a run folder for a bench run outside signoff: its header, a .spiceinit that sets one
+# thread and loads the PSP model, and the variables a bench reads. The corner is a dict
+# of name, process, temp, vdd and cap as signoff's corner tables give them, tt, 27 C and
+# 1.2 V unless given.
+proc frame::outside_signoff {folder netlist {corner {}}} {
+    set corner [dict merge {name tt process tt temp 27 vdd 1.2 cap typ} $corner]
     set models [file join [sweep::kit_root ihp-sg13g2] libs.tech ngspice models]
-    lappend lines "* tt"
-    lappend lines ".lib [file join $models cornerMOSlv.lib] mos_tt"
-    lappend lines ".lib [file join $models cornerCAP.lib] cap_typ"
+    lappend lines "* [dict get $corner name]"
+    lappend lines ".lib [file join $models cornerMOSlv.lib] mos_[dict get $corner process]"
+    lappend lines ".lib [file join $models cornerCAP.lib] cap_[dict get $corner cap]"
     lappend lines ".option seed=1 reltol=1e-4 gmin=1e-15"
-    lappend lines ".temp 27"
-    lappend lines ".param vdd=1.2"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
     file mkdir $folder
     spice::write_text [file join $folder header.spice] [join $lines \n]\n
     spice::write_text [file join $folder .spiceinit] [sweep::spiceinit ihp-sg13g2]

@@ -51,7 +51,7 @@ proc ktc_check::quadrature {log node} {
         if {$name eq "onoise_total"} {
             set total $value
         } elseif {[regexp {^onoise_total_n\..*\.nsg13_lv_[np]mos$} $name]
-                || [regexp {^onoise_total_r\w+_thermal$} $name]} {
+                || [regexp {^onoise_total_r[\w.]+_thermal$} $name]} {
             if {$value eq ""} {
                 error "ktc_check: the $node summary gives two values for $name"
             }
@@ -66,7 +66,9 @@ proc ktc_check::quadrature {log node} {
 }
 
 # the frozen part of VB1 against sqrt(n kT / (2 C_str (1 + A))), with n from the diode's
-# gm/ID at the freeze and A the gain from VB1 to OUT1, and both totals against their parts
+# gm/ID at the freeze and A the gain from VB1 to OUT1, and both totals against their parts.
+# The loop's single pole f_c = (1 + A) g_m / (2 pi C_str) leaves the share
+# 1 - (2 / pi) atan(f_low / f_c) of that variance in the band from f_low.
 proc ktc_check::run {folder netlist} {
     variable boltzmann
     variable charge
@@ -84,9 +86,14 @@ proc ktc_check::run {folder netlist} {
 
     set thermal [expr {$boltzmann * $temperature / $charge}]
     set slope [expr {$current / ($gm * $thermal)}]
-    set hand [expr {sqrt($slope * $boltzmann * $temperature / (2 * $c_str * (1 + $gain)))}]
+    set pi [expr {acos(-1)}]
+    set lowest [dict get $rms vb1 lowest]
+    set corner [expr {(1 + $gain) * $gm / (2 * $pi * $c_str)}]
+    set share [expr {1 - 2 / $pi * atan($lowest / $corner)}]
+    set hand [expr {sqrt($slope * $boltzmann * $temperature / (2 * $c_str * (1 + $gain)) * $share)}]
     set result [dict create diode_gm $gm diode_current $current slope $slope gain $gain \
-        hand $hand frozen [dict get $rms vb1 frozen] ratio [expr {[dict get $rms vb1 frozen] / $hand}]]
+        lowest $lowest corner $corner share $share hand $hand frozen [dict get $rms vb1 frozen] \
+        ratio [expr {[dict get $rms vb1 frozen] / $hand}]]
     foreach node {vb1 vb2} {
         lassign [ktc_check::quadrature [spice::read_text [file join $folder ktc_noise.out]] $node] total sum count
         dict set result ${node}_total $total
@@ -97,10 +104,37 @@ proc ktc_check::run {folder netlist} {
     return $result
 }
 
+# each node's free time, total and quadrature sum of its parts, and the parts of the
+# elements that freeze it, from the log of a kT/C run that has ended, such as one of signoff
+proc ktc_check::summary {path cell} {
+    set log [spice::read_text $path]
+    frame::note_hold $cell
+    set found [frame::find_freezers $cell]
+    set result [dict create]
+    dict for {node sizes} [frame::ktc_parts $log $found "see $path"] {
+        set free [frame::ktc_free $log $node "see $path"]
+        lassign [ktc_check::quadrature $log $node] total sum count
+        dict set result ${node}_free $free
+        dict set result ${node}_lowest [frame::ktc_lowest $node $free]
+        dict set result ${node}_total $total
+        dict set result ${node}_quadrature $sum
+        dict set result ${node}_parts $count
+        dict set result ${node}_frozen [dict get $sizes frozen]
+        dict set result ${node}_devices [dict get $sizes parts]
+    }
+    return $result
+}
+
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     if {[catch {
-        set netlist [expr {[llength $::argv] ? [lindex $::argv 0] : [file join $frame::root build pixel_amp.spice]}]
-        dict for {name value} [ktc_check::run [file join $frame::root build ktc_check] $netlist] {
+        if {[lindex $::argv 0] eq "--log"} {
+            lassign $::argv - path netlist
+            set result [ktc_check::summary $path [frame::read_cell $netlist pixel_amp]]
+        } else {
+            set netlist [expr {[llength $::argv] ? [lindex $::argv 0] : [file join $frame::root build pixel_amp.spice]}]
+            set result [ktc_check::run [file join $frame::root build ktc_check] $netlist]
+        }
+        dict for {name value} $result {
             puts "$name = $value"
         }
     } message]} {

@@ -89,14 +89,21 @@ proc study::compare {measured predicted factor} {
 }
 
 # the sizer's regime and time constants at the delivered balance currents, by node
-proc study::predict {corner balance1 balance2 after} {
+proc study::predict {corner balance1 balance2 after {sizes ""} {spec ""}} {
     variable sizer_corners
     if {![dict exists $sizer_corners $corner]} {
         error "study: the sizer has no table corner for $corner"
     }
     set table_corner [dict get $sizer_corners $corner]
-    set text [exec tclsh [file join $frame::root bin kaypixelsizer] balance \
-        [file join $frame::root design pixel_amp.sizes] --vb1 $balance1 --vb2 $balance2 --after $after]
+    if {$sizes eq ""} {
+        set sizes [file join $frame::root design pixel_amp.sizes]
+    }
+    set options {}
+    if {$spec ne ""} {
+        set options [list --spec $spec]
+    }
+    set text [exec tclsh [file join $frame::root bin kaypixelsizer] balance $sizes {*}$options \
+        --vb1 $balance1 --vb2 $balance2 --after $after]
     set lines [split [string trim $text] \n]
     set names [split [lindex $lines 0] \t]
     set found [dict create]
@@ -133,7 +140,6 @@ proc study::sim {bench corners balances log} {
 # one row of the study table from the five benches' figures at one corner and balance
 proc study::row {corner balance runs} {
     variable carried
-    variable tau_factor
     set row [dict create corner $corner balance_a $balance]
     set key [list $corner [format %.6g $balance]]
     dict for {bench names} $carried {
@@ -157,10 +163,16 @@ proc study::row {corner balance runs} {
     }
     dict set row idd_ua [dict get $runs selfbias $key idd_1.32]
 
-    # the sizer at the currents the mirrors delivered, at the hold bench's reading
+    return [study::taus $row $corner]
+}
+
+# the sizer's loop time constants at the currents the mirrors delivered, at the hold
+# bench's reading, against the hold bench's
+proc study::taus {row corner {sizes ""} {spec ""}} {
+    variable tau_factor
     set after [expr {$charge::inject_after + $charge::read_after}]
     set predicted [study::predict $corner [expr {[dict get $row balance1_pa] * 1e-12}] \
-        [expr {[dict get $row balance2_pa] * 1e-12}] $after]
+        [expr {[dict get $row balance2_pa] * 1e-12}] $after $sizes $spec]
     foreach stage {1 2} {
         # a step at OUT2 is seen through the column load's pole as well as the loop
         set sizer [dict get $predicted vb$stage]
@@ -204,6 +216,71 @@ proc study::write_table {path rows command} {
     file rename -force $path.tmp $path
 }
 
+# the columns of a study table by row, from its header line on
+proc study::read_table {path} {
+    if {![file readable $path]} {
+        error "study: cannot read $path"
+    }
+    set names {}
+    set rows {}
+    set number 0
+    foreach line [split [spice::read_text $path] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [split $line \t]
+        if {![llength $names]} {
+            set names $fields
+            continue
+        }
+        if {[llength $fields] != [llength $names]} {
+            error "study: $path:$number: expected [llength $names] fields, found [llength $fields]"
+        }
+        set row [dict create]
+        foreach name $names field $fields {
+            dict set row $name $field
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} {
+        error "study: $path holds no rows"
+    }
+    return $rows
+}
+
+# the time constants of a study table's hold runs against the sizer of today's tables,
+# for the cell that the table was run on
+proc study::restate {path sizes spec out} {
+    set kept {corner balance_a balance1_pa balance2_pa hold1_tau_us hold2_tau_us}
+    set rows {}
+    set inside 0
+    foreach row [study::read_table $path] {
+        foreach name $kept {
+            if {![dict exists $row $name]} {
+                error "study: $path has no column $name"
+            }
+        }
+        foreach name {balance1_pa balance2_pa} {
+            if {![string is double -strict [dict get $row $name]]} {
+                error "study: $path: $name is not a number: [dict get $row $name]"
+            }
+        }
+        set columns [concat $kept {regime1 tau1_predicted_us tau1_ratio tau1_within regime2 tau2_predicted_us\
+            tau2_ratio tau2_within}]
+        set result [dict filter [study::taus $row [dict get $row corner] $sizes $spec] script {name value} {
+            expr {$name in $columns}
+        }]
+        foreach stage {1 2} {
+            incr inside [expr {[dict get $result tau${stage}_within] eq "yes"}]
+        }
+        lappend rows $result
+    }
+    study::write_table $out $rows "tclsh benches/study.tcl --restate [study::relative $path]\
+        --sizes [study::relative $sizes] --spec [study::relative $spec] --out [study::relative $out]"
+    return [list $inside [expr {2 * [llength $rows]}]]
+}
+
 proc study::run {arguments} {
     variable benches
     variable corners
@@ -211,14 +288,28 @@ proc study::run {arguments} {
     set out [file join $frame::root runs selfbias_study.tsv]
     set plot [file join $frame::root doc selfbias_tradeoff.svg]
     set folder [file join $frame::root build study]
+    set restate ""
+    set sizes ""
+    set spec ""
     foreach {option value} $arguments {
         switch -- $option {
             --corners {set corners $value}
             --balances {set balances $value}
             --out {set out $value}
             --plot {set plot $value}
+            --restate {set restate $value}
+            --sizes {set sizes $value}
+            --spec {set spec $value}
             default {error "study: unknown option $option"}
         }
+    }
+    if {$restate ne ""} {
+        if {$sizes eq "" || $spec eq ""} {
+            error "study: --restate needs the --sizes and --spec of the cell the table was run on"
+        }
+        lassign [study::restate $restate $sizes $spec $out] inside count
+        puts "study: $inside of $count time constants within a factor of [format %g $study::tau_factor]; wrote $out"
+        return
     }
     file mkdir $folder
     set runs [dict create]

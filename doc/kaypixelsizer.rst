@@ -6,7 +6,7 @@ kaypixelsizer sizes transistors by the gm/ID method from device tables that it m
 Device tables
 -------------
 
-``kaypixelsizer sweep`` simulates one 5 um wide, single-finger transistor of each lv device at every grid point and writes one table per device, process section and temperature. The sections are mos_tt, mos_ss and mos_ff of the kit's cornerMOSlv.lib, and the temperatures are -40, 27 and 125 °C, so a full sweep writes 18 files named build/tables/DEVICE.PROCESS.TEMP.tsv (for example build/tables/sg13_lv_pmos.ss.125.tsv). The tables are build products and are not committed. ``make tables`` makes them, and CI makes them on every run.
+``kaypixelsizer sweep`` simulates one 5 um wide, single-finger transistor of each lv device at every grid point, with the kit's schematic default pre_layout=1, and writes one table per device, process section and temperature. Beside it four single-finger devices of 0.15, 0.4, 1.2 and 5 um with pre_layout=0, the flag that the extracted netlist carries, give the leakage of the device as it is drawn. The sections are mos_tt, mos_ss and mos_ff of the kit's cornerMOSlv.lib, and the temperatures are -40, 27 and 125 °C, so a full sweep writes 18 files named build/tables/DEVICE.PROCESS.TEMP.tsv (for example build/tables/sg13_lv_pmos.ss.125.tsv). The tables are build products and are not committed. ``make tables`` makes them, and CI makes them on every run.
 
 .. list-table::
    :header-rows: 1
@@ -59,20 +59,26 @@ The comment lines at the top of a table name the generator, the kit with its cha
    * - gds/W
      - S/um
      - output conductance per micrometre
-   * - ig/W
+   * - ID/W@W
      - A/um
-     - gate current per micrometre
+     - channel current per micrometre of the drawn device W um wide
+   * - il/W@W
+     - A/um
+     - the rest of its drain current per micrometre, junction, GIDL and gate overlap
+   * - ig/W@W
+     - A/um
+     - its gate current per micrometre
 
 The last line of a table is the CRC-32 of everything above it (``# crc32: N``). Where the reader finds it and it matches, the rows are the ones that the sweep checked as it wrote them, so they are taken as they are, in the sweep's order (L outermost, then VSB, VDS and VGS), and each row is split into numbers when a lookup first reads it. A table without the line, or whose text no longer matches it, is read line by line and every field is checked, and its rows may come in any order. A checksum line that does not hold a number fails the read. The line is what lets the sizer load the 18 tables in about 0.1 s each.
 
-PMOS voltages and currents are stored as magnitudes, with the signs of the NMOS table. ig/W is positive for current into an NMOS gate and out of a PMOS gate, which is the normal direction in inversion. The operating-point cgg of the PSP model leaves out the gate overlap capacitance, about a quarter of the total for a 0.5 um device in saturation, so the sweep adds cgsol and cgdol. The sum is the capacitance that an .ac source at the gate sees.
+PMOS voltages and currents are stored as magnitudes, with the signs of the NMOS table. ig/W@W is positive for current into an NMOS gate and out of a PMOS gate, which is the normal direction in inversion. A 0 V meter in the drain and in the gate of each drawn device reads its terminal currents. The drawn columns exist because the gate current per micrometre is not a property of the width. At the same current per micrometre a 0.15 um NMOS of L = 2 um passes 3.8 to 6.1 times the gate current per micrometre of a 5 um one, a 0.15 um PMOS of L = 0.13 um 0.37 to 0.64 times, and pre_layout=1 adds 35 % to the gate current of a 0.51/0.13 um PMOS. The off current at VGS = 0 of a 0.15/4 um NMOS per micrometre is 0.46 of the 5 um figure at ss 125 °C and 4.4 times at ff -40 °C (runs/gate_currents.md). The operating-point cgg of the PSP model leaves out the gate overlap capacitance, about a quarter of the total for a 0.5 um device in saturation, so the sweep adds cgsol and cgdol. The sum is the capacitance that an .ac source at the gate sees.
 
 Below about 0.2 V of VGS the PMOS gm/ID and gm/gds can be negative, because the off-state drain leakage falls as VGS rises. These rows are kept as the model gives them.
 
 Lookup
 ------
 
-The reader refuses a missing column, a short row, a field that is not a plain number, a repeated or missing grid point, an empty file and a table of another device, naming the file and line. A figure is interpolated linearly in VGS, VDS and VSB and linearly in log L from the 16 grid points around the request. ID/W and gds/W are interpolated in log. gm/gds is not interpolated as a ratio but formed from the interpolated gm/ID, ID/W and gds/W, because gds falls by decades across the saturation knee and a ratio interpolated across it does not follow the device. A request outside the grid fails with the range that the table covers, so nothing is extrapolated.
+The reader refuses a missing column, a short row, a field that is not a plain number, a repeated or missing grid point, an empty file and a table of another device, naming the file and line. A figure is interpolated linearly in VGS, VDS and VSB and linearly in log L from the 16 grid points around the request. ID/W, gds/W and the drawn channel currents are interpolated in log. The drawn gate and other drain currents are interpolated in log where the 16 points share a sign and linearly where they do not. gm/gds is not interpolated as a ratio but formed from the interpolated gm/ID, ID/W and gds/W, because gds falls by decades across the saturation knee and a ratio interpolated across it does not follow the device. A request outside the grid fails with the range that the table covers, so nothing is extrapolated.
 
 The VDS axis is dense between 0.1 and 0.5 V, where the knee lies for most biases, because neither linear nor log interpolation followed gds across a knee that fell between the earlier points 150 mV apart (runs/tables.md). ``kaypixelsizer score`` measures the lookup against ngspice operating points at random off-grid points. Each point has its own 5 um device with its own three sources, and the points of one device, process and temperature share one .op deck. The points come from a fixed seed (7919 unless ``--seed`` gives another), with the device, process and temperature drawn from the tables, L log-uniform from 0.13 to 8 um, VGS from 0.25 to 1.32 V, VDS from 0.01 to 1.32 V and VSB from 0 to 0.6 V. Each point is classed by the ngspice vdsat as saturated (VDS at least vdsat + 50 mV), edge (within 50 mV below that) or triode. The command prints, per class and figure, the points within 10 %, the median error and the worst point, lists every gm/gds point outside 10 %, and writes every point to score.tsv in its run folder. It is a record and exits 0 whatever the misses. A failed ngspice run, a missing or garbled printed value, or a lookup that fails stops it. The scores of the tables before and after this grid are in runs/tables.md, and tests/score.test runs eleven fixed points in every unit run.
 
@@ -81,6 +87,10 @@ The inverse lookup returns VGS for a wanted gm/ID at a given L, VDS and VSB. gm/
 On the command line a bare number is taken in the unit of its key: L in um, the voltages in V and gm/ID in S/A. A value with a SPICE scale suffix (f, p, n, u, m or k, in either case) is SI, as in the spec file, so L=450n, L=0.45u and L=0.45 give exactly the same value. Note that M is milli and meg is not accepted. A value that is neither form fails with the key and the value. A device or corner with no table in the tables folder is refused with the devices, or the corners of that device, that the folder holds, and a folder with no tables at all is refused with a pointer to ``make tables``.
 
 The tables are drawn at a width of 5 um. At L = 0.5 um and a fixed VGS of 0.45 V a 0.5 um wide NMOS carries 27 % less current per micrometre than the table gives, but at the same gm/ID its ID/W stays within 6 % of the table, and so do widths of 0.15 um and 2 um (runs/tables.md). A width taken from ID/W at a wanted gm/ID is therefore much closer than one taken at a fixed VGS.
+
+The leakage of a device w um wide is read from the two drawn widths around it, with its per-device current interpolated linearly in width; above 5 um it scales with width from the 5 um device, and below 0.15 um the lookup fails. At a fixed VGS (an off switch, or a diode at rest) the drawn columns are read at that VGS. A device that carries a set current is read on each drawn width's own VGS for the same current per micrometre, because a narrow device needs a VGS tens of millivolts from that of the 5 um table and the gate current follows VGS steeply: for MLD1 at 0.67/2.0 um the 5 um table's VGS gives a gate current 16 % low. The other figures of the sizer still come from the 5 um device.
+
+``kaypixelsizer leakage design/pixel_amp.sizes`` (``make leakage``, run by ``make test``) checks this against single devices. At each locked corner it solves the sized cell on its supply, takes the bias of MIN1, MLD1, MDIO1, MDIO2 and MSW2 there, and runs each device alone with pre_layout=0 and the source and drain areas and perimeters that the cell's extraction writes (0.34 um of diffusion each side from 0.3 um of width up, 0.1005 um² and 1.34 um at 0.15 um). MIN1 and MLD1 are set to their current by a gate sweep in 1 mV steps, read where the drain current reaches it, the diodes by a current source and MSW2 at VGS = 0. The gate current of each and the off current of MSW2 must lie within 10 % of the sizer's figure, or be listed on signoff/pending under sizer:leakage:CORNER:DEVICE.FIGURE. The figures before and after the drawn columns are in runs/gate_currents.md.
 
 Sizing
 ------
@@ -124,7 +134,7 @@ The spec keys hold_delay1, hold_delay2, their windows (hold1_earliest, hold1_lat
 
 The hold step takes the timing plate (timer_cap on a side) and the reference current that discharges it from the nominal supply to the threshold in hold_delay1, C_T (1 - threshold) VDD / hold_delay1. MTS1 takes the spec's sink width and length, and MTS2 the same length with its width scaled by the ratio of the delays. Each delay is then computed at the three locked corners' supplies, with the mirrored current unchanged, and one outside its window stops the sizer naming the corner. The first inverter of each timer gets the PMOS width at which its current at the threshold equals that of its NMOS at the smallest width, both at half the supply across them at tt, and the holds, resets and the other inverters take the smallest width at the spec's lengths. The reference current goes into the sizes file as ``current timer``.
 
-Once the holds are open, MIN1's gate current ramps IN, which OUT1 follows at 1 / C_eq of eq. 3, and the gate current out of VB1 ramps VB1, which OUT1 follows at the load's gain from VB1. The frozen drift of OUT1 over the frame is the sum of the two. For each allowed MLD1 length the whole stage sizing is rerun, and the length kept is the one whose drift is least at the worst locked corner while stage 1 keeps stage1_gain_db at tt. The two currents are not taken from the tables, which scale a 5 um device by width with the kit's schematic default pre_layout=1: an .op of MIN1 and MLD1 at each candidate's size and bias with pre_layout=0, as extraction writes the devices (one ngspice deck per locked corner, with a 0 V meter in each gate), gives 0.58 to 0.61 of the tables for MIN1 at 0.51/0.13 um and 1.36 to 1.39 for MLD1 at 0.67/2.0 um over the three corners. With pre_layout=1 the same .op gave 0.80 and 1.28 at tt, and the extracted cell drifted 19 mV to 31 mV at OUT1 with the length chosen that way, against 10 mV to 12 mV now. A reading that is missing, repeated or not a number stops the sizer. The report gives the drift at each locked corner with both parts. MHD1's leakage and MRST's are not counted. The sizer then takes about 19 s.
+Once the holds are open, MIN1's gate current ramps IN, which OUT1 follows at 1 / C_eq of eq. 3, and the gate current out of VB1 ramps VB1, which OUT1 follows at the load's gain from VB1. The frozen drift of OUT1 over the frame is the sum of the two. For each allowed MLD1 length the whole stage sizing is rerun, and the length kept is the one whose drift is least at the worst locked corner while stage 1 keeps stage1_gain_db at tt. Both gate currents are read as drawn at each candidate's current. An earlier form took them from an .op of each candidate at the 5 um table's VGS, which put MLD1's 16 % low. With the drawn currents the rule took 1.5 um where 2 um was allowed, and the extracted cell at 1.5 um missed the gain row at tt and ff_cold, so the spec now starts MLD1 at 2 um (runs/gate_currents.md). The report gives the drift at each locked corner with both parts. MHD1's leakage and MRST's are not counted.
 
 Balance step
 ------------
@@ -174,7 +184,7 @@ The designed balance is taken from the bias lines. Both currents are spec keys i
 
 3 kT/q is taken at the corner's temperature, which gives 60 mV at -40 °C, 78 mV at 27 °C and 103 mV at 125 °C. A diode that rests below 10 mV is reported at 10 mV. Each loop is described twice: at the frame's equilibrium, where the diode carries the net current alone, and 21 us after PHI_C2 falls, where the discharge C_str·n·kT/q / ((1 + A)·t) still flows on top of the net. Stage 1's clock is released bias_gap + bias_pulse (4.5 us) before PHI_C2 falls, so its t is 25.5 us.
 
-The sizer reports the step at all nine table corners. The three locked corners are solved at their own supplies (1.2 V at tt 27 °C, 1.08 V at ss 125 °C and 1.32 V at ff -40 °C) and the other six at the nominal 1.2 V, and each line names its supply. At each locked corner the gross current into IN (the sum of magnitudes) and the net current are compared with leak_in_gross and leak_in_net, and the net leakage into VB1 without the designed balance with leak_vb1_net. A current within its budget is reported as within it, and one over it with its ratio to the budget. MIN1's gate is the only term at IN that the tables hold, because MRST's gate and junction are not in them, and the line says so. A table whose ig/W column is missing or holds a field that is not a number stops the step at the table read.
+The sizer reports the step at all nine table corners. The three locked corners are solved at their own supplies (1.2 V at tt 27 °C, 1.08 V at ss 125 °C and 1.32 V at ff -40 °C) and the other six at the nominal 1.2 V, and each line names its supply. At each locked corner the gross current into IN (the sum of magnitudes) and the net current are compared with leak_in_gross and leak_in_net, and the net leakage into VB1 without the designed balance with leak_vb1_net. A current within its budget is reported as within it, and one over it with its ratio to the budget. MIN1's gate is the only term at IN that the tables hold, because MRST's gate and junction are not in them, and the line says so. A table whose drawn gate current columns are missing or hold a field that is not a number stops the step at the table read.
 
 ``kaypixelsizer balance SIZES`` gives the same figures for a sized cell at the three locked corners. It takes the devices and the stage currents from the sizes file, and C_str, the clock times, the supplies and the designed balance from the spec (design/pixel_amp.spec unless ``--spec`` names another). ``--vb1`` and ``--vb2`` set the designed balance in place of the spec's, and ``--after`` sets the time after PHI_C2 falls (21u by default), each in SI units with an optional SPICE scale suffix. It prints one tab-separated table with a header line and one row per corner and node, with numbers in %.6g.
 
@@ -207,14 +217,14 @@ Without a designed balance the tracking current keeps MDIO1 forward at tt 27 °C
 The sizes file
 --------------
 
-Each device has a row of the size table with w and l in um and m. A second table, after it, gives each amplifier transistor's predicted id, vgs, vds, vsb and vdsat, gm and gds in uS, gm/ID and the low-frequency gain of its stage with VB held, so that a change of the prediction alone leaves the size table as it was. Two current lines give the bias references of the benches, and the printed report follows as comment lines. The file is the only source of sizes: the schematic reads it through tcleval attributes, the layout script and the benches read it too. CI rewrites it into build/pixel_amp.sizes, and signoff's rebuilt check holds the committed file equal to that copy.
+Each device has a row of the size table with w and l in um and m. After it, one prediction table for each locked corner gives each amplifier transistor's predicted id, vgs, vds, vsb and vdsat, gm and gds in uS, gm/ID and the low-frequency gain of its stage with VB held, so that a change of the prediction alone leaves the size table as it was. Each of these tables follows a line such as ``corner ss_hot ss.125 1.08``, with signoff's name of the corner, the table corner and the supply in V. The sizer solves each corner as it solves tt, at the end of the frame on the corner's own supply, with each diode keeping the current it carried when its hold opened. An older file with a single prediction table and no corner line still loads, as runs/paper_cell/pixel_amp.sizes does. Two current lines give the bias references of the benches, and the printed report follows as comment lines. The file is the only source of sizes: the schematic reads it through tcleval attributes, the layout script and the benches read it too. CI rewrites it into build/pixel_amp.sizes, and signoff's rebuilt check holds the committed file equal to that copy.
 
 Prediction check
 ----------------
 
-``kaypixelsizer predict design/pixel_amp.sizes`` recomputes the prediction from the tables at the sizes and operating point that the file records, runs the self-bias transient of benches/frame.tcl on the schematic netlist at tt, 27 °C and 1.2 V, reads gm, gds, VGS and vdsat of each amplifier transistor at the end of the frame, and measures each stage gain at 100 Hz by .ac with IN, VB1, VB2 and IN2 held at their frame-end levels. The check writes its own corner header and .spiceinit in build/predict/.
+``kaypixelsizer predict design/pixel_amp.sizes`` runs at each corner of signoff/pixel_amp.limits.toml in turn, tt (27 °C, 1.2 V), ss_hot (ss, 125 °C, 1.08 V) and ff_cold (ff, -40 °C, 1.32 V). At each it recomputes the prediction from that corner's tables at the sizes and operating point that the file records for the corner, runs the self-bias transient of benches/frame.tcl on the schematic netlist, reads gm, gds, VGS, VDS, vdsat and the drain current of each amplifier transistor at the end of the frame, and measures each stage gain at 100 Hz by .ac with IN, VB1, VB2 and IN2 held at their frame-end levels. The check writes the corner's header, with signoff's MOS and MIM sections, temperature and supply, and a .spiceinit in build/predict/CORNER/. A sizes file without a prediction for one of the corners, or with one at another table corner or supply, stops the check before the first run.
 
-Each gm, gds and stage gain must lie within 20 % of the simulated value; VGS and vdsat are printed. A known miss is entered in signoff/pending under sizer:predict:DEVICE.FIGURE with both values. The check fails on a miss that is not listed, on a listed miss that is met, and on a listed key that it does not know, and it never writes the list. ``make predict`` runs it, and ``make test`` runs it on every landing. Because the prediction is recomputed with the table reader in use, the swapped_columns fault of signoff/pixel_amp.toml is caught without a new sizing run.
+Each gm, gds and stage gain must lie within 20 % of the simulated value, and the other figures are printed. A known miss is entered in signoff/pending under sizer:predict:CORNER:DEVICE.FIGURE, such as sizer:predict:ss_hot:MIN2.gds, with both values and its cause. The check fails on a miss that is not listed, on a listed miss that is met, on a listed key that it does not know or that names a corner it does not run, and it never writes the list. ``make predict`` runs it, and ``make test`` runs it on every landing. Because the prediction is recomputed with the table reader in use, the swapped_columns fault of signoff/pixel_amp.toml is caught without a new sizing run.
 
 Command line
 ------------
@@ -232,8 +242,8 @@ Command line
      - prints the VGS that gives the wanted gm/ID
    * - ``kaypixelsizer size SPEC [--tables DIR] [--out SIZES] [--pending FILE]``
      - writes the sizes file beside the spec, or to SIZES, and prints the report; the default pending list is signoff/pending
-   * - ``kaypixelsizer predict SIZES [--tables DIR] [--netlist FILE] [--pending FILE] [--run DIR]``
-     - compares the prediction with ngspice; the defaults are build/tables, build/pixel_amp.spice, signoff/pending and build/predict
+   * - ``kaypixelsizer predict SIZES [--tables DIR] [--netlist FILE] [--pending FILE] [--run DIR] [--limits FILE]``
+     - compares the prediction with ngspice at signoff's corners; the defaults are build/tables, build/pixel_amp.spice, signoff/pending, build/predict and signoff/pixel_amp.limits.toml
    * - ``kaypixelsizer balance SIZES [--spec SPEC] [--vb1 I] [--vb2 I] [--after T] [--tables DIR]``
      - prints the balance step at the locked corners; the defaults are design/pixel_amp.spec, the spec's balance, 21u and build/tables
 

@@ -164,7 +164,7 @@ design/pixel_amp.sizes is written by ``bin/kaypixelsizer size design/pixel_amp.s
      - 0.151
      - the shortest length adding what 52 dB in all needs
 
-MIN1 runs at 9 S/A, where it is 0.51 um wide and its gate passes 0.29 pA into IN at tt (by an .op of the extracted form) against 2.3 pA at 20 S/A by the tables. The stage 1 current stays at 6 uA, because eq. 5 cannot close on the stretch row (3.23 e at 6 uA), and a larger current only adds gate current. Stage 1 is then planned at 30 dB or more. MLD1 runs at 6 S/A, below the plan's 8 to 12 S/A, and its length is the one at which its gate current out of VB1 best cancels MIN1's at OUT1 over the frame: 2.0 um, leaving +4.5 / +5.7 / +3.0 mV at tt / ss, 125 °C / ff, -40 °C by the sizer.
+MIN1 runs at 9 S/A, where it is 0.51 um wide and its gate passes 0.31 pA into IN at tt by the tables' drawn columns (0.30 pA for the single device as extracted, runs/gate_currents.md), against 2.3 pA at 20 S/A. The stage 1 current stays at 6 uA, because eq. 5 cannot close on the stretch row (3.23 e at 6 uA), and a larger current only adds gate current. Stage 1 is then planned at 30 dB or more. MLD1 runs at 6 S/A, below the plan's 8 to 12 S/A, and its length is the one at which its gate current out of VB1 best cancels MIN1's at OUT1 over the frame: 2.0 um, leaving +8.7 / +9.2 / +7.5 mV at tt / ss, 125 °C / ff, -40 °C by the sizer, against 10.0 / 11.5 / 11.7 mV on the extracted cell of CI run ci38. The spec allows MLD1 from 2 um, because with shorter lengths allowed the rule took 1.5 um, whose extracted cell missed the gain row at tt and ff, -40 °C (runs/gate_currents.md).
 
 The gm/ID of stage 2 (MIN2 10 S/A, MCAS2 17 S/A, MLD2 14 S/A) and the 0.5 um floor on the lengths of MIN2 and MCAS2 were chosen from the sizer's predicted margins and from extracted runs of the candidates (runs/pixel_amp_sizing.md). At 0.13 um the same gm/ID left 56 to 70 of the 120 mismatch samples under the saturation row, against 40 at 0.5 um. Stage 2 adds what 52 dB in all needs, 23.8 dB, so that what is left of OUT1's frozen drift reaches OUT2 at about 11. The sizer still predicts MLD2 under the row at ff, 125 °C and 1.08 V, a crossing outside the locked corners, so the row stays open on signoff/pending.
 
@@ -182,7 +182,7 @@ With C_in plus the MIN1 gate at about 37 fF, C_p at 0.15 fF and a stage 1 gain o
 Leakage into IN
 ---------------
 
-The plan budgets about 2 fA of net and 14 fA of gross current into IN, and about 45 fA of net current at VB1 (design review 27 and 30). The sizer's balance step compares the tables' gate currents with these budgets at each locked corner. With the lean MIN1 its gate passes 0.24 pA to 0.93 pA into IN by the tables, 17 to 66 times the gross budget, and the net leakage at VB1 is 2.7 pA to 7.5 pA, 59 to 167 times the VB1 budget. An .op of each device at its own size with pre_layout=0, as extraction writes it, gives 0.58 to 0.61 of the tables for MIN1 and 1.36 to 1.39 for MLD1, and the frozen drift is computed from those. MIN2's gate passes 0.13 pA to 0.50 pA into IN2 once the clamp opens, which by itself moves OUT2 by 4 mV to 20 mV over the frame.
+The plan budgets about 2 fA of net and 14 fA of gross current into IN, and about 45 fA of net current at VB1 (design review 27 and 30). The sizer's balance step compares the gate currents with these budgets at each locked corner, as the tables' drawn columns give them for each device at its own width with pre_layout=0, which the leakage check holds within 10 % of single devices (make leakage). With the lean MIN1 its gate passes 0.15 pA to 0.56 pA into IN, 11 to 40 times the gross budget, and the net leakage at VB1 is 4.5 pA to 7.8 pA, 100 to 174 times the VB1 budget. MIN2's gate passes 0.25 pA to 0.76 pA into IN2 once the clamp opens, which by itself moves OUT2 by 11 mV to 35 mV over the frame.
 
 With the delayed hold these currents no longer shift a loop's balance. They ramp the floating nodes instead, and the design lets the ramps of IN and VB1 cancel at OUT1 (see Delayed hold). The gross currents stay far over the noise budget, and the input_noise stretch row is further from its 3 e than before, because the loops no longer filter the gate shot noise.
 
@@ -308,14 +308,14 @@ The spread bench runs the ac bench as a child process for each of 40 mismatch sa
 
 The noise bench runs the self-bias transient, holds IN, VB1, VB2 and IN2 for the operating point only and runs .noise from 1 Hz to 1 GHz, so IN floats at the noise frequencies and the shot noise of the gate current into it counts (design review 27). The output density is weighted by 4 sin^2(pi f T) for two samples T = 100 us apart and integrated exactly over each interval of the sweep, on a density taken as linear between points. The weighting was tested against white noise through one pole, whose two-sample variance is pi S0 fc (1 - exp(-2 pi fc T)), and against the shot noise of 14 fA on a node, which gives sqrt(I T / q) = 2.96 e (tests/noise.test). The electrons are the OUT2 rms over the greatest charge gain of the sweep. With VB1 and VB2 held the bench gives 39.5 e at tt, against 31.0 e from the white term of eq. 5 and the q I tau term of 1.53 pA into IN, evaluated at the simulated operating point (runs/noise_check.md). The rest is flicker noise, which eq. 5 leaves out.
 
-Every transient bench applies a frozen kT/C draw to VB1 and VB2. A separate ngspice run takes the self-bias transient to 2 us after PHI_C2 falls and runs .noise on VB1 at the frozen bias 200 ns before PHI_C2 rises, and on VB2 at the end of its 2 us settling window, with IN held and the diode loops in place. Each .noise sets both holds of every node (frame::close_hold), so that the direct holds of the VB1 run do not stay on VB2 and IN2 for the VB2 run (design review 32). The main deck then holds one Gaussian draw for each node from a trrandom source seeded by the sample's seed, and delivers C_str times the draw as a charge in 20 ns at that instant, after the node's discharge (design review 16). The charge bench's three cells share one draw. trnoise, which the specification names, draws a new value on every ngspice run whatever the seed, so it cannot give a fixed seed per sample, and this stays on signoff/pending.
+Every transient bench applies a frozen kT/C draw to VB1 and VB2. A separate ngspice run takes the self-bias transient to the later of the two draws and runs .noise on each node with IN held and the diode loops in place. Without the hold the .noise of VB1 is taken at the frozen bias 200 ns before PHI_C2 rises and that of VB2 at the end of its 2 us settling window, where each draw is applied. With the hold each is taken 1.8 us after the node's clock is released, while the hold still conducts, and the draws follow at the same 200 ns before PHI_C2 rises and 4.5 us after PHI_C2 falls. Each .noise sets both holds of every node (frame::close_hold), so that the direct holds of the VB1 run do not stay on VB2 and IN2 for the VB2 run (design review 32). The main deck then holds one Gaussian draw for each node from a trrandom source seeded by the sample's seed, and delivers C_str times the draw as a charge in 20 ns at that instant, after the node's discharge (design review 16). The charge bench's three cells share one draw. trnoise, which the specification names, draws a new value on every ngspice run whatever the seed, so it cannot give a fixed seed per sample, and this stays on signoff/pending.
 
-The draw is sized from the part of the node's noise that freezes, not from its total (design review 33). While the diode loop acts, VB1 follows the noise of MIN1 and MLD1 at low frequency, and at the freeze the loop holds OUT1 at its balance, so that part is not stored. What is stored is the noise of the elements that set the node once the loop slows or opens, the shut-off diode and the bias switch. Each .noise asks ngspice for its per-device summary, and the bench takes the parts of MDIO1 and MSW1 on VB1, and of MDIO2 and MSW2 on VB2, found in the netlist by their nets, and adds them in quadrature. A device with several instances in the extracted netlist adds its instances the same way. A missing summary, device or value, or a summary line that is not a figure, fails the bench. Both streams of ngspice are kept in separate files (.out and .err), because a note on stderr can otherwise land inside a printed summary line.
+The draw is sized from the part of the node's noise that freezes, not from its total (design review 33). While the diode loop acts, VB1 follows the noise of MIN1 and MLD1 at low frequency, and at the freeze the loop holds OUT1 at its balance, so that part is not stored. What is stored is the noise of the elements that set the node once the loop slows or opens, the shut-off diode and the bias switch. With the hold these two sit behind the hold transistor (MHD1, MHD2), whose part is counted with theirs. Each .noise asks ngspice for its per-device summary, and the bench takes the parts of MDIO1 and MSW1 on VB1, and of MDIO2 and MSW2 on VB2, found in the netlist by their nets, and adds them in quadrature. A device with several instances in the extracted netlist adds its instances the same way. A missing summary, device or value, or a summary line that is not a figure, fails the bench. Both streams of ngspice are kept in separate files (.out and .err), because a note on stderr can otherwise land inside a printed summary line.
 
 .. list-table::
    :header-rows: 1
 
-   * - Node, tt on the schematic
+   * - Node, paper's cell at tt on the schematic, from 1 Hz
      - Total
      - Diode
      - Switch
@@ -331,9 +331,52 @@ The draw is sized from the part of the node's noise that freezes, not from its t
      - MSW2 29.02 uV
      - 36.44 uV
 
-The frozen part of VB1 was compared with sqrt(n kT / (2 C_str (1 + A))), with n = I_D / (g_m kT/q) = 1.159 from MDIO1's operating point at the freeze and A = 31.3, the gain from VB1 to OUT1 with the loop in place. This gives 14.57 uV against 13.53 uV from the bench, a ratio of 0.93 (benches/ktc_check.tcl, held within 25 % by tests/ktc_check.test, record in runs/ktc_check.md). A read with VB1 held directly gives a higher gain, because the diode no longer closes the loop through the node and IN's ac source reaches OUT1 as well, so it is not the A of the loop. The node's total equals the quadrature sum of every device's and resistor's part of the summary within 0.001 % on both nodes. MDIO1's part is 11.1 uV of channel noise, 7.0 uV of gate shot noise and 3.0 uV of flicker noise, and the hand value counts the channel noise only.
+The frozen part of VB1 was compared with sqrt(n kT / (2 C_str (1 + A))) on the schematic of the paper's cell at tt, with n = I_D / (g_m kT/q) = 1.159 from MDIO1's operating point at the freeze and A = 30.8, the gain from VB1 to OUT1 with the loop in place. The .noise keeps the share 1 - (2 / pi) atan(f_low / f_c) of that variance, where f_c = (1 + A) g_m / (2 pi C_str) = 51.3 kHz is the loop's pole and f_low = 41.9 kHz the start of the band, so the hand value is 11.03 uV against 10.16 uV from the bench, a ratio of 0.92. With the band from 1 Hz the same run gave 14.68 uV against 13.64 uV (benches/ktc_check.tcl, held within 25 % by tests/ktc_check.test, record in runs/ktc_check.md). A read with VB1 held directly gives a higher gain, because the diode no longer closes the loop through the node and IN's ac source reaches OUT1 as well, so it is not the A of the loop. The node's total equals the quadrature sum of every device's and resistor's part of the summary within 0.001 % on both nodes. The sum counts the resistors inside the capacitor models and, on the extracted cell, the wires, whose names hold dots and which the parse left out before. MDIO1's part is 8.5 uV of channel noise, 5.4 uV of gate shot noise and 0.7 uV of flicker noise, and the hand value counts the channel noise only.
 
-The .noise runs from 1 Hz, so noise below the inverse of the time since the node was last driven is counted as frozen although it cannot have built up. Where the loop is slow this dominates. At ff_cold in CI run ci24 the frozen part of VB2 is 449 uV, of which MSW2 gives 449 uV (357 uV flicker, 226 uV channel and 151 uV gate shot noise), while MSW2 released VB2 only 2.5 us before the draw and the sizer gives VB2's loop a time constant of 171 us there. At ss_hot the total on VB2 is 1567 uV and the frozen part 37.5 uV. The saturation row held at ff_cold in every sample but one (sample 22, MIN1) with that draw. A lower limit tied to the time since the bias clock is not built.
+Each .noise starts at 1 / (2 pi t), where t is the time the node has been free of its bias clock when it freezes, because slower noise cannot have built up on it since the clock set it (frame::ktc_lowest). Without the hold t runs from the release of the node's clock to its draw, 3.8 us for VB1 and 2 us for VB2. With the hold it runs to the hold's opening, after which the node floats. The kT/C run measures the opening in its own transient, as the fall of the hold's gate (H1N, H2) through half the cell supply, and a free time that ends after the draw, or before the .noise while the hold should still conduct, fails the bench. The holds open 2.82 us to 3.01 us after their clocks on the schematic and 3.26 us to 3.60 us on the extracted cell, so the bands start at 53 kHz to 56 kHz and 44 kHz to 49 kHz.
+
+With the band from 1 Hz the frozen part of either node was almost all the part of its hold, the shot noise of the hold's gate current into the node at tt and ff_cold and of its junction leakage at ss_hot, and nearly all of it lay far below 1 / (2 pi t). At ff_cold it gave 15.2 uV on VB2, against the 449 uV that CI run ci24 showed on the cell before the hold, where MSW2's flicker and channel noise set it. From the node's free time the draws are below 1 uV at every corner. Frozen part and total of each node from ``signoff sim signoff/pixel_amp.toml noise --corner tt,ss_hot,ff_cold --samples 0``, with ``--schematic`` for the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, netlist
+     - VB1 from 1 Hz
+     - VB1 from 1 / (2 pi t)
+     - VB2 from 1 Hz
+     - VB2 from 1 / (2 pi t)
+   * - tt, schematic
+     - 7.35 / 158.0 uV
+     - 0.109 / 15.2 uV
+     - 12.17 / 1500.5 uV
+     - 0.180 / 239.5 uV
+   * - ss_hot, schematic
+     - 27.73 / 159.5 uV
+     - 0.320 / 17.4 uV
+     - 38.65 / 1232.1 uV
+     - 0.331 / 169.5 uV
+   * - ff_cold, schematic
+     - 7.63 / 158.6 uV
+     - 0.141 / 14.0 uV
+     - 15.18 / 1589.3 uV
+     - 0.367 / 255.7 uV
+   * - tt, extracted
+     - 6.05 / 156.7 uV
+     - 0.250 / 24.5 uV
+     - 11.93 / 1153.0 uV
+     - 0.309 / 217.0 uV
+   * - ss_hot, extracted
+     - 30.35 / 160.5 uV
+     - 0.654 / 29.1 uV
+     - 48.17 / 964.7 uV
+     - 0.560 / 157.1 uV
+   * - ff_cold, extracted
+     - 6.24 / 156.0 uV
+     - 0.203 / 21.9 uV
+     - 13.15 / 1426.8 uV
+     - 0.384 / 233.6 uV
+
+The cut at 1 / (2 pi t) is a rule of thumb. For a node that only integrates a white current over t, the exact variance is pi times what the band above that frequency holds, so where the loop is much slower than t the draw is about 0.56 of the rms that the current builds up. The hand check of the ff_cold figure of VB2 is in runs/ktc_check.md.
 
 Testbenches
 -----------
@@ -373,7 +416,7 @@ The ktc figures are ktc_vb1_uv, ktc_vb1_step_uv, vb1_noise_uv, ktc_vb1_rms_uv an
 
 A few bench outputs have no counterpart. The charge bench's couplings c_in_out2_af, c_in_out1_af and c_in_n2_af sum the capacitors of the extracted netlist, and the schematic has none. The text lines "worst device" and "smallest gain" are left out, since the device or reading behind the least figure can be seen from the figures beside it. The sine reading of ``make ac-sine`` is not in tb_ac.
 
-Each kT/C draw is sized from the frozen part of its node, the .noise of the stage's shut-off diode and bias switch (MDIO1 and MSW1 for VB1, MDIO2 and MSW2 for VB2), and the node's whole .noise is printed beside it. Both come from params in SETUP that hold what the noise bench printed at tt on the schematic of the cell sized on the tables of 18 drain voltages:
+Each kT/C draw is sized from the frozen part of its node, the .noise of the stage's hold, shut-off diode and bias switch (MHD1, MDIO1 and MSW1 for VB1, MHD2, MDIO2 and MSW2 for VB2), and the node's whole .noise is printed beside it. Both come from params in SETUP that hold what the noise bench printed at tt on the schematic of the cell sized on the tables with the drawn gate and off currents:
 
 .. list-table::
    :header-rows: 1
@@ -383,16 +426,16 @@ Each kT/C draw is sized from the frozen part of its node, the .noise of the stag
      - Value
    * - vb1_noise
      - vb1_noise_uv
-     - 268.108 uV
+     - 15.223 uV
    * - ktc_vb1_rms
      - ktc_vb1_rms_uv
-     - 13.6437 uV
+     - 0.10860 uV
    * - vb2_noise
      - vb2_noise_uv
-     - 472.639 uV
+     - 240.18 uV
    * - ktc_vb2_rms
      - ktc_vb2_rms_uv
-     - 36.8814 uV
+     - 0.18022 uV
 
 The test ktc-rms-follows-noise-bench holds the totals of every testbench to the total, and its rms params to the frozen part, of a fresh run of frame::ktc_noise within 1 %. The bench computes them again for each corner and netlist. The draw comes from a trrandom source that repeats with .option seed, as in the benches.
 
@@ -750,6 +793,8 @@ Where the designed balance sets the diode current, the law holds. Stage 1 lies w
 * The sizer's tracking current is still about twice the extracted one, because the tables overstate MIN1's gate current. A single MIN1 (6.15/0.13 um) at the sizer's bias passes 2.22 pA with the kit's schematic default pre_layout=1, the value the tables hold, and 1.54 pA with pre_layout=0 and the drain and source geometry of the extraction, which is what the extracted cell uses (1.51 pA in the tt run). The flag shortens the gate overlap of the model (lov), which carries most of the gate current at 0.13 um. The tables also scale the gate current of a 5 um device by width, which puts MLD1's (0.825/2.5 um) at 4.25 pA where the device passes 5.46 pA. Both misses are on signoff/pending.
 * Stage 2 overshoots. Without a balance or with a small one, VB2 rises past its balance while OUT2 slews into the 2 pF load, so MDIO2 is reverse-biased at the injection (-51 mV at tt and -63 mV at ff, -40 °C) and the loop is open until MSW2's off current pulls VB2 back. The measured time constant (78 us to 87 us) is then that of the open stage. The sizer's discharge model has no overshoot.
 * At ss, 125 °C without a balance stage 2 is 3.6 times slower than predicted, with MDIO2 forward. The sizer's current there is MSW2's off current of 481 pA, scaled by width from the tables' 5 um device to MSW2's 0.15/4 um, the same scaling that misplaces MLD1's gate current. It was not checked against a single device in this run.
+
+These four causes were read on the tables before the drawn columns. With the gate and off currents of each device as drawn (runs/gate_currents.md), the same 48 measured time constants against the sizer give 10 misses, 4 at stage 1 and 6 at stage 2, all at 30 pA of balance or less (runs/balance_tau.tsv, written by ``tclsh benches/study.tcl --restate``).
 
 The balance also moves the operating point. A larger current raises each diode's forward voltage (MDIO1 from 59 mV to 212 mV and MDIO2 from 211 mV to 380 mV at tt, from none to 10 nA), so OUT1 falls and OUT2 rises, and MLD2 loses its saturation margin: 0.078 V with none, 0.046 V at 300 pA and -0.046 V at 10 nA at tt, and at ss, 125 °C the row is missed from none up.
 

@@ -157,8 +157,6 @@ proc size::drift_load {design spec} {
     set floor [expr {10 ** ([dict get $spec stage1_gain_db] / 20.0)}]
     set best ""
     set tried {}
-    set candidates {}
-    set points [dict create]
     foreach l [size::lengths $spec MLD1] {
         set trial_spec $spec
         dict set trial_spec lengths MLD1 [list [expr {$l * 1e-6}]]
@@ -167,26 +165,10 @@ proc size::drift_load {design spec} {
             lappend tried [format "%s um %.1f dB" $l [size::db [dict get $trial gain1]]]
             continue
         }
-        set solutions [dict create]
-        foreach {corner supply} $locked {
-            set solution [size::solve $trial $corner [dict get $spec $supply]]
-            dict set solutions $corner $solution
-            dict lappend points $corner [size::gate_point $trial $solution "$l MIN1" MIN1] \
-                [size::gate_point $trial $solution "$l MLD1" MLD1]
-        }
-        lappend candidates $l $trial $solutions
-    }
-    if {![llength $candidates]} {
-        error "size: no MLD1 length gives stage 1 the [dict get $spec stage1_gain_db] dB floor ([join $tried {, }])"
-    }
-    set measured [size::measure_gates $points]
-    foreach {l trial solutions} $candidates {
         set worst 0.0
         set where ""
-        dict for {corner solution} $solutions {
-            set solution [size::with_gates $solution [dict get $measured $corner "$l MIN1"] \
-                [dict get $measured $corner "$l MLD1"]]
-            lassign [size::frozen_drift $spec $solution] drift
+        foreach {corner supply} $locked {
+            lassign [size::frozen_drift $spec [size::solve $trial $corner [dict get $spec $supply]]] drift
             if {abs($drift) >= abs($worst)} {
                 set worst $drift
                 set where $corner
@@ -198,26 +180,19 @@ proc size::drift_load {design spec} {
     }
     lassign $best trial worst where l
     return [size::reason $trial MLD1 [format "gm/ID %g from the spec; L %s um leaves OUT1 the least frozen\
-        drift over the frame, %.1f mV at %s, as the gate currents into IN and out of VB1 (each from an .op\
-        at its size) act against each other, with stage 1 at %.1f dB (floor %g dB, gain row)" [size::gm_id $spec MLD1] $l [expr {$worst * 1e3}] \
+        drift over the frame, %.1f mV at %s, as the gate currents into IN and out of VB1 (each as\
+        drawn) act against each other, with stage 1 at %.1f dB (floor %g dB, gain row)" [size::gm_id $spec MLD1] $l [expr {$worst * 1e3}] \
         $where [size::db [dict get $trial gain1]] [dict get $spec stage1_gain_db]]]
 }
 
 # report lines of the frozen drift at the locked corners
 proc size::drift_lines {design spec} {
     set lines {}
-    set points [dict create]
     dict for {corner solution} [dict get $design locked] {
-        dict set points $corner [list [size::gate_point $design $solution MIN1 MIN1] \
-            [size::gate_point $design $solution MLD1 MLD1]]
-    }
-    set measured [size::measure_gates $points]
-    dict for {corner solution} [dict get $design locked] {
-        set solution [size::with_gates $solution [dict get $measured $corner MIN1] [dict get $measured $corner MLD1]]
         lassign [size::frozen_drift $spec $solution] drift from_in from_vb1
         lappend lines [format "frozen drift %s: MIN1's gate %.3g pA into IN moves OUT1 %.1f mV and %.3g pA out\
-            of VB1 moves it %.1f mV over the frame, %.1f mV in all (both from an .op of each device at its size; MHD1's\
-            leakage and MRST's are not counted)" \
+            of VB1 moves it %.1f mV over the frame, %.1f mV in all (gate currents as drawn; MHD1's leakage\
+            and MRST's are not counted)" \
             $corner [expr {[dict get $solution gate_in] * 1e12}] [expr {$from_in * 1e3}] \
             [expr {[dict get $solution gate_vb1] * 1e12}] [expr {$from_vb1 * 1e3}] [expr {$drift * 1e3}]]
     }
@@ -258,112 +233,4 @@ proc size::load2_margin {design spec} {
         set least [expr {min($least, [dict get $solution margins MLD2])}]
     }
     return $least
-}
-
-# The tables scale a 5 um device by width with the kit's schematic default pre_layout=1,
-# which misstates the gate current that the extracted device draws (0.59 of the tables for
-# MIN1 at 0.51/0.13 um, 1.28 for MLD1 at 0.835/2.5 um, at tt), and the frozen drift rests
-# on the difference of two such currents. So each candidate's MIN1 and MLD1 gate currents
-# are taken from an .op of the device at its own size and bias with pre_layout=0, as
-# extraction writes it, one deck per locked corner, and keep the tables' sense.
-proc size::gate_deck {kit corner points} {
-    lassign [sweep::parse_corner $corner] process temperature
-    lappend lines "* kaypixelsizer gate currents at $corner"
-    lappend lines ".lib \"[sweep::model_file $kit]\" mos_$process"
-    lappend lines ".temp $temperature"
-    set index 0
-    set meters {}
-    foreach point $points {
-        lassign $point key type l w vgs vds vsb
-        incr index
-        set sign [expr {$type eq "pmos" ? -1 : 1}]
-        lappend lines "VG$index g0_$index 0 [expr {$sign * $vgs}]"
-        lappend lines "VM$index g0_$index g_$index 0"
-        lappend lines "VD$index d_$index 0 [expr {$sign * $vds}]"
-        lappend lines "VB$index b_$index 0 [expr {-$sign * $vsb}]"
-        lappend lines "XM$index d_$index g_$index 0 b_$index sg13_lv_$type w=${w}u l=${l}u ng=1 m=1 pre_layout=0"
-        lappend meters "i(vm$index)"
-    }
-    lappend lines ".control"
-    lappend lines "op"
-    foreach meter $meters {
-        lappend lines "print $meter"
-    }
-    lappend lines "quit"
-    lappend lines ".endc"
-    lappend lines ".end"
-    return [join $lines \n]\n
-}
-
-# meter readings of a gate deck's log, by point; each must be printed once
-proc size::gate_readings {text count} {
-    set readings [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*i\(vm([0-9]+)\)\s*=\s*(\S+)\s*$} $line -> index value]} {
-            if {![regexp -nocase {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?$} $value]} {
-                error "size: gate deck: cannot read '$value' for meter $index"
-            }
-            if {[dict exists $readings $index]} {
-                error "size: gate deck: meter $index is printed twice"
-            }
-            dict set readings $index $value
-        }
-    }
-    for {set index 1} {$index <= $count} {incr index} {
-        if {![dict exists $readings $index]} {
-            error "size: gate deck: no reading for meter $index"
-        }
-    }
-    return $readings
-}
-
-# points: corner -> list of {key type l w vgs vds vsb}; returns corner -> key -> magnitude
-proc size::measure_gates {points} {
-    set kit ihp-sg13g2
-    set base [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-        kaypixelsizer.gates.[pid]]
-    file delete -force $base
-    set folders {}
-    dict for {corner list} $points {
-        set folder [file join $base $corner]
-        file mkdir $folder
-        spice::write_text [file join $folder deck.spice] [size::gate_deck $kit $corner $list]
-        spice::write_text [file join $folder .spiceinit] [sweep::spiceinit $kit]
-        lappend folders $folder
-    }
-    try {
-        spice::run_folders $folders 3
-        set result [dict create]
-        dict for {corner list} $points {
-            set text [spice::check_log [file join $base $corner ngspice.log]]
-            set readings [size::gate_readings $text [llength $list]]
-            set index 0
-            foreach point $list {
-                incr index
-                dict set result $corner [lindex $point 0] [expr {abs([dict get $readings $index])}]
-            }
-        }
-    } finally {
-        file delete -force $base
-    }
-    return $result
-}
-
-# a point of the gate deck for one device at one solution
-proc size::gate_point {design solution key name} {
-    lassign [size::device $design $name] type l w
-    set op [dict get $solution ops $name]
-    return [list $key $type $l $w [dict get $op vgs] [dict get $op vds] [dict get $op vsb]]
-}
-
-# a solution with MIN1's and MLD1's gate currents replaced by measured magnitudes in the
-# tables' sense
-proc size::with_gates {solution in_magnitude load_magnitude} {
-    set in_sign [expr {[dict get $solution gate_in] < 0 ? -1.0 : 1.0}]
-    set load_sign [expr {[dict get $solution load_gate1] < 0 ? -1.0 : 1.0}]
-    dict set solution gate_in [expr {$in_sign * $in_magnitude}]
-    set other [expr {[dict get $solution gate_vb1] - [dict get $solution load_gate1]}]
-    dict set solution load_gate1 [expr {$load_sign * $load_magnitude}]
-    dict set solution gate_vb1 [expr {$load_sign * $load_magnitude + $other}]
-    return $solution
 }

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] size.tcl]
+source [file join [file dirname [info script]] compare.tcl]
 source [file join [file dirname [info script]] sizes.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] sweep.tcl]
@@ -7,8 +8,12 @@ source [file join [file dirname [info script]] .. benches frame.tcl]
 namespace eval predict {
     variable limit 0.2
     variable gated {gm gds gain}
-    variable printed {vgs vdsat}
+    variable printed {vgs vds vdsat id}
     variable quantities {gm gds vgs vds vdss ids}
+
+    # signoff's corners, which the check runs in turn
+    variable limits [file join [file dirname [file dirname [file normalize [info script]]]] \
+        signoff pixel_amp.limits.toml]
 
     # the schematic names each amplifier transistor X<name>
     variable amplifiers {MIN1 pmos MCAS1 pmos MLD1 nmos MIN2 nmos MCAS2 nmos MLD2 pmos}
@@ -17,20 +22,89 @@ namespace eval predict {
     variable read_at 100
 }
 
-# the prediction, recomputed from the tables at the sizes and operating point that the
-# sizes file records, so that the table reader in use is the one being checked
-proc predict::expected {tables} {
+# signoff's corners in the order of its limits file, each a dict of name, process, temp,
+# vdd and cap, the last typ where the corner does not name one
+proc predict::corners {path} {
+    if {![file readable $path]} {
+        error "predict: cannot read the limits file $path"
+    }
+    set corners {}
+    set current ""
+    set number 0
+    foreach line [split [spice::read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^\[\[?\s*([A-Za-z0-9_.-]+)\s*\]\]?\s*(#.*)?$} $line -> table]} {
+            if {$current ne ""} {
+                lappend corners [predict::corner_entry $path $current]
+            }
+            set current [expr {$table eq "corner" && [string match {\[\[*} $line] ? [dict create line $number] : ""}]
+            continue
+        }
+        if {$current eq "" || $line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*("[^"]*"|[^\s#]+)\s*(#.*)?$} $line -> key value]} {
+            error "predict: $path:$number: cannot read this line of a corner: $line"
+        }
+        dict set current $key [string trim $value \"]
+    }
+    if {$current ne ""} {
+        lappend corners [predict::corner_entry $path $current]
+    }
+    if {![llength $corners]} {
+        error "predict: $path has no \[\[corner\]\] table"
+    }
+    return $corners
+}
+
+proc predict::corner_entry {path entry} {
+    set line [dict get $entry line]
+    foreach key {name process temp vdd} {
+        if {![dict exists $entry $key]} {
+            error "predict: $path:$line: the corner has no $key"
+        }
+    }
+    foreach key {temp vdd} {
+        if {![string is double -strict [dict get $entry $key]]} {
+            error "predict: $path:$line: corner [dict get $entry name] has a $key that is not a number:\
+                [dict get $entry $key]"
+        }
+    }
+    return [dict merge {cap typ} [dict remove $entry line]]
+}
+
+# the sizes file's prediction for a signoff corner, at that corner's process, temperature
+# and supply; returns the table corner
+proc predict::block {corner} {
+    set name [dict get $corner name]
+    if {$name ni [sizes::corners]} {
+        error "predict: the sizes file has no prediction at $name; rerun make sizes"
+    }
+    set block [sizes::corner $name]
+    set wanted "[dict get $corner process].[dict get $corner temp]"
+    if {[dict get $block table] ne $wanted || abs([dict get $block vdd] - [dict get $corner vdd]) > 1e-9} {
+        error "predict: the sizes file predicts $name at [dict get $block table] and [dict get $block vdd] V,\
+            where signoff runs it at $wanted and [dict get $corner vdd] V"
+    }
+    return [dict get $block table]
+}
+
+# the prediction at one corner, recomputed from the tables at the sizes and operating
+# point that the sizes file records, so that the table reader in use is the one checked
+proc predict::expected {tables corner} {
     variable amplifiers
     set size::folder $tables
-    set design [dict create devices {}]
+    set table [dict get [sizes::corner $corner] table]
     set ops [dict create]
     foreach {name type} $amplifiers {
-        foreach column {w l m id vds vsb} {
+        foreach column {w l m} {
             dict set record $column [sizes::get $name $column]
         }
-        dict set design devices $name [dict create w [dict get $record w] l [dict get $record l] \
-            m [dict get $record m]]
-        set op [size::at_current $type tt.27 [dict get $record l] \
+        foreach column {id vds vsb} {
+            dict set record $column [sizes::predicted $corner $name $column]
+        }
+        set op [size::at_current $type $table [dict get $record l] \
             [expr {[dict get $record w] * [dict get $record m]}] [expr {[dict get $record id] * 1e-6}] \
             [dict get $record vds] [dict get $record vsb]]
         dict set ops $name $op
@@ -38,10 +112,9 @@ proc predict::expected {tables} {
     set result [dict create]
     foreach {name type} $amplifiers {
         set op [dict get $ops $name]
-        dict set result $name.gm [dict get $op gm]
-        dict set result $name.gds [dict get $op gds]
-        dict set result $name.vgs [dict get $op vgs]
-        dict set result $name.vdsat [dict get $op vdsat]
+        foreach figure {gm gds vgs vds vdsat id} {
+            dict set result $name.$figure [dict get $op $figure]
+        }
     }
     lassign [size::stage_gain [dict get $ops MIN1] [dict get $ops MCAS1] [dict get $ops MLD1]] gain1
     lassign [size::stage_gain [dict get $ops MIN2] [dict get $ops MCAS2] [dict get $ops MLD2]] gain2
@@ -94,7 +167,7 @@ proc predict::read_op {path} {
     set data [measure::read_table $path]
     set result [dict create]
     foreach {name type} $amplifiers {
-        foreach {figure quantity} {gm gm gds gds vgs vgs vdsat vdss} {
+        foreach {figure quantity} {gm gm gds gds vgs vgs vds vds vdsat vdss id ids} {
             set column [measure::column $data [predict::vector $name $type $quantity]]
             dict set result $name.$figure [lindex $column end]
         }
@@ -111,77 +184,64 @@ proc predict::read_gains {path} {
         stage2.gain [measure::value_at $frequencies [measure::column $data gain2] $read_at]]
 }
 
-# listed misses: rows of the pending list keyed sizer:predict:DEVICE.FIGURE
+# listed misses: rows of the pending list keyed sizer:predict:CORNER:DEVICE.FIGURE
 proc predict::listed {path} {
     return [size::pending_keys $path sizer:predict:]
 }
 
-# each figure against the simulation; returns the report lines and the failures
+# keys of one corner's figures, as CORNER:DEVICE.FIGURE in the order of the names
+proc predict::keyed {corner figures} {
+    set result [dict create]
+    foreach key [lsort [dict keys $figures]] {
+        dict set result $corner:$key [dict get $figures $key]
+    }
+    return $result
+}
+
+# each figure against the simulation, in the order of the expected keys; returns the
+# report lines and the failures
 proc predict::compare {expected simulated listed} {
     variable limit
     variable gated
-    set lines {}
-    set failures {}
-    foreach key [lsort [dict keys $expected]] {
-        if {![dict exists $simulated $key]} {
-            error "predict: the simulation gives no $key"
-        }
-        set value [dict get $expected $key]
-        set reference [dict get $simulated $key]
-        set figure [lindex [split $key .] end]
-        if {![string is double -strict $value] || ![string is double -strict $reference]} {
-            error "predict: $key is not a number: predicted $value, simulated $reference"
-        }
-        if {$reference == 0} {
-            error "predict: the simulation gives zero for $key"
-        }
-        set error [expr {($value - $reference) / abs($reference)}]
-        set text [format "%-14s predicted %-11.4g simulated %-11.4g %+6.1f %%" $key $value $reference \
-            [expr {$error * 100}]]
-        if {$figure ni $gated} {
-            lappend lines "$text   printed"
-            continue
-        }
-        set missed [expr {abs($error) > $limit}]
-        set known [expr {$key in $listed}]
-        if {$missed && $known} {
-            lappend lines "$text   listed miss"
-        } elseif {$missed} {
-            lappend lines "$text   MISS"
-            lappend failures "predict: unlisted miss $key: predicted [format %.4g $value],\
-                simulated [format %.4g $reference] ([format %+.1f [expr {$error * 100}]] %)"
-        } elseif {$known} {
-            lappend lines "$text   met, but listed"
-            lappend failures "predict: listed miss $key is met now ([format %+.1f [expr {$error * 100}]] %);\
-                take sizer:predict:$key off signoff/pending"
-        } else {
-            lappend lines "$text   met"
-        }
-    }
-    foreach key $listed {
-        if {![dict exists $expected $key]} {
-            lappend failures "predict: signoff/pending lists sizer:predict:$key, which is not a figure of the check"
-        }
-    }
-    return [list $lines $failures]
+    return [compare::figures $expected $simulated $listed $limit $gated sizer:predict:]
 }
 
-proc predict::run {sizes_path tables netlist pending folder} {
+# the frame at each of signoff's corners, each in a folder of its own; returns the report
+# lines, the failures and the corners
+proc predict::run {sizes_path tables netlist pending folder {limits_path ""}} {
+    if {$limits_path eq ""} {
+        set limits_path $predict::limits
+    }
     sizes::load $sizes_path
     set frame::sizes_path [file normalize $sizes_path]
-    set expected [predict::expected $tables]
+    set corners [predict::corners $limits_path]
     set listed [predict::listed $pending]
 
-    file mkdir $folder
-    foreach name {op.txt gain.txt} {
-        file delete [file join $folder $name]
+    # every block is checked before the first lookup and the first run
+    foreach corner $corners {
+        predict::block $corner
     }
-    frame::outside_signoff $folder $netlist
-    set deck [file join $folder predict.spice]
-    frame::write $deck [predict::deck $folder [file normalize $netlist]]
-    frame::in_folder $folder {frame::ngspice $deck}
+    set expected [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set expected [dict merge $expected [predict::keyed $name [predict::expected $tables $name]]]
+    }
 
-    set simulated [dict merge [predict::read_op [file join $folder op.txt]] \
-        [predict::read_gains [file join $folder gain.txt]]]
-    return [predict::compare $expected $simulated $listed]
+    set simulated [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set place [file join $folder $name]
+        file mkdir $place
+        foreach file {op.txt gain.txt} {
+            file delete [file join $place $file]
+        }
+        frame::outside_signoff $place $netlist $corner
+        set deck [file join $place predict.spice]
+        frame::write $deck [predict::deck $place [file normalize $netlist]]
+        frame::in_folder $place {frame::ngspice $deck}
+        set simulated [dict merge $simulated [predict::keyed $name [dict merge \
+            [predict::read_op [file join $place op.txt]] [predict::read_gains [file join $place gain.txt]]]]]
+    }
+    lassign [predict::compare $expected $simulated $listed] lines failures
+    return [list $lines $failures $corners]
 }

@@ -24,6 +24,9 @@ namespace eval size {
     variable corners {tt.27 tt.-40 tt.125 ss.27 ss.-40 ss.125 ff.27 ff.-40 ff.125}
     variable locked {tt.27 vdd ss.125 vdd_low ff.-40 vdd_high}
 
+    # signoff's name for each locked corner
+    variable signoff_names {tt.27 tt ss.125 ss_hot ff.-40 ff_cold}
+
     # the tables hold VDS from 10 mV and VSB up to 0.6 V
     variable vds_floor 0.01
     variable vds_top 1.32
@@ -129,7 +132,11 @@ proc size::at_vgs {type corner l w vgs vds vsb} {
     dict set result gm $gm
     dict set result gds [expr {$gm / [dict get $result gm/gds]}]
     dict set result cgg [expr {[dict get $result Cgg/W] * $w}]
-    dict set result ig [expr {[dict get $result ig/W] * $w}]
+
+    # leakage of the device as drawn, at this VGS
+    set drawn [table::drawn $data $point $w]
+    dict set result ig [dict get $drawn ig]
+    dict set result id_drawn [dict get $drawn id]
     return $result
 }
 
@@ -156,7 +163,13 @@ proc size::at_current {type corner l w current vds vsb {diode 0}} {
     set key [list $type $corner $l $w $current $vds $vsb $diode]
     if {![info exists points($key)]} {
         set vgs [size::vgs_for_current $type $corner $l $w $current $vds $vsb $diode]
-        set points($key) [size::at_vgs $type $corner $l $w $vgs [expr {$diode ? $vgs : $vds}] $vsb]
+        set op [size::at_vgs $type $corner $l $w $vgs [expr {$diode ? $vgs : $vds}] $vsb]
+
+        # the gate current of the drawn device at this current, on its own VGS
+        set drawn [table::drawn_at_current [size::table $type $corner] \
+            [dict create L $l VDS [size::clamp_vds $vds] VSB [size::clamp_vsb $vsb]] $w $current $diode]
+        dict set op ig [dict get $drawn ig]
+        set points($key) $op
     }
     return $points($key)
 }
@@ -197,6 +210,23 @@ proc size::op_current {design corner name current vds vsb {diode 0}} {
 proc size::op_vgs {design corner name vgs vds vsb} {
     lassign [size::device $design $name] type l w
     return [size::at_vgs $type $corner $l $w $vgs $vds $vsb]
+}
+
+# an operating point with the gate current of the device as drawn at its current
+proc size::drawn_gate {design corner name op} {
+    lassign [size::device $design $name] type l w
+    set point [dict create L $l VDS [size::clamp_vds [dict get $op vds]] VSB [size::clamp_vsb [dict get $op vsb]]]
+    dict set op ig [dict get [table::drawn_at_current [size::table $type $corner] $point $w [dict get $op id]] ig]
+    return $op
+}
+
+# a shut-off diode at rest: at the current of its discharge where one is known, and at
+# its VGS before that
+proc size::diode_gate {design corner name rest source_level} {
+    if {[dict exists $rest current] && [dict get $rest current] > 0} {
+        return [size::op_current $design $corner $name [dict get $rest current] 0 $source_level 1]
+    }
+    return [size::op_vgs $design $corner $name [dict get $rest vgs] [dict get $rest vgs] $source_level]
 }
 
 # kelvin of a table corner such as ss.-40
@@ -292,7 +322,8 @@ proc size::solve {design corner vdd} {
     set casn [size::op_current $design $corner MBCASN $i2 0 0 1]
 
     for {set pass 0} {$pass < 12} {incr pass} {
-        set in1 [size::op_vgs $design $corner MIN1 [dict get $replica1 vgs] $vsd_in1 0]
+        set in1 [size::drawn_gate $design $corner MIN1 \
+            [size::op_vgs $design $corner MIN1 [dict get $replica1 vgs] $vsd_in1 0]]
         set current1 [dict get $in1 id]
         set cas1 [size::op_current $design $corner MCAS1 $current1 [expr {$vdd - $vsd_in1 - $out1}] $vsd_in1]
         set vsd_in1 [expr {[dict get $casp vgs] - [dict get $cas1 vgs]}]
@@ -302,14 +333,15 @@ proc size::solve {design corner vdd} {
         lassign [size::stage_gain $in1 $cas1 $load1] gain1 - out1_conductance
         set gain_vb1 [expr {[dict get $load1 gm] / $out1_conductance}]
         set switch1 [size::op_vgs $design $corner MSW1 0 [expr {$vdd - $vb1}] 0]
-        set gate1 [size::op_vgs $design $corner MDIO1 [dict get $rest1 vgs] [dict get $rest1 vgs] $out1]
-        set net1 [expr {[dict get $switch1 id] + [dict get $design balance_vb1] - [dict get $load1 ig] \
+        set gate1 [size::diode_gate $design $corner MDIO1 $rest1 $out1]
+        set net1 [expr {[dict get $switch1 id_drawn] + [dict get $design balance_vb1] - [dict get $load1 ig] \
             - [dict get $gate1 ig]}]
         set rest1 [size::diode_at $design $corner MDIO1 [dict get $design elapsed1] $out1 $gain_vb1 \
             $c_str $net1]
         set out1 [expr {$vb1 - [dict get $rest1 vgs]}]
 
-        set in2 [size::op_vgs $design $corner MIN2 [dict get $replica2 vgs] $n2 0]
+        set in2 [size::drawn_gate $design $corner MIN2 \
+            [size::op_vgs $design $corner MIN2 [dict get $replica2 vgs] $n2 0]]
         set current2 [dict get $in2 id]
         set cas2 [size::op_current $design $corner MCAS2 $current2 [expr {$out2 - $n2}] $n2]
         set n2 [expr {[dict get $casn vgs] - [dict get $cas2 vgs]}]
@@ -319,9 +351,8 @@ proc size::solve {design corner vdd} {
         lassign [size::stage_gain $in2 $cas2 $load2] gain2 - out2_conductance
         set gain_vb2 [expr {[dict get $load2 gm] / $out2_conductance}]
         set switch2 [size::op_vgs $design $corner MSW2 0 $vb2 0]
-        set gate2 [size::op_vgs $design $corner MDIO2 [dict get $rest2 vgs] [dict get $rest2 vgs] \
-            [expr {$vdd - $out2}]]
-        set net2 [expr {[dict get $switch2 id] + [dict get $design balance_vb2] - [dict get $load2 ig] \
+        set gate2 [size::diode_gate $design $corner MDIO2 $rest2 [expr {$vdd - $out2}]]
+        set net2 [expr {[dict get $switch2 id_drawn] + [dict get $design balance_vb2] - [dict get $load2 ig] \
             - [dict get $gate2 ig]}]
         set rest2 [size::diode_at $design $corner MDIO2 [dict get $design elapsed2] \
             [expr {$vdd - $out2}] $gain_vb2 $c_str $net2]
@@ -346,7 +377,7 @@ proc size::solve {design corner vdd} {
             vcasp [expr {$vdd - [dict get $casp vgs]}] vcasn [dict get $casn vgs]] \
         gain1 $gain1 gain2 $gain2 go2 $out2_conductance vb1_gain $gain_vb1 vb2_gain $gain_vb2 \
         rest1 $rest1 rest2 $rest2 balance1 $balance1 balance2 $balance2 net1 $net1 net2 $net2 \
-        switch1 [dict get $switch1 id] switch2 [dict get $switch2 id] \
+        switch1 [dict get $switch1 id_drawn] switch2 [dict get $switch2 id_drawn] \
         gate_in [dict get $in1 ig] gate_in2 [dict get $in2 ig] \
         gate_vb1 [expr {[dict get $load1 ig] + [dict get $gate1 ig]}] \
         gate_vb2 [expr {[dict get $load2 ig] + [dict get $gate2 ig]}] \
@@ -1370,7 +1401,7 @@ proc size::number {value} {
 }
 
 # the sizes file: every device's size, and for each amplifier transistor the predicted
-# operating point at tt, 27 C and the nominal supply at the end of the frame
+# operating point at the end of the frame at each locked corner on its own supply
 proc size::write {design spec_path path} {
     variable types
     variable capacitors
@@ -1379,7 +1410,7 @@ proc size::write {design spec_path path} {
     variable amplifiers
     variable stage
     variable report
-    set tt [dict get $design tt]
+    variable signoff_names
     lappend lines "# written by kaypixelsizer size from $spec_path; rerun it rather than editing this file"
     lappend lines "# w and l in um and m parallel kit devices; CSTR1, CSTR2 and CC are cap_cmim plates of w x l"
     lappend lines "# MBCASP and MBCASN are the cascode bias diodes of the array bias block, used by the benches"
@@ -1395,20 +1426,25 @@ proc size::write {design spec_path path} {
     }
 
     lappend lines ""
-    lappend lines "# predicted at tt, 27 C and 1.2 V at the end of the frame, as magnitudes: id in uA, vgs, vds,"
-    lappend lines "# vsb and vdsat in V, gm and gds in uS, gain the low-frequency gain of the stage with VB held"
-    lappend lines [format "%-7s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %s" \
-        device id vgs vds vsb vdsat gm gds gm/ID gain]
-    foreach name $amplifiers {
-        set op [dict get $tt ops $name]
-        lappend lines [format "%-7s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %s" $name \
-            [size::number [expr {[dict get $op id] * 1e6}]] [size::number [dict get $op vgs]] \
-            [size::number [dict get $op vds]] [size::number [dict get $op vsb]] \
-            [size::number [dict get $op vdsat]] [size::number [expr {[dict get $op gm] * 1e6}]] \
-            [size::number [expr {[dict get $op gds] * 1e6}]] [size::number [dict get $op gm/ID]] \
-            [size::number [dict get $tt gain[dict get $stage $name]]]]
+    lappend lines "# predicted at the end of the frame at each locked corner, as magnitudes: id in uA, vgs, vds,"
+    lappend lines "# vsb and vdsat in V, gm and gds in uS, gain the low-frequency gain of the stage with VB held;"
+    lappend lines "# each table follows a line with signoff's name of the corner, its table corner and supply in V"
+    dict for {corner solution} [dict get $design locked] {
+        lappend lines [format "corner %s %s %s" [dict get $signoff_names $corner] $corner \
+            [size::number [dict get $solution vdd]]]
+        lappend lines [format "%-7s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %s" \
+            device id vgs vds vsb vdsat gm gds gm/ID gain]
+        foreach name $amplifiers {
+            set op [dict get $solution ops $name]
+            lappend lines [format "%-7s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %-7s %s" $name \
+                [size::number [expr {[dict get $op id] * 1e6}]] [size::number [dict get $op vgs]] \
+                [size::number [dict get $op vds]] [size::number [dict get $op vsb]] \
+                [size::number [dict get $op vdsat]] [size::number [expr {[dict get $op gm] * 1e6}]] \
+                [size::number [expr {[dict get $op gds] * 1e6}]] [size::number [dict get $op gm/ID]] \
+                [size::number [dict get $solution gain[dict get $stage $name]]]]
+        }
+        lappend lines ""
     }
-    lappend lines ""
     lappend lines "# bias reference currents of the benches, in A"
     lappend lines [format "current stage1 %.6g" [dict get $design i1]]
     lappend lines [format "current stage2 %.6g" [dict get $design i2]]

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] table.tcl]
 
 namespace eval sweep {
     variable devices {sg13_lv_nmos sg13_lv_pmos}
@@ -13,11 +14,9 @@ namespace eval sweep {
     variable bodies {0 0.2 0.4 0.6}
     variable width 5
 
-    variable columns {L VGS VDS VSB gm/ID gm/gds ID/W Cgg/W vdsat vth gds/W ig/W}
-
     # the PSP operating-point cgg leaves out the overlap capacitances cgsol and cgdol,
     # which an .ac run of the gate sees, so the table adds them back
-    variable quantities {ids gm gds cgg cgsol cgdol vdss vth ige}
+    variable quantities {ids gm gds cgg cgsol cgdol vdss vth}
 
     variable library cornerMOSlv.lib
 }
@@ -159,11 +158,20 @@ proc sweep::deck {kit device process temperature} {
     lappend lines "VB b 0 0"
     set vectors {v(d) v(b)}
     set index 0
+    set drawn 0
     foreach length $lengths {
         incr index
         lappend lines "XM$index d g 0 b $device w=${width}u l=${length}u ng=1 m=1"
         foreach quantity $quantities {
             lappend vectors "@n.xm$index.n$device\[$quantity\]"
+        }
+
+        # drawn devices, read at their drain and gate through 0 V meters
+        foreach drawn_width $table::drawn_widths {
+            incr drawn
+            lappend lines "VMD$drawn d d$drawn 0" "VMG$drawn g g$drawn 0"
+            lappend lines "XD$drawn d$drawn g$drawn 0 b $device w=${drawn_width}u l=${length}u ng=1 m=1 pre_layout=0"
+            lappend vectors "@n.xd$drawn.n$device\[ids\]" "i(vmd$drawn)" "i(vmg$drawn)"
         }
     }
     lappend lines ".save [join $vectors]"
@@ -192,15 +200,16 @@ proc sweep::spiceinit {kit} {
 
 # table from the sweep data
 
-proc sweep::convert {data_path} {
+proc sweep::convert {data_path device} {
     variable lengths
     variable quantities
     variable width
     variable drains
     variable bodies
 
+    set sign [expr {$device eq "sg13_lv_pmos" ? -1 : 1}]
     set text [spice::read_text $data_path]
-    set per_device [llength $quantities]
+    set per_device [expr {[llength $quantities] + 3 * [llength $table::drawn_widths]}]
     set vgs_points [sweep::vgs_points]
     set expected [expr {[llength $lengths] * $per_device + 3}]
     set blocks 0
@@ -243,16 +252,19 @@ proc sweep::convert {data_path} {
             set prefix [format "%g\t%g\t%g" $vgs [expr {abs([lindex $fields 1])}] [expr {abs([lindex $fields 2])}]]
             set column 3
             foreach length $lengths {
-                lassign [lrange $fields $column [expr {$column + $per_device - 1}]] \
-                    ids gm gds cgg cgsol cgdol vdss vth ige
+                set record [lrange $fields $column [expr {$column + $per_device - 1}]]
                 incr column $per_device
+                lassign $record ids gm gds cgg cgsol cgdol vdss vth
                 if {$ids == 0 || $gds == 0} {
                     error "zero drain current or output conductance at L $length"
                 }
-                append lines($length) [format "%g\t%s\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\n" \
+                set row [format "%g\t%s\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g" \
                     $length $prefix [expr {$gm / $ids}] [expr {$gm / $gds}] \
                     [expr {$ids / $width}] [expr {($cgg + $cgsol + $cgdol) / $width}] \
-                    $vdss $vth [expr {$gds / $width}] [expr {$ige / $width}]]
+                    $vdss $vth [expr {$gds / $width}]]
+
+                append row [sweep::drawn_fields $sign $length [lrange $record [llength $quantities] end]]
+                append lines($length) $row\n
             }
         } message]} {
             error "sweep: $data_path:$number: $message"
@@ -274,8 +286,26 @@ proc sweep::convert {data_path} {
     return $table
 }
 
+# The channel current of each drawn device per um, the rest of its drain current
+# (junction, GIDL and gate overlap), which may take either sign, and its gate current.
+# A meter reads the current into the drain and the gate, which is negative for a PMOS.
+proc sweep::drawn_fields {sign length values} {
+    set fields ""
+    foreach width $table::drawn_widths {channel into_drain into_gate} $values {
+        if {$into_gate eq ""} {
+            error "the drawn devices at L $length give [llength $values] values, expected\
+                [expr {3 * [llength $table::drawn_widths]}]"
+        }
+        if {$channel <= 0} {
+            error "the drawn $width um device at L $length carries no channel current ($channel A)"
+        }
+        append fields [format "\t%.6g\t%.6g\t%.6g" [expr {$channel / $width}] \
+            [expr {($sign * $into_drain - $channel) / $width}] [expr {$sign * $into_gate / $width}]]
+    }
+    return $fields
+}
+
 proc sweep::header {kit device process temperature} {
-    variable columns
     variable library
     variable width
     lappend lines "# generator: kaypixelsizer sweep"
@@ -283,12 +313,15 @@ proc sweep::header {kit device process temperature} {
     lappend lines "# section: mos_$process of $library"
     lappend lines "# device: $device"
     lappend lines "# temperature: $temperature"
-    lappend lines "# width: $width um, one finger"
+    lappend lines "# width: $width um, one finger, pre_layout=1 as the schematic draws it"
+    lappend lines "# drawn: ID/W@W, il/W@W and ig/W@W of one-finger devices W um wide with pre_layout=0,\
+        as extraction writes them, for W of [join $table::drawn_widths {, }]"
     lappend lines "# units: L in um; VGS, VDS, VSB, vdsat and vth in V; gm/ID in S/A; ID/W and ig/W in A/um;\
         Cgg/W in F/um; gds/W in S/um"
     lappend lines "# signs: PMOS voltages and currents are magnitudes; ig/W is the gate current into\
-        an NMOS gate and out of a PMOS gate; Cgg/W includes the gate overlap capacitance"
-    lappend lines [join $columns \t]
+        an NMOS gate and out of a PMOS gate; Cgg/W includes the gate overlap capacitance; ID/W@W is\
+        the channel current and il/W@W the rest of the drain current, junction, GIDL and gate overlap"
+    lappend lines [join [concat $table::axes $table::figures] \t]
     return [join $lines \n]\n
 }
 
@@ -346,7 +379,7 @@ proc sweep::finished {by_run run status message} {
         }
         spice::check_log $log
         set table [sweep::header $state(kit) $device $process $temperature]
-        append table [sweep::convert [file join $run sweep.txt]]
+        append table [sweep::convert [file join $run sweep.txt] $device]
         append table [sweep::checksum $table]
         spice::write_text $final.tmp $table
         file rename -force $final.tmp $final

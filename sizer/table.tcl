@@ -2,10 +2,22 @@ source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval table {
     variable axes {L VGS VDS VSB}
-    variable figures {gm/ID gm/gds ID/W Cgg/W vdsat vth gds/W ig/W}
+
+    # The main figures are those of one 5 um device as the schematic draws it
+    # (pre_layout=1). Channel, other drain (il) and gate current as drawn come from
+    # devices of the widths below with pre_layout=0, as extraction writes them, at every
+    # grid point; narrow devices carry several times the gate current per um of a wide
+    # one, so a width between two of these is interpolated and not scaled from 5 um.
+    variable drawn_widths {0.15 0.4 1.2 5}
+    variable figures [concat {gm/ID gm/gds ID/W Cgg/W vdsat vth gds/W} \
+        [concat {*}[lmap width $drawn_widths {list ID/W@$width il/W@$width ig/W@$width}]]]
 
     # figures interpolated in log, because they change by decades over the grid
-    variable logarithmic {ID/W gds/W}
+    variable logarithmic [concat {ID/W gds/W} [lmap width $drawn_widths {string cat ID/W@ $width}]]
+
+    # gate and other drain currents change by decades too but may change sign, so they
+    # are interpolated in log where the points around share a sign and linearly elsewhere
+    variable signed [concat {*}[lmap width $drawn_widths {list il/W@$width ig/W@$width}]]
 
     # order of the grid points in a table's list of figures, as the sweep writes them
     variable layout {L VSB VDS VGS}
@@ -384,9 +396,20 @@ proc table::Sum {data terms figure} {
             / [table::Sum $data $terms gds/W]}]
     }
 
+    variable signed
     set column [table::Column $figure]
     set values [dict get $data values]
     set sum 0.0
+    if {$figure in $signed} {
+        set around [lmap {index weight} $terms {lindex $values $index $column}]
+        if {[tcl::mathfunc::min {*}$around] > 0 || [tcl::mathfunc::max {*}$around] < 0} {
+            set sign [expr {[lindex $around 0] < 0 ? -1.0 : 1.0}]
+            foreach {index weight} $terms value $around {
+                set sum [expr {$sum + $weight * log($sign * $value)}]
+            }
+            return [expr {$sign * exp($sum)}]
+        }
+    }
     if {$figure ni $logarithmic} {
         foreach {index weight} $terms {
             set sum [expr {$sum + $weight * [lindex $values $index $column]}]
@@ -434,11 +457,12 @@ proc table::lookup_all {data point} {
 # VGS at which ID/W reaches the wanted value at the point's L, VDS and VSB, or nothing
 # where it stays below it up to the top of the VGS axis. Log ID/W is linear in VGS between
 # grid points, so the crossing is solved on the interval that a search of the points finds
-proc table::vgs_for_density {data point wanted} {
+proc table::vgs_for_density {data point wanted {figure ID/W}} {
+    table::Check_figure $figure
     set voltages [dict get $data grid VGS]
     set stride_vgs [lindex [dict get $data strides] 1]
     set values [dict get $data values]
-    set column [table::Column ID/W]
+    set column [table::Column $figure]
 
     # the grid points around the point at the first VGS, which the search shifts along VGS
     set terms [table::Weights $data [list [dict get $point L] [lindex $voltages 0] [dict get $point VDS] \
@@ -461,18 +485,19 @@ proc table::vgs_for_density {data point wanted} {
 # table's first VDS) reaches the wanted ID/W, or nothing where it stays below it. Between
 # the grid points of VGS and VDS, log ID/W is quadratic in VGS, so it is solved there
 # from three points
-proc table::diode_vgs_for_density {data point wanted} {
+proc table::diode_vgs_for_density {data point wanted {figure ID/W}} {
+    table::Check_figure $figure
     set grid [dict get $data grid]
     set floor [lindex [dict get $grid VDS] 0]
     set voltages [lsort -real -unique [concat [dict get $grid VGS] [lmap vds [dict get $grid VDS] {
         if {$vds <= [lindex [dict get $grid VGS] end]} {set vds} else continue
     }]]]
     set level [expr {log($wanted)}]
-    set at [list apply {{data point floor vgs} {
+    set at [list apply {{data point floor figure vgs} {
         dict set point VGS $vgs
         dict set point VDS [expr {max($vgs, $floor)}]
-        return [expr {log([table::lookup $data ID/W $point])}]
-    }} $data $point $floor]
+        return [expr {log([table::lookup $data $figure $point])}]
+    }} $data $point $floor $figure]
     set found [table::Crossing [llength $voltages] $level [list apply {{at voltages position} {
         {*}$at [lindex $voltages $position]
     }} $at $voltages]]
@@ -593,4 +618,76 @@ proc table::vgs_for {data point} {
         }
     }
     return [lindex $voltages 0]
+}
+
+# the drawn widths that bracket w, each with its weight on the per-device current; above
+# the widest the current scales with width from it
+proc table::Width_terms {w} {
+    variable drawn_widths
+    if {![string is double -strict $w] || $w <= 0} {
+        error "lookup: the width $w is not a positive number of um"
+    }
+    set first [lindex $drawn_widths 0]
+    if {$w < $first * (1.0 - 1e-9)} {
+        error "lookup: the width $w um is below the narrowest drawn device, $first um"
+    }
+    set last [lindex $drawn_widths end]
+    if {$w >= $last} {
+        return [list $last [expr {double($w) / $last}]]
+    }
+    foreach low [lrange $drawn_widths 0 end-1] high [lrange $drawn_widths 1 end] {
+        if {$w < $high} {
+            set upper [expr {max($w - $low, 0.0) / ($high - $low)}]
+            if {$upper == 0} {
+                return [list $low 1.0]
+            }
+            return [list $low [expr {1.0 - $upper}] $high $upper]
+        }
+    }
+}
+
+# drain and gate current of a device w um wide as drawn, at the point's VGS; the
+# currents of the drawn devices on either side are interpolated linearly in width
+proc table::drawn {data point w} {
+    set terms [table::Weights $data [table::Point_values $point]]
+    set id 0.0
+    set ig 0.0
+    foreach {width weight} [table::Width_terms $w] {
+        set id [expr {$id + $weight * $width * ([table::Sum $data $terms ID/W@$width]
+            + [table::Sum $data $terms il/W@$width])}]
+        set ig [expr {$ig + $weight * $width * [table::Sum $data $terms ig/W@$width]}]
+    }
+    return [dict create id $id ig $ig]
+}
+
+# gate current of a device w um wide as drawn that carries a current at the point's L,
+# VDS and VSB (VDS following VGS for a diode). Each drawn device is set to the same
+# current per um on its own VGS, because narrow devices need a VGS tens of mV away from
+# that of the 5 um device, and the gate current follows VGS steeply.
+proc table::drawn_at_current {data point w current {diode 0}} {
+    set density [expr {double($current) / $w}]
+    if {!($density > 0)} {
+        error "lookup: the current $current A is not positive"
+    }
+    set ig 0.0
+    set voltages {}
+    foreach {width weight} [table::Width_terms $w] {
+        set figure ID/W@$width
+        if {$diode} {
+            set vgs [table::diode_vgs_for_density $data $point $density $figure]
+        } else {
+            set vgs [table::vgs_for_density $data $point $density $figure]
+        }
+        if {$vgs eq ""} {
+            error "lookup: the drawn $width um device does not reach [format %.3g $density] A/um at\
+                L=[dict get $point L], VSB=[dict get $point VSB]"
+        }
+        set at [dict merge $point [dict create VGS $vgs]]
+        if {$diode} {
+            dict set at VDS [expr {max($vgs, [lindex [dict get $data grid VDS] 0])}]
+        }
+        set ig [expr {$ig + $weight * $width * [table::lookup $data ig/W@$width $at]}]
+        lappend voltages $width $vgs
+    }
+    return [dict create ig $ig vgs $voltages]
 }

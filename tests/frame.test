@@ -195,15 +195,15 @@ proc hold_report {lines} {
     return $report
 }
 
-proc ktc_deck_lines {} {
+proc ktc_deck_lines {{netlist amp_flat.spice}} {
     set place [file join $::root build unit frame ktc_deck]
     file delete -force $place
     file mkdir $place
     set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_HEADER) [file join $place header.spice]
-    set ::env(SIGNOFF_NETLIST) [case amp_flat.spice]
+    set ::env(SIGNOFF_NETLIST) [case $netlist]
     try {
-        set deck [frame::ktc_deck $place [frame::read_cell [case amp_flat.spice] pixel_amp]]
+        set deck [frame::ktc_deck $place [frame::read_cell [case $netlist] pixel_amp]]
     } finally {
         array unset ::env SIGNOFF_*
         array set ::env $saved
@@ -232,10 +232,117 @@ test ktc-deck-carry-over-found {without the lines that open a hold, the VB1 hold
     list [dict get [hold_report $lines] vb2] $direct
 } -result {{unset {in vb1 vb2 in2} direct {}} {in vb2 in2}}
 
+# the band of each .noise starts at its node's lowest frequency, set after the transient
 test ktc-deck-summary {each .noise asks for the per-device summary and prints it between markers} -body {
     set lines [ktc_deck_lines]
     list [lsearch -all -inline -glob $lines {noise v(*}] [llength [lsearch -all $lines {print all}]]
-} -result {{{noise v(vb1) iktc_vb1 dec 20 1 1e9 1} {noise v(vb2) iktc_vb2 dec 20 1 1e9 1}} 2}
+} -result {{{noise v(vb1) iktc_vb1 dec 20 $&ktc_from_vb1 1e9 1} {noise v(vb2) iktc_vb2 dec 20 $&ktc_from_vb2 1e9 1}} 2}
+
+test ktc-deck-free-before-noise {the free times are set before the first .noise} -body {
+    set lines [ktc_deck_lines]
+    expr {[lsearch -glob $lines {let ktc_from_vb2 = *}] < [lsearch -glob $lines {noise v(*}]}
+} -result 1
+
+test ktc-deck-hold-reaches-draws {with the hold the transient runs to the last draw, past both openings} -body {
+    set lines [ktc_deck_lines amp_hold.spice]
+    list [lsearch -inline -glob $lines {tran *}] [llength [lsearch -all -glob $lines {meas tran ktc_open_*}]]
+} -cleanup {
+    set frame::hold 0
+} -result {{tran 20n 1.1e-5} 2}
+
+# free time and lowest frequency of each node
+test ktc-edges {} -body {
+    dict map {node t} [frame::ktc_edges] {format %.2f [expr {$t * 1e6}]}
+} -result {vb1 2.00 vb2 6.50}
+
+test hold-gates {} -body {
+    frame::hold_gates [frame::read_cell [case amp_hold.spice] pixel_amp]
+} -result {vb1 {h1n fall} vb2 {h2 fall}}
+
+test hold-gates-pieces {extraction names the gate by its piece, which the meas must use} -setup {
+    set place [file join $::root build unit frame pieces]
+    file delete -force $place
+    file mkdir $place
+    set text [spice::read_text [case amp_hold.spice]]
+    regsub {(?n)^XMHD1 VB1 H1N VX1} $text {XMHD1 VB1__label2xt0 h1n__label8xt2 vx1__a_1629_2072t2} text
+    spice::write_text [file join $place amp.spice] $text
+} -body {
+    dict get [frame::hold_gates [frame::read_cell [file join $place amp.spice] pixel_amp]] vb1
+} -result {h1n__label8xt2 fall}
+
+test hold-gates-no-hold {} -body {
+    frame::hold_gates [frame::read_cell [case amp_flat.spice] pixel_amp]
+} -returnCodes error -result {frame: no nmos transistor with drain VB1, gate H1N and source VX1 for MHD1}
+
+test ktc-free-lines-draw {without the hold, from the clock edge to the draw} -body {
+    lsearch -all -inline -glob [frame::ktc_free_lines [frame::read_cell [case amp_flat.spice] pixel_amp]] {let ktc_free_*}
+} -result {{let ktc_free_vb1 = 3.8e-06} {let ktc_free_vb2 = 2e-06}}
+
+test ktc-free-lines-hold {with the hold, from the clock edge to the gate's fall through half the supply} -setup {
+    set frame::hold 1
+} -body {
+    set lines [frame::ktc_free_lines [frame::read_cell [case amp_hold.spice] pixel_amp]]
+    list [lindex $lines 0] [lsearch -inline -glob $lines {meas tran ktc_open_vb2 *}] \
+        [lsearch -inline -glob $lines {let ktc_free_vb2 *}] [lsearch -inline -glob $lines {let ktc_from_vb2 *}]
+} -cleanup {
+    set frame::hold 0
+} -result {{let ktc_half = v(vdd_cell)[0] / 2} {meas tran ktc_open_vb2 when v(xdut.h2)=$&ktc_half fall=1 td=6.5e-06} {let ktc_free_vb2 = ktc_open_vb2 - 6.5e-06} {let ktc_from_vb2 = 1 / (2 * pi * ktc_free_vb2)}}
+
+test ktc-free-read {} -body {
+    frame::ktc_free "ktc vb1 free 3.8E-06\nktc vb2 free 3.00693E-06\n" vb2 "see the case"
+} -result 3.00693E-06
+
+test ktc-free-missing {} -body {
+    frame::ktc_free "ktc vb1 free 3.8E-06\n" vb2 "see the case"
+} -returnCodes error -result {frame: the kT/C noise run printed no free time for vb2; see the case}
+
+test ktc-lowest-draw {without the hold, 1 / (2 pi t) up to the draw} -body {
+    list [format %.1f [frame::ktc_lowest vb1 3.8E-06]] [format %.1f [frame::ktc_lowest vb2 2E-06]]
+} -result {41882.9 79577.5}
+
+test ktc-lowest-past-draw {} -body {
+    frame::ktc_lowest vb1 3.801e-06
+} -returnCodes error -result {frame: the free time of vb1, '3.801e-06' s, is not over 0 s and at most 3.8e-06 s}
+
+test ktc-lowest-hold {with the hold, between its .noise and the draw} -setup {
+    set frame::hold 1
+} -body {
+    list [format %.1f [frame::ktc_lowest vb2 3.00693E-06]] [format %.1f [frame::ktc_lowest vb2 4.5e-6]] \
+        [format %.1f [frame::ktc_lowest vb1 1.801e-6]]
+} -cleanup {
+    set frame::hold 0
+} -result {52929.4 35367.8 88370.3}
+
+test ktc-lowest-hold-past-draw {} -setup {
+    set frame::hold 1
+} -body {
+    frame::ktc_lowest vb2 4.501e-6
+} -cleanup {
+    set frame::hold 0
+} -returnCodes error -result {frame: the free time of vb2, '4.501e-6' s, is not over 1.8e-06 s and at most 4.5e-06 s}
+
+test ktc-lowest-hold-open-at-noise {a hold open before its .noise is refused} -setup {
+    set frame::hold 1
+} -body {
+    frame::ktc_lowest vb1 1.8e-6
+} -cleanup {
+    set frame::hold 0
+} -returnCodes error -result {frame: the free time of vb1, '1.8e-6' s, is not over 1.8e-06 s and at most 3.8e-06 s}
+
+test ktc-lowest-zero {} -body {
+    frame::ktc_lowest vb1 0
+} -returnCodes error -result {frame: the free time of vb1, '0' s, is not over 0 s and at most 3.8e-06 s}
+
+test ktc-lowest-negative {} -body {
+    frame::ktc_lowest vb2 -2e-06
+} -returnCodes error -result {frame: the free time of vb2, '-2e-06' s, is not over 0 s and at most 2e-06 s}
+
+test ktc-lowest-not-a-number {} -body {
+    lmap free {nan 2.9us {}} {
+        catch {frame::ktc_lowest vb1 $free} message
+        set message
+    }
+} -result {{frame: the free time of vb1, 'nan' s, is not over 0 s and at most 3.8e-06 s} {frame: the free time of vb1, '2.9us' s, is not over 0 s and at most 3.8e-06 s} {frame: the free time of vb1, '' s, is not over 0 s and at most 3.8e-06 s}}
 
 # ngspice's two streams
 proc with_fake_ngspice {name script} {

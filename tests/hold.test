@@ -92,51 +92,9 @@ test frozen-drift-sense {more current into IN moves OUT1 down, more out of VB1 m
         [expr {[lindex [size::frozen_drift $drift_spec $more_vb1] 0] > $base}]
 } -result {1 1}
 
-test with-gates-keeps-sense {} -body {
-    set solution [size::with_gates [dict replace $drift_solution gate_vb1 5.1e-12] 0.4e-12 4e-12]
-    list [dict get $solution gate_in] [dict get $solution load_gate1] [format %.3g [dict get $solution gate_vb1]]
-} -result {4e-13 4e-12 4.1e-12}
-
-test with-gates-negative-sense {} -body {
-    dict get [size::with_gates [dict replace $drift_solution gate_in -0.5e-12] 0.4e-12 4e-12] gate_in
-} -result -4e-13
-
-# the gate deck and its readings
-test gate-deck-senses {a PMOS point is driven below its source, an NMOS one above} -body {
-    set text [size::gate_deck ihp-sg13g2 ss.125 {{a pmos 0.13 0.51 0.6 0.3 0} {b nmos 2.5 0.835 0.5 0.4 0.1}}]
-    list [regexp -line {^VG1 g0_1 0 -0.6$} $text] [regexp -line {^VD1 d_1 0 -0.3$} $text] \
-        [regexp -line {^VB2 b_2 0 -0.1$} $text] [regexp -line {^\.temp 125$} $text] \
-        [regexp -line {^XM2 d_2 g_2 0 b_2 sg13_lv_nmos w=0.835u l=2.5u ng=1 m=1 pre_layout=0$} $text] \
-        [regexp -line {^print i\(vm2\)$} $text]
-} -result {1 1 1 1 1 1}
-
-test gate-readings {} -body {
-    size::gate_readings "i(vm1) = -3.9e-13\nnoise\ni(vm2) = 5.5e-12\n" 2
-} -result {1 -3.9e-13 2 5.5e-12}
-
-test gate-readings-missing {} -body {
-    size::gate_readings "i(vm1) = -3.9e-13\n" 2
-} -returnCodes error -result {size: gate deck: no reading for meter 2}
-
-test gate-readings-garbled {} -body {
-    size::gate_readings "i(vm1) = nan\ni(vm2) = 1e-12\n" 2
-} -returnCodes error -result {size: gate deck: cannot read 'nan' for meter 1}
-
-test gate-readings-twice {} -body {
-    size::gate_readings "i(vm1) = 1e-13\ni(vm1) = 2e-13\n" 1
-} -returnCodes error -result {size: gate deck: meter 1 is printed twice}
-
-# an .op of MIN1 as extraction writes it against the tables, which give it 1.7 times the
-# gate current at tt in the run of 23 Dec (runs/selfbias_study.md)
+# the timer steps read the tables
 set size::folder [file join $root build tables]
 array unset size::cache
-
-test measure-gates-min1 {} -body {
-    set op [size::at_vgs pmos tt.27 0.13 0.51 0.5888 0.2863 0]
-    set measured [size::measure_gates [dict create tt.27 [list {min1 pmos 0.13 0.51 0.5888 0.2863 0}]]]
-    set ratio [expr {[dict get $measured tt.27 min1] / abs([dict get $op ig])}]
-    expr {$ratio > 0.5 && $ratio < 0.7 ? "inside" : "ratio $ratio"}
-} -result inside
 
 test inverter-width-threshold {the PMOS width found gives the NMOS's current at the threshold} -body {
     set spec [dict create vdd 1.2 timer_threshold 0.5]

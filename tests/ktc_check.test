@@ -10,8 +10,8 @@ proc case {name} {
 }
 
 # The frozen part of VB1 against sqrt(n kT / (2 C_str (1 + A))) at tt on the schematic of
-# the paper's cell, where the diode's channel noise sets it. With the delayed hold the
-# hold MHD1's part dominates, which the formula does not describe.
+# the paper's cell, where the diode's channel noise sets it, over the band of the .noise.
+# With the delayed hold the hold MHD1's part dominates, which the formula does not describe.
 test hand-value-vb1 {within 25 %, with A the gain from VB1 to OUT1 in the loop} -body {
     set frame::sizes_path [file join $root runs paper_cell pixel_amp.sizes]
     set result [ktc_check::run [file join $root build unit ktc_check] [file join $root runs paper_cell pixel_amp.spice]]
@@ -47,6 +47,13 @@ test quadrature-resistor-thermal {} -body {
     list [format %.4g $sum] $count
 } -result {3.742e-05 3}
 
+test quadrature-extracted-wire {a wire of the extracted cell is named by its instance path} -body {
+    regsub {(?n)^(onoise_total = 4.785552e-04)$} $summary \
+        "\\1\nonoise_total_r.xdut.rw174_thermal = 3.000000e-05" text
+    lassign [ktc_check::quadrature $text vb2] total sum count
+    list [format %.4g $sum] $count
+} -result {3.742e-05 3}
+
 test quadrature-no-total {} -body {
     regsub {(?n)^onoise_total = 4.785552e-04\n} $summary {} text
     ktc_check::quadrature $text vb2
@@ -72,6 +79,31 @@ test read-check-missing {} -body {
 test read-check-garbled {} -body {
     ktc_check::read "check gain 31.3dB\n" gain
 } -returnCodes error -result {ktc_check: the log has no gain}
+
+# a finished run's log, read again
+proc logged {text} {
+    set place [file join $::root build unit ktc_check_log]
+    file delete -force $place
+    file mkdir $place
+    spice::write_text [file join $place ktc_noise.out] $text
+    return [file join $place ktc_noise.out]
+}
+
+set flat [frame::read_cell [case amp_flat.spice] pixel_amp]
+set free "ktc vb1 free 3.8E-06\nktc vb2 free 2E-06\n"
+
+test summary-of-log {} -body {
+    set result [ktc_check::summary [logged $free$summary] $flat]
+    lmap name {vb1_lowest vb2_total vb2_quadrature vb2_frozen} {format %.4g [dict get $result $name]}
+} -result {4.188e+04 0.0004786 2.236e-05 2.236e-05}
+
+test summary-of-log-no-free-time {} -body {
+    ktc_check::summary [logged $summary] $flat
+} -returnCodes error -match glob -result {frame: the kT/C noise run printed no free time for vb1; see *ktc_noise.out}
+
+test summary-of-log-free-time-past-draw {} -body {
+    ktc_check::summary [logged "ktc vb1 free 3.8E-06\nktc vb2 free 2.1E-06\n$summary"] $flat
+} -returnCodes error -result {frame: the free time of vb2, '2.1E-06' s, is not over 0 s and at most 2e-06 s}
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR OMP_NUM_THREADS} {
     if {$name ni $env_names} {

@@ -66,7 +66,7 @@ test grid-width {} -body {
 test spec-project {} -body {
     set spec [spec::load [file join $root design pixel_amp.spec]]
     list [format %.3g [dict get $spec c_in]] [dict get $spec gm_id MIN1] [llength [dict get $spec lengths MLD1]]
-} -result {3.6e-14 9.0 10}
+} -result {3.6e-14 9.0 6}
 
 test spec-missing-file {} -body {
     spec::load [case no_such.spec]

@@ -75,6 +75,55 @@ test load-dash-width {a size column never holds -} -body {
     sizes::load [case sizes_dash_width.sizes]
 } -returnCodes error -match glob -result {*:2: MIN1 w is not a positive number: -}
 
+test load-corners {each corner line opens a prediction table of its own} -body {
+    sizes::load [case sizes_corners.sizes]
+    list [sizes::corners] [sizes::corner ss_hot] [sizes::predicted tt MIN1 gm] [sizes::predicted ss_hot MIN1 gm]
+} -result {{tt ss_hot} {table ss.125 vdd 1.08} 58.8 51.2}
+
+test load-corners-no-unnamed {a corner's figures are not the size table's} -body {
+    sizes::load [case sizes_corners.sizes]
+    sizes::get MIN1 gm
+} -returnCodes error -result {sizes: no gm for MIN1}
+
+test predicted-missing-corner {} -body {
+    sizes::load [case sizes_corners.sizes]
+    sizes::predicted ff_cold MIN1 gm
+} -returnCodes error -result {sizes: no gm for MIN1 at ff_cold}
+
+test corner-unknown {} -body {
+    sizes::load [case sizes_corners.sizes]
+    sizes::corner ff_cold
+} -returnCodes error -result {sizes: no corner ff_cold}
+
+test load-corner-garbled {a garbled figure in a corner's table} -body {
+    sizes::load [case sizes_corner_garbled.sizes]
+} -returnCodes error -match glob -result {*:10: MIN1 gm at ss_hot is not a number: lots}
+
+test load-corner-line-garbled {} -body {
+    sizes::load [case sizes_corner_line_garbled.sizes]
+} -returnCodes error -match glob -result {*:4: a corner line is corner NAME TABLE VDD, such as corner ss_hot ss.125 1.08: corner ss_hot ss125 1.08}
+
+test load-corner-twice {} -body {
+    sizes::load [case sizes_corner_twice.sizes]
+} -returnCodes error -match glob -result {*:8: corner tt is given twice}
+
+test load-corner-no-table {} -body {
+    sizes::load [case sizes_corner_no_table.sizes]
+} -returnCodes error -match glob -result {*: corner ss_hot has no table}
+
+test load-corner-no-header {} -body {
+    sizes::load [case sizes_corner_no_header.sizes]
+} -returnCodes error -match glob -result {*:5: corner tt is not followed by a device header}
+
+test load-unnamed-after-corner {} -body {
+    sizes::load [case sizes_unnamed_after_corner.sizes]
+} -returnCodes error -match glob -result {*:8: a prediction table needs a corner line before it}
+
+test load-project-corners {the committed file predicts the three locked corners} -body {
+    sizes::load [file join $root design pixel_amp.sizes]
+    lmap name [sizes::corners] {list $name {*}[dict values [sizes::corner $name]]}
+} -result {{tt tt.27 1.2} {ss_hot ss.125 1.08} {ff_cold ff.-40 1.32}}
+
 test load-bad-current {} -body {
     sizes::load [case sizes_bad_current.sizes]
 } -returnCodes error -match glob -result {*:3: a current line is current NAME AMPERES: *}

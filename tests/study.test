@@ -83,7 +83,7 @@ test relative-outside {} -body {
 } -result /tmp/elsewhere/study.tsv
 
 # study rows, with the sizer replaced by fixed predictions
-proc fixed_prediction {corner balance1 balance2 after} {
+proc fixed_prediction {corner balance1 balance2 after {sizes ""} {spec ""}} {
     return [dict create vb1 {regime forward tau_after_s 5e-7 pole_s 0} vb2 {regime reverse tau_after_s Inf pole_s 7e-7}]
 }
 
@@ -116,7 +116,7 @@ test row-figures {} -body {
 } -result {0.18 0.0042 7.54 0.5 yes no reverse}
 
 test row-output-pole {stage 2's prediction adds the column load's pole to the loop's tau} -body {
-    proc pole_prediction {corner balance1 balance2 after} {
+    proc pole_prediction {corner balance1 balance2 after {sizes ""} {spec ""}} {
         return [dict create vb1 {regime forward tau_after_s 5e-7 pole_s 0} vb2 {regime forward tau_after_s 6e-7 pole_s 3e-7}]
     }
     rename study::predict real_predict
@@ -146,5 +146,50 @@ test row-missing-supply-run {} -body {
     dict unset runs selfbias {tt 1e-09} idd_1.32
     study::row tt 1e-9 $runs
 } -returnCodes error -result {study: no supply current at 1.32 V at tt with a balance of 1e-9 A}
+
+# restating a study table's time constants
+proc study_table {name text} {
+    set path [file join $::root build unit study $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test read-table {} -body {
+    study::read_table [study_table ok.tsv "# note\ncorner\tbalance_a\ntt\t0\nss_hot\t1e-11\n"]
+} -result {{corner tt balance_a 0} {corner ss_hot balance_a 1e-11}}
+
+test read-table-short-row {} -body {
+    study::read_table [study_table short.tsv "corner\tbalance_a\ntt\n"]
+} -returnCodes error -match glob -result {study: *short.tsv:2: expected 2 fields, found 1}
+
+test read-table-empty {} -body {
+    study::read_table [study_table empty.tsv "# note\ncorner\tbalance_a\n"]
+} -returnCodes error -match glob -result {study: *empty.tsv holds no rows}
+
+test restate-missing-column {} -body {
+    study::restate [study_table no_tau.tsv "corner\tbalance_a\tbalance1_pa\tbalance2_pa\thold1_tau_us\ntt\t0\t0\t0\t13\n"] \
+        sizes spec out
+} -returnCodes error -match glob -result {study: *no_tau.tsv has no column hold2_tau_us}
+
+test restate-garbled-balance {} -body {
+    study::restate [study_table garbled.tsv "corner\tbalance_a\tbalance1_pa\tbalance2_pa\thold1_tau_us\thold2_tau_us\ntt\t0\t1o\t0\t13\t80\n"] \
+        sizes spec out
+} -returnCodes error -match glob -result {study: *garbled.tsv: balance1_pa is not a number: 1o}
+
+test restate-counts-within {each stage of each row is counted, with the sizer replaced by fixed predictions} -setup {
+    rename study::predict real_predict
+    rename fixed_prediction study::predict
+} -body {
+    set out [file join $root build unit study restated.tsv]
+    set counts [study::restate [study_table two.tsv "corner\tbalance_a\tbalance1_pa\tbalance2_pa\thold1_tau_us\thold2_tau_us\ntt\t1e-9\t1004\t1405\t0.515\tInf\ntt\t0\t0\t0\t2.0\t0.87\n"] \
+        sizes spec $out]
+    list $counts [lindex [study::read_table $out] 0]
+} -cleanup {
+    rename study::predict fixed_prediction
+    rename real_predict study::predict
+} -result {{2 4} {corner tt balance_a 1e-09 balance1_pa 1004 balance2_pa 1405 hold1_tau_us 0.515 hold2_tau_us Inf regime1 forward tau1_predicted_us 0.5 tau1_ratio 1.03 tau1_within yes regime2 reverse tau2_predicted_us Inf tau2_ratio 1 tau2_within yes}}
 
 cleanupTests

@@ -100,7 +100,7 @@ test sweep-short-data {} -setup {
         catch {tt27 short} message
     }
     list $message [file exists $old] [file exists $old.tmp]
-} -match glob -result {{sweep: sg13_lv_nmos.tt.27: *sweep.txt:1: expected 111 fields, found 3} 0 0}
+} -match glob -result {{sweep: sg13_lv_nmos.tt.27: *sweep.txt:1: expected 243 fields, found 3} 0 0}
 
 # deck
 test deck-nmos-signs {} -body {
@@ -136,28 +136,53 @@ test kit-version {} -body {
 
 test header-columns {} -body {
     lindex [split [string trim [sweep::header ihp-sg13g2 sg13_lv_pmos ff 125]] \n] end
-} -result "L\tVGS\tVDS\tVSB\tgm/ID\tgm/gds\tID/W\tCgg/W\tvdsat\tvth\tgds/W\tig/W"
+} -result [join [concat {L VGS VDS VSB gm/ID gm/gds ID/W Cgg/W vdsat vth gds/W} \
+    [concat {*}[lmap width {0.15 0.4 1.2 5} {list ID/W@$width il/W@$width ig/W@$width}]]] \t]
 
 # sweep data
 test convert-missing-file {} -body {
-    sweep::convert [file join $folder no_such.txt]
+    sweep::convert [file join $folder no_such.txt] sg13_lv_nmos
 } -returnCodes error -match glob -result {*no_such.txt*}
 
 test convert-garbled {} -setup {
     set path [file join $folder garbled.txt]
     set channel [open $path w]
-    puts $channel " v-sweep[string repeat { x} 110]"
-    puts $channel " 0[string repeat { 1e-3} 109] nan"
+    puts $channel " v-sweep[string repeat { x} 242]"
+    puts $channel " 0[string repeat { 1e-3} 241] nan"
     close $channel
 } -body {
-    sweep::convert $path
+    sweep::convert $path sg13_lv_nmos
 } -returnCodes error -match glob -result {sweep: *garbled.txt:2: not a number: nan}
 
 test convert-empty {} -setup {
     set path [file join $folder empty.txt]
     close [open $path w]
 } -body {
-    sweep::convert $path
+    sweep::convert $path sg13_lv_nmos
 } -returnCodes error -match glob -result {sweep: *empty.txt holds 0 sweeps, expected 72}
+
+# drawn devices
+test drawn-fields-pmos {a PMOS meter reads negative currents, which the table turns round} -body {
+    sweep::drawn_fields -1 0.5 {1.5e-9 -1.8e-9 2e-15 4e-9 -4.8e-9 -4e-15 1.2e-8 -1.2e-8 0 5e-8 -5e-8 1e-14}
+} -result "\t1e-08\t2e-09\t-1.33333e-14\t1e-08\t2e-09\t1e-14\t1e-08\t0\t0\t1e-08\t0\t-2e-15"
+
+test drawn-fields-nmos {} -body {
+    sweep::drawn_fields 1 0.5 {1.5e-9 1.8e-9 2e-15 4e-9 4e-9 0 1.2e-8 1.2e-8 0 5e-8 5e-8 0}
+} -result "\t1e-08\t2e-09\t1.33333e-14\t1e-08\t0\t0\t1e-08\t0\t0\t1e-08\t0\t0"
+
+test drawn-fields-no-channel {} -body {
+    sweep::drawn_fields 1 0.5 {1.5e-9 1.8e-9 2e-15 0 4e-9 0 1.2e-8 1.2e-8 0 5e-8 5e-8 0}
+} -returnCodes error -result {the drawn 0.4 um device at L 0.5 carries no channel current (0 A)}
+
+test drawn-fields-short {} -body {
+    sweep::drawn_fields 1 0.5 {1.5e-9 1.8e-9 2e-15 4e-9 4e-9 0}
+} -returnCodes error -result {the drawn devices at L 0.5 give 6 values, expected 12}
+
+test deck-drawn-devices {four drawn widths per length, pre_layout=0, with meters at drain and gate} -body {
+    set deck [sweep::deck ihp-sg13g2 sg13_lv_nmos tt 27]
+    list [llength [regexp -all -line -inline {^XD[0-9]+ d[0-9]+ g[0-9]+ 0 b sg13_lv_nmos w=\S+ l=\S+ ng=1 m=1 pre_layout=0$} $deck]] \
+        [regexp -line {^XD48 d48 g48 0 b sg13_lv_nmos w=5u l=8u ng=1 m=1 pre_layout=0$} $deck] \
+        [regexp -line {^VMD1 d d1 0$} $deck] [regexp {i\(vmd48\) i\(vmg48\)} $deck]
+} -result {48 1 1 1}
 
 cleanupTests

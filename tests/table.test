@@ -51,19 +51,19 @@ test load-empty {} -body {
 
 test load-missing-column {} -body {
     table::load [case grid_no_vth.tsv] sg13_lv_nmos
-} -returnCodes error -match glob -result {table: *grid_no_vth.tsv:6: the header has no column vth}
+} -returnCodes error -match glob -result {table: *grid_no_vth.tsv:7: the header has no column vth}
 
 test load-short-row {} -body {
     table::load [case grid_short_row.tsv] sg13_lv_nmos
-} -returnCodes error -match glob -result {table: *grid_short_row.tsv:12: expected 12 fields, found 11}
+} -returnCodes error -match glob -result {table: *grid_short_row.tsv:13: expected 23 fields, found 22}
 
 test load-garbled-field {} -body {
     table::load [case grid_garbled.tsv] sg13_lv_nmos
-} -returnCodes error -match glob -result {table: *grid_garbled.tsv:14: not a number: 0.3x15}
+} -returnCodes error -match glob -result {table: *grid_garbled.tsv:15: not a number: 0.3x15}
 
 test load-nan-field {} -body {
     table::load [case grid_nan.tsv] sg13_lv_nmos
-} -returnCodes error -match glob -result {table: *grid_nan.tsv:16: not a number: nan}
+} -returnCodes error -match glob -result {table: *grid_nan.tsv:17: not a number: nan}
 
 test load-missing-point {} -body {
     table::load [case grid_missing_point.tsv] sg13_lv_nmos
@@ -71,15 +71,15 @@ test load-missing-point {} -body {
 
 test load-repeated-point {} -body {
     table::load [case grid_repeated_point.tsv] sg13_lv_nmos
-} -returnCodes error -match glob -result {table: *grid_repeated_point.tsv:19: the grid point L=0.13, VGS=0.2, VDS=0.5, VSB=0.4 appears twice}
+} -returnCodes error -match glob -result {table: *grid_repeated_point.tsv:20: the grid point L=0.13, VGS=0.2, VDS=0.5, VSB=0.4 appears twice}
 
 test load-wrong-device {} -body {
     table::load [case grid_table.tsv] sg13_lv_pmos
-} -returnCodes error -match glob -result {table: *grid_table.tsv:6: the table is for sg13_lv_nmos, not sg13_lv_pmos}
+} -returnCodes error -match glob -result {table: *grid_table.tsv:7: the table is for sg13_lv_nmos, not sg13_lv_pmos}
 
 test load-no-device-line {} -body {
     table::load [case grid_no_device.tsv] sg13_lv_nmos
-} -returnCodes error -match glob -result {table: *grid_no_device.tsv:5: no device line before the header}
+} -returnCodes error -match glob -result {table: *grid_no_device.tsv:6: no device line before the header}
 
 # the whole-table read and the line-by-line read give the same table
 proc copy_case {name text} {
@@ -146,7 +146,7 @@ test load-by-checksum {} -body {
     set data [table::load [copy_case swept.tsv [swept_text]] sg13_lv_nmos]
     list [same_table $data [grid]] [llength [lindex [dict get $data values] 0]] \
         [string is list -strict [lindex [dict get $data values] 0]]
-} -result {same 12 1}
+} -result {same 23 1}
 
 test load-checksum-rows-kept-as-text {} -body {
     set data [table::load [copy_case swept.tsv [swept_text]] sg13_lv_nmos]
@@ -234,8 +234,12 @@ test lookup-current-in-log {} -body {
     near [at ID/W VGS 0.05] [expr {1e-9 * sqrt(10.0)}]
 } -result ok
 
-test lookup-negative-figure {} -body {
-    near [at ig/W VGS 0.05] -5e-18
+test lookup-negative-figure {a gate current that reaches zero is interpolated linearly} -body {
+    near [at ig/W@5 VGS 0.05] -5.15e-18
+} -result ok
+
+test lookup-signed-in-log {a gate current of one sign around the point is interpolated in log} -body {
+    near [at ig/W@5 VGS 0.25] [expr {sqrt(1.03e-17 * 2.06e-17)}]
 } -result ok
 
 test lookup-integer-point {} -body {
@@ -346,5 +350,57 @@ test vgs-without-gm-id {} -body {
 test vgs-outside-length {} -body {
     vgs 20 L 0.6
 } -returnCodes error -result {lookup: L=0.6 is outside the table, which covers 0.13 to 0.52}
+
+# drawn devices
+test width-terms-between {a width between two drawn ones shares its current between them} -body {
+    lmap value [table::Width_terms 0.8] {format %.6g $value}
+} -result {0.4 0.5 1.2 0.5}
+
+test width-terms-drawn {} -body {
+    table::Width_terms 0.15
+} -result {0.15 1.0}
+
+test width-terms-above {a width above the widest scales from it} -body {
+    table::Width_terms 10
+} -result {5 2.0}
+
+test width-terms-below {} -body {
+    table::Width_terms 0.149
+} -returnCodes error -result {lookup: the width 0.149 um is below the narrowest drawn device, 0.15 um}
+
+test width-terms-garbled {} -body {
+    table::Width_terms 0.4u
+} -returnCodes error -result {lookup: the width 0.4u is not a positive number of um}
+
+test width-terms-zero {} -body {
+    table::Width_terms 0
+} -returnCodes error -result {lookup: the width 0 is not a positive number of um}
+
+test drawn-between-widths {channel and other drain current, and gate current, of a 0.8 um device} -body {
+    set drawn [table::drawn [grid] {L 0.13 VGS 0.2 VDS 0.1 VSB 0} 0.8]
+    list [near [dict get $drawn id] [expr {0.2 * (1.25e-7 + 1.1e-16) + 0.6 * (1.08333e-7 + 1.1e-16)}]] \
+        [near [dict get $drawn ig] [expr {0.2 * 1.375e-17 + 0.6 * 1.125e-17}]]
+} -result {ok ok}
+
+test drawn-at-current {the 0.4 um device reaches 125 nA/um at VGS 0.2 V} -body {
+    set drawn [table::drawn_at_current [grid] {L 0.13 VDS 0.1 VSB 0} 0.4 5e-8]
+    list [near [dict get $drawn ig] [expr {0.4 * 1.375e-17}]] [near [lindex [dict get $drawn vgs] 1] 0.2 1e-6]
+} -result {ok ok}
+
+test drawn-at-current-own-vgs {each drawn width is set on its own VGS} -body {
+    set drawn [table::drawn_at_current [grid] {L 0.13 VDS 0.1 VSB 0} 0.8 1e-7]
+    set vgs12 [expr {log10(125.0 / 1.08333) / 10.0}]
+    set ig12 [expr {1.125e-17 * pow(2.0, ($vgs12 - 0.2) / 0.1)}]
+    list [near [lindex [dict get $drawn vgs] 3] $vgs12 1e-6] \
+        [near [dict get $drawn ig] [expr {0.5 * 0.4 * 1.375e-17 + 0.5 * 1.2 * $ig12}] 1e-6]
+} -result {ok ok}
+
+test drawn-at-current-unreached {} -body {
+    table::drawn_at_current [grid] {L 0.13 VDS 0.1 VSB 0} 0.4 1
+} -returnCodes error -match glob -result {lookup: the drawn 0.4 um device does not reach 2.5 A/um at L=0.13, VSB=0}
+
+test drawn-at-current-zero {} -body {
+    table::drawn_at_current [grid] {L 0.13 VDS 0.1 VSB 0} 0.4 0
+} -returnCodes error -result {lookup: the current 0 A is not positive}
 
 cleanupTests

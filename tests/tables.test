@@ -43,7 +43,7 @@ proc simulate {name process temperature lines control} {
 }
 
 # operating point of one device at magnitudes vgs, vds and vsb
-proc operating_point {name device process temperature width length vgs vds vsb} {
+proc operating_point {name device process temperature width length vgs vds vsb {flags {}}} {
     set sign [expr {$device eq "sg13_lv_pmos" ? -1 : 1}]
     set instance "@n.xm1.n$device"
     set quantities {gm ids gds vth vdss}
@@ -51,13 +51,14 @@ proc operating_point {name device process temperature width length vgs vds vsb} 
         "VG g 0 [expr {$sign * $vgs}]" \
         "VD d 0 [expr {$sign * $vds}]" \
         "VB b 0 [expr {-$sign * $vsb}]" \
-        "XM1 d g 0 b $device w=${width}u l=${length}u ng=1 m=1"] \
-        [list op "print [join [lmap quantity $quantities {string cat $instance \[ $quantity \]}]] i(vg)"]]
+        "XM1 d g 0 b $device w=${width}u l=${length}u ng=1 m=1 $flags"] \
+        [list op "print [join [lmap quantity $quantities {string cat $instance \[ $quantity \]}]] i(vg) i(vd)"]]
     set point [dict create]
     foreach quantity $quantities {
         dict set point $quantity [dict get $values "$instance\[$quantity\]"]
     }
     dict set point ig [dict get $values i(vg)]
+    dict set point id [dict get $values i(vd)]
     return $point
 }
 
@@ -111,9 +112,17 @@ test op-nmos-body-biased {} -body {
         [within ID/W [table::lookup $data ID/W $point] [expr {[dict get $op ids] / 5}] 0.02] \
         [within_volts vth [table::lookup $data vth $point] [dict get $op vth] 0.002] \
         [within_volts vdsat [table::lookup $data vdsat $point] [dict get $op vdss] 0.002] \
-        [within ig/W [table::lookup $data ig/W $point] [expr {-[dict get $op ig] / 5}] 0.03] \
         [within_volts "VGS from gm/ID" [table::vgs_for $data [dict create L 0.5 VDS 0.6 VSB 0.4 gm/ID $gm_id]] 0.45 0.003]
-} -result {ok ok ok ok ok ok ok}
+} -result {ok ok ok ok ok ok}
+
+# the drawn columns against a device as extraction writes it, between two drawn widths
+test op-nmos-drawn-between-widths {} -body {
+    set op [operating_point nmos_tt_27_drawn sg13_lv_nmos tt 27 0.67 0.5 0.45 0.6 0.4 pre_layout=0]
+    set drawn [table::drawn [table sg13_lv_nmos tt.27] {L 0.5 VGS 0.45 VDS 0.6 VSB 0.4} 0.67]
+    list \
+        [within "drain current at W 0.67 um" [dict get $drawn id] [expr {-[dict get $op id]}] 0.03] \
+        [within "gate current at W 0.67 um" [dict get $drawn ig] [expr {-[dict get $op ig]}] 0.05]
+} -result {ok ok}
 
 # the PMOS gate current leaves the gate, so the source VG takes it in
 test op-pmos-hot-slow {} -body {
@@ -124,9 +133,23 @@ test op-pmos-hot-slow {} -body {
     list \
         [within gm/ID [table::lookup $data gm/ID $point] $gm_id 0.01] \
         [within ID/W [table::lookup $data ID/W $point] [expr {[dict get $op ids] / 5}] 0.02] \
-        [within ig/W [table::lookup $data ig/W $point] [expr {[dict get $op ig] / 5}] 0.03] \
         [within_volts "VGS from gm/ID" [table::vgs_for $data [dict create L 0.35 VDS 0.3 VSB 0.2 gm/ID $gm_id]] 0.55 0.003]
-} -result {ok ok ok ok}
+} -result {ok ok ok}
+
+test op-pmos-drawn-narrowest {} -body {
+    set op [operating_point pmos_ss_125_drawn sg13_lv_pmos ss 125 0.15 0.35 0.55 0.3 0.2 pre_layout=0]
+    set drawn [table::drawn [table sg13_lv_pmos ss.125] {L 0.35 VGS 0.55 VDS 0.3 VSB 0.2} 0.15]
+    list \
+        [within "drain current at W 0.15 um" [dict get $drawn id] [dict get $op id] 0.03] \
+        [within "gate current at W 0.15 um" [dict get $drawn ig] [dict get $op ig] 0.05]
+} -result {ok ok}
+
+# off current of a drawn device at VGS 0 on a grid VGS, between two widths and lengths
+test op-nmos-drawn-off {} -body {
+    set op [operating_point nmos_ss_125_off sg13_lv_nmos ss 125 0.3 4 0 0.68 0 pre_layout=0]
+    set drawn [table::drawn [table sg13_lv_nmos ss.125] {L 4 VGS 0 VDS 0.68 VSB 0} 0.3]
+    within "off current at W 0.3 um" [dict get $drawn id] [expr {-[dict get $op id]}] 0.1
+} -result ok
 
 test op-nmos-cold-fast-between-lengths {} -body {
     set op [operating_point nmos_ff_m40 sg13_lv_nmos ff -40 5 0.4 0.5 0.45 0]

@@ -19,7 +19,11 @@ proc row {length vgs vds vsb} {
         [format %g [expr {0.05 + 0.5 * $vgs}]] \
         [format %g [expr {0.3 + 0.1 * $vsb - 0.05 * $vds}]] \
         [format %.6g [expr {$gm_id * $density / $gm_gds}]] \
-        [format %g [expr {-1e-17 + 1e-16 * $vgs}]]]
+        {*}[concat {*}[lmap width {0.15 0.4 1.2 5} {
+            list [format %g [expr {$density * (1.0 + 0.1 / $width)}]] \
+                [format %g [expr {1e-16 * (1.0 + $vds)}]] \
+                [format %g [expr {(-1e-17 + 1e-16 * $vgs) * (1.0 + 0.15 / $width)}]]
+        }]]]
 }
 
 set head {
@@ -27,8 +31,9 @@ set head {
 # device: sg13_lv_nmos
 # figures: gm/ID 30 - 50 VGS (40 at VGS 0), plus 2 at L 0.52; gm/gds 100 (L / 0.13) (1 + VDS);
 # figures: ID/W 1e-9 10^(10 VGS) 0.13 / L; vth 0.3 + 0.1 VSB - 0.05 VDS;
-# figures: gds/W gm/ID ID/W / gm/gds
-L	VGS	VDS	VSB	gm/ID	gm/gds	ID/W	Cgg/W	vdsat	vth	gds/W	ig/W}
+# figures: gds/W gm/ID ID/W / gm/gds; at each drawn width W, ID/W@W ID/W (1 + 0.1 / W),
+# figures: il/W@W 1e-16 (1 + VDS), ig/W@W (-1e-17 + 1e-16 VGS) (1 + 0.15 / W)
+L	VGS	VDS	VSB	gm/ID	gm/gds	ID/W	Cgg/W	vdsat	vth	gds/W	ID/W@0.15	il/W@0.15	ig/W@0.15	ID/W@0.4	il/W@0.4	ig/W@0.4	ID/W@1.2	il/W@1.2	ig/W@1.2	ID/W@5	il/W@5	ig/W@5}
 
 set rows {}
 foreach length {0.13 0.52} {

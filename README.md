@@ -12,11 +12,12 @@ make setup   # installs the missing Debian packages, or stops naming what is mis
 make tables  # the 18 device tables in build/tables, one ngspice job per core (JOBS=N to change)
 make score   # scores the table lookup against single-device ngspice runs at 240 random points
 make sizes   # sizes pixel_amp from design/pixel_amp.spec into build/pixel_amp.sizes, printing the report
-make predict # the prediction check of design/pixel_amp.sizes against ngspice
+make predict # the prediction check of design/pixel_amp.sizes against ngspice at the three locked corners
+make leakage # the sizer's gate and off currents against single devices as extraction writes them
 make mc SAMPLES=200 CORNER=tt  # mismatch samples of the selfbias and ac benches at one corner, and their summary
 signoff sim signoff/pixel_amp_study.toml prototype --schematic --samples 0 --at attempt=1,2,3,4  # the selfbias study's prototypes on the paper's cell
 make testbenches # netlists the xschem testbenches into build/testbenches, where ngspice runs them
-make test    # everything CI runs: clean build, tables, unit tests, testbenches, prediction check, signoff, then the pending list
+make test    # everything CI runs: clean build, tables, unit tests, testbenches, prediction and leakage checks, signoff, then the pending list
 ```
 
 CI runs `.ci/run`, which installs make when it is missing and calls `make test`.
@@ -44,7 +45,7 @@ The kit is found under `PDK_ROOT` (default /opt/pdk) as ihp-sg13g2.
 | layout/ | the Magic script that draws the cell |
 | benches/ | the bench deck writers and their shared bias frame |
 | bin/ | the kaypixelsizer command |
-| sizer/ | Tcl code of kaypixelsizer (sweep, tables, lookup, size, predict), also used by the benches |
+| sizer/ | Tcl code of kaypixelsizer (sweep, tables, lookup, size, predict, leakage), also used by the benches |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
 | runs/ | short reports of timed and study runs, and in runs/paper_cell the paper's cell that the study's prototypes rewrite |

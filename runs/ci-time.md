@@ -58,5 +58,5 @@ The plan budgets 35 minutes for the pixel_amp signoff run. At about 2 s per extr
 | unit tests | 34 s on one core (23 Dec, after run ci21), of which the testbench comparison takes about 20 s |
 | signoff run, pixel_amp, with the delayed hold | about 19 min in run ci35: 889 s for the spec rows and 231 s for the five faults, about four times the 198 s to 240 s that the paper's cell's spec rows took |
 | signoff run, pixel_amp, the paper's cell | 7.5 to 9.3 min in runs ci20 and ci21: 198 s to 240 s for the spec rows (selfbias with 40 samples at three corners, ac, charge, noise and supply at three corners, the spread bench's 40 ac runs at tt) and 251 s to 314 s for the four faults |
-| the sizer and the prediction check | the sizer about 19 s with the hold step and its ngspice .op decks (23 Dec, one run on 8 cores); about 7 s before it: the sizer 4.7 s (56.2 s before commit fe152f4, runs/pixel_amp_sizing.md) and the prediction check 2.1 s, whole-process medians pinned to one core on 23 Dec |
+| the sizer and the prediction check | the sizer about 19 s with the hold step and its ngspice .op decks (23 Dec, one run on 8 cores); about 7 s before it: the sizer 4.7 s (56.2 s before commit fe152f4, runs/pixel_amp_sizing.md) and the prediction check 2.1 s, whole-process medians pinned to one core on 23 Dec. The prediction check at the three locked corners takes 9.0 s to 10.3 s over three runs pinned to one core (23 Dec) |
 | signoff run, column_mux | not built |
