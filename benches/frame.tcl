@@ -549,8 +549,9 @@ proc frame::hold_gates {cell} {
 }
 
 # control lines after the transient: each node's free time ktc_free_NODE, to the hold's
-# opening at half the cell supply or without the hold to the draw, its lowest frequency
-# ktc_from_NODE, and the free time echoed for frame::ktc_free
+# opening at half the cell supply but at most to the draw, or without the hold to the
+# draw, its lowest frequency ktc_from_NODE, and the free time echoed for frame::ktc_free;
+# with the hold the time to the opening is echoed as well
 proc frame::ktc_free_lines {cell} {
     variable hold
     set lines {}
@@ -562,9 +563,13 @@ proc frame::ktc_free_lines {cell} {
     dict for {node edge} [frame::ktc_edges] {
         set edge [format %.6g $edge]
         if {$hold} {
+            # a slow timer may open the hold after the draw, and the node is free until then
             lassign [dict get $gates $node] net sense
+            set most [format %.6g [expr {[dict get $draws $node] - $edge}]]
             lappend lines "meas tran ktc_open_$node when v(xdut.$net)=\$&ktc_half $sense=1 td=$edge"
             lappend lines "let ktc_free_$node = ktc_open_$node - $edge"
+            lappend lines "echo \"ktc $node opens \$&ktc_free_$node\""
+            lappend lines "if ktc_free_$node > $most" "let ktc_free_$node = $most" "end"
         } else {
             lappend lines "let ktc_free_$node = [format %.6g [expr {[dict get $draws $node] - $edge}]]"
         }

@@ -226,6 +226,8 @@ Prediction check
 
 Each gm, gds and stage gain must lie within 20 % of the simulated value, and the other figures are printed. A known miss is entered in signoff/pending under sizer:predict:CORNER:DEVICE.FIGURE, such as sizer:predict:ss_hot:MIN2.gds, with both values and its cause. The check fails on a miss that is not listed, on a listed miss that is met, on a listed key that it does not know or that names a corner it does not run, and it never writes the list. ``make predict`` runs it, and ``make test`` runs it on every landing. Because the prediction is recomputed with the table reader in use, the swapped_columns fault of signoff/pixel_amp.toml is caught without a new sizing run.
 
+MCAS1's gds, once 23 % high at tt, lies within 20 % at all three corners (+5.5, +18.1 and +7.4 % at tt, ss_hot and ff_cold in the check of 23 Dec). Its operating point still differs from the simulation's. The cascode source N1 stands 26 to 29 mV above the sizer's level, as VCASP does, because the sizer takes the VGS of the 0.425/0.5 um MBCASP from the 5 um device (0.785 V at 6 uA, where an .op of the device at its own width gives 0.750 V), and OUT1 stands 9 to 36 mV above, partly because MDIO1's diode voltage comes from the 5 um device too and partly from the step of VB1 when the hold opens, which the sizer does not model. Only the gate and off currents are read as drawn.
+
 Command line
 ------------
 
@@ -236,6 +238,8 @@ Command line
      - Action
    * - ``kaypixelsizer sweep [--device D] [--corner P.T] [--jobs N] [--kit K] [--out DIR]``
      - makes the tables; the defaults are both devices, all nine corners, one job per core, ihp-sg13g2 under PDK_ROOT (/opt/pdk if unset) and build/tables
+   * - ``kaypixelsizer leakage SIZES [--spec SPEC] [--tables DIR] [--pending FILE] [--run DIR]``
+     - compares the sizer's gate and off currents with single devices at the three locked corners; the defaults are design/pixel_amp.spec, build/tables, signoff/pending and build/leakage
    * - ``kaypixelsizer lookup D P.T FIGURE L=.. VGS=.. VDS=.. VSB=.. [--tables DIR]``
      - prints one interpolated figure
    * - ``kaypixelsizer lookup D P.T VGS L=.. VDS=.. VSB=.. gm/ID=.. [--tables DIR]``

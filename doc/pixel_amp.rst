@@ -8,7 +8,7 @@ Each stage has a delayed hold. The bias switch and the diode meet at a node VX, 
 Delayed hold
 ------------
 
-The timer of stage 1 is MRT1, MTS1, CT1 and two inverters. While PHI_C1_N is low, MRT1 holds T1 at VDD and the hold conducts. When the clock is released, the sink MTS1 discharges CT1 at the timer current, and when T1 crosses the first inverter's threshold (half the supply at tt) H1N falls and MHD1 opens. Stage 2's timer is the same with the clock inverted by MCP2 and MCN2, and MHD2 is driven by H2. Both sinks are mirrors of one bias line, VTIM, which the array's bias block makes from a reference current with a diode sized like MTS1, as it makes VCASN. The delay is C_T (1 - threshold) VDD / I_timer, 2.80 us at tt and 1.2 V, 2.52 us at ss, 125 °C and 1.08 V and 3.08 us at ff, -40 °C and 1.32 V by the sizer. The stage 1 hold must open after its discharge and before PHI_C2 rises 4 us after the release, so that the clamp removes the OUT1 step that MHD1 leaves, and the sizer holds both delays inside 2 us to 3.5 us at every locked corner.
+The timer of stage 1 is MRT1, MTS1, CT1 and two inverters. While PHI_C1_N is low, MRT1 holds T1 at VDD and the hold conducts. When the clock is released, the sink MTS1 discharges CT1 at the timer current, and when T1 crosses the first inverter's threshold (half the supply at tt) H1N falls and MHD1 opens. Stage 2's timer is the same with the clock inverted by MCP2 and MCN2, and MHD2 is driven by H2. Both sinks are mirrors of one bias line, VTIM, which the array's bias block makes from a reference current with a diode sized like MTS1, as it makes VCASN. The delay is C_T (1 - threshold) VDD / I_timer, 2.80 us at tt and 1.2 V, 2.52 us at ss, 125 °C and 1.08 V and 3.08 us at ff, -40 °C and 1.32 V by the sizer. The stage 1 hold must open after its discharge and before PHI_C2 rises 4 us after the release, so that the clamp removes the OUT1 step that MHD1 leaves, and the sizer holds both delays inside 2 us to 3.5 us at every locked corner. On the extracted cell the timers run longer: the kT/C runs of CI run ci39 measure MHD1 opening 3.42 / 3.26 / 3.35 us after the release and MHD2 3.60 / 3.44 / 3.52 us after PHI_C2 falls at tt / ss, 125 °C / ff, -40 °C, so MHD2 opens past the window at tt and ff, -40 °C, and in one of 40 tt mismatch samples MHD1 opens 3.81 us after its release, 0.19 us before PHI_C2 rises (kaypixelsizer:pixel_amp:timer_window).
 
 The hold is a departure from the paper's figure 3 circuit, made because the diode loop removes a held charge within its own time constant (the first part of the selfbias study), so that the frame-end charge gain of the paper's circuit is 0.003 mV/e to 0.04 mV/e on the extracted cell against the 1 mV/e row. It keeps to the plan's rules: each stage still has one external clock, the timers run from a DC bias line, and the diode alone sets the load bias while the hold conducts. What freezes is the bias the diode reached at the hold's edge, plus the hold's charge at opening (a step of a few millivolts on OUT1, which the stage 2 clamp removes, and on OUT2, which stays).
 

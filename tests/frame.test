@@ -288,6 +288,16 @@ test ktc-free-lines-hold {with the hold, from the clock edge to the gate's fall 
     set frame::hold 0
 } -result {{let ktc_half = v(vdd_cell)[0] / 2} {meas tran ktc_open_vb2 when v(xdut.h2)=$&ktc_half fall=1 td=6.5e-06} {let ktc_free_vb2 = ktc_open_vb2 - 6.5e-06} {let ktc_from_vb2 = 1 / (2 * pi * ktc_free_vb2)}}
 
+test ktc-free-lines-late-hold {a hold that opens after the draw leaves the node free up to the draw} -setup {
+    set frame::hold 1
+} -body {
+    set lines [frame::ktc_free_lines [frame::read_cell [case amp_hold.spice] pixel_amp]]
+    set at [lsearch -exact $lines {let ktc_free_vb1 = ktc_open_vb1 - 2e-06}]
+    lrange $lines $at+1 $at+4
+} -cleanup {
+    set frame::hold 0
+} -result {{echo "ktc vb1 opens $&ktc_free_vb1"} {if ktc_free_vb1 > 3.8e-06} {let ktc_free_vb1 = 3.8e-06} end}
+
 test ktc-free-read {} -body {
     frame::ktc_free "ktc vb1 free 3.8E-06\nktc vb2 free 3.00693E-06\n" vb2 "see the case"
 } -result 3.00693E-06
