@@ -499,7 +499,7 @@ None of the testbenches can serve signoff as a deck bench as it stands. SETUP se
 Extracted results
 -----------------
 
-The figures below are from CI run ci35 (runs/ci-time.md), of the cell with the delayed hold, on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the paper's cell (CI run ci27) are in the history of this file and under Selfbias study.
+The figures below are from CI run ci40 (runs/ci-time.md), of the cell with the delayed hold, on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the paper's cell (CI run ci27) are in the history of this file and under Selfbias study.
 
 .. list-table::
    :header-rows: 1
@@ -525,24 +525,24 @@ The figures below are from CI run ci35 (runs/ci-time.md), of the cell with the d
      - 59.1
      - at least 50, the project's own row
    * - idd_ua at 1.32 V
-     - 8.36
-     - 9.05
+     - 8.34
+     - 9.03
      - 7.87
      - at most 20
    * - settle_us
-     - 75.0
+     - 75.1
      - 91.4
-     - 94.4
+     - 94.0
      - at most 2
    * - gain_mv_per_e, the least reading
      - 1.78
      - 1.44
-     - 2.00
+     - 1.98
      - at least 1
    * - charge gain at the frame end, 50 e / 100 e (mV/e)
      - 3.00 / 3.81
-     - 2.77 / 3.33
-     - 3.29 / 3.99
+     - 2.77 / 3.37
+     - 3.26 / 3.95
      -
    * - out1_drift_mv
      - 10.0
@@ -552,17 +552,17 @@ The figures below are from CI run ci35 (runs/ci-time.md), of the cell with the d
    * - final_out2_v
      - 0.912
      - 0.788
-     - 0.929
+     - 0.923
      -
    * - input_noise_e
-     - 81.4
+     - 81.3
      - 97.8
-     - 68.7
+     - 68.6
      - at most 3, stretch
 
-The charge, gain and supply rows are met at every corner, and the charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. The least is the 1 us reading, because the two-stage bandwidth (126 kHz to 145 kHz) leaves OUT2 short of its step then, and at the frame end the charge is still held.
+The charge, gain and supply rows are met at every corner, and the charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. The least is the 1 us reading, because the two-stage bandwidth (126 kHz to 144 kHz) leaves OUT2 short of its step then, and at the frame end the charge is still held.
 
-Over 40 mismatch samples at each corner 87 of the 120 samples are under 50 mV of saturation margin (15 at tt, all 40 at ss, 125 °C and 32 at ff, -40 °C), the least -0.131 V at ss, 125 °C (sample 13, MCAS1). At ss, 125 °C OUT2 rests near MLD2's edge, where MDIO2 stood when its hold opened. The gain spreads 66.8 % over the 40 tt samples (52.3 dB to 58.4 dB). settle_us stays near the frame length, because OUT2 follows what is left of the frozen drift for the whole frame. The cell is 29.07 um by 28.26 um. The load_min_length fault is caught on the gain row, and the output_near_input fault, an OUT2 wire beside IN with 615 aF of extracted coupling, on the charge row (0.002 mV/e at tt in a run of the layout of 23 Dec).
+Over 40 mismatch samples at each corner 89 of the 120 samples are under 50 mV of saturation margin (15 at tt, all 40 at ss, 125 °C and 34 at ff, -40 °C), the least -0.132 V at ss, 125 °C (sample 13, MCAS1). At ss, 125 °C OUT2 rests near MLD2's edge, where MDIO2 stood when its hold opened. The gain spreads 66.9 % over the 40 tt samples (52.2 dB to 58.4 dB). settle_us stays near the frame length, because OUT2 follows what is left of the frozen drift for the whole frame. The cell is 29.07 um by 28.26 um. The load_min_length fault is caught on the gain row, and the output_near_input fault, an OUT2 wire beside IN with 615 aF of extracted coupling, on the charge row (0.002 mV/e at tt in a run of the layout of 23 Dec).
 
 Selfbias study
 --------------

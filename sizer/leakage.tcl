@@ -22,9 +22,6 @@ namespace eval leakage {
 
     # gate sweep of a device set by its current, in V
     variable step 0.001
-
-    # the locked corners by the names that signoff gives them
-    variable names {tt.27 tt ss.125 ss_hot ff.-40 ff_cold}
 }
 
 # as, ad, ps and pd in um and um^2 for a one-finger device of width w um
@@ -252,8 +249,8 @@ proc leakage::figures {name points simulated} {
 }
 
 proc leakage::run {sizes_path spec_path tables pending folder} {
-    variable names
     variable limit
+    set names $size::signoff_names
     set kit ihp-sg13g2
     set spec [spec::load $spec_path]
     size::use_tables $tables

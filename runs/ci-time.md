@@ -22,6 +22,8 @@ time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
 
 | run | cores | wall time | of which `make test` |
 |---|---|---|---|
+| ci40, commit "kT/C band: a hold that opens after its node's draw ..." (23 Dec), the cell with the delayed hold on the tables with the drawn devices | 2 (taskset -c 0,1) | 17 min 41 s | 1061 s, of which 770 s for the spec rows and 70 s for the five faults |
+| ci39, commit "Sizer repairs: gate and off currents as drawn, ..." (23 Dec), failed: at tt mismatch sample 19 MHD1 opened after the VB1 draw and the kT/C band refused it | 2 (taskset -c 0,1) | 17 min 47 s | 1067 s |
 | ci35, commit "Sizer: one overshoot reader for the MDIO2 length and its widening ..." (23 Dec), the cell with the delayed hold | 2 (taskset -c 0,1) | about 21 min | 1248 s, of which 889 s for the spec rows and 231 s for the five faults |
 | ci33, commit "Selfbias study prototypes of attempts 2 and 3 on the schematic ..." (23 Dec), the paper's cell with gmin 1e-15 | 2 (taskset -c 0,1) | about 5 min 45 s | 342 s |
 | ci30, commit "Selfbias study, part 1: the balance step in the sizer ..." (23 Dec) | 2 (taskset -c 0,1) | about 5 min 33 s, from the clone to the last line of the log | 333 s |
@@ -54,9 +56,9 @@ The plan budgets 35 minutes for the pixel_amp signoff run. At about 2 s per extr
 | step | time on 2 cores |
 |---|---|
 | netlist and layout | under 5 s |
-| all 18 tables | about 21 s with 18 drain voltages, 11 s with the earlier 9 (runs/tables.md) |
+| all 18 tables | 89 s (74 s to 96 s over three runs) with the four drawn devices beside each length, 21 s before them with 18 drain voltages and 11 s with the earlier 9 (runs/gate_currents.md, runs/tables.md) |
 | unit tests | 34 s on one core (23 Dec, after run ci21), of which the testbench comparison takes about 20 s |
-| signoff run, pixel_amp, with the delayed hold | about 19 min in run ci35: 889 s for the spec rows and 231 s for the five faults, about four times the 198 s to 240 s that the paper's cell's spec rows took |
+| signoff run, pixel_amp, with the delayed hold | about 14 min in run ci40: 770 s for the spec rows and 70 s for the five faults; about 19 min in run ci35: 889 s for the spec rows and 231 s for the five faults, about four times the 198 s to 240 s that the paper's cell's spec rows took |
 | signoff run, pixel_amp, the paper's cell | 7.5 to 9.3 min in runs ci20 and ci21: 198 s to 240 s for the spec rows (selfbias with 40 samples at three corners, ac, charge, noise and supply at three corners, the spread bench's 40 ac runs at tt) and 251 s to 314 s for the four faults |
-| the sizer and the prediction check | the sizer about 19 s with the hold step and its ngspice .op decks (23 Dec, one run on 8 cores); about 7 s before it: the sizer 4.7 s (56.2 s before commit fe152f4, runs/pixel_amp_sizing.md) and the prediction check 2.1 s, whole-process medians pinned to one core on 23 Dec. The prediction check at the three locked corners takes 9.0 s to 10.3 s over three runs pinned to one core (23 Dec) |
+| the sizer and the prediction check | the sizer 33.8 s on the tables with the drawn devices, without .op decks (median of three pinned to one core, runs/gate_currents.md), and the leakage check 3.3 s; the sizer about 19 s with the hold step and its ngspice .op decks (23 Dec, one run on 8 cores); about 7 s before it: the sizer 4.7 s (56.2 s before commit fe152f4, runs/pixel_amp_sizing.md) and the prediction check 2.1 s, whole-process medians pinned to one core on 23 Dec. The prediction check at the three locked corners takes 9.0 s to 10.3 s over three runs pinned to one core (23 Dec) |
 | signoff run, column_mux | not built |
