@@ -44,7 +44,6 @@ proc leakage::geometry {w} {
 # every point of the check at one corner: the sizer's own figures and the bias to repeat
 proc leakage::points {design solution corner} {
     variable devices
-    set vdd [dict get $solution vdd]
     set points {}
     dict for {name mode} $devices {
         lassign [size::device $design $name] type l w
@@ -53,15 +52,12 @@ proc leakage::points {design solution corner} {
                 set op [dict get $solution ops $name]
                 set bias [dict create current [dict get $op id] vds [dict get $op vds] vsb [dict get $op vsb]]
             }
-            MDIO1 {
-                set op [size::diode_gate $design $corner MDIO1 [dict get $solution rest1] \
-                    [dict get $solution source1]]
-                set bias [dict create current [dict get $solution rest1 current] vsb [dict get $solution source1]]
-            }
-            MDIO2 {
-                set op [size::diode_gate $design $corner MDIO2 [dict get $solution rest2] \
-                    [dict get $solution source2]]
-                set bias [dict create current [dict get $solution rest2 current] vsb [dict get $solution source2]]
+            MDIO1 - MDIO2 {
+                set stage [string index $name end]
+                set rest [dict get $solution rest$stage]
+                set source [dict get $solution source$stage]
+                set op [size::diode_gate $design $corner $name $rest $source]
+                set bias [dict create current [dict get $rest current] vsb $source]
             }
             MSW2 {
                 set vds [dict get $solution levels vb2]

@@ -29,28 +29,19 @@ proc predict::corners {path} {
         error "predict: cannot read the limits file $path"
     }
     set corners {}
-    set current ""
-    set number 0
-    foreach line [split [spice::read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {[regexp {^\[\[?\s*([A-Za-z0-9_.-]+)\s*\]\]?\s*(#.*)?$} $line -> table]} {
-            if {$current ne ""} {
-                lappend corners [predict::corner_entry $path $current]
+    foreach table [spec::tables $path corner "signoff's corners"] {
+        set entry [dict create line [dict get $table line]]
+        dict for {key uses} [dict get $table keys] {
+            lassign [lindex $uses end] number value
+            if {[llength $uses] > 1} {
+                error "predict: $path:$number: the corner gives $key [llength $uses] times"
             }
-            set current [expr {$table eq "corner" && [string match {\[\[*} $line] ? [dict create line $number] : ""}]
-            continue
+            if {![regexp {^("[^"]*"|[^\s#]+)\s*(#.*)?$} $value -> value]} {
+                error "predict: $path:$number: cannot read this line of a corner: $key = $value"
+            }
+            dict set entry $key [string trim $value \"]
         }
-        if {$current eq "" || $line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*("[^"]*"|[^\s#]+)\s*(#.*)?$} $line -> key value]} {
-            error "predict: $path:$number: cannot read this line of a corner: $line"
-        }
-        dict set current $key [string trim $value \"]
-    }
-    if {$current ne ""} {
-        lappend corners [predict::corner_entry $path $current]
+        lappend corners [predict::corner_entry $path $entry]
     }
     if {![llength $corners]} {
         error "predict: $path has no \[\[corner\]\] table"

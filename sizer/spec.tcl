@@ -124,15 +124,15 @@ proc spec::load {path} {
     return $spec
 }
 
-# one key of one named [[spec]] row of a limits file, as its line number and its text
-proc spec::limit_entry {path row key} {
+# every [[KIND]] table of a limits file, in file order, each a dict of the line of its
+# heading and its keys, each key a list of {line value}; what names the reading for the
+# errors. A line that is neither a heading nor a key line, such as one of a multi-line
+# array or string, fails the read rather than being passed over.
+proc spec::tables {path kind what} {
     if {![file exists $path]} {
-        error "spec: $path is missing, so the $row row cannot be read"
+        error "spec: $path is missing, so $what cannot be read"
     }
-
-    # a line that is neither a heading nor a key line, such as one of a multi-line array
-    # or string, fails the read rather than being passed over
-    set rows {}
+    set tables {}
     set current {}
     set number 0
     set channel [open $path r]
@@ -147,40 +147,44 @@ proc spec::limit_entry {path row key} {
         if {[regexp {^(\[\[?)\s*([A-Za-z0-9_.-]+)\s*(\]\]?)\s*(#.*)?$} $line -> opening table closing]
             && [string length $opening] == [string length $closing]} {
             if {$current ne ""} {
-                lappend rows $current
+                lappend tables $current
             }
             set current {}
-            if {$opening eq "\[\[" && $table eq "spec"} {
-                set current [dict create line $number name {} keys {}]
+            if {$opening eq "\[\[" && $table eq $kind} {
+                set current [dict create line $number keys {}]
             }
             continue
         }
         if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $line -> name value]} {
             error "spec: line $number of $path is neither a table heading nor a key line,\
-                so the $row row cannot be read: $line"
+                so $what cannot be read: $line"
         }
-        if {$current eq ""} {
-            continue
-        }
-        if {$name eq "name"} {
-            if {![regexp {^"([^"\\]*)"\s*(#.*)?$} $value -> text]
-                && ![regexp {^'([^']*)'\s*(#.*)?$} $value -> text]} {
-                error "spec: line $number of $path gives a \[\[spec\]\] row name that is not\
-                    a plain string, so the $row row cannot be read: $line"
+        if {$current ne ""} {
+            dict update current keys keys {
+                dict lappend keys $name [list $number $value]
             }
-            dict set current name $text
-        }
-        dict update current keys keys {
-            dict lappend keys $name [list $number $value]
         }
     }
     if {$current ne ""} {
-        lappend rows $current
+        lappend tables $current
     }
+    return $tables
+}
 
+# one key of one named [[spec]] row of a limits file, as its line number and its text
+proc spec::limit_entry {path row key} {
     set found {}
-    foreach candidate $rows {
-        if {[dict get $candidate name] eq $row} {
+    foreach candidate [spec::tables $path spec "the $row row"] {
+        set name {}
+        if {[dict exists $candidate keys name]} {
+            lassign [lindex [dict get $candidate keys name] 0] number value
+            if {![regexp {^"([^"\\]*)"\s*(#.*)?$} $value -> name]
+                && ![regexp {^'([^']*)'\s*(#.*)?$} $value -> name]} {
+                error "spec: line $number of $path gives a \[\[spec\]\] row name that is not\
+                    a plain string, so the $row row cannot be read: name = $value"
+            }
+        }
+        if {$name eq $row} {
             lappend found $candidate
         }
     }

@@ -150,6 +150,14 @@ test corners-no-vdd {} -body {
     predict::corners [case predict_limits_no_vdd.toml]
 } -returnCodes error -match glob -result {predict: *predict_limits_no_vdd.toml:9: the corner has no vdd}
 
+test corners-key-twice {} -body {
+    predict::corners [case predict_limits_vdd_twice.toml]
+} -returnCodes error -match glob -result {predict: *predict_limits_vdd_twice.toml:8: the corner gives vdd 2 times}
+
+test corners-garbled-value {} -body {
+    predict::corners [case predict_limits_garbled.toml]
+} -returnCodes error -match glob -result {predict: *predict_limits_garbled.toml:5: cannot read this line of a corner: process = "tt" "ss"}
+
 test corners-missing-file {} -body {
     predict::corners [case no_such_limits.toml]
 } -returnCodes error -match glob -result {predict: cannot read the limits file *}
