@@ -277,7 +277,7 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
      - rms noise of VB1 and VB2 from .noise at the frozen bias of the instant of each draw, IN held and the diode loop in place
    * - every transient bench, noise
      - ktc_vb1_rms_uv, ktc_vb2_rms_uv
-     - the frozen part of that noise, from the shut-off diode and bias switch of the node, which the draw is sized from
+     - the frozen part of that noise, from the hold, shut-off diode and bias switch of the node, which the draw is sized from
    * - every transient bench
      - ktc_vb1_uv, ktc_vb2_uv, ktc_vb1_step_uv, ktc_vb2_step_uv
      - the kT/C value drawn for the run, and the step it put on its node, less the node's own slope over the 200 ns before
