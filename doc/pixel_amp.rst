@@ -560,7 +560,7 @@ The figures below are from CI run ci40 (runs/ci-time.md), of the cell with the d
      - 68.6
      - at most 3, stretch
 
-The charge, gain and supply rows are met at every corner, and the charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. The least is the 1 us reading, because the two-stage bandwidth (126 kHz to 144 kHz) leaves OUT2 short of its step then, and at the frame end the charge is still held.
+The charge, gain and supply rows are met at the three locked corners, and the charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. The least is the 1 us reading, because the two-stage bandwidth (126 kHz to 144 kHz) leaves OUT2 short of its step then, and at the frame end the charge is still held.
 
 Over 40 mismatch samples at each corner 89 of the 120 samples are under 50 mV of saturation margin (15 at tt, all 40 at ss, 125 °C and 34 at ff, -40 °C), the least -0.132 V at ss, 125 °C (sample 13, MCAS1). At ss, 125 °C OUT2 rests near MLD2's edge, where MDIO2 stood when its hold opened. The gain spreads 66.9 % over the 40 tt samples (52.2 dB to 58.4 dB). settle_us stays near the frame length, because OUT2 follows what is left of the frozen drift for the whole frame. The cell is 29.07 um by 28.26 um. The load_min_length fault is caught on the gain row, and the output_near_input fault, an OUT2 wire beside IN with 615 aF of extracted coupling, on the charge row (0.002 mV/e at tt in a run of the layout of 23 Dec).
 
