@@ -30,10 +30,10 @@ namespace eval frame {
         vb2 {MDIO2 pmos VB2 VB2 OUT2  MSW2 nmos VB2 PHI_C2 VSS}
     }
 
-    # with the delayed hold the bias switch and the diode sit on VX behind the hold, and the
-    # three set the node until the hold opens
+    # with the delayed hold the bias switch and the diode sit on VX behind the hold (on VB1 an
+    # NMOS and a PMOS side by side), and together they set the node until the hold opens
     variable freezers_hold {
-        vb1 {MHD1 nmos VB1 H1N VX1  MDIO1 nmos VX1 VX1 OUT1  MSW1 pmos VX1 PHI_C1_N VDD}
+        vb1 {MHD1 nmos VB1 H1N VX1  MHP1 pmos VB1 H1 VX1  MDIO1 nmos VX1 VX1 OUT1  MSW1 pmos VX1 PHI_C1_N VDD}
         vb2 {MHD2 nmos VB2 H2 VX2  MDIO2 pmos VX2 VX2 OUT2  MSW2 nmos VX2 PHI_C2 VSS}
     }
 

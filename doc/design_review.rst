@@ -45,8 +45,8 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
    * - 7
      - An NMOS bias switch lifts VB1 only to 0.54 V at ss -40 °C and 1.08 V.
      - major
-     - MSW1 is a PMOS driven by PHI_C1_N.
-     - selfbias bench at three corners; the ss -40 °C crossing is not run yet
+     - MSW1 is a PMOS driven by PHI_C1_N, and the stage 1 hold in series with it is a transmission gate (MHD1 with MHP1), because an NMOS hold alone left VB1 at 0.54 V there.
+     - rows gain_ss_cold and charge_gain_ss_cold, ss at 1.08 V from -40 °C to 0 °C
    * - 8
      - A prediction check that writes its own misses to the pending list passes the swapped_columns fault.
      - major

@@ -134,7 +134,7 @@ The spec keys hold_delay1, hold_delay2, their windows (hold1_earliest, hold1_lat
 
 The hold step takes the timing plate (timer_cap on a side) and the reference current that discharges it from the nominal supply to the threshold in hold_delay1, C_T (1 - threshold) VDD / hold_delay1. MTS1 takes the spec's sink width and length, and MTS2 the same length with its width scaled by the ratio of the delays. Each delay is then computed at the three locked corners' supplies, with the mirrored current unchanged, and one outside its window stops the sizer naming the corner. The first inverter of each timer gets the PMOS width at which its current at the threshold equals that of its NMOS at the smallest width, both at half the supply across them at tt, and the holds, resets and the other inverters take the smallest width at the spec's lengths. The reference current goes into the sizes file as ``current timer``.
 
-Once the holds are open, MIN1's gate current ramps IN, which OUT1 follows at 1 / C_eq of eq. 3, and the gate current out of VB1 ramps VB1, which OUT1 follows at the load's gain from VB1. The frozen drift of OUT1 over the frame is the sum of the two. For each allowed MLD1 length the whole stage sizing is rerun, and the length kept is the one whose drift is least at the worst locked corner while stage 1 keeps stage1_gain_db at tt. Both gate currents are read as drawn at each candidate's current. An earlier form took them from an .op of each candidate at the 5 um table's VGS, which put MLD1's 16 % low. With the drawn currents the rule took 1.5 um where 2 um was allowed, and the extracted cell at 1.5 um missed the gain row at tt and ff_cold, so the spec now starts MLD1 at 2 um (runs/gate_currents.md). The report gives the drift at each locked corner with both parts. MHD1's leakage and MRST's are not counted.
+Once the holds are open, MIN1's gate current ramps IN, which OUT1 follows at 1 / C_eq of eq. 3, and the gate current out of VB1 ramps VB1, which OUT1 follows at the load's gain from VB1. The frozen drift of OUT1 over the frame is the sum of the two. For each allowed MLD1 length the whole stage sizing is rerun, and the length kept is the one whose drift is least at the worst locked corner while stage 1 keeps stage1_gain_db at tt. Both gate currents are read as drawn at each candidate's current. An earlier form took them from an .op of each candidate at the 5 um table's VGS, which put MLD1's 16 % low. With the drawn currents the rule took 1.5 um where 2 um was allowed, and the extracted cell at 1.5 um missed the gain row at tt and ff_cold, so the spec now starts MLD1 at 2 um (runs/gate_currents.md). The report gives the drift at each locked corner with both parts. The leakage of the holds and of MRST is not counted.
 
 Balance step
 ------------

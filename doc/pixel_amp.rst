@@ -3,12 +3,12 @@ pixel_amp
 
 pixel_amp is a two-stage self-biased amplifier for one detector node. Stage 1 is a PMOS-input cascode common-source stage with an NMOS load (MLD1). Its load gate VB1 is set by the diode shut-off switch MDIO1 after the bias clock PHI_C1_N has pulled it up, and it is held on CSTR1. Stage 2 is the complement, an NMOS-input cascode with a PMOS load (MLD2) biased by MDIO2, MSW2 and CSTR2. It is AC-coupled through CC and its input is clamped to VRST2 by MCLP2 while PHI_C2 is high. An electron on IN moves OUT1 up and OUT2 down, so both diodes are turned further off by a signal.
 
-Each stage has a delayed hold. The bias switch and the diode meet at a node VX, and a hold transistor (MHD1, MHD2) joins VX to the storage node VB. An in-cell timer, started by the stage's own bias clock, opens the hold about 2.8 us after the clock is released, once the diode's discharge is over. From then on VB floats on its storage capacitor, and a charge on IN stays at OUT2 for the whole frame instead of being removed by the diode loop.
+Each stage has a delayed hold. The bias switch and the diode meet at a node VX, and a hold joins VX to the storage node VB: MHD1 and MHP1 side by side as a transmission gate in stage 1, MHD2 alone in stage 2. An in-cell timer, started by the stage's own bias clock, opens the hold about 2.8 us after the clock is released, once the diode's discharge is over. From then on VB floats on its storage capacitor, and a charge on IN stays at OUT2 for the whole frame instead of being removed by the diode loop.
 
 Delayed hold
 ------------
 
-The timer of stage 1 is MRT1, MTS1, CT1 and two inverters. While PHI_C1_N is low, MRT1 holds T1 at VDD and the hold conducts. When the clock is released, the sink MTS1 discharges CT1 at the timer current, and when T1 crosses the first inverter's threshold (half the supply at tt) H1N falls and MHD1 opens. Stage 2's timer is the same with the clock inverted by MCP2 and MCN2, and MHD2 is driven by H2. Both sinks are mirrors of one bias line, VTIM, which the array's bias block makes from a reference current with a diode sized like MTS1, as it makes VCASN. The delay is C_T (1 - threshold) VDD / I_timer, 2.80 us at tt and 1.2 V, 2.52 us at ss, 125 °C and 1.08 V and 3.08 us at ff, -40 °C and 1.32 V by the sizer. The stage 1 hold must open after its discharge and before PHI_C2 rises 4 us after the release, so that the clamp removes the OUT1 step that MHD1 leaves, and the sizer holds both delays inside 2 us to 3.5 us at every locked corner. On the extracted cell the timers run longer: the kT/C runs of CI run ci39 measure MHD1 opening 3.42 / 3.26 / 3.35 us after the release and MHD2 3.60 / 3.44 / 3.52 us after PHI_C2 falls at tt / ss, 125 °C / ff, -40 °C, so MHD2 opens past the window at tt and ff, -40 °C, and in one of 40 tt mismatch samples MHD1 opens 3.81 us after its release, 0.19 us before PHI_C2 rises (kaypixelsizer:pixel_amp:timer_window).
+The timer of stage 1 is MRT1, MTS1, CT1 and two inverters. While PHI_C1_N is low, MRT1 holds T1 at VDD and the hold conducts. When the clock is released, the sink MTS1 discharges CT1 at the timer current, and when T1 crosses the first inverter's threshold (half the supply at tt) H1 rises, H1N falls and the hold opens. Stage 2's timer is the same with the clock inverted by MCP2 and MCN2, and MHD2 is driven by H2. Both sinks are mirrors of one bias line, VTIM, which the array's bias block makes from a reference current with a diode sized like MTS1, as it makes VCASN. The delay is C_T (1 - threshold) VDD / I_timer, 2.80 us at tt and 1.2 V, 2.52 us at ss, 125 °C and 1.08 V and 3.08 us at ff, -40 °C and 1.32 V by the sizer. The stage 1 hold must open after its discharge and before PHI_C2 rises 4 us after the release, so that the clamp removes the OUT1 step that MHD1 leaves, and the sizer holds both delays inside 2 us to 3.5 us at every locked corner. On the extracted cell the timers run longer: the kT/C runs of CI run ci39 measure MHD1 opening 3.42 / 3.26 / 3.35 us after the release and MHD2 3.60 / 3.44 / 3.52 us after PHI_C2 falls at tt / ss, 125 °C / ff, -40 °C, so MHD2 opens past the window at tt and ff, -40 °C, and in one of 40 tt mismatch samples MHD1 opens 3.81 us after its release, 0.19 us before PHI_C2 rises (kaypixelsizer:pixel_amp:timer_window).
 
 The hold is a departure from the paper's figure 3 circuit, made because the diode loop removes a held charge within its own time constant (the first part of the selfbias study), so that the frame-end charge gain of the paper's circuit is 0.003 mV/e to 0.04 mV/e on the extracted cell against the 1 mV/e row. It keeps to the plan's rules: each stage still has one external clock, the timers run from a DC bias line, and the diode alone sets the load bias while the hold conducts. What freezes is the bias the diode reached at the hold's edge, plus the hold's charge at opening (a step of a few millivolts on OUT1, which the stage 2 clamp removes, and on OUT2, which stays).
 
@@ -170,7 +170,7 @@ The gm/ID of stage 2 (MIN2 10 S/A, MCAS2 17 S/A, MLD2 14 S/A) and the 0.5 um flo
 
 The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MSW2 is 0.15/4 um, long so that its off current stays small at the hot corners. MDIO1 is 0.15/3 um, from the spec, so that OUT1 rests lower and MIN1 and MCAS1 keep room at 1.08 V. MDIO2 is 0.15/1.0 um, the shortest length at which VB2 overshoots by no more than 80 % of the stage 2 current while OUT2 slews into 2 pF (71 % at ss, -40 °C and 1.32 V). With the hold the sizer then widens it while that holds, because OUT2 rests where the diode stood when MHD2 opened and a wider diode puts it lower and gives MLD2 room, but 0.3 um already overshoots by more than 80 %, so it stays at the smallest width. On the overshoot measure the earlier sizes' 0.15/2 um diode, which dropped OUT2 to 0.50 V in its schematic run, scores 1.25 at tt, and its 0.15/4 um diode, which held, scores 0.63.
 
-The holds are 0.15/0.13 um, the least charge at opening. The timer sinks are 0.2/12 um, narrow so that VTIM sits at 0.16 V to 0.18 V at the locked corners, several kT/q above VSS, with 2.4 um² of gate for matching. The first inverter of each timer (0.405/0.5 um PMOS, 0.15/2 um NMOS) is sized for a threshold of half the supply at tt and starved against its crowbar current on the slow ramp. CT1 and CT2 are 4.2 um by 4.2 um of cap_cmim, 27.1 fF.
+The hold devices are 0.15/0.13 um, the least charge at opening. The stage 1 hold needs its PMOS, because VB1 must reach about 0.66 V at ss, -40 °C and 1.08 V, more than an NMOS with its gate at VDD passes there. MHP1 sits in its own n-well tied to VX1, so that no junction to the supply leaks into VB1 at the hot corners. The timer sinks are 0.2/12 um, narrow so that VTIM sits at 0.16 V to 0.18 V at the locked corners, several kT/q above VSS, with 2.4 um² of gate for matching. The first inverter of each timer (0.405/0.5 um PMOS, 0.15/2 um NMOS) is sized for a threshold of half the supply at tt and starved against its crowbar current on the slow ramp. CT1 and CT2 are 4.2 um by 4.2 um of cap_cmim, 27.1 fF.
 
 Each CSTR is 11 um by 21.06 um of cap_cmim, 350.1 fF. CC is 4.2 um by 4.2 um, 27.1 fF, for a division of 0.85 onto IN2, which has 1.8 fF of MIN2 gate and about 3 fF of wiring. CC has its top plate on IN2, CSTR1 on VB1 and CSTR2 on VB2.
 
@@ -416,7 +416,7 @@ The ktc figures are ktc_vb1_uv, ktc_vb1_step_uv, vb1_noise_uv, ktc_vb1_rms_uv an
 
 A few bench outputs have no counterpart. The charge bench's couplings c_in_out2_af, c_in_out1_af and c_in_n2_af sum the capacitors of the extracted netlist, and the schematic has none. The text lines "worst device" and "smallest gain" are left out, since the device or reading behind the least figure can be seen from the figures beside it. The sine reading of ``make ac-sine`` is not in tb_ac.
 
-Each kT/C draw is sized from the frozen part of its node, the .noise of the stage's hold, shut-off diode and bias switch (MHD1, MDIO1 and MSW1 for VB1, MHD2, MDIO2 and MSW2 for VB2), and the node's whole .noise is printed beside it. Both come from params in SETUP that hold what the noise bench printed at tt on the schematic of the cell sized on the tables with the drawn gate and off currents:
+Each kT/C draw is sized from the frozen part of its node, the .noise of the stage's hold, shut-off diode and bias switch (MHD1, MHP1, MDIO1 and MSW1 for VB1, MHD2, MDIO2 and MSW2 for VB2), and the node's whole .noise is printed beside it. Both come from params in SETUP that hold what the noise bench printed at tt on the schematic of the cell sized on the tables with the drawn gate and off currents:
 
 .. list-table::
    :header-rows: 1
@@ -426,13 +426,13 @@ Each kT/C draw is sized from the frozen part of its node, the .noise of the stag
      - Value
    * - vb1_noise
      - vb1_noise_uv
-     - 15.223 uV
+     - 15.383 uV
    * - ktc_vb1_rms
      - ktc_vb1_rms_uv
-     - 0.10860 uV
+     - 0.31194 uV
    * - vb2_noise
      - vb2_noise_uv
-     - 240.18 uV
+     - 235.40 uV
    * - ktc_vb2_rms
      - ktc_vb2_rms_uv
      - 0.18022 uV
@@ -489,7 +489,7 @@ tests/testbench.test runs each netlisted testbench and its command bench at tt o
      - 1 % or 1
      - 0.42 % (tb_ac)
 
-On the paper's cell the frame-end charge gains were a few microvolts of OUT2 per electron, so their floor of 0.0001 mV/e decided them. On the cell with the delayed hold the two decks freeze slightly different bias points when the timers open the holds: OUT1 rests at 0.4263 V in tb_selfbias and 0.4297 V in the selfbias bench at tt, so sat_mld1_v falls outside (0.1651 V against 0.1684 V), and with OUT2 at MLD2's saturation edge at the frame end on the schematic, step_gain, stage2_gain_db and f3db_khz of tb_ac and tb_spread fall outside too. selfbias-agrees, ac-agrees and spread-agrees stay in as listed misses in tests/misses.txt, and the cause of the difference was not traced.
+On the paper's cell the frame-end charge gains were a few microvolts of OUT2 per electron, so their floor of 0.0001 mV/e decided them. On the cell with the delayed hold the two decks freeze slightly different bias points when the timers open the holds. With the stage 1 hold as a transmission gate, OUT1 rests at 0.4166 V in tb_selfbias and 0.4161 V in the selfbias bench at tt, and OUT2 ends the frame past MLD2's saturation edge on the schematic, where sat_mld2_v reads -0.0173 V against -0.0180 V, 0.73 mV apart. selfbias-agrees stays in as a listed miss in tests/misses.txt, and the cause of the difference was not traced.
 
 The testbenches as deck benches
 -------------------------------
@@ -908,7 +908,7 @@ The lean gates alone keep the loop law: the charge is still removed within the f
 The shipped configuration
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Prototype 4 missed the saturation row at every corner, MIN1 at tt and ff, -40 °C and MCAS2 at ss, 125 °C. The cell was then sized whole by the sizer with the hold (doc/kaypixelsizer.rst): MIN1 at 9 S/A, stage 1 planned at 30 dB and stage 2 at what 52 dB in all needs, MLD1 by the frozen drift (0.67/2.0 um), both holds at 0.15/0.13 um and both timers alike (0.2/12 um sinks, design review 42 and 43), MDIO1 0.15/3 um and MDIO2 0.15/1.0 um. Its extracted figures are under Extracted results. The sizer balances the frozen drift with the gate currents of the extracted device form (pre_layout=0). On the schematic the kit's default pre_layout=1 gives MIN1 1.35 times that gate current, OUT1 then drifts 12 mV at tt and 24 mV at ff, -40 °C, OUT2 runs past MLD2's saturation edge at all three corners (sat_margin_v -0.019 / -0.012 / -0.039 V), the gain reads 46.8 / 52.5 / 41.2 dB and the charge gain at ff, -40 °C falls to 0.69 mV/e (``signoff sim signoff/pixel_amp.toml BENCH --schematic``, runs/selfbias_study.md). An earlier sizing of the same configuration, with MLD1 chosen on pre_layout=1 (0.835/2.5 um), met the charge row on the schematic (1.85 / 1.67 / 1.90 mV/e) and drifted 19 mV to 31 mV at OUT1 on the extracted cell. The cell thus meets the charge row only while the two gate currents stay within about a third of the model. On the extracted cell a held step decays with 3.8 / 1.7 / 2.9 ms at OUT1 (100 e on IN) and 1.4 ms / no decay / 0.50 ms at OUT2 (400 e off IN2) at tt / ss, 125 °C / ff, -40 °C, against 13 us and 87 us at tt on the paper's cell (hold bench, ``signoff sim signoff/pixel_amp.toml hold --samples 0``, 23 Dec).
+Prototype 4 missed the saturation row at every corner, MIN1 at tt and ff, -40 °C and MCAS2 at ss, 125 °C. The cell was then sized whole by the sizer with the hold (doc/kaypixelsizer.rst): MIN1 at 9 S/A, stage 1 planned at 30 dB and stage 2 at what 52 dB in all needs, MLD1 by the frozen drift (0.67/2.0 um), both holds at 0.15/0.13 um (the stage 1 hold since with MHP1 beside MHD1, see Delayed hold) and both timers alike (0.2/12 um sinks, design review 42 and 43), MDIO1 0.15/3 um and MDIO2 0.15/1.0 um. Its extracted figures are under Extracted results. The sizer balances the frozen drift with the gate currents of the extracted device form (pre_layout=0). On the schematic the kit's default pre_layout=1 gives MIN1 1.35 times that gate current, OUT1 then drifts 12 mV at tt and 24 mV at ff, -40 °C, OUT2 runs past MLD2's saturation edge at all three corners (sat_margin_v -0.019 / -0.012 / -0.039 V), the gain reads 46.8 / 52.5 / 41.2 dB and the charge gain at ff, -40 °C falls to 0.69 mV/e (``signoff sim signoff/pixel_amp.toml BENCH --schematic``, runs/selfbias_study.md). An earlier sizing of the same configuration, with MLD1 chosen on pre_layout=1 (0.835/2.5 um), met the charge row on the schematic (1.85 / 1.67 / 1.90 mV/e) and drifted 19 mV to 31 mV at OUT1 on the extracted cell. The cell thus meets the charge row only while the two gate currents stay within about a third of the model. On the extracted cell a held step decays with 3.8 / 1.7 / 2.9 ms at OUT1 (100 e on IN) and 1.4 ms / no decay / 0.50 ms at OUT2 (400 e off IN2) at tt / ss, 125 °C / ff, -40 °C, against 13 us and 87 us at tt on the paper's cell (hold bench, ``signoff sim signoff/pixel_amp.toml hold --samples 0``, 23 Dec).
 
 The saturation row
 ~~~~~~~~~~~~~~~~~~

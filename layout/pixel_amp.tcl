@@ -347,6 +347,7 @@ proc draw {} {
     device MLD1 sg13_lv_nmos h
     device MDIO1 sg13_lv_nmos h
     device MHD1 sg13_lv_nmos 0
+    device MHP1 sg13_lv_pmos 0
 
     set railTop 0.6
     lassign [bounds MRST] - - resetWidth
@@ -466,6 +467,27 @@ proc draw {} {
     lassign [ring MHD1] x - - y
     stack $x $y 1 5
 
+    # PMOS half of the hold left of MHD1, its n-well tied to VX1 through the ring;
+    # the source reaches VX1 on Metal3 over MHD1's drain riser
+    lassign [bounds MHP1] left bottom right top
+    place MHP1 [expr {$hold1Left - $gap - ($right - $left)}] [expr {$vb1Y + 0.4}]
+    lassign [bounds MHP1] holdPLeft - holdPRight holdPTop
+    if {[pinx MHP1 S] < [pinx MHP1 D]} {
+        fail "MHP1's source is not on the side of MHD1"
+    }
+    lassign [pin MHP1 D] x y
+    wire m2 $x $y $x $vb1Y
+    lassign [pin MHP1 S] x1 y1
+    set x2 [pinx MHD1 S]
+    set y2 [expr {$y1 - 0.25}]
+    wire m2 $x1 $y1 $x1 $y2
+    stack $x1 $y2 2 3
+    stack $x2 $y2 2 3
+    wire m3 $x1 $y2 $x2 $y2
+    strap MHP1 S e
+    set hold1NTop $hold1Top
+    set hold1Top [expr {max($hold1Top, $holdPTop)}]
+
     # msw1 drain to vx1 past the diode, turning under the load row, as a riser
     # straight up would cross the Metal2 pads of the stage 2 column
     set jogY [expr {$loadRow - $gap / 2.0}]
@@ -568,6 +590,15 @@ proc draw {} {
     set y [gatewire MTP2 $h1X]
     wire m2 $h1X [piny MTN1 D] $h1X $y
     netlabel H1 m2 $h1X [piny MTN1 D]
+
+    # H1 down to MHP1's gate, above MHD1 and its H1N strap
+    lassign [pin MHP1 G] x y
+    set y2 [expr {max($hold1NTop + 0.25, [piny MHD1 G] + 0.7)}]
+    if {$y2 > $row1 - 0.35} {
+        fail "H1 finds no room between MHD1 and the timer row on its way to MHP1"
+    }
+    wire m2 $x $y $x [expr {$y + 0.2}] 0.3
+    path m2 [list $x $y $x $y2 $h1X $y2 $h1X [piny MTN1 D]]
 
     # H1N down the right of the second column to the hold switch gate
     set h1nX [expr {[lindex [bounds MTN2] 2] - 0.35}]
@@ -923,6 +954,7 @@ proc draw {} {
     foreach name {MIN1 MSW1 MLD1 MIN2 MLD2 MSW2} {
         pads $name S
     }
+    pads MHP1
     foreach name {MHD1 MTN1 MTP1 MTN2 MTP2 MRT1 MHD2 MTP4 MTN4 MRT2 MTP3 MTN3 MCP2 MCN2} {
         pads $name S
     }

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] sweep.tcl]
 namespace eval size {
     # the delayed hold of each stage and the timer that opens it
     variable hold_types {
-        MHD1 nmos MRT1 pmos MTS1 nmos MTP1 pmos MTN1 nmos MTP2 pmos MTN2 nmos
+        MHD1 nmos MHP1 pmos MRT1 pmos MTS1 nmos MTP1 pmos MTN1 nmos MTP2 pmos MTN2 nmos
         MHD2 nmos MCP2 pmos MCN2 nmos MRT2 pmos MTS2 nmos MTP3 pmos MTN3 nmos MTP4 pmos MTN4 nmos
     }
     variable hold_capacitors {CT1 CT2}
@@ -62,7 +62,7 @@ proc size::timers {design spec} {
     foreach name {CT1 CT2} {
         set design [size::set_device $design $name $side $side]
     }
-    foreach name {MHD1 MHD2 MRT1 MRT2 MCP2 MCN2 MTN1 MTP2 MTN2 MTN3 MTP4 MTN4} {
+    foreach name {MHD1 MHP1 MHD2 MRT1 MRT2 MCP2 MCN2 MTN1 MTP2 MTN2 MTN3 MTP4 MTN4} {
         set design [size::set_device $design $name $w_min [lindex [size::lengths $spec $name] 0]]
     }
 
@@ -94,12 +94,14 @@ proc size::timers {design spec} {
         [expr {[size::timer_delay $cap [dict get $spec vdd] $threshold [dict get $design timer_current2]] * 1e6}]]]
     set design [size::reason $design CT1 [format "%.1f fF of cap_cmim, the spec's timer plate" [expr {$cap * 1e15}]]]
     foreach {name text} {
-        MHD1 "the stage 1 hold between VB1 and VX1, open once the stage 1 timer runs out"
+        MHD1 "the NMOS of the stage 1 hold between VB1 and VX1, open once the stage 1 timer runs out"
+        MHP1 "the PMOS of the stage 1 hold, beside MHD1 and driven by H1, in its own n-well on VX1, so that VB1\
+            passes at levels too near the supply for MHD1 and no junction to the supply leaks into VB1"
         MHD2 "the stage 2 hold between VB2 and VX2, open once the stage 2 timer runs out"
         MRT1 "resets T1 to the supply while PHI_C1_N is low"
         MRT2 "resets T2 to the supply while PHI_C2 is high"
         MCP2 "inverts PHI_C2 for MRT2"
-        MTP2 "second inverter of the stage 1 timer, drives MHD1"
+        MTP2 "second inverter of the stage 1 timer, drives MHD1, and its input H1 drives MHP1"
         MTP4 "second inverter of the stage 2 timer, drives MHD2"
     } {
         set design [size::reason $design $name [format "L %s um from the spec, the smallest width; %s" \
@@ -191,8 +193,8 @@ proc size::drift_lines {design spec} {
     dict for {corner solution} [dict get $design locked] {
         lassign [size::frozen_drift $spec $solution] drift from_in from_vb1
         lappend lines [format "frozen drift %s: MIN1's gate %.3g pA into IN moves OUT1 %.1f mV and %.3g pA out\
-            of VB1 moves it %.1f mV over the frame, %.1f mV in all (gate currents as drawn; MHD1's leakage\
-            and MRST's are not counted)" \
+            of VB1 moves it %.1f mV over the frame, %.1f mV in all (gate currents as drawn; the leakage of\
+            the holds and of MRST is not counted)" \
             $corner [expr {[dict get $solution gate_in] * 1e12}] [expr {$from_in * 1e3}] \
             [expr {[dict get $solution gate_vb1] * 1e12}] [expr {$from_vb1 * 1e3}] [expr {$drift * 1e3}]]
     }

@@ -1330,7 +1330,7 @@ proc size::summary {design spec current_reason} {
     size::say [format "stage 2 current %.3g uA: from the spec" [expr {[dict get $design i2] * 1e6}]]
     set names {MIN1 MCAS1 MLD1 MDIO1 MSW1 MRST CC MIN2 MCAS2 MLD2 MDIO2 MSW2 MCLP2 MBCASP MBCASN}
     if {[size::has_hold $spec]} {
-        lappend names MHD1 MHD2 MTS1 MTS2 CT1 MRT1 MRT2 MCP2 MTP1 MTP2 MTP3 MTP4
+        lappend names MHD1 MHP1 MHD2 MTS1 MTS2 CT1 MRT1 MRT2 MCP2 MTP1 MTP2 MTP3 MTP4
     }
     foreach name $names {
         set record [dict get $design devices $name]

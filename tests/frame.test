@@ -63,7 +63,7 @@ test find-freezers {} -body {
 
 test find-freezers-hold {with the hold the switch and the diode sit on VX behind it} -body {
     frame::find_freezers [frame::read_cell [case amp_hold.spice] pixel_amp]
-} -result {vb1 {MHD1 xmhd1 MDIO1 xmdio1 MSW1 xmsw1} vb2 {MHD2 xmhd2 MDIO2 xmdio2 MSW2 xmsw2}}
+} -result {vb1 {MHD1 xmhd1 MHP1 xmhp1 MDIO1 xmdio1 MSW1 xmsw1} vb2 {MHD2 xmhd2 MDIO2 xmdio2 MSW2 xmsw2}}
 
 test freezer-type-hold {} -body {
     list [frame::freezer_type vb1 MHD1] [frame::freezer_type vb2 MDIO2]

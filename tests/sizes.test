@@ -48,7 +48,7 @@ test load-empty {} -body {
 
 test load-project-sizes {} -body {
     sizes::load [file join $root design pixel_amp.sizes]
-} -result 35
+} -result 36
 
 test load-predicted {the prediction table adds figures, and current lines give the references} -body {
     list [sizes::load [case sizes_predicted.sizes]] [sizes::get MIN1 gm] [sizes::current stage1]

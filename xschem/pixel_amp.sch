@@ -101,6 +101,10 @@ N 1180 440 1180 500 {}
 N 1180 500 1200 500 {}
 N 1180 440 1160 440 {}
 N 1480 410 1480 390 {}
+N 1680 410 1680 390 {}
+N 1680 470 1680 490 {}
+N 1640 440 1620 440 {}
+N 1680 440 1740 440 {}
 N 1480 470 1480 490 {}
 N 1440 440 1420 440 {}
 N 1480 440 1540 440 {}
@@ -260,6 +264,11 @@ C {lab_pin.sym} 1480 390 0 0 {name=l63 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 1480 490 0 0 {name=l64 sig_type=std_logic lab=VX1}
 C {lab_pin.sym} 1420 440 0 0 {name=l65 sig_type=std_logic lab=H1N}
 C {lab_pin.sym} 1540 440 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 440 0 0 {name=MHP1 w="tcleval([sizes::um MHP1 w])" l="tcleval([sizes::um MHP1 l])" ng=1 m="tcleval([sizes::get MHP1 m])" model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 390 0 0 {name=l97 sig_type=std_logic lab=VX1}
+C {lab_pin.sym} 1680 490 0 0 {name=l98 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 1620 440 0 0 {name=l99 sig_type=std_logic lab=H1}
+C {lab_pin.sym} 1740 440 0 1 {name=l100 sig_type=std_logic lab=VX1}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 740 0 0 {name=MCP2 w="tcleval([sizes::um MCP2 w])" l="tcleval([sizes::um MCP2 l])" ng=1 m="tcleval([sizes::get MCP2 m])" model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 860 0 0 {name=MCN2 w="tcleval([sizes::um MCN2 w])" l="tcleval([sizes::um MCN2 l])" ng=1 m="tcleval([sizes::get MCN2 m])" model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 690 0 0 {name=l67 sig_type=std_logic lab=VDD}
