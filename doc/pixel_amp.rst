@@ -8,7 +8,7 @@ Each stage has a delayed hold. The bias switch and the diode meet at a node VX, 
 Delayed hold
 ------------
 
-The timer of stage 1 is MRT1, MTS1, CT1 and two inverters. While PHI_C1_N is low, MRT1 holds T1 at VDD and the hold conducts. When the clock is released, the sink MTS1 discharges CT1 at the timer current, and when T1 crosses the first inverter's threshold (half the supply at tt) H1 rises, H1N falls and the hold opens. Stage 2's timer is the same with the clock inverted by MCP2 and MCN2, and MHD2 is driven by H2. Both sinks are mirrors of one bias line, VTIM, which the array's bias block makes from a reference current with a diode sized like MTS1, as it makes VCASN. The delay is C_T (1 - threshold) VDD / I_timer, 2.80 us at tt and 1.2 V, 2.52 us at ss, 125 °C and 1.08 V and 3.08 us at ff, -40 °C and 1.32 V by the sizer. The stage 1 hold must open after its discharge and before PHI_C2 rises 4 us after the release, so that the clamp removes the OUT1 step that MHD1 leaves, and the sizer holds both delays inside 2 us to 3.5 us at every locked corner. On the extracted cell the timers run longer: the kT/C runs of CI run ci39 measure MHD1 opening 3.42 / 3.26 / 3.35 us after the release and MHD2 3.60 / 3.44 / 3.52 us after PHI_C2 falls at tt / ss, 125 °C / ff, -40 °C, so MHD2 opens past the window at tt and ff, -40 °C, and in one of 40 tt mismatch samples MHD1 opens 3.81 us after its release, 0.19 us before PHI_C2 rises (kaypixelsizer:pixel_amp:timer_window).
+The timer of stage 1 is MRT1, MTS1, CT1 and two inverters. While PHI_C1_N is low, MRT1 holds T1 at VDD and the hold conducts. When the clock is released, the sink MTS1 discharges CT1 at the timer current, and when T1 crosses the first inverter's threshold (half the supply at tt) H1 rises, H1N falls and the hold opens. Stage 2's timer is the same with the clock inverted by MCP2 and MCN2, and MHD2 is driven by H2. Both sinks are mirrors of one bias line, VTIM, which the array's bias block makes from a reference current with a diode sized like MTS1, as it makes VCASN. The delay is C_T (1 - threshold) VDD / I_timer, 2.80 us at tt and 1.2 V, 2.52 us at ss, 125 °C and 1.08 V and 3.08 us at ff, -40 °C and 1.32 V by the sizer. The stage 1 hold must open after its discharge and before PHI_C2 rises 4 us after the release, so that the clamp removes the OUT1 step that MHD1 leaves, and the sizer holds both delays inside 2 us to 3.5 us at every locked corner. On the extracted cell the timers run longer: the kT/C runs of CI run ci50 measure the stage 1 hold opening 3.43 / 3.26 / 3.36 us after the release and MHD2 3.60 / 3.44 / 3.53 us after PHI_C2 falls at tt / ss, 125 °C / ff, -40 °C, so MHD2 opens past the window at tt and ff, -40 °C. Over the mismatch samples the stage 1 hold opens as late as 3.96 us after its release (ff, -40 °C, sample 24), 0.04 us before PHI_C2 rises, and MHD2 as late as 4.26 us after PHI_C2 falls (tt, sample 11) (kaypixelsizer:pixel_amp:timer_window).
 
 The hold is a departure from the paper's figure 3 circuit, made because the diode loop removes a held charge within its own time constant (the first part of the selfbias study), so that the frame-end charge gain of the paper's circuit is 0.003 mV/e to 0.04 mV/e on the extracted cell against the 1 mV/e row. It keeps to the plan's rules: each stage still has one external clock, the timers run from a DC bias line, and the diode alone sets the load bias while the hold conducts. What freezes is the bias the diode reached at the hold's edge, plus the hold's charge at opening (a step of a few millivolts on OUT1, which the stage 2 clamp removes, and on OUT2, which stays).
 
@@ -164,7 +164,7 @@ design/pixel_amp.sizes is written by ``bin/kaypixelsizer size design/pixel_amp.s
      - 0.151
      - the shortest length adding what 52 dB in all needs
 
-MIN1 runs at 9 S/A, where it is 0.51 um wide and its gate passes 0.31 pA into IN at tt by the tables' drawn columns (0.30 pA for the single device as extracted, runs/gate_currents.md), against 2.3 pA at 20 S/A. The stage 1 current stays at 6 uA, because eq. 5 cannot close on the stretch row (3.23 e at 6 uA), and a larger current only adds gate current. Stage 1 is then planned at 30 dB or more. MLD1 runs at 6 S/A, below the plan's 8 to 12 S/A, and its length is the one at which its gate current out of VB1 best cancels MIN1's at OUT1 over the frame: 2.0 um, leaving +8.7 / +9.2 / +7.5 mV at tt / ss, 125 °C / ff, -40 °C by the sizer, against 10.0 / 11.5 / 11.7 mV on the extracted cell of CI run ci38. The spec allows MLD1 from 2 um, because with shorter lengths allowed the rule took 1.5 um, whose extracted cell missed the gain row at tt and ff, -40 °C (runs/gate_currents.md).
+MIN1 runs at 9 S/A, where it is 0.51 um wide and its gate passes 0.31 pA into IN at tt by the tables' drawn columns (0.30 pA for the single device as extracted, runs/gate_currents.md), against 2.3 pA at 20 S/A. The stage 1 current stays at 6 uA, because eq. 5 cannot close on the stretch row (3.23 e at 6 uA), and a larger current only adds gate current. Stage 1 is then planned at 30 dB or more. MLD1 runs at 6 S/A, below the plan's 8 to 12 S/A, and its length is the one at which its gate current out of VB1 best cancels MIN1's at OUT1 over the frame: 2.0 um, leaving +8.7 / +9.2 / +7.5 mV at tt / ss, 125 °C / ff, -40 °C by the sizer, against 13.4 / 23.1 / 13.9 mV on the extracted cell of CI run ci50, with the transmission-gate hold. The spec allows MLD1 from 2 um, because with shorter lengths allowed the rule took 1.5 um, whose extracted cell missed the gain row at tt and ff, -40 °C (runs/gate_currents.md).
 
 The gm/ID of stage 2 (MIN2 10 S/A, MCAS2 17 S/A, MLD2 14 S/A) and the 0.5 um floor on the lengths of MIN2 and MCAS2 were chosen from the sizer's predicted margins and from extracted runs of the candidates (runs/pixel_amp_sizing.md). At 0.13 um the same gm/ID left 56 to 70 of the 120 mismatch samples under the saturation row, against 40 at 0.5 um. Stage 2 adds what 52 dB in all needs, 23.8 dB, so that what is left of OUT1's frozen drift reaches OUT2 at about 11. The sizer still predicts MLD2 under the row at ff, 125 °C and 1.08 V, a crossing outside the locked corners, so the row stays open on signoff/pending.
 
@@ -499,7 +499,7 @@ None of the testbenches can serve signoff as a deck bench as it stands. SETUP se
 Extracted results
 -----------------
 
-The figures below are from CI run ci40 (runs/ci-time.md), of the cell with the delayed hold, on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the paper's cell (CI run ci27) are in the history of this file and under Selfbias study.
+The figures below are from CI run ci50 (runs/ci-time.md), of the cell with the delayed hold and the transmission-gate stage 1 hold, on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the paper's cell (CI run ci27) are in the history of this file and under Selfbias study.
 
 .. list-table::
    :header-rows: 1
@@ -510,59 +510,83 @@ The figures below are from CI run ci40 (runs/ci-time.md), of the cell with the d
      - ff, 1.32 V, -40 °C
      - Row
    * - sat_margin_v
-     - 0.054 MIN1
-     - -0.010 MLD2
+     - 0.055 MIN1
+     - -0.009 MLD2
      - 0.039 MIN1
      - at least 0.05
    * - gain_db
-     - 56.0
-     - 55.3
-     - 57.4
+     - 56.5
+     - 58.2
+     - 57.7
      - at least 50
    * - gain_held_db
-     - 57.3
-     - 56.5
-     - 59.1
+     - 58.2
+     - 60.0
+     - 59.7
      - at least 50, the project's own row
    * - idd_ua at 1.32 V
-     - 8.34
-     - 9.03
-     - 7.87
+     - 8.44
+     - 9.19
+     - 7.96
      - at most 20
    * - settle_us
      - 75.1
-     - 91.4
-     - 94.0
+     - 98.1
+     - 94.6
      - at most 2
    * - gain_mv_per_e, the least reading
-     - 1.78
-     - 1.44
-     - 1.98
+     - 1.79
+     - 1.51
+     - 1.96
      - at least 1
    * - charge gain at the frame end, 50 e / 100 e (mV/e)
-     - 3.00 / 3.81
-     - 2.77 / 3.37
-     - 3.26 / 3.95
+     - 3.07 / 3.74
+     - 2.81 / 1.90
+     - 3.22 / 3.82
      -
    * - out1_drift_mv
-     - 10.0
-     - 11.5
-     - 11.7
+     - 13.4
+     - 23.1
+     - 13.9
      -
    * - final_out2_v
-     - 0.912
-     - 0.788
-     - 0.923
+     - 0.863
+     - 0.605
+     - 0.869
      -
    * - input_noise_e
-     - 81.3
-     - 97.8
-     - 68.6
+     - 79.9
+     - 94.8
+     - 67.7
      - at most 3, stretch
 
-The charge, gain and supply rows are met at the three locked corners, and the charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. The least is the 1 us reading, because the two-stage bandwidth (126 kHz to 144 kHz) leaves OUT2 short of its step then, and at the frame end the charge is still held.
+The rows gain_ss_cold and charge_gain_ss_cold hold the gain and charge rows at ss with wcs passives and 1.08 V from -40 °C to 0 °C, where the stage 1 bias is the hardest to reach. In the same run:
 
-Over 40 mismatch samples at each corner 89 of the 120 samples are under 50 mV of saturation margin (15 at tt, all 40 at ss, 125 °C and 34 at ff, -40 °C), the least -0.132 V at ss, 125 °C (sample 13, MCAS1). At ss, 125 °C OUT2 rests near MLD2's edge, where MDIO2 stood when its hold opened. The gain spreads 66.9 % over the 40 tt samples (52.2 dB to 58.4 dB). settle_us stays near the frame length, because OUT2 follows what is left of the frozen drift for the whole frame. The cell is 29.07 um by 28.26 um. The load_min_length fault is caught on the gain row, and the output_near_input fault, an OUT2 wire beside IN with 615 aF of extracted coupling, on the charge row (0.002 mV/e at tt in a run of the layout of 23 Dec).
+.. list-table::
+   :header-rows: 1
+
+   * - ss, 1.08 V
+     - -40 °C
+     - -30 °C
+     - -20 °C
+     - -10 °C
+     - 0 °C
+   * - gain_db
+     - 50.5
+     - 51.9
+     - 52.5
+     - 53.0
+     - 53.3
+   * - gain_mv_per_e
+     - 1.20
+     - 1.42
+     - 1.45
+     - 1.48
+     - 1.51
+
+The charge and gain rows are met at the three locked corners and at ss and 1.08 V from -40 °C to 0 °C, and the supply row at the three locked corners. At ff, 125 °C the gain and charge rows fail (kaypixelsizer:pixel_amp:crossings). The charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. The least is the 1 us reading, because the two-stage bandwidth (92 kHz to 129 kHz) leaves OUT2 short of its step then, and at the frame end the charge is still held. At ss, 125 °C OUT1 drifts up 23 mV over the frame and OUT2 ends it at 0.605 V, so the 100 electron cell runs near the floor of stage 2 and its frame-end reading falls to 1.90 mV/e.
+
+Over 40 mismatch samples at each corner 95 of the 120 samples are under 50 mV of saturation margin (15 at tt and all 40 at ss, 125 °C and at ff, -40 °C), the least -0.079 V at ss, 125 °C (sample 33, MLD2). The gain spreads 68.0 % over the 40 tt samples (52.7 dB to 59.0 dB). settle_us stays near the frame length, because OUT2 follows what is left of the frozen drift for the whole frame. The cell is 29.07 um by 28.26 um. The load_min_length fault is caught on the gain row, and the output_near_input fault, an OUT2 wire beside IN with 615 aF of extracted coupling, on the charge row (0.002 mV/e at tt in a run of the layout of 23 Dec).
 
 Selfbias study
 --------------
