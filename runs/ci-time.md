@@ -1,6 +1,6 @@
 # CI time
 
-All times were taken on 22 and 23 Dec 2026 on this project's development machine (8 cores), from fresh clones of main with an empty HOME.
+All times were taken on 22, 23 and 24 Dec 2026 on this project's development machine (8 cores), from fresh clones of main with an empty HOME.
 
 ## One extracted selfbias run
 
@@ -22,6 +22,8 @@ time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
 
 | run | cores | wall time | of which `make test` |
 |---|---|---|---|
+| ci51, commit "Records of the transmission-gate hold from CI run ci50 ..." (24 Dec), with the rows gain_ss_cold and charge_gain_ss_cold | 2 (taskset -c 0,1) | 19 min 26 s | 1167 s, of which 878 s for the spec rows and 78 s for the five faults |
+| ci50, commit "Stage 1 hold as a transmission gate ..." (24 Dec), failed: the prediction check met a listed row and missed an unlisted one, and the swapped_columns fault could not be planted on a failing command | 2 (taskset -c 0,1) | 20 min 4 s | 1206 s, of which 933 s for the spec rows |
 | ci40, commit "kT/C band: a hold that opens after its node's draw ..." (23 Dec), the cell with the delayed hold on the tables with the drawn devices | 2 (taskset -c 0,1) | 17 min 41 s | 1061 s, of which 770 s for the spec rows and 70 s for the five faults |
 | ci39, commit "Sizer repairs: gate and off currents as drawn, ..." (23 Dec), failed: at tt mismatch sample 19 MHD1 opened after the VB1 draw and the kT/C band refused it | 2 (taskset -c 0,1) | 17 min 47 s | 1067 s |
 | ci35, commit "Sizer: one overshoot reader for the MDIO2 length and its widening ..." (23 Dec), the cell with the delayed hold | 2 (taskset -c 0,1) | about 21 min | 1248 s, of which 889 s for the spec rows and 231 s for the five faults |
