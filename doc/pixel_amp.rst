@@ -584,7 +584,7 @@ The rows gain_ss_cold and charge_gain_ss_cold hold the gain and charge rows at s
      - 1.48
      - 1.51
 
-The charge and gain rows are met at the three locked corners and at ss and 1.08 V from -40 °C to 0 °C, and the supply row at the three locked corners. At ff, 125 °C the gain and charge rows fail (kaypixelsizer:pixel_amp:crossings). The charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. The least is the 1 us reading, because the two-stage bandwidth (92 kHz to 129 kHz) leaves OUT2 short of its step then, and at the frame end the charge is still held. At ss, 125 °C OUT1 drifts up 23 mV over the frame and OUT2 ends it at 0.605 V, so the 100 electron cell runs near the floor of stage 2 and its frame-end reading falls to 1.90 mV/e.
+The charge and gain rows are met at the three locked corners and at ss and 1.08 V from -40 °C to 0 °C, and the supply row at the three locked corners. The rows gain_hot, charge_gain_hot, gain_ff_105 and charge_gain_ff_105 hold both rows at 125 °C on every process at both supply ends and at ff, 105 °C and 1.2 V. Both rows fail at ff, 105 °C and 125 °C, and the gain gives no value at tt, 125 °C and 1.32 V, where the gate current out of VB1 outgrows that into IN once the holds open (pixel_amp:spec:gain_hot). The charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. The least is the 1 us reading, because the two-stage bandwidth (92 kHz to 129 kHz) leaves OUT2 short of its step then, and at the frame end the charge is still held. At ss, 125 °C OUT1 drifts up 23 mV over the frame and OUT2 ends it at 0.605 V, so the 100 electron cell runs near the floor of stage 2 and its frame-end reading falls to 1.90 mV/e.
 
 Over 40 mismatch samples at each corner 95 of the 120 samples are under 50 mV of saturation margin (15 at tt and all 40 at ss, 125 °C and at ff, -40 °C), the least -0.079 V at ss, 125 °C (sample 33, MLD2). The gain spreads 68.0 % over the 40 tt samples (52.7 dB to 59.0 dB). settle_us stays near the frame length, because OUT2 follows what is left of the frozen drift for the whole frame. The cell is 29.07 um by 28.26 um. The load_min_length fault is caught on the gain row, and the output_near_input fault, an OUT2 wire beside IN with 615 aF of extracted coupling, on the charge row (0.002 mV/e at tt in a run of the layout of 23 Dec).
 
