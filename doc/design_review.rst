@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18, 19, 25 and 26 from the project's own runs, findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes), and findings 27 to 31 from the review of the plan's revised section on self-bias settling and hold. That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Findings 32 to 35 come from measuring the landed benches on a fresh clone and on scratch copies of the cell. Findings 36 to 40 come from one fresh reviewer of the revised kT/C draw, gain spread and column_mux, who was given the specification, the plan, the plan's design review and the landed design notes, and who worked by reading and by short ngspice runs of single devices, a transmission-gate pair and stage 2 alone. Findings 27 to 40 are recorded in the plan's design review, "Design review of the architecture", in its sections "Review of the revised self-bias section", "Findings from measuring the landed benches" and "Review of the revised kT/C draw, gain spread and column_mux". Findings 41 to 45 come from one fresh reviewer of the delayed hold with in-cell timers (selfbias study, attempt 3), who was given only the specification, the plan and a description of the change with its first schematic figures, and who worked by reading and by short ngspice runs of each stage alone with its own sizes for the devices the change did not list. Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
+The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18, 19, 25 and 26 from the project's own runs, findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes), and findings 27 to 31 from the review of the plan's revised section on self-bias settling and hold. That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Findings 32 to 35 come from measuring the landed benches on a fresh clone and on scratch copies of the cell. Findings 36 to 40 come from one fresh reviewer of the revised kT/C draw, gain spread and column_mux, who was given the specification, the plan, the plan's design review and the landed design notes, and who worked by reading and by short ngspice runs of single devices, a transmission-gate pair and stage 2 alone. Findings 27 to 40 are recorded in the plan's design review, "Design review of the architecture", in its sections "Review of the revised self-bias section", "Findings from measuring the landed benches" and "Review of the revised kT/C draw, gain spread and column_mux". Findings 41 to 45 come from one fresh reviewer of the delayed hold with in-cell timers (selfbias study, attempt 3), who was given only the specification, the plan and a description of the change with its first schematic figures, and who worked by reading and by short ngspice runs of each stage alone with its own sizes for the devices the change did not list. Findings 46 to 49 come from one fresh reviewer of the transmission-gate stage 1 hold (MHP1 beside MHD1), who was given only the specification, the plan, a description of the change and the cell's schematic and extracted netlists, and who worked by 24 short ngspice runs of the whole cell and of the hold devices, with a copy of the schematic without MHP1 as the cell before the change. Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -237,4 +237,23 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
      - minor
      - The first inverters are 0.405/0.5 um PMOS over 0.15/2 um NMOS, about a quarter of the earlier NMOS strength. The supply row is read as the mean over the last 10 us of the frame and does not see the peak, which is not measured.
      - not yet
-
+   * - 46
+     - Once the hold opens, VX1 settles 60 mV to 70 mV below VB1 at 125 °C, and MHP1's drain junction on VB1 leaks into its n-well on VX1: 1.57 pA at 60 mV of forward bias at ss, 125 °C, 1.08 V (DC sweep). On the schematic OUT2 drifts -254 mV over the frame there against -42 mV without MHP1, and 100 electrons injected at 100 us take OUT2 to 0.32 V by the frame end.
+     - major
+     - None yet. A well on VDD leaks 5.7 pA into VB1 instead, and a longer MHP1 gives the same junction. An NMOS hold with a gate drive above VDD, or an MLD1 whose VGS stays under about 0.5 V at ss, -40 °C and 1.08 V, would remove MHP1.
+     - not yet; the charge bench injects early in the frame and reads the 100 e cell at the frame end
+   * - 47
+     - The extracted netlist carries no junction between MHP1's n-well on VX1 and the substrate. With the kit's deep n-well diode as a stand-in, VX1 falls a further 33 mV by the frame end at ss, 125 °C and OUT2 drifts -435 mV against -300 mV without it.
+     - major
+     - None yet. The kit has no n-well diode model, and the stand-in is indicative only.
+     - not yet
+   * - 48
+     - The sizer's drift and balance steps leave out the hold's junction and gate currents, 1.2 pA to 2 pA out of VB1 through MHP1 over the frame at ss, 125 °C.
+     - minor
+     - The sizer's drift line says so. Not built.
+     - not yet
+   * - 49
+     - H1 turns MHP1 off 0.13 us before H1N crosses half the supply at ss, -40 °C and 1.08 V, where MHP1 carries the loop, so the hold freezes earlier than the opening the benches measure on H1N.
+     - minor
+     - None yet.
+     - not yet

@@ -170,7 +170,7 @@ The gm/ID of stage 2 (MIN2 10 S/A, MCAS2 17 S/A, MLD2 14 S/A) and the 0.5 um flo
 
 The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MSW2 is 0.15/4 um, long so that its off current stays small at the hot corners. MDIO1 is 0.15/3 um, from the spec, so that OUT1 rests lower and MIN1 and MCAS1 keep room at 1.08 V. MDIO2 is 0.15/1.0 um, the shortest length at which VB2 overshoots by no more than 80 % of the stage 2 current while OUT2 slews into 2 pF (71 % at ss, -40 °C and 1.32 V). With the hold the sizer then widens it while that holds, because OUT2 rests where the diode stood when MHD2 opened and a wider diode puts it lower and gives MLD2 room, but 0.3 um already overshoots by more than 80 %, so it stays at the smallest width. On the overshoot measure the earlier sizes' 0.15/2 um diode, which dropped OUT2 to 0.50 V in its schematic run, scores 1.25 at tt, and its 0.15/4 um diode, which held, scores 0.63.
 
-The hold devices are 0.15/0.13 um, the least charge at opening. The stage 1 hold needs its PMOS, because VB1 must reach about 0.66 V at ss, -40 °C and 1.08 V, more than an NMOS with its gate at VDD passes there. MHP1 sits in its own n-well tied to VX1, so that no junction to the supply leaks into VB1 at the hot corners. The timer sinks are 0.2/12 um, narrow so that VTIM sits at 0.16 V to 0.18 V at the locked corners, several kT/q above VSS, with 2.4 um² of gate for matching. The first inverter of each timer (0.405/0.5 um PMOS, 0.15/2 um NMOS) is sized for a threshold of half the supply at tt and starved against its crowbar current on the slow ramp. CT1 and CT2 are 4.2 um by 4.2 um of cap_cmim, 27.1 fF.
+The hold devices are 0.15/0.13 um, the least charge at opening. The stage 1 hold needs its PMOS, because VB1 must reach about 0.66 V at ss, -40 °C and 1.08 V, more than an NMOS with its gate at VDD passes there. MHP1 sits in its own n-well tied to VX1, so that no junction to the supply leaks into VB1 at the hot corners. Once the hold is open, VX1 settles 50 mV to 60 mV below VB1 at ss, 125 °C (selfbias bench on the extracted netlist, 24 Dec), so MHP1's drain junction on VB1 is slightly forward-biased and adds to the current out of VB1. OUT1 then drifts 23.1 mV over the frame there, against 11.5 mV with the NMOS hold alone (CI runs ci50 and ci40). The timer sinks are 0.2/12 um, narrow so that VTIM sits at 0.16 V to 0.18 V at the locked corners, several kT/q above VSS, with 2.4 um² of gate for matching. The first inverter of each timer (0.405/0.5 um PMOS, 0.15/2 um NMOS) is sized for a threshold of half the supply at tt and starved against its crowbar current on the slow ramp. CT1 and CT2 are 4.2 um by 4.2 um of cap_cmim, 27.1 fF.
 
 Each CSTR is 11 um by 21.06 um of cap_cmim, 350.1 fF. CC is 4.2 um by 4.2 um, 27.1 fF, for a division of 0.85 onto IN2, which has 1.8 fF of MIN2 gate and about 3 fF of wiring. CC has its top plate on IN2, CSTR1 on VB1 and CSTR2 on VB2.
 

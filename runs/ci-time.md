@@ -22,6 +22,7 @@ time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
 
 | run | cores | wall time | of which `make test` |
 |---|---|---|---|
+| ci52, commit "Project rows gain_hot, charge_gain_hot, gain_ff_105 and charge_gain_ff_105 ..." (24 Dec), with the seven runs of the hot rows | 2 (taskset -c 0,1) | 21 min 15 s | 1276 s, of which 1000 s for the spec rows and 78 s for the five faults |
 | ci51, commit "Records of the transmission-gate hold from CI run ci50 ..." (24 Dec), with the rows gain_ss_cold and charge_gain_ss_cold | 2 (taskset -c 0,1) | 19 min 26 s | 1167 s, of which 878 s for the spec rows and 78 s for the five faults |
 | ci50, commit "Stage 1 hold as a transmission gate ..." (24 Dec), failed: the prediction check met a listed row and missed an unlisted one, and the swapped_columns fault could not be planted on a failing command | 2 (taskset -c 0,1) | 20 min 4 s | 1206 s, of which 933 s for the spec rows |
 | ci40, commit "kT/C band: a hold that opens after its node's draw ..." (23 Dec), the cell with the delayed hold on the tables with the drawn devices | 2 (taskset -c 0,1) | 17 min 41 s | 1061 s, of which 770 s for the spec rows and 70 s for the five faults |
