@@ -932,7 +932,7 @@ The lean gates alone keep the loop law: the charge is still removed within the f
 The shipped configuration
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Prototype 4 missed the saturation row at every corner, MIN1 at tt and ff, -40 °C and MCAS2 at ss, 125 °C. The cell was then sized whole by the sizer with the hold (doc/kaypixelsizer.rst): MIN1 at 9 S/A, stage 1 planned at 30 dB and stage 2 at what 52 dB in all needs, MLD1 by the frozen drift (0.67/2.0 um), both holds at 0.15/0.13 um (the stage 1 hold since with MHP1 beside MHD1, see Delayed hold) and both timers alike (0.2/12 um sinks, design review 42 and 43), MDIO1 0.15/3 um and MDIO2 0.15/1.0 um. Its extracted figures are under Extracted results. The sizer balances the frozen drift with the gate currents of the extracted device form (pre_layout=0). On the schematic the kit's default pre_layout=1 gives MIN1 1.35 times that gate current, OUT1 then drifts 12 mV at tt and 24 mV at ff, -40 °C, OUT2 runs past MLD2's saturation edge at all three corners (sat_margin_v -0.019 / -0.012 / -0.039 V), the gain reads 46.8 / 52.5 / 41.2 dB and the charge gain at ff, -40 °C falls to 0.69 mV/e (``signoff sim signoff/pixel_amp.toml BENCH --schematic``, runs/selfbias_study.md). An earlier sizing of the same configuration, with MLD1 chosen on pre_layout=1 (0.835/2.5 um), met the charge row on the schematic (1.85 / 1.67 / 1.90 mV/e) and drifted 19 mV to 31 mV at OUT1 on the extracted cell. The cell thus meets the charge row only while the two gate currents stay within about a third of the model. On the extracted cell a held step decays with 3.8 / 1.7 / 2.9 ms at OUT1 (100 e on IN) and 1.4 ms / no decay / 0.50 ms at OUT2 (400 e off IN2) at tt / ss, 125 °C / ff, -40 °C, against 13 us and 87 us at tt on the paper's cell (hold bench, ``signoff sim signoff/pixel_amp.toml hold --samples 0``, 23 Dec).
+Prototype 4 missed the saturation row at every corner, MIN1 at tt and ff, -40 °C and MCAS2 at ss, 125 °C. The cell was then sized whole by the sizer with the hold (doc/kaypixelsizer.rst): MIN1 at 9 S/A, stage 1 planned at 30 dB and stage 2 at what 52 dB in all needs, MLD1 by the frozen drift (0.67/2.0 um), both holds at 0.15/0.13 um (the stage 1 hold now with MHP1 beside MHD1, see Delayed hold) and both timers alike (0.2/12 um sinks, design review 42 and 43), MDIO1 0.15/3 um and MDIO2 0.15/1.0 um. Its extracted figures are under Extracted results. The sizer balances the frozen drift with the gate currents of the extracted device form (pre_layout=0). On the schematic the kit's default pre_layout=1 gives MIN1 1.35 times that gate current, OUT1 then drifts 12 mV at tt and 24 mV at ff, -40 °C, OUT2 runs past MLD2's saturation edge at all three corners (sat_margin_v -0.019 / -0.012 / -0.039 V), the gain reads 46.8 / 52.5 / 41.2 dB and the charge gain at ff, -40 °C falls to 0.69 mV/e (``signoff sim signoff/pixel_amp.toml BENCH --schematic``, runs/selfbias_study.md). An earlier sizing of the same configuration, with MLD1 chosen on pre_layout=1 (0.835/2.5 um), met the charge row on the schematic (1.85 / 1.67 / 1.90 mV/e) and drifted 19 mV to 31 mV at OUT1 on the extracted cell. The cell thus meets the charge row only while the two gate currents stay within about a third of the model. On the extracted cell a held step decays with 3.8 / 1.7 / 2.9 ms at OUT1 (100 e on IN) and 1.4 ms / no decay / 0.50 ms at OUT2 (400 e off IN2) at tt / ss, 125 °C / ff, -40 °C, against 13 us and 87 us at tt on the paper's cell (hold bench, ``signoff sim signoff/pixel_amp.toml hold --samples 0``, 23 Dec).
 
 The saturation row
 ~~~~~~~~~~~~~~~~~~
