@@ -38,18 +38,19 @@ proc ac::run {} {
     set table [file join $folder ac.txt]
     set held_table [file join $folder ac_held.txt]
     set ktc_table [file join $folder ac_ktc.txt]
+    set suffixes [frame::shared_cells]
     set rms [frame::ktc_noise $folder $cell]
-    set lines [frame::deck_head "* pixel_amp ac bench" $cell]
-    lappend lines {*}[frame::ktc_draw $rms]
+    set lines [frame::deck_head "* pixel_amp ac bench" $cell $suffixes]
+    lappend lines {*}[frame::ktc_draw $rms $suffixes]
 
-    lappend lines {*}[frame::holds]
+    lappend lines {*}[frame::holds $suffixes]
     lappend lines ".control"
     lappend lines "tran 20n $end"
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
     lappend lines "option numdgt=9"
     lappend lines "wrdata $ktc_table [join [frame::ktc_vectors]]"
-    lappend lines {*}[frame::freeze {in direct vb1 dc vb2 dc in2 dc} $compared]
+    lappend lines {*}[frame::freeze {in direct vb1 dc vb2 dc in2 dc} $compared {} $suffixes]
     lappend lines "op"
     foreach node $compared {
         lappend lines "let op_$node = v($node)"

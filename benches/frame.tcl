@@ -346,6 +346,25 @@ proc frame::deck_head {title cell {suffixes {""}}} {
     return $lines
 }
 
+# cells whose timers share VTIM, given as the bench parameter cells (one when unset); the
+# first cell is the one measured, and each further one gets its own IN, OUT2 and bias nodes
+proc frame::shared_cells {} {
+    if {![info exists ::env(SIGNOFF_CELLS)]} {
+        return [list ""]
+    }
+    # signoff passes the count as a number such as 3.0
+    set word $::env(SIGNOFF_CELLS)
+    if {![string is double -strict $word] || $word < 1 || $word != floor($word)} {
+        error "frame: the cells parameter '$word' is not a count of one or more"
+    }
+    set count [expr {int($word)}]
+    set suffixes [list ""]
+    for {set index 2} {$index <= $count} {incr index} {
+        lappend suffixes _cell$index
+    }
+    return $suffixes
+}
+
 # the designed balance of the selfbias study, given as the bench parameter balance (in
 # A, zero for none): a PMOS mirror output pulls VB1 up and an NMOS one pulls VB2 down,
 # each fed from a diode on the bias side, with a meter in series to read what it delivers
@@ -404,24 +423,28 @@ proc frame::transient {deck lines vectors {before {}}} {
 
 # hold elements on IN, VB1, VB2 and IN2, open during the transient; the source on IN
 # carries the .ac stimulus and a pulse that a later step run can alter
-proc frame::holds {} {
+proc frame::holds {{suffixes {""}}} {
     variable held
     variable henry
     set lines {}
-    foreach node $held {
-        set stimulus [expr {$node eq "in" ? " ac 1 pulse(0 0 0 1n 1n 1 2)" : ""}]
-        lappend lines "RHOLD_$node $node hold_v_$node 1e30"
-        lappend lines "RDC_$node $node hold_l_$node 1e30"
-        lappend lines "LDC_$node hold_l_$node hold_v_$node $henry"
-        lappend lines "VHOLD_$node hold_v_$node 0 0$stimulus"
+    foreach suffix $suffixes {
+        foreach bare $held {
+            set node $bare$suffix
+            set stimulus [expr {$node eq "in" ? " ac 1 pulse(0 0 0 1n 1n 1 2)" : ""}]
+            lappend lines "RHOLD_$node $node hold_v_$node 1e30"
+            lappend lines "RDC_$node $node hold_l_$node 1e30"
+            lappend lines "LDC_$node hold_l_$node hold_v_$node $henry"
+            lappend lines "VHOLD_$node hold_v_$node 0 0$stimulus"
+        }
     }
     return $lines
 }
 
 # control lines after the transient: the held nodes and the others named are echoed at
 # the frame end (or at the time given), the clocks stay at those levels for every later
-# analysis, and each node's hold closes on its level, direct or for DC only as modes says
-proc frame::freeze {modes {others {}} {at {}}} {
+# analysis, and each node's hold closes on its level, direct or for DC only as modes says;
+# the cells of further suffixes are held alike
+proc frame::freeze {modes {others {}} {at {}} {suffixes {""}}} {
     variable held
     foreach node $held {
         if {![dict exists $modes $node] || [dict get $modes $node] ni {direct dc}} {
@@ -432,7 +455,13 @@ proc frame::freeze {modes {others {}} {at {}}} {
     if {$at eq ""} {
         lappend lines "let last = length(time) - 1"
     }
-    set nodes [concat $held $others]
+    set cells {}
+    foreach suffix $suffixes {
+        foreach node $held {
+            dict set cells $node$suffix [dict get $modes $node]
+        }
+    }
+    set nodes [concat [dict keys $cells] $others]
     set clocks {vphirst phi_rst_n vphic1 phi_c1_n vphic2 phi_c2}
     set levels {}
     foreach node $nodes {
@@ -454,9 +483,9 @@ proc frame::freeze {modes {others {}} {at {}}} {
     foreach {source node} $clocks {
         lappend lines "alter @$source\[pwl\] \[ 0 \$&clock_$node 1 \$&clock_$node \]"
     }
-    foreach node $held {
+    dict for {node mode} $cells {
         lappend lines "alter vhold_$node dc = frame_$node"
-        lappend lines {*}[frame::close_hold $node [dict get $modes $node]]
+        lappend lines {*}[frame::close_hold $node $mode]
     }
     return $lines
 }

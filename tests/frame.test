@@ -515,4 +515,53 @@ test balance-garbled {} -body {
     with_balance 1nA! {frame::balance_current}
 } -returnCodes error -result {frame: the balance parameter '1nA!' is not a current of zero or more}
 
+test holds-further-cells {only the measured cell's IN carries the ac stimulus} -body {
+    lsearch -all -inline -glob [frame::holds {"" _cell2}] {VHOLD_in*}
+} -result {{VHOLD_in hold_v_in 0 0 ac 1 pulse(0 0 0 1n 1n 1 2)} {VHOLD_in2 hold_v_in2 0 0} {VHOLD_in_cell2 hold_v_in_cell2 0 0} {VHOLD_in2_cell2 hold_v_in2_cell2 0 0}}
+
+test freeze-further-cells {each cell's nodes close on their own levels, in the same modes} -body {
+    lsearch -all -inline -glob [frame::freeze {in direct vb1 dc vb2 dc in2 dc} {} {} {"" _cell2}] {alter *_cell2*}
+} -result {{alter vhold_in_cell2 dc = frame_in_cell2} {alter rhold_in_cell2 resistance = 1} {alter rdc_in_cell2 resistance = 1e30} {alter vhold_vb1_cell2 dc = frame_vb1_cell2} {alter rhold_vb1_cell2 resistance = 1e30} {alter rdc_vb1_cell2 resistance = 1e6} {alter vhold_vb2_cell2 dc = frame_vb2_cell2} {alter rhold_vb2_cell2 resistance = 1e30} {alter rdc_vb2_cell2 resistance = 1e6} {alter vhold_in2_cell2 dc = frame_in2_cell2} {alter rhold_in2_cell2 resistance = 1e30} {alter rdc_in2_cell2 resistance = 1e6}}
+
+proc with_cells {value script} {
+    if {$value eq ""} {
+        unset -nocomplain ::env(SIGNOFF_CELLS)
+    } else {
+        set ::env(SIGNOFF_CELLS) $value
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        unset -nocomplain ::env(SIGNOFF_CELLS)
+    }
+}
+
+test cells-unset {one cell on VTIM when the bench has no cells parameter} -body {
+    with_cells "" {frame::shared_cells}
+} -result {{}}
+
+test cells-one {} -body {
+    with_cells 1 {frame::shared_cells}
+} -result {{}}
+
+test cells-three {the measured cell keeps the bench's own nets} -body {
+    with_cells 3 {frame::shared_cells}
+} -result {{} _cell2 _cell3}
+
+test cells-as-signoff-passes-them {} -body {
+    with_cells 3.0 {frame::shared_cells}
+} -result {{} _cell2 _cell3}
+
+test cells-fraction {} -body {
+    with_cells 2.5 {frame::shared_cells}
+} -returnCodes error -result {frame: the cells parameter '2.5' is not a count of one or more}
+
+test cells-zero {} -body {
+    with_cells 0 {frame::shared_cells}
+} -returnCodes error -result {frame: the cells parameter '0' is not a count of one or more}
+
+test cells-garbled {} -body {
+    with_cells 3x {frame::shared_cells}
+} -returnCodes error -result {frame: the cells parameter '3x' is not a count of one or more}
+
 cleanupTests
