@@ -44,6 +44,10 @@ namespace eval frame {
     variable hold_noise {vb1 1.8e-6 vb2 1.8e-6}
     variable hold_draw 4.5e-6
 
+    # The kT/C deck runs at least this long after each clock release, so that it still
+    # finds a hold that a mismatch sample opens past the timer's window.
+    variable hold_search 8e-6
+
     # the timer bias follows MTS1 and the timer current of the sizes file
     variable timer_from_sizes 1
 
@@ -659,6 +663,12 @@ proc frame::ktc_deck {folder cell} {
         vb2 {in direct vb1 dc vb2 dc in2 dc}]
     lappend lines ".control"
     set end [tcl::mathfunc::max {*}[dict values $times] {*}[dict values [frame::ktc_times]]]
+    if {$frame::hold} {
+        set edges [frame::edges]
+        foreach release {c1_release c2_fall} {
+            set end [expr {max($end, [dict get $edges $release] + $frame::hold_search)}]
+        }
+    }
     lappend lines "tran 20n $end"
     lappend lines {*}[frame::ktc_free_lines $cell]
     set plot 0

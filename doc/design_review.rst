@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18, 19, 25 and 26 from the project's own runs, findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes), and findings 27 to 31 from the review of the plan's revised section on self-bias settling and hold. That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Findings 32 to 35 come from measuring the landed benches on a fresh clone and on scratch copies of the cell. Findings 36 to 40 come from one fresh reviewer of the revised kT/C draw, gain spread and column_mux, who was given the specification, the plan, the plan's design review and the landed design notes, and who worked by reading and by short ngspice runs of single devices, a transmission-gate pair and stage 2 alone. Findings 27 to 40 are recorded in the plan's design review, "Design review of the architecture", in its sections "Review of the revised self-bias section", "Findings from measuring the landed benches" and "Review of the revised kT/C draw, gain spread and column_mux". Findings 41 to 45 come from one fresh reviewer of the delayed hold with in-cell timers (selfbias study, attempt 3), who was given only the specification, the plan and a description of the change with its first schematic figures, and who worked by reading and by short ngspice runs of each stage alone with its own sizes for the devices the change did not list. Findings 46 to 49 come from one fresh reviewer of the transmission-gate stage 1 hold (MHP1 beside MHD1), who was given only the specification, the plan, a description of the change and the cell's schematic and extracted netlists, and who worked by 24 short ngspice runs of the whole cell and of the hold devices, with a copy of the schematic without MHP1 as the cell before the change. Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
+The plan was reviewed before any design work. Findings 1 to 12 come from that review, findings 13 to 17 from a second review of the plan, findings 18, 19, 25 and 26 from the project's own runs, findings 20 to 24 from one reviewer who was given only the specification, the plan and the project's changes to it (the ac bench hold, the fixed gap, MRST's body, the IN budget, the bias lines and the hand sizes), and findings 27 to 31 from the review of the plan's revised section on self-bias settling and hold. That reviewer's numbers come from its own cell deck with the first hand sizes, not from the project's netlist. Findings 32 to 35 come from measuring the landed benches on a fresh clone and on scratch copies of the cell. Findings 36 to 40 come from one fresh reviewer of the revised kT/C draw, gain spread and column_mux, who was given the specification, the plan, the plan's design review and the landed design notes, and who worked by reading and by short ngspice runs of single devices, a transmission-gate pair and stage 2 alone. Findings 27 to 40 are recorded in the plan's design review, "Design review of the architecture", in its sections "Review of the revised self-bias section", "Findings from measuring the landed benches" and "Review of the revised kT/C draw, gain spread and column_mux". Findings 41 to 45 come from one fresh reviewer of the delayed hold with in-cell timers (selfbias study, attempt 3), who was given only the specification, the plan and a description of the change with its first schematic figures, and who worked by reading and by short ngspice runs of each stage alone with its own sizes for the devices the change did not list. Findings 46 to 49 come from one fresh reviewer of the transmission-gate stage 1 hold (MHP1 beside MHD1), who was given only the specification, the plan, a description of the change and the cell's schematic and extracted netlists, and who worked by 24 short ngspice runs of the whole cell and of the hold devices, with a copy of the schematic without MHP1 as the cell before the change. Finding 50 comes from the project's own runs at the hot corners. Severity is critical where a binding row cannot be met as planned, major where a row or a check can pass on a broken cell, and minor otherwise. "Not yet" means that no test or run covers the finding today, and every such finding has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +257,8 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
      - minor
      - None yet.
      - not yet
+   * - 50
+     - From -40 to 125 °C the gate leakage out of VB1 grew 3.6 times, that into IN 1.5 times. At ff, 125 °C OUT1 climbed 65 mV and both gain rows failed.
+     - critical
+     - MLD1 at 8.1 S/A, MSW2 0.13 um, MDIO2 0.3 um.
+     - gain_hot, charge_gain_hot, gain_ff_105, charge_gain_ff_105

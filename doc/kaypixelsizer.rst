@@ -95,7 +95,7 @@ The leakage of a device w um wide is read from the two drawn widths around it, w
 Sizing
 ------
 
-``kaypixelsizer size design/pixel_amp.spec`` writes design/pixel_amp.sizes and prints a report that names the row or the spec entry behind each choice. The spec file holds the bias currents, the capacitances (C_in, C_str, the 2 pF column load, C_p and the in-phase couplings with their budgets), the specification's rows, the design targets, the leakage budgets, the designed balance at VB1 and VB2, the gm/ID of each amplifier transistor and the lengths each device may take. Values are SI units with the SPICE scale suffixes. A missing, repeated, unknown or garbled entry and a current that is not above zero (or below zero for the designed balance) stop the sizer with the file and line.
+``kaypixelsizer size design/pixel_amp.spec`` writes design/pixel_amp.sizes and prints a report that names the row or the spec entry behind each choice. The spec file holds the bias currents, the capacitances (C_in, C_str, the 2 pF column load, C_p and the in-phase couplings with their budgets), the specification's rows, the design targets, the leakage budgets, the designed balance at VB1 and VB2, the gm/ID of each amplifier transistor, the lengths each device may take and, for MDIO2, a width that replaces the smallest one. Values are SI units with the SPICE scale suffixes. A missing, repeated, unknown or garbled entry and a current that is not above zero (or below zero for the designed balance) stop the sizer with the file and line.
 
 The procedure follows the seven steps of the plan. Every device is looked up at its own VSB and at the drain voltage of the sized cell, and steps 2 to 6 run three times so that each device is sized at the levels that the others give it.
 
@@ -113,7 +113,7 @@ The procedure follows the seven steps of the plan. Every device is looked up at 
    * - 5
      - The VCASP and VCASN diodes of the bias block are sized to split each stack between input and cascode for the greatest least margin at 1.08 V over all nine table corners and at the three locked corners on their own supplies, keeping room for the signal swing at the output where any split allows it. The least margin at 1.08 V is reported for each corner.
    * - 6
-     - MIN2 takes the length with the least gate current into IN2. MLD2 takes the shortest length giving what the total gain still needs; where the swing bound is the lower, so that the signal electrons stay inside the OUT2 swing at the corner of highest charge gain, it takes the longest length whose gain stays under that bound. CC is square and sized for the spec's division onto IN2. MDIO2 takes the shortest length at which VB2 overshoots by no more than the spec's share of the stage 2 current while OUT2 slews into its load, at every corner and 1.32 V. With the delayed hold it is then widened in steps of the smallest width, while the overshoot holds, until MLD2 keeps the saturation row at every corner at 1.08 V.
+     - MIN2 takes the length with the least gate current into IN2. MLD2 takes the shortest length giving what the total gain still needs; where the swing bound is the lower, so that the signal electrons stay inside the OUT2 swing at the corner of highest charge gain, it takes the longest length whose gain stays under that bound. CC is square and sized for the spec's division onto IN2. MDIO2 takes the shortest length at which VB2 overshoots by no more than the spec's share of the stage 2 current while OUT2 slews into its load, at every corner and 1.32 V. With the delayed hold it is then widened in steps of the smallest width, while the overshoot holds, until MLD2 keeps the saturation row at every corner at 1.08 V. A width that the spec gives for MDIO2 is kept as it stands, and the length is chosen at that width.
    * - 7
      - The balance step (below) reports the regime of MDIO1 and MDIO2 with the loop's time constant or the drift of its node at all nine corners, and compares the currents into IN and VB1 with their budgets at the locked corners.
 

@@ -12,7 +12,7 @@ The timer of stage 1 is MRT1, MTS1, CT1 and two inverters. While PHI_C1_N is low
 
 The hold is a departure from the paper's figure 3 circuit, made because the diode loop removes a held charge within its own time constant (the first part of the selfbias study), so that the frame-end charge gain of the paper's circuit is 0.003 mV/e to 0.04 mV/e on the extracted cell against the 1 mV/e row. It keeps to the plan's rules: each stage still has one external clock, the timers run from a DC bias line, and the diode alone sets the load bias while the hold conducts. What freezes is the bias the diode reached at the hold's edge, plus the hold's charge at opening (a step of a few millivolts on OUT1, which the stage 2 clamp removes, and on OUT2, which stays).
 
-Once both holds are open, IN and VB1 float. MIN1's gate current ramps IN, which OUT1 follows at 1 / C_eq of eq. 3, and MLD1's gate current ramps VB1 down, which OUT1 follows at the load's gain. The two move OUT1 in opposite senses, and the sizer chooses MLD1's length where they cancel best over the locked corners, with each gate current from an .op of the device at its own size (doc/kaypixelsizer.rst). OUT2 sees what is left through CC and stage 2, which is why stage 2 adds no more gain than 52 dB in all needs. MIN1 itself runs at 9 S/A (0.51/0.13 um), so that its gate current into IN is 0.29 pA at tt by an .op of the device as extraction writes it, where the earlier 6.15/0.13 um input drew 2.3 pA by the tables.
+Once both holds are open, IN and VB1 float. MIN1's gate current ramps IN, which OUT1 follows at 1 / C_eq of eq. 3, and MLD1's gate current ramps VB1 down, which OUT1 follows at the load's gain. The two move OUT1 in opposite senses, and the sizer chooses MLD1's length where they cancel best over the locked corners, with each gate current from an .op of the device at its own size (doc/kaypixelsizer.rst). OUT2 sees what is left through CC and stage 2, which is why stage 2 adds no more gain than 52 dB in all needs. MIN1 runs at 10.25 S/A (0.705/0.13 um) and MLD1 at 8.1 S/A, near the same inversion, so that their gate voltages, and with them the two gate currents, move alike with temperature and the balance struck at the locked corners also holds at 125 °C (runs/hot_drift.md).
 
 Ports
 -----
@@ -116,59 +116,59 @@ design/pixel_amp.sizes is written by ``bin/kaypixelsizer size design/pixel_amp.s
      - vdsat (V)
      - Chosen by
    * - MIN1
-     - 0.51/0.13
-     - 4.83
-     - 9.8
-     - 47.2
-     - 4.72
-     - 0.201
-     - gm/ID from the spec, low for the least gate area on IN; the length with the least gate current
+     - 0.705/0.13
+     - 4.97
+     - 11.1
+     - 55.2
+     - 4.59
+     - 0.186
+     - gm/ID from the spec, near MLD1's inversion so that their gate currents move alike with temperature; the length with the least gate current
    * - MCAS1
-     - 3.685/0.25
-     - 4.83
-     - 16.2
-     - 78.3
-     - 1.49
-     - 0.143
-     - the shortest length keeping the cascode side under 10 % of the output conductance
+     - 3.6/0.25
+     - 4.97
+     - 16.0
+     - 79.6
+     - 1.44
+     - 0.144
+     - the shortest length from 0.25 um keeping the cascode side under 10 % of the output conductance
    * - MLD1
-     - 0.67/2.0
-     - 4.83
-     - 6.6
-     - 32.0
-     - 1.13
-     - 0.262
-     - the length at which the frozen drifts of IN and VB1 cancel best at OUT1, with stage 1 above 30 dB
+     - 1.315/2.0
+     - 4.97
+     - 8.8
+     - 43.6
+     - 1.57
+     - 0.210
+     - the length at which the frozen drifts of IN and VB1 cancel best at OUT1, with stage 1 above 28 dB
    * - MIN2
      - 0.41/0.5
-     - 3.75
+     - 3.69
      - 10.3
-     - 38.5
-     - 2.10
+     - 38.1
+     - 2.22
      - 0.185
      - the length with the least gate current into IN2, from 0.5 um up
    * - MCAS2
-     - 1.81/0.5
-     - 3.75
-     - 17.4
-     - 65.0
-     - 2.49
+     - 1.815/0.5
+     - 3.69
+     - 17.5
+     - 64.3
+     - 2.44
      - 0.128
      - as MCAS1, from 0.5 um up
    * - MLD2
-     - 2.26/0.25
-     - 3.75
-     - 14.3
-     - 53.7
-     - 2.41
-     - 0.151
+     - 2.205/0.25
+     - 3.69
+     - 14.4
+     - 53.1
+     - 2.02
+     - 0.150
      - the shortest length adding what 52 dB in all needs
 
-MIN1 runs at 9 S/A, where it is 0.51 um wide and its gate passes 0.31 pA into IN at tt by the tables' drawn columns (0.30 pA for the single device as extracted, runs/gate_currents.md), against 2.3 pA at 20 S/A. The stage 1 current stays at 6 uA, because eq. 5 cannot close on the stretch row (3.23 e at 6 uA), and a larger current only adds gate current. Stage 1 is then planned at 30 dB or more. MLD1 runs at 6 S/A, below the plan's 8 to 12 S/A, and its length is the one at which its gate current out of VB1 best cancels MIN1's at OUT1 over the frame: 2.0 um, leaving +8.7 / +9.2 / +7.5 mV at tt / ss, 125 °C / ff, -40 °C by the sizer, against 13.4 / 23.1 / 13.9 mV on the extracted cell of CI run ci50, with the transmission-gate hold. The spec allows MLD1 from 2 um, because with shorter lengths allowed the rule took 1.5 um, whose extracted cell missed the gain row at tt and ff, -40 °C (runs/gate_currents.md).
+MIN1 runs at 10.25 S/A, where it is 0.705 um wide and its gate passes 0.42 pA into IN at tt by the tables' drawn columns. The stage 1 current stays at 6 uA, because a larger current only adds gate current. Stage 1 is planned at 28 dB or more. MLD1 runs at 8.1 S/A. At 6 S/A its gate voltage rose with temperature while MIN1's fell, the gate current out of VB1 grew 3.6 times from -40 °C to 125 °C against 1.5 times into IN, and on the extracted cell OUT1 climbed 65 mV over the frame at ff, 125 °C, which took OUT2 out of range and both gain rows under their limits. Higher still, at about 10 S/A, the drift vanished at every corner, but MLD1's output conductance grows with its gm at that inversion and stage 1 lost 6.6 dB (runs/hot_drift.md). MLD1's length is the one at which its gate current out of VB1 best cancels MIN1's at OUT1 over the frame: 2.0 um, leaving -1.4 / +0.6 / -3.8 mV at tt / ss, 125 °C / ff, -40 °C by the sizer. The spec allows MLD1 from 2 um, because with shorter lengths allowed an earlier sizing took 1.5 um, whose extracted cell missed the gain row at tt and ff, -40 °C (runs/gate_currents.md).
 
-The gm/ID of stage 2 (MIN2 10 S/A, MCAS2 17 S/A, MLD2 14 S/A) and the 0.5 um floor on the lengths of MIN2 and MCAS2 were chosen from the sizer's predicted margins and from extracted runs of the candidates (runs/pixel_amp_sizing.md). At 0.13 um the same gm/ID left 56 to 70 of the 120 mismatch samples under the saturation row, against 40 at 0.5 um. Stage 2 adds what 52 dB in all needs, 23.8 dB, so that what is left of OUT1's frozen drift reaches OUT2 at about 11. The sizer still predicts MLD2 under the row at ff, 125 °C and 1.08 V, a crossing outside the locked corners, so the row stays open on signoff/pending.
+The gm/ID of stage 2 (MIN2 10 S/A, MCAS2 17 S/A, MLD2 14 S/A) and the 0.5 um floor on the lengths of MIN2 and MCAS2 were chosen from the sizer's predicted margins and from extracted runs of the candidates (runs/pixel_amp_sizing.md). At 0.13 um the same gm/ID left 56 to 70 of the 120 mismatch samples under the saturation row, against 40 at 0.5 um. Stage 2 adds what 52 dB in all needs, 24.8 dB against the 23.3 dB asked, so that what is left of OUT1's frozen drift reaches OUT2 at about 11. The sizer still predicts MLD2 under the row at ff, 125 °C and 1.08 V, a crossing outside the locked corners, so the row stays open on signoff/pending.
 
-The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MSW2 is 0.15/4 um, long so that its off current stays small at the hot corners. MDIO1 is 0.15/3 um, from the spec, so that OUT1 rests lower and MIN1 and MCAS1 keep room at 1.08 V. MDIO2 is 0.15/1.0 um, the shortest length at which VB2 overshoots by no more than 80 % of the stage 2 current while OUT2 slews into 2 pF (71 % at ss, -40 °C and 1.32 V). With the hold the sizer then widens it while that holds, because OUT2 rests where the diode stood when MHD2 opened and a wider diode puts it lower and gives MLD2 room, but 0.3 um already overshoots by more than 80 %, so it stays at the smallest width. On the overshoot measure the earlier sizes' 0.15/2 um diode, which dropped OUT2 to 0.50 V in its schematic run, scores 1.25 at tt, and its 0.15/4 um diode, which held, scores 0.63.
+The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MSW2 is 0.15/0.13 um. This kit's NMOS leaks less when short: at ff, 125 °C and 0.7 V a 0.15 um wide device passes 1.66 nA at 0.13 um against 7.75 nA at 4 um. That current runs through MDIO2 until MHD2 opens, and the diode's drop on it sets where OUT2 rests against MLD2's edge. MDIO1 is 0.15/3 um, from the spec, so that OUT1 rests lower and MIN1 and MCAS1 keep room at 1.08 V. MDIO2 is 0.3/1.0 um, twice the smallest width from the spec and the shortest length, which lets VB2 come closer to its level by the hold at ss, -40 °C, so that OUT2 rests clear of MLD2's edge there. The sizer's overshoot measure gives it 160 % of the stage 2 current at ss, -40 °C and 1.32 V, which the spec allows, and its margin step does not see the benefit, which the extracted cell shows (runs/hot_drift.md). At the smallest width with the 2 um length that the 80 % limit gave, OUT2 rose to MLD2's edge at ff, 27 °C and 1.32 V and the gain read 49.2 dB.
 
 The hold devices are 0.15/0.13 um, the least charge at opening. The stage 1 hold needs its PMOS, because VB1 must reach about 0.66 V at ss, -40 °C and 1.08 V, more than an NMOS with its gate at VDD passes there. MHP1 sits in its own n-well tied to VX1, so that no junction to the supply leaks into VB1 at the hot corners. Once the hold is open, VX1 settles 50 mV to 60 mV below VB1 at ss, 125 °C (selfbias bench on the extracted netlist, 24 Dec), so MHP1's drain junction on VB1 is slightly forward-biased and adds to the current out of VB1. OUT1 then drifts 23.1 mV over the frame there, against 11.5 mV with the NMOS hold alone (CI runs ci50 and ci40). The timer sinks are 0.2/12 um, narrow so that VTIM sits at 0.16 V to 0.18 V at the locked corners, several kT/q above VSS, with 2.4 um² of gate for matching. The first inverter of each timer (0.405/0.5 um PMOS, 0.15/2 um NMOS) is sized for a threshold of half the supply at tt and starved against its crowbar current on the slow ramp. CT1 and CT2 are 4.2 um by 4.2 um of cap_cmim, 27.1 fF.
 
@@ -416,7 +416,7 @@ The ktc figures are ktc_vb1_uv, ktc_vb1_step_uv, vb1_noise_uv, ktc_vb1_rms_uv an
 
 A few bench outputs have no counterpart. The charge bench's couplings c_in_out2_af, c_in_out1_af and c_in_n2_af sum the capacitors of the extracted netlist, and the schematic has none. The text lines "worst device" and "smallest gain" are left out, since the device or reading behind the least figure can be seen from the figures beside it. The sine reading of ``make ac-sine`` is not in tb_ac.
 
-Each kT/C draw is sized from the frozen part of its node, the .noise of the stage's hold, shut-off diode and bias switch (MHD1, MHP1, MDIO1 and MSW1 for VB1, MHD2, MDIO2 and MSW2 for VB2), and the node's whole .noise is printed beside it. Both come from params in SETUP that hold what the noise bench printed at tt on the schematic of the cell sized on the tables with the drawn gate and off currents:
+Each kT/C draw is sized from the frozen part of its node, the .noise of the stage's hold, shut-off diode and bias switch (MHD1, MHP1, MDIO1 and MSW1 for VB1, MHD2, MDIO2 and MSW2 for VB2), and the node's whole .noise is printed beside it. Both come from params in SETUP that hold what the noise bench printed at tt on the schematic of the cell as sized now:
 
 .. list-table::
    :header-rows: 1
@@ -426,16 +426,16 @@ Each kT/C draw is sized from the frozen part of its node, the .noise of the stag
      - Value
    * - vb1_noise
      - vb1_noise_uv
-     - 15.383 uV
+     - 20.575 uV
    * - ktc_vb1_rms
      - ktc_vb1_rms_uv
-     - 0.31194 uV
+     - 0.31855 uV
    * - vb2_noise
      - vb2_noise_uv
-     - 235.40 uV
+     - 179.33 uV
    * - ktc_vb2_rms
      - ktc_vb2_rms_uv
-     - 0.18022 uV
+     - 0.18090 uV
 
 The test ktc-rms-follows-noise-bench holds the totals of every testbench to the total, and its rms params to the frozen part, of a fresh run of frame::ktc_noise within 1 %. The bench computes them again for each corner and netlist. The draw comes from a trrandom source that repeats with .option seed, as in the benches.
 
@@ -932,7 +932,7 @@ The lean gates alone keep the loop law: the charge is still removed within the f
 The shipped configuration
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Prototype 4 missed the saturation row at every corner, MIN1 at tt and ff, -40 °C and MCAS2 at ss, 125 °C. The cell was then sized whole by the sizer with the hold (doc/kaypixelsizer.rst): MIN1 at 9 S/A, stage 1 planned at 30 dB and stage 2 at what 52 dB in all needs, MLD1 by the frozen drift (0.67/2.0 um), both holds at 0.15/0.13 um (the stage 1 hold now with MHP1 beside MHD1, see Delayed hold) and both timers alike (0.2/12 um sinks, design review 42 and 43), MDIO1 0.15/3 um and MDIO2 0.15/1.0 um. Its extracted figures are under Extracted results. The sizer balances the frozen drift with the gate currents of the extracted device form (pre_layout=0). On the schematic the kit's default pre_layout=1 gives MIN1 1.35 times that gate current, OUT1 then drifts 12 mV at tt and 24 mV at ff, -40 °C, OUT2 runs past MLD2's saturation edge at all three corners (sat_margin_v -0.019 / -0.012 / -0.039 V), the gain reads 46.8 / 52.5 / 41.2 dB and the charge gain at ff, -40 °C falls to 0.69 mV/e (``signoff sim signoff/pixel_amp.toml BENCH --schematic``, runs/selfbias_study.md). An earlier sizing of the same configuration, with MLD1 chosen on pre_layout=1 (0.835/2.5 um), met the charge row on the schematic (1.85 / 1.67 / 1.90 mV/e) and drifted 19 mV to 31 mV at OUT1 on the extracted cell. The cell thus meets the charge row only while the two gate currents stay within about a third of the model. On the extracted cell a held step decays with 3.8 / 1.7 / 2.9 ms at OUT1 (100 e on IN) and 1.4 ms / no decay / 0.50 ms at OUT2 (400 e off IN2) at tt / ss, 125 °C / ff, -40 °C, against 13 us and 87 us at tt on the paper's cell (hold bench, ``signoff sim signoff/pixel_amp.toml hold --samples 0``, 23 Dec).
+Prototype 4 missed the saturation row at every corner, MIN1 at tt and ff, -40 °C and MCAS2 at ss, 125 °C. The cell was then sized whole by the sizer with the hold (doc/kaypixelsizer.rst): MIN1 at 9 S/A, stage 1 planned at 30 dB and stage 2 at what 52 dB in all needs, MLD1 by the frozen drift (0.67/2.0 um), both holds at 0.15/0.13 um (the stage 1 hold now with MHP1 beside MHD1, see Delayed hold) and both timers alike (0.2/12 um sinks, design review 42 and 43), MDIO1 0.15/3 um and MDIO2 0.15/1.0 um. Its extracted figures are under Extracted results. The sizer balances the frozen drift with the gate currents of the extracted device form (pre_layout=0). On the schematic the kit's default pre_layout=1 gives MIN1 1.35 times that gate current, OUT1 then drifts 12 mV at tt and 24 mV at ff, -40 °C, OUT2 runs past MLD2's saturation edge at all three corners (sat_margin_v -0.019 / -0.012 / -0.039 V), the gain reads 46.8 / 52.5 / 41.2 dB and the charge gain at ff, -40 °C falls to 0.69 mV/e (``signoff sim signoff/pixel_amp.toml BENCH --schematic``, runs/selfbias_study.md). An earlier sizing of the same configuration, with MLD1 chosen on pre_layout=1 (0.835/2.5 um), met the charge row on the schematic (1.85 / 1.67 / 1.90 mV/e) and drifted 19 mV to 31 mV at OUT1 on the extracted cell. The cell thus meets the charge row only while the two gate currents stay within about a third of the model. The sizes have since moved for the hot corners (Sizes, runs/hot_drift.md), and the figures of this paragraph are those of the sizing before. On the extracted cell a held step decays with 3.8 / 1.7 / 2.9 ms at OUT1 (100 e on IN) and 1.4 ms / no decay / 0.50 ms at OUT2 (400 e off IN2) at tt / ss, 125 °C / ff, -40 °C, against 13 us and 87 us at tt on the paper's cell (hold bench, ``signoff sim signoff/pixel_amp.toml hold --samples 0``, 23 Dec).
 
 The saturation row
 ~~~~~~~~~~~~~~~~~~

@@ -564,7 +564,11 @@ proc draw {} {
     lassign [pin MTS1 D] x y
     set t1Y [expr {$y + 0.55}]
     wire m2 $x $y $x $t1Y
-    sidetap $tabX [expr {$t1Y - 0.8}] [expr {$ct1PlateLeft + 0.5}]
+    # the tab stays within the plate's height, with its stack clear of the sink's
+    # drain pad, and Metal2 climbs the rest to T1
+    set t1TabY [expr {min($t1Y - 0.8, $ct1PlateTop - 1.5)}]
+    sidetap $tabX $t1TabY [expr {$ct1PlateLeft + 0.5}]
+    wire m2 $tabX [expr {$t1TabY + 0.8}] $tabX $t1Y
     wire m2 $tabX $t1Y $x $t1Y 0.4
     wire m2 $tabX $t1Y $t1X $t1Y
     stack $t1X $t1Y 2 3
@@ -740,9 +744,8 @@ proc draw {} {
     # PHI_C2 over the input row and out to the right edge
     set phiC2Y [expr {$rowTop + 0.4}]
     lassign [lift MCLP2 G] x1 y1
-    lassign [lift MSW2 G] x2 y2
-    path m3 [list $x1 $y1 $x1 $phiC2Y $x2 $phiC2Y $x2 $y2 $edgeX $y2]
-    portlabel PHI_C2 m3 $edgeX $y2 6
+    lassign [lift MSW2 G] phiC2X phiC2Gate
+    path m3 [list $x1 $y1 $x1 $phiC2Y $phiC2X $phiC2Y $phiC2X $phiC2Gate]
 
     # N2, VCASN and OUT2
     wire m2 $column2 [piny MIN2 D] $column2 [piny MCAS2 S]
@@ -885,10 +888,14 @@ proc draw {} {
     path m4 [list $x $y $c2nX $y $c2nX [piny MCN2 D]]
     netlabel C2N m2 [pinx MCP2 D] [piny MCP2 D]
 
-    # PHI_C2 from its edge wire to the clock inverter gates
+    # PHI_C2 from MSW2's gate to the right edge, crossing the clock inverter gates
+    # halfway between them, clear of the C2N pads at their drains
     lift MCP2 G
     lassign [lift MCN2 G] x y
     wire m3 $x [piny MCP2 G] $x $y 0.4
+    set edgeY [expr {([piny MCP2 G] + $y) / 2.0}]
+    path m3 [list $phiC2X $phiC2Gate $phiC2X $edgeY $edgeX $edgeY]
+    portlabel PHI_C2 m3 $edgeX $edgeY 6
 
     # stage 2 ties
     set vssMiddle [expr {$vssBottom + 0.3}]

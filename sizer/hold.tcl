@@ -180,6 +180,10 @@ proc size::drift_load {design spec} {
             set best [list $trial $worst $where $l]
         }
     }
+    if {$best eq ""} {
+        error "size: no length of MLD1 keeps stage 1 at its floor of [dict get $spec stage1_gain_db] dB\
+            ([join $tried {, }])"
+    }
     lassign $best trial worst where l
     return [size::reason $trial MLD1 [format "gm/ID %g from the spec; L %s um leaves OUT1 the least frozen\
         drift over the frame, %.1f mV at %s, as the gate currents into IN and out of VB1 (each as\

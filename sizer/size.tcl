@@ -603,8 +603,16 @@ proc size::worst_overshoot {design spec level} {
     return [list $worst $where]
 }
 
+# MDIO2's width in um: the spec's where it gives one, else the smallest
+proc size::diode2_width {spec} {
+    if {[dict exists $spec width MDIO2]} {
+        return [expr {[dict get $spec width MDIO2] * 1e6}]
+    }
+    return [expr {[dict get $spec w_min] * 1e6}]
+}
+
 proc size::stage2_diode {design spec out2} {
-    set w_min [expr {[dict get $spec w_min] * 1e6}]
+    set w_min [size::diode2_width $spec]
     set limit [dict get $spec vb2_overshoot]
     set vdd [dict get $spec vdd_high]
     set out2 [expr {$out2 + $vdd - [dict get $spec vdd]}]
@@ -617,7 +625,7 @@ proc size::stage2_diode {design spec out2} {
             break
         }
     }
-    if {[size::has_hold $spec]} {
+    if {[size::has_hold $spec] && ![dict exists $spec width MDIO2]} {
         set chosen [size::widen_diode2 $chosen $spec $out2]
     }
     return $chosen
@@ -857,9 +865,9 @@ proc size::stages {design spec} {
         set design [size::bias_diode $design $spec MBCASN $i2 [expr {[dict get $cascode2 vgs] + [dict get $levels n2]}]]
 
         lassign [size::stage2_diode $design $spec [dict get $levels out2]] design l worst where
-        set design [size::reason $design MDIO2 [format "L %s um is the shortest at which VB2 overshoots\
+        set design [size::reason $design MDIO2 [format "%sL %s um is the shortest at which VB2 overshoots\
             by no more than %.0f %% of the stage 2 current while OUT2 slews into its load (%.1f %% at %s,\
-            %.2f V); sat_margin row" $l [expr {[dict get $spec vb2_overshoot] * 100}] [expr {$worst * 100}] \
+            %.2f V); sat_margin row" [expr {[dict exists $spec width MDIO2] ? [format "W %g um from the spec; " [size::diode2_width $spec]] : ""}] $l [expr {[dict get $spec vb2_overshoot] * 100}] [expr {$worst * 100}] \
             $where [dict get $spec vdd_high]]]
 
         set solution [size::solve $design tt.27 $vdd]

@@ -20,7 +20,7 @@ namespace eval spec {
     }
 
     # keys followed by a device name and its values
-    variable per_device {gm_id lengths}
+    variable per_device {gm_id lengths width}
 
     # decimal TOML numbers, with underscores only between digits
     variable decimal {^[-+]?(0|[1-9](_?[0-9])*)(\.[0-9](_?[0-9])*)?([eE][-+]?[0-9](_?[0-9])*)?$}
@@ -59,7 +59,7 @@ proc spec::load {path} {
     set text [read $channel]
     close $channel
 
-    set spec [dict create gm_id {} lengths {}]
+    set spec [dict create gm_id {} lengths {} width {}]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -76,8 +76,8 @@ proc spec::load {path} {
             }
             set device [lindex $words 1]
             set values [lmap word [lrange $words 2 end] {spec::number $word $where}]
-            if {$key eq "gm_id" && [llength $values] != 1} {
-                error "spec: $where: gm_id takes one value for $device"
+            if {$key in {gm_id width} && [llength $values] != 1} {
+                error "spec: $where: $key takes one value for $device"
             }
             foreach value $values {
                 if {$value <= 0} {

@@ -243,12 +243,12 @@ test ktc-deck-free-before-noise {the free times are set before the first .noise}
     expr {[lsearch -glob $lines {let ktc_from_vb2 = *}] < [lsearch -glob $lines {noise v(*}]}
 } -result 1
 
-test ktc-deck-hold-reaches-draws {with the hold the transient runs to the last draw, past both openings} -body {
+test ktc-deck-hold-reaches-draws {with the hold the transient runs 8 us past the later clock release, past both draws and a late opening} -body {
     set lines [ktc_deck_lines amp_hold.spice]
     list [lsearch -inline -glob $lines {tran *}] [llength [lsearch -all -glob $lines {meas tran ktc_open_*}]]
 } -cleanup {
     set frame::hold 0
-} -result {{tran 20n 1.1e-5} 2}
+} -result {{tran 20n 1.45e-5} 2}
 
 # free time and lowest frequency of each node
 test ktc-edges {} -body {

@@ -161,7 +161,7 @@ test worst-overshoot-greatest {the greatest over the corners, whatever their ord
 } -result {1 1 1}
 
 test worst-overshoot-wider {a wider diode charges VB2 faster} -body {
-    set wider [size::set_device $project MDIO2 0.3 1.0]
+    set wider [size::set_device $project MDIO2 0.6 1.0]
     expr {[lindex [size::worst_overshoot $wider $project_spec 0.8] 0] > [lindex [size::worst_overshoot $project $project_spec 0.8] 0]}
 } -result 1
 
@@ -172,12 +172,19 @@ test widen-diode2-limit {the widening keeps the overshoot under the spec's limit
     list [expr {$overshoot <= [dict get $project_spec vb2_overshoot]}] [dict get $design devices MDIO2 l]
 } -result {1 1.0}
 
-test widen-diode2-keeps-width {0.3 um already overshoots, so MDIO2 stays at the smallest width} -body {
-    set level [expr {[dict get [size::solve $project tt.27 1.2] levels out2] + 0.12}]
-    lassign [size::worst_overshoot $project $project_spec $level] worst where
+test widen-diode2-keeps-width {under a limit of 0.8, 0.3 um already overshoots, so MDIO2 stays at the smallest width} -body {
+    set narrow [size::set_device $project MDIO2 0.15 1.0]
+    set spec [dict replace $project_spec vb2_overshoot 0.8]
+    dict unset spec width MDIO2
+    set level [expr {[dict get [size::solve $narrow tt.27 1.2] levels out2] + 0.12}]
+    lassign [size::worst_overshoot $narrow $spec $level] worst where
     set wider [size::set_device $project MDIO2 0.3 1.0]
-    lassign [size::widen_diode2 [list $project 1.0 $worst $where] $project_spec $level] design
-    list [expr {[lindex [size::worst_overshoot $wider $project_spec $level] 0] > 0.8}] [dict get $design devices MDIO2 w]
+    lassign [size::widen_diode2 [list $narrow 1.0 $worst $where] $spec $level] design
+    list [expr {[lindex [size::worst_overshoot $wider $spec $level] 0] > 0.8}] [dict get $design devices MDIO2 w]
 } -result {1 0.15}
+
+test diode2-width-from-spec {a width the spec gives for MDIO2 is taken as it stands} -body {
+    list [size::diode2_width $project_spec] [size::diode2_width [dict replace $project_spec width {}]]
+} -result {0.3 0.15}
 
 cleanupTests

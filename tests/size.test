@@ -66,7 +66,7 @@ test grid-width {} -body {
 test spec-project {} -body {
     set spec [spec::load [file join $root design pixel_amp.spec]]
     list [format %.3g [dict get $spec c_in]] [dict get $spec gm_id MIN1] [llength [dict get $spec lengths MLD1]]
-} -result {3.6e-14 9.0 6}
+} -result {3.6e-14 10.25 6}
 
 test spec-missing-file {} -body {
     spec::load [case no_such.spec]
@@ -96,6 +96,10 @@ test spec-unknown-key {} -body {
     spec::load [case spec_unknown_key.spec]
 } -returnCodes error -match glob -result {spec: *:89: unknown key c_tail}
 
+test spec-two-widths {} -body {
+    spec::load [case spec_two_widths.spec]
+} -returnCodes error -match glob -result {spec: *:67: width takes one value for MDIO2}
+
 test spec-two-gm-id {} -body {
     spec::load [case spec_two_gm_id.spec]
 } -returnCodes error -match glob -result {spec: *:67: gm_id takes one value for MIN1}
@@ -110,6 +114,19 @@ test spec-over-budget {a first current that the supply budget cannot hold names 
     close $channel
     size::run [spec::load $path] [file join $root build tables]
 } -returnCodes error -match glob -result {size: row supply_current cannot be met: * take 16 uA against a budget of 15 uA}
+
+test drift-load-no-length {a stage 1 floor that no length of MLD1 reaches is named, with what each gave} -body {
+    set path [file join $root build unit size spec_high_floor.spec]
+    file mkdir [file dirname $path]
+    set channel [open [file join $root design pixel_amp.spec]]
+    set text [read $channel]
+    close $channel
+    regsub -line {^stage1_gain_db .*$} $text {stage1_gain_db      40} text
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    size::run [spec::load $path] [file join $root build tables]
+} -returnCodes error -match glob -result {size: no length of MLD1 keeps stage 1 at its floor of 40* dB (2.0 um * dB*)}
 
 # rows that no size meets, on a made-up design: two locked corners and two headroom corners
 
