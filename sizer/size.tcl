@@ -612,13 +612,13 @@ proc size::diode2_width {spec} {
 }
 
 proc size::stage2_diode {design spec out2} {
-    set w_min [size::diode2_width $spec]
+    set width [size::diode2_width $spec]
     set limit [dict get $spec vb2_overshoot]
     set vdd [dict get $spec vdd_high]
     set out2 [expr {$out2 + $vdd - [dict get $spec vdd]}]
     set chosen ""
     foreach l [size::lengths $spec MDIO2] {
-        set design [size::set_device $design MDIO2 $w_min $l]
+        set design [size::set_device $design MDIO2 $width $l]
         lassign [size::worst_overshoot $design $spec $out2] worst where
         set chosen [list $design $l $worst $where]
         if {$worst <= $limit} {
@@ -865,9 +865,13 @@ proc size::stages {design spec} {
         set design [size::bias_diode $design $spec MBCASN $i2 [expr {[dict get $cascode2 vgs] + [dict get $levels n2]}]]
 
         lassign [size::stage2_diode $design $spec [dict get $levels out2]] design l worst where
+        set given ""
+        if {[dict exists $spec width MDIO2]} {
+            set given [format "W %g um from the spec; " [size::diode2_width $spec]]
+        }
         set design [size::reason $design MDIO2 [format "%sL %s um is the shortest at which VB2 overshoots\
             by no more than %.0f %% of the stage 2 current while OUT2 slews into its load (%.1f %% at %s,\
-            %.2f V); sat_margin row" [expr {[dict exists $spec width MDIO2] ? [format "W %g um from the spec; " [size::diode2_width $spec]] : ""}] $l [expr {[dict get $spec vb2_overshoot] * 100}] [expr {$worst * 100}] \
+            %.2f V); sat_margin row" $given $l [expr {[dict get $spec vb2_overshoot] * 100}] [expr {$worst * 100}] \
             $where [dict get $spec vdd_high]]]
 
         set solution [size::solve $design tt.27 $vdd]
