@@ -215,7 +215,7 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
    * - 41
      - The first form of the change misses the saturation row at nominal (9.4 mV at tt, -18.4 mV at ss, 1.08 V, 125 °C, 1.0 mV at ff, 1.32 V, -40 °C). A 0.5/0.13 um MIN1 at 6 uA is in strong inversion with vdsat 0.18 V to 0.24 V against 0.11 V to 0.16 V at 6.15 um.
      - critical
-     - The sizer now sizes the hold cell whole: MIN1 at 9 S/A (0.51/0.13 um), the stage 1 split over the nine corners at 1.08 V and the locked corners at their own supplies, MDIO1 0.15/3 um so that OUT1 rests lower, and MDIO2 widened for MLD2's room only while the overshoot check holds, which leaves it at 0.15/1.0 um. On the extracted cell (CI run ci35) the nominal margins are 54 / -10 / 39 mV and 87 of the 120 mismatch samples stay under 50 mV, so the row stays open.
+     - The sizer now sizes the hold cell whole: MIN1 at 9 S/A (0.51/0.13 um), the stage 1 split over the nine corners at 1.08 V and the locked corners at their own supplies, MDIO1 0.15/3 um so that OUT1 rests lower, and MDIO2 widened for MLD2's room only while the overshoot check holds, which leaves it at 0.15/1.0 um. On the extracted cell (CI run ci35) the nominal margins are 54 / -10 / 39 mV and 87 of the 120 mismatch samples stay under 50 mV, so the row stays open. The sizes have since moved with finding 50.
      - selfbias bench, sat_margin_v, 40 samples at each corner
    * - 42
      - At 6 nA the 1.5/12 um timer diode sits at 27 mV to 68 mV at 125 °C, under 4 kT/q, so its mirror passes 1.45 to 2.4 times the reference and the timer runs fast (39 of 40 samples under 2 us at tt, 125 °C). The delay also grows 17 % from 1.08 V to 1.32 V.

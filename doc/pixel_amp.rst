@@ -8,7 +8,7 @@ Each stage has a delayed hold. The bias switch and the diode meet at a node VX, 
 Delayed hold
 ------------
 
-The timer of stage 1 is MRT1, MTS1, CT1 and two inverters. While PHI_C1_N is low, MRT1 holds T1 at VDD and the hold conducts. When the clock is released, the sink MTS1 discharges CT1 at the timer current, and when T1 crosses the first inverter's threshold (half the supply at tt) H1 rises, H1N falls and the hold opens. Stage 2's timer is the same with the clock inverted by MCP2 and MCN2, and MHD2 is driven by H2. Both sinks are mirrors of one bias line, VTIM, which the array's bias block makes from a reference current with a diode sized like MTS1, as it makes VCASN. The delay is C_T (1 - threshold) VDD / I_timer, 2.80 us at tt and 1.2 V, 2.52 us at ss, 125 °C and 1.08 V and 3.08 us at ff, -40 °C and 1.32 V by the sizer. The stage 1 hold must open after its discharge and before PHI_C2 rises 4 us after the release, so that the clamp removes the OUT1 step that MHD1 leaves, and the sizer holds both delays inside 2 us to 3.5 us at every locked corner. On the extracted cell the timers run longer: the kT/C runs of CI run ci50 measure the stage 1 hold opening 3.43 / 3.26 / 3.36 us after the release and MHD2 3.60 / 3.44 / 3.53 us after PHI_C2 falls at tt / ss, 125 °C / ff, -40 °C, so MHD2 opens past the window at tt and ff, -40 °C. Over the mismatch samples the stage 1 hold opens as late as 3.96 us after its release (ff, -40 °C, sample 24), 0.04 us before PHI_C2 rises, and MHD2 as late as 4.26 us after PHI_C2 falls (tt, sample 11) (kaypixelsizer:pixel_amp:timer_window).
+The timer of stage 1 is MRT1, MTS1, CT1 and two inverters. While PHI_C1_N is low, MRT1 holds T1 at VDD and the hold conducts. When the clock is released, the sink MTS1 discharges CT1 at the timer current, and when T1 crosses the first inverter's threshold (half the supply at tt) H1 rises, H1N falls and the hold opens. Stage 2's timer is the same with the clock inverted by MCP2 and MCN2, and MHD2 is driven by H2. Both sinks are mirrors of one bias line, VTIM, which the array's bias block makes from a reference current with a diode sized like MTS1, as it makes VCASN. The delay is C_T (1 - threshold) VDD / I_timer, 2.80 us at tt and 1.2 V, 2.52 us at ss, 125 °C and 1.08 V and 3.08 us at ff, -40 °C and 1.32 V by the sizer. The stage 1 hold must open after its discharge and before PHI_C2 rises 4 us after the release, so that the clamp removes the OUT1 step that MHD1 leaves, and the sizer holds both delays inside 2 us to 3.5 us at every locked corner. On the extracted cell the timers run longer: the kT/C runs of CI run ci56 measure the stage 1 hold opening 3.43 / 3.27 / 3.36 us after the release and MHD2 3.62 / 3.45 / 3.54 us after PHI_C2 falls at tt / ss, 125 °C / ff, -40 °C, so MHD2 opens past the window at tt and ff, -40 °C. Over the mismatch samples the stage 1 hold opens as late as 4.31 us after its release (ff, -40 °C, sample 24), after PHI_C2 has risen, and MHD2 as late as 4.57 us after PHI_C2 falls (ff, -40 °C, sample 22) (kaypixelsizer:pixel_amp:timer_window). The kT/C deck runs 8 us past each release, so that it still finds so late an opening.
 
 The hold is a departure from the paper's figure 3 circuit, made because the diode loop removes a held charge within its own time constant (the first part of the selfbias study), so that the frame-end charge gain of the paper's circuit is 0.003 mV/e to 0.04 mV/e on the extracted cell against the 1 mV/e row. It keeps to the plan's rules: each stage still has one external clock, the timers run from a DC bias line, and the diode alone sets the load bias while the hold conducts. What freezes is the bias the diode reached at the hold's edge, plus the hold's charge at opening (a step of a few millivolts on OUT1, which the stage 2 clamp removes, and on OUT2, which stays).
 
@@ -170,7 +170,7 @@ The gm/ID of stage 2 (MIN2 10 S/A, MCAS2 17 S/A, MLD2 14 S/A) and the 0.5 um flo
 
 The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MSW2 is 0.15/0.13 um. This kit's NMOS leaks less when short: at ff, 125 °C and 0.7 V a 0.15 um wide device passes 1.66 nA at 0.13 um against 7.75 nA at 4 um. That current runs through MDIO2 until MHD2 opens, and the diode's drop on it sets where OUT2 rests against MLD2's edge. MDIO1 is 0.15/3 um, from the spec, so that OUT1 rests lower and MIN1 and MCAS1 keep room at 1.08 V. MDIO2 is 0.3/1.0 um, twice the smallest width from the spec and the shortest length, which lets VB2 come closer to its level by the hold at ss, -40 °C, so that OUT2 rests clear of MLD2's edge there. The sizer's overshoot measure gives it 160 % of the stage 2 current at ss, -40 °C and 1.32 V, which the spec allows, and its margin step does not see the benefit, which the extracted cell shows (runs/hot_drift.md). At the smallest width with the 2 um length that the 80 % limit gave, OUT2 rose to MLD2's edge at ff, 27 °C and 1.32 V and the gain read 49.2 dB.
 
-The hold devices are 0.15/0.13 um, the least charge at opening. The stage 1 hold needs its PMOS, because VB1 must reach about 0.66 V at ss, -40 °C and 1.08 V, more than an NMOS with its gate at VDD passes there. MHP1 sits in its own n-well tied to VX1, so that no junction to the supply leaks into VB1 at the hot corners. Once the hold is open, VX1 settles 50 mV to 60 mV below VB1 at ss, 125 °C (selfbias bench on the extracted netlist, 24 Dec), so MHP1's drain junction on VB1 is slightly forward-biased and adds to the current out of VB1. OUT1 then drifts 23.1 mV over the frame there, against 11.5 mV with the NMOS hold alone (CI runs ci50 and ci40). The timer sinks are 0.2/12 um, narrow so that VTIM sits at 0.16 V to 0.18 V at the locked corners, several kT/q above VSS, with 2.4 um² of gate for matching. The first inverter of each timer (0.405/0.5 um PMOS, 0.15/2 um NMOS) is sized for a threshold of half the supply at tt and starved against its crowbar current on the slow ramp. CT1 and CT2 are 4.2 um by 4.2 um of cap_cmim, 27.1 fF.
+The hold devices are 0.15/0.13 um, the least charge at opening. The stage 1 hold has its PMOS, because on the sizing before the hot drift balance VB1 had to reach about 0.66 V at ss, -40 °C and 1.08 V, more than an NMOS with its gate at VDD passes there. With MLD1 at 8.1 S/A VB1 freezes at 0.49 V at that corner (ac bench, CI run ci56), and the hold is kept as drawn. MHP1 sits in its own n-well tied to VX1, so that no junction to the supply leaks into VB1 at the hot corners. Once the hold is open, VX1 settles about 49 mV below VB1 at ss, 125 °C (selfbias bench on the extracted netlist of the cell as sized now, 24 Dec), so MHP1's drain junction on VB1 is slightly forward-biased and adds to the current out of VB1. OUT1 drifts 15.7 mV over the frame there (CI run ci56), against 23.1 mV before the hot drift balance (CI run ci50) and 11.5 mV with the NMOS hold alone (CI run ci40). The timer sinks are 0.2/12 um, narrow so that VTIM sits at 0.16 V to 0.18 V at the locked corners, several kT/q above VSS, with 2.4 um² of gate for matching. The first inverter of each timer (0.405/0.5 um PMOS, 0.15/2 um NMOS) is sized for a threshold of half the supply at tt and starved against its crowbar current on the slow ramp. CT1 and CT2 are 4.2 um by 4.2 um of cap_cmim, 27.1 fF.
 
 Each CSTR is 11 um by 21.06 um of cap_cmim, 350.1 fF. CC is 4.2 um by 4.2 um, 27.1 fF, for a division of 0.85 onto IN2, which has 1.8 fF of MIN2 gate and about 3 fF of wiring. CC has its top plate on IN2, CSTR1 on VB1 and CSTR2 on VB2.
 
@@ -499,7 +499,7 @@ None of the testbenches can serve signoff as a deck bench as it stands. SETUP se
 Extracted results
 -----------------
 
-The figures below are from CI run ci50 (runs/ci-time.md), of the cell with the delayed hold and the transmission-gate stage 1 hold, on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the paper's cell (CI run ci27) are in the history of this file and under Selfbias study.
+The figures below are from CI run ci56 (runs/ci-time.md), of the cell sized for the hot drift balance, on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the paper's cell (CI run ci27) are in the history of this file and under Selfbias study.
 
 .. list-table::
    :header-rows: 1
@@ -510,83 +510,97 @@ The figures below are from CI run ci50 (runs/ci-time.md), of the cell with the d
      - ff, 1.32 V, -40 °C
      - Row
    * - sat_margin_v
-     - 0.055 MIN1
-     - -0.009 MLD2
-     - 0.039 MIN1
+     - 0.070 MIN2
+     - -0.062 MCAS2
+     - 0.030 MIN2
      - at least 0.05
    * - gain_db
+     - 54.9
      - 56.5
-     - 58.2
-     - 57.7
+     - 53.7
      - at least 50
    * - gain_held_db
-     - 58.2
-     - 60.0
-     - 59.7
+     - 56.8
+     - 58.3
+     - 55.6
      - at least 50, the project's own row
    * - idd_ua at 1.32 V
-     - 8.44
-     - 9.19
-     - 7.96
+     - 8.22
+     - 8.98
+     - 7.63
      - at most 20
    * - settle_us
-     - 75.1
-     - 98.1
-     - 94.6
+     - 97.0
+     - 96.2
+     - 97.9
      - at most 2
    * - gain_mv_per_e, the least reading
-     - 1.79
-     - 1.51
-     - 1.96
+     - 1.52
+     - 1.21
+     - 1.55
      - at least 1
    * - charge gain at the frame end, 50 e / 100 e (mV/e)
-     - 3.07 / 3.74
-     - 2.81 / 1.90
-     - 3.22 / 3.82
+     - 2.54 / 3.08
+     - 1.84 / 1.21
+     - 2.11 / 2.55
      -
    * - out1_drift_mv
-     - 13.4
-     - 23.1
-     - 13.9
+     - 10.0
+     - 15.7
+     - 11.4
      -
    * - final_out2_v
-     - 0.863
-     - 0.605
-     - 0.869
+     - 0.862
+     - 0.458
+     - 1.024
      -
    * - input_noise_e
-     - 79.9
-     - 94.8
-     - 67.7
+     - 66.3
+     - 78.7
+     - 58.8
      - at most 3, stretch
 
-The rows gain_ss_cold and charge_gain_ss_cold hold the gain and charge rows at ss with wcs passives and 1.08 V from -40 °C to 0 °C, where the stage 1 bias is the hardest to reach. In the same run:
+Project rows hold the gain and charge rows where the locked corners do not reach. gain_ss_cold and charge_gain_ss_cold run ss with wcs passives at 1.08 V from -40 °C to 0 °C, where the stage 1 bias is the hardest to reach. gain_hot and charge_gain_hot run 125 °C on every process at both supply ends, gain_ff_105 and charge_gain_ff_105 run ff at 105 °C and 1.2 V, and gain_vtim_shared runs ss at -40 °C on four supplies with the timers of three cells on VTIM. In the same run:
 
 .. list-table::
    :header-rows: 1
 
-   * - ss, 1.08 V
+   * - Row
+     - Least reading
+     - Where
+     - Greatest reading
+   * - gain_ss_cold
+     - 51.96 dB
      - -40 °C
-     - -30 °C
-     - -20 °C
-     - -10 °C
-     - 0 °C
-   * - gain_db
-     - 50.5
-     - 51.9
-     - 52.5
-     - 53.0
-     - 53.3
-   * - gain_mv_per_e
-     - 1.20
-     - 1.42
-     - 1.45
-     - 1.48
-     - 1.51
+     - 53.95 dB
+   * - charge_gain_ss_cold
+     - 1.255 mV/e
+     - -40 °C
+     - 1.355 mV/e
+   * - gain_hot
+     - 56.53 dB
+     - ss, 1.08 V
+     - 59.34 dB
+   * - charge_gain_hot
+     - 1.164 mV/e
+     - ff, 1.08 V
+     - 1.493 mV/e
+   * - gain_ff_105
+     - 55.45 dB
+     -
+     -
+   * - charge_gain_ff_105
+     - 1.282 mV/e
+     -
+     -
+   * - gain_vtim_shared
+     - 51.65 dB
+     - 1.32 V
+     - 51.77 dB
 
-The charge and gain rows are met at the three locked corners and at ss and 1.08 V from -40 °C to 0 °C, and the supply row at the three locked corners. The rows gain_hot, charge_gain_hot, gain_ff_105 and charge_gain_ff_105 hold both rows at 125 °C on every process at both supply ends and at ff, 105 °C and 1.2 V. Both rows fail at ff, 105 °C and 125 °C, and the gain gives no value at tt, 125 °C and 1.32 V, where the gate current out of VB1 outgrows that into IN once the holds open (pixel_amp:spec:gain_hot). The charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. The least is the 1 us reading, because the two-stage bandwidth (92 kHz to 129 kHz) leaves OUT2 short of its step then, and at the frame end the charge is still held. At ss, 125 °C OUT1 drifts up 23 mV over the frame and OUT2 ends it at 0.605 V, so the 100 electron cell runs near the floor of stage 2 and its frame-end reading falls to 1.90 mV/e.
+The charge and gain rows are met wherever they are run, and the supply row at the three locked corners. The charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. At tt and ff, -40 °C the least is the 1 us reading, because the two-stage bandwidth (91 kHz to 138 kHz) leaves OUT2 short of its step then. At ss, 125 °C OUT1 drifts up 16 mV over the frame and OUT2 ends it at 0.458 V, so the 100 electron cell runs near the floor of stage 2 and its frame-end reading, 1.21 mV/e, is the least.
 
-Over 40 mismatch samples at each corner 95 of the 120 samples are under 50 mV of saturation margin (15 at tt and all 40 at ss, 125 °C and at ff, -40 °C), the least -0.079 V at ss, 125 °C (sample 33, MLD2). The gain spreads 68.0 % over the 40 tt samples (52.7 dB to 59.0 dB). settle_us stays near the frame length, because OUT2 follows what is left of the frozen drift for the whole frame. The cell is 29.07 um by 28.26 um. The load_min_length fault is caught on the gain row, and the output_near_input fault, an OUT2 wire beside IN with 615 aF of extracted coupling, on the charge row (0.002 mV/e at tt in a run of the layout of 23 Dec).
+Over 40 mismatch samples at each corner 80 of the 120 samples are under 50 mV of saturation margin (5 at tt, 39 at ss, 125 °C and 36 at ff, -40 °C), the least -0.142 V at ss, 125 °C (sample 13, MCAS2). The gain spreads 72.8 % over the 40 tt samples (50.8 dB at seed 21 to 57.5 dB at seed 13). settle_us stays near the frame length, because OUT2 follows what is left of the frozen drift for the whole frame. The cell is 29.17 um by 28.26 um. The load_min_length fault is caught on the gain row, and the output_near_input fault, an OUT2 wire beside IN with 615 aF of extracted coupling, on the charge row (0.002 mV/e at tt in a run of the layout of 23 Dec).
 
 Selfbias study
 --------------
@@ -937,7 +951,7 @@ Prototype 4 missed the saturation row at every corner, MIN1 at tt and ff, -40 °
 The saturation row
 ~~~~~~~~~~~~~~~~~~
 
-The lean MIN1 runs in strong inversion (vdsat 0.20 V at tt against 0.13 V at 20 S/A), so the stage 1 stack keeps about 120 mV of spare room at 1.08 V and 125 °C to share between MIN1 and MCAS1, and the mismatch sigma of the least margin is 12 mV to 21 mV at each corner. Three sizings of the hold cell were run with 40 samples at each corner on the schematic (runs/selfbias_study.md): (a) MDIO1 0.15/1 um with the split at 1.08 V, 63 of 120 samples under 50 mV; (b) MDIO1 0.15/3 um, which rests OUT1 lower, with the split also held at the locked corners' supplies, 53; (c) as (b) with MDIO1 0.15/8 um and MCAS1 at 22 S/A, 74, because the drift rule then picks a shorter MLD1 and stage 2 loses its room. The shipped sizing is (b) with MLD1 chosen on the extracted gate currents and MDIO2 at 0.15/1.0 um, and on the extracted cell 87 of 120 samples are under the row (CI run ci35). Holding 50 mV in every sample needs about 4 sigma over the nominal, about 110 mV for MIN1 at ff, -40 °C, which a lean MIN1 cannot give: at 20 S/A it would carry about five times the gate current into IN, and the frozen drift would then exceed the OUT2 range. The row stays open, with the diode_drain_open fault that needs it.
+The lean MIN1 runs in strong inversion (vdsat 0.20 V at tt against 0.13 V at 20 S/A), so the stage 1 stack keeps about 120 mV of spare room at 1.08 V and 125 °C to share between MIN1 and MCAS1, and the mismatch sigma of the least margin is 12 mV to 21 mV at each corner. Three sizings of the hold cell were run with 40 samples at each corner on the schematic (runs/selfbias_study.md): (a) MDIO1 0.15/1 um with the split at 1.08 V, 63 of 120 samples under 50 mV; (b) MDIO1 0.15/3 um, which rests OUT1 lower, with the split also held at the locked corners' supplies, 53; (c) as (b) with MDIO1 0.15/8 um and MCAS1 at 22 S/A, 74, because the drift rule then picks a shorter MLD1 and stage 2 loses its room. The sizing shipped then was (b) with MLD1 chosen on the extracted gate currents and MDIO2 at 0.15/1.0 um, and on its extracted cell 87 of 120 samples were under the row (CI run ci35). The cell sized for the hot drift balance has 80 under it (CI run ci56, Extracted results). Holding 50 mV in every sample needs about 4 sigma over the nominal, about 110 mV for MIN1 at ff, -40 °C, which a lean MIN1 cannot give: at 20 S/A it would carry about five times the gate current into IN, and the frozen drift would then exceed the OUT2 range. The row stays open, with the diode_drain_open fault that needs it.
 
 Rows out of reach
 ~~~~~~~~~~~~~~~~~

@@ -71,4 +71,18 @@ The cell as sized (MIN1 0.705/0.13, MCAS1 3.6/0.25, MLD1 1.315/2, MLD2 2.205/0.2
 | ff, 105 °C, 1.2 V | 55.5 | 1.29 | +2.7 mV |
 | ff, 27 °C, 1.32 V | 52.9 | 1.54 | -14.7 mV |
 
-Every row holds at every condition run. The same sizes with MDIO2 at the smallest width and its length from the overshoot step (2 um) gave 49.2 dB at ff, 27 °C, 1.32 V, where the cold-side drift lifts OUT2 to MLD2's edge, so MDIO2's width and length are given in the spec. At ss, 125 °C, 1.08 V OUT2 ends the frame at 0.46 V with MCAS2 60 mV past its edge (sat_margin_v -0.060) against -0.009 V on MLD2 as built. The cell was then drawn and signed off; its extracted figures are in doc/pixel_amp.rst.
+Every row holds at every condition run. The same sizes with MDIO2 at the smallest width and its length from the overshoot step (2 um) gave 49.2 dB at ff, 27 °C, 1.32 V, where the cold-side drift lifts OUT2 to MLD2's edge, so MDIO2's width and length are given in the spec. At ss, 125 °C, 1.08 V OUT2 ends the frame at 0.46 V with MCAS2 60 mV past its edge (sat_margin_v -0.060) against -0.009 V on MLD2 as built. The cell was then drawn (commit 99425a2) and run whole by CI run ci56, where every row of the hot and cold crossings is met:
+
+| row | least reading | where |
+|---|---|---|
+| gain_hot | 56.53 dB | ss, 125 °C, 1.08 V |
+| charge_gain_hot | 1.164 mV/e | ff, 125 °C, 1.08 V |
+| gain_ff_105 | 55.45 dB | ff, 105 °C, 1.2 V |
+| charge_gain_ff_105 | 1.282 mV/e | ff, 105 °C, 1.2 V |
+| gain_ss_cold | 51.96 dB | ss, -40 °C, 1.08 V |
+| charge_gain_ss_cold | 1.255 mV/e | ss, -40 °C, 1.08 V |
+| gain_vtim_shared | 51.65 dB | ss, -40 °C, 1.32 V, three cells on VTIM |
+| gain, locked corners | 53.69 dB | ff, -40 °C, 1.32 V |
+| charge_gain, locked corners | 1.206 mV/e | ss, 125 °C, 1.08 V |
+
+Two listed misses moved. Over the 120 mismatch samples of the saturation row 80 are under 50 mV against 95 in CI run ci50, but the least falls from -0.079 V to -0.142 V (ss, 125 °C, sample 13, MCAS2), where OUT2 now rests lower. The gain spread at tt is 72.8 % against 68.0 %. The other locked-corner figures are in doc/pixel_amp.rst.
