@@ -79,6 +79,9 @@ proc spec::load {path} {
             if {$key in {gm_id width} && [llength $values] != 1} {
                 error "spec: $where: $key takes one value for $device"
             }
+            if {$key eq "width" && $device ne "MDIO2"} {
+                error "spec: $where: the sizer reads a width for MDIO2 only, not for $device"
+            }
             foreach value $values {
                 if {$value <= 0} {
                     error "spec: $where: $key of $device must be above zero, not $value"

@@ -100,6 +100,19 @@ test spec-two-widths {} -body {
     spec::load [case spec_two_widths.spec]
 } -returnCodes error -match glob -result {spec: *:67: width takes one value for MDIO2}
 
+test spec-width-other-device {a width the sizer would not read fails rather than pass unused} -body {
+    set path [file join $root build unit size spec_width_mld1.spec]
+    file mkdir [file dirname $path]
+    set channel [open [file join $root design pixel_amp.spec]]
+    set text [read $channel]
+    close $channel
+    regsub -line {^width MDIO2 .*$} $text {width MLD1          1u} text
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    spec::load $path
+} -returnCodes error -match glob -result {spec: *: the sizer reads a width for MDIO2 only, not for MLD1}
+
 test spec-two-gm-id {} -body {
     spec::load [case spec_two_gm_id.spec]
 } -returnCodes error -match glob -result {spec: *:67: gm_id takes one value for MIN1}
