@@ -26,6 +26,44 @@ proc ac::readings {table} {
     return $result
 }
 
+# the largest distance of the nodes' levels in the operating point of one sweep (op for
+# the loops in place, held for VB1 and VB2 held) from the frame end; 10 mV or more stops
+# the bench
+proc ac::agreement {log sweep nodes} {
+    set agreement {}
+    foreach node $nodes {
+        if {![regexp -line "^frame $node (\\S+)\\s*$" $log -> at_frame]
+            || ![regexp -line "^$sweep $node (\\S+)\\s*$" $log -> at_op]
+            || ![string is double -strict $at_frame] || ![string is double -strict $at_op]} {
+            error "ac: the log has no frame and $sweep levels of $node"
+        }
+        set difference [expr {abs($at_op - $at_frame)}]
+        if {$agreement eq "" || $difference > $agreement} {
+            set agreement $difference
+        }
+    }
+    if {$agreement >= 10e-3} {
+        error "ac: the $sweep operating point lies [format %.1f [expr {$agreement * 1e3}]] mV from the frame end, 10 mV at most, so no gain is given"
+    }
+    return $agreement
+}
+
+# OUT2's drift before the step and its change after it, from a step run whose first
+# point lies within 10 mV of the frame end
+proc ac::step_reading {log} {
+    if {![regexp -line {^step origin (\S+) drift (\S+) change (\S+)\s*$} $log -> origin drift change]
+        || ![regexp -line {^frame out2 (\S+)\s*$} $log -> at_frame]
+        || ![string is double -strict $origin] || ![string is double -strict $drift]
+        || ![string is double -strict $change] || ![string is double -strict $at_frame]} {
+        error "ac: the log has no step response of OUT2"
+    }
+    set distance [expr {abs($origin - $at_frame)}]
+    if {$distance >= 10e-3} {
+        error "ac: the step run starts OUT2 [format %.1f [expr {$distance * 1e3}]] mV from the frame end, 10 mV at most, so no step gain is given"
+    }
+    return [list $drift $change]
+}
+
 proc ac::run {} {
     variable compared
     variable step
@@ -40,7 +78,7 @@ proc ac::run {} {
     set ktc_table [file join $folder ac_ktc.txt]
     set suffixes [frame::shared_cells]
     set rms [frame::ktc_noise $folder $cell]
-    set lines [frame::deck_head "* pixel_amp ac bench" $cell $suffixes]
+    set lines [frame::deck_head "* pixel_amp ac bench" $cell $suffixes [frame::shared_copies]]
     lappend lines {*}[frame::ktc_draw $rms $suffixes]
 
     lappend lines {*}[frame::holds $suffixes]
@@ -67,6 +105,11 @@ proc ac::run {} {
 
     # the same sweep with VB1 and VB2 held at every frequency, so the diode loops are open
     lappend lines {*}[frame::close_hold vb1 direct] {*}[frame::close_hold vb2 direct]
+    lappend lines "op"
+    foreach node $compared {
+        lappend lines "let held_$node = v($node)"
+        lappend lines "echo \"held $node \$&held_$node\""
+    }
     lappend lines "ac dec 20 1e-3 1e8"
     lappend lines "let gain = mag(v(out2) / v(in))"
     lappend lines "let gain1 = mag(v(out1) / v(in))"
@@ -75,7 +118,11 @@ proc ac::run {} {
     lappend lines "setplot tran1"
     lappend lines "let step_low = frame_in"
     lappend lines "let step_high = frame_in + $step"
-    lappend lines "option reltol=1e-5 vntol=1e-8"
+    # the step run keeps the deck's tolerances and allows 1000 iterations for its operating
+    # point: at reltol 1e-5 and vntol 1e-8 that point failed at ss, -40 C, where ngspice's
+    # transient fallback left IN2 floating on its hold inductor, and some runs stopped on
+    # too small a time step
+    lappend lines "option itl1=1000"
 
     # OUT2 may still ramp on picoamperes at IN2, so the change over the same span before
     # the step is taken off the change after it
@@ -87,37 +134,22 @@ proc ac::run {} {
     lappend lines "meas tran out2_after find v(out2) at=[expr {$step_at + $step_read}]"
     lappend lines "let drift = out2_before - out2_start"
     lappend lines "let change = out2_after - out2_before"
-    lappend lines "echo \"step drift \$&drift change \$&change\""
+    lappend lines "let step_origin = v(out2)\[0\]"
+    lappend lines "echo \"step origin \$&step_origin drift \$&drift change \$&change\""
     lappend lines ".endc"
     lappend lines ".end"
     frame::write $deck $lines
     set log [frame::ngspice $deck]
 
-    # operating point against the transient
-    set agreement {}
-    foreach node $compared {
-        if {![regexp -line "^frame $node (\\S+)\\s*$" $log -> at_frame]
-            || ![regexp -line "^op $node (\\S+)\\s*$" $log -> at_op]} {
-            error "ac: the log has no frame and op levels of $node"
-        }
-        set difference [expr {abs($at_op - $at_frame)}]
-        if {$agreement eq "" || $difference > $agreement} {
-            set agreement $difference
-        }
-    }
-
-    # the gain counts only at the transient's bias
-    if {$agreement >= 10e-3} {
-        error "ac: .op lies [format %.1f [expr {$agreement * 1e3}]] mV from the frame end, 10 mV at most, so no gain is given"
-    }
+    # each gain counts only at the transient's bias
+    set agreement [ac::agreement $log op $compared]
+    ac::agreement $log held $compared
+    lassign [ac::step_reading $log] drift change
 
     set loop [ac::readings $table]
     set held [ac::readings $held_table]
 
     # the step is a second reading of the same gain, signed, so a step against IN reads negative
-    if {![regexp -line {^step drift (\S+) change (\S+)\s*$} $log -> drift change]} {
-        error "ac: the log has no step response of OUT2"
-    }
     set step_gain [expr {($change - $drift) / $step}]
 
     frame::figure gain_db [dict get $loop gain]

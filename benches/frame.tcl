@@ -299,8 +299,9 @@ proc frame::amplifier_type {device} {
 }
 
 # title, models, cell, bias frame, clocks and one cell for each suffix, each with its
-# own detector capacitance and column line
-proc frame::deck_head {title cell {suffixes {""}}} {
+# own detector capacitance and column line; copies further cells are drawn as copies of
+# the last one's current on every line that the cells share
+proc frame::deck_head {title cell {suffixes {""}} {copies 0}} {
     variable port_nets
     variable own_ports
     sizes::load $frame::sizes_path
@@ -333,6 +334,11 @@ proc frame::deck_head {title cell {suffixes {""}}} {
         [expr {$c2 + $pulse}] {vdd} [expr {$c2 + $pulse + $edge}] 0)"
     lappend lines ""
 
+    if {$copies > 0 && [llength $suffixes] < 2} {
+        error "frame: copies of a further cell need a further cell"
+    }
+    set copied [expr {$copies > 0 ? [lindex $suffixes end] : ""}]
+    set metered {}
     foreach suffix $suffixes {
         set nets {}
         foreach port [dict get $cell ports] {
@@ -340,33 +346,62 @@ proc frame::deck_head {title cell {suffixes {""}}} {
                 error "frame: the bench has no net for port $port"
             }
             set net [dict get $port_nets $port]
-            lappend nets [expr {$port in $own_ports ? "$net$suffix" : $net}]
+            if {$port in $own_ports} {
+                set net $net$suffix
+            } elseif {$copied ne "" && $suffix eq $copied && $net ne "0"} {
+                lappend metered $net
+                set net ${net}_copied
+            }
+            lappend nets $net
         }
         lappend lines "XDUT$suffix $nets pixel_amp"
         lappend lines "CIN$suffix in$suffix 0 36f"
         lappend lines "CCOL$suffix out2$suffix 0 2p"
     }
+    lappend lines {*}[frame::copy_lines $metered $copies]
     lappend lines {*}[frame::balance_lines $suffixes]
     return $lines
 }
 
-# cells whose timers share VTIM, given as the bench parameter cells (one when unset); the
-# first cell is the one measured, and each further one gets its own IN, OUT2 and bias nodes
-proc frame::shared_cells {} {
+# the copies: a meter between each shared line and the copied cell's port, and a source
+# that draws the metered current again from the line once for each copy. With the
+# mismatch off every cell but the measured one sees the same nets and draws the same
+# currents, so the copies stand for cells simulated one by one
+proc frame::copy_lines {nets copies} {
+    if {$copies == 0} {
+        return {}
+    }
+    set lines [list "" "* $copies further cells as copies of the last one's current on each shared line"]
+    foreach net $nets {
+        lappend lines "VCOPY_$net $net ${net}_copied 0"
+        lappend lines "FCOPY_$net $net 0 VCOPY_$net $copies"
+    }
+    return $lines
+}
+
+# the count of cells whose timers share VTIM, given as the bench parameter cells (one
+# when unset)
+proc frame::shared_count {} {
     if {![info exists ::env(SIGNOFF_CELLS)]} {
-        return [list ""]
+        return 1
     }
     # signoff passes the count as a number such as 3.0
     set word $::env(SIGNOFF_CELLS)
     if {![string is double -strict $word] || $word < 1 || $word != floor($word)} {
         error "frame: the cells parameter '$word' is not a count of one or more"
     }
-    set count [expr {int($word)}]
-    set suffixes [list ""]
-    for {set index 2} {$index <= $count} {incr index} {
-        lappend suffixes _cell$index
-    }
-    return $suffixes
+    return [expr {int($word)}]
+}
+
+# the cells simulated one by one: the measured cell, with the bench's own nets, and with
+# more than one cell a neighbour with its own IN, OUT2 and bias nodes
+proc frame::shared_cells {} {
+    return [expr {[frame::shared_count] > 1 ? [list "" _cell2] : [list ""]}]
+}
+
+# the cells beyond the two simulated, drawn as copies of the neighbour
+proc frame::shared_copies {} {
+    return [expr {max([frame::shared_count] - 2, 0)}]
 }
 
 # the designed balance of the selfbias study, given as the bench parameter balance (in

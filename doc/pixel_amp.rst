@@ -294,9 +294,11 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
      - gain_held_spread_pct
      - the same spread of gain_held_db
 
-Each of IN, VB1, VB2 and IN2 has two holds, switched from 1e30 Ohm after the transient, and the clocks are held at their frame-end levels for the analyses that follow. The direct hold is 1 Ohm and fixes the node at every frequency. The DC hold is 1 MOhm in series with 1e13 H, so that the node is held for .op and free above a fraction of a hertz. A 1 TOhm hold would move a node by a volt for each picoampere that leaks into it. The ac bench holds IN directly and VB1, VB2 and IN2 for DC, so gain_db is read with the diode loops in place (design review 31), and it then closes the direct holds of VB1 and VB2 for gain_held_db and the step run. The prediction check reads the stage gains with IN, VB1 and VB2 held directly, as the sizer computes them.
+Each of IN, VB1, VB2 and IN2 has two holds, switched from 1e30 Ohm after the transient, and the clocks are held at their frame-end levels for the analyses that follow. The direct hold is 1 Ohm and fixes the node at every frequency. The DC hold is 1 MOhm in series with 1e13 H, so that the node is held for .op and free above a fraction of a hertz. A 1 TOhm hold would move a node by a volt for each picoampere that leaks into it. The ac bench holds IN directly and VB1, VB2 and IN2 for DC, so gain_db is read with the diode loops in place (design review 31), and it then closes the direct holds of VB1 and VB2 for gain_held_db and the step run. Each sweep counts only from an operating point within 10 mV of the frame end on OUT1 and OUT2, and the step run only when its first point puts OUT2 within 10 mV of it; the step run keeps the deck's tolerances and allows 1000 iterations for its operating point, because at reltol 1e-5 and vntol 1e-8 that point failed at ss, -40 °C and ngspice's fallback left IN2 floating (runs/vtim_shared.md). The prediction check reads the stage gains with IN, VB1 and VB2 held directly, as the sizer computes them.
 
 gain_db was compared once with a second reading of the same configuration. A 10 uV sine at 3 kHz on IN, with the loops free and read by correlation over two cycles after one cycle of settling, gave 31.97 dB against 31.99 dB from .ac at tt on the extracted cell, with the sine reading of commit e5d5ab6, before the kT/C draw was added (runs/ac_sine.md). A step cannot stand in here, because the loops remove it within about 20 us. The sine transient needed ngspice's gear method, stalled at ss 125 °C and, with the kT/C draw in the deck, stops at its first time point, so it was taken out of the bench and the comparison has not been repeated on the present deck.
+
+With the bench parameter cells set to N, the ac bench puts N cells on VTIM and on the other lines that the cells share (the clocks, VRST, VRST2, VCASP, VCASN and the cell supply). It simulates the measured cell and one neighbour with its own IN, OUT1, OUT2, VB1, VB2 and IN2, and draws the neighbour's current from each shared line N - 2 more times, through a 0 V meter and a current-controlled current source. With the mismatch off every cell but the measured one sees the same nets, so the copies stand for cells simulated one by one: the two readings agree within 0.013 dB with 3 cells and within 0.11 dB with 8 (runs/vtim_shared.md). A deck of 32 cells simulated one by one does not finish within signoff's 10 minutes; with copies a run takes about 45 s.
 
 The charge bench places three cells in one deck, one with 50 electrons, one with 100 and one without, all with the same bias lines and clocks, so that drift and leakage cancel in the differences. The electrons leave IN as a 10 ns current pulse 20 us after PHI_C2 falls. Reading each step again at the frame end and taking the second 50 electrons on their own follows design review 13 and 14, so that a step that decays within the frame, or one that clips at the OUT2 swing, cannot pass.
 
@@ -489,7 +491,7 @@ tests/testbench.test runs each netlisted testbench and its command bench at tt o
      - 1 % or 1
      - 0.42 % (tb_ac)
 
-On the paper's cell the frame-end charge gains were a few microvolts of OUT2 per electron, so their floor of 0.0001 mV/e decided them. On the cell with the delayed hold the two decks freeze slightly different bias points when the timers open the holds. With the stage 1 hold as a transmission gate, OUT1 rests at 0.4166 V in tb_selfbias and 0.4161 V in the selfbias bench at tt, and OUT2 ends the frame past MLD2's saturation edge on the schematic, where sat_mld2_v reads -0.0173 V against -0.0180 V, 0.73 mV apart. selfbias-agrees stays in as a listed miss in tests/misses.txt, and the cause of the difference was not traced.
+On the paper's cell the frame-end charge gains were a few microvolts of OUT2 per electron, so their floor of 0.0001 mV/e decided them. On the cell with the delayed hold the two decks freeze slightly different bias points when the timers open the holds. On the cell sized for the hot drift balance the selfbias and ac comparisons pass: with both step runs at the deck's tolerances, the ac bench and tb_ac read step_gain 173.0 and 173.5 (0.3 %) and gain_db 44.10 and 44.19 dB at tt on the schematic (make test, 24 Dec). The noise bench and tb_noise read out2_noise_held_mv and both noise gains 1.0 % to 1.1 % apart, against the 1 % allowed, so noise-agrees stays in as a listed miss in tests/misses.txt, and the cause of the difference was not traced.
 
 The testbenches as deck benches
 -------------------------------
@@ -560,7 +562,7 @@ The figures below are from CI run ci56 (runs/ci-time.md), of the cell sized for 
      - 58.8
      - at most 3, stretch
 
-Project rows hold the gain and charge rows where the locked corners do not reach. gain_ss_cold and charge_gain_ss_cold run ss with wcs passives at 1.08 V from -40 °C to 0 °C, where the stage 1 bias is the hardest to reach. gain_hot and charge_gain_hot run 125 °C on every process at both supply ends, gain_ff_105 and charge_gain_ff_105 run ff at 105 °C and 1.2 V, and gain_vtim_shared runs ss at -40 °C on four supplies with the timers of three cells on VTIM. In the same run:
+Project rows hold the gain and charge rows where the locked corners do not reach. gain_ss_cold and charge_gain_ss_cold run ss with wcs passives at 1.08 V from -40 °C to 0 °C, where the stage 1 bias is the hardest to reach. gain_hot and charge_gain_hot run 125 °C on every process at both supply ends, gain_ff_105 and charge_gain_ff_105 run ff at 105 °C and 1.2 V, and gain_vtim_shared runs ss at -40 °C on four supplies with 3, 8 and 32 cells on VTIM and the other shared lines. In the same run:
 
 .. list-table::
    :header-rows: 1

@@ -544,13 +544,54 @@ test cells-one {} -body {
     with_cells 1 {frame::shared_cells}
 } -result {{}}
 
-test cells-three {the measured cell keeps the bench's own nets} -body {
-    with_cells 3 {frame::shared_cells}
-} -result {{} _cell2 _cell3}
+test cells-one-no-copies {} -body {
+    with_cells 1 {frame::shared_copies}
+} -result 0
+
+test cells-two {the measured cell keeps the bench's own nets} -body {
+    with_cells 2 {list [frame::shared_cells] [frame::shared_copies]}
+} -result {{{} _cell2} 0}
+
+test cells-three {two cells simulated, the third a copy} -body {
+    with_cells 3 {list [frame::shared_cells] [frame::shared_copies]}
+} -result {{{} _cell2} 1}
 
 test cells-as-signoff-passes-them {} -body {
-    with_cells 3.0 {frame::shared_cells}
-} -result {{} _cell2 _cell3}
+    with_cells 32.0 {list [frame::shared_cells] [frame::shared_copies]}
+} -result {{{} _cell2} 30}
+
+proc with_deck_env {script} {
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) cells.spice
+    try {
+        uplevel 1 $script
+    } finally {
+        unset -nocomplain ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    }
+}
+
+test copies-meter-the-neighbour {the neighbour's shared ports go through meters, its own nets and VSS do not} -body {
+    set cell [frame::read_cell [case amp_hold.spice] pixel_amp]
+    set lines [with_deck_env {frame::deck_head "* t" $cell {"" _cell2} 30}]
+    list [lsearch -inline -glob $lines {XDUT *}] [lsearch -inline -glob $lines {XDUT_cell2 *}]
+} -result {{XDUT in out1 out2 phi_rst_n phi_c1_n phi_c2 vrst vrst2 vcasp vcasn vtim vb1 vb2 in2 vdd_cell 0 pixel_amp} {XDUT_cell2 in_cell2 out1_cell2 out2_cell2 phi_rst_n_copied phi_c1_n_copied phi_c2_copied vrst_copied vrst2_copied vcasp_copied vcasn_copied vtim_copied vb1_cell2 vb2_cell2 in2_cell2 vdd_cell_copied 0 pixel_amp}}
+
+test copies-draw-from-the-line {each copy source draws the metered current from the shared line, in the meter's sense} -body {
+    set cell [frame::read_cell [case amp_hold.spice] pixel_amp]
+    set lines [with_deck_env {frame::deck_head "* t" $cell {"" _cell2} 30}]
+    lsearch -all -inline -regexp $lines {^[VF]COPY_vtim }
+} -result {{VCOPY_vtim vtim vtim_copied 0} {FCOPY_vtim vtim 0 VCOPY_vtim 30}}
+
+test copies-none {without copies the neighbour sits on the shared lines themselves} -body {
+    set cell [frame::read_cell [case amp_hold.spice] pixel_amp]
+    set lines [with_deck_env {frame::deck_head "* t" $cell {"" _cell2}}]
+    list [llength [lsearch -all -glob $lines {*COPY*}]] [lindex [lsearch -inline -glob $lines {XDUT_cell2 *}] 11]
+} -result {0 vtim}
+
+test copies-without-neighbour {} -body {
+    set cell [frame::read_cell [case amp_hold.spice] pixel_amp]
+    with_deck_env {frame::deck_head "* t" $cell {""} 5}
+} -returnCodes error -result {frame: copies of a further cell need a further cell}
 
 test cells-fraction {} -body {
     with_cells 2.5 {frame::shared_cells}

@@ -259,7 +259,7 @@ meas ac held_lower when gain=$&level rise=last to=3k
 setplot tran1
 let step_low = frame_in
 let step_high = frame_in + 1e-5
-option reltol=1e-5 vntol=1e-8
+option itl1=1000
 alter @vhold_in[pulse] [ $&step_low $&step_high 60u 10n 10n 1 2 ]
 tran 20n 110u
 meas tran out2_start find v(out2) at=10u

@@ -1,0 +1,46 @@
+# Gain at ss, -40 °C with VTIM shared by many cells
+
+The gain row at ss (wcs passives), -40 °C, read with 1 to 32 cells on VTIM and on the other lines that the cells share. Figures of 24 Dec, on the extracted netlist of CI run ci59 (commit f2c2e94, the cell sized for the hot drift balance), by benches/ac.tcl outside signoff, one thread per ngspice run, with the bench parameter cells set through SIGNOFF_CELLS.
+
+## Further cells as copies
+
+A deck of 16 extracted cells at 1.32 V ran about 50 minutes and ended with its .op 1054 mV from the frame end, and one of 32 cells did not finish within signoff's 10 minutes. With the mismatch off, every cell but the measured one sees the same nets and draws the same currents, and the measured cell differs from them only by the .ac stimulus on its IN. The ac bench now simulates the measured cell and one neighbour, and draws the neighbour's current from each shared line once more for each further cell, through a 0 V meter and a current-controlled current source (frame::copy_lines). A run takes about 45 s whatever the count.
+
+The copies were compared with cells simulated one by one:
+
+| cells, supply | one by one | neighbour and copies |
+|---|---|---|
+| 3, 1.08 V | 51.773 dB (CI run ci59) | 51.771 dB |
+| 3, 1.12 V | 51.773 dB (CI run ci59) | 51.760 dB |
+| 3, 1.2 V | 51.766 dB (CI run ci59) | 51.766 dB |
+| 3, 1.32 V | 51.650 dB (CI run ci59) | 51.650 dB |
+| 8, 1.32 V | 51.198 dB, 6 min 17 s | 51.088 dB |
+
+For 8 cells at 1.32 V the frame transients of both decks were saved: VTIM agrees within 0.4 mV from 5 us to the frame end, and OUT2 ends the frame at 1.0989 V one by one and 1.1027 V with copies. The 0.11 dB between the two readings is that 3.5 mV of OUT2, which rests 0.22 V under VDD near MLD2's edge, where the gain moves by tenths of a decibel with a few millivolts. The same deck read by signoff sim on its own extraction gave 51.133 dB (below).
+
+## The step run
+
+The ac bench's step run set reltol 1e-5 and vntol 1e-8 before its transient. At those tolerances its operating point can fail at ss, -40 °C; ngspice then takes its transient fallback, which leaves IN2 floating on its 1e13 H hold, and the step run starts with OUT2 at VDD. In the four gain_vtim_shared runs of CI run ci59 it did so and printed step_gain 0. With copies, 5 of a first 31 runs at 1 to 24 cells stopped on too small a time step in the step run, so the bench gave no gain at all. Allowing 1000 iterations at the same tolerances, 13 of the 40 runs below stopped on too small a time step and 9 started the step run 234 mV to 450 mV from the frame end. The bench now keeps the deck's tolerances for the step run, with 1000 iterations for its operating point, and stops when the step run starts OUT2 10 mV or more from the frame end, or when the held sweep's operating point lies 10 mV or more from it. With that, all 40 runs below and the three locked corners ran; step_gain at the locked corners moved from 662.0 / 842.0 / 580.5 to 672.1 / 848.9 / 571.6 at tt / ss_hot / ff_cold (1.5 % at most), and gain_db did not move.
+
+## Gain over the count of cells
+
+gain_db, and OUT2 at the frame end in V in brackets, at ss with wcs passives, -40 °C:
+
+| cells | 1.08 V | 1.12 V | 1.2 V | 1.32 V |
+|---|---|---|---|---|
+| 1 | 51.95 (0.829) | 51.98 (0.870) | 51.98 (0.952) | 51.92 (1.077) |
+| 2 | 51.85 (0.832) | 51.88 (0.873) | 51.88 (0.956) | 51.79 (1.081) |
+| 3 | 51.77 (0.835) | 51.76 (0.877) | 51.77 (0.959) | 51.65 (1.086) |
+| 4 | 51.65 (0.839) | 51.68 (0.880) | 51.65 (0.963) | 51.55 (1.089) |
+| 6 | 51.51 (0.843) | 51.50 (0.885) | 51.44 (0.970) | 51.26 (1.098) |
+| 8 | 51.42 (0.846) | 51.37 (0.889) | 51.31 (0.973) | 51.09 (1.103) |
+| 12 | 51.66 (0.839) | 51.61 (0.882) | 51.46 (0.970) | 51.26 (1.099) |
+| 16 | 51.90 (0.831) | 52.28 (0.861) | 52.16 (0.948) | 51.71 (1.086) |
+| 24 | 53.19 (0.790) | 55.05 (0.721) | 53.60 (0.902) | 53.28 (1.042) |
+| 32 | 54.14 (0.737) | 55.62 (0.681) | 55.86 (0.750) | 55.28 (0.922) |
+
+Up to about 8 cells OUT2 rests a little higher with each cell, nearer MLD2's edge, and the gain falls by 0.1 dB to 0.15 dB a cell; beyond about 12 the timers' kicks on VTIM move the holds' freeze so that OUT2 rests lower, and the gain rises. The least reading, 51.09 dB at 8 cells and 1.32 V, keeps 1.09 dB over the row. The row gain_vtim_shared therefore runs 3 cells (the charge bench's count), 8 (the least found) and 32 (a 32x1 tile) on each of the four supplies.
+
+## The row through signoff
+
+`signoff sim signoff/pixel_amp.toml ac --corner ss_hot --at temp=-40 --at vdd=1.08,1.12,1.2,1.32 --at cells=3,8,32 --samples 0` on the working tree: 51.771 / 51.760 / 51.766 / 51.650 dB with 3 cells, 51.389 / 51.391 / 51.300 / 51.133 dB with 8 and 55.932 / 55.822 / 55.834 / 56.108 dB with 32 at 1.08 / 1.12 / 1.2 / 1.32 V; the row is met, least 51.133 dB at 8 cells and 1.32 V. With 32 cells at 1.08 V this run read 55.93 dB against 54.14 dB above on the netlist of CI run ci59; at that count OUT2 rests where small differences of the frame transient move it by tens of millivolts.
