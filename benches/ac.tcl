@@ -26,9 +26,9 @@ proc ac::readings {table} {
     return $result
 }
 
-# the largest distance of the nodes' levels in the operating point of one sweep (op for
-# the loops in place, held for VB1 and VB2 held) from the frame end; 10 mV or more stops
-# the bench
+# the largest distance of the nodes' levels in the .op of one sweep (loop for the diode
+# loops in place, held for VB1 and VB2 held) from the frame end; 10 mV or more stops the
+# bench
 proc ac::agreement {log sweep nodes} {
     set agreement {}
     foreach node $nodes {
@@ -43,7 +43,7 @@ proc ac::agreement {log sweep nodes} {
         }
     }
     if {$agreement >= 10e-3} {
-        error "ac: the $sweep operating point lies [format %.1f [expr {$agreement * 1e3}]] mV from the frame end, 10 mV at most, so no gain is given"
+        error "ac: the $sweep sweep's .op lies [format %.1f [expr {$agreement * 1e3}]] mV from the frame end, 10 mV at most, so no gain is given"
     }
     return $agreement
 }
@@ -91,8 +91,8 @@ proc ac::run {} {
     lappend lines {*}[frame::freeze {in direct vb1 dc vb2 dc in2 dc} $compared {} $suffixes]
     lappend lines "op"
     foreach node $compared {
-        lappend lines "let op_$node = v($node)"
-        lappend lines "echo \"op $node \$&op_$node\""
+        lappend lines "let loop_$node = v($node)"
+        lappend lines "echo \"loop $node \$&loop_$node\""
     }
     lappend lines "ac dec 20 1e-3 1e8"
     lappend lines "let gain = mag(v(out2) / v(in))"
@@ -142,7 +142,7 @@ proc ac::run {} {
     set log [frame::ngspice $deck]
 
     # each gain counts only at the transient's bias
-    set agreement [ac::agreement $log op $compared]
+    set agreement [ac::agreement $log loop $compared]
     ac::agreement $log held $compared
     lassign [ac::step_reading $log] drift change
 

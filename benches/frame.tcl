@@ -299,8 +299,8 @@ proc frame::amplifier_type {device} {
 }
 
 # title, models, cell, bias frame, clocks and one cell for each suffix, each with its
-# own detector capacitance and column line; copies further cells are drawn as copies of
-# the last one's current on every line that the cells share
+# own detector capacitance and column line, and as many further cells as copies gives,
+# drawn as copies of the last one's current on every line that the cells share
 proc frame::deck_head {title cell {suffixes {""}} {copies 0}} {
     variable port_nets
     variable own_ports

@@ -9,7 +9,7 @@ proc ac_log {frame op held {step {}}} {
     lassign $frame frame1 frame2
     lassign $op op1 op2
     lassign $held held1 held2
-    set lines [list "frame out1 $frame1" "frame out2 $frame2" "op out1 $op1" "op out2 $op2" \
+    set lines [list "frame out1 $frame1" "frame out2 $frame2" "loop out1 $op1" "loop out2 $op2" \
         "held out1 $held1" "held out2 $held2"]
     if {$step ne ""} {
         lappend lines "step origin [lindex $step 0] drift [lindex $step 1] change [lindex $step 2]"
@@ -18,17 +18,17 @@ proc ac_log {frame op held {step {}}} {
 }
 
 test agreement-largest {the larger distance of the two nodes, in either order} -body {
-    list [format %.4f [ac::agreement [ac_log {0.25 0.90} {0.251 0.904} {0.25 0.90}] op {out1 out2}]] \
-        [format %.4f [ac::agreement [ac_log {0.25 0.90} {0.254 0.901} {0.25 0.90}] op {out1 out2}]]
+    list [format %.4f [ac::agreement [ac_log {0.25 0.90} {0.251 0.904} {0.25 0.90}] loop {out1 out2}]] \
+        [format %.4f [ac::agreement [ac_log {0.25 0.90} {0.254 0.901} {0.25 0.90}] loop {out1 out2}]]
 } -result {0.0040 0.0040}
 
 test agreement-just-past {} -body {
-    ac::agreement [ac_log {0.25 0.90} {0.25 0.9101} {0.25 0.90}] op {out1 out2}
-} -returnCodes error -result {ac: the op operating point lies 10.1 mV from the frame end, 10 mV at most, so no gain is given}
+    ac::agreement [ac_log {0.25 0.90} {0.25 0.9101} {0.25 0.90}] loop {out1 out2}
+} -returnCodes error -result {ac: the loop sweep's .op lies 10.1 mV from the frame end, 10 mV at most, so no gain is given}
 
-test agreement-held-just-past {the held sweep's operating point is checked on its own} -body {
+test agreement-held-just-past {the held sweep's .op is checked on its own} -body {
     ac::agreement [ac_log {0.25 0.90} {0.25 0.90} {0.2399 0.90}] held {out1 out2}
-} -returnCodes error -result {ac: the held operating point lies 10.1 mV from the frame end, 10 mV at most, so no gain is given}
+} -returnCodes error -result {ac: the held sweep's .op lies 10.1 mV from the frame end, 10 mV at most, so no gain is given}
 
 test agreement-held-within {} -body {
     format %.4f [ac::agreement [ac_log {0.25 0.90} {0.25 0.90} {0.25 0.9099}] held {out1 out2}]
@@ -39,8 +39,8 @@ test agreement-missing {} -body {
 } -returnCodes error -result {ac: the log has no frame and ac2 levels of out1}
 
 test agreement-garbled {} -body {
-    ac::agreement [ac_log {0.25 0.90} {0.25 0.9x} {0.25 0.90}] op {out1 out2}
-} -returnCodes error -result {ac: the log has no frame and op levels of out2}
+    ac::agreement [ac_log {0.25 0.90} {0.25 0.9x} {0.25 0.90}] loop {out1 out2}
+} -returnCodes error -result {ac: the log has no frame and loop levels of out2}
 
 test step-within {} -body {
     ac::step_reading [ac_log {0.25 0.90} {0.25 0.90} {0.25 0.90} {0.9099 2e-4 4.4e-3}]

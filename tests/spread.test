@@ -107,8 +107,8 @@ test collect-all {} -body {
 } -result 40
 
 test collect-one-failed {} -body {
-    spread::collect [outcomes 40 {13 {1 "gain_db = 30\nac: .op lies 12.0 mV from the frame end, 10 mV at most, so no gain is given"}}] gain_db 40
-} -returnCodes error -result {spread: sample 13 failed: ac: .op lies 12.0 mV from the frame end, 10 mV at most, so no gain is given}
+    spread::collect [outcomes 40 {13 {1 "gain_db = 30\nac: the loop sweep's .op lies 12.0 mV from the frame end, 10 mV at most, so no gain is given"}}] gain_db 40
+} -returnCodes error -result {spread: sample 13 failed: ac: the loop sweep's .op lies 12.0 mV from the frame end, 10 mV at most, so no gain is given}
 
 test collect-missing-line {} -body {
     spread::collect [outcomes 40 {9 {0 "gain_held_db = 60\n"}}] gain_db 40
@@ -184,7 +184,7 @@ test run-samples-one-failed {} -setup {
 } -cleanup {
     unset ::env(SPREAD_FAKE_FAIL)
     set spread::bench [file join $root benches ac.tcl]
-} -result {1 1 {spread: sample 4 failed: ac: .op lies 12.0 mV from the frame end, 10 mV at most, so no gain is given}}
+} -result {1 1 {spread: sample 4 failed: ac: the loop sweep's .op lies 12.0 mV from the frame end, 10 mV at most, so no gain is given}}
 
 test run-samples-silent-exit {} -setup {
     set spread::bench [case fake_ac_bench.tcl]

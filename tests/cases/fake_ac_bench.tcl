@@ -13,7 +13,7 @@ set beside [llength [glob -directory $marks *]]
 file delete [file join $marks $seed]
 
 if {[info exists env(SPREAD_FAKE_FAIL)] && $seed == $env(SPREAD_FAKE_FAIL)} {
-    puts stderr "ac: .op lies 12.0 mV from the frame end, 10 mV at most, so no gain is given"
+    puts stderr "ac: the loop sweep's .op lies 12.0 mV from the frame end, 10 mV at most, so no gain is given"
     exit 1
 }
 if {[info exists env(SPREAD_FAKE_SILENT)] && $seed == $env(SPREAD_FAKE_SILENT)} {
