@@ -562,7 +562,7 @@ The figures below are from CI run ci56 (runs/ci-time.md), of the cell sized for 
      - 58.8
      - at most 3, stretch
 
-Project rows hold the gain and charge rows where the locked corners do not reach. gain_ss_cold and charge_gain_ss_cold run ss with wcs passives at 1.08 V from -40 °C to 0 °C, where the stage 1 bias is the hardest to reach. gain_hot and charge_gain_hot run 125 °C on every process at both supply ends, gain_ff_105 and charge_gain_ff_105 run ff at 105 °C and 1.2 V, and gain_vtim_shared runs ss at -40 °C on four supplies with 3, 8 and 32 cells on VTIM and the other shared lines. In the same run:
+Project rows hold the gain and charge rows where the locked corners do not reach. gain_ss_cold and charge_gain_ss_cold run ss with wcs passives at 1.08 V from -40 °C to 0 °C, where the stage 1 bias is the hardest to reach. gain_hot and charge_gain_hot run 125 °C on every process at both supply ends, gain_ff_105 and charge_gain_ff_105 run ff at 105 °C and 1.2 V, and gain_vtim_shared runs ss at -40 °C on four supplies with 3, 8 and 32 cells on VTIM and the other shared lines. In the same run, and for gain_vtim_shared in CI run ci61, whose other rows read the same as those of CI run ci56:
 
 .. list-table::
    :header-rows: 1
@@ -596,9 +596,9 @@ Project rows hold the gain and charge rows where the locked corners do not reach
      -
      -
    * - gain_vtim_shared
-     - 51.65 dB
-     - 1.32 V
-     - 51.77 dB
+     - 51.09 dB
+     - 8 cells, 1.32 V
+     - 55.86 dB (32 cells, 1.2 V)
 
 The charge and gain rows are met wherever they are run, and the supply row at the three locked corners. The charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. At tt and ff, -40 °C the least is the 1 us reading, because the two-stage bandwidth (91 kHz to 138 kHz) leaves OUT2 short of its step then. At ss, 125 °C OUT1 drifts up 16 mV over the frame and OUT2 ends it at 0.458 V, so the 100 electron cell runs near the floor of stage 2 and its frame-end reading, 1.21 mV/e, is the least.
 

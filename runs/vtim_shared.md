@@ -44,3 +44,5 @@ Up to about 8 cells OUT2 rests a little higher with each cell, nearer MLD2's edg
 ## The row through signoff
 
 `signoff sim signoff/pixel_amp.toml ac --corner ss_hot --at temp=-40 --at vdd=1.08,1.12,1.2,1.32 --at cells=3,8,32 --samples 0` on the working tree: 51.771 / 51.760 / 51.766 / 51.650 dB with 3 cells, 51.389 / 51.391 / 51.300 / 51.133 dB with 8 and 55.932 / 55.822 / 55.834 / 56.108 dB with 32 at 1.08 / 1.12 / 1.2 / 1.32 V; the row is met, least 51.133 dB at 8 cells and 1.32 V. With 32 cells at 1.08 V this run read 55.93 dB against 54.14 dB above on the netlist of CI run ci59; at that count OUT2 rests where small differences of the frame transient move it by tens of millivolts.
+
+CI run ci61 (commit e4daf1e) read the row on its own extraction: 51.771 / 51.760 / 51.766 / 51.650 dB with 3 cells, 51.415 / 51.371 / 51.311 / 51.088 dB with 8 and 54.139 / 55.616 / 55.858 / 55.279 dB with 32 at 1.08 / 1.12 / 1.2 / 1.32 V, the figures of the table above; least 51.088 dB at 8 cells and 1.32 V.
