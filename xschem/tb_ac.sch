@@ -244,6 +244,11 @@ meas ac loop_lower when gain=$&level rise=last to=3k
 * the same with VB1 and VB2 held at every frequency, so the diode loops are open
 alter rhold_vb1 resistance = 1
 alter rhold_vb2 resistance = 1
+op
+let held_agreement_mv = 1e3 * abs(v(out1) - tran1.frame_out1)
+if abs(v(out2) - tran1.frame_out2) gt abs(v(out1) - tran1.frame_out1)
+  let held_agreement_mv = 1e3 * abs(v(out2) - tran1.frame_out2)
+end
 ac dec 20 1e-3 1e8
 let gain = mag(v(out2) / v(in))
 let gain1 = mag(v(out1) / v(in))
@@ -269,6 +274,7 @@ let drift = out2_before - out2_start
 let change = out2_after - out2_before
 let step_gain = (change - drift) / 1e-5
 let step_drift_mv = drift * 1e3
+let step_origin_mv = 1e3 * abs(v(out2)[0] - tran1.frame_out2)
 
 let gain_db = db(ac1.loop_gain)
 let gain_held_db = db(ac2.held_gain)
@@ -280,8 +286,15 @@ let f3db_khz = ac2.held_upper / 1e3
 let f_low_hz = ac1.loop_lower
 let f_low_held_hz = ac2.held_lower
 let op_agreement_mv = op1.op_agreement_mv
+let held_agreement_mv = op2.held_agreement_mv
 if op_agreement_mv ge 10
   echo \\"ac: .op lies $&op_agreement_mv mV from the frame end, 10 mV at most, so no gain is given\\"
+else
+if held_agreement_mv ge 10
+  echo \\"ac: the held sweep's .op lies $&held_agreement_mv mV from the frame end, 10 mV at most, so no gain is given\\"
+else
+if step_origin_mv ge 10
+  echo \\"ac: the step run starts OUT2 $&step_origin_mv mV from the frame end, 10 mV at most, so no step gain is given\\"
 else
   echo \\"gain_db = $&gain_db\\"
   echo \\"gain_held_db = $&gain_held_db\\"
@@ -295,6 +308,8 @@ else
   echo \\"f_low_hz = $&f_low_hz\\"
   echo \\"f_low_held_hz = $&f_low_held_hz\\"
   echo \\"op_agreement_mv = $&op_agreement_mv\\"
+end
+end
 end
 setplot tran1
 echo \\"ktc_vb1_uv = $&ktc_vb1_uv\\"
