@@ -841,6 +841,13 @@ proc frame::ktc_draw {rms {suffixes {""}}} {
     return $lines
 }
 
+# control lines that keep each draw's window shut, for a run that starts from the frame
+# end
+proc frame::ktc_off {} {
+    variable ktc_nodes
+    return [lmap node $ktc_nodes {string cat "alter @vktcw_$node\[pwl\] \[ 0 0 1 0 \]"}]
+}
+
 # vectors a transient saves for frame::ktc_figures
 proc frame::ktc_vectors {} {
     variable ktc_nodes

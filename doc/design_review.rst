@@ -263,7 +263,7 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
      - MLD1 at 8.1 S/A, MSW2 0.13 um, MDIO2 0.3 um.
      - gain_hot, charge_gain_hot, gain_ff_105, charge_gain_ff_105
    * - 51
-     - At ss, -40 °C the ac step run's operating point failed and gave step_gain 0.
+     - At ss, -40 °C the ac bench's operating points after the frame failed: step_gain read 0, and some runs with 32 cells gave no gain.
      - minor
-     - Step run at the deck's tolerances, checked against the frame end; further cells copied.
+     - Points after the frame and the step run at reltol 1e-3 with 1000 iterations, checked against the frame end; further cells copied.
      - gain_vtim_shared, 3 to 32 cells

@@ -223,7 +223,7 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
      - the same gain with VB1 and VB2 also held at 3 kHz, the diode loops open
    * - ac
      - step_gain
-     - signed OUT2 change per volt 50 us after a 10 uV step on IN with VB1 and VB2 held, less the change over the 50 us before the step, as a second reading of gain_held_db
+     - signed OUT2 change per volt 50 us after a 10 uV step on IN with VB1 and VB2 held, less the change over the 50 us before the step, as a second reading of gain_held_db; at ss_hot the drift before the step does not stand for the drift after it, and the reading moves between runs (runs/vtim_shared.md)
    * - ac
      - stage1_gain_db, stage2_gain_db
      - \|OUT1/IN\| and \|OUT2/IN2\| at 3 kHz with the loops in place
@@ -294,7 +294,7 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
      - gain_held_spread_pct
      - the same spread of gain_held_db
 
-Each of IN, VB1, VB2 and IN2 has two holds, switched from 1e30 Ohm after the transient, and the clocks are held at their frame-end levels for the analyses that follow. The direct hold is 1 Ohm and fixes the node at every frequency. The DC hold is 1 MOhm in series with 1e13 H, so that the node is held for .op and free above a fraction of a hertz. A 1 TOhm hold would move a node by a volt for each picoampere that leaks into it. The ac bench holds IN directly and VB1, VB2 and IN2 for DC, so gain_db is read with the diode loops in place (design review 31), and it then closes the direct holds of VB1 and VB2 for gain_held_db and the step run. Each sweep counts only from an operating point within 10 mV of the frame end on OUT1 and OUT2, and the step run only when its first point puts OUT2 within 10 mV of it; the step run keeps the deck's tolerances and allows 1000 iterations for its operating point (runs/vtim_shared.md). tb_ac and tb_spread make the same three checks and print no figures when one fails. The prediction check reads the stage gains with IN, VB1 and VB2 held directly, as the sizer computes them.
+Each of IN, VB1, VB2 and IN2 has two holds, switched from 1e30 Ohm after the transient, and the clocks are held at their frame-end levels for the analyses that follow. The direct hold is 1 Ohm and fixes the node at every frequency. The DC hold is 1 MOhm in series with 1e13 H, so that the node is held for .op and free above a fraction of a hertz. A 1 TOhm hold would move a node by a volt for each picoampere that leaks into it. The ac bench holds IN directly and VB1, VB2 and IN2 for DC, so gain_db is read with the diode loops in place (design review 31), and it then closes the direct holds of VB1 and VB2 for gain_held_db and the step run. Each sweep counts only from an operating point within 10 mV of the frame end on OUT1 and OUT2, and the step run only when its first point puts OUT2 within 10 mV of it; the two sweeps' operating points and the step run take SPICE's reltol 1e-3 and 1000 iterations, where the deck's 1e-4 failed some points with 32 cells, and the step run keeps the kT/C draws' windows shut (runs/vtim_shared.md). tb_ac and tb_spread make the same three checks with the same settings and print no figures when one fails. The prediction check reads the stage gains with IN, VB1 and VB2 held directly, as the sizer computes them.
 
 gain_db was compared once with a second reading of the same configuration. A 10 uV sine at 3 kHz on IN, with the loops free and read by correlation over two cycles after one cycle of settling, gave 31.97 dB against 31.99 dB from .ac at tt on the extracted cell, with the sine reading of commit e5d5ab6, before the kT/C draw was added (runs/ac_sine.md). A step cannot stand in here, because the loops remove it within about 20 us. The sine transient needed ngspice's gear method, stalled at ss 125 °C and, with the kT/C draw in the deck, stops at its first time point, so it was taken out of the bench and the comparison has not been repeated on the present deck.
 
@@ -491,7 +491,7 @@ tests/testbench.test runs each netlisted testbench and its command bench at tt o
      - 1 % or 1
      - 0.42 % (tb_ac)
 
-On the paper's cell the frame-end charge gains were a few microvolts of OUT2 per electron, so their floor of 0.0001 mV/e decided them. On the cell with the delayed hold the two decks freeze slightly different bias points when the timers open the holds. On the cell sized for the hot drift balance the selfbias and ac comparisons pass: with both step runs at the deck's tolerances, the ac bench and tb_ac read step_gain 173.0 and 173.5 (0.3 %) and gain_db 44.10 and 44.19 dB at tt on the schematic (make test, 24 Dec). The noise bench and tb_noise read out2_noise_held_mv and both noise gains 1.0 % to 1.1 % apart, against the 1 % allowed, so noise-agrees stays in as a listed miss in tests/misses.txt, and the cause of the difference was not traced.
+On the paper's cell the frame-end charge gains were a few microvolts of OUT2 per electron, so their floor of 0.0001 mV/e decided them. On the cell with the delayed hold the two decks freeze slightly different bias points when the timers open the holds. On the cell sized for the hot drift balance the selfbias comparison passes. With the points after the frame and both step runs at reltol 1e-3, the ac bench and tb_ac read gain_db 44.10 and 44.19 dB and step_gain 173.0 and 175.5 (1.4 %) at tt on the schematic (make unit, 24 Dec), so ac-agrees is a listed miss in tests/misses.txt; the spread comparison passes (step_gain 164.1 and 163.9). The noise bench and tb_noise read out2_noise_held_mv and both noise gains 1.0 % to 1.1 % apart, against the 1 % allowed, so noise-agrees stays in as a listed miss in tests/misses.txt, and the cause of the difference was not traced.
 
 The testbenches as deck benches
 -------------------------------

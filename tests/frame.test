@@ -158,6 +158,13 @@ test ktc-draw-frozen-part {the draw is the frozen part, not the total} -body {
     lsearch -all -inline -glob [frame::ktc_draw $rms] {VKTC_* trrandom*}
 } -result {{VKTC_vb1 ktc_vb1 0 trrandom(2 1 0 1e-4 0)} {VKTC_vb2 ktc_vb2 0 trrandom(2 1 0 2e-6 0)}}
 
+test ktc-off-each-window {a run from the frame end shuts the window of each draw the deck holds} -body {
+    set windows [lmap line [lsearch -all -inline -glob [frame::ktc_draw $rms] {VKTCW_*}] {
+        string tolower [lindex $line 0]
+    }]
+    list $windows [frame::ktc_off]
+} -result {{vktcw_vb1 vktcw_vb2} {{alter @vktcw_vb1[pwl] [ 0 0 1 0 ]} {alter @vktcw_vb2[pwl] [ 0 0 1 0 ]}}}
+
 test ktc-rms-figures {} -body {
     frame::ktc_rms_figures $rms
 } -output "vb1_noise_uv = 300\nktc_vb1_rms_uv = 100\nvb2_noise_uv = 500\nktc_vb2_rms_uv = 2\n"

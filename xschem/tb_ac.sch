@@ -223,7 +223,10 @@ alter rdc_vb1 resistance = 1e6
 alter rdc_vb2 resistance = 1e6
 alter rdc_in2 resistance = 1e6
 
-* the operating point must lie within 10 mV of the frame end for the gains to count
+* the operating point must lie within 10 mV of the frame end for the gains to count;
+* the points after the frame and the step run take reltol 1e-3 and 1000 iterations, as
+* the ac bench's do
+option itl1=1000 reltol=1e-3
 op
 let op_agreement_mv = 1e3 * abs(v(out1) - tran1.frame_out1)
 if abs(v(out2) - tran1.frame_out2) gt abs(v(out1) - tran1.frame_out1)
@@ -260,11 +263,13 @@ let level = held_gain / sqrt(2)
 meas ac held_upper when gain=$&level fall=1 from=3k
 meas ac held_lower when gain=$&level rise=last to=3k
 
-* a 10 uV step on IN at 60 us, less OUT2's change over the 50 us before it
+* a 10 uV step on IN at 60 us, less OUT2's change over the 50 us before it, with the
+* draws' windows shut, as VB1 and VB2 start from the frame end
 setplot tran1
 let step_low = frame_in
 let step_high = frame_in + 1e-5
-option itl1=1000
+alter @vktcw_vb1[pwl] [ 0 0 1 0 ]
+alter @vktcw_vb2[pwl] [ 0 0 1 0 ]
 alter @vhold_in[pulse] [ $&step_low $&step_high 60u 10n 10n 1 2 ]
 tran 20n 110u
 meas tran out2_start find v(out2) at=10u
