@@ -91,9 +91,9 @@ proc ac::run {} {
     lappend lines {*}[frame::freeze {in direct vb1 dc vb2 dc in2 dc} $compared {} $suffixes]
     # the operating points after the frame and the step run take SPICE's reltol 1e-3 and
     # 1000 iterations: at the deck's 1e-4 some points at ss, -40 C with 32 cells failed
-    # Newton, gmin and source stepping from any start, even with a .nodeset at the frame
-    # end, and ngspice's transient fallback took IN to the hold pulse's 0 V and left IN2
-    # floating on its hold inductor; the checks against the frame end stay at 10 mV
+    # Newton, gmin and source stepping, also from a .nodeset at the frame end, and
+    # ngspice's transient fallback took IN to the hold pulse's 0 V and left IN2 floating
+    # on its hold inductor; the checks against the frame end stay at 10 mV
     lappend lines "option itl1=1000 reltol=1e-3"
     lappend lines "op"
     foreach node $compared {

@@ -28,7 +28,7 @@ The project's CI run of commit dc4c9d3 ended with its spec step failed, and the 
 
 - **The bench of dc4c9d3.** Of 40 runs with 32 cells (10 orders, four supplies), 2 stopped: the held sweep's .op lay 888.6 mV and 771.6 mV from the frame end. That .op had failed Newton, gmin stepping and source stepping, and ngspice's transient fallback had put IN at 0 V, the hold pulse's first level, and IN2 at 1.04 V. The 40 runs with 8 cells all ran, 51.09 dB to 51.46 dB.
 - **1000 iterations for the sweeps' points.** Those 2 runs then ran, but one run of 40 more (10 more orders, four supplies) stopped in the step run on too small a time step at 5.801 us, the first edge of VB1's kT/C window; with both windows shut in the step run it ran. Of 81 further runs (20 more orders, four supplies, and that run again), 2 stopped (one order, at 1.12 V and 1.2 V), where all three operating points failed.
-- **Trials on that order at 1.2 V**, each the whole deck again: gmin 1e-12 or 1e-13 for the points; 100 gmin and 100 source steps; the KLU solver; a .nodeset of every node at the frame end, written by ngspice's wrnodev, and another at the held sweep's converged point; 1 Ohm in place of the 1 MOhm DC holds; vntol 1e-5 with abstol 1e-11. None brought the loop sweep's point within 10 mV of the frame end. reltol 1e-3, SPICE's default, did for all three points. A shunt of 1e14 Ohm on every node (option rshunt) acts from the parse, so it moved the frame end itself, OUT2 by 310 mV.
+- **Trials on that order at 1.2 V**, each the whole deck again: gmin 1e-12 or 1e-13 for the points; 100 gmin and 100 source steps; a .nodeset of every node at the frame end, written by ngspice's wrnodev, and another at the held sweep's converged point; 1 Ohm in place of the 1 MOhm DC holds; vntol 1e-5 with abstol 1e-11. None brought the loop sweep's point within 10 mV of the frame end. reltol 1e-3, SPICE's default, did for all three points. With the KLU solver the frame transient had reached 0.87 us after more than an hour and was stopped. A shunt of 1e14 Ohm on every node (option rshunt) acts from the parse, so it moved the frame end itself, OUT2 by 310 mV.
 - **The bench now** sets reltol 1e-3 and 1000 iterations for the two sweeps' points and the step run, and shuts the draws' windows in the step run. gain_db and gain_held_db at the locked corners read 54.9291 / 56.525 / 53.687 dB and 56.8021 / 58.2552 / 55.5975 dB at tt / ss_hot / ff_cold on ci63's netlist, as in CI run ci63.
 - **step_gain** read 644.8 / 1248.6 / 666.2 at tt / ss_hot / ff_cold with these settings on ci63's netlist, against 620.3 / 810.1 / 672.6 in CI run ci63 and 639.2 / 842.7 / 578.8 in CI run ci61. The step run at the deck's reltol 1e-4 read 1248 at ss_hot on a copy of ci63's deck whose draw sigma differed in the eighth digit. gain_held_db there is flat at about 816 (58.2 dB) from 100 Hz to 10 kHz, so the subtraction of the drift before the step does not hold at ss_hot: OUT2's drift over the span after the step differs from that before it by about 4 mV, half the 8 mV that the step gives. No row reads step_gain.
 - **With these settings** 148 runs with 32 cells (37 orders, four supplies) all ran, reading 52.75 dB to 57.46 dB at 1.08 V, 52.74 dB to 57.32 dB at 1.12 V, 52.93 dB to 57.00 dB at 1.2 V and 53.36 dB to 55.90 dB at 1.32 V. With 3 and 8 cells on ci63's netlist the bench reads 51.771 / 51.760 / 51.763 / 51.650 dB and 51.459 / 51.368 / 51.307 / 51.137 dB at 1.08 / 1.12 / 1.2 / 1.32 V, the same as before the change.
