@@ -90,10 +90,8 @@ proc ac::run {} {
     lappend lines "wrdata $ktc_table [join [frame::ktc_vectors]]"
     lappend lines {*}[frame::freeze {in direct vb1 dc vb2 dc in2 dc} $compared {} $suffixes]
     # the operating points after the frame and the step run take SPICE's reltol 1e-3 and
-    # 1000 iterations: at the deck's 1e-4 some points at ss, -40 C with 32 cells failed
-    # Newton, gmin and source stepping, also from a .nodeset at the frame end, and
-    # ngspice's transient fallback took IN to the hold pulse's 0 V and left IN2 floating
-    # on its hold inductor; the checks against the frame end stay at 10 mV
+    # 1000 iterations, as at the deck's 1e-4 some failed with 32 cells (runs/vtim_shared.md);
+    # the checks against the frame end stay at 10 mV
     lappend lines "option itl1=1000 reltol=1e-3"
     lappend lines "op"
     foreach node $compared {
@@ -126,8 +124,7 @@ proc ac::run {} {
     lappend lines "let step_high = frame_in + $step"
     # OUT2 may still ramp on picoamperes at IN2, so the change over the same span before
     # the step is taken off the change after it; the draws' windows stay shut, as the bias
-    # nodes start from the frame end, and the first edge stopped a run with 32 cells on
-    # too small a time step
+    # nodes start from the frame end
     lappend lines "setplot tran1"
     lappend lines {*}[frame::ktc_off]
     lappend lines "alter @vhold_in\[pulse\] \[ \$&step_low \$&step_high $step_at 10n 10n 1 2 \]"

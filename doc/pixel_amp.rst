@@ -491,7 +491,7 @@ tests/testbench.test runs each netlisted testbench and its command bench at tt o
      - 1 % or 1
      - 0.42 % (tb_ac)
 
-On the paper's cell the frame-end charge gains were a few microvolts of OUT2 per electron, so their floor of 0.0001 mV/e decided them. On the cell with the delayed hold the two decks freeze slightly different bias points when the timers open the holds. On the cell sized for the hot drift balance the selfbias comparison passes. With the points after the frame and both step runs at reltol 1e-3, the ac bench and tb_ac read gain_db 44.10 and 44.19 dB and step_gain 173.0 and 175.5 (1.4 %) at tt on the schematic (make unit, 24 Dec), so ac-agrees is a listed miss in tests/misses.txt; the spread comparison passes (step_gain 164.1 and 163.9). The noise bench and tb_noise read out2_noise_held_mv and both noise gains 1.0 % to 1.1 % apart, against the 1 % allowed, so noise-agrees stays in as a listed miss in tests/misses.txt, and the cause of the difference was not traced.
+On the paper's cell the frame-end charge gains were a few microvolts of OUT2 per electron, so their floor of 0.0001 mV/e decided them. On the cell with the delayed hold the two decks freeze slightly different bias points when the timers open the holds. On the cell sized for the hot drift balance the selfbias comparison passes. The ac bench and tb_ac read gain_db 44.10 and 44.19 dB and step_gain 173.0 and 175.5 (1.4 %) at tt on the schematic (make unit, 24 Dec), so ac-agrees is a listed miss in tests/misses.txt; the spread comparison passes (step_gain 164.1 and 163.9). The noise bench and tb_noise read out2_noise_held_mv and both noise gains 1.0 % to 1.1 % apart, against the 1 % allowed, so noise-agrees stays in as a listed miss in tests/misses.txt, and the cause of the difference was not traced.
 
 The testbenches as deck benches
 -------------------------------
