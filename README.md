@@ -26,7 +26,7 @@ CI runs `.ci/run`, which installs make when it is missing and calls `make test`.
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off: DRC and LVS with the kit's decks, Magic extraction, and the benches at every locked corner on the extracted netlist |
+| `signoff` | the project's sign-off: DRC and LVS with the kit's decks, Magic extraction, and the benches at the locked corners and at the project's own MIM corners on the extracted netlist |
 | tclsh 8.6 with tcltest | kaypixelsizer, the benches' deck writers, the measurement code and the unit tests |
 | ngspice with the kit's OSDI PSP models | every simulation |
 | xschem | schematic netlists, with the kit's xschemrc |
