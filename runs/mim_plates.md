@@ -69,9 +69,10 @@ Each entry is gain_db / gain_mv_per_e.
 | 2. MSW1 0.15/0.5 um, so that VX1 stays nearer VB1 when hot | | 48.9 / 1.42 | 44.6 / 0.92 | 44.2 / 0.87 | 50.2 / 1.52 | 51.6 / 1.14 | 56.6 / 1.16 | 54.0 / 1.01 | 56.9 / 1.25 | 52.0 / 1.25 | 54.9 / 1.52 |
 | 2 with 1 | | 51.8 / 1.58 | 47.8 / 1.31 | 47.4 / 1.25 | 51.6 / 1.61 | 54.9 / 1.19 | 54.2 / 0.14 | 53.4 / 0.97 | 56.5 / 1.20 | 52.1 / 1.26 | 55.4 / 1.53 |
 | 3. MLD1 2.0/2.0 um, about 10 S/A | | 50.7 / 1.25 | 48.0 / 1.23 | 47.6 / 1.18 | 51.2 / 1.29 | 48.6 / 0.90 | 53.6 / 0.91 | 53.2 / 0.96 | 55.3 / 1.11 | 50.4 / 1.01 | 53.5 / 1.21 |
-| 4. MLD1 3.495/2.0 um at 12 S/A and MLD2 3.88/0.5 um, as sized with stage 1 at 26.5 dB | 54.0 / 1.01 | 53.9 / 1.05 | 52.3 / 1.04 | 52.1 / 1.07 | 53.1 / 1.11 | 51.4 / 0.76 | 54.6 / 0.75 | 49.7 / 0.68 | 51.8 / 0.79 | 49.8 / 0.81 | 54.7 / 1.00 |
+| 4. MLD1 3.495/2.0 um at 12 S/A and MLD2 3.88/0.5 um, the sizer's with stage 1 at 26.5 dB, MCAS1 left as built | 54.0 / 1.01 | 53.9 / 1.05 | 52.3 / 1.04 | 52.1 / 1.07 | 53.1 / 1.11 | 51.4 / 0.76 | 54.6 / 0.75 | 49.7 / 0.68 | 51.8 / 0.79 | 49.8 / 0.81 | 54.7 / 1.00 |
+| 4 with stage 2 at 6 uA, the sizer's (MCAS1 3.545/0.25 um, MIN2 0.615/0.5 um, MCAS2 2.72/0.5 um, MLD2 4.33/0.35 um, CC 4.6 x 4.6 um) | 50.2 / 1.25 | 50.4 / 1.30 | 48.2 / 1.18 | 48.4 / 1.19 | 50.5 / 1.34 | 46.1 / 0.77 | 50.4 / 0.78 | 53.4 / 1.04 | 54.3 / 1.10 | 48.2 / 0.93 | 51.5 / 1.23 |
 | 5. MDIO2 0.45/1.0 um and MSW1 0.15/0.25 um, OUT2 lower | 51.8 / 1.51 | 50.8 / 1.57 | 47.3 / 1.26 | 46.2 / 1.10 | 51.0 / 1.61 | 53.5 / 1.19 | 56.9 / 0.43 | 50.7 / 0.76 | 53.2 / 0.95 | 52.9 / 1.30 | 56.0 / 1.55 |
 | 5 with MLD1 1.35/2.05 um | 52.9 / 1.52 | 52.1 / 1.59 | 48.9 / 1.48 | 47.9 / 1.31 | 51.6 / 1.63 | 54.9 / 1.21 | 54.1 / 0.12 | 50.5 / 0.74 | 53.0 / 0.93 | 53.0 / 1.30 | 56.2 / 1.55 |
-| 6. MIN1 0.39/0.13 um at 8 S/A, MLD1 0.81/1.2 um and MLD2 2.885/0.35 um, as sized | 50.3 / 1.20 | 50.2 / 1.26 | 47.9 / 1.22 | 47.7 / 1.27 | 52.4 / 1.30 | 40.7 / 0.49 | 47.0 / 0.85 | 51.2 / 0.83 | 53.4 / 0.97 | 51.2 / 0.39 | 54.9 / 1.21 |
+| 6. MIN1 0.39/0.13 um at 8 S/A, MLD1 0.81/1.2 um and MLD2 2.885/0.35 um, the sizer's, MCAS1 left as built | 50.3 / 1.20 | 50.2 / 1.26 | 47.9 / 1.22 | 47.7 / 1.27 | 52.4 / 1.30 | 40.7 / 0.49 | 47.0 / 0.85 | 51.2 / 0.83 | 53.4 / 0.97 | 51.2 / 0.39 | 54.9 / 1.21 |
 
-No attempt holds both rows at every point. A larger VB1 ramp (1, 5 with MLD1) mends typical plates at 27 °C and the charge row with wcs plates, and loses ff, 125 °C with bcs plates, where OUT2 reaches the floor of stage 2. MSW1 at 0.5 um alone lifts ss, 125 °C with bcs plates to 1.01 mV/e and moves nothing else. MLD1 in weaker inversion holds the gain row at ff, 27 °C with wcs plates at 12 S/A (4) and not at 10 S/A (3). At 12 S/A stage 1 gives 25 dB and the charge row 1 us after injection falls to about 1 mV/e at tt. A lean MIN1 (6) cuts the IN ramp by about 30 %, and at ss, -40 °C stage 1 then leaves its operating point (22.8 uA of supply current).
+No attempt holds both rows at every point. A larger VB1 ramp (1, 5 with MLD1) mends typical plates at 27 °C and the charge row with wcs plates, and loses ff, 125 °C with bcs plates, where OUT2 reaches the floor of stage 2. MSW1 at 0.5 um alone lifts ss, 125 °C with bcs plates to 1.01 mV/e and moves nothing else. MLD1 in weaker inversion holds the gain row at ff, 27 °C with wcs plates at 12 S/A (4) and not at 10 S/A (3). At 12 S/A stage 1 gives 25 dB and the charge row 1 us after injection falls to about 1 mV/e at tt. That reading grows with stage 1's gain and MIN2's gm, since OUT2's time constant, the 2 pF column over stage 2's output conductance in the sizes file, is about 1 us at tt, and 6 uA in stage 2 brings it back to 1.23 mV/e at tt, while the gain row falls under 50 dB at ss, -40 °C and at ff with wcs plates. A lean MIN1 (6) cuts the IN ramp by about 30 %, and at ss, -40 °C stage 1 then leaves its operating point (22.8 uA of supply current).
