@@ -54,7 +54,7 @@ Single devices at 5 uA (the NMOS at VDS 0.35 V, the PMOS at VSD 0.3 V), gate cur
 | 3.0/2.0 um | 12.1 | 1.017 | 0.874 | 1.124 | 0.991 | 1.100 | 1.028 | 1.095 |
 | 2.0/1.5 um | 11.5 | 1.054 | 0.892 | 1.140 | 0.979 | 1.075 | 0.990 | 1.046 |
 
-From 27 °C to 125 °C at ff the built MLD1's gate current grows 1.81 times and MIN1's 1.28 times. A larger VB1 ramp that brings ff, 27 °C with wcs plates back into the band therefore takes ff, 125 °C with bcs plates out of it. A MLD1 in weaker inversion tracks MIN1 better but gives stage 1 less gain and less of the OUT1 step 1 us after injection (83 against 136 uV/e at tt in attempt 4 below).
+From 27 °C to 125 °C at ff the built MLD1's gate current grows 1.81 times and MIN1's 1.28 times. The IN ramp reaches OUT2 through the whole gain, so only a ramp on VB1, which stage 1's load amplifies about as much as MIN1 does IN, can balance it. A ramp on VB2 reaches OUT2 at about 25 at tt (MLD2's gm over stage 2's output conductance in the sizes file), against about 560 for IN (54.9 dB), and would need some 20 times the IN ramp. The balancing current is then an NMOS gate's against a PMOS gate's, whatever the sizes. A larger VB1 ramp that brings ff, 27 °C with wcs plates back into the band therefore takes ff, 125 °C with bcs plates out of it. A MLD1 in weaker inversion tracks MIN1 better but gives stage 1 less gain and less of the OUT1 step 1 us after injection (83 against 136 uV/e at tt in attempt 4 below).
 
 ## Attempts
 
