@@ -54,7 +54,7 @@ Single devices at 5 uA (the NMOS at VDS 0.35 V, the PMOS at VSD 0.3 V), gate cur
 | 3.0/2.0 um | 12.1 | 1.017 | 0.874 | 1.124 | 0.991 | 1.100 | 1.028 | 1.095 |
 | 2.0/1.5 um | 11.5 | 1.054 | 0.892 | 1.140 | 0.979 | 1.075 | 0.990 | 1.046 |
 
-From 27 °C to 125 °C at ff the built MLD1's gate current grows 1.81 times and MIN1's 1.28 times. The IN ramp reaches OUT2 through the whole gain, so only a ramp on VB1, which stage 1's load amplifies about as much as MIN1 does IN, can balance it. A ramp on VB2 reaches OUT2 at about 25 at tt (MLD2's gm over stage 2's output conductance in the sizes file), against about 560 for IN (54.9 dB), and would need some 20 times the IN ramp. The balancing current is then an NMOS gate's against a PMOS gate's, whatever the sizes. A larger VB1 ramp that brings ff, 27 °C with wcs plates back into the band therefore takes ff, 125 °C with bcs plates out of it. A MLD1 in weaker inversion tracks MIN1 better but gives stage 1 less gain and less of the OUT1 step 1 us after injection (83 against 136 uV/e at tt in attempt 4 below).
+From 27 °C to 125 °C at ff the built MLD1's gate current grows 1.81 times and MIN1's 1.28 times. A larger VB1 ramp that brings ff, 27 °C with wcs plates back into the band therefore takes ff, 125 °C with bcs plates out of it. The IN ramp reaches OUT2 through the whole gain, so only a ramp on VB1, which stage 1's load amplifies about as much as MIN1 does IN, can balance it. A ramp on VB2 reaches OUT2 at about 25 at tt (MLD2's gm over stage 2's output conductance in the sizes file), against about 560 for IN (54.9 dB), and would need some 20 times the IN ramp. The balancing current is then an NMOS gate's against a PMOS gate's, whatever the sizes. A MLD1 in weaker inversion tracks MIN1 better but gives stage 1 less gain and less of the OUT1 step 1 us after injection (83 against 136 uV/e at tt in attempt 4 below).
 
 ## Attempts
 
@@ -75,4 +75,4 @@ Each entry is gain_db / gain_mv_per_e.
 | 5 with MLD1 1.35/2.05 um | 52.9 / 1.52 | 52.1 / 1.59 | 48.9 / 1.48 | 47.9 / 1.31 | 51.6 / 1.63 | 54.9 / 1.21 | 54.1 / 0.12 | 50.5 / 0.74 | 53.0 / 0.93 | 53.0 / 1.30 | 56.2 / 1.55 |
 | 6. MIN1 0.39/0.13 um at 8 S/A, MLD1 0.81/1.2 um and MLD2 2.885/0.35 um, the sizer's, MCAS1 left as built | 50.3 / 1.20 | 50.2 / 1.26 | 47.9 / 1.22 | 47.7 / 1.27 | 52.4 / 1.30 | 40.7 / 0.49 | 47.0 / 0.85 | 51.2 / 0.83 | 53.4 / 0.97 | 51.2 / 0.39 | 54.9 / 1.21 |
 
-No attempt holds both rows at every point. A larger VB1 ramp (1, 5 with MLD1) mends typical plates at 27 °C and the charge row with wcs plates, and loses ff, 125 °C with bcs plates, where OUT2 reaches the floor of stage 2. MSW1 at 0.5 um alone lifts ss, 125 °C with bcs plates to 1.01 mV/e and moves nothing else. MLD1 in weaker inversion holds the gain row at ff, 27 °C with wcs plates at 12 S/A (4) and not at 10 S/A (3). At 12 S/A stage 1 gives 25 dB and the charge row 1 us after injection falls to about 1 mV/e at tt. That reading grows with stage 1's gain and MIN2's gm, since OUT2's time constant, the 2 pF column over stage 2's output conductance in the sizes file, is about 1 us at tt, and 6 uA in stage 2 brings it back to 1.23 mV/e at tt, while the gain row falls under 50 dB at ss, -40 °C and at ff with wcs plates. A lean MIN1 (6) cuts the IN ramp by about 30 %, and at ss, -40 °C stage 1 then leaves its operating point (22.8 uA of supply current).
+No attempt holds both rows at every point. A larger VB1 ramp (1, 5 with MLD1) mends typical plates at 27 °C and the charge row with wcs plates, and loses ff, 125 °C with bcs plates, where OUT2 reaches the floor of stage 2. MSW1 at 0.5 um alone lifts ss, 125 °C with bcs plates to 1.01 mV/e and moves no other point by more than 0.5 dB or 0.05 mV/e. MLD1 in weaker inversion holds the gain row at ff, 27 °C with wcs plates at 12 S/A (4) and not at 10 S/A (3). At 12 S/A stage 1 gives 25 dB and the charge row 1 us after injection falls to about 1 mV/e at tt. That reading grows with stage 1's gain and MIN2's gm, since OUT2's time constant, the 2 pF column over stage 2's output conductance in the sizes file, is about 1 us at tt, and 6 uA in stage 2 brings it back to 1.23 mV/e at tt, while the gain row falls under 50 dB at ss, -40 °C and at ff with wcs plates. A lean MIN1 (6) cuts the IN ramp by about 30 %, and at ss, -40 °C stage 1 then leaves its operating point (22.8 uA of supply current).
