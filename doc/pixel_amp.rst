@@ -612,7 +612,7 @@ Project rows hold the gain and charge rows where the locked corners do not reach
      -
      -
 
-The charge and gain rows are met wherever they are run with each locked corner's passives, fast transistors with bcs MIM plates, and the supply row at the three locked corners. On fast transistors at 27 °C with typical or wcs MIM plates the gain row fails, and with wcs plates the charge row too, as does the charge row on slow transistors with bcs plates at 125 °C and 1.08 V. OUT1's frozen drift is the difference of two ramps. IN ramps on C_in, which no plate corner moves, and VB1 on CSTR1, a MIM plate, so the plates move only the VB1 ramp. At ff, 27 °C and 1.32 V OUT1 falls 24.9 mV from 12 us to the frame end with wcs plates against 14.4 mV with bcs plates (selfbias deck with the devices' terminal currents saved, 25 Dec), and OUT2, which moves 12 to 29 times as far as OUT1, reaches MLD2's edge. At ss, 125 °C and 1.08 V with bcs plates the VB1 ramp outgrows the IN ramp, OUT1 rises 10.8 mV and OUT2 ends the frame at 0.404 V, the floor of stage 2. From 27 °C to 125 °C MLD1's gate current grows faster than MIN1's (1.81 against 1.28 times at ff in single-device DC sweeps at 5 uA, 25 Dec), so a larger VB1 ramp that mends fast transistors at 27 °C loses them at 125 °C, and none of the sizes tried holds both rows at every point (record of the MIM plates against the transistors, Attempts). The charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. At tt and ff, -40 °C the least is the 1 us reading, because the two-stage bandwidth (91 kHz to 138 kHz) leaves OUT2 short of its step then. At ss, 125 °C OUT1 drifts up 16 mV over the frame and OUT2 ends it at 0.458 V, so the 100 electron cell runs near the floor of stage 2 and its frame-end reading, 1.21 mV/e, is the least.
+The charge and gain rows are met wherever they are run with each locked corner's passives, fast transistors with bcs MIM plates, and the supply row at the three locked corners. On fast transistors at 27 °C with typical or wcs MIM plates the gain row fails, and with wcs plates the charge row too, as does the charge row on slow transistors with bcs plates at 125 °C and 1.08 V. OUT1's frozen drift is the IN ramp on C_in, which no plate corner moves, less the VB1 ramp on CSTR1, a MIM plate. Typical and wcs plates shrink the VB1 ramp, so on fast transistors at 27 °C OUT1 falls further over the frame and OUT2 reaches MLD2's edge, while on slow transistors at 125 °C bcs plates let the VB1 ramp outgrow the IN ramp and OUT2 reaches the floor of stage 2. MLD1's gate current also grows faster with temperature than MIN1's, so no size tried holds both rows at every point (record of the MIM plates against the transistors, which gives the figures). The charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. At tt and ff, -40 °C the least is the 1 us reading, because the two-stage bandwidth (91 kHz to 138 kHz) leaves OUT2 short of its step then. At ss, 125 °C OUT1 drifts up 16 mV over the frame and OUT2 ends it at 0.458 V, so the 100 electron cell runs near the floor of stage 2 and its frame-end reading, 1.21 mV/e, is the least.
 
 Over 40 mismatch samples at each corner 80 of the 120 samples are under 50 mV of saturation margin (5 at tt, 39 at ss, 125 °C and 36 at ff, -40 °C), the least -0.142 V at ss, 125 °C (sample 13, MCAS2). The gain spreads 72.8 % over the 40 tt samples (50.8 dB at seed 21 to 57.5 dB at seed 13). settle_us stays near the frame length, because OUT2 follows what is left of the frozen drift for the whole frame. The cell is 29.17 um by 28.26 um. The load_min_length fault is caught on the gain row, and the output_near_input fault, an OUT2 wire beside IN with 615 aF of extracted coupling, on the charge row (0.002 mV/e at tt in a run of the layout of 23 Dec).
 
