@@ -645,11 +645,13 @@ proc draw {} {
     wire m4 $vddX $vddY $x $vddY
 
     # PHI_C1_N up beside the OUT1 riser on Metal3 to the reset device gate,
-    # dropping to Metal2 just clear of the riser, left of VRST2
+    # dropping to Metal2 just clear of the riser, left of VRST2; it leaves Metal2
+    # at the turn past MSW1, as a short MSW1 puts its pads under the riser
     set phiUpX [expr {$out1X + 1.0}]
     set phiDropX [expr {$out1X + 0.55}]
     lassign [pin MSW1 G] - phiY
-    stack $phiUpX $phiY 2 3
+    stack $phiC1X $phiY 2 3
+    wire m3 $phiC1X $phiY $phiUpX $phiY
     lassign [pin MRT1 G] x y
     set y [expr {$y + 0.1}]
     wire m2 $x [piny MRT1 G] $x $y
