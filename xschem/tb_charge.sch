@@ -161,9 +161,9 @@ C {code_shown.sym} -1100 1650 0 0 {name=SETUP only_toplevel=false value="
 * kT/C draws on VB1 and VB2
 .param t_ktc_vb1=\{t_c2-200n\} t_ktc_vb2=\{t_c2_fall+4.5u\} ktc_width=20n c_str=350f
 * .noise totals of VB1 and VB2 that the noise bench printed at tt, 27 C and 1.2 V on the schematic
-.param vb1_noise=20.575u vb2_noise=179.33u
+.param vb1_noise=20.583u vb2_noise=179.22u
 * the parts of the hold, the shut-off diode and the bias switch of each node, which the draws are sized from
-.param ktc_vb1_rms=0.31855u ktc_vb2_rms=0.18090u
+.param ktc_vb1_rms=0.33604u ktc_vb2_rms=0.18090u
 .csparam t_c1_release=\{t_c1_release\} t_c2=\{t_c2\} t_c2_fall=\{t_c2_fall\} t_end=\{t_end\}
 .csparam t_ktc_vb1=\{t_ktc_vb1\} t_ktc_vb2=\{t_ktc_vb2\} ktc_width=\{ktc_width\}
 .csparam vb1_noise=\{vb1_noise\} vb2_noise=\{vb2_noise\}
