@@ -268,7 +268,7 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
      - Points after the frame and the step run at reltol 1e-3 with 1000 iterations, checked against the frame end; further cells copied.
      - gain_vtim_shared, 3 to 32 cells
    * - 52
-     - Fast transistors with typical or wcs MIM plates at 27 °C: OUT2 drifts to MLD2's edge (44.2 dB, 0.873 mV/e). Slow, bcs plates, 125 °C: 0.977 mV/e.
+     - Fast transistors, typical or wcs MIM plates, 27 °C: OUT2 reaches MLD2's edge (44.2 dB). Slow, bcs plates, 125 °C: 0.977 mV/e.
      - critical
-     - None yet. No size tried holds both ends.
+     - MSW1 0.15/0.25 um mends the slow end. The fast end is out of reach of the sizing.
      - gain_mim, charge_gain_mim, charge_gain_ss_bcs

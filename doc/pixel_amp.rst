@@ -170,7 +170,7 @@ The gm/ID of stage 2 (MIN2 10 S/A, MCAS2 17 S/A, MLD2 14 S/A) and the 0.5 um flo
 
 The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MSW2 is 0.15/0.13 um. This kit's NMOS leaks less when short: at ff, 125 °C and 0.7 V a 0.15 um wide device passes 1.66 nA at 0.13 um against 7.75 nA at 4 um. That current runs through MDIO2 until MHD2 opens, and the diode's drop on it sets where OUT2 rests against MLD2's edge. MSW1 is 0.15/0.25 um. Once the stage 1 hold is open, its off current lifts VX1, so that at 125 °C MHP1's junction on VB1 is less forward-biased and takes less charge off CSTR1. At 1 um the charge row read 0.977 mV/e at ss, 125 °C and 1.08 V with bcs MIM plates (record of the MIM plates against the transistors). MDIO1 is 0.15/3 um, from the spec, so that OUT1 rests lower and MIN1 and MCAS1 keep room at 1.08 V. MDIO2 is 0.3/1.0 um, twice the smallest width from the spec and the shortest length, which lets VB2 come closer to its level by the hold at ss, -40 °C, so that OUT2 rests clear of MLD2's edge there. The sizer's overshoot measure gives it 160 % of the stage 2 current at ss, -40 °C and 1.32 V, which the spec allows, and its margin step does not see the benefit, which the extracted cell shows (runs/hot_drift.md). At the smallest width with the 2 um length that the 80 % limit gave, OUT2 rose to MLD2's edge at ff, 27 °C and 1.32 V and the gain read 49.2 dB.
 
-The hold devices are 0.15/0.13 um, the least charge at opening. The stage 1 hold has its PMOS, because on the sizing before the hot drift balance VB1 had to reach about 0.66 V at ss, -40 °C and 1.08 V, more than an NMOS with its gate at VDD passes there. With MLD1 at 8.1 S/A VB1 freezes at 0.49 V at that corner (ac bench, CI run ci56), and the hold is kept as drawn. MHP1 sits in its own n-well tied to VX1, so that no junction to the supply leaks into VB1 at the hot corners. Once the hold is open, VX1 settles about 49 mV below VB1 at ss, 125 °C (selfbias bench on the extracted netlist of the cell as sized now, 24 Dec), so MHP1's drain junction on VB1 is slightly forward-biased and adds to the current out of VB1. OUT1 drifts 15.7 mV over the frame there (CI run ci56), against 23.1 mV before the hot drift balance (CI run ci50) and 11.5 mV with the NMOS hold alone (CI run ci40). The timer sinks are 0.2/12 um, narrow so that VTIM sits at 0.16 V to 0.18 V at the locked corners, several kT/q above VSS, with 2.4 um² of gate for matching. The first inverter of each timer (0.405/0.5 um PMOS, 0.15/2 um NMOS) is sized for a threshold of half the supply at tt and starved against its crowbar current on the slow ramp. CT1 and CT2 are 4.2 um by 4.2 um of cap_cmim, 27.1 fF.
+The hold devices are 0.15/0.13 um, the least charge at opening. The stage 1 hold has its PMOS, because on the sizing before the hot drift balance VB1 had to reach about 0.66 V at ss, -40 °C and 1.08 V, more than an NMOS with its gate at VDD passes there. With MLD1 at 8.1 S/A VB1 freezes at 0.49 V at that corner (ac bench, CI run ci56), and the hold is kept as drawn. MHP1 sits in its own n-well tied to VX1, so that no junction to the supply leaks into VB1 at the hot corners. Once the hold is open, VX1 ends the frame about 42 mV below VB1 at ss, 125 °C (the selfbias deck of ``signoff sim`` at ss_hot on this cell, run again with the terminal currents saved, 25 Dec), so MHP1's drain junction on VB1 is slightly forward-biased and adds about 1 pA to the current out of VB1. OUT1 drifts 14.1 mV over the frame there (CI run ci77), against 11.5 mV with the NMOS hold alone (CI run ci40, an earlier sizing). The timer sinks are 0.2/12 um, narrow so that VTIM sits at 0.16 V to 0.18 V at the locked corners, several kT/q above VSS, with 2.4 um² of gate for matching. The first inverter of each timer (0.405/0.5 um PMOS, 0.15/2 um NMOS) is sized for a threshold of half the supply at tt and starved against its crowbar current on the slow ramp. CT1 and CT2 are 4.2 um by 4.2 um of cap_cmim, 27.1 fF.
 
 Each CSTR is 11 um by 21.06 um of cap_cmim, 350.1 fF. CC is 4.2 um by 4.2 um, 27.1 fF, for a division of 0.85 onto IN2, which has 1.8 fF of MIN2 gate and about 3 fF of wiring. CC has its top plate on IN2, CSTR1 on VB1 and CSTR2 on VB2.
 
@@ -501,7 +501,7 @@ None of the testbenches can serve signoff as a deck bench as it stands. SETUP se
 Extracted results
 -----------------
 
-The figures below are from CI run ci56 (runs/ci-time.md), of the cell sized for the hot drift balance, on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the paper's cell (CI run ci27) are in the history of this file and under Selfbias study.
+The figures below are from CI run ci77 (runs/ci-time.md), of the cell with MSW1 at 0.15/0.25 um, on the Magic extraction with resistance and capacitance, without mismatch, with the kT/C draw of each corner's seed 1 applied in every transient bench. The supply current is from the 1.32 V runs, the rest at each corner's own supply. The figures of the paper's cell (CI run ci27) are in the history of this file and under Selfbias study.
 
 .. list-table::
    :header-rows: 1
@@ -513,56 +513,56 @@ The figures below are from CI run ci56 (runs/ci-time.md), of the cell sized for 
      - Row
    * - sat_margin_v
      - 0.070 MIN2
-     - -0.062 MCAS2
+     - -0.033 MCAS2
      - 0.030 MIN2
      - at least 0.05
    * - gain_db
-     - 54.9
-     - 56.5
-     - 53.7
+     - 54.8
+     - 57.3
+     - 53.5
      - at least 50
    * - gain_held_db
-     - 56.8
-     - 58.3
-     - 55.6
+     - 56.7
+     - 59.1
+     - 55.5
      - at least 50, the project's own row
    * - idd_ua at 1.32 V
-     - 8.22
-     - 8.98
-     - 7.63
+     - 8.21
+     - 8.95
+     - 7.62
      - at most 20
    * - settle_us
      - 97.0
-     - 96.2
+     - 95.7
      - 97.9
      - at most 2
    * - gain_mv_per_e, the least reading
-     - 1.52
-     - 1.21
+     - 1.51
+     - 1.32
      - 1.55
      - at least 1
    * - charge gain at the frame end, 50 e / 100 e (mV/e)
-     - 2.54 / 3.08
-     - 1.84 / 1.21
-     - 2.11 / 2.55
+     - 2.50 / 3.03
+     - 2.08 / 1.32
+     - 2.08 / 2.52
      -
    * - out1_drift_mv
-     - 10.0
-     - 15.7
-     - 11.4
+     - 9.9
+     - 14.1
+     - 11.3
      -
    * - final_out2_v
-     - 0.862
-     - 0.458
-     - 1.024
+     - 0.867
+     - 0.489
+     - 1.029
      -
    * - input_noise_e
-     - 66.3
-     - 78.7
+     - 66.4
+     - 77.9
      - 58.8
      - at most 3, stretch
 
-Project rows hold the gain and charge rows where the locked corners do not reach. gain_ss_cold and charge_gain_ss_cold run ss with wcs passives at 1.08 V from -40 °C to 0 °C, where the stage 1 bias is the hardest to reach. gain_hot and charge_gain_hot run 125 °C on every process at both supply ends, gain_ff_105 and charge_gain_ff_105 run ff at 105 °C and 1.2 V, and gain_vtim_shared runs ss at -40 °C on four supplies with 3, 8 and 32 cells on VTIM and the other shared lines. The corners ff_typ and ff_wcs put typical and wcs MIM plates with fast transistors, and ss_bcs bcs plates with slow ones. The specification's rows that bind at every corner also run at ff_typ and ff_wcs at -40 °C and 1.32 V and at ss_bcs at -40 °C and 1.08 V. gain_mim and charge_gain_mim run ff_typ and ff_wcs at 27 °C on both supply ends, and charge_gain_ss_bcs runs ss_bcs at 125 °C and 1.08 V. In the same run, for gain_vtim_shared in CI run ci61 and for the three MIM rows in CI run ci70, whose other rows read the same as those of CI run ci56:
+Project rows hold the gain and charge rows where the locked corners do not reach. gain_ss_cold and charge_gain_ss_cold run ss with wcs passives at 1.08 V from -40 °C to 0 °C, where the stage 1 bias is the hardest to reach. gain_hot and charge_gain_hot run 125 °C on every process at both supply ends, gain_ff_105 and charge_gain_ff_105 run ff at 105 °C and 1.2 V, and gain_vtim_shared runs ss at -40 °C on four supplies with 3, 8 and 32 cells on VTIM and the other shared lines. The corners ff_typ and ff_wcs put typical and wcs MIM plates with fast transistors, and ss_bcs bcs plates with slow ones. The specification's rows that bind at every corner also run at ff_typ and ff_wcs at -40 °C and 1.32 V and at ss_bcs at -40 °C and 1.08 V. gain_mim and charge_gain_mim run ff_typ and ff_wcs at 27 °C on both supply ends, and charge_gain_ss_bcs runs ss_bcs at 125 °C and 1.08 V. In the same run:
 
 .. list-table::
    :header-rows: 1
@@ -572,49 +572,49 @@ Project rows hold the gain and charge rows where the locked corners do not reach
      - Where
      - Greatest reading
    * - gain_ss_cold
-     - 51.96 dB
+     - 51.93 dB
      - -40 °C
-     - 53.95 dB
+     - 53.87 dB
    * - charge_gain_ss_cold
-     - 1.255 mV/e
+     - 1.251 mV/e
      - -40 °C
-     - 1.355 mV/e
+     - 1.352 mV/e
    * - gain_hot
-     - 56.53 dB
-     - ss, 1.08 V
-     - 59.34 dB
-   * - charge_gain_hot
-     - 1.164 mV/e
+     - 56.49 dB
      - ff, 1.08 V
-     - 1.493 mV/e
+     - 59.10 dB
+   * - charge_gain_hot
+     - 1.143 mV/e
+     - ff, 1.08 V
+     - 1.481 mV/e
    * - gain_ff_105
-     - 55.45 dB
+     - 55.35 dB
      -
      -
    * - charge_gain_ff_105
-     - 1.282 mV/e
+     - 1.265 mV/e
      -
      -
    * - gain_vtim_shared
-     - 51.09 dB
+     - 51.10 dB
      - 8 cells, 1.32 V
-     - 55.86 dB (32 cells, 1.2 V)
+     - 56.00 dB (32 cells, 1.08 V)
    * - gain_mim
-     - 44.22 dB
+     - 44.12 dB
      - wcs plates, 1.32 V
-     - 49.39 dB (typical plates, 1.08 V)
+     - 49.28 dB (typical plates, 1.08 V)
    * - charge_gain_mim
-     - 0.873 mV/e
+     - 0.861 mV/e
      - wcs plates, 1.32 V
-     - 1.491 mV/e (typical plates, 1.08 V)
+     - 1.478 mV/e (typical plates, 1.08 V)
    * - charge_gain_ss_bcs
-     - 0.977 mV/e
+     - 1.077 mV/e
      -
      -
 
-The charge and gain rows are met wherever they are run with each locked corner's passives, fast transistors with bcs MIM plates, and the supply row at the three locked corners. On fast transistors at 27 °C with typical or wcs MIM plates the gain row fails, and with wcs plates the charge row too, as does the charge row on slow transistors with bcs plates at 125 °C and 1.08 V. OUT1's frozen drift is the IN ramp on C_in, which no plate corner moves, less the VB1 ramp on CSTR1, a MIM plate. Typical and wcs plates shrink the VB1 ramp, so on fast transistors at 27 °C OUT1 falls further over the frame and OUT2 reaches MLD2's edge, while on slow transistors at 125 °C bcs plates let the VB1 ramp outgrow the IN ramp and OUT2 reaches the floor of stage 2. MLD1's gate current also grows faster with temperature than MIN1's, so no size tried holds both rows at every point (record of the MIM plates against the transistors, which gives the figures). The charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. At tt and ff, -40 °C the least is the 1 us reading, because the two-stage bandwidth (91 kHz to 138 kHz) leaves OUT2 short of its step then. At ss, 125 °C OUT1 drifts up 16 mV over the frame and OUT2 ends it at 0.458 V, so the 100 electron cell runs near the floor of stage 2 and its frame-end reading, 1.21 mV/e, is the least.
+The charge and gain rows are met wherever they are run with each locked corner's passives, with bcs MIM plates on fast and on slow transistors, and the supply row at the three locked corners. On fast transistors at 27 °C with typical or wcs MIM plates the gain row fails, and with wcs plates the charge row too, and both are out of reach of the cell's sizing. OUT1's frozen drift is the IN ramp on C_in, which no plate corner moves, less the VB1 ramp on CSTR1, a MIM plate. Typical and wcs plates shrink the VB1 ramp, so on fast transistors at 27 °C OUT1 falls further over the frame and OUT2 reaches MLD2's edge. A VB1 ramp large enough to hold them takes OUT2 to the floor of stage 2 at 125 °C with bcs plates, because MLD1's gate current also grows faster with temperature than MIN1's (record of the MIM plates against the transistors, which gives the figures and the attempts). The charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. At tt and ff, -40 °C the least is the 1 us reading, because the two-stage bandwidth (91 kHz to 138 kHz) leaves OUT2 short of its step then. At ss, 125 °C OUT1 drifts up 14 mV over the frame and OUT2 ends it at 0.489 V, so the 100 electron cell runs near the floor of stage 2 and its frame-end reading, 1.32 mV/e, is the least.
 
-Over 40 mismatch samples at each corner 80 of the 120 samples are under 50 mV of saturation margin (5 at tt, 39 at ss, 125 °C and 36 at ff, -40 °C), the least -0.142 V at ss, 125 °C (sample 13, MCAS2). The gain spreads 72.8 % over the 40 tt samples (50.8 dB at seed 21 to 57.5 dB at seed 13). settle_us stays near the frame length, because OUT2 follows what is left of the frozen drift for the whole frame. The cell is 29.17 um by 28.26 um. The load_min_length fault is caught on the gain row, and the output_near_input fault, an OUT2 wire beside IN with 615 aF of extracted coupling, on the charge row (0.002 mV/e at tt in a run of the layout of 23 Dec).
+Over 40 mismatch samples at each corner 79 of the 120 samples are under 50 mV of saturation margin (5 at tt, 38 at ss, 125 °C and 36 at ff, -40 °C), the least -0.114 V at ss, 125 °C (sample 13, MCAS2). The gain spreads 62.9 % over the 40 tt samples (50.9 dB at seed 19 to 56.8 dB at seed 13). settle_us stays near the frame length, because OUT2 follows what is left of the frozen drift for the whole frame. The cell is 29.21 um by 28.26 um. The load_min_length fault is caught on the gain row, and the output_near_input fault, an OUT2 wire beside IN with 615 aF of extracted coupling, on the charge row (0.002 mV/e at tt in a run of the layout of 23 Dec).
 
 Selfbias study
 --------------
