@@ -22,6 +22,7 @@ time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
 
 | run | cores | wall time | of which `make test` |
 |---|---|---|---|
+| ci79, commit "The MIM rows with MSW1 at 0.25 um ..." (25 Dec), with MSW1 at 0.15/0.25 um and the three MIM rows | 2 (taskset -c 0,1) | 31 min 38 s | 1898 s, of which 1504 s for the spec rows and 153 s for the five faults |
 | ci70, commit "Corners ff_typ, ff_wcs and ss_bcs put the MIM plates against the transistors ..." (25 Dec), with the three MIM corners and their rows | 2 (taskset -c 0,1) | 33 min 41 s | 2022 s, of which 1629 s for the spec rows and 174 s for the five faults |
 | ci65, commit "The ac bench's comment and the record of the trials say what was run ..." (24 Dec), with the sweeps' operating points and the step run of the ac bench at reltol 1e-3 | 2 (taskset -c 0,1) | 30 min 19 s | 1819 s, of which 1490 s for the spec rows and 96 s for the five faults |
 | ci61, commit "ac bench: the sweeps' .op echoes are named loop and held ..." (24 Dec), with the twelve runs of gain_vtim_shared (3, 8 and 32 cells, two of them simulated and the rest copies) | 2 (taskset -c 0,1) | 27 min 40 s | 1660 s, of which 1328 s for the spec rows and 92 s for the five faults |

@@ -67,7 +67,7 @@ From 27 °C to 125 °C at ff the built MLD1's gate current grows 1.81 times and 
 
 ## Attempts
 
-Attempts 1 and 7 were sized by the sizer, drawn and run through `signoff sim` as above. The others were run on the extracted netlist of the cell as built with only the named instances' width and length changed (drain and source area and perimeter scaled at 0.34 um of diffusion per um of width), the benches run outside signoff with the corner's MOS, resistor, capacitor, HBT and diode sections and the bias replicas of the matching sizes file. The layout generator drew MLD1 at 3.495/2.0 um and at 0.81/1.2 um with VX1 cut from MHD1, and MDIO1 at 4 um with VDD shorted to VSS, so those cells were not drawn.
+Attempts 1 and 7 were sized by the sizer, drawn and run through `signoff sim` as above. The others were run on the extracted netlist of the cell of commit 2e4787f with only the named instances' width and length changed (drain and source area and perimeter scaled at 0.34 um of diffusion per um of width), the benches run outside signoff with the corner's MOS, resistor, capacitor, HBT and diode sections and the bias replicas of the matching sizes file. The layout generator drew MLD1 at 3.495/2.0 um and at 0.81/1.2 um with VX1 cut from MHD1, and MDIO1 at 4 um with VDD shorted to VSS, so those cells were not drawn.
 
 Each entry is gain_db / gain_mv_per_e.
 
@@ -83,7 +83,7 @@ Each entry is gain_db / gain_mv_per_e.
 | 5. MDIO2 0.45/1.0 um and MSW1 0.15/0.25 um, OUT2 lower | 51.8 / 1.51 | 50.8 / 1.57 | 47.3 / 1.26 | 46.2 / 1.10 | 51.0 / 1.61 | 53.5 / 1.19 | 56.9 / 0.43 | 50.7 / 0.76 | 53.2 / 0.95 | 52.9 / 1.30 | 56.0 / 1.55 |
 | 5 with MLD1 1.35/2.05 um | 52.9 / 1.52 | 52.1 / 1.59 | 48.9 / 1.48 | 47.9 / 1.31 | 51.6 / 1.63 | 54.9 / 1.21 | 54.1 / 0.12 | 50.5 / 0.74 | 53.0 / 0.93 | 53.0 / 1.30 | 56.2 / 1.55 |
 | 6. MIN1 0.39/0.13 um at 8 S/A, MLD1 0.81/1.2 um and MLD2 2.885/0.35 um, the sizer's, MCAS1 left as built | 50.3 / 1.20 | 50.2 / 1.26 | 47.9 / 1.22 | 47.7 / 1.27 | 52.4 / 1.30 | 40.7 / 0.49 | 47.0 / 0.85 | 51.2 / 0.83 | 53.4 / 0.97 | 51.2 / 0.39 | 54.9 / 1.21 |
-| 7. MSW1 0.15/0.25 um, drawn and run through `signoff sim` (commit 02181ea) | 49.3 / 1.48 | 48.8 / 1.40 | 44.5 / 0.91 | 44.1 / 0.86 | 50.1 / 1.51 | 51.8 / 1.12 | 56.5 / 1.14 | 54.7 / 1.08 | 57.3 / 1.32 | 52.0 / 1.25 | 54.8 / 1.51 |
+| 7. MSW1 0.15/0.25 um, drawn and run through `signoff sim` (commit 02181ea) | 49.3 / 1.48 | 48.8 / 1.40 | 44.5 / 0.91 | 44.1 / 0.86 | 50.1 / 1.51 | 51.8 / 1.12 | 56.5 / 1.14 | 54.7 / 1.08 | 57.3 / 1.32 | 51.9 / 1.25 | 54.8 / 1.51 |
 
 No attempt holds both rows at every point. A larger VB1 ramp (1, 5 with MLD1) mends typical plates at 27 °C and the charge row with wcs plates, and loses ff, 125 °C with bcs plates, where OUT2 reaches the floor of stage 2. MSW1 at 0.5 um alone lifts ss, 125 °C with bcs plates to 1.01 mV/e and moves no other point by more than 0.5 dB or 0.05 mV/e, and at 0.25 um (7) the drawn cell reads 1.08 mV/e there, which the cell now ships. MLD1 in weaker inversion holds the gain row at ff, 27 °C with wcs plates at 12 S/A (4) and not at 10 S/A (3). At 12 S/A stage 1 gives 25 dB and the charge row 1 us after injection falls to about 1 mV/e at tt. That reading grows with stage 1's gain and MIN2's gm, since OUT2's time constant, the 2 pF column over stage 2's output conductance in the sizes file, is about 1 us at tt, and 6 uA in stage 2 brings it back to 1.23 mV/e at tt, while the gain row falls under 50 dB at ss, -40 °C and at ff with wcs plates. A lean MIN1 (6) cuts the IN ramp by about 30 %, and at ss, -40 °C stage 1 then leaves its operating point (22.8 uA of supply current).
 
