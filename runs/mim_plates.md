@@ -25,7 +25,7 @@ The cell of commit 2e4787f, with MSW1 at 0.15/1.0 um, fails the gain row on fast
 | ss, wcs | -40 °C | 1.08 V | 51.96 | 1.255 | 0.829 V | 51.95 | 1.251 | 0.829 V |
 | tt, typical | 27 °C | 1.2 V | 54.93 | 1.518 | 0.862 V | 54.79 | 1.510 | 0.867 V |
 
-CI run ci70 on commit 2e4787f read the three rows within 0.01 dB and 0.001 mV/e of these: 44.22 dB, 0.873 mV/e and 0.977 mV/e. CI run ci77 on commit 02181ea read them as `signoff sim` did: 44.12 dB, 0.861 mV/e and 1.077 mV/e.
+CI run ci70 on commit 2e4787f read the three rows within 0.01 dB and 0.001 mV/e of these: 44.22 dB, 0.873 mV/e and 0.977 mV/e. CI run ci77 on commit 02181ea read 44.12 dB, 0.861 mV/e and 1.077 mV/e, within 0.003 mV/e of these, and CI run ci80 on commit bf551ec, whose extraction numbered the nets in another order, read 44.12 dB, 0.858 mV/e and 1.076 mV/e.
 
 On the cell with MSW1 at 0.25 um, fast transistors with typical and wcs plates were also run from 0 °C to 85 °C (`signoff sim signoff/pixel_amp.toml ac charge --samples 0 --at cells=1 --corner ff_wcs,ff_typ --at temp=0,50,85 --at vdd=1.08,1.32`). Each entry is gain_db / gain_mv_per_e.
 
