@@ -168,7 +168,7 @@ MIN1 runs at 10.25 S/A, where it is 0.705 um wide and its gate passes 0.42 pA in
 
 The gm/ID of stage 2 (MIN2 10 S/A, MCAS2 17 S/A, MLD2 14 S/A) and the 0.5 um floor on the lengths of MIN2 and MCAS2 were chosen from the sizer's predicted margins and from extracted runs of the candidates (runs/pixel_amp_sizing.md). At 0.13 um the same gm/ID left 56 to 70 of the 120 mismatch samples under the saturation row, against 40 at 0.5 um. Stage 2 adds what 52 dB in all needs, 24.8 dB against the 23.3 dB asked, so that what is left of OUT1's frozen drift reaches OUT2 at about 11. The sizer still predicts MLD2 under the row at ff, 125 °C and 1.08 V, a crossing outside the locked corners, so the row stays open on signoff/pending.
 
-The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MSW2 is 0.15/0.13 um. This kit's NMOS leaks less when short: at ff, 125 °C and 0.7 V a 0.15 um wide device passes 1.66 nA at 0.13 um against 7.75 nA at 4 um. That current runs through MDIO2 until MHD2 opens, and the diode's drop on it sets where OUT2 rests against MLD2's edge. MSW1 is 0.15/0.25 um. Once the stage 1 hold is open, its off current lifts VX1, so that at 125 °C MHP1's junction on VB1 is less forward-biased and takes less charge off CSTR1. At 1 um the charge row read 0.977 mV/e at ss, 125 °C and 1.08 V with bcs MIM plates (record of the MIM plates against the transistors). MDIO1 is 0.15/3 um, from the spec, so that OUT1 rests lower and MIN1 and MCAS1 keep room at 1.08 V. MDIO2 is 0.3/1.0 um, twice the smallest width from the spec and the shortest length, which lets VB2 come closer to its level by the hold at ss, -40 °C, so that OUT2 rests clear of MLD2's edge there. The sizer's overshoot measure gives it 160 % of the stage 2 current at ss, -40 °C and 1.32 V, which the spec allows, and its margin step does not see the benefit, which the extracted cell shows (runs/hot_drift.md). At the smallest width with the 2 um length that the 80 % limit gave, OUT2 rose to MLD2's edge at ff, 27 °C and 1.32 V and the gain read 49.2 dB.
+The switches keep the smallest width, because each charges its node within a fifth of its window at ss, -40 °C and 1.08 V. MSW2 is 0.15/0.13 um. This kit's NMOS leaks less when short: at ff, 125 °C and 0.7 V a 0.15 um wide device passes 1.66 nA at 0.13 um against 7.75 nA at 4 um. That current runs through MDIO2 until MHD2 opens, and the diode's drop on it sets where OUT2 rests against MLD2's edge. MSW1 is 0.15/0.25 um. Once the stage 1 hold is open, its off current lifts VX1, so that at 125 °C MHP1's junction on VB1 is less forward-biased and takes less charge off CSTR1. That holds the charge row on slow transistors at 125 °C and 1.08 V with bcs MIM plates (1.077 mV/e in CI run ci77). MDIO1 is 0.15/3 um, from the spec, so that OUT1 rests lower and MIN1 and MCAS1 keep room at 1.08 V. MDIO2 is 0.3/1.0 um, twice the smallest width from the spec and the shortest length, which lets VB2 come closer to its level by the hold at ss, -40 °C, so that OUT2 rests clear of MLD2's edge there. The sizer's overshoot measure gives it 160 % of the stage 2 current at ss, -40 °C and 1.32 V, which the spec allows, and its margin step does not see the benefit, which the extracted cell shows (runs/hot_drift.md). At the smallest width with the 2 um length that the 80 % limit gave, OUT2 rose to MLD2's edge at ff, 27 °C and 1.32 V and the gain read 49.2 dB.
 
 The hold devices are 0.15/0.13 um, the least charge at opening. The stage 1 hold has its PMOS, because on the sizing before the hot drift balance VB1 had to reach about 0.66 V at ss, -40 °C and 1.08 V, more than an NMOS with its gate at VDD passes there. With MLD1 at 8.1 S/A VB1 freezes at 0.49 V at that corner (ac bench, CI run ci56), and the hold is kept as drawn. MHP1 sits in its own n-well tied to VX1, so that no junction to the supply leaks into VB1 at the hot corners. Once the hold is open, VX1 ends the frame about 42 mV below VB1 at ss, 125 °C (the selfbias deck of ``signoff sim`` at ss_hot on this cell, run again with the terminal currents saved, 25 Dec), so MHP1's drain junction on VB1 is slightly forward-biased and adds about 1 pA to the current out of VB1. OUT1 drifts 14.1 mV over the frame there (CI run ci77), against 11.5 mV with the NMOS hold alone (CI run ci40, an earlier sizing). The timer sinks are 0.2/12 um, narrow so that VTIM sits at 0.16 V to 0.18 V at the locked corners, several kT/q above VSS, with 2.4 um² of gate for matching. The first inverter of each timer (0.405/0.5 um PMOS, 0.15/2 um NMOS) is sized for a threshold of half the supply at tt and starved against its crowbar current on the slow ramp. CT1 and CT2 are 4.2 um by 4.2 um of cap_cmim, 27.1 fF.
 
