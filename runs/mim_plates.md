@@ -101,7 +101,7 @@ The lengths below were run on the extracted netlist of the cell drawn with MSW1 
 | 0.18 um | 54.78 / 1.074 | | | 51.78 / 1.112 | 54.77 / 1.509 |
 | 0.13 um | 53.98 / 1.010 | | | 51.75 / 1.104 | 54.84 / 1.515 |
 
-At 0.18 um and 0.13 um ss with wcs plates was run at 1.32 V (59.09 / 1.478 and 59.24 / 1.486), ff with bcs plates at 125 °C at 1.32 V (56.74 / 1.148 and 56.64 / 1.134), and ss with wcs plates at -40 °C and 1.08 V read 51.97 / 1.252 and 51.95 / 1.252. 0.25 um gives the most at ss, 125 °C with bcs plates for the least change elsewhere, and the drawn cell at 0.25 um reads as the edited one within 0.01 mV/e there (1.077 mV/e).
+At 0.18 um and 0.13 um ss with wcs plates was also run at 125 °C and 1.32 V (59.09 / 1.478 and 59.24 / 1.486), ff with bcs plates at 125 °C at 1.32 V (56.74 / 1.148 and 56.64 / 1.134), and ss with wcs plates at -40 °C and 1.08 V read 51.97 / 1.252 and 51.95 / 1.252. 0.25 um gives the most at ss, 125 °C with bcs plates for the least change elsewhere, and the drawn cell at 0.25 um reads as the edited one within 0.01 mV/e there (1.077 mV/e).
 
 ## No size holds both ends
 
