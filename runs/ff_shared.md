@@ -40,7 +40,7 @@ The ac bench's deck of the first run with 32 cells was run again with 50 pF from
 | VTIM and VRST2 | 49.90 |
 | all five | 50.13 |
 
-With all five lines held, 3, 8 and 32 cells read 50.10 / 50.11 / 50.13 dB, and ff with bcs passives at 125 °C, 1.08 V with 32 cells reads 56.43 dB. The loss is therefore the lines' settling, and VTIM carries most of it.
+With all five lines held, 1, 3, 8 and 32 cells read 50.11 / 50.10 / 50.11 / 50.13 dB, and ff with bcs passives at 125 °C, 1.08 V with 32 cells reads 56.43 dB. The loss is therefore the lines' settling, and VTIM carries most of it. With 10 pF on each line in place of 50 pF the four counts read 50.17 / 50.12 / 50.04 / 49.87 dB, so decoupling at the bias block would need tens of picofarads a line for a row of 32 cells and would still leave about 0.1 dB over the row.
 
 When PHI_C1_N falls and T1 is pulled to VDD, VTIM steps up in every cell at once. VTIM's diode carries the 5.8 nA timer current, so with 32 cells the line takes microseconds to recover. It stands 11 mV above its 0.174 V level 0.5 us after the release and 7 mV above it 2 us after, where one cell's line is back within 0.5 mV. The sinks then run faster, and the stage 1 hold opens 3.84 / 3.76 / 3.47 / 3.03 us after PHI_C1_N's release with 1 / 3 / 8 / 32 cells. MHD2 opens 4.01 us after PHI_C2 falls with one cell and 3.35 us with 32.
 
