@@ -58,7 +58,9 @@ Each ran on the extracted netlists of the two runs, with the named instances cha
 | 2: 200 fF in the same way | 49.97 dB | | | 49.71 dB | ff, bcs, 125 °C, 1.08 V: 56.46 dB, ngspice stopped with 32 cells |
 | 3: CSTR1 10.476 um wide, a VB1 ramp 1.05 times the built one | 51.27 dB | | | 48.71 dB | ff, bcs, 125 °C, 1.08 V: 0.439 mV/e; ss, bcs, 125 °C, 1.08 V: 54.19 dB and 1.029 mV/e |
 | 4: 2 at 200 fF with the sinks of 1 at 36 um | 50.11 dB | 49.89 dB | 49.88 dB | 50.30 dB | |
+| 5: MDIO2 0.45/1.0 um, which rests OUT2 lower, with MSW2 0.15/1.0 um, whose off current lifts it at 125 °C | 50.72 dB | | 49.73 dB | 48.13 dB | tt, 125 °C, 1.08 V: 48.63 dB and 0.936 mV/e; ff, bcs, 125 °C, 1.08 V: 51.38 dB and 0.711 mV/e; ss, bcs, 125 °C, 1.08 V: 0.871 mV/e |
+| 5 without MDIO2: MSW2 0.15/1.0 um alone | 49.77 dB | | 48.64 dB | 46.90 dB | tt, 125 °C, 1.08 V: 47.26 dB; ff, bcs, 125 °C, 1.08 V: 50.45 dB and 0.657 mV/e; ss, bcs, 125 °C, 1.08 V: 1.294 mV/e |
 
-Longer sinks add gate area on VTIM against the same drain coupling, so the kick is smaller but lasts longer, and 3 and 8 cells read lower. Decoupling in the cell adds to the line with each cell, and 200 fF on each line, 1 pF a cell, still leaves the one-cell point under the row. A larger VB1 ramp lifts the one-cell margin and fails the charge row at ff, 125 °C, 1.08 V with bcs plates, as the record of the MIM plates against the transistors found at 27 °C. The best reached, attempt 4, is 49.88 dB at the worst count.
+Longer sinks add gate area on VTIM against the same drain coupling, so the kick is smaller but lasts longer, and 3 and 8 cells read lower. Decoupling in the cell adds to the line with each cell, and 200 fF on each line, 1 pF a cell, still leaves the one-cell point under the row. A larger VB1 ramp lifts the one-cell margin and fails the charge row at ff, 125 °C, 1.08 V with bcs plates, as the record of the MIM plates against the transistors found at 27 °C. A lower OUT2 gains less than a decibel at -40 °C, and MSW2's off current, which does lift OUT2 at 125 °C on slow transistors, lifts it past MLD2's edge on typical and fast ones. The best reached, attempt 4, is 49.88 dB at the worst count.
 
 No size of the cell holds the row. It would need bias lines that do not move with the count of cells, which is a matter for the array's bias block, and a one-cell margin at ff, wcs plates, -40 °C that does not rest on the T1 to VB1 coupling, which is the out-of-reach balance of gain_mim.
