@@ -614,7 +614,7 @@ Project rows hold the gain and charge rows where the locked corners do not reach
 
 With one cell on the bias lines the charge and gain rows are met wherever they are run with each locked corner's passives, with bcs MIM plates on fast and on slow transistors, and the supply row at the three locked corners. On fast transistors the gain row fails with wcs MIM plates from 0 °C to 85 °C, and with typical plates at 27 °C and 50 °C and, on 1.32 V, at 0 °C and 85 °C. With wcs plates the charge row fails from 27 °C to 85 °C. These are out of reach of the cell's sizing. OUT1's frozen drift is the IN ramp on C_in, which no plate corner moves, less the VB1 ramp on CSTR1, a MIM plate. Typical and wcs plates shrink the VB1 ramp, so on fast transistors OUT1 falls further over the frame and OUT2 reaches MLD2's edge. A VB1 ramp large enough to hold them takes OUT2 to the floor of stage 2 at 125 °C with bcs plates, because MLD1's gate current also grows faster with temperature than MIN1's (record of the MIM plates against the transistors, which gives the figures and the attempts).
 
-With cells sharing the bias lines, fast transistors lose the gain row at both ends of the OUT2 range. Each line comes from one diode of the array's bias block and settles slowly after the cells' clock edges, most of all VTIM, which carries 5.8 nA. The stage 1 timers then run faster, and OUT2 ends the frame higher at -40 °C and lower at 125 °C than with one cell. In signoff sim of 25 Dec gain_ff_shared read 49.71 / 48.96 / 47.21 dB with 3 / 8 / 32 cells with wcs plates and 49.65 dB with 32 cells with typical plates, and fast transistors with bcs plates at 125 °C read 46.21 dB at 1.08 V and 45.53 dB at 1.32 V with 32 cells. With the five lines held stiff in the bench the same points read 50.10 to 50.13 dB and 56.43 dB. The one-cell reading at ff_wcs, 50.07 dB, rests on 0.27 fF of wiring between T1 and VB1, through which the end of T1's fall lowers OUT2 after stage 2's bias is set. No change of the cell tried holds the row (record of the gain on fast transistors with the bias lines shared).
+With cells sharing the bias lines, fast transistors lose the gain row at both ends of the OUT2 range. Each line comes from one diode of the array's bias block and settles slowly after the cells' clock edges, most of all VTIM, which carries 5.8 nA. The stage 1 timers then run faster, and OUT2 ends the frame higher at -40 °C and lower at 125 °C than with one cell. In signoff sim of 25 Dec gain_ff_shared read 49.71 / 48.96 / 47.21 dB with 3 / 8 / 32 cells with wcs plates and 49.65 dB with 32 cells with typical plates, and fast transistors with bcs plates at 125 °C read 46.21 dB at 1.08 V and 45.53 dB at 1.32 V with 32 cells. The one-cell reading at ff_wcs, 50.07 dB, rests on 0.27 fF of wiring between T1 and VB1, through which the end of T1's fall lowers OUT2 after stage 2's bias is set. The row is out of reach of the cell (record of the gain on fast transistors with the bias lines shared).
 
 The charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. At tt and ff, -40 °C the least is the 1 us reading, because the two-stage bandwidth (91 kHz to 138 kHz) leaves OUT2 short of its step then. At ss, 125 °C OUT1 drifts up 14 mV over the frame and OUT2 ends it at 0.489 V, so the 100 electron cell runs near the floor of stage 2 and its frame-end reading, 1.32 mV/e, is the least.
 
