@@ -4,7 +4,7 @@ The cell of commit f3d4c86 (MSW1 at 0.15/0.25 um) holds the gain row at ff with 
 
 ## The cell as built
 
-`signoff sim signoff/pixel_amp.toml ac --corner ff_wcs --at temp=-40 --at vdd=1.32 --at cells=1,3,8,32 --samples 0`, run twice, and the same with `--corner ff_typ`. The two runs with wcs passives extracted the cell with its nets in different orders. OUT2 is its level at the frame end, from the bench's own deck run again with the waveforms saved.
+`signoff sim signoff/pixel_amp.toml ac --corner ff_wcs --at temp=-40 --at vdd=1.32 --at cells=1,3,8,32 --samples 0`, run twice, and `signoff sim signoff/pixel_amp.toml ac charge --corner ff_cold,ff_typ --at temp=-40 --at vdd=1.32 --samples 0`, which also runs the counts of the rows with cells. The two runs with wcs passives extracted the cell with its nets in different orders. OUT2 is its level at the frame end, from the bench's own deck run again with the waveforms saved.
 
 | cells | ff, wcs: gain_db, first run | second run | OUT2 | ff, typical: gain_db |
 |---|---|---|---|---|
@@ -15,7 +15,7 @@ The cell of commit f3d4c86 (MSW1 at 0.15/0.25 um) holds the gain row at ff with 
 
 Stage 1 keeps 29.0 dB at every count with wcs passives, while stage 2 falls from 22.29 dB to 19.53 dB. OUT2 rises 0.32 V to 0.35 V from 12 us to the frame end at every count, since OUT1's frozen drift (record of the MIM plates against the transistors) takes IN2 down 17 mV.
 
-The ac bench also ran with 3, 8 and 32 cells at the other corners of that signoff sim. Fast transistors with bcs passives at 125 °C fail the gain row with 32 cells at the other end of the OUT2 range, and no row holds that case.
+Further signoff sim runs of the ac and charge benches at the points of the project rows ran the ac bench with 3, 8 and 32 cells at each of those points in the same way. Fast transistors with bcs passives at 125 °C fail the gain row with 32 cells at the other end of the OUT2 range, and no row holds that case.
 
 | point | 1 cell | 3 cells | 8 cells | 32 cells |
 |---|---|---|---|---|
@@ -63,4 +63,4 @@ Each ran on the extracted netlists of the two runs, with the named instances cha
 
 Longer sinks add gate area on VTIM against the same drain coupling, so the kick is smaller but lasts longer, and 3 and 8 cells read lower. Decoupling in the cell adds to the line with each cell, and 200 fF on each line, 1 pF a cell, still leaves the one-cell point under the row. A larger VB1 ramp lifts the one-cell margin and fails the charge row at ff, 125 °C, 1.08 V with bcs plates, as the record of the MIM plates against the transistors found at 27 °C. A lower OUT2 gains less than a decibel at -40 °C, and MSW2's off current, which does lift OUT2 at 125 °C on slow transistors, lifts it past MLD2's edge on typical and fast ones. The best reached, attempt 4, is 49.88 dB at the worst count.
 
-No size of the cell holds the row. It would need bias lines that do not move with the count of cells, which is a matter for the array's bias block, and a one-cell margin at ff, wcs plates, -40 °C that does not rest on the T1 to VB1 coupling, which is the out-of-reach balance of gain_mim.
+No change of the cell tried holds the row. It would need bias lines that do not move with the count of cells, which is a matter for the array's bias block, and a one-cell margin at ff, wcs plates, -40 °C that does not rest on the T1 to VB1 coupling, which is the out-of-reach balance of gain_mim.
