@@ -273,7 +273,7 @@ The plan was reviewed before any design work. Findings 1 to 12 come from that re
      - MSW1 0.15/0.25 um mends the slow end. The fast end is out of reach of the sizing.
      - gain_mim, charge_gain_mim, charge_gain_ss_bcs
    * - 53
-     - Fast transistors, -40 °C, 1.32 V, cells sharing the bias lines: VTIM settles slowly, the stage 1 timers speed up, and 32 cells read 47.2 dB (wcs plates).
+     - Fast transistors, -40 °C, 1.32 V, cells sharing the bias lines: VTIM settles slowly, the stage 1 timers speed up, and the gain row fails from 3 cells with wcs plates.
      - minor
      - None. Out of reach of the cell.
      - gain_ff_shared

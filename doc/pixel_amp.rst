@@ -562,7 +562,7 @@ The figures below are from CI run ci77 (runs/ci-time.md), of the cell with MSW1 
      - 58.8
      - at most 3, stretch
 
-Project rows hold the gain and charge rows where the locked corners do not reach. gain_ss_cold and charge_gain_ss_cold run ss with wcs passives at 1.08 V from -40 °C to 0 °C, where the stage 1 bias is the hardest to reach. gain_hot and charge_gain_hot run 125 °C on every process at both supply ends, gain_ff_105 and charge_gain_ff_105 run ff at 105 °C and 1.2 V, and gain_vtim_shared runs ss at -40 °C on four supplies with 3, 8 and 32 cells on VTIM and the other shared lines. The corners ff_typ and ff_wcs put typical and wcs MIM plates with fast transistors, and ss_bcs bcs plates with slow ones. The specification's rows that bind at every corner also run, with one cell, at ff_typ and ff_wcs at -40 °C and 1.32 V and at ss_bcs at -40 °C and 1.08 V. At ff_wcs the gain row fails there once three or more cells share the bias lines, and gain_ff_shared holds that point with 3, 8 and 32 cells at ff_typ and ff_wcs. gain_mim and charge_gain_mim run ff_typ and ff_wcs at 27 °C on both supply ends, and charge_gain_ss_bcs runs ss_bcs at 125 °C and 1.08 V. In the same run:
+Project rows hold the gain and charge rows where the locked corners do not reach. gain_ss_cold and charge_gain_ss_cold run ss with wcs passives at 1.08 V from -40 °C to 0 °C, where the stage 1 bias is the hardest to reach. gain_hot and charge_gain_hot run 125 °C on every process at both supply ends, gain_ff_105 and charge_gain_ff_105 run ff at 105 °C and 1.2 V, and gain_vtim_shared runs ss at -40 °C on four supplies with 3, 8 and 32 cells on VTIM and the other shared lines. The corners ff_typ and ff_wcs put typical and wcs MIM plates with fast transistors, and ss_bcs bcs plates with slow ones. The specification's rows that bind at every corner also run, with one cell, at ff_typ and ff_wcs at -40 °C and 1.32 V and at ss_bcs at -40 °C and 1.08 V. At ff_wcs the gain row fails once three or more cells share the bias lines, and gain_ff_shared holds that point with 3, 8 and 32 cells at ff_typ and ff_wcs. gain_mim and charge_gain_mim run ff_typ and ff_wcs at 27 °C on both supply ends, and charge_gain_ss_bcs runs ss_bcs at 125 °C and 1.08 V. In the same run:
 
 .. list-table::
    :header-rows: 1
@@ -614,7 +614,7 @@ Project rows hold the gain and charge rows where the locked corners do not reach
 
 With one cell on the bias lines the charge and gain rows are met wherever they are run with each locked corner's passives, with bcs MIM plates on fast and on slow transistors, and the supply row at the three locked corners. On fast transistors the gain row fails with wcs MIM plates from 0 °C to 85 °C, and with typical plates at 27 °C and 50 °C and, on 1.32 V, at 0 °C and 85 °C. With wcs plates the charge row fails from 27 °C to 85 °C. These are out of reach of the cell's sizing. OUT1's frozen drift is the IN ramp on C_in, which no plate corner moves, less the VB1 ramp on CSTR1, a MIM plate. Typical and wcs plates shrink the VB1 ramp, so on fast transistors OUT1 falls further over the frame and OUT2 reaches MLD2's edge. A VB1 ramp large enough to hold them takes OUT2 to the floor of stage 2 at 125 °C with bcs plates, because MLD1's gate current also grows faster with temperature than MIN1's (record of the MIM plates against the transistors, which gives the figures and the attempts).
 
-With cells sharing the bias lines, fast transistors lose the gain row at both ends of the OUT2 range. Each line comes from one diode of the array's bias block and settles slowly after the cells' clock edges, most of all VTIM, which carries 5.8 nA. The stage 1 timers then run faster, and OUT2 ends the frame higher at -40 °C and lower at 125 °C than with one cell. In signoff sim of 25 Dec gain_ff_shared read 49.71 / 48.96 / 47.21 dB with 3 / 8 / 32 cells with wcs plates and 49.65 dB with 32 cells with typical plates, and fast transistors with bcs plates at 125 °C read 46.21 dB at 1.08 V and 45.53 dB at 1.32 V with 32 cells. The one-cell reading at ff_wcs, 50.07 dB, rests on 0.27 fF of wiring between T1 and VB1, through which the end of T1's fall lowers OUT2 after stage 2's bias is set. The row is out of reach of the cell (record of the gain on fast transistors with the bias lines shared).
+With cells sharing the bias lines the gain row also fails on fast transistors with bcs MIM plates at 125 °C with 32 cells, at the low end of the OUT2 range. Each line comes from one diode of the array's bias block and settles slowly after the cells' clock edges, most of all VTIM, which carries 5.8 nA. The stage 1 timers then run faster, and OUT2 ends the frame higher at -40 °C and lower at 125 °C than with one cell. gain_ff_shared is out of reach of the cell, and no row holds the hot case (record of the gain on fast transistors with the bias lines shared, which gives the figures and the attempts).
 
 The charge row is read at its smallest of four readings: 50 and 100 electrons, 1 us after injection and at the frame end. At tt and ff, -40 °C the least is the 1 us reading, because the two-stage bandwidth (91 kHz to 138 kHz) leaves OUT2 short of its step then. At ss, 125 °C OUT1 drifts up 14 mV over the frame and OUT2 ends it at 0.489 V, so the 100 electron cell runs near the floor of stage 2 and its frame-end reading, 1.32 mV/e, is the least.
 
