@@ -507,7 +507,7 @@ proc draw {} {
 
     # VB1 tab on the left edge, level with the VB1 wiring
     set tabX 0.82
-    sidetap $tabX [expr {$vb1Y - 0.8}] [expr {$plateLeft + 0.5}]
+    sidetap $tabX [expr {$vb1Y - 0.8}] [expr {$plateLeft + 0.5}] $store1Left
     wire m2 $tabX $vb1Y $vb1Right $vb1Y
     portlabel VB1 m6 $tabX [expr {$vb1Y - 0.8}] 12
 
@@ -567,7 +567,7 @@ proc draw {} {
     # the tab stays within the plate's height, with its stack clear of the sink's
     # drain pad, and Metal2 climbs the rest to T1
     set t1TabY [expr {min($t1Y - 0.8, $ct1PlateTop - 1.5)}]
-    sidetap $tabX $t1TabY [expr {$ct1PlateLeft + 0.5}]
+    sidetap $tabX $t1TabY [expr {$ct1PlateLeft + 0.5}] $ct1Left
     wire m2 $tabX [expr {$t1TabY + 0.8}] $tabX $t1Y
     wire m2 $tabX $t1Y $x $t1Y 0.4
     wire m2 $tabX $t1Y $t1X $t1Y
@@ -851,7 +851,7 @@ proc draw {} {
     lassign [pin MTS2 D] x y
     wire m2 $x $y $t2X $y 0.3
     set t2Top [expr {$ct2PlateTop - 1.0}]
-    sidetap [expr {$ct2Right + 0.52}] [expr {$t2Top - 0.8}] [expr {$ct2PlateRight - 0.5}]
+    sidetap [expr {$ct2Right + 0.52}] [expr {$t2Top - 0.8}] [expr {$ct2PlateRight - 0.5}] $ct2Right
     wire m2 [expr {$ct2Right + 0.52}] $t2Top $t2X $t2Top
     wire m2 $t2X $y $t2X $t2Top
     lassign [pin MRT2 D] x y
@@ -998,12 +998,17 @@ proc landing {x y plateY} {
     stack $x [expr {$y + 0.8}] 2 5
 }
 
-# the same tab reaching the plate sideways, past the end of its bottom plate
-proc sidetap {x y plateX} {
+# the same tab reaching the plate sideways, past the end of its bottom plate,
+# whose side edge is at edge. The Metal5 island is 0.62 um wide and runs 1.31 um
+# beside the bottom plate, so both lines are wider than 0.39 um and the space
+# between them is 0.24 um (Mn.e); the island and its TopVia1 sit that far from
+# the edge, and the stack and the TopMetal1 tab stay at x
+proc sidetap {x y plateX edge} {
+    set island [expr {$x < $edge ? $edge - 0.55 : $edge + 0.55}]
     rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] $plateX [expr {$y + 0.82}]
     rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
-    square via5 $x $y 0.62
-    rect m5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 1.0}]
+    square via5 $island $y 0.62
+    rect m5 [expr {$island - 0.31}] [expr {$y - 0.31}] [expr {$island + 0.31}] [expr {$y + 1.0}]
     stack $x [expr {$y + 0.8}] 2 5
 }
 
