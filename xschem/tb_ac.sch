@@ -169,6 +169,8 @@ C {code_shown.sym} -1100 850 0 0 {name=SETUP only_toplevel=false value="
 "}
 C {code_shown.sym} 0 800 0 0 {name=CONTROL only_toplevel=false value="
 .control
+* the frame runs at reltol 1e-5, as the ac bench's does
+option reltol=1e-5
 tran 20n $&t_end
 * kT/C draws as delivered, and the step each put on its node beyond the node's own slope
 * meas keeps seven digits, so each node is read about its level before the draw
