@@ -1,0 +1,82 @@
+# The ac bench's frame tolerance
+
+The ac bench runs its frame transient at reltol 1e-5, where the deck's header sets 1e-4. At 1e-4 the gain reading at ff with wcs passives, -40 °C, 1.32 V and one cell moved by 0.08 dB for 0.02 fF on T1. At 1e-5 it moved by 0.03 dB at most over a sweep from -0.04 fF to +0.04 fF. Figures of 26 Dec, one thread per ngspice run.
+
+## The two extractions
+
+Commit 290421a moved the Metal5 islands of the three sideways top plate tabs 0.24 um from the MIM bottom plates (Mn.e). `signoff sim signoff/pixel_amp.toml ac --corner ff_wcs,ff_typ --at temp=-40 --at vdd=1.32 --at cells=1 --samples 0` ran on the extraction of that commit and of b4e998b, the one before it. The wiring capacitances changed as follows, read from the two extracted netlists; no other pair of nets moved by more than 0.001 fF.
+
+| nets | b4e998b | 290421a |
+|---|---|---|
+| T1 to VSS | 4.2189 fF | 4.1974 fF |
+| VB1 to VSS | 7.3775 fF | 7.3559 fF |
+| T2 to VSS | 4.1622 fF | 4.1280 fF |
+| T1 to VB1 | 0.2661 fF | 0.2661 fF |
+
+At ff_wcs gain_db read 50.0697 dB on b4e998b and 49.9842 dB on 290421a, the figure that failed the gain row in CI run ci87 on 290421a. With typical passives the two read 51.984 and 51.996 dB. A second layout of the fix was also run, and not committed: the island at its old place but at full width only around the TopVia1, a run of 0.62 um beside the plate, with the stack's 0.4 um pad above it. That extraction read 49.9965 dB at ff_wcs.
+
+## The deck with one capacitor changed
+
+The ac deck of the b4e998b run at ff_wcs was copied, and the named capacitors of its netlist were set to the values of 290421a. Every deck below ran with `ngspice -b ac.spice` and the bench's .spiceinit, one thread. gain_db was read at 3 kHz from ac.txt by interpolation in log frequency, which gives 50.0701 dB for the 50.0697 dB that the bench printed from the same table.
+
+| capacitors changed | gain_db at reltol 1e-4 |
+|---|---|
+| none | 50.070 dB |
+| T1 to VSS | 49.987 dB |
+| VB1 to VSS | 50.083 dB |
+| T2 to VSS | 50.070 dB |
+| all three | 50.000 dB |
+
+T1 to VSS was then moved from its b4e998b value in steps:
+
+| change on T1 to VSS | reltol 1e-4 | reltol 1e-5 | reltol 1e-5, step at most 5 ns |
+|---|---|---|---|
+| -0.04 fF | 49.992 dB | 50.043 dB | 50.034 dB |
+| -0.02 fF | 49.988 dB | 50.066 dB | 50.028 dB |
+| -0.01 fF | 50.017 dB | 50.060 dB | 50.051 dB |
+| 0 | 50.070 dB | 50.051 dB | 50.054 dB |
+| +0.01 fF | 50.088 dB | 50.049 dB | 50.053 dB |
+| +0.02 fF | 50.083 dB | 50.067 dB | 50.046 dB |
+| +0.04 fF | 50.061 dB | 50.079 dB | 50.042 dB |
+
+At 1e-4 the readings split into two groups, about 49.99 dB from -0.02 fF down and about 50.07 dB from 0 up. T1 carries CT1, 27.1 fF with typical plates, and 5.8 fF of wiring. At 1e-5 the same sweep shows no such step, and its readings lie within 0.04 dB of each other.
+
+## The solver settings on both extractions
+
+The ac decks of both runs at ff_wcs, with the reltol of the header or the transient's largest step changed:
+
+| reltol | largest step | b4e998b | 290421a |
+|---|---|---|---|
+| 1e-4 | 20 ns (the bench's) | 50.070 dB | 49.985 dB |
+| 1e-4 | 18 ns | 50.055 dB | 49.978 dB |
+| 1e-4 | 15 ns | 50.063 dB | 49.979 dB |
+| 1e-4 | 12 ns | 50.077 dB | 50.000 dB |
+| 1e-4 | 10 ns | 50.075 dB | 49.996 dB |
+| 1e-4 | 8 ns | 50.063 dB | 50.084 dB |
+| 1e-4 | 6 ns | 50.046 dB | 50.047 dB |
+| 1e-4 | 5 ns | 50.069 dB | 50.033 dB |
+| 1e-5 | 20 ns | 50.051 dB | 50.066 dB |
+| 1e-5 | 10 ns | 50.053 dB | 50.065 dB |
+| 1e-5 | 5 ns | 50.054 dB | 50.022 dB |
+| 3e-6 | 20 ns | 50.232 dB | 50.231 dB |
+| 1e-6 | 20 ns | 50.061 dB | 50.228 dB |
+| 1e-6 | 5 ns | 50.045 dB | 50.208 dB |
+
+OUT1 ends the frame at 0.3117 V and 0.3077 V on the two extractions at 1e-4, and at 0.3093 V and 0.3103 V at 1e-5. Every reading at 1e-5 and below lies from 50.02 dB to 50.23 dB, so the gain row holds at this point on both extractions with a margin of 0.02 dB to 0.23 dB. Below 1e-5 the readings fall into a second group near 50.23 dB, which was not traced. One deck took 13.7 s at 1e-4 and 13.9 s at 1e-5 with 20 ns steps, and 24.4 s and 28.0 s with steps of 6 ns and 5 ns at 1e-4, each timed once while other runs shared the machine.
+
+## Every row's points at 1e-5
+
+`signoff sim signoff/pixel_amp.toml ac --samples 0`, with the bench at 1e-5, on the extraction of 290421a, against the same points in CI run ci87 at 1e-4:
+
+| row | least, ci87 at 1e-4 | least at 1e-5 | largest change at one point |
+|---|---|---|---|
+| gain | 49.984 dB (ff_wcs) | 50.065 dB (ff_wcs) | 0.081 dB |
+| gain_held | 51.390 dB | 51.475 dB | 0.085 dB |
+| gain_ss_cold | 51.929 dB | 51.937 dB | 0.084 dB |
+| gain_vtim_shared | 51.077 dB | 51.223 dB | 2.80 dB (32 cells, 1.2 V) |
+| gain_ff_shared | 47.203 dB | 47.324 dB | 0.175 dB |
+| gain_hot | 56.493 dB | 56.532 dB | 0.067 dB |
+| gain_ff_105 | 55.350 dB | 55.390 dB | 0.041 dB |
+| gain_mim | 44.115 dB | 44.081 dB | 0.034 dB |
+
+No row crossed its limit other than gain, and no transient stopped. With 32 cells at ss, -40 °C the frame end at 1e-4 depends on the order of the netlist's lines (record of the gain at ss, -40 °C with VTIM shared by many cells), which accounts for the 2.80 dB there; those points read 57.46 / 56.87 / 55.66 dB at 1.08 / 1.2 / 1.32 V at 1e-5.
