@@ -83,9 +83,8 @@ proc ac::run {} {
 
     lappend lines {*}[frame::holds $suffixes]
     lappend lines ".control"
-    # the frame runs at reltol 1e-5: at the deck's 1e-4, 0.02 fF less on T1 moved gain_db
-    # at ff, wcs passives, -40 C, 1.32 V by -0.08 dB, and at 1e-5 by +0.015 dB (record of
-    # the ac bench's frame tolerance)
+    # the frame runs at reltol 1e-5, tighter than the deck's 1e-4 (record of the ac bench's
+    # frame tolerance)
     lappend lines "option reltol=1e-5"
     lappend lines "tran 20n $end"
     lappend lines "set wr_singlescale"

@@ -62,7 +62,7 @@ The ac decks of both runs at ff_wcs, with the reltol of the header or the transi
 | 1e-6 | 20 ns | 50.061 dB | 50.228 dB |
 | 1e-6 | 5 ns | 50.045 dB | 50.208 dB |
 
-OUT1 ends the frame at 0.3117 V and 0.3077 V on the two extractions at 1e-4, and at 0.3093 V and 0.3103 V at 1e-5. Every reading at 1e-5 and below lies from 50.02 dB to 50.23 dB, so the gain row holds at this point on both extractions with a margin of 0.02 dB to 0.23 dB. Below 1e-5 the readings fall into a second group near 50.23 dB, which was not traced. One deck took 13.7 s at 1e-4 and 13.9 s at 1e-5 with 20 ns steps, and 24.4 s and 28.0 s with steps of 6 ns and 5 ns at 1e-4, each timed once while other runs shared the machine.
+OUT1 ends the frame at 0.3117 V and 0.3077 V on the two extractions at 1e-4, and at 0.3093 V and 0.3103 V at 1e-5. Every reading at 1e-5 and below lies from 50.02 dB to 50.23 dB, so the gain row holds at this point on both extractions with a margin of 0.02 dB to 0.23 dB. Below 1e-5 four of the six readings lie near 50.23 dB and the other two near 50.05 dB; the cause of the two groups was not traced. One deck took 13.7 s at 1e-4 and 13.9 s at 1e-5 with 20 ns steps, and 24.4 s and 28.0 s with steps of 6 ns and 5 ns at 1e-4, each timed once while other runs shared the machine.
 
 ## Every row's points at 1e-5
 
@@ -79,4 +79,4 @@ OUT1 ends the frame at 0.3117 V and 0.3077 V on the two extractions at 1e-4, and
 | gain_ff_105 | 55.350 dB | 55.390 dB | 0.041 dB |
 | gain_mim | 44.115 dB | 44.081 dB | 0.034 dB |
 
-No row crossed its limit other than gain, and no transient stopped. With 32 cells at ss, -40 °C the frame end at 1e-4 depends on the order of the netlist's lines (record of the gain at ss, -40 °C with VTIM shared by many cells), which accounts for the 2.80 dB there; those points read 57.46 / 56.87 / 55.66 dB at 1.08 / 1.2 / 1.32 V at 1e-5.
+No row crossed its limit other than gain, and no transient stopped. With 32 cells at ss, -40 °C the frame end at 1e-4 depends on the order of the netlist's lines (record of the gain at ss, -40 °C with VTIM shared by many cells); the 2.80 dB there was not traced further. Those points read 57.46 / 56.87 / 55.66 dB at 1.08 / 1.2 / 1.32 V at 1e-5.
