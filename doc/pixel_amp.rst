@@ -294,7 +294,7 @@ The benches are Tcl deck writers in benches/, run by signoff as command benches 
      - gain_held_spread_pct
      - the same spread of gain_held_db
 
-Each of IN, VB1, VB2 and IN2 has two holds, switched from 1e30 Ohm after the transient, and the clocks are held at their frame-end levels for the analyses that follow. The direct hold is 1 Ohm and fixes the node at every frequency. The DC hold is 1 MOhm in series with 1e13 H, so that the node is held for .op and free above a fraction of a hertz. A 1 TOhm hold would move a node by a volt for each picoampere that leaks into it. The ac bench holds IN directly and VB1, VB2 and IN2 for DC, so gain_db is read with the diode loops in place (design review 31), and it then closes the direct holds of VB1 and VB2 for gain_held_db and the step run. The frame transient runs at reltol 1e-5, where the deck's 1e-4 moved gain_db by 0.08 dB at ff with wcs passives, -40 °C and 1.32 V for 0.02 fF on T1 (record of the ac bench's frame tolerance). Each sweep counts only from an operating point within 10 mV of the frame end on OUT1 and OUT2, and the step run only when its first point puts OUT2 within 10 mV of it; the two sweeps' operating points and the step run take SPICE's reltol 1e-3 and 1000 iterations, where the deck's 1e-4 failed some points with 32 cells, and the step run keeps the kT/C draws' windows shut (runs/vtim_shared.md). tb_ac and tb_spread make the same three checks with the same settings and print no figures when one fails. The prediction check reads the stage gains with IN, VB1 and VB2 held directly, as the sizer computes them.
+Each of IN, VB1, VB2 and IN2 has two holds, switched from 1e30 Ohm after the transient, and the clocks are held at their frame-end levels for the analyses that follow. The direct hold is 1 Ohm and fixes the node at every frequency. The DC hold is 1 MOhm in series with 1e13 H, so that the node is held for .op and free above a fraction of a hertz. A 1 TOhm hold would move a node by a volt for each picoampere that leaks into it. The ac bench holds IN directly and VB1, VB2 and IN2 for DC, so gain_db is read with the diode loops in place (design review 31), and it then closes the direct holds of VB1 and VB2 for gain_held_db and the step run. The frame transient runs at reltol 1e-5, where the deck's 1e-4 moved gain_db by 0.08 dB at ff with wcs passives, -40 °C and 1.32 V for 0.02 fF on T1 (record of the ac bench's frame tolerance). Each sweep counts only from an operating point within 10 mV of the frame end on OUT1 and OUT2, and the step run only when its first point puts OUT2 within 10 mV of it; the two sweeps' operating points and the step run take SPICE's reltol 1e-3 and 1000 iterations, where the deck's 1e-4 failed some points with 32 cells, and the step run keeps the kT/C draws' windows shut (record of the gain at ss, -40 °C with VTIM shared by many cells). The step run also takes up to 1000 iterations at each time point and pivrel 1e-2, where with the frame at 1e-5 two orders of the netlist's lines stopped it at its first point with 32 cells (record of the ac bench's frame tolerance). tb_ac and tb_spread make the same three checks with the same settings and print no figures when one fails. The prediction check reads the stage gains with IN, VB1 and VB2 held directly, as the sizer computes them.
 
 gain_db was compared once with a second reading of the same configuration. A 10 uV sine at 3 kHz on IN, with the loops free and read by correlation over two cycles after one cycle of settling, gave 31.97 dB against 31.99 dB from .ac at tt on the extracted cell, with the sine reading of commit e5d5ab6, before the kT/C draw was added (runs/ac_sine.md). A step cannot stand in here, because the loops remove it within about 20 us. The sine transient needed ngspice's gear method, stalled at ss 125 °C and, with the kT/C draw in the deck, stops at its first time point, so it was taken out of the bench and the comparison has not been repeated on the present deck.
 

@@ -273,6 +273,8 @@ let step_high = frame_in + 1e-5
 alter @vktcw_vb1[pwl] [ 0 0 1 0 ]
 alter @vktcw_vb2[pwl] [ 0 0 1 0 ]
 alter @vhold_in[pulse] [ $&step_low $&step_high 60u 10n 10n 1 2 ]
+* up to 1000 iterations at each time point and pivrel 1e-2, as the ac bench's step run takes
+option itl4=1000 pivrel=1e-2
 tran 20n 110u
 meas tran out2_start find v(out2) at=10u
 meas tran out2_before find v(out2) at=60u

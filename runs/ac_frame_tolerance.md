@@ -80,3 +80,33 @@ OUT1 ends the frame at 0.3117 V and 0.3077 V on the two extractions at 1e-4, and
 | gain_mim | 44.115 dB | 44.081 dB | 0.034 dB |
 
 No row crossed its limit other than gain, and no transient stopped. With 32 cells at ss, -40 °C the frame end at 1e-4 depends on the order of the netlist's lines (record of the gain at ss, -40 °C with VTIM shared by many cells); the 2.80 dB there was not traced further. Those points read 57.46 / 56.87 / 55.66 dB at 1.08 / 1.2 / 1.32 V at 1e-5.
+
+## The step run with 32 cells
+
+The project's CI run of commit 2ad8cb9, the first with the frame at 1e-5, ended with its spec step failed. The part of its output on record does not show the failed line, but it gives gain_vtim_shared's note without the corners that signoff names for a row that has values, so one of that row's runs gave none.
+
+Magic writes the extracted cell's lines in an order that changes from one extraction of the same GDS to the next. Seventy extractions of the GDS of 2ad8cb9 by `signoff run signoff/pixel_amp.toml --only pex`, 40 in a clone at the path that the project's CI prints and 30 in another clone, gave 11 orders. Of the first 10 in the first clone, 6 had one order, called bc5a8b43 here by the start of its netlist's md5, 2 had 293efaca, and 613020cd and 23204972 came once each. CI run ci92, a clone at that path with `taskset -c 0-7`, took 775 s for make test and passed on order 293efaca.
+
+The bench of 2ad8cb9 then ran gain_vtim_shared's 12 points (ss with wcs passives, -40 °C, 1.08 / 1.12 / 1.2 / 1.32 V, 3 / 8 / 32 cells) on each of the 11 orders, outside signoff: `tclsh benches/ac.tcl` with the SIGNOFF_ variables that signoff sets and the header of each point from a signoff sim run, one thread per ngspice run (scratch runs of 26 Dec). 130 of the 132 runs gave a gain. Two, orders bc5a8b43 and 613020cd with 32 cells at 1.12 V, stopped in the step run with "Timestep too small; initial timepoint: trouble with node xdut.vss__label1xt26", a node of VSS's wiring at MIN2, after the frame and both sweeps had run (OUT2 0.5013 V at the frame end and 0.5027 V at the loop sweep's point). With the frame at 1e-4 the same deck ran through.
+
+The two decks read alike up to the step run. The step run of the deck on order 613020cd, with settings added before its transient; the rows marked (both) ran on both orders with the same readings, and the row marked (bc5a8b43) on that order alone:
+
+| setting | the step run |
+|---|---|
+| none (reltol 1e-3 and itl1 1000, as the bench sets for the sweeps) (both) | stopped at its first point |
+| reltol 1e-4 | stopped at 0.2 ns |
+| reltol 1e-4 and itl4 100 | stopped at 0.2 ns |
+| reltol 1e-5 | its operating point failed Newton, gmin and source stepping, and ngspice's transient fallback started OUT2 at 1.120 V |
+| method gear | stopped at its first point |
+| a 1 ns time step | stopped at its first point, on another VSS node |
+| vntol 1e-5 | stopped at its first point, on a VSS node of the neighbour cell |
+| itl4 100 | stopped at its first point |
+| itl4 1000 (both) | ran: drift 0.015 mV, change 9.259 mV |
+| pivrel 1e-2 (both) | ran: drift 0.359 mV, change 9.565 mV |
+| itl4 1000 and pivrel 1e-2 (bc5a8b43) | ran: drift 0.002 mV, change 9.722 mV |
+| gmin 1e-11 | ran, and was not taken: it puts 5 pA on a held node at 0.5 V |
+| abstol 1e-10 | ran, and was not taken: it accepts a current error of 100 pA where the cell runs on picoamperes |
+
+The bench's step run now takes itl4 1000 and pivrel 1e-2: up to 1000 Newton iterations at each time point, where SPICE takes 10, and pivots of at least a hundredth of their column's largest entry, where SPICE takes a thousandth. tb_ac and tb_spread take the same. With it, all 132 runs of the 11 orders ran. gain_db, which the loop sweep gives before the step run, read the same in the 130 runs that had run before, and 57.2568 dB at the two that had stopped. No row reads step_gain. It moved by up to 9.6 % with 3 cells, 12.5 % with 8 and 17.7 % with 32 between the two settings, as the step reading at ss, -40 °C also moves from one order of the lines to another (record of the gain at ss, -40 °C with VTIM shared by many cells).
+
+gain_ff_shared's 6 points (ff with typical and wcs passives, -40 °C, 1.32 V, 3 / 8 / 32 cells) ran on the 11 orders with the step run so set, all 66 of them. With wcs passives they read 49.77 to 49.94 dB with 3 cells, 49.02 to 49.18 dB with 8 and 47.32 to 47.84 dB with 32, and with typical passives 49.78 to 50.23 dB with 32 cells, so that row fails on every order. On order 23204972 at the three locked corners with one cell, gain_db reads 54.8331 / 57.2555 / 53.595 dB at tt / ss_hot / ff_cold with either step run, and step_gain 675.88 / 906.3 / 591.6 before and 676.06 / 905.2 / 583.0 after.
