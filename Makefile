@@ -18,7 +18,7 @@ CORNERS := tt.-40 tt.27 tt.125 ss.-40 ss.27 ss.125 ff.-40 ff.27 ff.125
 TABLES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/tables/$(device).$(corner).tsv))
 SLICE := tests/cases/sg13_lv_nmos.tt.27.slice.tsv
 
-.PHONY: all setup tables slice score sizes predict leakage netlist testbenches layout signoff mc study unit test clean pending
+.PHONY: all setup tables slice score sizes predict leakage netlist testbenches layout signoff mc study unit test clean pending failed
 
 all: setup .WAIT tables signoff
 
@@ -152,7 +152,12 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# every step runs, the pending list is printed last, and any failure fails the target
+# the items of the last signoff report that did not pass, one line each
+failed:
+	@tclsh signoff/failed.tcl build/signoff/pixel_amp/report.json
+
+# every step runs, the pending list and the report's items not passed are printed last,
+# and any failure fails the target
 test: setup .WAIT clean
 	status=0; \
 	$(MAKE) unit || status=1; \
@@ -161,6 +166,7 @@ test: setup .WAIT clean
 	$(MAKE) leakage || status=1; \
 	$(MAKE) signoff || status=1; \
 	$(MAKE) pending; \
+	$(MAKE) failed || status=1; \
 	exit $$status
 
 clean:

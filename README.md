@@ -17,7 +17,7 @@ make leakage # the sizer's gate and off currents against single devices as extra
 make mc SAMPLES=200 CORNER=tt  # mismatch samples of the selfbias and ac benches at one corner, and their summary
 signoff sim signoff/pixel_amp_study.toml prototype --schematic --samples 0 --at attempt=1,2,3,4  # the selfbias study's prototypes on the paper's cell
 make testbenches # netlists the xschem testbenches into build/testbenches, where ngspice runs them
-make test    # everything CI runs: clean build, tables, unit tests, testbenches, prediction and leakage checks, signoff, then the pending list
+make test    # everything CI runs: clean build, tables, unit tests, testbenches, prediction and leakage checks, signoff, then the pending list and the report's items not passed
 ```
 
 CI runs `.ci/run`, which installs make when it is missing and calls `make test`.
@@ -46,7 +46,7 @@ The kit is found under `PDK_ROOT` (default /opt/pdk) as ihp-sg13g2.
 | benches/ | the bench deck writers and their shared bias frame |
 | bin/ | the kaypixelsizer command |
 | sizer/ | Tcl code of kaypixelsizer (sweep, tables, lookup, size, predict, leakage), also used by the benches |
-| signoff/ | signoff configuration, the locked limits and the pending list |
+| signoff/ | signoff configuration, the locked limits, the pending list, and failed.tcl, which prints the items of signoff's report that did not pass |
 | doc/ | design notes and the design review table |
 | runs/ | short reports of timed and study runs, and in runs/paper_cell the paper's cell that the study's prototypes rewrite |
 | tests/ | tcltest files, their cases, fixtures and fault patches, and misses.txt, the tests that fail and stay in |
