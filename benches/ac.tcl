@@ -131,10 +131,8 @@ proc ac::run {} {
     lappend lines "setplot tran1"
     lappend lines {*}[frame::ktc_off]
     lappend lines "alter @vhold_in\[pulse\] \[ \$&step_low \$&step_high $step_at 10n 10n 1 2 \]"
-    # the step run takes up to 1000 iterations at each time point and pivots of at least a
-    # hundredth of their column's largest entry, where SPICE takes 10 and a thousandth: with
-    # 32 cells some orders of the netlist's lines stopped it on too small a time step at its
-    # first point (record of the ac bench's frame tolerance)
+    # the step run takes up to 1000 iterations at each time point and pivrel 1e-2 (record of
+    # the ac bench's frame tolerance)
     lappend lines "option itl4=1000 pivrel=1e-2"
     lappend lines "tran 20n [expr {$step_at + $step_read}]"
     lappend lines "meas tran out2_start find v(out2) at=[expr {$step_at - $step_read}]"

@@ -2,10 +2,9 @@
 # mark where signoff/pending holds one. CI prints them after the pending list, so that the
 # last lines of its output name what failed. This repeats the report and judges nothing.
 #
-#   tclsh signoff/failed.tcl [REPORT]
+#   tclsh signoff/failed.tcl REPORT
 #
-# REPORT defaults to build/signoff/pixel_amp/report.json. A missing or unreadable report
-# exits 1.
+# A missing or unreadable report exits 1.
 package require Tcl 8.6
 package require json
 
@@ -47,7 +46,10 @@ proc failed::lines {text} {
 }
 
 proc failed::main {argv} {
-    set path [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff/pixel_amp/report.json"}]
+    if {[llength $argv] != 1} {
+        error "failed: usage: tclsh signoff/failed.tcl REPORT"
+    }
+    set path [lindex $argv 0]
     if {[catch {open $path r} channel]} {
         error "failed: no report at $path"
     }

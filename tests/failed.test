@@ -45,4 +45,8 @@ test failed-refuses-a-missing-report {} -body {
     failed::main [list [file join $root tests cases failed none.json]]
 } -returnCodes error -match glob -result "failed: no report at *none.json"
 
+test failed-needs-one-report {} -body {
+    failed::main {}
+} -returnCodes error -result "failed: usage: tclsh signoff/failed.tcl REPORT"
+
 cleanupTests

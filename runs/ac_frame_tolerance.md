@@ -85,9 +85,9 @@ No row crossed its limit other than gain, and no transient stopped. With 32 cell
 
 The project's CI run of commit 2ad8cb9, the first with the frame at 1e-5, ended with its spec step failed. The part of its output on record does not show the failed line, but it gives gain_vtim_shared's note without the corners that signoff names for a row that has values, so one of that row's runs gave none.
 
-Magic writes the extracted cell's lines in an order that changes from one extraction of the same GDS to the next. Seventy extractions of the GDS of 2ad8cb9 by `signoff run signoff/pixel_amp.toml --only pex`, 40 in a clone at the path that the project's CI prints and 30 in another clone, gave 11 orders. Of the first 10 in the first clone, 6 had one order, called bc5a8b43 here by the start of its netlist's md5, 2 had 293efaca, and 613020cd and 23204972 came once each. CI run ci92, a clone at that path with `taskset -c 0-7`, took 775 s for make test and passed on order 293efaca.
+Magic writes the extracted cell's lines in an order that changes from one extraction of the same GDS to the next. Seventy extractions of the GDS of 2ad8cb9 by `signoff run signoff/pixel_amp.toml --only pex`, 40 in a clone at the path that the project's CI prints and 30 in another clone, gave 11 orders. Ten more in the first clone, counted before those, had one order 6 times, called bc5a8b43 here by the start of its netlist's md5, 293efaca twice, and 613020cd and 23204972 once each. CI run ci92, a clone at that path with `taskset -c 0-7`, took 775 s for make test and passed on order 293efaca.
 
-The bench of 2ad8cb9 then ran gain_vtim_shared's 12 points (ss with wcs passives, -40 °C, 1.08 / 1.12 / 1.2 / 1.32 V, 3 / 8 / 32 cells) on each of the 11 orders, outside signoff: `tclsh benches/ac.tcl` with the SIGNOFF_ variables that signoff sets and the header of each point from a signoff sim run, one thread per ngspice run (scratch runs of 26 Dec). 130 of the 132 runs gave a gain. Two, orders bc5a8b43 and 613020cd with 32 cells at 1.12 V, stopped in the step run with "Timestep too small; initial timepoint: trouble with node xdut.vss__label1xt26", a node of VSS's wiring at MIN2, after the frame and both sweeps had run (OUT2 0.5013 V at the frame end and 0.5027 V at the loop sweep's point). With the frame at 1e-4 the same deck ran through.
+The bench of 2ad8cb9 then ran gain_vtim_shared's 12 points (ss with wcs passives, -40 °C, 1.08 / 1.12 / 1.2 / 1.32 V, 3 / 8 / 32 cells) on each of the 11 orders, outside signoff: `tclsh benches/ac.tcl` with the SIGNOFF_ variables that signoff sets and the header of each point from a signoff sim run, one thread per ngspice run (scratch runs of 26 Dec). 130 of the 132 runs gave a gain. Two, orders bc5a8b43 and 613020cd with 32 cells at 1.12 V, stopped in the step run with "Timestep too small; initial timepoint: trouble with node xdut.vss__label1xt26", a node of VSS's wiring at MIN2, after the frame and both sweeps had run (OUT2 0.5013 V at the frame end and 0.5027 V at the loop sweep's point). With the frame at 1e-4 the deck of order 613020cd ran through.
 
 The two decks read alike up to the step run. The step run of the deck on order 613020cd, with settings added before its transient; the rows marked (both) ran on both orders with the same readings, and the row marked (bc5a8b43) on that order alone:
 
