@@ -22,6 +22,10 @@ time env HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run
 
 | run | cores | wall time | of which `make test` |
 |---|---|---|---|
+| ci92, commit "Second reading: the ac bench's comment leaves the figures to the record ..." (26 Dec), in a clone at the path that the project's CI prints, with the lock beside it | 8 (taskset -c 0-7) | not timed apart | 775 s, of which 488 s for the spec rows and 128 s for the five faults |
+| ci91, the same commit, with the lock beside the clone | 2 (taskset -c 0,1) | not timed apart | 2041 s, of which 1700 s for the spec rows and 143 s for the five faults |
+| ci90, the same commit | 2 (taskset -c 0,1) | not timed apart | 1924 s, of which 1569 s for the spec rows and 153 s for the five faults |
+| ci89, commit "Record of the ac bench's frame tolerance ..." (26 Dec), with the ac bench's frame at reltol 1e-5 | 2 (taskset -c 0,1) | not timed apart | 1865 s, of which 1558 s for the spec rows and 138 s for the five faults |
 | ci79, commit "The MIM rows with MSW1 at 0.25 um ..." (25 Dec), with MSW1 at 0.15/0.25 um and the three MIM rows | 2 (taskset -c 0,1) | 31 min 38 s | 1898 s, of which 1504 s for the spec rows and 153 s for the five faults |
 | ci70, commit "Corners ff_typ, ff_wcs and ss_bcs put the MIM plates against the transistors ..." (25 Dec), with the three MIM corners and their rows | 2 (taskset -c 0,1) | 33 min 41 s | 2022 s, of which 1629 s for the spec rows and 174 s for the five faults |
 | ci65, commit "The ac bench's comment and the record of the trials say what was run ..." (24 Dec), with the sweeps' operating points and the step run of the ac bench at reltol 1e-3 | 2 (taskset -c 0,1) | 30 min 19 s | 1819 s, of which 1490 s for the spec rows and 96 s for the five faults |
