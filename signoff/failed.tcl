@@ -4,7 +4,7 @@
 #
 #   tclsh signoff/failed.tcl REPORT
 #
-# A missing or unreadable report exits 1.
+# A missing, garbled or incomplete report exits 1.
 package require Tcl 8.6
 package require json
 

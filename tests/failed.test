@@ -37,6 +37,14 @@ test failed-refuses-an-item-without-status {} -body {
     failed::lines [case_text no_status.json]
 } -returnCodes error -result "failed: an item of check spec has no name or status"
 
+test failed-refuses-a-check-without-items {} -body {
+    failed::lines [case_text no_items.json]
+} -returnCodes error -result "failed: check lef has no items"
+
+test failed-refuses-an-item-without-name {} -body {
+    failed::lines {{"checks": {"spec": {"status": "fail", "items": [{"status": "fail", "text": "50 dB"}]}}}}
+} -returnCodes error -result "failed: an item of check spec has no name or status"
+
 test failed-refuses-a-garbled-report {} -body {
     failed::lines [case_text garbled.json]
 } -returnCodes error -match glob -result "failed: the report is not JSON: *"
